@@ -1,0 +1,239 @@
+"""Reads the specification (limits) and the design inputs into one frozen object."""
+
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+LIMITS = Path("signoff/column_sar.limits.toml")
+INPUTS = Path("spec/column_sar.inputs.toml")
+
+
+class SpecError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Converter:
+    bits: int
+    ladder_bits: int
+    vref: float
+    vdd: float
+    vddl: float
+    conversion_rate: float
+    clocks_per_conversion: int
+    sample_clocks: int
+
+    @property
+    def lsb(self):
+        return self.vref / 2**self.bits
+
+    @property
+    def clock_period(self):
+        return 1 / (self.conversion_rate * self.clocks_per_conversion)
+
+
+@dataclasses.dataclass(frozen=True)
+class Column:
+    line_capacitance: float
+    pixel_bias_current: float
+    sampling_window: float
+    slices_per_bank: int
+    columns_per_sensor: int
+    mismatch_samples: int
+
+
+@dataclasses.dataclass(frozen=True)
+class CapPair:
+    c1_units: int
+    c2_units: int
+    trim_bits: int
+    trim_step_min: float
+    trim_step_max: float
+    trim_reach_below_max: float
+    trim_unit_side: float
+    unit_side_max: float
+    ktc_noise_max: float
+    ratio_sigma_max: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "nom"
+    cap: str = "nom"
+    params: tuple = ()
+
+    def param(self, key):
+        return dict(self.params)[key]
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    min: float | None = None
+    max: float | None = None
+    unit: str = ""
+    samples: int = 0
+    corners: tuple = ()
+    statistic: str = ""
+    stretch: bool = False
+    about: str = ""
+    reason: str = ""
+
+
+@dataclasses.dataclass(frozen=True)
+class Fault:
+    name: str
+    patch: str = ""
+    build: str = ""
+    fails: str = ""
+    command: str = ""
+    says: str = ""
+
+
+@dataclasses.dataclass(frozen=True)
+class Spec:
+    limits_path: Path
+    inputs_path: Path
+    kind: str
+    kit: str
+    corners: tuple
+    rows: tuple
+    faults: tuple
+    converter: Converter
+    column: Column
+    cap_pair: CapPair
+
+    def row(self, name):
+        for row in self.rows:
+            if row.name == name:
+                return row
+        raise SpecError(f"{self.limits_path}: spec.{name}: missing row")
+
+    def limit(self, name, side):
+        value = getattr(self.row(name), side)
+        if value is None:
+            raise SpecError(f"{self.limits_path}: spec.{name}.{side}: missing limit")
+        return value
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise SpecError(f"{self.limits_path}: corner {name!r} is not in the specification")
+
+
+INPUT_TABLES = {"converter": Converter, "column": Column, "cap_pair": CapPair}
+LIMIT_KEYS = {"kind", "kit", "corner", "spec", "fault"}
+
+
+def _read(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpecError(f"{path}: file not found") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpecError(f"{path}: not readable as TOML: {error}") from None
+
+
+def _number(value, where, integer=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"{where}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise SpecError(f"{where}: {value!r} is not a finite number")
+    if integer and value != int(value):
+        raise SpecError(f"{where}: {value!r} is not a whole number")
+    return int(value) if integer else float(value)
+
+
+def _text(value, where):
+    if not isinstance(value, str):
+        raise SpecError(f"{where}: {value!r} is not text")
+    return value
+
+
+def _build(cls, table, where):
+    """Fill a dataclass from a TOML table, by the field types."""
+    if not isinstance(table, dict):
+        raise SpecError(f"{where}: expected a table")
+    fields = {field.name: field for field in dataclasses.fields(cls)}
+    unknown = sorted(set(table) - set(fields))
+    if unknown:
+        raise SpecError(f"{where}.{unknown[0]}: unknown key")
+    values = {}
+    for name, field in fields.items():
+        key = f"{where}.{name}"
+        if name not in table:
+            if field.default is dataclasses.MISSING:
+                raise SpecError(f"{key}: missing")
+            continue
+        value = table[name]
+        kind = field.type
+        if kind is int:
+            values[name] = _number(value, key, integer=True)
+        elif kind is float or kind == float | None:
+            values[name] = _number(value, key)
+        elif kind is str:
+            values[name] = _text(value, key)
+        elif kind is bool:
+            if not isinstance(value, bool):
+                raise SpecError(f"{key}: {value!r} is not true or false")
+            values[name] = value
+        elif kind is tuple:
+            if isinstance(value, dict):
+                values[name] = tuple(sorted((k, _number(v, f"{key}.{k}")) for k, v in value.items()))
+            elif isinstance(value, list):
+                values[name] = tuple(_text(item, key) for item in value)
+            else:
+                raise SpecError(f"{key}: expected a list or a table")
+        else:
+            raise SpecError(f"{key}: no reader for {kind}")
+    return cls(**values)
+
+
+def load(limits=LIMITS, inputs=INPUTS):
+    limits, inputs = Path(limits), Path(inputs)
+    locked = _read(limits)
+    design = _read(inputs)
+
+    unknown = sorted(set(locked) - LIMIT_KEYS)
+    if unknown:
+        raise SpecError(f"{limits}: {unknown[0]}: unknown key")
+    for key in ("kind", "kit"):
+        if key not in locked:
+            raise SpecError(f"{limits}: {key}: missing")
+
+    corners = tuple(_build(Corner, table, f"{limits}: corner[{index}]")
+                    for index, table in enumerate(locked.get("corner", [])))
+    if not corners:
+        raise SpecError(f"{limits}: corner: no corners")
+    rows = tuple(_build(Row, table, f"{limits}: spec.{table.get('name', index)}")
+                 for index, table in enumerate(locked.get("spec", [])))
+    for row in rows:
+        if row.min is None and row.max is None:
+            raise SpecError(f"{limits}: spec.{row.name}: missing limit (neither min nor max)")
+        for name in row.corners:
+            if name not in {corner.name for corner in corners}:
+                raise SpecError(f"{limits}: spec.{row.name}.corners: unknown corner {name!r}")
+    faults = tuple(_build(Fault, table, f"{limits}: fault.{table.get('name', index)}")
+                   for index, table in enumerate(locked.get("fault", [])))
+
+    unknown = sorted(set(design) - set(INPUT_TABLES))
+    if unknown:
+        raise SpecError(f"{inputs}: {unknown[0]}: unknown key")
+    tables = {}
+    for name, cls in INPUT_TABLES.items():
+        if name not in design:
+            raise SpecError(f"{inputs}: {name}: missing")
+        tables[name] = _build(cls, design[name], f"{inputs}: {name}")
+
+    return Spec(limits_path=limits, inputs_path=inputs,
+                kind=_text(locked["kind"], f"{limits}: kind"), kit=_text(locked["kit"], f"{limits}: kit"),
+                corners=corners, rows=rows, faults=faults, **tables)
