@@ -1,0 +1,40 @@
+import argparse
+import sys
+
+from . import derive, netlist, sizing, spec
+from .devices import DeviceError
+from .layout import cap_pair
+from .sizing.capacitors import SizingError
+
+
+def build(arguments):
+    try:
+        specification = spec.load(arguments.limits, arguments.inputs)
+        result = sizing.size(specification, kit=arguments.kit)
+    except (spec.SpecError, DeviceError, SizingError) as error:
+        print(f"jester-column: {error}", file=sys.stderr)
+        return 1
+
+    derive.write("doc/derivation.md")
+    written = ["doc/derivation.md", sizing.write(result)]
+    written.append(netlist.write())
+    written.append(cap_pair.write())
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jester-column")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("build", help="size the slice from the specification and write every view")
+    command.add_argument("--limits", default=str(spec.LIMITS))
+    command.add_argument("--inputs", default=str(spec.INPUTS))
+    command.add_argument("--kit", default="sky130A")
+    command.set_defaults(run=build)
+    arguments = parser.parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+import dataclasses
+import math
+
+from scipy.optimize import brentq
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+GRID = 0.01  # um; a centred rectangle then lands on Magic's 5 nm grid
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Size:
+    value: float
+    unit: str
+    bound_by: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Constraint:
+    name: str
+    figure: float
+    limit: float
+    sense: str  # "max" or "min"
+    unit: str
+
+    @property
+    def met(self):
+        return self.figure <= self.limit if self.sense == "max" else self.figure >= self.limit
+
+    @property
+    def margin(self):
+        return (self.limit - self.figure) if self.sense == "max" else (self.figure - self.limit)
+
+
+def _round(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def trim_bank(trim_bits):
+    """Each bit as (number of unit rectangles, series). Bit 0 is a series pair, so half a unit."""
+    bits = [{"units": 2, "series": True, "steps": 1}]
+    for bit in range(1, trim_bits):
+        bits.append({"units": 2 ** (bit - 1), "series": False, "steps": 2 ** bit})
+    return bits
+
+
+def step_ratio(mim, unit_side, trim_side):
+    return mim.capacitance(trim_side, trim_side) / 2 / mim.capacitance(unit_side, unit_side)
+
+
+def unit_side_for_step(mims, trim_side, step_min, step_max, side_max):
+    """The unit side that centres the step's spread over the cap corners in the allowed band."""
+    def spread(side):
+        ratios = [step_ratio(mim, side, trim_side) for mim in mims.values()]
+        return min(ratios), max(ratios)
+
+    def centre_error(side):
+        low, high = spread(side)
+        return math.log(low * high) - math.log(step_min * step_max)
+
+    if centre_error(trim_side) < 0 or centre_error(side_max) > 0:
+        raise SizingError(f"no unit side up to {side_max} um puts the trim step between "
+                          f"{step_min:.1%} and {step_max:.1%} of C0 at every cap corner")
+    side = _round(brentq(centre_error, trim_side, side_max, xtol=1e-6))
+    low, high = spread(side)
+    if low < step_min or high > step_max:
+        raise SizingError(f"trim step spreads from {low:.2%} to {high:.2%} of C0 over the cap corners, "
+                          f"wider than {step_min:.1%} to {step_max:.1%}")
+    return side
+
+
+def size_cap_pair(spec, mims):
+    """Sizes C0, C1, C2,fixed and the trim bank. mims maps 'nom', 'high', 'low' to devices.Mim."""
+    pair = spec.cap_pair
+    column = spec.column
+    vref = spec.converter.vref
+    trim = pair.trim_unit_side
+    nominal = mims["nom"]
+    hot = max(corner.temp for corner in spec.corners) + KELVIN
+
+    # UNIT SIDE FROM THE TRIM STEP
+    side = unit_side_for_step(mims, trim, pair.trim_step_min, pair.trim_step_max, pair.unit_side_max)
+    steps = {name: step_ratio(mim, side, trim) for name, mim in mims.items()}
+    step_low, step_high = min(steps.values()), max(steps.values())
+
+    # OTHER CONSTRAINTS ON C0
+    c0_high = mims["high"].capacitance(side, side)
+    c0_low = mims["low"].capacitance(side, side)
+    c1_high = pair.c1_units * c0_high
+    slew = (column.line_capacitance + c1_high) * vref / column.pixel_bias_current
+    total_low = (pair.c1_units + pair.c2_units) * c0_low
+    ktc = math.sqrt(BOLTZMANN * hot / total_low)
+    unit_sigma = nominal.sigma(side, side)
+    ratio_sigma = unit_sigma * math.sqrt(1 / pair.c2_units + 1 / pair.c1_units)
+    constraints = [
+        Constraint("trim step at the smallest corner", step_low, pair.trim_step_min, "min", "of C0"),
+        Constraint("trim step at the largest corner", step_high, pair.trim_step_max, "max", "of C0"),
+        Constraint("unit side", side, pair.unit_side_max, "max", "um"),
+        Constraint("sampling slew (1 pF + C1) x Vref / Ib at cap high", slew, column.sampling_window, "max", "s"),
+        Constraint("kT/C on the top plate at cap low, hottest corner", ktc, pair.ktc_noise_max, "max", "V rms"),
+        Constraint("sigma of 8 C2 / C1 before trim", ratio_sigma, pair.ratio_sigma_max, "max", ""),
+    ]
+    for constraint in constraints:
+        if not constraint.met:
+            raise SizingError(f"{constraint.name}: {constraint.figure:.4g} against "
+                              f"{constraint.sense} {constraint.limit:.4g} {constraint.unit}")
+
+    # C2,FIXED BELOW NOMINAL
+    # The deficit sets the reach below nominal at every corner, since C2,fixed tracks C0.
+    # It must exceed the largest step so that a whole step is spare below.
+    reach = pair.trim_reach_below_max
+    if step_high >= reach:
+        raise SizingError(f"largest step {step_high:.2%} leaves no room for a spare step within "
+                          f"a reach of {reach:.1%}")
+    deficit = (step_high + reach) / 2
+    target = (1 - deficit) * nominal.capacitance(side, side)
+    c2_length = _round(brentq(lambda length: nominal.capacitance(side, length) - target, trim, side))
+
+    bank = trim_bank(pair.trim_bits)
+    codes = 2 ** pair.trim_bits - 1
+    corners = {}
+    for name, mim in mims.items():
+        c0 = mim.capacitance(side, side)
+        fixed = mim.capacitance(side, c2_length)
+        step = mim.capacitance(trim, trim) / 2
+        below = (c0 - fixed) / c0
+        position = (c0 - fixed) / step
+        corners[name] = {
+            "c0_fF": c0 * 1e15, "c2_fixed_fF": fixed * 1e15, "step_pct": 100 * step / c0,
+            "reach_below_pct": 100 * below, "nominal_code": position,
+            "spare_below_steps": position, "spare_above_steps": codes - position,
+        }
+        if position < 1 or codes - position < 1:
+            raise SizingError(f"cap {name}: nominal ratio at code {position:.2f} of 0..{codes} "
+                              "leaves less than a step to spare")
+        if below > reach:
+            raise SizingError(f"cap {name}: reach below nominal {below:.2%} over {reach:.1%}")
+
+    step_bound = "trim step of a series pair of own 1 x 1 um units centred in 2 to 3 % of C0 over the cap corners"
+    sizes = {
+        "unit_side_um": Size(side, "um", step_bound),
+        "c0_fF": Size(nominal.capacitance(side, side) * 1e15, "fF", step_bound),
+        "c1_units": Size(pair.c1_units, "units", "C1 = 8 C0, the converter's weight"),
+        "c2_fixed_width_um": Size(side, "um", "same width as the unit, so edges match"),
+        "c2_fixed_length_um": Size(c2_length, "um",
+                                   "reach below nominal under 4 % with a step spare below at the largest step"),
+        "trim_unit_side_um": Size(trim, "um", "smallest own MIM rectangle"),
+    }
+    return {
+        "sizes": sizes,
+        "trim_bank": bank,
+        "deficit": deficit,
+        "constraints": constraints,
+        "corners": corners,
+    }
+
+
+def as_json(result):
+    return {
+        "sizes": {name: dataclasses.asdict(size) for name, size in result["sizes"].items()},
+        "trim_bank": result["trim_bank"],
+        "c2_fixed_deficit": result["deficit"],
+        "constraints": [dict(dataclasses.asdict(c), met=c.met, margin=c.margin) for c in result["constraints"]],
+        "corners": result["corners"],
+    }
