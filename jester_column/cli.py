@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 from . import derive, netlist, sizing, spec
 from .devices import DeviceError
@@ -15,10 +16,13 @@ def build(arguments):
         print(f"jester-column: {error}", file=sys.stderr)
         return 1
 
-    derive.write("doc/derivation.md")
-    written = ["doc/derivation.md", sizing.write(result)]
-    written.append(netlist.write())
-    written.append(cap_pair.write())
+    out = Path(arguments.out)
+    derivation = out / "doc/derivation.md"
+    derive.write(derivation)
+    sizing_path = sizing.write(result, out / "design/sizing.json")
+    written = [derivation, sizing_path]
+    written.append(netlist.write(sizing_path, out / "cells/cap_pair.spice"))
+    written.append(cap_pair.write(sizing_path, out / "layout/cap_pair.tcl"))
     for path in written:
         print(f"wrote {path}")
     return 0
@@ -31,6 +35,7 @@ def main(argv=None):
     command.add_argument("--limits", default=str(spec.LIMITS))
     command.add_argument("--inputs", default=str(spec.INPUTS))
     command.add_argument("--kit", default="sky130A")
+    command.add_argument("--out", default=".", help="folder that receives doc/, design/, cells/ and layout/")
     command.set_defaults(run=build)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -198,6 +198,13 @@ def _build(cls, table, where):
     return cls(**values)
 
 
+def _tables(document, key, path):
+    tables = document.get(key, [])
+    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
+        raise SpecError(f"{path}: {key}: expected an array of tables ([[{key}]])")
+    return tables
+
+
 def load(limits=LIMITS, inputs=INPUTS):
     limits, inputs = Path(limits), Path(inputs)
     locked = _read(limits)
@@ -211,11 +218,11 @@ def load(limits=LIMITS, inputs=INPUTS):
             raise SpecError(f"{limits}: {key}: missing")
 
     corners = tuple(_build(Corner, table, f"{limits}: corner[{index}]")
-                    for index, table in enumerate(locked.get("corner", [])))
+                    for index, table in enumerate(_tables(locked, "corner", limits)))
     if not corners:
         raise SpecError(f"{limits}: corner: no corners")
     rows = tuple(_build(Row, table, f"{limits}: spec.{table.get('name', index)}")
-                 for index, table in enumerate(locked.get("spec", [])))
+                 for index, table in enumerate(_tables(locked, "spec", limits)))
     for row in rows:
         if row.min is None and row.max is None:
             raise SpecError(f"{limits}: spec.{row.name}: missing limit (neither min nor max)")
@@ -223,7 +230,7 @@ def load(limits=LIMITS, inputs=INPUTS):
             if name not in {corner.name for corner in corners}:
                 raise SpecError(f"{limits}: spec.{row.name}.corners: unknown corner {name!r}")
     faults = tuple(_build(Fault, table, f"{limits}: fault.{table.get('name', index)}")
-                   for index, table in enumerate(locked.get("fault", [])))
+                   for index, table in enumerate(_tables(locked, "fault", limits)))
 
     unknown = sorted(set(design) - set(INPUT_TABLES))
     if unknown:

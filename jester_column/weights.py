@@ -1,0 +1,87 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+LINE = re.compile(r"^\s*(c1_ff|c2_code(\d+)_ff)\s*=\s*(\S+)\s*$")
+
+
+class WeightsError(Exception):
+    pass
+
+
+def read_log(text, codes=8):
+    """C1 and C2 at every code, in fF, from the deck's printed lines."""
+    c1, c2 = None, {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise WeightsError(f"unreadable value in {line.strip()!r}") from None
+        if match.group(2) is None:
+            c1 = value
+        else:
+            c2[int(match.group(2))] = value
+    if c1 is None:
+        raise WeightsError("c1_ff is not in the log")
+    missing = [code for code in range(codes) if code not in c2]
+    if missing:
+        raise WeightsError(f"c2_code{missing[0]}_ff is not in the log")
+    return c1, [c2[code] for code in range(codes)]
+
+
+def figures(c1, c2, c1_units=8):
+    """Ratio error at each code, reach below nominal and the steps spare on each side."""
+    if c1 <= 0 or any(value <= 0 for value in c2):
+        raise WeightsError("a weight is not positive; the top-plate current has the wrong sense")
+    nominal = c1 / c1_units
+    ratios = [value / nominal for value in c2]
+    steps = [(c2[code + 1] - c2[code]) / nominal for code in range(len(c2) - 1)]
+    if min(steps) <= 0:
+        raise WeightsError("C2 does not rise with the trim code")
+    mean_step = (ratios[-1] - ratios[0]) / (len(c2) - 1)
+
+    # Nominal position in steps, extrapolated with the mean step outside the range.
+    last = len(c2) - 1
+    if ratios[0] >= 1:
+        position = (1 - ratios[0]) / mean_step
+    elif ratios[-1] <= 1:
+        position = last + (1 - ratios[-1]) / mean_step
+    else:
+        code = next(code for code in range(last) if ratios[code] <= 1 < ratios[code + 1])
+        position = code + (1 - ratios[code]) / (ratios[code + 1] - ratios[code])
+
+    result = {f"ratio_error_pct_code{code}": 100 * (ratio - 1) for code, ratio in enumerate(ratios)}
+    result.update({
+        "reach_below_pct": 100 * (1 - ratios[0]),
+        "step_pct_min": 100 * min(steps),
+        "step_pct_max": 100 * max(steps),
+        "nominal_code": position,
+        "spare_below_steps": position,
+        "spare_above_steps": last - position,
+    })
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("weights: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    log = Path(folder) / "run.log"
+    try:
+        c1, c2 = read_log(log.read_text())
+        result = figures(c1, c2)
+    except (OSError, WeightsError) as error:
+        print(f"weights: {log}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+[converter]
+bits = 10
+ladder_bits = = 7

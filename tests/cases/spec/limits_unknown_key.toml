@@ -1,0 +1,14 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt_hot"
+process = "tt"
+vdd = 3.3
+temp = 85
+
+[[spec]]
+name = "dnl"
+figure = "linearity.dnl_max_lsb"
+maximum = 0.5
+unit = "LSB"
