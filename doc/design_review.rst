@@ -6,8 +6,9 @@ found eight cases in which the slice or its sign-off would fail. This table is o
 For each finding it gives the failing case, how severe the failure is, the fix made in the plan (or
 the reason there is none), and the test, sign-off row or run that covers it. Where that part does not
 exist yet, the entry reads "not built yet" and names the cell, bench, row or test that will cover it.
-Entries without that mark belong to the ``cap_pair`` work now in progress: the sizing module and its
-tests, the ``weights`` bench and the layout check (``make check-layout``).
+Entries without that mark are covered by the ``cap_pair`` work: the sizing module and its tests,
+the ``weights`` bench with its project rows, and the layout check (``make check-layout``) with its
+planted fault no_dummy_ring.
 
 Plan review
 -----------
@@ -32,7 +33,8 @@ Plan review
        drawn as own 1 x 1 um MIM rectangles or series pairs, C0 of about 50 fF. The tap load is C1
        in series with the rest of the top plate. Every size in ``design/sizing.json`` carries its
        binding constraint (drawable trim step, sampling slew (1 pF + C1) x 2.5 V / 5 uA <= 0.8 us,
-       kT/C, matching). At C1 = 400 fF the slew takes 0.7 us.
+       kT/C, matching). The tool chose C0 = 53.7 fF (C1 = 429 fF), whose slew takes 0.75 us at
+       cap high.
      - Sizing tests of ``cap_pair`` (a step of 3.1 % must fail). Not built yet: ``ladder``,
        ``tap_mux`` and the settling bench (issue 3) for tap_settling and predicted_settling,
        ``sample_switch``, ``pixel_bias`` and the sampling bench for sample_settling, the assembled
@@ -84,8 +86,8 @@ Plan review
        extracted pair. The stimulus spans j taps, so the worst residual offset moves a search by
        one step at most. The behavioural loop models the residual offset and clipping at the range
        ends.
-     - Rows x_trim_reach_below and x_ratio_in_trim_range on the extracted pair (``weights`` bench,
-       six corners). Sizing test with a reach of 4.1 %, which must fail. Not built yet:
+     - Rows x_trim_reach_below, x_trim_spare_below and x_trim_spare_above on the extracted pair
+       (``weights`` bench, six corners). Sizing test with a reach of 4.1 %, which must fail. Not built yet:
        c1_seven_units fault with the carries bench and co-simulation, clipping tests in
        ``behaviour.py`` (issue 3), the V_L tree up to tap 8j in ``tap_mux`` (issue 3).
    * - 6

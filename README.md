@@ -1,0 +1,52 @@
+# jester-column
+
+jester-column sizes, draws and signs off the column slice of an image-sensor readout: a 10-bit
+column SAR ADC of the R-C combination type (a 7-bit res_xhigh_po ladder, C1 = 8 C0 and C2 = C0 in
+MIM, a dynamic comparator with a 5-bit offset trim, SAR and calibration logic) on SKY130
+thick-oxide devices at 3.3 V. The tool treats the slice as a population. Every figure is a spread
+over corners and mismatch, and every offset is a range that trim must cover.
+
+## Set-up
+
+```
+make          # installs the Python packages, sizes spec/column_sar.inputs.toml and writes every view
+make test     # runs the tests, then the sign-off
+```
+
+The project needs the `signoff` command on PATH, with Magic, Netgen, KLayout, ngspice 45 and the
+SKY130 kit under `$PDK_ROOT`. `signoff run signoff/column_sar.toml` is the project's sign-off. Only
+a last line of SIGNOFF PASS is signed off. What is not met or not built yet is listed in
+`signoff/pending`, and no release is cut while that list holds a row.
+
+## What is built
+
+| cell | state |
+|---|---|
+| `cap_pair` | C1 and C2 with a 3-bit C2 trim bank, common-centroid in a ring of dummy units. Clean in drc, lvs and pex; the `weights` bench runs on the extracted pair at six corners |
+
+Every other cell of the slice is still on the pending list.
+
+## Make targets
+
+| target | does |
+|---|---|
+| `views` | sizes the specification and writes every generated view to `build/views/`, then runs Magic for `build/gds/` and `build/mag/` |
+| `update-views` | copies `build/views/` over the committed `doc/derivation.md`, `design/`, `cells/` and `layout/` |
+| `check-layout` | the dummy-ring check of `cap_pair` on its GDS |
+| `test` | pytest, then `signoff run signoff/column_sar.toml` |
+| `signoff` | the sign-off alone |
+
+The sign-off's rebuilt check holds the committed views equal to the ones `make views` writes.
+After a change to the tool, run `make` and commit the views it updates.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `spec/` | the design inputs; the limits are in `signoff/column_sar.limits.toml`, a locked copy |
+| `jester_column/` | the tool: specification reader, derivation, device data, sizing, netlists, layout generators, layout check |
+| `design/` | `sizing.json`, every size with the constraint that bound it (generated) |
+| `cells/`, `layout/` | schematic netlists and Magic Tcl (generated) |
+| `benches/` | ngspice decks of the sign-off benches |
+| `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` planted faults |
+| `doc/` | `derivation.md` (generated), `design_review.rst` |
