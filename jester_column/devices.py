@@ -170,7 +170,9 @@ def _lookup(name, includes, section, library):
 
     if not hits:
         searched = " ".join(path.name for path in includes)
-        raise DeviceError(f"parameter {name} not defined in the files of section {section!r} of {library} ({searched})")
+        raise DeviceError(
+            f"parameter {name} not defined in the files of section {section!r} of {library} ({searched})"
+        )
     if len(hits) > 1:
         places = ", ".join(f"{path}:{number}" for path, number, _ in hits)
         raise DeviceError(f"parameter {name} defined more than once in section {section!r}: {places}")
@@ -279,6 +281,7 @@ def mim(kit="sky130A", corner="nom", pdk_root=None):
 
     switches, includes = _section(root, section)
     mismatch_switches, _ = _section(root, section + "_mm")
+    mismatch_scale = mismatch_switches["mc_mm_switch"] * mismatch_switches["mismatch_factor"]
     form_path, scale, draw_sigma = _mim_form(includes, section)
 
     values = {}
@@ -295,7 +298,7 @@ def mim(kit="sky130A", corner="nom", pdk_root=None):
         density=values["sw_cap_mim_ca"],
         edge_growth=values["sw_cap_mim_dw"] * scale,
         perimeter=0.0,
-        mismatch=mismatch_switches["mc_mm_switch"] * mismatch_switches["mismatch_factor"] * draw_sigma * values["sw_mm_cmim"],
+        mismatch=mismatch_scale * draw_sigma * values["sw_mm_cmim"],
         sources=tuple(sources),
     )
 
