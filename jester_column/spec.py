@@ -1,5 +1,3 @@
-"""Reads the specification (limits) and the design inputs into one frozen object."""
-
 import dataclasses
 import math
 import tomllib
@@ -68,7 +66,10 @@ class Corner:
     params: tuple = ()
 
     def param(self, key):
-        return dict(self.params)[key]
+        params = dict(self.params)
+        if key not in params:
+            raise SpecError(f"corner {self.name}: params.{key}: missing")
+        return params[key]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -116,6 +117,8 @@ class Spec:
         raise SpecError(f"{self.limits_path}: spec.{name}: missing row")
 
     def limit(self, name, side):
+        if side not in ("min", "max"):
+            raise SpecError(f"{self.limits_path}: spec.{name}.{side}: a limit is min or max")
         value = getattr(self.row(name), side)
         if value is None:
             raise SpecError(f"{self.limits_path}: spec.{name}.{side}: missing limit")

@@ -101,21 +101,25 @@ def test_missing_inputs_file(tmp_path):
 
 # BROKEN LIMITS
 
-@pytest.mark.parametrize("case, key", [
-    ("limits_unknown_key.toml", "spec.dnl.maximum: unknown key"),
-    ("limits_no_limit.toml", "spec.dnl: missing limit (neither min nor max)"),
-    ("limits_not_a_number.toml", "spec.dnl.max: '0.5' is not a number"),
-    ("limits_unknown_corner.toml", "spec.dnl.corners: unknown corner 'tt_warm'"),
-    ("limits_single_bracket.toml", "spec: expected an array of tables ([[spec]])"),
+@pytest.mark.parametrize("which, case, key", [
+    ("limits", "limits_unknown_key.toml", "spec.dnl.maximum: unknown key"),
+    ("limits", "limits_no_limit.toml", "spec.dnl: missing limit (neither min nor max)"),
+    ("limits", "limits_not_a_number.toml", "spec.dnl.max: '0.5' is not a number"),
+    ("limits", "limits_unknown_corner.toml", "spec.dnl.corners: unknown corner 'tt_warm'"),
+    ("limits", "limits_single_bracket.toml", "spec: expected an array of tables ([[spec]])"),
+    ("inputs", "inputs_unknown_key.toml", "converter.ladder_bitz: unknown key"),
+    ("inputs", "inputs_not_a_number.toml", "converter.vref: '2.5 V' is not a number"),
+    ("inputs", "inputs_no_cap_pair.toml", "cap_pair: missing"),
 ])
-def test_broken_limits(case, key):
+def test_broken_files(which, case, key):
     path = CASES / case
-    assert failure(limits=path) == f"{path}: {key}"
+    assert failure(**{which: path}) == f"{path}: {key}"
 
 
-def test_garbled_limits():
-    path = CASES / "limits_garbled.toml"
-    assert failure(limits=path).startswith(f"{path}: not readable as TOML")
+@pytest.mark.parametrize("which", ["limits", "inputs"])
+def test_garbled_files(which):
+    path = CASES / f"{which}_garbled.toml"
+    assert failure(**{which: path}).startswith(f"{path}: not readable as TOML")
 
 
 def test_limits_without_kit(tmp_path):
@@ -139,21 +143,6 @@ def test_boolean_is_not_a_number(tmp_path):
 
 # BROKEN INPUTS
 
-@pytest.mark.parametrize("case, key", [
-    ("inputs_unknown_key.toml", "converter.ladder_bitz: unknown key"),
-    ("inputs_not_a_number.toml", "converter.vref: '2.5 V' is not a number"),
-    ("inputs_no_cap_pair.toml", "cap_pair: missing"),
-])
-def test_broken_inputs(case, key):
-    path = CASES / case
-    assert failure(inputs=path) == f"{path}: {key}"
-
-
-def test_garbled_inputs():
-    path = CASES / "inputs_garbled.toml"
-    assert failure(inputs=path).startswith(f"{path}: not readable as TOML")
-
-
 def test_fractional_bits(tmp_path):
     path = tmp_path / "column_sar.inputs.toml"
     path.write_text(INPUTS.read_text().replace("bits = 10", "bits = 10.5"))
@@ -164,3 +153,15 @@ def test_infinite_value(tmp_path):
     path = tmp_path / "column_sar.inputs.toml"
     path.write_text(INPUTS.read_text().replace("vref = 2.5", "vref = inf"))
     assert failure(inputs=path) == f"{path}: converter.vref: inf is not a finite number"
+
+
+def test_limit_side_is_min_or_max():
+    with pytest.raises(spec.SpecError, match=r"spec.dnl.unit: a limit is min or max"):
+        spec.load().limit("dnl", "unit")
+
+
+def test_missing_corner_parameter():
+    corner = spec.load().corner("tt_cold")
+    assert corner.param("vref") == 2.5
+    with pytest.raises(spec.SpecError, match=r"corner tt_cold: params.vbias: missing"):
+        corner.param("vbias")
