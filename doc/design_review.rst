@@ -33,8 +33,8 @@ Plan review
        drawn as own 1 x 1 um MIM rectangles or series pairs, C0 of about 50 fF. The tap load is C1
        in series with the rest of the top plate. Every size in ``design/sizing.json`` carries its
        binding constraint (drawable trim step, sampling slew (1 pF + C1) x 2.5 V / 5 uA <= 0.8 us,
-       kT/C, matching). The tool chose C0 = 53.7 fF (C1 = 429 fF), whose slew takes 0.75 us at
-       cap high.
+       kT/C, matching). The tool chose a 5.07 um unit, C0 = 54.5 fF by the kit's model (57.0 fF
+       drawn), with every trim bit built from series pairs; the slew takes 0.762 us at cap high.
      - Sizing tests of ``cap_pair`` (a step of 3.1 % must fail). Not built yet: ``ladder``,
        ``tap_mux`` and the settling bench (issue 3) for tap_settling and predicted_settling,
        ``sample_switch``, ``pixel_bias`` and the sampling bench for sample_settling, the assembled
@@ -87,9 +87,10 @@ Plan review
        one step at most. The behavioural loop models the residual offset and clipping at the range
        ends.
      - Rows x_trim_reach_below, x_trim_spare_below and x_trim_spare_above on the extracted pair
-       (``weights`` bench, six corners). Sizing test with a reach of 4.1 %, which must fail. Not built yet:
-       c1_seven_units fault with the carries bench and co-simulation, clipping tests in
-       ``behaviour.py`` (issue 3), the V_L tree up to tap 8j in ``tap_mux`` (issue 3).
+       (``weights`` bench, six corners; reach 3.14 to 3.18 % in the sign-off of 2026-12-24).
+       Sizing test with a reach of 4.1 %, which must fail. Not built yet: c1_seven_units fault
+       with the carries bench and co-simulation, clipping tests in ``behaviour.py`` (issue 3), the
+       V_L tree up to tap 8j in ``tap_mux`` (issue 3).
    * - 6
      - The dynamic comparator has no static operating point, so .noise on the static case misses
        the comparator's 0.8 mV, nearly all of the 0.83 mV rms budget (0.8, 0.2 and 0.1 mV in

@@ -27,11 +27,11 @@ def cap_pair(sizing):
             lines.append(f"XC2 TOP C2 {MIM} w={side} l={c2_length}")
 
     # TRIM BANK
-    lines.append(f"XT0A T0 T0M {MIM} w={trim} l={trim}")
-    lines.append(f"XT0B TOP T0M {MIM} w={trim} l={trim}")
-    lines.append(f"XT1 TOP T1 {MIM} w={trim} l={trim}")
-    for index in range(2):
-        lines.append(f"XT2_{index} TOP T2 {MIM} w={trim} l={trim}")
+    for bit, element in enumerate(sizing["cap_pair"]["trim_bank"]):
+        for pair in range(element["pairs"]):
+            middle = f"T{bit}M{pair}"
+            lines.append(f"XT{bit}_{pair}A T{bit} {middle} {MIM} w={trim} l={trim}")
+            lines.append(f"XT{bit}_{pair}B TOP {middle} {MIM} w={trim} l={trim}")
 
     # DUMMY RING
     dummies = ROWS * COLUMNS - sum(1 for role in column_roles if role != "D")

@@ -53,6 +53,8 @@ class CapPair:
     unit_side_max: float
     ktc_noise_max: float
     ratio_sigma_max: float
+    edge_coupling: float
+    pair_middle_capacitance: float
 
 
 @dataclasses.dataclass(frozen=True)

@@ -1,3 +1,6 @@
+import argparse
+import json
+import math
 import os
 import re
 import sys
@@ -21,6 +24,8 @@ def read_log(text, codes=8):
             value = float(match.group(3))
         except ValueError:
             raise WeightsError(f"unreadable value in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise WeightsError(f"value is not finite in {line.strip()!r}")
         if match.group(2) is None:
             c1 = value
         else:
@@ -35,6 +40,8 @@ def read_log(text, codes=8):
 
 def figures(c1, c2, c1_units=8):
     """Ratio error at each code, reach below nominal and the steps spare on each side."""
+    if not all(math.isfinite(value) for value in [c1, *c2]):
+        raise WeightsError("a weight is not a finite number")
     if c1 <= 0 or any(value <= 0 for value in c2):
         raise WeightsError("a weight is not positive; the top-plate current has the wrong sense")
     nominal = c1 / c1_units
@@ -66,7 +73,42 @@ def figures(c1, c2, c1_units=8):
     return result
 
 
+def fit(c1_ff, c2_ff, sizing, mim):
+    """Edge coupling (F/um) and middle-node capacitance (F) of the drawn pair, from one run's weights."""
+    sizes = sizing["cap_pair"]["sizes"]
+    side = sizes["unit_side_um"]["value"]
+    trim = sizes["trim_unit_side_um"]["value"]
+    units = sizes["c1_units"]["value"]
+    edge = (c1_ff * 1e-15 - units * mim.capacitance(side, side)) / (units * 4 * side)
+    unit = mim.capacitance(trim, trim) + edge * 4 * trim
+    pair = (c2_ff[1] - c2_ff[0]) * 1e-15
+    if pair <= 0:
+        raise WeightsError("bit 0 adds no capacitance")
+    return edge, unit * unit / pair - 2 * unit
+
+
+def fit_command(argv):
+    from . import devices
+
+    parser = argparse.ArgumentParser(prog="python3 -m jester_column.weights --fit")
+    parser.add_argument("--fit", required=True, metavar="RUN_LOG", help="run.log of the weights bench at tt")
+    parser.add_argument("--sizing", default="design/sizing.json")
+    arguments = parser.parse_args(argv)
+    try:
+        c1, c2 = read_log(Path(arguments.fit).read_text())
+        sizing = json.loads(Path(arguments.sizing).read_text())
+        edge, middle = fit(c1, c2, sizing, devices.mim(corner="nom"))
+    except (OSError, ValueError, KeyError, WeightsError, devices.DeviceError) as error:
+        print(f"weights: {error}", file=sys.stderr)
+        return 1
+    print(f"edge_coupling = {edge:.4g}")
+    print(f"pair_middle_capacitance = {middle:.4g}")
+    return 0
+
+
 def main():
+    if len(sys.argv) > 1:
+        return fit_command(sys.argv[1:])
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("weights: SIGNOFF_DIR is not set", file=sys.stderr)

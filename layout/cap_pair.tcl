@@ -5,551 +5,607 @@ select top cell
 erase *
 
 # DRAWING
-box -2.515um -2.515um 2.515um 2.515um
+box -2.535um -2.535um 2.535um 2.535um
 paint mimcap
-box -2.655um -2.655um 2.655um 2.655um
+box -2.675um -2.675um 2.675um 2.675um
 paint metal3
-box -2.015um -2.015um -1.515um 2.015um
+box -2.035um -2.035um -1.535um 2.035um
 paint mimcc
-box -3.215um -2.215um 0.085um 2.215um
+box -3.235um -2.235um 0.065um 2.235um
 paint metal4
-box -3.265um -0.5um -2.515um 0.5um
+box -3.285um -0.5um -2.535um 0.5um
 paint metal3
-box -3.215um -0.25um -2.715um 0.25um
+box -3.235um -0.25um -2.735um 0.25um
 paint via3
-box -1.265um -0.6um -0.065um 0.6um
+box -1.285um -0.6um -0.085um 0.6um
 paint via4
-box 4.615um -2.515um 9.645um 2.515um
+box 4.635um -2.535um 9.705um 2.535um
 paint mimcap
-box 4.475um -2.655um 9.785um 2.655um
+box 4.495um -2.675um 9.845um 2.675um
 paint metal3
-box 5.115um -2.015um 6.03um -1.515um
+box 5.135um -2.035um 6.07um -1.535um
 paint mimcc
-box 4.915um -3.215um 6.23um 0.085um
+box 4.935um -3.235um 6.27um 0.065um
 paint metal4
-box 4.915um -3.265um 6.23um -2.515um
+box 4.935um -3.285um 6.27um -2.535um
 paint metal3
-box 5.115um -3.215um 5.615um -2.715um
+box 5.135um -3.235um 5.635um -2.735um
 paint via3
-box 4.93um -1.265um 6.13um -0.065um
+box 4.97um -1.285um 6.17um -0.085um
 paint via4
-box 11.745um -2.515um 16.775um 2.515um
+box 11.805um -2.535um 16.875um 2.535um
 paint mimcap
-box 11.605um -2.655um 16.915um 2.655um
+box 11.665um -2.675um 17.015um 2.675um
 paint metal3
-box 15.775um -2.015um 16.275um 2.015um
+box 15.875um -2.035um 16.375um 2.035um
 paint mimcc
-box 14.175um -2.215um 17.475um 2.215um
+box 14.275um -2.235um 17.575um 2.235um
 paint metal4
-box 16.775um -0.5um 17.525um 0.5um
+box 16.875um -0.5um 17.625um 0.5um
 paint metal3
-box 16.975um -0.25um 17.475um 0.25um
+box 17.075um -0.25um 17.575um 0.25um
 paint via3
-box 14.325um -0.6um 15.525um 0.6um
+box 14.425um -0.6um 15.625um 0.6um
 paint via4
-box -2.515um 4.615um 2.515um 9.645um
+box -2.535um 4.635um 2.535um 9.705um
 paint mimcap
-box -2.655um 4.475um 2.655um 9.785um
+box -2.675um 4.495um 2.675um 9.845um
 paint metal3
-box -2.015um 5.115um -1.515um 9.145um
+box -2.035um 5.135um -1.535um 9.205um
 paint mimcc
-box -3.215um 4.915um 0.085um 9.345um
+box -3.235um 4.935um 0.065um 9.405um
 paint metal4
-box -3.265um 6.63um -2.515um 7.63um
+box -3.285um 6.67um -2.535um 7.67um
 paint metal3
-box -3.215um 6.88um -2.715um 7.38um
+box -3.235um 6.92um -2.735um 7.42um
 paint via3
-box -1.265um 6.53um -0.065um 7.73um
+box -1.285um 6.57um -0.085um 7.77um
 paint via4
-box 4.615um 4.615um 9.645um 9.645um
+box 4.635um 4.635um 9.705um 9.705um
 paint mimcap
-box 4.475um 4.475um 9.785um 9.785um
+box 4.495um 4.495um 9.845um 9.845um
 paint metal3
-box 5.115um 5.115um 9.145um 9.145um
+box 5.135um 5.135um 9.205um 9.205um
 paint mimcc
-box 4.915um 4.915um 9.345um 9.345um
+box 4.935um 4.935um 9.405um 9.405um
 paint metal4
-box 3.915um 6.63um 4.615um 7.63um
+box 3.935um 6.67um 4.635um 7.67um
 paint metal3
-box 3.965um 6.88um 4.465um 7.38um
+box 3.985um 6.92um 4.485um 7.42um
 paint via2
-box 11.745um 4.615um 16.775um 9.645um
+box 11.805um 4.635um 16.875um 9.705um
 paint mimcap
-box 11.605um 4.475um 16.915um 9.785um
+box 11.665um 4.495um 17.015um 9.845um
 paint metal3
-box 15.775um 5.115um 16.275um 9.145um
+box 15.875um 5.135um 16.375um 9.205um
 paint mimcc
-box 14.175um 4.915um 17.475um 9.345um
+box 14.275um 4.935um 17.575um 9.405um
 paint metal4
-box 16.775um 6.63um 17.525um 7.63um
+box 16.875um 6.67um 17.625um 7.67um
 paint metal3
-box 16.975um 6.88um 17.475um 7.38um
+box 17.075um 6.92um 17.575um 7.42um
 paint via3
-box 14.325um 6.53um 15.525um 7.73um
+box 14.425um 6.57um 15.625um 7.77um
 paint via4
-box -2.515um 11.745um 2.515um 16.775um
+box -2.535um 11.805um 2.535um 16.875um
 paint mimcap
-box -2.655um 11.605um 2.655um 16.915um
+box -2.675um 11.665um 2.675um 17.015um
 paint metal3
-box -2.015um 12.245um -1.515um 16.275um
+box -2.035um 12.305um -1.535um 16.375um
 paint mimcc
-box -3.215um 12.045um 0.085um 16.475um
+box -3.235um 12.105um 0.065um 16.575um
 paint metal4
-box -3.265um 13.76um -2.515um 14.76um
+box -3.285um 13.84um -2.535um 14.84um
 paint metal3
-box -3.215um 14.01um -2.715um 14.51um
+box -3.235um 14.09um -2.735um 14.59um
 paint via3
-box -1.265um 13.66um -0.065um 14.86um
+box -1.285um 13.74um -0.085um 14.94um
 paint via4
-box 4.615um 11.745um 9.645um 16.775um
+box 4.635um 11.805um 9.705um 16.875um
 paint mimcap
-box 4.475um 11.605um 9.785um 16.915um
+box 4.495um 11.665um 9.845um 17.015um
 paint metal3
-box 5.115um 12.245um 9.145um 16.275um
+box 5.135um 12.305um 9.205um 16.375um
 paint mimcc
-box 4.915um 12.045um 9.345um 16.475um
+box 4.935um 12.105um 9.405um 16.575um
 paint metal4
-box 3.915um 13.76um 4.615um 14.76um
+box 3.935um 13.84um 4.635um 14.84um
 paint metal3
-box 3.965um 14.01um 4.465um 14.51um
+box 3.985um 14.09um 4.485um 14.59um
 paint via2
-box 11.745um 11.745um 16.775um 16.775um
+box 11.805um 11.805um 16.875um 16.875um
 paint mimcap
-box 11.605um 11.605um 16.915um 16.915um
+box 11.665um 11.665um 17.015um 17.015um
 paint metal3
-box 15.775um 12.245um 16.275um 16.275um
+box 15.875um 12.305um 16.375um 16.375um
 paint mimcc
-box 14.175um 12.045um 17.475um 16.475um
+box 14.275um 12.105um 17.575um 16.575um
 paint metal4
-box 16.775um 13.76um 17.525um 14.76um
+box 16.875um 13.84um 17.625um 14.84um
 paint metal3
-box 16.975um 14.01um 17.475um 14.51um
+box 17.075um 14.09um 17.575um 14.59um
 paint via3
-box 14.325um 13.66um 15.525um 14.86um
+box 14.425um 13.74um 15.625um 14.94um
 paint via4
-box -2.515um 18.875um 2.515um 23.905um
+box -2.535um 18.975um 2.535um 24.045um
 paint mimcap
-box -2.655um 18.735um 2.655um 24.045um
+box -2.675um 18.835um 2.675um 24.185um
 paint metal3
-box -2.015um 19.375um -1.515um 23.405um
+box -2.035um 19.475um -1.535um 23.545um
 paint mimcc
-box -3.215um 19.175um 0.085um 23.605um
+box -3.235um 19.275um 0.065um 23.745um
 paint metal4
-box -3.265um 20.89um -2.515um 21.89um
+box -3.285um 21.01um -2.535um 22.01um
 paint metal3
-box -3.215um 21.14um -2.715um 21.64um
+box -3.235um 21.26um -2.735um 21.76um
 paint via3
-box -1.265um 20.79um -0.065um 21.99um
+box -1.285um 20.91um -0.085um 22.11um
 paint via4
-box 4.615um 18.875um 9.645um 23.905um
+box 4.635um 18.975um 9.705um 24.045um
 paint mimcap
-box 4.475um 18.735um 9.785um 24.045um
+box 4.495um 18.835um 9.845um 24.185um
 paint metal3
-box 5.115um 19.375um 9.145um 23.405um
+box 5.135um 19.475um 9.205um 23.545um
 paint mimcc
-box 4.915um 19.175um 9.345um 23.605um
+box 4.935um 19.275um 9.405um 23.745um
 paint metal4
-box 3.915um 20.89um 4.615um 21.89um
+box 3.935um 21.01um 4.635um 22.01um
 paint metal3
-box 3.965um 21.14um 4.465um 21.64um
+box 3.985um 21.26um 4.485um 21.76um
 paint via2
-box 11.745um 18.875um 16.775um 23.905um
+box 11.805um 18.975um 16.875um 24.045um
 paint mimcap
-box 11.605um 18.735um 16.915um 24.045um
+box 11.665um 18.835um 17.015um 24.185um
 paint metal3
-box 15.775um 19.375um 16.275um 23.405um
+box 15.875um 19.475um 16.375um 23.545um
 paint mimcc
-box 14.175um 19.175um 17.475um 23.605um
+box 14.275um 19.275um 17.575um 23.745um
 paint metal4
-box 16.775um 20.89um 17.525um 21.89um
+box 16.875um 21.01um 17.625um 22.01um
 paint metal3
-box 16.975um 21.14um 17.475um 21.64um
+box 17.075um 21.26um 17.575um 21.76um
 paint via3
-box 14.325um 20.79um 15.525um 21.99um
+box 14.425um 20.91um 15.625um 22.11um
 paint via4
-box -2.515um 26.005um 2.515um 31.035um
+box -2.535um 26.145um 2.535um 31.215um
 paint mimcap
-box -2.655um 25.865um 2.655um 31.175um
+box -2.675um 26.005um 2.675um 31.355um
 paint metal3
-box -2.015um 26.505um -1.515um 30.535um
+box -2.035um 26.645um -1.535um 30.715um
 paint mimcc
-box -3.215um 26.305um 0.085um 30.735um
+box -3.235um 26.445um 0.065um 30.915um
 paint metal4
-box -3.265um 28.02um -2.515um 29.02um
+box -3.285um 28.18um -2.535um 29.18um
 paint metal3
-box -3.215um 28.27um -2.715um 28.77um
+box -3.235um 28.43um -2.735um 28.93um
 paint via3
-box -1.265um 27.92um -0.065um 29.12um
+box -1.285um 28.08um -0.085um 29.28um
 paint via4
-box 4.615um 26.005um 9.645um 31.035um
+box 4.635um 26.145um 9.705um 31.215um
 paint mimcap
-box 4.475um 25.865um 9.785um 31.175um
+box 4.495um 26.005um 9.845um 31.355um
 paint metal3
-box 5.115um 26.505um 9.145um 30.535um
+box 5.135um 26.645um 9.205um 30.715um
 paint mimcc
-box 4.915um 26.305um 9.345um 30.735um
+box 4.935um 26.445um 9.405um 30.915um
 paint metal4
-box 3.915um 28.02um 4.615um 29.02um
+box 3.935um 28.18um 4.635um 29.18um
 paint metal3
-box 3.965um 28.27um 4.465um 28.77um
+box 3.985um 28.43um 4.485um 28.93um
 paint via2
-box 11.745um 26.005um 16.775um 31.035um
+box 11.805um 26.145um 16.875um 31.215um
 paint mimcap
-box 11.605um 25.865um 16.915um 31.175um
+box 11.665um 26.005um 17.015um 31.355um
 paint metal3
-box 15.775um 26.505um 16.275um 30.535um
+box 15.875um 26.645um 16.375um 30.715um
 paint mimcc
-box 14.175um 26.305um 17.475um 30.735um
+box 14.275um 26.445um 17.575um 30.915um
 paint metal4
-box 16.775um 28.02um 17.525um 29.02um
+box 16.875um 28.18um 17.625um 29.18um
 paint metal3
-box 16.975um 28.27um 17.475um 28.77um
+box 17.075um 28.43um 17.575um 28.93um
 paint via3
-box 14.325um 27.92um 15.525um 29.12um
+box 14.425um 28.08um 15.625um 29.28um
 paint via4
-box -2.515um 33.135um 2.515um 38.165um
+box -2.535um 33.315um 2.535um 38.385um
 paint mimcap
-box -2.655um 32.995um 2.655um 38.305um
+box -2.675um 33.175um 2.675um 38.525um
 paint metal3
-box -2.015um 33.635um -1.515um 37.665um
+box -2.035um 33.815um -1.535um 37.885um
 paint mimcc
-box -3.215um 33.435um 0.085um 37.865um
+box -3.235um 33.615um 0.065um 38.085um
 paint metal4
-box -3.265um 35.15um -2.515um 36.15um
+box -3.285um 35.35um -2.535um 36.35um
 paint metal3
-box -3.215um 35.4um -2.715um 35.9um
+box -3.235um 35.6um -2.735um 36.1um
 paint via3
-box -1.265um 35.05um -0.065um 36.25um
+box -1.285um 35.25um -0.085um 36.45um
 paint via4
-box 4.615um 33.225um 9.645um 38.075um
+box 4.635um 33.405um 9.705um 38.295um
 paint mimcap
-box 4.475um 33.085um 9.785um 38.215um
+box 4.495um 33.265um 9.845um 38.435um
 paint metal3
-box 5.115um 33.725um 9.145um 37.575um
+box 5.135um 33.905um 9.205um 37.795um
 paint mimcc
-box 4.915um 33.525um 9.345um 37.775um
+box 4.935um 33.705um 9.405um 37.995um
 paint metal4
-box 9.645um 35.15um 10.345um 36.15um
+box 9.705um 35.35um 10.405um 36.35um
 paint metal3
-box 9.795um 35.4um 10.295um 35.9um
+box 9.855um 35.6um 10.355um 36.1um
 paint via2
-box 11.745um 33.135um 16.775um 38.165um
+box 11.805um 33.315um 16.875um 38.385um
 paint mimcap
-box 11.605um 32.995um 16.915um 38.305um
+box 11.665um 33.175um 17.015um 38.525um
 paint metal3
-box 15.775um 33.635um 16.275um 37.665um
+box 15.875um 33.815um 16.375um 37.885um
 paint mimcc
-box 14.175um 33.435um 17.475um 37.865um
+box 14.275um 33.615um 17.575um 38.085um
 paint metal4
-box 16.775um 35.15um 17.525um 36.15um
+box 16.875um 35.35um 17.625um 36.35um
 paint metal3
-box 16.975um 35.4um 17.475um 35.9um
+box 17.075um 35.6um 17.575um 36.1um
 paint via3
-box 14.325um 35.05um 15.525um 36.25um
+box 14.425um 35.25um 15.625um 36.45um
 paint via4
-box -2.515um 40.265um 2.515um 45.295um
+box -2.535um 40.485um 2.535um 45.555um
 paint mimcap
-box -2.655um 40.125um 2.655um 45.435um
+box -2.675um 40.345um 2.675um 45.695um
 paint metal3
-box -2.015um 40.765um -1.515um 44.795um
+box -2.035um 40.985um -1.535um 45.055um
 paint mimcc
-box -3.215um 40.565um 0.085um 44.995um
+box -3.235um 40.785um 0.065um 45.255um
 paint metal4
-box -3.265um 42.28um -2.515um 43.28um
+box -3.285um 42.52um -2.535um 43.52um
 paint metal3
-box -3.215um 42.53um -2.715um 43.03um
+box -3.235um 42.77um -2.735um 43.27um
 paint via3
-box -1.265um 42.18um -0.065um 43.38um
+box -1.285um 42.42um -0.085um 43.62um
 paint via4
-box 4.615um 40.265um 9.645um 45.295um
+box 4.635um 40.485um 9.705um 45.555um
 paint mimcap
-box 4.475um 40.125um 9.785um 45.435um
+box 4.495um 40.345um 9.845um 45.695um
 paint metal3
-box 5.115um 40.765um 9.145um 44.795um
+box 5.135um 40.985um 9.205um 45.055um
 paint mimcc
-box 4.915um 40.565um 9.345um 44.995um
+box 4.935um 40.785um 9.405um 45.255um
 paint metal4
-box 3.915um 42.28um 4.615um 43.28um
+box 3.935um 42.52um 4.635um 43.52um
 paint metal3
-box 3.965um 42.53um 4.465um 43.03um
+box 3.985um 42.77um 4.485um 43.27um
 paint via2
-box 11.745um 40.265um 16.775um 45.295um
+box 11.805um 40.485um 16.875um 45.555um
 paint mimcap
-box 11.605um 40.125um 16.915um 45.435um
+box 11.665um 40.345um 17.015um 45.695um
 paint metal3
-box 15.775um 40.765um 16.275um 44.795um
+box 15.875um 40.985um 16.375um 45.055um
 paint mimcc
-box 14.175um 40.565um 17.475um 44.995um
+box 14.275um 40.785um 17.575um 45.255um
 paint metal4
-box 16.775um 42.28um 17.525um 43.28um
+box 16.875um 42.52um 17.625um 43.52um
 paint metal3
-box 16.975um 42.53um 17.475um 43.03um
+box 17.075um 42.77um 17.575um 43.27um
 paint via3
-box 14.325um 42.18um 15.525um 43.38um
+box 14.425um 42.42um 15.625um 43.62um
 paint via4
-box -2.515um 47.395um 2.515um 52.425um
+box -2.535um 47.655um 2.535um 52.725um
 paint mimcap
-box -2.655um 47.255um 2.655um 52.565um
+box -2.675um 47.515um 2.675um 52.865um
 paint metal3
-box -2.015um 47.895um -1.515um 51.925um
+box -2.035um 48.155um -1.535um 52.225um
 paint mimcc
-box -3.215um 47.695um 0.085um 52.125um
+box -3.235um 47.955um 0.065um 52.425um
 paint metal4
-box -3.265um 49.41um -2.515um 50.41um
+box -3.285um 49.69um -2.535um 50.69um
 paint metal3
-box -3.215um 49.66um -2.715um 50.16um
+box -3.235um 49.94um -2.735um 50.44um
 paint via3
-box -1.265um 49.31um -0.065um 50.51um
+box -1.285um 49.59um -0.085um 50.79um
 paint via4
-box 4.615um 47.395um 9.645um 52.425um
+box 4.635um 47.655um 9.705um 52.725um
 paint mimcap
-box 4.475um 47.255um 9.785um 52.565um
+box 4.495um 47.515um 9.845um 52.865um
 paint metal3
-box 5.115um 47.895um 9.145um 51.925um
+box 5.135um 48.155um 9.205um 52.225um
 paint mimcc
-box 4.915um 47.695um 9.345um 52.125um
+box 4.935um 47.955um 9.405um 52.425um
 paint metal4
-box 3.915um 49.41um 4.615um 50.41um
+box 3.935um 49.69um 4.635um 50.69um
 paint metal3
-box 3.965um 49.66um 4.465um 50.16um
+box 3.985um 49.94um 4.485um 50.44um
 paint via2
-box 11.745um 47.395um 16.775um 52.425um
+box 11.805um 47.655um 16.875um 52.725um
 paint mimcap
-box 11.605um 47.255um 16.915um 52.565um
+box 11.665um 47.515um 17.015um 52.865um
 paint metal3
-box 15.775um 47.895um 16.275um 51.925um
+box 15.875um 48.155um 16.375um 52.225um
 paint mimcc
-box 14.175um 47.695um 17.475um 52.125um
+box 14.275um 47.955um 17.575um 52.425um
 paint metal4
-box 16.775um 49.41um 17.525um 50.41um
+box 16.875um 49.69um 17.625um 50.69um
 paint metal3
-box 16.975um 49.66um 17.475um 50.16um
+box 17.075um 49.94um 17.575um 50.44um
 paint via3
-box 14.325um 49.31um 15.525um 50.51um
+box 14.425um 49.59um 15.625um 50.79um
 paint via4
-box -2.515um 54.525um 2.515um 59.555um
+box -2.535um 54.825um 2.535um 59.895um
 paint mimcap
-box -2.655um 54.385um 2.655um 59.695um
+box -2.675um 54.685um 2.675um 60.035um
 paint metal3
-box -2.015um 55.025um -1.515um 59.055um
+box -2.035um 55.325um -1.535um 59.395um
 paint mimcc
-box -3.215um 54.825um 0.085um 59.255um
+box -3.235um 55.125um 0.065um 59.595um
 paint metal4
-box -3.265um 56.54um -2.515um 57.54um
+box -3.285um 56.86um -2.535um 57.86um
 paint metal3
-box -3.215um 56.79um -2.715um 57.29um
+box -3.235um 57.11um -2.735um 57.61um
 paint via3
-box -1.265um 56.44um -0.065um 57.64um
+box -1.285um 56.76um -0.085um 57.96um
 paint via4
-box 4.615um 54.525um 9.645um 59.555um
+box 4.635um 54.825um 9.705um 59.895um
 paint mimcap
-box 4.475um 54.385um 9.785um 59.695um
+box 4.495um 54.685um 9.845um 60.035um
 paint metal3
-box 5.115um 55.025um 9.145um 59.055um
+box 5.135um 55.325um 9.205um 59.395um
 paint mimcc
-box 4.915um 54.825um 9.345um 59.255um
+box 4.935um 55.125um 9.405um 59.595um
 paint metal4
-box 3.915um 56.54um 4.615um 57.54um
+box 3.935um 56.86um 4.635um 57.86um
 paint metal3
-box 3.965um 56.79um 4.465um 57.29um
+box 3.985um 57.11um 4.485um 57.61um
 paint via2
-box 11.745um 54.525um 16.775um 59.555um
+box 11.805um 54.825um 16.875um 59.895um
 paint mimcap
-box 11.605um 54.385um 16.915um 59.695um
+box 11.665um 54.685um 17.015um 60.035um
 paint metal3
-box 15.775um 55.025um 16.275um 59.055um
+box 15.875um 55.325um 16.375um 59.395um
 paint mimcc
-box 14.175um 54.825um 17.475um 59.255um
+box 14.275um 55.125um 17.575um 59.595um
 paint metal4
-box 16.775um 56.54um 17.525um 57.54um
+box 16.875um 56.86um 17.625um 57.86um
 paint metal3
-box 16.975um 56.79um 17.475um 57.29um
+box 17.075um 57.11um 17.575um 57.61um
 paint via3
-box 14.325um 56.44um 15.525um 57.64um
+box 14.425um 56.76um 15.625um 57.96um
 paint via4
-box -2.515um 61.655um 2.515um 66.685um
+box -2.535um 61.995um 2.535um 67.065um
 paint mimcap
-box -2.655um 61.515um 2.655um 66.825um
+box -2.675um 61.855um 2.675um 67.205um
 paint metal3
-box -2.015um 62.155um -1.515um 66.185um
+box -2.035um 62.495um -1.535um 66.565um
 paint mimcc
-box -3.215um 61.955um 0.085um 66.385um
+box -3.235um 62.295um 0.065um 66.765um
 paint metal4
-box -3.265um 63.67um -2.515um 64.67um
+box -3.285um 64.03um -2.535um 65.03um
 paint metal3
-box -3.215um 63.92um -2.715um 64.42um
+box -3.235um 64.28um -2.735um 64.78um
 paint via3
-box -1.265um 63.57um -0.065um 64.77um
+box -1.285um 63.93um -0.085um 65.13um
 paint via4
-box 4.615um 61.655um 9.645um 66.685um
+box 4.635um 61.995um 9.705um 67.065um
 paint mimcap
-box 4.475um 61.515um 9.785um 66.825um
+box 4.495um 61.855um 9.845um 67.205um
 paint metal3
-box 5.115um 62.155um 9.145um 66.185um
+box 5.135um 62.495um 9.205um 66.565um
 paint mimcc
-box 4.915um 61.955um 9.345um 66.385um
+box 4.935um 62.295um 9.405um 66.765um
 paint metal4
-box 3.915um 63.67um 4.615um 64.67um
+box 3.935um 64.03um 4.635um 65.03um
 paint metal3
-box 3.965um 63.92um 4.465um 64.42um
+box 3.985um 64.28um 4.485um 64.78um
 paint via2
-box 11.745um 61.655um 16.775um 66.685um
+box 11.805um 61.995um 16.875um 67.065um
 paint mimcap
-box 11.605um 61.515um 16.915um 66.825um
+box 11.665um 61.855um 17.015um 67.205um
 paint metal3
-box 15.775um 62.155um 16.275um 66.185um
+box 15.875um 62.495um 16.375um 66.565um
 paint mimcc
-box 14.175um 61.955um 17.475um 66.385um
+box 14.275um 62.295um 17.575um 66.765um
 paint metal4
-box 16.775um 63.67um 17.525um 64.67um
+box 16.875um 64.03um 17.625um 65.03um
 paint metal3
-box 16.975um 63.92um 17.475um 64.42um
+box 17.075um 64.28um 17.575um 64.78um
 paint via3
-box 14.325um 63.57um 15.525um 64.77um
+box 14.425um 63.93um 15.625um 65.13um
 paint via4
-box -2.515um 68.785um 2.515um 73.815um
+box -2.535um 69.165um 2.535um 74.235um
 paint mimcap
-box -2.655um 68.645um 2.655um 73.955um
+box -2.675um 69.025um 2.675um 74.375um
 paint metal3
-box -2.015um 69.285um -1.515um 73.315um
+box -2.035um 69.665um -1.535um 73.735um
 paint mimcc
-box -3.215um 69.085um 0.085um 73.515um
+box -3.235um 69.465um 0.065um 73.935um
 paint metal4
-box -3.265um 70.8um -2.515um 71.8um
+box -3.285um 71.2um -2.535um 72.2um
 paint metal3
-box -3.215um 71.05um -2.715um 71.55um
+box -3.235um 71.45um -2.735um 71.95um
 paint via3
-box -1.265um 70.7um -0.065um 71.9um
+box -1.285um 71.1um -0.085um 72.3um
 paint via4
-box 4.615um 68.785um 9.645um 73.815um
+box 4.635um 69.165um 9.705um 74.235um
 paint mimcap
-box 4.475um 68.645um 9.785um 73.955um
+box 4.495um 69.025um 9.845um 74.375um
 paint metal3
-box 5.115um 72.815um 6.03um 73.315um
+box 5.135um 73.235um 6.07um 73.735um
 paint mimcc
-box 4.915um 71.215um 6.23um 74.515um
+box 4.935um 71.635um 6.27um 74.935um
 paint metal4
-box 4.915um 73.815um 6.23um 74.565um
+box 4.935um 74.235um 6.27um 74.985um
 paint metal3
-box 5.115um 74.015um 5.615um 74.515um
+box 5.135um 74.435um 5.635um 74.935um
 paint via3
-box 4.93um 71.365um 6.13um 72.565um
+box 4.97um 71.785um 6.17um 72.985um
 paint via4
-box 11.745um 68.785um 16.775um 73.815um
+box 11.805um 69.165um 16.875um 74.235um
 paint mimcap
-box 11.605um 68.645um 16.915um 73.955um
+box 11.665um 69.025um 17.015um 74.375um
 paint metal3
-box 15.775um 69.285um 16.275um 73.315um
+box 15.875um 69.665um 16.375um 73.735um
 paint mimcc
-box 14.175um 69.085um 17.475um 73.515um
+box 14.275um 69.465um 17.575um 73.935um
 paint metal4
-box 16.775um 70.8um 17.525um 71.8um
+box 16.875um 71.2um 17.625um 72.2um
 paint metal3
-box 16.975um 71.05um 17.475um 71.55um
+box 17.075um 71.45um 17.575um 71.95um
 paint via3
-box 14.325um 70.7um 15.525um 71.9um
+box 14.425um 71.1um 15.625um 72.3um
 paint via4
-box 3.915um 6.63um 4.515um 75.515um
+box 3.935um 6.67um 4.535um 75.935um
 paint metal2
-box 9.745um 35.15um 10.345um 75.515um
+box 9.805um 35.35um 10.405um 75.935um
 paint metal2
-box 3.23um -5.955um 4.23um -4.955um
+box -1.13um -5.735um -0.13um -4.735um
 paint mimcap
-box 3.09um -6.095um 4.37um -4.815um
-paint metal3
-box 3.48um -5.705um 3.98um -5.205um
+box -0.88um -5.485um -0.38um -4.985um
 paint mimcc
-box 3.33um -5.855um 4.13um -5.055um
+box -1.03um -5.635um -0.23um -4.835um
 paint metal4
-box 3.43um -6.705um 4.03um -5.455um
-paint metal3
-box 3.48um -6.655um 3.98um -6.155um
-paint via2
-box 6.63um -5.955um 7.63um -4.955um
+box -1.13um -7.635um -0.13um -6.635um
 paint mimcap
-box 6.49um -6.095um 7.77um -4.815um
-paint metal3
-box 6.88um -5.705um 7.38um -5.205um
+box -0.88um -7.385um -0.38um -6.885um
 paint mimcc
-box 6.73um -5.855um 7.53um -5.055um
+box -1.03um -7.535um -0.23um -6.735um
 paint metal4
-box 6.83um -6.705um 7.43um -5.455um
+box -1.27um -7.775um 0.01um -4.595um
 paint metal3
-box 6.88um -6.655um 7.38um -6.155um
-paint via2
-box 10.03um -5.955um 11.03um -4.955um
+box 1.47um -5.735um 2.47um -4.735um
 paint mimcap
-box 9.89um -6.095um 11.17um -4.815um
-paint metal3
-box 10.28um -5.705um 10.78um -5.205um
+box 1.72um -5.485um 2.22um -4.985um
 paint mimcc
-box 10.13um -5.855um 10.93um -5.055um
+box 1.57um -5.635um 2.37um -4.835um
 paint metal4
-box 10.23um -6.705um 10.83um -5.455um
-paint metal3
-box 10.28um -6.655um 10.78um -6.155um
-paint via2
-box 3.33um -5.855um 10.93um -5.055um
-paint metal4
-box 6.63um -5.455um 7.63um 64.17um
-paint metal4
-box 4.93um -9.355um 5.93um -8.355um
+box 1.47um -7.635um 2.47um -6.635um
 paint mimcap
-box 4.79um -9.495um 6.07um -8.215um
-paint metal3
-box 5.18um -9.105um 5.68um -8.605um
+box 1.72um -7.385um 2.22um -6.885um
 paint mimcc
-box 5.03um -9.255um 5.83um -8.455um
+box 1.57um -7.535um 2.37um -6.735um
 paint metal4
-box 8.33um -9.355um 9.33um -8.355um
+box 1.33um -7.775um 2.61um -4.595um
+paint metal3
+box 4.07um -5.735um 5.07um -4.735um
 paint mimcap
-box 8.19um -9.495um 9.47um -8.215um
-paint metal3
-box 8.58um -9.105um 9.08um -8.605um
+box 4.32um -5.485um 4.82um -4.985um
 paint mimcc
-box 8.43um -9.255um 9.23um -8.455um
+box 4.17um -5.635um 4.97um -4.835um
 paint metal4
-box 5.43um -9.495um 8.83um -8.215um
+box 4.07um -7.635um 5.07um -6.635um
+paint mimcap
+box 4.32um -7.385um 4.82um -6.885um
+paint mimcc
+box 4.17um -7.535um 4.97um -6.735um
+paint metal4
+box 3.93um -7.775um 5.21um -4.595um
 paint metal3
-box 8.53um -8.855um 9.13um -5.455um
+box 6.67um -5.735um 7.67um -4.735um
+paint mimcap
+box 6.92um -5.485um 7.42um -4.985um
+paint mimcc
+box 6.77um -5.635um 7.57um -4.835um
 paint metal4
-box 5.13um -12.555um 5.73um -8.855um
+box 6.67um -7.635um 7.67um -6.635um
+paint mimcap
+box 6.92um -7.385um 7.42um -6.885um
+paint mimcc
+box 6.77um -7.535um 7.57um -6.735um
 paint metal4
-box 6.98um -12.555um 7.28um -6.155um
-paint metal2
-box 3.58um -11.305um 3.88um -6.155um
-paint metal2
-box 3.48um -11.305um 3.98um -10.805um
-paint via1
-box 10.38um -11.305um 10.68um -6.155um
-paint metal2
-box 10.28um -11.305um 10.78um -10.805um
-paint via1
-box 3.48um -11.305um 10.78um -10.805um
-paint metal1
-box 3.58um -12.555um 3.88um -11.055um
-paint metal2
-box -3.265um -12.555um 17.525um 75.515um
+box 6.53um -7.775um 7.81um -4.595um
+paint metal3
+box 9.27um -5.735um 10.27um -4.735um
+paint mimcap
+box 9.52um -5.485um 10.02um -4.985um
+paint mimcc
+box 9.37um -5.635um 10.17um -4.835um
+paint metal4
+box 9.27um -7.635um 10.27um -6.635um
+paint mimcap
+box 9.52um -7.385um 10.02um -6.885um
+paint mimcc
+box 9.37um -7.535um 10.17um -6.735um
+paint metal4
+box 9.13um -7.775um 10.41um -4.595um
+paint metal3
+box 11.87um -5.735um 12.87um -4.735um
+paint mimcap
+box 12.12um -5.485um 12.62um -4.985um
+paint mimcc
+box 11.97um -5.635um 12.77um -4.835um
+paint metal4
+box 11.87um -7.635um 12.87um -6.635um
+paint mimcap
+box 12.12um -7.385um 12.62um -6.885um
+paint mimcc
+box 11.97um -7.535um 12.77um -6.735um
+paint metal4
+box 11.73um -7.775um 13.01um -4.595um
+paint metal3
+box 14.47um -5.735um 15.47um -4.735um
+paint mimcap
+box 14.72um -5.485um 15.22um -4.985um
+paint mimcc
+box 14.57um -5.635um 15.37um -4.835um
+paint metal4
+box 14.47um -7.635um 15.47um -6.635um
+paint mimcap
+box 14.72um -7.385um 15.22um -6.885um
+paint mimcc
+box 14.57um -7.535um 15.37um -6.735um
+paint metal4
+box 14.33um -7.775um 15.61um -4.595um
+paint metal3
+box -1.03um -5.635um 15.37um -4.835um
+paint metal4
+box 6.67um -5.235um 7.67um 64.53um
+paint metal4
+box -0.93um -9.635um 15.27um -9.035um
+paint metal3
+box 1.67um -10.835um 12.67um -10.235um
+paint metal3
+box -0.93um -12.035um -0.33um -7.135um
+paint metal4
+box -0.88um -9.585um -0.38um -9.085um
+paint via3
+box 1.67um -12.035um 2.27um -7.135um
+paint metal4
+box 1.72um -10.785um 2.22um -10.285um
+paint via3
+box 4.27um -9.585um 4.87um -7.135um
+paint metal4
+box 4.32um -9.585um 4.82um -9.085um
+paint via3
+box 6.87um -12.035um 7.47um -7.135um
+paint metal4
+box 9.47um -9.585um 10.07um -7.135um
+paint metal4
+box 9.52um -9.585um 10.02um -9.085um
+paint via3
+box 12.07um -10.785um 12.67um -7.135um
+paint metal4
+box 12.12um -10.785um 12.62um -10.285um
+paint via3
+box 14.67um -9.585um 15.27um -7.135um
+paint metal4
+box 14.72um -9.585um 15.22um -9.085um
+paint via3
+box -3.285um -12.035um 17.625um 75.935um
 paint metal5
-box 6.93um -4.455um 7.33um -4.055um
+box 6.97um -4.235um 7.37um -3.835um
 label TOP c metal4
 port make 1
-box 3.915um 75.015um 4.515um 75.515um
+box 3.935um 75.435um 4.535um 75.935um
 label C1 c metal2
 port make 2
-box 9.745um 75.015um 10.345um 75.515um
+box 9.805um 75.435um 10.405um 75.935um
 label C2 c metal2
 port make 3
-box 5.13um -12.555um 5.73um -12.055um
+box 6.87um -12.035um 7.47um -11.535um
 label T0 c metal4
 port make 4
-box 6.98um -12.555um 7.28um -12.055um
-label T1 c metal2
+box 1.67um -12.035um 2.27um -11.535um
+label T1 c metal4
 port make 5
-box 3.58um -12.555um 3.88um -12.055um
-label T2 c metal2
+box -0.93um -12.035um -0.33um -11.535um
+label T2 c metal4
 port make 6
-box -3.265um 74.515um 17.525um 75.515um
+box -3.285um 74.935um 17.625um 75.935um
 label VSS c metal5
 port make 7
 

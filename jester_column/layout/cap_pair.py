@@ -13,7 +13,8 @@ CC_INSET = 0.5      # mimcc inside capm
 M4_INSET = 0.3      # met4 plate inside capm
 STRIP = 2.6         # depth of a dummy's tie strip into its capm
 TRUNK = 1.0         # width of the top-plate trunk
-TRIM_PITCH = 3.4
+TRIM_PITCH = 2.6    # a neighbour's middle-node plate then stays 1.46 um off the MIM
+PAIR_GAP = 0.9      # capm to capm inside a series pair, over its shared bottom plate
 ROWS, COLUMNS = 11, 3
 PORTS = ["TOP", "C1", "C2", "T0", "T1", "T2", "VSS"]
 
@@ -22,6 +23,15 @@ def roles(rows=ROWS):
     """Role of each slot of the centre column; the outer columns and end rows are dummies."""
     half = (rows - 2) // 2
     return ["D"] + ["C1"] * half + ["C2"] + ["C1"] * half + ["D"]
+
+
+def trim_order(bits):
+    """Bit of each series pair along the trim row: bit k has 2**k pairs, placed symmetrically."""
+    order = []
+    for place in range(1, 2 ** bits):
+        zeros = (place & -place).bit_length() - 1
+        order.append(bits - 1 - zeros)
+    return order
 
 
 def draw(sizing):
@@ -98,53 +108,54 @@ def draw(sizing):
     canvas.rect("metal2", bus_left[0], c1_rows[0] * pitch - CUT, bus_left[1], array_top)
     canvas.rect("metal2", bus_right[0], c2_row * pitch - CUT, bus_right[1], array_top)
 
-    # TRIM ROWS
-    row_a = -side / 2 - TAB - 1.4 - PLATE - trim / 2 - 0.2
-    row_b = row_a - TRIM_PITCH
-    bar_y = row_b - trim / 2 - TAB - 1.0
-    bottom = bar_y - 1.5
-
-    def trim_unit(cx, cy):
-        unit(cx, cy, trim, trim)
-        top_contact(cx - trim / 2, cy - trim / 2, cx + trim / 2, cy + trim / 2, 0.25, 0.1)
-
-    def trim_tab(cx, cy):
-        canvas.rect("metal3", cx - CUT / 2 - 0.05, cy - trim / 2 - TAB - 0.05, cx + CUT / 2 + 0.05, cy)
-        canvas.rect("via2", cx - CUT / 2, cy - trim / 2 - TAB, cx + CUT / 2, cy - trim / 2 - TAB + CUT)
-
-    row_a_x = [centre - TRIM_PITCH, centre, centre + TRIM_PITCH]
-    for cx in row_a_x:
-        trim_unit(cx, row_a)
-        trim_tab(cx, row_a)
-    canvas.rect("metal4", row_a_x[0] - 0.4, row_a - 0.4, row_a_x[-1] + 0.4, row_a + 0.4)
-    canvas.rect("metal4", centre - TRUNK / 2, row_a, centre + TRUNK / 2, (ROWS - 2) * pitch)
-
-    t0a, t0b = centre - TRIM_PITCH / 2, centre + TRIM_PITCH / 2
-    for cx in (t0a, t0b):
-        trim_unit(cx, row_b)
-    canvas.rect("metal3", t0a, row_b - trim / 2 - PLATE, t0b, row_b + trim / 2 + PLATE)
-    canvas.rect("metal4", t0b - 0.3, row_b, t0b + 0.3, row_a)
-    canvas.rect("metal4", t0a - 0.3, bottom, t0a + 0.3, row_b)
+    # TRIM ROW
+    # Each trim element is a vertical pair in series: the upper unit's top plate is TOP, the
+    # lower unit's is the bit, and both bottom plates share one met3 plate as the middle node.
+    upper = -side / 2 - TAB - 0.05 - 1.45 - trim / 2
+    lower = upper - trim - PAIR_GAP
+    order = trim_order(len(sizing["cap_pair"]["trim_bank"]))
+    xs = [centre + (index - (len(order) - 1) / 2) * TRIM_PITCH for index in range(len(order))]
+    half = trim / 2
+    for cx in xs:
+        for cy in (upper, lower):
+            canvas.rect("mimcap", cx - half, cy - half, cx + half, cy + half)
+            canvas.rect("mimcc", cx - half + 0.25, cy - half + 0.25, cx + half - 0.25, cy + half - 0.25)
+            canvas.rect("metal4", cx - half + 0.1, cy - half + 0.1, cx + half - 0.1, cy + half - 0.1)
+        canvas.rect("metal3", cx - half - PLATE, lower - half - PLATE, cx + half + PLATE, upper + half + PLATE)
+    canvas.rect("metal4", xs[0] - 0.4, upper - 0.4, xs[-1] + 0.4, upper + 0.4)
+    canvas.rect("metal4", centre - TRUNK / 2, upper, centre + TRUNK / 2, (ROWS - 2) * pitch)
 
     # TRIM WIRING
-    stub = 0.3
-    tab_y = row_a - trim / 2 - TAB
-    canvas.rect("metal2", centre - stub / 2, bottom, centre + stub / 2, tab_y + CUT)
-    for cx in (row_a_x[0], row_a_x[-1]):
-        canvas.rect("metal2", cx - stub / 2, bar_y - 0.25, cx + stub / 2, tab_y + CUT)
-        canvas.rect("via1", cx - 0.25, bar_y - 0.25, cx + 0.25, bar_y + 0.25)
-    canvas.rect("metal1", row_a_x[0] - 0.25, bar_y - 0.25, row_a_x[-1] + 0.25, bar_y + 0.25)
-    canvas.rect("metal2", row_a_x[0] - stub / 2, bottom, row_a_x[0] + stub / 2, bar_y)
+    # Bits leave the lower units on met4 and are joined by met3 bars kept 1.4 um off the MIM.
+    stub = 0.6
+    first_bar = lower - half - 1.4 - CUT / 2 - 0.05
+    bars = {}
+    for bit in sorted(set(order), reverse=True):
+        places = [x for x, b in zip(xs, order) if b == bit]
+        if len(places) > 1:
+            y = first_bar - len(bars) * 1.2
+            bars[bit] = y
+            canvas.rect("metal3", places[0] - CUT / 2 - 0.05, y - CUT / 2 - 0.05, places[-1] + CUT / 2 + 0.05,
+                        y + CUT / 2 + 0.05)
+    bottom = min(bars.values(), default=first_bar) - 1.5
+    ports = {}
+    for cx, bit in zip(xs, order):
+        port = bit not in ports
+        end = bottom if port or bit not in bars else bars[bit] - CUT / 2
+        canvas.rect("metal4", cx - stub / 2, end, cx + stub / 2, lower)
+        if bit in bars:
+            canvas.rect("via3", cx - CUT / 2, bars[bit] - CUT / 2, cx + CUT / 2, bars[bit] + CUT / 2)
+        if port:
+            ports[bit] = cx
 
     # SHIELD AND PORTS
     x0, y0, x1, y1 = canvas.bounds()
     canvas.rect("metal5", x0, bottom, x1, y1)
-    canvas.port("TOP", 1, "metal4", centre - 0.2, row_a + 1.0, centre + 0.2, row_a + 1.4)
+    canvas.port("TOP", 1, "metal4", centre - 0.2, upper + 1.0, centre + 0.2, upper + 1.4)
     canvas.port("C1", 2, "metal2", bus_left[0], array_top - 0.5, bus_left[1], array_top)
     canvas.port("C2", 3, "metal2", bus_right[0], array_top - 0.5, bus_right[1], array_top)
-    canvas.port("T0", 4, "metal4", t0a - 0.3, bottom, t0a + 0.3, bottom + 0.5)
-    canvas.port("T1", 5, "metal2", centre - stub / 2, bottom, centre + stub / 2, bottom + 0.5)
-    canvas.port("T2", 6, "metal2", row_a_x[0] - stub / 2, bottom, row_a_x[0] + stub / 2, bottom + 0.5)
+    for bit, cx in sorted(ports.items()):
+        canvas.port(f"T{bit}", 4 + bit, "metal4", cx - stub / 2, bottom, cx + stub / 2, bottom + 0.5)
     canvas.port("VSS", 7, "metal5", x0, y1 - 1.0, x1, y1)
     return canvas
 

@@ -40,16 +40,28 @@ def _round(value):
     return round(round(value / GRID) * GRID, 6)
 
 
+@dataclasses.dataclass(frozen=True)
+class Drawn:
+    """A MIM rectangle as the extracted layout weighs it."""
+    mim: object
+    edge: float     # F/um of capm edge, bottom plate to top plate
+    middle: float   # F, middle node of a series pair to everything else
+
+    def unit(self, width, length):
+        return self.mim.capacitance(width, length) + self.edge * 2 * (width + length)
+
+    def pair(self, side):
+        unit = self.unit(side, side)
+        return unit * unit / (2 * unit + self.middle)
+
+
 def trim_bank(trim_bits):
-    """Each bit as (number of unit rectangles, series). Bit 0 is a series pair, so half a unit."""
-    bits = [{"units": 2, "series": True, "steps": 1}]
-    for bit in range(1, trim_bits):
-        bits.append({"units": 2 ** (bit - 1), "series": False, "steps": 2 ** bit})
-    return bits
+    """Bit k is 2**k series pairs of trim units, so every bit carries the same middle-node loss."""
+    return [{"bit": bit, "pairs": 2 ** bit, "steps": 2 ** bit} for bit in range(trim_bits)]
 
 
-def step_ratio(mim, unit_side, trim_side):
-    return mim.capacitance(trim_side, trim_side) / 2 / mim.capacitance(unit_side, unit_side)
+def step_ratio(drawn, unit_side, trim_side):
+    return drawn.pair(trim_side) / drawn.unit(unit_side, unit_side)
 
 
 def unit_side_for_step(mims, trim_side, step_min, step_max, side_max):
@@ -79,6 +91,11 @@ def size_cap_pair(spec, mims):
     column = spec.column
     vref = spec.converter.vref
     trim = pair.trim_unit_side
+    if sorted(mims) != ["high", "low", "nom"]:
+        raise SizingError(f"MIM data needed at nom, high and low, got {', '.join(sorted(mims)) or 'none'}")
+    if not trim > 0:
+        raise SizingError(f"trim unit side {trim} um is not positive")
+    mims = {name: Drawn(mim, pair.edge_coupling, pair.pair_middle_capacitance) for name, mim in mims.items()}
     nominal = mims["nom"]
     hot = max(corner.temp for corner in spec.corners) + KELVIN
 
@@ -88,20 +105,20 @@ def size_cap_pair(spec, mims):
     step_low, step_high = min(steps.values()), max(steps.values())
 
     # OTHER CONSTRAINTS ON C0
-    c0_high = mims["high"].capacitance(side, side)
-    c0_low = mims["low"].capacitance(side, side)
-    c1_high = pair.c1_units * c0_high
+    c0_largest = max(mim.unit(side, side) for mim in mims.values())
+    c0_smallest = min(mim.unit(side, side) for mim in mims.values())
+    c1_high = pair.c1_units * c0_largest
     slew = (column.line_capacitance + c1_high) * vref / column.pixel_bias_current
-    total_low = (pair.c1_units + pair.c2_units) * c0_low
+    total_low = (pair.c1_units + pair.c2_units) * c0_smallest
     ktc = math.sqrt(BOLTZMANN * hot / total_low)
-    unit_sigma = nominal.sigma(side, side)
+    unit_sigma = nominal.mim.sigma(side, side)
     ratio_sigma = unit_sigma * math.sqrt(1 / pair.c2_units + 1 / pair.c1_units)
     constraints = [
         Constraint("trim step at the smallest corner", step_low, pair.trim_step_min, "min", "of C0"),
         Constraint("trim step at the largest corner", step_high, pair.trim_step_max, "max", "of C0"),
         Constraint("unit side", side, pair.unit_side_max, "max", "um"),
-        Constraint("sampling slew (1 pF + C1) x Vref / Ib at cap high", slew, column.sampling_window, "max", "s"),
-        Constraint("kT/C on the top plate at cap low, hottest corner", ktc, pair.ktc_noise_max, "max", "V rms"),
+        Constraint("sampling slew (1 pF + C1) x Vref / Ib at the largest C0", slew, column.sampling_window, "max", "s"),
+        Constraint("kT/C on the top plate at the smallest C0, hottest corner", ktc, pair.ktc_noise_max, "max", "V rms"),
         Constraint("sigma of 8 C2 / C1 before trim", ratio_sigma, pair.ratio_sigma_max, "max", ""),
     ]
     for constraint in constraints:
@@ -117,16 +134,16 @@ def size_cap_pair(spec, mims):
         raise SizingError(f"largest step {step_high:.2%} leaves no room for a spare step within "
                           f"a reach of {reach:.1%}")
     deficit = (step_high + reach) / 2
-    target = (1 - deficit) * nominal.capacitance(side, side)
-    c2_length = _round(brentq(lambda length: nominal.capacitance(side, length) - target, trim, side))
+    target = (1 - deficit) * nominal.unit(side, side)
+    c2_length = _round(brentq(lambda length: nominal.unit(side, length) - target, trim, side))
 
     bank = trim_bank(pair.trim_bits)
     codes = 2 ** pair.trim_bits - 1
     corners = {}
     for name, mim in mims.items():
-        c0 = mim.capacitance(side, side)
-        fixed = mim.capacitance(side, c2_length)
-        step = mim.capacitance(trim, trim) / 2
+        c0 = mim.unit(side, side)
+        fixed = mim.unit(side, c2_length)
+        step = mim.pair(trim)
         below = (c0 - fixed) / c0
         position = (c0 - fixed) / step
         corners[name] = {
@@ -140,10 +157,11 @@ def size_cap_pair(spec, mims):
         if below > reach:
             raise SizingError(f"cap {name}: reach below nominal {below:.2%} over {reach:.1%}")
 
-    step_bound = "trim step of a series pair of own 1 x 1 um units centred in 2 to 3 % of C0 over the cap corners"
+    step_bound = ("trim step of a series pair of own 1 x 1 um units, with the edge coupling and middle-node "
+                  "loss of the drawn pair, centred in 2 to 3 % of C0 over the cap corners")
     sizes = {
         "unit_side_um": Size(side, "um", step_bound),
-        "c0_fF": Size(nominal.capacitance(side, side) * 1e15, "fF", step_bound),
+        "c0_fF": Size(nominal.mim.capacitance(side, side) * 1e15, "fF", step_bound),
         "c1_units": Size(pair.c1_units, "units", "C1 = 8 C0, the converter's weight"),
         "c2_fixed_width_um": Size(side, "um", "same width as the unit, so edges match"),
         "c2_fixed_length_um": Size(c2_length, "um",
