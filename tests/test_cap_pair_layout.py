@@ -1,4 +1,3 @@
-import json
 from pathlib import Path
 
 import pytest
@@ -7,19 +6,8 @@ from jester_column.layout import cap_pair
 from jester_column.layout.magic import Canvas
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZING = ROOT / "design" / "sizing.json"
 TCL = ROOT / "layout" / "cap_pair.tcl"
 NM = 0.001
-
-
-@pytest.fixture(scope="module")
-def sizing():
-    return json.loads(SIZING.read_text())
-
-
-@pytest.fixture(scope="module")
-def sizes(sizing):
-    return {name: entry["value"] for name, entry in sizing["cap_pair"]["sizes"].items()}
 
 
 @pytest.fixture(scope="module")

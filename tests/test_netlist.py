@@ -1,4 +1,3 @@
-import json
 import re
 from pathlib import Path
 
@@ -8,19 +7,8 @@ from jester_column import netlist
 from jester_column.layout import cap_pair
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZING = ROOT / "design" / "sizing.json"
 SPICE = ROOT / "cells" / "cap_pair.spice"
 TOP_PLATES = {"TOP", "T0", "T1", "T2", "VSS"}
-
-
-@pytest.fixture(scope="module")
-def sizing():
-    return json.loads(SIZING.read_text())
-
-
-@pytest.fixture(scope="module")
-def sizes(sizing):
-    return {name: entry["value"] for name, entry in sizing["cap_pair"]["sizes"].items()}
 
 
 @pytest.fixture(scope="module")
