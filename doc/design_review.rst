@@ -126,8 +126,8 @@ Second review (issue 6)
 -----------------------
 
 Issue 6 was a second reading of the plan, and nothing was simulated for it. It raised two cases,
-numbered 6.1 and 6.2 here. We worked each one through the plan by hand, and the arithmetic is given
-in the table. Both cases hold, so each affected part carries a rule. Neither part is built yet.
+numbered 6.1 and 6.2 here. Each was carried through the plan's own figures as arithmetic, which the
+table gives; no part of it was simulated. Both cases hold, so each affected part carries a rule. Neither part is built yet.
 
 .. list-table::
    :header-rows: 1
