@@ -75,12 +75,14 @@ def figures(c1, c2, c1_units=8):
 
 def fit(c1_ff, c2_ff, sizing, mim):
     """Edge coupling (F/um) and middle-node capacitance (F) of the drawn pair, from one run's weights."""
+    from .sizing.capacitors import Drawn  # scipy only for the fit, not for the bench
+
     sizes = sizing["cap_pair"]["sizes"]
     side = sizes["unit_side_um"]["value"]
     trim = sizes["trim_unit_side_um"]["value"]
     units = sizes["c1_units"]["value"]
     edge = (c1_ff * 1e-15 - units * mim.capacitance(side, side)) / (units * 4 * side)
-    unit = mim.capacitance(trim, trim) + edge * 4 * trim
+    unit = Drawn(mim, edge, 0.0).unit(trim, trim)
     pair = (c2_ff[1] - c2_ff[0]) * 1e-15
     if pair <= 0:
         raise WeightsError("bit 0 adds no capacitance")

@@ -119,8 +119,7 @@ def draw(sizing):
     for cx in xs:
         for cy in (upper, lower):
             canvas.rect("mimcap", cx - half, cy - half, cx + half, cy + half)
-            canvas.rect("mimcc", cx - half + 0.25, cy - half + 0.25, cx + half - 0.25, cy + half - 0.25)
-            canvas.rect("metal4", cx - half + 0.1, cy - half + 0.1, cx + half - 0.1, cy + half - 0.1)
+            top_contact(cx - half, cy - half, cx + half, cy + half, 0.25, 0.1)
         canvas.rect("metal3", cx - half - PLATE, lower - half - PLATE, cx + half + PLATE, upper + half + PLATE)
     canvas.rect("metal4", xs[0] - 0.4, upper - 0.4, xs[-1] + 0.4, upper + 0.4)
     canvas.rect("metal4", centre - TRUNK / 2, upper, centre + TRUNK / 2, (ROWS - 2) * pitch)
