@@ -2,10 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import derive, netlist, sizing, spec
+from . import derive, sizing, spec
+from .cells import CELLS
 from .devices import DeviceError
-from .layout import cap_pair
-from .sizing.capacitors import SizingError
+from .sizing.cap_pair import SizingError
 
 
 def build(arguments):
@@ -21,10 +21,16 @@ def build(arguments):
     derive.write(derivation)
     sizing_path = sizing.write(result, out / "design/sizing.json")
     written = [derivation, sizing_path]
-    written.append(netlist.write(sizing_path, out / "cells/cap_pair.spice"))
-    written.append(cap_pair.write(sizing_path, out / "layout/cap_pair.tcl"))
+    for cell in CELLS:
+        written.append(cell.schematic.write(sizing_path, out / f"cells/{cell.name}.spice"))
+        written.append(cell.layout.write(sizing_path, out / f"layout/{cell.name}.tcl"))
     for path in written:
         print(f"wrote {path}")
+    return 0
+
+
+def cells(arguments):
+    print(" ".join(cell.name for cell in CELLS))
     return 0
 
 
@@ -37,6 +43,8 @@ def main(argv=None):
     command.add_argument("--kit", default="sky130A")
     command.add_argument("--out", default=".", help="folder that receives doc/, design/, cells/ and layout/")
     command.set_defaults(run=build)
+    command = commands.add_parser("cells", help="print the names of the cells the tool draws")
+    command.set_defaults(run=cells)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from jester_column import devices, sizing, spec
-from jester_column.sizing import capacitors
-from jester_column.sizing.capacitors import Drawn, SizingError, size_cap_pair, step_ratio, unit_side_for_step
+from jester_column.sizing import cap_pair as capacitors
+from jester_column.sizing.cap_pair import Drawn, SizingError, size_cap_pair, step_ratio, unit_side_for_step
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "column_sar.limits.toml"

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from jester_column.devices import Mim
-from jester_column.weights import WeightsError, figures, fit, read_log
+from jester_column.benches.weights import WeightsError, figures, fit, read_log
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -169,7 +169,7 @@ def command(folder=None):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "jester_column.weights"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", "jester_column.benches.weights"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -246,7 +246,7 @@ def test_fit_refuses_a_bit_that_adds_nothing():
 def test_fit_command_refuses_a_garbled_log(tmp_path):
     run_log = tmp_path / "run.log"
     run_log.write_text("c1_ff = 4.16e+02\nc2_code0_ff = garbled\n")
-    result = subprocess.run([sys.executable, "-m", "jester_column.weights", "--fit", str(run_log),
+    result = subprocess.run([sys.executable, "-m", "jester_column.benches.weights", "--fit", str(run_log),
                              "--sizing", str(ROOT / "design" / "sizing.json")],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
@@ -254,7 +254,7 @@ def test_fit_command_refuses_a_garbled_log(tmp_path):
 
 
 def test_fit_command_refuses_a_missing_log(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "jester_column.weights", "--fit", str(tmp_path / "none.log")],
+    result = subprocess.run([sys.executable, "-m", "jester_column.benches.weights", "--fit", str(tmp_path / "none.log")],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
     assert "none.log" in result.stderr

@@ -1,15 +1,13 @@
 import json
 from pathlib import Path
 
-from .. import devices
-from . import capacitors
+from ..cells import CELLS
 
 GENERATED = "jester_column/sizing (jester-column build) from the specification and the kit's model files; do not edit"
 
 
 def size(spec, kit="sky130A"):
-    mims = {corner: devices.mim(kit=kit, corner=corner) for corner in ("nom", "high", "low")}
-    return {"cap_pair": capacitors.as_json(capacitors.size_cap_pair(spec, mims))}
+    return {cell.name: cell.sizing.size(spec, kit=kit) for cell in CELLS}
 
 
 def write(result, out="design/sizing.json"):

@@ -3,6 +3,8 @@ import math
 
 from scipy.optimize import brentq
 
+from .. import devices
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 GRID = 0.01  # um; a centred rectangle then lands on Magic's 5 nm grid
@@ -185,3 +187,8 @@ def as_json(result):
         "constraints": [dict(dataclasses.asdict(c), met=c.met, margin=c.margin) for c in result["constraints"]],
         "corners": result["corners"],
     }
+
+
+def size(spec, kit="sky130A"):
+    mims = {corner: devices.mim(kit=kit, corner=corner) for corner in ("nom", "high", "low")}
+    return as_json(size_cap_pair(spec, mims))

@@ -75,7 +75,7 @@ def figures(c1, c2, c1_units=8):
 
 def fit(c1_ff, c2_ff, sizing, mim):
     """Edge coupling (F/um) and middle-node capacitance (F) of the drawn pair, from one run's weights."""
-    from .sizing.capacitors import Drawn  # scipy only for the fit, not for the bench
+    from ..sizing.cap_pair import Drawn  # scipy only for the fit, not for the bench
 
     sizes = sizing["cap_pair"]["sizes"]
     side = sizes["unit_side_um"]["value"]
@@ -90,9 +90,9 @@ def fit(c1_ff, c2_ff, sizing, mim):
 
 
 def fit_command(argv):
-    from . import devices
+    from .. import devices
 
-    parser = argparse.ArgumentParser(prog="python3 -m jester_column.weights --fit")
+    parser = argparse.ArgumentParser(prog="python3 -m jester_column.benches.weights --fit")
     parser.add_argument("--fit", required=True, metavar="RUN_LOG", help="run.log of the weights bench at tt")
     parser.add_argument("--sizing", default="design/sizing.json")
     arguments = parser.parse_args(argv)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from jester_column import netlist
+from jester_column.schematic import cap_pair as schematic
 from jester_column.layout import cap_pair
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,7 +38,7 @@ def of_role(instances, pattern):
 # COMMITTED VIEW
 
 def test_committed_netlist_is_current(sizing, text):
-    assert text == netlist.cap_pair(sizing)
+    assert text == schematic.netlist(sizing)
 
 
 def test_generated_line_and_subcircuit(text):
@@ -53,7 +53,7 @@ def test_no_multiplier(text):
 
 
 def test_every_instance_is_the_kit_mim(instances):
-    assert {item[2] for item in instances.values()} == {netlist.MIM}
+    assert {item[2] for item in instances.values()} == {schematic.MIM}
     for name, item in instances.items():
         assert set(item[3]) == {"w", "l"}, name
 

@@ -1,0 +1,29 @@
+import dataclasses
+import importlib
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+
+    def stage(self, stage):
+        return importlib.import_module(f"jester_column.{stage}.{self.name}")
+
+    @property
+    def sizing(self):
+        return self.stage("sizing")
+
+    @property
+    def schematic(self):
+        return self.stage("schematic")
+
+    @property
+    def layout(self):
+        return self.stage("layout")
+
+
+CELLS = (Cell("cap_pair"),)
+
+
+def names():
+    return [cell.name for cell in CELLS]

@@ -9,7 +9,7 @@ over corners and mismatch, and every offset is a range that trim must cover.
 ## Set-up
 
 ```
-make          # installs the Python packages, sizes spec/column_sar.inputs.toml and writes every view
+make          # installs the Python packages in build/venv, sizes spec/column_sar.inputs.toml and writes every view to build/
 make test     # runs the tests, then the sign-off
 ```
 
@@ -30,6 +30,7 @@ Every other cell of the slice is still on the pending list.
 
 | target | does |
 |---|---|
+| `install` | makes the venv `build/venv` and installs the project in it (the system Python is externally managed) |
 | `views` | sizes the specification and writes every generated view to `build/views/`, then runs Magic for `build/gds/` and `build/mag/` |
 | `update-views` | copies `build/views/` over the committed `doc/derivation.md`, `design/`, `cells/` and `layout/` |
 | `check-layout` | the dummy-ring check of `cap_pair` on its GDS |
@@ -37,16 +38,16 @@ Every other cell of the slice is still on the pending list.
 | `signoff` | the sign-off alone |
 
 The sign-off's rebuilt check holds the committed views equal to the ones `make views` writes.
-After a change to the tool, run `make` and commit the views it updates.
+After a change to the tool, run `make update-views` and commit the views it updates.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | `spec/` | the design inputs; the limits are in `signoff/column_sar.limits.toml`, a locked copy |
-| `jester_column/` | the tool: specification reader, derivation, device data, sizing, netlists, layout generators, layout check |
+| `jester_column/` | the tool: `spec.py`, `derive.py`, `devices.py`, the list of cells `cells.py`, one module a cell in each of `sizing/`, `schematic/` and `layout/`, bench post-processors in `benches/`, the layout check in `checks/` |
 | `design/` | `sizing.json`, every size with the constraint that bound it (generated) |
 | `cells/`, `layout/` | schematic netlists and Magic Tcl (generated) |
-| `benches/` | ngspice decks of the sign-off benches |
+| `benches/` | ngspice decks of the sign-off benches; their post-processors are in `jester_column/benches/` |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` planted faults |
 | `doc/` | `derivation.md` (generated), `design_review.rst` |
