@@ -8,22 +8,45 @@ from .devices import DeviceError
 from .sizing.cap_pair import SizingError
 
 
-def build(arguments):
-    try:
-        specification = spec.load(arguments.limits, arguments.inputs)
-        result = sizing.size(specification, kit=arguments.kit)
-    except (spec.SpecError, DeviceError, SizingError) as error:
-        print(f"jester-column: {error}", file=sys.stderr)
-        return 1
+# DERIVATION
 
-    out = Path(arguments.out)
-    derivation = out / "doc/derivation.md"
-    derive.write(derivation)
+DERIVATION_INPUTS = {"bits": "converter", "ladder_bits": "converter", "c1_units": "cap_pair", "c2_units": "cap_pair"}
+
+
+def write_derivation(specification, path):
+    parameters = {name: getattr(getattr(specification, table), name) for name, table in DERIVATION_INPUTS.items()}
+    try:
+        return derive.write(path, **parameters)
+    except derive.DerivationError as error:
+        table = DERIVATION_INPUTS.get(error.key)
+        key = f"{table}." if table else ""
+        raise spec.SpecError(f"{specification.inputs_path}: {key}{error}") from None
+
+
+# BUILD
+
+def write_views(specification, result, out):
+    derivation = write_derivation(specification, out / "doc/derivation.md")
     sizing_path = sizing.write(result, out / "design/sizing.json")
     written = [derivation, sizing_path]
     for cell in CELLS:
         written.append(cell.schematic.write(sizing_path, out / f"cells/{cell.name}.spice"))
         written.append(cell.layout.write(sizing_path, out / f"layout/{cell.name}.tcl"))
+    return written
+
+
+def build(arguments):
+    # A generator refuses an input it cannot draw with a ValueError or KeyError, and a full
+    # disk or a file in place of a folder gives an OSError. Each ends the build in one line.
+    try:
+        specification = spec.load(arguments.limits, arguments.inputs)
+        result = sizing.size(specification, kit=arguments.kit)
+        written = write_views(specification, result, Path(arguments.out))
+    except (spec.SpecError, DeviceError, SizingError, ValueError, KeyError, OSError) as error:
+        message = f"no key {error}" if isinstance(error, KeyError) else str(error)
+        print(f"jester-column: {message}".replace("\n", " "), file=sys.stderr)
+        return 1
+
     for path in written:
         print(f"wrote {path}")
     return 0

@@ -16,26 +16,34 @@ V_ref = Symbol("V_ref", positive=True)
 C_0 = Symbol("C_0", positive=True)
 C_p = Symbol("C_p", nonnegative=True)  # top plate to ground
 
+BITS_MAX = 16  # every code's threshold is solved, and 20 bits already take minutes
+
 
 class DerivationError(ValueError):
-    pass
+    """key names the parameter at fault, so that a caller can point at the input it came from."""
+
+    def __init__(self, message, key=None):
+        super().__init__(f"{key}: {message}" if key else message)
+        self.key = key
 
 
 def _check_whole(**values):
     for name, value in values.items():
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise DerivationError(f"{name} = {value!r}: expected a whole number of at least 1")
+            raise DerivationError(f"{value!r} is not a whole number of at least 1", name)
 
 
 def _check(bits, ladder_bits, c1_units, c2_units):
     _check_whole(bits=bits, ladder_bits=ladder_bits, c1_units=c1_units, c2_units=c2_units)
     if bits < ladder_bits:
-        raise DerivationError(f"bits = {bits} is below ladder_bits = {ladder_bits}")
+        raise DerivationError(f"{bits} is below ladder_bits = {ladder_bits}", "bits")
+    if bits > BITS_MAX:
+        raise DerivationError(f"{bits} is over the {BITS_MAX} bits the derivation solves", "bits")
 
     # V_L is a tap of the same ladder, so the LSB code must fit on it.
     if bits - ladder_bits > ladder_bits:
-        raise DerivationError(f"{bits - ladder_bits} LSB bits need more taps than a "
-                              f"{ladder_bits}-bit ladder has")
+        raise DerivationError(f"{bits} bits leave {bits - ladder_bits} LSB bits, more taps than a "
+                              f"{ladder_bits}-bit ladder has", "bits")
 
 
 # CHARGE BALANCE
@@ -103,10 +111,10 @@ def v5_fraction(bits=10, ladder_bits=7, c1_units=8, c2_units=1):
         raise DerivationError(
             f"no V5 puts every threshold at n V_ref/{2**bits} for "
             f"{_case(bits, ladder_bits, c1_units, c2_units)}: "
-            f"one LSB code step moves V_in by {step}, not V_ref/{2**bits}")
+            f"one LSB code step moves V_in by {step}, not V_ref/{2**bits}", "c1_units")
     if len(solutions) != 1 or V_5 not in solutions[0]:
         raise DerivationError(f"V5 is not fixed by the code thresholds for "
-                              f"{_case(bits, ladder_bits, c1_units, c2_units)}")
+                              f"{_case(bits, ladder_bits, c1_units, c2_units)}", "c1_units")
     fraction = sympy.simplify(solutions[0][V_5] / V_ref)
     if not fraction.is_Rational:
         raise DerivationError(f"V5 / V_ref = {fraction} is not a number")
@@ -119,7 +127,7 @@ def v5_tap(bits=10, ladder_bits=7, c1_units=8, c2_units=1):
     index = solve(Eq(tap(k, ladder_bits), fraction * V_ref), k)[0]
     if not index.is_Integer or not 0 <= index < 2**ladder_bits:
         raise DerivationError(f"V5 = {fraction} V_ref is not a tap of the {ladder_bits}-bit ladder "
-                              f"(it falls at k = {index})")
+                              f"(it falls at k = {index})", "c1_units")
     return int(index)
 
 
@@ -159,10 +167,11 @@ def _consistent(bits, ladder_bits, c1_units, c2_units):
 
 
 def render(bits=10, ladder_bits=7, c1_units=8, c2_units=1):
+    _check(bits, ladder_bits, c1_units, c2_units)
     lsb_bits = bits - ladder_bits
     if lsb_bits < 1:
         raise DerivationError(f"the note describes a V_L tree, which {bits} bits "
-                              f"on a {ladder_bits}-bit ladder lack")
+                              f"on a {ladder_bits}-bit ladder lack", "bits")
     relation = transfer(c1_units, c2_units)
     fraction = v5_fraction(bits, ladder_bits, c1_units, c2_units)
     index = v5_tap(bits, ladder_bits, c1_units, c2_units)
@@ -249,10 +258,12 @@ def render(bits=10, ladder_bits=7, c1_units=8, c2_units=1):
     return "\n".join(lines)
 
 
-def write(path):
+def write(path, bits=10, ladder_bits=7, c1_units=8, c2_units=1):
+    text = render(bits, ladder_bits, c1_units, c2_units)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render())
+    path.write_text(text)
+    return path
 
 
 if __name__ == "__main__":

@@ -11,16 +11,53 @@ class SpecError(Exception):
     pass
 
 
+# RANGES OF THE INPUTS
+
+@dataclasses.dataclass(frozen=True)
+class Range:
+    above: float | None = None        # exclusive
+    least: int | None = None          # inclusive
+    below: float | str | None = None  # exclusive, or the name of another key of the table
+
+    def check(self, value, table, key):
+        if self.above is not None and not value > self.above:
+            raise SpecError(f"{key}: {value!r} is not above {self.above}")
+        if self.least is not None and not value >= self.least:
+            raise SpecError(f"{key}: {value!r} is below {self.least}")
+        if isinstance(self.below, str):
+            other = table[self.below]
+            if not value < other:
+                raise SpecError(f"{key}: {value!r} is not below {self.below} = {other!r}")
+        elif self.below is not None and not value < self.below:
+            raise SpecError(f"{key}: {value!r} is not below {self.below}")
+
+
+def _within(above=None, least=None, below=None):
+    return dataclasses.field(metadata={"range": Range(above, least, below)})
+
+
+def _positive():
+    return _within(above=0)
+
+
+def _count(below=None):
+    return _within(least=1, below=below)
+
+
+def _fraction(below=1):
+    return _within(above=0, below=below)
+
+
 @dataclasses.dataclass(frozen=True)
 class Converter:
-    bits: int
-    ladder_bits: int
-    vref: float
-    vdd: float
-    vddl: float
-    conversion_rate: float
-    clocks_per_conversion: int
-    sample_clocks: int
+    bits: int = _count()
+    ladder_bits: int = _count(below="bits")
+    vref: float = _positive()
+    vdd: float = _positive()
+    vddl: float = _positive()
+    conversion_rate: float = _positive()
+    clocks_per_conversion: int = _count()
+    sample_clocks: int = _count(below="clocks_per_conversion")
 
     @property
     def lsb(self):
@@ -33,28 +70,28 @@ class Converter:
 
 @dataclasses.dataclass(frozen=True)
 class Column:
-    line_capacitance: float
-    pixel_bias_current: float
-    sampling_window: float
-    slices_per_bank: int
-    columns_per_sensor: int
-    mismatch_samples: int
+    line_capacitance: float = _positive()
+    pixel_bias_current: float = _positive()
+    sampling_window: float = _positive()
+    slices_per_bank: int = _count()
+    columns_per_sensor: int = _count()
+    mismatch_samples: int = _count()
 
 
 @dataclasses.dataclass(frozen=True)
 class CapPair:
-    c1_units: int
-    c2_units: int
-    trim_bits: int
-    trim_step_min: float
-    trim_step_max: float
-    trim_reach_below_max: float
-    trim_unit_side: float
-    unit_side_max: float
-    ktc_noise_max: float
-    ratio_sigma_max: float
-    edge_coupling: float
-    pair_middle_capacitance: float
+    c1_units: int = _count()
+    c2_units: int = _count()
+    trim_bits: int = _count()
+    trim_step_min: float = _fraction(below="trim_step_max")
+    trim_step_max: float = _fraction()
+    trim_reach_below_max: float = _fraction()
+    trim_unit_side: float = _positive()
+    unit_side_max: float = _positive()
+    ktc_noise_max: float = _positive()
+    ratio_sigma_max: float = _fraction()
+    edge_coupling: float = _positive()
+    pair_middle_capacitance: float = _positive()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -200,6 +237,11 @@ def _build(cls, table, where):
                 raise SpecError(f"{key}: expected a list or a table")
         else:
             raise SpecError(f"{key}: no reader for {kind}")
+
+    # Ranges go after every value is read, since a bound may name another key.
+    for name, field in fields.items():
+        if "range" in field.metadata:
+            field.metadata["range"].check(values[name], values, f"{where}.{name}")
     return cls(**values)
 
 

@@ -138,3 +138,55 @@ def test_bad_parameters(name, value):
 def test_render_needs_lsb_code():
     with pytest.raises(DerivationError, match="V_L tree"):
         derive.render(bits=7, ladder_bits=7, c1_units=8)
+
+
+# DOCUMENT FOR OTHER INPUTS
+
+def weight_rows(text):
+    return [line for line in text.splitlines() if line.startswith("| D")]
+
+
+@pytest.mark.parametrize("bits, c1_units, v5, tap", [(9, 4, r"\frac{5 V_{ref}}{256}", 2),
+                                                      (11, 16, r"\frac{17 V_{ref}}{256}", 8)])
+def test_render_follows_bits(bits, c1_units, v5, tap):
+    text = derive.render(bits=bits, ladder_bits=7, c1_units=c1_units)
+    lsb_bits = bits - 7
+    assert text != derive.render()
+    assert f"$$\nV_{{5}} = {v5}\n$$" in text
+    assert f"which is tap {tap} of the ladder" in text
+    assert f"chosen by the 7 MSBs (D{bits - 1} to D{lsb_bits})" in text
+    assert weight_rows(text) == [f"| D{i} | {'V_M' if i >= lsb_bits else 'V_L'} | 1/{2**(bits - i)} | {2**i} |"
+                                 for i in reversed(range(bits))]
+    assert f"The weights add up to {2**bits - 1}/{2**bits} V_ref" in text
+
+
+def test_write_follows_its_inputs(tmp_path):
+    path = derive.write(tmp_path / "derivation.md", bits=9, ladder_bits=7, c1_units=4)
+    assert path.read_text() == derive.render(bits=9, ladder_bits=7, c1_units=4)
+
+
+def test_write_default_is_the_committed_document(tmp_path):
+    path = derive.write(tmp_path / "derivation.md")
+    assert path.read_bytes() == (ROOT / "doc" / "derivation.md").read_bytes()
+
+
+@pytest.mark.parametrize("parameters, key, says", [
+    ({"bits": 12}, "c1_units", "no V5 puts every threshold at n V_ref/4096"),
+    ({"bits": 9}, "c1_units", "no V5 puts every threshold at n V_ref/512"),
+    ({"c1_units": 7}, "c1_units", "no V5"),
+    ({"bits": 7}, "bits", "V_L tree"),
+    ({"bits": 6}, "bits", "6 is below ladder_bits = 7"),
+    ({"bits": 15, "c1_units": 256}, "bits", "15 bits leave 8 LSB bits, more taps than a 7-bit ladder has"),
+    ({"bits": 17, "ladder_bits": 9, "c1_units": 256}, "bits", "17 is over the 16 bits the derivation solves"),
+    ({"c2_units": 0}, "c2_units", "0 is not a whole number of at least 1"),
+])
+def test_render_refuses_naming_the_key(parameters, key, says):
+    with pytest.raises(DerivationError) as caught:
+        derive.render(**parameters)
+    assert caught.value.key == key
+    assert str(caught.value).startswith(f"{key}: ")
+    assert says in str(caught.value)
+
+
+def test_sixteen_bits_are_solved():
+    assert derive.v5_tap(bits=16, ladder_bits=8, c1_units=256) == 128

@@ -13,23 +13,37 @@ from jester_column.devices import CAP_SECTIONS, MIM_CELL, DeviceError, kit_root,
 FREQUENCY = 1e6
 MISMATCH_UNITS = 400
 
+# Capacitances are compared in fF. The absolute floor of 1e-12 in approx passes
+# any two values given in F.
+FF = 1e15
+
 
 # HAND CALCULATION
 def test_nominal_unit_matches_hand_calculation():
     # parameters_cap_nom.spice: sw_cap_mim_ca = 2e-15 F/um^2, sw_cap_mim_dw = 1.5e-07 m
-    expected = 2e-15 * (1 + 0.15) ** 2
-    assert mim().capacitance(1, 1) == pytest.approx(expected, rel=5e-3)
+    expected = 2 * (1 + 0.15) ** 2
+    assert mim().capacitance(1, 1) * FF == pytest.approx(expected, rel=5e-3)
 
 
 @pytest.mark.parametrize(
     "corner, expected",
     [
-        ("high", (2e-15 + 2.3e-16) * (1 + 0.15 + 0.095) ** 2),
-        ("low", (2e-15 - 2.2e-16) * (1 + 0.15 - 0.095) ** 2),
+        ("high", (2 + 0.23) * (1 + 0.15 + 0.095) ** 2),
+        ("low", (2 - 0.22) * (1 + 0.15 - 0.095) ** 2),
     ],
 )
 def test_corner_unit_matches_hand_calculation(corner, expected):
-    assert mim(corner=corner).capacitance(1, 1) == pytest.approx(expected, rel=5e-3)
+    assert mim(corner=corner).capacitance(1, 1) * FF == pytest.approx(expected, rel=5e-3)
+
+
+def test_parallel_units_match_hand_calculation():
+    # three 2 x 3 um units: 3 x 2 fF/um^2 x 2.15 x 3.15 um^2
+    assert mim().capacitance(2, 3, mult=3) * FF == pytest.approx(3 * 2 * 2.15 * 3.15, rel=5e-3)
+
+
+def test_series_pair_matches_hand_calculation():
+    # two 1 x 1 um units in series: half of 2 fF/um^2 x 1.15^2 um^2
+    assert mim().series_pair(1, 1) * FF == pytest.approx(2 * 1.15 ** 2 / 2, rel=5e-3)
 
 
 def test_sigma_matches_hand_calculation():
@@ -48,10 +62,10 @@ def test_model_has_no_perimeter_term():
 
 def test_units_in_parallel_and_series():
     device = mim()
-    unit = device.capacitance(2, 3)
-    assert device.capacitance(2, 3, mult=3) == pytest.approx(3 * unit)
-    assert device.series_pair(2, 3) == pytest.approx(unit / 2)
-    assert device.capacitance(2, 3) == pytest.approx(device.capacitance(3, 2))
+    unit = device.capacitance(2, 3) * FF
+    assert device.capacitance(2, 3, mult=3) * FF == pytest.approx(3 * unit)
+    assert device.series_pair(2, 3) * FF == pytest.approx(unit / 2)
+    assert device.capacitance(3, 2) * FF == pytest.approx(unit)
 
 
 def test_corners_in_order():
@@ -254,11 +268,11 @@ def test_ngspice_matches_model(tmp_path, corner):
     simulated = run_ngspice(tmp_path, CAP_SECTIONS[corner], instances)
 
     for (w, l), value in zip(SIZES, simulated):
-        assert value == pytest.approx(device.capacitance(w, l), rel=1e-2), (corner, w, l)
-    assert simulated[3] == pytest.approx(device.capacitance(1, 1, mult=2), rel=1e-2)
+        assert value * FF == pytest.approx(device.capacitance(w, l) * FF, rel=1e-2), (corner, w, l)
+    assert simulated[3] * FF == pytest.approx(device.capacitance(1, 1, mult=2) * FF, rel=1e-2)
 
     # mult alone leaves the kit capacitance at one unit
-    assert simulated[4] == pytest.approx(device.capacitance(1, 1), rel=1e-2)
+    assert simulated[4] * FF == pytest.approx(device.capacitance(1, 1) * FF, rel=1e-2)
 
 
 def test_ngspice_mismatch_matches_sigma(tmp_path):
@@ -267,7 +281,7 @@ def test_ngspice_mismatch_matches_sigma(tmp_path):
     simulated = run_ngspice(tmp_path, "tt_mm", instances, options=".option seed=11")
 
     mean = statistics.fmean(simulated)
-    assert mean == pytest.approx(device.capacitance(1, 1), rel=1e-2)
+    assert mean * FF == pytest.approx(device.capacitance(1, 1) * FF, rel=1e-2)
 
     # The estimate of a standard deviation from 400 draws has a relative error
     # of about 3.5 %, so a 12 % band is over three of those wide.

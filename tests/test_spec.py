@@ -1,3 +1,5 @@
+import dataclasses
+import re
 from pathlib import Path
 
 import pytest
@@ -165,3 +167,100 @@ def test_missing_corner_parameter():
     assert corner.param("vref") == 2.5
     with pytest.raises(spec.SpecError, match=r"corner tt_cold: params.vbias: missing"):
         corner.param("vbias")
+
+
+
+# RANGES OF THE INPUTS
+
+def with_input(tmp_path, key, value):
+    """The committed inputs with one key's value replaced."""
+    text, count = re.subn(rf"(?m)^{key} = \S+", f"{key} = {value}", INPUTS.read_text())
+    assert count == 1, key
+    path = tmp_path / "column_sar.inputs.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("key, value, says", [
+    ("bits", "0", "converter.bits: 0 is below 1"),
+    ("ladder_bits", "0", "converter.ladder_bits: 0 is below 1"),
+    ("ladder_bits", "10", "converter.ladder_bits: 10 is not below bits = 10"),
+    ("bits", "7", "converter.ladder_bits: 7 is not below bits = 7"),
+    ("vref", "0", "converter.vref: 0.0 is not above 0"),
+    ("vref", "-2.5", "converter.vref: -2.5 is not above 0"),
+    ("vdd", "0", "converter.vdd: 0.0 is not above 0"),
+    ("vddl", "-1e-300", "converter.vddl: -1e-300 is not above 0"),
+    ("conversion_rate", "0", "converter.conversion_rate: 0.0 is not above 0"),
+    ("clocks_per_conversion", "0", "converter.clocks_per_conversion: 0 is below 1"),
+    ("clocks_per_conversion", "4", "converter.sample_clocks: 4 is not below clocks_per_conversion = 4"),
+    ("sample_clocks", "0", "converter.sample_clocks: 0 is below 1"),
+    ("sample_clocks", "16", "converter.sample_clocks: 16 is not below clocks_per_conversion = 16"),
+    ("line_capacitance", "-1e-12", "column.line_capacitance: -1e-12 is not above 0"),
+    ("line_capacitance", "0", "column.line_capacitance: 0.0 is not above 0"),
+    ("pixel_bias_current", "0", "column.pixel_bias_current: 0.0 is not above 0"),
+    ("sampling_window", "0", "column.sampling_window: 0.0 is not above 0"),
+    ("slices_per_bank", "0", "column.slices_per_bank: 0 is below 1"),
+    ("columns_per_sensor", "0", "column.columns_per_sensor: 0 is below 1"),
+    ("mismatch_samples", "-40", "column.mismatch_samples: -40 is below 1"),
+    ("c1_units", "0", "cap_pair.c1_units: 0 is below 1"),
+    ("c1_units", "-8", "cap_pair.c1_units: -8 is below 1"),
+    ("c2_units", "0", "cap_pair.c2_units: 0 is below 1"),
+    ("trim_bits", "0", "cap_pair.trim_bits: 0 is below 1"),
+    ("trim_step_min", "0", "cap_pair.trim_step_min: 0.0 is not above 0"),
+    ("trim_step_min", "0.03", "cap_pair.trim_step_min: 0.03 is not below trim_step_max = 0.03"),
+    ("trim_step_max", "0.01", "cap_pair.trim_step_min: 0.02 is not below trim_step_max = 0.01"),
+    ("trim_step_max", "1", "cap_pair.trim_step_max: 1.0 is not below 1"),
+    ("trim_reach_below_max", "0", "cap_pair.trim_reach_below_max: 0.0 is not above 0"),
+    ("trim_reach_below_max", "1", "cap_pair.trim_reach_below_max: 1.0 is not below 1"),
+    ("trim_unit_side", "0", "cap_pair.trim_unit_side: 0.0 is not above 0"),
+    ("unit_side_max", "-8", "cap_pair.unit_side_max: -8.0 is not above 0"),
+    ("ktc_noise_max", "0", "cap_pair.ktc_noise_max: 0.0 is not above 0"),
+    ("ratio_sigma_max", "0", "cap_pair.ratio_sigma_max: 0.0 is not above 0"),
+    ("ratio_sigma_max", "1", "cap_pair.ratio_sigma_max: 1.0 is not below 1"),
+    ("edge_coupling", "0", "cap_pair.edge_coupling: 0.0 is not above 0"),
+    ("pair_middle_capacitance", "-0.74e-15", "cap_pair.pair_middle_capacitance: -7.4e-16 is not above 0"),
+])
+def test_input_just_past_its_range(tmp_path, key, value, says):
+    path = with_input(tmp_path, key, value)
+    assert failure(inputs=path) == f"{path}: {says}"
+
+
+@pytest.mark.parametrize("table, key, value, read", [
+    ("converter", "bits", "8", 8),
+    ("converter", "ladder_bits", "9", 9),
+    ("converter", "vref", "1e-300", 1e-300),
+    ("converter", "clocks_per_conversion", "5", 5),
+    ("converter", "sample_clocks", "15", 15),
+    ("column", "line_capacitance", "1e-300", 1e-300),
+    ("column", "mismatch_samples", "1", 1),
+    ("cap_pair", "c1_units", "1", 1),
+    ("cap_pair", "c2_units", "1", 1),
+    ("cap_pair", "trim_bits", "1", 1),
+    ("cap_pair", "trim_step_min", "0.0299", 0.0299),
+    ("cap_pair", "trim_step_max", "0.999", 0.999),
+    ("cap_pair", "trim_reach_below_max", "0.999", 0.999),
+    ("cap_pair", "ratio_sigma_max", "1e-9", 1e-9),
+])
+def test_input_just_inside_its_range(tmp_path, table, key, value, read):
+    loaded = spec.load(LIMITS, with_input(tmp_path, key, value))
+    assert getattr(getattr(loaded, table), key) == read
+
+
+@pytest.mark.parametrize("table, key, value", [
+    ("converter", "vref", "nan"),
+    ("converter", "bits", "nan"),
+    ("column", "line_capacitance", "nan"),
+    ("cap_pair", "trim_step_max", "nan"),
+    ("cap_pair", "ratio_sigma_max", "-nan"),
+    ("cap_pair", "c1_units", "-inf"),
+])
+def test_input_not_finite(tmp_path, table, key, value):
+    path = with_input(tmp_path, key, value)
+    assert failure(inputs=path) == f"{path}: {table}.{key}: {float(value)!r} is not a finite number"
+
+
+@pytest.mark.parametrize("cls", spec.INPUT_TABLES.values())
+def test_every_input_has_a_range(cls):
+    for field in dataclasses.fields(cls):
+        assert isinstance(field.metadata.get("range"), spec.Range), field.name
+

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -48,9 +49,73 @@ def test_read_log_long_mantissa():
     assert c2 == [51.8] * 8
 
 
+@pytest.mark.parametrize("printed, value", [
+    ("4.55e+02", 455.0),
+    ("4.359744e+02", 435.9744),
+    ("4.3597440000e+02", 435.9744),
+    ("-4.359744e+02", -435.9744),
+    ("435.9744", 435.9744),
+])
+def test_read_log_in_ngspice_number_formats(printed, value):
+    text = log().replace("c1_ff = 4.000000e+02", f"c1_ff = {printed}")
+    assert read_log(text)[0] == value
+
+
 def test_read_log_ignores_other_lines():
-    text = "c1_ff_total = 1.0\nxc1_ff = 2.0\n" + log()
+    text = "xc1_ff = 2.0\nError: no such vector c1_ff\n Index   c2_code3_ff\n" + log()
     assert read_log(text)[0] == 400.0
+
+
+# REFUSED LINES
+
+@pytest.mark.parametrize("line", [
+    "c1_ff = a, b",
+    "c1_ff = 4.36e+02,  0.00e+00",
+    "c1_ff =",
+    "c1_ff 4.36e+02",
+    "c1_ff = 4.36e+02 fF",
+    "c1_ff_total = 1.0",
+    "C1_FF = 4.36e+02",
+    "c2_code-1_ff = 5.0e+01",
+    "c2_codex_ff = 5.0e+01",
+    "c2_code3 = 5.0e+01",
+    "c1_ff = \u0664.\u0663\u0666e+02",
+])
+def test_known_name_that_does_not_parse(line):
+    with pytest.raises(WeightsError, match=r"line 2 is not 'name = number': " + re.escape(repr(line))):
+        read_log("Circuit: * weights\n" + line + "\n" + log())
+
+
+@pytest.mark.parametrize("name", ["c1_ff", "c2_code0_ff", "c2_code7_ff"])
+def test_repeated_name(name):
+    text = log() + f"{name} = 9.1e+02\n"
+    with pytest.raises(WeightsError, match=rf"{name} is printed again, first on line \d+"):
+        read_log(text)
+
+
+@pytest.mark.parametrize("index", ["02", "00", "007"])
+def test_index_with_leading_zero(index):
+    text = log() + f"c2_code{index}_ff = 5.0e+01\n"
+    with pytest.raises(WeightsError, match=f"c2_code{index}_ff has a malformed trim code '{index}'"):
+        read_log(text)
+
+
+@pytest.mark.parametrize("codes, index", [(8, 8), (8, 10), (4, 4), (4, 7)])
+def test_index_outside_the_codes(codes, index):
+    text = log(c2=C2[:codes]) + f"c2_code{index}_ff = 5.0e+01\n"
+    with pytest.raises(WeightsError, match=f"c2_code{index}_ff names trim code {index}, outside 0 to {codes - 1}"):
+        read_log(text, codes=codes)
+
+
+def test_last_code_inside_the_codes():
+    text = "c1_ff = 4.0e+02\n" + "".join(f"c2_code{code}_ff = {50 + code}\n" for code in range(4))
+    assert read_log(text, codes=4) == (400.0, [50.0, 51.0, 52.0, 53.0])
+
+
+def test_value_too_large_for_a_float():
+    text = log().replace("c1_ff = 4.000000e+02", "c1_ff = 1e999")
+    with pytest.raises(WeightsError, match="value is not finite"):
+        read_log(text)
 
 
 def test_missing_c1():
@@ -165,12 +230,19 @@ def test_non_finite_weight_fails(c1, c2):
 
 # COMMAND
 
-def command(folder=None):
+def command(folder=None, arguments=()):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "jester_column.benches.weights"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return subprocess.run([sys.executable, "-m", "jester_column.benches.weights", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def refused(run, message):
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert run.stdout == ""
+    assert len(run.stderr.splitlines()) == 1, run.stderr
+    assert message in run.stderr
 
 
 def test_command_prints_figures(tmp_path):
@@ -198,9 +270,29 @@ def test_command_without_log(tmp_path):
 
 def test_command_with_bad_log(tmp_path):
     (tmp_path / "run.log").write_text(log(leave_out=(4,)))
-    run = command(tmp_path)
-    assert run.returncode != 0
-    assert "c2_code4_ff" in run.stderr
+    refused(command(tmp_path), "c2_code4_ff is not in the log")
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("c1_ff = 9.1e+02", "c1_ff is printed again"),
+    ("c2_code02_ff = 5.0e+01", "malformed trim code '02'"),
+    ("c2_code8_ff = 5.0e+01", "outside 0 to 7"),
+    ("c1_ff = a, b", "is not 'name = number'"),
+])
+def test_command_refuses_an_ambiguous_log(tmp_path, extra, message):
+    (tmp_path / "run.log").write_text(log() + extra + "\n")
+    refused(command(tmp_path), message)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["stray"], "unrecognized arguments: stray"),
+    (["--fi", "run.log"], "unrecognized arguments: --fi"),
+    (["--fit"], "expected one argument"),
+    (["--sizing", "design/sizing.json"], "--sizing is only read with --fit"),
+])
+def test_command_refuses_stray_arguments(tmp_path, arguments, message):
+    (tmp_path / "run.log").write_text(log())
+    refused(command(tmp_path, arguments), message)
 
 
 @pytest.mark.parametrize("folder", [None, ""])
@@ -224,8 +316,8 @@ def test_fit_by_hand():
     # 2.4^2 / (4.8 + 0.8) = 1.0286 fF, the step from code 0 to code 1.
     pair = 2.4 * 2.4 / 5.6
     edge, middle = fit(416.0, [50.0, 50.0 + pair], FIT_SIZING, FIT_MIM)
-    assert edge == pytest.approx(0.1e-15, rel=1e-9)
-    assert middle == pytest.approx(0.8e-15, rel=1e-9)
+    assert edge * 1e15 == pytest.approx(0.1, rel=1e-9)
+    assert middle * 1e15 == pytest.approx(0.8, rel=1e-9)
 
 
 def test_fit_sense_of_each_term():
@@ -249,12 +341,10 @@ def test_fit_command_refuses_a_garbled_log(tmp_path):
     result = subprocess.run([sys.executable, "-m", "jester_column.benches.weights", "--fit", str(run_log),
                              "--sizing", str(ROOT / "design" / "sizing.json")],
                             capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 1
-    assert "weights:" in result.stderr
+    refused(result, "weights: line 2 is not 'name = number'")
 
 
 def test_fit_command_refuses_a_missing_log(tmp_path):
     result = subprocess.run([sys.executable, "-m", "jester_column.benches.weights", "--fit", str(tmp_path / "none.log")],
                             capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 1
-    assert "none.log" in result.stderr
+    refused(result, "none.log")

@@ -6,7 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^\s*(c1_ff|c2_code(\d+)_ff)\s*=\s*(\S+)\s*$")
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+KNOWN = re.compile(r"^\s*(c1_ff|c2_code)", re.IGNORECASE)
+LINE = re.compile(rf"^\s*(c1_ff|c2_code(\d+)_ff)\s*=\s*({NUMBER})\s*$", re.ASCII)
 
 
 class WeightsError(Exception):
@@ -14,28 +16,41 @@ class WeightsError(Exception):
 
 
 def read_log(text, codes=8):
-    """C1 and C2 at every code, in fF, from the deck's printed lines."""
-    c1, c2 = None, {}
-    for line in text.splitlines():
+    """C1 and C2 at every code, in fF, from the deck's printed lines.
+
+    Every line that starts with c1_ff or c2_code must be one of the deck's
+    'name = number' prints, each printed once. A garbled or repeated print is
+    refused rather than passed over or overwritten.
+    """
+    values, seen = {}, {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not KNOWN.match(line):
+            continue
         match = LINE.match(line)
         if not match:
-            continue
-        try:
-            value = float(match.group(3))
-        except ValueError:
-            raise WeightsError(f"unreadable value in {line.strip()!r}") from None
+            raise WeightsError(f"line {number} is not 'name = number': {line.strip()!r}")
+
+        name, index = match.group(1), match.group(2)
+        if index is not None:
+            if index != str(int(index)):
+                raise WeightsError(f"line {number}: {name} has a malformed trim code {index!r}")
+            if int(index) >= codes:
+                raise WeightsError(f"line {number}: {name} names trim code {index}, outside 0 to {codes - 1}")
+        if name in seen:
+            raise WeightsError(f"line {number}: {name} is printed again, first on line {seen[name]}")
+        seen[name] = number
+
+        value = float(match.group(3))
         if not math.isfinite(value):
-            raise WeightsError(f"value is not finite in {line.strip()!r}")
-        if match.group(2) is None:
-            c1 = value
-        else:
-            c2[int(match.group(2))] = value
-    if c1 is None:
+            raise WeightsError(f"line {number}: value is not finite in {line.strip()!r}")
+        values[name] = value
+
+    if "c1_ff" not in values:
         raise WeightsError("c1_ff is not in the log")
-    missing = [code for code in range(codes) if code not in c2]
+    missing = [code for code in range(codes) if f"c2_code{code}_ff" not in values]
     if missing:
         raise WeightsError(f"c2_code{missing[0]}_ff is not in the log")
-    return c1, [c2[code] for code in range(codes)]
+    return values["c1_ff"], [values[f"c2_code{code}_ff"] for code in range(codes)]
 
 
 def figures(c1, c2, c1_units=8):
@@ -89,16 +104,32 @@ def fit(c1_ff, c2_ff, sizing, mim):
     return edge, unit * unit / pair - 2 * unit
 
 
-def fit_command(argv):
+# COMMAND LINE
+class Arguments(argparse.ArgumentParser):
+    def error(self, message):
+        raise WeightsError(message)
+
+
+def arguments(argv):
+    parser = Arguments(
+        prog="python3 -m jester_column.benches.weights",
+        allow_abbrev=False,
+        description="Without arguments, the post-processor of the weights bench on $SIGNOFF_DIR/run.log.",
+    )
+    parser.add_argument("--fit", metavar="RUN_LOG", help="fit the drawn pair to the run.log of the bench at tt")
+    parser.add_argument("--sizing", help="sizing of the fit (default design/sizing.json)")
+    parsed = parser.parse_args(argv)
+    if parsed.sizing is not None and parsed.fit is None:
+        raise WeightsError("--sizing is only read with --fit")
+    return parsed
+
+
+def fit_command(run_log, sizing_path):
     from .. import devices
 
-    parser = argparse.ArgumentParser(prog="python3 -m jester_column.benches.weights --fit")
-    parser.add_argument("--fit", required=True, metavar="RUN_LOG", help="run.log of the weights bench at tt")
-    parser.add_argument("--sizing", default="design/sizing.json")
-    arguments = parser.parse_args(argv)
     try:
-        c1, c2 = read_log(Path(arguments.fit).read_text())
-        sizing = json.loads(Path(arguments.sizing).read_text())
+        c1, c2 = read_log(Path(run_log).read_text())
+        sizing = json.loads(Path(sizing_path).read_text())
         edge, middle = fit(c1, c2, sizing, devices.mim(corner="nom"))
     except (OSError, ValueError, KeyError, WeightsError, devices.DeviceError) as error:
         print(f"weights: {error}", file=sys.stderr)
@@ -108,9 +139,7 @@ def fit_command(argv):
     return 0
 
 
-def main():
-    if len(sys.argv) > 1:
-        return fit_command(sys.argv[1:])
+def bench_command():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("weights: SIGNOFF_DIR is not set", file=sys.stderr)
@@ -125,6 +154,17 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    try:
+        parsed = arguments(sys.argv[1:] if argv is None else argv)
+    except WeightsError as error:
+        print(f"weights: {error}", file=sys.stderr)
+        return 1
+    if parsed.fit is None:
+        return bench_command()
+    return fit_command(parsed.fit, parsed.sizing or "design/sizing.json")
 
 
 if __name__ == "__main__":

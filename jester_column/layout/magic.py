@@ -13,6 +13,7 @@ class Canvas:
         self.generator = generator
         self.lines = []
         self.boxes = []
+        self.ports = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((_snap(x0), _snap(x1)))
@@ -24,6 +25,11 @@ class Canvas:
         self.lines.append(f"paint {layer}")
 
     def port(self, name, index, layer, x0, y0, x1, y1):
+        if name in self.ports:
+            raise ValueError(f"port {name} labelled twice")
+        if index in self.ports.values():
+            raise ValueError(f"port number {index} of {name} already taken")
+        self.ports[name] = index
         x0, x1 = sorted((_snap(x0), _snap(x1)))
         y0, y1 = sorted((_snap(y0), _snap(y1)))
         self.lines.append(f"box {x0}um {y0}um {x1}um {y1}um")

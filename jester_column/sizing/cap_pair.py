@@ -4,6 +4,7 @@ import math
 from scipy.optimize import brentq
 
 from .. import devices
+from ..layout.cap_pair import column_roles
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -42,6 +43,14 @@ def _round(value):
     return round(round(value / GRID) * GRID, 6)
 
 
+def _figure(value):
+    return f"{value:g}"
+
+
+def _multiple(units):
+    return "C0" if units == 1 else f"{units} C0"
+
+
 @dataclasses.dataclass(frozen=True)
 class Drawn:
     """A MIM rectangle as the extracted layout weighs it."""
@@ -76,14 +85,19 @@ def unit_side_for_step(mims, trim_side, step_min, step_max, side_max):
         low, high = spread(side)
         return math.log(low * high) - math.log(step_min * step_max)
 
-    if centre_error(trim_side) < 0 or centre_error(side_max) > 0:
+    if centre_error(trim_side) < 0:
+        raise SizingError(f"trim step under {step_min:.1%} to {step_max:.1%} of C0 even with a unit "
+                          f"as small as the trim unit, {trim_side} um")
+    if centre_error(side_max) > 0:
         raise SizingError(f"no unit side up to {side_max} um puts the trim step between "
                           f"{step_min:.1%} and {step_max:.1%} of C0 at every cap corner")
     side = _round(brentq(centre_error, trim_side, side_max, xtol=1e-6))
     low, high = spread(side)
-    if low < step_min or high > step_max:
-        raise SizingError(f"trim step spreads from {low:.2%} to {high:.2%} of C0 over the cap corners, "
-                          f"wider than {step_min:.1%} to {step_max:.1%}")
+    spreads = f"trim step spreads from {low:.3%} to {high:.3%} of C0 over the cap corners"
+    if low < step_min:
+        raise SizingError(f"{spreads}, the smallest under {step_min:.3%}")
+    if high > step_max:
+        raise SizingError(f"{spreads}, the largest over {step_max:.3%}")
     return side
 
 
@@ -93,6 +107,10 @@ def size_cap_pair(spec, mims):
     column = spec.column
     vref = spec.converter.vref
     trim = pair.trim_unit_side
+    try:
+        column_roles(pair.c1_units, pair.c2_units)
+    except ValueError as error:
+        raise SizingError(str(error)) from None
     if sorted(mims) != ["high", "low", "nom"]:
         raise SizingError(f"MIM data needed at nom, high and low, got {', '.join(sorted(mims)) or 'none'}")
     if not trim > 0:
@@ -115,13 +133,15 @@ def size_cap_pair(spec, mims):
     ktc = math.sqrt(BOLTZMANN * hot / total_low)
     unit_sigma = nominal.mim.sigma(side, side)
     ratio_sigma = unit_sigma * math.sqrt(1 / pair.c2_units + 1 / pair.c1_units)
+    line_pf = _figure(1e12 * column.line_capacitance)
     constraints = [
         Constraint("trim step at the smallest corner", step_low, pair.trim_step_min, "min", "of C0"),
         Constraint("trim step at the largest corner", step_high, pair.trim_step_max, "max", "of C0"),
         Constraint("unit side", side, pair.unit_side_max, "max", "um"),
-        Constraint("sampling slew (1 pF + C1) x Vref / Ib at the largest C0", slew, column.sampling_window, "max", "s"),
+        Constraint(f"sampling slew ({line_pf} pF + C1) x Vref / Ib at the largest C0", slew, column.sampling_window,
+                   "max", "s"),
         Constraint("kT/C on the top plate at the smallest C0, hottest corner", ktc, pair.ktc_noise_max, "max", "V rms"),
-        Constraint("sigma of 8 C2 / C1 before trim", ratio_sigma, pair.ratio_sigma_max, "max", ""),
+        Constraint(f"sigma of {pair.c1_units} C2 / C1 before trim", ratio_sigma, pair.ratio_sigma_max, "max", ""),
     ]
     for constraint in constraints:
         if not constraint.met:
@@ -153,21 +173,29 @@ def size_cap_pair(spec, mims):
             "reach_below_pct": 100 * below, "nominal_code": position,
             "spare_below_steps": position, "spare_above_steps": codes - position,
         }
-        if position < 1 or codes - position < 1:
+        if position < 1:
             raise SizingError(f"cap {name}: nominal ratio at code {position:.2f} of 0..{codes} "
-                              "leaves less than a step to spare")
+                              "leaves less than a step spare below")
+        if codes - position < 1:
+            raise SizingError(f"cap {name}: nominal ratio at code {position:.2f} of 0..{codes} "
+                              "leaves less than a step spare above")
         if below > reach:
             raise SizingError(f"cap {name}: reach below nominal {below:.2%} over {reach:.1%}")
 
-    step_bound = ("trim step of a series pair of own 1 x 1 um units, with the edge coupling and middle-node "
-                  "loss of the drawn pair, centred in 2 to 3 % of C0 over the cap corners")
+    step_bound = (f"trim step of a series pair of own {_figure(trim)} x {_figure(trim)} um units, with the edge "
+                  "coupling and middle-node loss of the drawn pair, centred in "
+                  f"{_figure(100 * pair.trim_step_min)} to {_figure(100 * pair.trim_step_max)} % of C0 "
+                  "over the cap corners")
+    reach_bound = (f"reach below nominal under {_figure(100 * reach)} % with a step spare below "
+                   "at the largest step")
     sizes = {
         "unit_side_um": Size(side, "um", step_bound),
         "c0_fF": Size(nominal.mim.capacitance(side, side) * 1e15, "fF", step_bound),
-        "c1_units": Size(pair.c1_units, "units", "C1 = 8 C0, the converter's weight"),
+        "c1_units": Size(pair.c1_units, "units", f"C1 = {_multiple(pair.c1_units)}, the converter's weight"),
+        "c2_units": Size(pair.c2_units, "units",
+                         f"C2 = {_multiple(pair.c2_units)} with its trim, the converter's weight"),
         "c2_fixed_width_um": Size(side, "um", "same width as the unit, so edges match"),
-        "c2_fixed_length_um": Size(c2_length, "um",
-                                   "reach below nominal under 4 % with a step spare below at the largest step"),
+        "c2_fixed_length_um": Size(c2_length, "um", reach_bound),
         "trim_unit_side_um": Size(trim, "um", "smallest own MIM rectangle"),
     }
     return {

@@ -13,7 +13,7 @@ is a series pair of own 1 x 1 um units, and the unit is chosen so that one pair'
 in 2 to 3 % of C0 at nominal, high and low capacitance. The sizing works with the drawn pair: each
 unit gains an edge coupling of 0.122 fF per um of plate perimeter to the top plate, and the
 middle node of a pair carries 0.74 fF of its own. Both figures are fitted to the extracted pair
-(`python3 -m jester_column.weights --fit LOG` on the run log of `signoff sim ... weights
+(`python3 -m jester_column.benches.weights --fit LOG` on the run log of `signoff sim ... weights
 --corner tt_cold`: C1 gives the edge term, the step of bit 0 the middle node); a refit after the last layout change gave 0.120 fF per um and 0.72 fF,
 within 3 % of the values in use. The other constraints are checked and met.
 
