@@ -1,12 +1,11 @@
 * weights: C1 and C2 at every trim code of the capacitor pair, top plate held at 0 V
-Xdut top c1 c2 t0 t1 t2 0 cap_pair
+Xdut top c1 c2 t0 t1 0 cap_pair
 Vtop top 0 dc 0
 Vc1 c1 0 dc 0 ac 0
 Vc2 c2 0 dc 0 ac 0
 Vt0 t0 0 dc 0 ac 0
 Vt1 t1 0 dc 0 ac 0
-Vt2 t2 0 dc 0 ac 0
-* The series pair's middle node has no DC path; rshunt gives it one far above 1/(wC).
+* The inner nodes of the trim chains have no DC path, so rshunt gives them one far above 1/(wC).
 .option rshunt=1e15
 
 .control
@@ -24,51 +23,23 @@ alter @vc1[acmag] = 0
 alter @vc2[acmag] = 1
 alter @vt0[acmag] = 0
 alter @vt1[acmag] = 0
-alter @vt2[acmag] = 0
 ac lin 1 1e6 1e6
 let c2_code0_ff = imag(i(vtop)) * scale
 print c2_code0_ff
 alter @vt0[acmag] = 1
 alter @vt1[acmag] = 0
-alter @vt2[acmag] = 0
 ac lin 1 1e6 1e6
 let c2_code1_ff = imag(i(vtop)) * scale
 print c2_code1_ff
 alter @vt0[acmag] = 0
 alter @vt1[acmag] = 1
-alter @vt2[acmag] = 0
 ac lin 1 1e6 1e6
 let c2_code2_ff = imag(i(vtop)) * scale
 print c2_code2_ff
 alter @vt0[acmag] = 1
 alter @vt1[acmag] = 1
-alter @vt2[acmag] = 0
 ac lin 1 1e6 1e6
 let c2_code3_ff = imag(i(vtop)) * scale
 print c2_code3_ff
-alter @vt0[acmag] = 0
-alter @vt1[acmag] = 0
-alter @vt2[acmag] = 1
-ac lin 1 1e6 1e6
-let c2_code4_ff = imag(i(vtop)) * scale
-print c2_code4_ff
-alter @vt0[acmag] = 1
-alter @vt1[acmag] = 0
-alter @vt2[acmag] = 1
-ac lin 1 1e6 1e6
-let c2_code5_ff = imag(i(vtop)) * scale
-print c2_code5_ff
-alter @vt0[acmag] = 0
-alter @vt1[acmag] = 1
-alter @vt2[acmag] = 1
-ac lin 1 1e6 1e6
-let c2_code6_ff = imag(i(vtop)) * scale
-print c2_code6_ff
-alter @vt0[acmag] = 1
-alter @vt1[acmag] = 1
-alter @vt2[acmag] = 1
-ac lin 1 1e6 1e6
-let c2_code7_ff = imag(i(vtop)) * scale
-print c2_code7_ff
 .endc
 .end

@@ -81,3 +81,79 @@ Second review of the plan (issue 6)
        halved_input_pair can pass offset_in_range. The figures are in ``doc/comparator.md``.
      - The offset trim is a voltage derived from Vref in series with the comparator's Vcm input.
      - Not built yet: the comparator, its offset bench and the fault.
+
+Review of the drawn capacitor pair
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 9
+     - TOP's met4 was open from below in the trunk's gaps and the trim bar, so a control run under
+       the cell would couple straight to TOP, and TOP coupled 29 fF to a VSS shield that also
+       carries supply bounce.
+     - met2 strips on SHIELD under every gap, SHIELD on its own port and tied in the slice to the
+       comparator's reference ground. TOP's couplings are tabled in ``doc/cap_pair.md``.
+     - ``make check-layout`` (TOP open from below must be none) and its tests in
+       ``tests/test_layout_check.py``, one with a strip removed.
+   * - 10
+     - The sizing's edge coupling and middle node were fitted to an extraction, which counts met4
+       over met3 inside a MIM plate where the plate screens it, so sizing and extraction shared the
+       error.
+     - Pads only as large as their vias. The sizing takes every MIM plate from the kit's model and
+       the routing the generator draws, and the extraction-only term is computed from the drawn
+       shapes and stated apart.
+     - ``tests/test_parasitics.py``, ``tests/test_sizing.py``, and the tap-load comparison with an
+       AC run of the extracted pair in ``tests/test_predict.py``.
+   * - 11
+     - A 3-bit trim reached 12 to 16 % above C1/8, so a C1 drawn as 9 C0 was trimmed away.
+     - The fewest trim bits that keep a step spare on each side, with the reach bounded on both
+       sides.
+     - Rows x_trim_reach_above, x_trim_spare_below and x_trim_spare_above on the extracted pair
+       at six corners.
+   * - 12
+     - The V_M tap load left out C1's bottom-plate parasitics, about a fifth of it, and the trim
+       bits had no selectors drawn.
+     - Tap loads per cap corner from the drawn pair, bottom plate included, in
+       ``design/predictions.json``. Selectors and reset switch with the sampling switch.
+     - ``tests/test_predict.py`` against an AC run of the extracted pair. Not built yet: the
+       selectors and the predicted_settling row.
+   * - 13
+     - Tests compared farads with an absolute tolerance of 1e-12 and could not fail, inputs had no
+       ranges, generators ignored inputs they could not draw, and the weights log took the last of
+       two lines.
+     - Compare in fF, a range on every input, generators that follow the sizing or refuse, strict
+       log parsing.
+     - ``tests/test_spec.py``, ``tests/test_cli.py``, ``tests/test_weights.py`` and the just-past
+       cases of each guard.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 14
+     - The reach-above bound mixed two bases. For C1 = 9 C0 it is 4.46 %, and two trim bits with a
+       step that spreads over the cap corners still reached 5.15 % at ss. The derivation is in
+       ``doc/cap_pair.md``.
+     - Bound of 4.46 % computed from the dnl_carries limit, trim elements as chains of larger units
+       so the step follows C0 more closely, C2 stimulus j sized for the 0.5 LSB limit.
+     - Row x_trim_reach_above on the extracted pair at six corners, and the bound's tests in
+       ``tests/test_sizing.py``. Not built yet: the clipping tests of the behavioural loop.
+   * - 15
+     - The comparator's reference input was far lighter than TOP, so the input pair's kick-back
+       gave an offset of about 30 LSB common to every column. The figures are in
+       ``doc/comparator.md``.
+     - REF carries a replica of TOP's capacitance with its shield, dummies and reset switch.
+     - Not built yet: the comparator and its offset rows.

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import derive, sizing, spec
+from . import derive, predict, sizing, spec
 from .cells import CELLS
 from .devices import DeviceError
 from .sizing.cap_pair import SizingError
@@ -41,8 +41,11 @@ def build(arguments):
     try:
         specification = spec.load(arguments.limits, arguments.inputs)
         result = sizing.size(specification, kit=arguments.kit)
-        written = write_views(specification, result, Path(arguments.out))
-    except (spec.SpecError, DeviceError, SizingError, ValueError, KeyError, OSError) as error:
+        out = Path(arguments.out)
+        written = write_views(specification, result, out)
+        written.append(predict.write(out / "design/sizing.json", out / "design/predictions.json", kit=arguments.kit))
+    except (spec.SpecError, DeviceError, SizingError, predict.PredictionError, ValueError, KeyError,
+            OSError) as error:
         message = f"no key {error}" if isinstance(error, KeyError) else str(error)
         print(f"jester-column: {message}".replace("\n", " "), file=sys.stderr)
         return 1

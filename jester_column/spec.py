@@ -82,16 +82,18 @@ class Column:
 class CapPair:
     c1_units: int = _count()
     c2_units: int = _count()
-    trim_bits: int = _count()
+    trim_bits_max: int = _count()
+    trim_chain_max: int = _within(least=2)
     trim_step_min: float = _fraction(below="trim_step_max")
     trim_step_max: float = _fraction()
     trim_reach_below_max: float = _fraction()
-    trim_unit_side: float = _positive()
+    trim_reach_above_max: float = _fraction()
+    trim_coverage_sigma: float = _positive()
+    trim_unit_side_min: float = _positive()
+    trim_unit_side_max: float = _within(above=0, below="unit_side_max")
     unit_side_max: float = _positive()
     ktc_noise_max: float = _positive()
     ratio_sigma_max: float = _fraction()
-    edge_coupling: float = _positive()
-    pair_middle_capacitance: float = _positive()
 
 
 @dataclasses.dataclass(frozen=True)

@@ -5,609 +5,620 @@ select top cell
 erase *
 
 # DRAWING
-box -2.535um -2.535um 2.535um 2.535um
+box -2.745um -2.745um 2.745um 2.745um
 paint mimcap
-box -2.675um -2.675um 2.675um 2.675um
+box -2.885um -2.885um 2.885um 2.885um
 paint metal3
-box -2.035um -2.035um -1.535um 2.035um
+box -2.245um -0.25um -1.745um 0.25um
 paint mimcc
-box -3.235um -2.235um 0.065um 2.235um
+box -3.445um -0.6um -0.295um 0.6um
 paint metal4
-box -3.285um -0.5um -2.535um 0.5um
+box -3.495um -0.5um -2.745um 0.5um
 paint metal3
-box -3.235um -0.25um -2.735um 0.25um
+box -3.445um -0.25um -2.945um 0.25um
 paint via3
-box -1.285um -0.6um -0.085um 0.6um
+box -1.495um -0.6um -0.295um 0.6um
 paint via4
-box 4.635um -2.535um 9.705um 2.535um
+box 4.845um -2.745um 10.335um 2.745um
 paint mimcap
-box 4.495um -2.675um 9.845um 2.675um
+box 4.705um -2.885um 10.475um 2.885um
 paint metal3
-box 5.135um -2.035um 6.07um -1.535um
+box 6.04um -2.245um 6.54um -1.745um
 paint mimcc
-box 4.935um -3.235um 6.27um 0.065um
+box 5.69um -3.445um 6.89um -0.295um
 paint metal4
-box 4.935um -3.285um 6.27um -2.535um
+box 5.79um -3.495um 6.79um -2.745um
 paint metal3
-box 5.135um -3.235um 5.635um -2.735um
+box 6.04um -3.445um 6.54um -2.945um
 paint via3
-box 4.97um -1.285um 6.17um -0.085um
+box 5.69um -1.495um 6.89um -0.295um
 paint via4
-box 11.805um -2.535um 16.875um 2.535um
-paint mimcap
-box 11.665um -2.675um 17.015um 2.675um
+box 4.705um -3.495um 10.475um -2.745um
 paint metal3
-box 15.875um -2.035um 16.375um 2.035um
-paint mimcc
-box 14.275um -2.235um 17.575um 2.235um
-paint metal4
-box 16.875um -0.5um 17.625um 0.5um
-paint metal3
-box 17.075um -0.25um 17.575um 0.25um
-paint via3
-box 14.425um -0.6um 15.625um 0.6um
-paint via4
-box -2.535um 4.635um 2.535um 9.705um
-paint mimcap
-box -2.675um 4.495um 2.675um 9.845um
-paint metal3
-box -2.035um 5.135um -1.535um 9.205um
-paint mimcc
-box -3.235um 4.935um 0.065um 9.405um
-paint metal4
-box -3.285um 6.67um -2.535um 7.67um
-paint metal3
-box -3.235um 6.92um -2.735um 7.42um
-paint via3
-box -1.285um 6.57um -0.085um 7.77um
-paint via4
-box 4.635um 4.635um 9.705um 9.705um
-paint mimcap
-box 4.495um 4.495um 9.845um 9.845um
-paint metal3
-box 5.135um 5.135um 9.205um 9.205um
-paint mimcc
-box 4.935um 4.935um 9.405um 9.405um
-paint metal4
-box 3.935um 6.67um 4.635um 7.67um
-paint metal3
-box 3.985um 6.92um 4.485um 7.42um
+box 7.34um -3.395um 7.84um -2.895um
 paint via2
-box 11.805um 4.635um 16.875um 9.705um
+box 12.435um -2.745um 17.925um 2.745um
 paint mimcap
-box 11.665um 4.495um 17.015um 9.845um
+box 12.295um -2.885um 18.065um 2.885um
 paint metal3
-box 15.875um 5.135um 16.375um 9.205um
+box 16.925um -0.25um 17.425um 0.25um
 paint mimcc
-box 14.275um 4.935um 17.575um 9.405um
+box 15.475um -0.6um 18.625um 0.6um
 paint metal4
-box 16.875um 6.67um 17.625um 7.67um
+box 17.925um -0.5um 18.675um 0.5um
 paint metal3
-box 17.075um 6.92um 17.575um 7.42um
+box 18.125um -0.25um 18.625um 0.25um
 paint via3
-box 14.425um 6.57um 15.625um 7.77um
+box 15.475um -0.6um 16.675um 0.6um
 paint via4
-box -2.535um 11.805um 2.535um 16.875um
+box -2.745um 4.845um 2.745um 10.335um
 paint mimcap
-box -2.675um 11.665um 2.675um 17.015um
+box -2.885um 4.705um 2.885um 10.475um
 paint metal3
-box -2.035um 12.305um -1.535um 16.375um
+box -2.245um 7.34um -1.745um 7.84um
 paint mimcc
-box -3.235um 12.105um 0.065um 16.575um
+box -3.445um 6.99um -0.295um 8.19um
 paint metal4
-box -3.285um 13.84um -2.535um 14.84um
+box -3.495um 7.09um -2.745um 8.09um
 paint metal3
-box -3.235um 14.09um -2.735um 14.59um
+box -3.445um 7.34um -2.945um 7.84um
 paint via3
-box -1.285um 13.74um -0.085um 14.94um
+box -1.495um 6.99um -0.295um 8.19um
 paint via4
-box 4.635um 11.805um 9.705um 16.875um
+box 4.845um 4.845um 10.335um 10.335um
 paint mimcap
-box 4.495um 11.665um 9.845um 17.015um
+box 4.705um 4.705um 10.475um 10.475um
 paint metal3
-box 5.135um 12.305um 9.205um 16.375um
+box 7.34um 7.34um 7.84um 7.84um
 paint mimcc
-box 4.935um 12.105um 9.405um 16.575um
+box 7.24um 7.24um 7.94um 7.94um
 paint metal4
-box 3.935um 13.84um 4.635um 14.84um
+box 4.145um 7.09um 4.845um 8.09um
 paint metal3
-box 3.985um 14.09um 4.485um 14.59um
+box 4.195um 7.34um 4.695um 7.84um
 paint via2
-box 11.805um 11.805um 16.875um 16.875um
+box 12.435um 4.845um 17.925um 10.335um
 paint mimcap
-box 11.665um 11.665um 17.015um 17.015um
+box 12.295um 4.705um 18.065um 10.475um
 paint metal3
-box 15.875um 12.305um 16.375um 16.375um
+box 16.925um 7.34um 17.425um 7.84um
 paint mimcc
-box 14.275um 12.105um 17.575um 16.575um
+box 15.475um 6.99um 18.625um 8.19um
 paint metal4
-box 16.875um 13.84um 17.625um 14.84um
+box 17.925um 7.09um 18.675um 8.09um
 paint metal3
-box 17.075um 14.09um 17.575um 14.59um
+box 18.125um 7.34um 18.625um 7.84um
 paint via3
-box 14.425um 13.74um 15.625um 14.94um
+box 15.475um 6.99um 16.675um 8.19um
 paint via4
-box -2.535um 18.975um 2.535um 24.045um
+box -2.745um 12.435um 2.745um 17.925um
 paint mimcap
-box -2.675um 18.835um 2.675um 24.185um
+box -2.885um 12.295um 2.885um 18.065um
 paint metal3
-box -2.035um 19.475um -1.535um 23.545um
+box -2.245um 14.93um -1.745um 15.43um
 paint mimcc
-box -3.235um 19.275um 0.065um 23.745um
+box -3.445um 14.58um -0.295um 15.78um
 paint metal4
-box -3.285um 21.01um -2.535um 22.01um
+box -3.495um 14.68um -2.745um 15.68um
 paint metal3
-box -3.235um 21.26um -2.735um 21.76um
+box -3.445um 14.93um -2.945um 15.43um
 paint via3
-box -1.285um 20.91um -0.085um 22.11um
+box -1.495um 14.58um -0.295um 15.78um
 paint via4
-box 4.635um 18.975um 9.705um 24.045um
+box 4.845um 12.435um 10.335um 17.925um
 paint mimcap
-box 4.495um 18.835um 9.845um 24.185um
+box 4.705um 12.295um 10.475um 18.065um
 paint metal3
-box 5.135um 19.475um 9.205um 23.545um
+box 7.34um 14.93um 7.84um 15.43um
 paint mimcc
-box 4.935um 19.275um 9.405um 23.745um
+box 7.24um 14.83um 7.94um 15.53um
 paint metal4
-box 3.935um 21.01um 4.635um 22.01um
+box 4.145um 14.68um 4.845um 15.68um
 paint metal3
-box 3.985um 21.26um 4.485um 21.76um
+box 4.195um 14.93um 4.695um 15.43um
 paint via2
-box 11.805um 18.975um 16.875um 24.045um
+box 12.435um 12.435um 17.925um 17.925um
 paint mimcap
-box 11.665um 18.835um 17.015um 24.185um
+box 12.295um 12.295um 18.065um 18.065um
 paint metal3
-box 15.875um 19.475um 16.375um 23.545um
+box 16.925um 14.93um 17.425um 15.43um
 paint mimcc
-box 14.275um 19.275um 17.575um 23.745um
+box 15.475um 14.58um 18.625um 15.78um
 paint metal4
-box 16.875um 21.01um 17.625um 22.01um
+box 17.925um 14.68um 18.675um 15.68um
 paint metal3
-box 17.075um 21.26um 17.575um 21.76um
+box 18.125um 14.93um 18.625um 15.43um
 paint via3
-box 14.425um 20.91um 15.625um 22.11um
+box 15.475um 14.58um 16.675um 15.78um
 paint via4
-box -2.535um 26.145um 2.535um 31.215um
+box -2.745um 20.025um 2.745um 25.515um
 paint mimcap
-box -2.675um 26.005um 2.675um 31.355um
+box -2.885um 19.885um 2.885um 25.655um
 paint metal3
-box -2.035um 26.645um -1.535um 30.715um
+box -2.245um 22.52um -1.745um 23.02um
 paint mimcc
-box -3.235um 26.445um 0.065um 30.915um
+box -3.445um 22.17um -0.295um 23.37um
 paint metal4
-box -3.285um 28.18um -2.535um 29.18um
+box -3.495um 22.27um -2.745um 23.27um
 paint metal3
-box -3.235um 28.43um -2.735um 28.93um
+box -3.445um 22.52um -2.945um 23.02um
 paint via3
-box -1.285um 28.08um -0.085um 29.28um
+box -1.495um 22.17um -0.295um 23.37um
 paint via4
-box 4.635um 26.145um 9.705um 31.215um
+box 4.845um 20.025um 10.335um 25.515um
 paint mimcap
-box 4.495um 26.005um 9.845um 31.355um
+box 4.705um 19.885um 10.475um 25.655um
 paint metal3
-box 5.135um 26.645um 9.205um 30.715um
+box 7.34um 22.52um 7.84um 23.02um
 paint mimcc
-box 4.935um 26.445um 9.405um 30.915um
+box 7.24um 22.42um 7.94um 23.12um
 paint metal4
-box 3.935um 28.18um 4.635um 29.18um
+box 4.145um 22.27um 4.845um 23.27um
 paint metal3
-box 3.985um 28.43um 4.485um 28.93um
+box 4.195um 22.52um 4.695um 23.02um
 paint via2
-box 11.805um 26.145um 16.875um 31.215um
+box 12.435um 20.025um 17.925um 25.515um
 paint mimcap
-box 11.665um 26.005um 17.015um 31.355um
+box 12.295um 19.885um 18.065um 25.655um
 paint metal3
-box 15.875um 26.645um 16.375um 30.715um
+box 16.925um 22.52um 17.425um 23.02um
 paint mimcc
-box 14.275um 26.445um 17.575um 30.915um
+box 15.475um 22.17um 18.625um 23.37um
 paint metal4
-box 16.875um 28.18um 17.625um 29.18um
+box 17.925um 22.27um 18.675um 23.27um
 paint metal3
-box 17.075um 28.43um 17.575um 28.93um
+box 18.125um 22.52um 18.625um 23.02um
 paint via3
-box 14.425um 28.08um 15.625um 29.28um
+box 15.475um 22.17um 16.675um 23.37um
 paint via4
-box -2.535um 33.315um 2.535um 38.385um
+box -2.745um 27.615um 2.745um 33.105um
 paint mimcap
-box -2.675um 33.175um 2.675um 38.525um
+box -2.885um 27.475um 2.885um 33.245um
 paint metal3
-box -2.035um 33.815um -1.535um 37.885um
+box -2.245um 30.11um -1.745um 30.61um
 paint mimcc
-box -3.235um 33.615um 0.065um 38.085um
+box -3.445um 29.76um -0.295um 30.96um
 paint metal4
-box -3.285um 35.35um -2.535um 36.35um
+box -3.495um 29.86um -2.745um 30.86um
 paint metal3
-box -3.235um 35.6um -2.735um 36.1um
+box -3.445um 30.11um -2.945um 30.61um
 paint via3
-box -1.285um 35.25um -0.085um 36.45um
+box -1.495um 29.76um -0.295um 30.96um
 paint via4
-box 4.635um 33.405um 9.705um 38.295um
+box 4.845um 27.615um 10.335um 33.105um
 paint mimcap
-box 4.495um 33.265um 9.845um 38.435um
+box 4.705um 27.475um 10.475um 33.245um
 paint metal3
-box 5.135um 33.905um 9.205um 37.795um
+box 7.34um 30.11um 7.84um 30.61um
 paint mimcc
-box 4.935um 33.705um 9.405um 37.995um
+box 7.24um 30.01um 7.94um 30.71um
 paint metal4
-box 9.705um 35.35um 10.405um 36.35um
+box 4.145um 29.86um 4.845um 30.86um
 paint metal3
-box 9.855um 35.6um 10.355um 36.1um
+box 4.195um 30.11um 4.695um 30.61um
 paint via2
-box 11.805um 33.315um 16.875um 38.385um
+box 12.435um 27.615um 17.925um 33.105um
 paint mimcap
-box 11.665um 33.175um 17.015um 38.525um
+box 12.295um 27.475um 18.065um 33.245um
 paint metal3
-box 15.875um 33.815um 16.375um 37.885um
+box 16.925um 30.11um 17.425um 30.61um
 paint mimcc
-box 14.275um 33.615um 17.575um 38.085um
+box 15.475um 29.76um 18.625um 30.96um
 paint metal4
-box 16.875um 35.35um 17.625um 36.35um
+box 17.925um 29.86um 18.675um 30.86um
 paint metal3
-box 17.075um 35.6um 17.575um 36.1um
+box 18.125um 30.11um 18.625um 30.61um
 paint via3
-box 14.425um 35.25um 15.625um 36.45um
+box 15.475um 29.76um 16.675um 30.96um
 paint via4
-box -2.535um 40.485um 2.535um 45.555um
+box -2.745um 35.205um 2.745um 40.695um
 paint mimcap
-box -2.675um 40.345um 2.675um 45.695um
+box -2.885um 35.065um 2.885um 40.835um
 paint metal3
-box -2.035um 40.985um -1.535um 45.055um
+box -2.245um 37.7um -1.745um 38.2um
 paint mimcc
-box -3.235um 40.785um 0.065um 45.255um
+box -3.445um 37.35um -0.295um 38.55um
 paint metal4
-box -3.285um 42.52um -2.535um 43.52um
+box -3.495um 37.45um -2.745um 38.45um
 paint metal3
-box -3.235um 42.77um -2.735um 43.27um
+box -3.445um 37.7um -2.945um 38.2um
 paint via3
-box -1.285um 42.42um -0.085um 43.62um
+box -1.495um 37.35um -0.295um 38.55um
 paint via4
-box 4.635um 40.485um 9.705um 45.555um
+box 4.845um 35.31um 10.335um 40.59um
 paint mimcap
-box 4.495um 40.345um 9.845um 45.695um
+box 4.705um 35.17um 10.475um 40.73um
 paint metal3
-box 5.135um 40.985um 9.205um 45.055um
+box 7.34um 37.7um 7.84um 38.2um
 paint mimcc
-box 4.935um 40.785um 9.405um 45.255um
+box 7.24um 37.6um 7.94um 38.3um
 paint metal4
-box 3.935um 42.52um 4.635um 43.52um
+box 10.335um 37.45um 11.035um 38.45um
 paint metal3
-box 3.985um 42.77um 4.485um 43.27um
+box 10.485um 37.7um 10.985um 38.2um
 paint via2
-box 11.805um 40.485um 16.875um 45.555um
+box 12.435um 35.205um 17.925um 40.695um
 paint mimcap
-box 11.665um 40.345um 17.015um 45.695um
+box 12.295um 35.065um 18.065um 40.835um
 paint metal3
-box 15.875um 40.985um 16.375um 45.055um
+box 16.925um 37.7um 17.425um 38.2um
 paint mimcc
-box 14.275um 40.785um 17.575um 45.255um
+box 15.475um 37.35um 18.625um 38.55um
 paint metal4
-box 16.875um 42.52um 17.625um 43.52um
+box 17.925um 37.45um 18.675um 38.45um
 paint metal3
-box 17.075um 42.77um 17.575um 43.27um
+box 18.125um 37.7um 18.625um 38.2um
 paint via3
-box 14.425um 42.42um 15.625um 43.62um
+box 15.475um 37.35um 16.675um 38.55um
 paint via4
-box -2.535um 47.655um 2.535um 52.725um
+box -2.745um 42.795um 2.745um 48.285um
 paint mimcap
-box -2.675um 47.515um 2.675um 52.865um
+box -2.885um 42.655um 2.885um 48.425um
 paint metal3
-box -2.035um 48.155um -1.535um 52.225um
+box -2.245um 45.29um -1.745um 45.79um
 paint mimcc
-box -3.235um 47.955um 0.065um 52.425um
+box -3.445um 44.94um -0.295um 46.14um
 paint metal4
-box -3.285um 49.69um -2.535um 50.69um
+box -3.495um 45.04um -2.745um 46.04um
 paint metal3
-box -3.235um 49.94um -2.735um 50.44um
+box -3.445um 45.29um -2.945um 45.79um
 paint via3
-box -1.285um 49.59um -0.085um 50.79um
+box -1.495um 44.94um -0.295um 46.14um
 paint via4
-box 4.635um 47.655um 9.705um 52.725um
+box 4.845um 42.795um 10.335um 48.285um
 paint mimcap
-box 4.495um 47.515um 9.845um 52.865um
+box 4.705um 42.655um 10.475um 48.425um
 paint metal3
-box 5.135um 48.155um 9.205um 52.225um
+box 7.34um 45.29um 7.84um 45.79um
 paint mimcc
-box 4.935um 47.955um 9.405um 52.425um
+box 7.24um 45.19um 7.94um 45.89um
 paint metal4
-box 3.935um 49.69um 4.635um 50.69um
+box 4.145um 45.04um 4.845um 46.04um
 paint metal3
-box 3.985um 49.94um 4.485um 50.44um
+box 4.195um 45.29um 4.695um 45.79um
 paint via2
-box 11.805um 47.655um 16.875um 52.725um
+box 12.435um 42.795um 17.925um 48.285um
 paint mimcap
-box 11.665um 47.515um 17.015um 52.865um
+box 12.295um 42.655um 18.065um 48.425um
 paint metal3
-box 15.875um 48.155um 16.375um 52.225um
+box 16.925um 45.29um 17.425um 45.79um
 paint mimcc
-box 14.275um 47.955um 17.575um 52.425um
+box 15.475um 44.94um 18.625um 46.14um
 paint metal4
-box 16.875um 49.69um 17.625um 50.69um
+box 17.925um 45.04um 18.675um 46.04um
 paint metal3
-box 17.075um 49.94um 17.575um 50.44um
+box 18.125um 45.29um 18.625um 45.79um
 paint via3
-box 14.425um 49.59um 15.625um 50.79um
+box 15.475um 44.94um 16.675um 46.14um
 paint via4
-box -2.535um 54.825um 2.535um 59.895um
+box -2.745um 50.385um 2.745um 55.875um
 paint mimcap
-box -2.675um 54.685um 2.675um 60.035um
+box -2.885um 50.245um 2.885um 56.015um
 paint metal3
-box -2.035um 55.325um -1.535um 59.395um
+box -2.245um 52.88um -1.745um 53.38um
 paint mimcc
-box -3.235um 55.125um 0.065um 59.595um
+box -3.445um 52.53um -0.295um 53.73um
 paint metal4
-box -3.285um 56.86um -2.535um 57.86um
+box -3.495um 52.63um -2.745um 53.63um
 paint metal3
-box -3.235um 57.11um -2.735um 57.61um
+box -3.445um 52.88um -2.945um 53.38um
 paint via3
-box -1.285um 56.76um -0.085um 57.96um
+box -1.495um 52.53um -0.295um 53.73um
 paint via4
-box 4.635um 54.825um 9.705um 59.895um
+box 4.845um 50.385um 10.335um 55.875um
 paint mimcap
-box 4.495um 54.685um 9.845um 60.035um
+box 4.705um 50.245um 10.475um 56.015um
 paint metal3
-box 5.135um 55.325um 9.205um 59.395um
+box 7.34um 52.88um 7.84um 53.38um
 paint mimcc
-box 4.935um 55.125um 9.405um 59.595um
+box 7.24um 52.78um 7.94um 53.48um
 paint metal4
-box 3.935um 56.86um 4.635um 57.86um
+box 4.145um 52.63um 4.845um 53.63um
 paint metal3
-box 3.985um 57.11um 4.485um 57.61um
+box 4.195um 52.88um 4.695um 53.38um
 paint via2
-box 11.805um 54.825um 16.875um 59.895um
+box 12.435um 50.385um 17.925um 55.875um
 paint mimcap
-box 11.665um 54.685um 17.015um 60.035um
+box 12.295um 50.245um 18.065um 56.015um
 paint metal3
-box 15.875um 55.325um 16.375um 59.395um
+box 16.925um 52.88um 17.425um 53.38um
 paint mimcc
-box 14.275um 55.125um 17.575um 59.595um
+box 15.475um 52.53um 18.625um 53.73um
 paint metal4
-box 16.875um 56.86um 17.625um 57.86um
+box 17.925um 52.63um 18.675um 53.63um
 paint metal3
-box 17.075um 57.11um 17.575um 57.61um
+box 18.125um 52.88um 18.625um 53.38um
 paint via3
-box 14.425um 56.76um 15.625um 57.96um
+box 15.475um 52.53um 16.675um 53.73um
 paint via4
-box -2.535um 61.995um 2.535um 67.065um
+box -2.745um 57.975um 2.745um 63.465um
 paint mimcap
-box -2.675um 61.855um 2.675um 67.205um
+box -2.885um 57.835um 2.885um 63.605um
 paint metal3
-box -2.035um 62.495um -1.535um 66.565um
+box -2.245um 60.47um -1.745um 60.97um
 paint mimcc
-box -3.235um 62.295um 0.065um 66.765um
+box -3.445um 60.12um -0.295um 61.32um
 paint metal4
-box -3.285um 64.03um -2.535um 65.03um
+box -3.495um 60.22um -2.745um 61.22um
 paint metal3
-box -3.235um 64.28um -2.735um 64.78um
+box -3.445um 60.47um -2.945um 60.97um
 paint via3
-box -1.285um 63.93um -0.085um 65.13um
+box -1.495um 60.12um -0.295um 61.32um
 paint via4
-box 4.635um 61.995um 9.705um 67.065um
+box 4.845um 57.975um 10.335um 63.465um
 paint mimcap
-box 4.495um 61.855um 9.845um 67.205um
+box 4.705um 57.835um 10.475um 63.605um
 paint metal3
-box 5.135um 62.495um 9.205um 66.565um
+box 7.34um 60.47um 7.84um 60.97um
 paint mimcc
-box 4.935um 62.295um 9.405um 66.765um
+box 7.24um 60.37um 7.94um 61.07um
 paint metal4
-box 3.935um 64.03um 4.635um 65.03um
+box 4.145um 60.22um 4.845um 61.22um
 paint metal3
-box 3.985um 64.28um 4.485um 64.78um
+box 4.195um 60.47um 4.695um 60.97um
 paint via2
-box 11.805um 61.995um 16.875um 67.065um
+box 12.435um 57.975um 17.925um 63.465um
 paint mimcap
-box 11.665um 61.855um 17.015um 67.205um
+box 12.295um 57.835um 18.065um 63.605um
 paint metal3
-box 15.875um 62.495um 16.375um 66.565um
+box 16.925um 60.47um 17.425um 60.97um
 paint mimcc
-box 14.275um 62.295um 17.575um 66.765um
+box 15.475um 60.12um 18.625um 61.32um
 paint metal4
-box 16.875um 64.03um 17.625um 65.03um
+box 17.925um 60.22um 18.675um 61.22um
 paint metal3
-box 17.075um 64.28um 17.575um 64.78um
+box 18.125um 60.47um 18.625um 60.97um
 paint via3
-box 14.425um 63.93um 15.625um 65.13um
+box 15.475um 60.12um 16.675um 61.32um
 paint via4
-box -2.535um 69.165um 2.535um 74.235um
+box -2.745um 65.565um 2.745um 71.055um
 paint mimcap
-box -2.675um 69.025um 2.675um 74.375um
+box -2.885um 65.425um 2.885um 71.195um
 paint metal3
-box -2.035um 69.665um -1.535um 73.735um
+box -2.245um 68.06um -1.745um 68.56um
 paint mimcc
-box -3.235um 69.465um 0.065um 73.935um
+box -3.445um 67.71um -0.295um 68.91um
 paint metal4
-box -3.285um 71.2um -2.535um 72.2um
+box -3.495um 67.81um -2.745um 68.81um
 paint metal3
-box -3.235um 71.45um -2.735um 71.95um
+box -3.445um 68.06um -2.945um 68.56um
 paint via3
-box -1.285um 71.1um -0.085um 72.3um
+box -1.495um 67.71um -0.295um 68.91um
 paint via4
-box 4.635um 69.165um 9.705um 74.235um
+box 4.845um 65.565um 10.335um 71.055um
 paint mimcap
-box 4.495um 69.025um 9.845um 74.375um
+box 4.705um 65.425um 10.475um 71.195um
 paint metal3
-box 5.135um 73.235um 6.07um 73.735um
+box 7.34um 68.06um 7.84um 68.56um
 paint mimcc
-box 4.935um 71.635um 6.27um 74.935um
+box 7.24um 67.96um 7.94um 68.66um
 paint metal4
-box 4.935um 74.235um 6.27um 74.985um
+box 4.145um 67.81um 4.845um 68.81um
 paint metal3
-box 5.135um 74.435um 5.635um 74.935um
-paint via3
-box 4.97um 71.785um 6.17um 72.985um
-paint via4
-box 11.805um 69.165um 16.875um 74.235um
+box 4.195um 68.06um 4.695um 68.56um
+paint via2
+box 12.435um 65.565um 17.925um 71.055um
 paint mimcap
-box 11.665um 69.025um 17.015um 74.375um
+box 12.295um 65.425um 18.065um 71.195um
 paint metal3
-box 15.875um 69.665um 16.375um 73.735um
+box 16.925um 68.06um 17.425um 68.56um
 paint mimcc
-box 14.275um 69.465um 17.575um 73.935um
+box 15.475um 67.71um 18.625um 68.91um
 paint metal4
-box 16.875um 71.2um 17.625um 72.2um
+box 17.925um 67.81um 18.675um 68.81um
 paint metal3
-box 17.075um 71.45um 17.575um 71.95um
+box 18.125um 68.06um 18.625um 68.56um
 paint via3
-box 14.425um 71.1um 15.625um 72.3um
+box 15.475um 67.71um 16.675um 68.91um
 paint via4
-box 3.935um 6.67um 4.535um 75.935um
+box -2.745um 73.155um 2.745um 78.645um
+paint mimcap
+box -2.885um 73.015um 2.885um 78.785um
+paint metal3
+box -2.245um 75.65um -1.745um 76.15um
+paint mimcc
+box -3.445um 75.3um -0.295um 76.5um
+paint metal4
+box -3.495um 75.4um -2.745um 76.4um
+paint metal3
+box -3.445um 75.65um -2.945um 76.15um
+paint via3
+box -1.495um 75.3um -0.295um 76.5um
+paint via4
+box 4.845um 73.155um 10.335um 78.645um
+paint mimcap
+box 4.705um 73.015um 10.475um 78.785um
+paint metal3
+box 6.04um 77.645um 6.54um 78.145um
+paint mimcc
+box 5.69um 76.195um 6.89um 79.345um
+paint metal4
+box 5.79um 78.645um 6.79um 79.395um
+paint metal3
+box 6.04um 78.845um 6.54um 79.345um
+paint via3
+box 5.69um 76.195um 6.89um 77.395um
+paint via4
+box 4.705um 78.645um 10.475um 79.395um
+paint metal3
+box 7.34um 78.795um 7.84um 79.295um
+paint via2
+box 12.435um 73.155um 17.925um 78.645um
+paint mimcap
+box 12.295um 73.015um 18.065um 78.785um
+paint metal3
+box 16.925um 75.65um 17.425um 76.15um
+paint mimcc
+box 15.475um 75.3um 18.625um 76.5um
+paint metal4
+box 17.925um 75.4um 18.675um 76.4um
+paint metal3
+box 18.125um 75.65um 18.625um 76.15um
+paint via3
+box 15.475um 75.3um 16.675um 76.5um
+paint via4
+box 4.145um 7.09um 4.745um 80.345um
 paint metal2
-box 9.805um 35.35um 10.405um 75.935um
+box 10.435um 37.45um 11.035um 80.345um
 paint metal2
-box -1.13um -5.735um -0.13um -4.735um
-paint mimcap
-box -0.88um -5.485um -0.38um -4.985um
-paint mimcc
-box -1.03um -5.635um -0.23um -4.835um
-paint metal4
-box -1.13um -7.635um -0.13um -6.635um
-paint mimcap
-box -0.88um -7.385um -0.38um -6.885um
-paint mimcc
-box -1.03um -7.535um -0.23um -6.735um
-paint metal4
-box -1.27um -7.775um 0.01um -4.595um
+box 6.79um 2.745um 8.39um 4.845um
+paint metal2
+box 6.79um 10.335um 8.39um 12.435um
+paint metal2
+box 6.79um 17.925um 8.39um 20.025um
+paint metal2
+box 6.79um 25.515um 8.39um 27.615um
+paint metal2
+box 6.79um 33.105um 8.39um 35.31um
+paint metal2
+box 6.79um 40.59um 8.39um 42.795um
+paint metal2
+box 6.79um 48.285um 8.39um 50.385um
+paint metal2
+box 6.79um 55.875um 8.39um 57.975um
+paint metal2
+box 6.79um 63.465um 8.39um 65.565um
+paint metal2
+box 6.79um 71.055um 8.39um 73.155um
+paint metal2
+box 7.44um -2.745um 7.74um 78.795um
+paint metal2
+box 7.29um 78.745um 7.89um 79.345um
+paint metal2
+box 3.225um -15.385um 5.255um -10.705um
 paint metal3
-box 1.47um -5.735um 2.47um -4.735um
-paint mimcap
-box 1.72um -5.485um 2.22um -4.985um
-paint mimcc
-box 1.57um -5.635um 2.37um -4.835um
-paint metal4
-box 1.47um -7.635um 2.47um -6.635um
-paint mimcap
-box 1.72um -7.385um 2.22um -6.885um
-paint mimcc
-box 1.57um -7.535um 2.37um -6.735um
-paint metal4
-box 1.33um -7.775um 2.61um -4.595um
+box 3.225um -9.485um 5.255um -4.805um
 paint metal3
-box 4.07um -5.735um 5.07um -4.735um
+box 3.365um -15.245um 5.115um -13.495um
 paint mimcap
-box 4.32um -5.485um 4.82um -4.985um
+box 3.99um -14.62um 4.49um -14.12um
 paint mimcc
-box 4.17um -5.635um 4.97um -4.835um
+box 3.89um -14.72um 4.59um -14.02um
 paint metal4
-box 4.07um -7.635um 5.07um -6.635um
+box 3.365um -12.595um 5.115um -10.845um
 paint mimcap
-box 4.32um -7.385um 4.82um -6.885um
+box 3.99um -11.97um 4.49um -11.47um
 paint mimcc
-box 4.17um -7.535um 4.97um -6.735um
+box 3.89um -12.07um 4.59um -11.37um
 paint metal4
-box 3.93um -7.775um 5.21um -4.595um
+box 3.365um -9.345um 5.115um -7.595um
+paint mimcap
+box 3.99um -8.72um 4.49um -8.22um
+paint mimcc
+box 3.89um -8.82um 4.59um -8.12um
+paint metal4
+box 3.365um -6.695um 5.115um -4.945um
+paint mimcap
+box 3.99um -6.07um 4.49um -5.57um
+paint mimcc
+box 3.89um -6.17um 4.59um -5.47um
+paint metal4
+box 3.94um -11.72um 4.54um -8.47um
+paint metal4
+box 6.575um -15.385um 8.605um -10.705um
 paint metal3
-box 6.67um -5.735um 7.67um -4.735um
-paint mimcap
-box 6.92um -5.485um 7.42um -4.985um
-paint mimcc
-box 6.77um -5.635um 7.57um -4.835um
-paint metal4
-box 6.67um -7.635um 7.67um -6.635um
-paint mimcap
-box 6.92um -7.385um 7.42um -6.885um
-paint mimcc
-box 6.77um -7.535um 7.57um -6.735um
-paint metal4
-box 6.53um -7.775um 7.81um -4.595um
+box 6.575um -9.485um 8.605um -4.805um
 paint metal3
-box 9.27um -5.735um 10.27um -4.735um
+box 6.715um -15.245um 8.465um -13.495um
 paint mimcap
-box 9.52um -5.485um 10.02um -4.985um
+box 7.34um -14.62um 7.84um -14.12um
 paint mimcc
-box 9.37um -5.635um 10.17um -4.835um
+box 7.24um -14.72um 7.94um -14.02um
 paint metal4
-box 9.27um -7.635um 10.27um -6.635um
+box 6.715um -12.595um 8.465um -10.845um
 paint mimcap
-box 9.52um -7.385um 10.02um -6.885um
+box 7.34um -11.97um 7.84um -11.47um
 paint mimcc
-box 9.37um -7.535um 10.17um -6.735um
+box 7.24um -12.07um 7.94um -11.37um
 paint metal4
-box 9.13um -7.775um 10.41um -4.595um
+box 6.715um -9.345um 8.465um -7.595um
+paint mimcap
+box 7.34um -8.72um 7.84um -8.22um
+paint mimcc
+box 7.24um -8.82um 7.94um -8.12um
+paint metal4
+box 6.715um -6.695um 8.465um -4.945um
+paint mimcap
+box 7.34um -6.07um 7.84um -5.57um
+paint mimcc
+box 7.24um -6.17um 7.94um -5.47um
+paint metal4
+box 7.29um -11.72um 7.89um -8.47um
+paint metal4
+box 9.925um -15.385um 11.955um -10.705um
 paint metal3
-box 11.87um -5.735um 12.87um -4.735um
-paint mimcap
-box 12.12um -5.485um 12.62um -4.985um
-paint mimcc
-box 11.97um -5.635um 12.77um -4.835um
-paint metal4
-box 11.87um -7.635um 12.87um -6.635um
-paint mimcap
-box 12.12um -7.385um 12.62um -6.885um
-paint mimcc
-box 11.97um -7.535um 12.77um -6.735um
-paint metal4
-box 11.73um -7.775um 13.01um -4.595um
+box 9.925um -9.485um 11.955um -4.805um
 paint metal3
-box 14.47um -5.735um 15.47um -4.735um
+box 10.065um -15.245um 11.815um -13.495um
 paint mimcap
-box 14.72um -5.485um 15.22um -4.985um
+box 10.69um -14.62um 11.19um -14.12um
 paint mimcc
-box 14.57um -5.635um 15.37um -4.835um
+box 10.59um -14.72um 11.29um -14.02um
 paint metal4
-box 14.47um -7.635um 15.47um -6.635um
+box 10.065um -12.595um 11.815um -10.845um
 paint mimcap
-box 14.72um -7.385um 15.22um -6.885um
+box 10.69um -11.97um 11.19um -11.47um
 paint mimcc
-box 14.57um -7.535um 15.37um -6.735um
+box 10.59um -12.07um 11.29um -11.37um
 paint metal4
-box 14.33um -7.775um 15.61um -4.595um
+box 10.065um -9.345um 11.815um -7.595um
+paint mimcap
+box 10.69um -8.72um 11.19um -8.22um
+paint mimcc
+box 10.59um -8.82um 11.29um -8.12um
+paint metal4
+box 10.065um -6.695um 11.815um -4.945um
+paint mimcap
+box 10.69um -6.07um 11.19um -5.57um
+paint mimcc
+box 10.59um -6.17um 11.29um -5.47um
+paint metal4
+box 10.64um -11.72um 11.24um -8.47um
+paint metal4
+box 3.94um -5.82um 4.54um -4.805um
+paint metal4
+box 7.29um -5.82um 7.89um -4.805um
+paint metal4
+box 10.64um -5.82um 11.24um -4.805um
+paint metal4
+box 3.94um -4.805um 11.24um -4.005um
+paint metal4
+box 7.29um -4.805um 7.89um 71.195um
+paint metal4
+box 3.44um -4.805um 11.74um -2.745um
+paint metal2
+box 3.94um -17.245um 11.24um -16.645um
 paint metal3
-box -1.03um -5.635um 15.37um -4.835um
+box 3.94um -18.445um 4.54um -14.37um
 paint metal4
-box 6.67um -5.235um 7.67um 64.53um
-paint metal4
-box -0.93um -9.635um 15.27um -9.035um
-paint metal3
-box 1.67um -10.835um 12.67um -10.235um
-paint metal3
-box -0.93um -12.035um -0.33um -7.135um
-paint metal4
-box -0.88um -9.585um -0.38um -9.085um
+box 3.99um -17.195um 4.49um -16.695um
 paint via3
-box 1.67um -12.035um 2.27um -7.135um
+box 7.29um -18.445um 7.89um -14.37um
 paint metal4
-box 1.72um -10.785um 2.22um -10.285um
+box 10.64um -17.195um 11.24um -14.37um
+paint metal4
+box 10.69um -17.195um 11.19um -16.695um
 paint via3
-box 4.27um -9.585um 4.87um -7.135um
-paint metal4
-box 4.32um -9.585um 4.82um -9.085um
-paint via3
-box 6.87um -12.035um 7.47um -7.135um
-paint metal4
-box 9.47um -9.585um 10.07um -7.135um
-paint metal4
-box 9.52um -9.585um 10.02um -9.085um
-paint via3
-box 12.07um -10.785um 12.67um -7.135um
-paint metal4
-box 12.12um -10.785um 12.62um -10.285um
-paint via3
-box 14.67um -9.585um 15.27um -7.135um
-paint metal4
-box 14.72um -9.585um 15.22um -9.085um
-paint via3
-box -3.285um -12.035um 17.625um 75.935um
+box -3.495um -18.445um 18.675um 80.345um
 paint metal5
-box 6.97um -4.235um 7.37um -3.835um
+box 7.39um -4.005um 7.79um -3.605um
 label TOP c metal4
 port make 1
-box 3.935um 75.435um 4.535um 75.935um
+box 4.145um 79.845um 4.745um 80.345um
 label C1 c metal2
 port make 2
-box 9.805um 75.435um 10.405um 75.935um
+box 10.435um 79.845um 11.035um 80.345um
 label C2 c metal2
 port make 3
-box 6.87um -12.035um 7.47um -11.535um
+box 7.29um -18.445um 7.89um -17.945um
 label T0 c metal4
 port make 4
-box 1.67um -12.035um 2.27um -11.535um
+box 3.94um -18.445um 4.54um -17.945um
 label T1 c metal4
 port make 5
-box -0.93um -12.035um -0.33um -11.535um
-label T2 c metal4
+box -3.495um 79.345um 18.675um 80.345um
+label SHIELD c metal5
 port make 6
-box -3.285um 74.935um 17.625um 75.935um
-label VSS c metal5
-port make 7
 
 # VIEWS
 select top cell

@@ -1,13 +1,15 @@
 import json
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from jester_column import cli, spec
+from jester_column import cli, sizing, spec
 from jester_column.cells import CELLS, names
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design" / "sizing.json"
+SIGNOFF = ROOT / "signoff" / "column_sar.toml"
 
 
 @pytest.fixture(scope="module")
@@ -38,6 +40,34 @@ def test_stage_module(cell, stage, entry):
     assert module.__name__ == f"jester_column.{stage}.{cell.name}"
     assert callable(getattr(module, entry, None)), f"{module.__name__} has no {entry}"
     assert getattr(cell, stage) is module
+
+
+# SIGN-OFF CONFIGURATION
+
+@pytest.fixture(scope="module")
+def current_sizing(specification, tmp_path_factory):
+    path = tmp_path_factory.mktemp("sizing") / "sizing.json"
+    return Path(sizing.write(sizing.size(specification), path))
+
+
+def configured(name):
+    found = [cell for cell in tomllib.loads(SIGNOFF.read_text()).get("cell", []) if cell.get("name") == name]
+    assert len(found) == 1, f"{SIGNOFF.name} has {len(found)} [[cell]] tables named {name}"
+    return found[0]
+
+
+@each_cell
+def test_configured_ports_follow_the_netlist(cell, current_sizing, tmp_path):
+    written = Path(cell.schematic.write(current_sizing, tmp_path / f"{cell.name}.spice")).read_text()
+    subcircuit = [line.split() for line in written.splitlines() if line.lower().startswith(".subckt")]
+    assert len(subcircuit) == 1
+    assert subcircuit[0][1] == cell.name
+    assert configured(cell.name)["ports"].split() == subcircuit[0][2:]
+
+
+def test_configured_cells_are_the_list():
+    listed = [cell.get("name") for cell in tomllib.loads(SIGNOFF.read_text()).get("cell", [])]
+    assert listed == names()
 
 
 # COMMITTED VIEWS

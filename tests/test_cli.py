@@ -30,7 +30,7 @@ def views(cell_names):
     paths = ["doc/derivation.md", "design/sizing.json"]
     for name in cell_names:
         paths += [f"cells/{name}.spice", f"layout/{name}.tcl"]
-    return paths
+    return paths + ["design/predictions.json"]
 
 
 def written(folder):
@@ -82,6 +82,9 @@ def test_built_view_is_the_committed_one(good, view):
     ("pixel_bias_current", "0", "column.pixel_bias_current: 0.0 is not above 0"),
     ("ladder_bits", "10", "converter.ladder_bits: 10 is not below bits = 10"),
     ("vref", "nan", "converter.vref: nan is not a finite number"),
+    ("trim_chain_max", "1", "cap_pair.trim_chain_max: 1 is below 2"),
+    ("trim_unit_side_max", "8", "cap_pair.trim_unit_side_max: 8.0 is not below unit_side_max = 8.0"),
+    ("trim_coverage_sigma", "nan", "cap_pair.trim_coverage_sigma: nan is not a finite number"),
     ("bits", "12", "cap_pair.c1_units: no V5 puts every threshold at n V_ref/4096"),
 ])
 def test_bad_spec_is_one_line(tmp_path, key, value, says):
@@ -101,6 +104,13 @@ def test_sizing_error_is_one_line(tmp_path):
     path = with_input(tmp_path, "ktc_noise_max", "1e-9")
     line = assert_one_line_error(run("build", "--inputs", path, "--out", tmp_path / "views"))
     assert "kT/C" in line
+
+
+def test_reach_past_the_carries_is_one_line(tmp_path):
+    path = with_input(tmp_path, "trim_reach_above_max", "0.04465")
+    line = assert_one_line_error(run("build", "--inputs", path, "--out", tmp_path / "views"))
+    assert line == ("jester-column: trim reach above 4.46% would trim away a C1 drawn as 9 C0; "
+                    "the carries allow 4.464%")
 
 
 def test_missing_kit_is_one_line(tmp_path):

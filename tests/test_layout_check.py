@@ -4,13 +4,19 @@ import random
 import klayout.db as db
 import pytest
 
-from jester_column.checks.layout import LayoutCheckError, dummy_ring, main
+from jester_column.checks.layout import LayoutCheckError, dummy_ring, main, open_below
 
 CAPM = (89, 44)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 MET4_LABEL = (71, 5)
 MET4_PIN = (71, 16)
+MET4_DRAWING = (71, 20)
+MET3 = (70, 20)
+MET3_PIN = (70, 16)
+MET2 = (69, 20)
+MET1 = (68, 20)
+MET5 = (72, 20)
 
 
 @dataclasses.dataclass
@@ -34,6 +40,7 @@ class CapArray:
     label_layer: tuple = MET4_LABEL
     label_on_plate: bool = True
     parent: str | None = None  # place cap_pair inside this top cell
+    shield: bool = False  # met3 under all of met4
 
     def slot(self, i, j):
         return i * self.pitch_x, j * self.pitch_y
@@ -94,6 +101,9 @@ class CapArray:
             unit(x, y, width, height)
             if self.net is not None:
                 cell.shapes(label).insert(db.DText(self.net, db.DTrans(db.DVector(x, y))))
+
+        if self.shield:
+            cell.shapes(layout.layer(*MET3)).insert(db.Region(cell.begin_shapes_rec(met4)).bbox())
 
         if self.parent is not None:
             parent = layout.create_cell(self.parent)
@@ -330,18 +340,46 @@ def test_single_unit_has_no_pitch(gds):
 # COMMAND
 
 def test_command_whole(gds, capsys):
-    CapArray(columns=2, rows=9, c2_slot=(1, 4)).write(gds)
+    CapArray(columns=2, rows=9, c2_slot=(1, 4), shield=True).write(gds)
     assert main([str(gds), "--cell", "cap_pair", "--net", "TOP"]) == 0
     captured = capsys.readouterr()
-    assert captured.out.splitlines() == ["dummy ring whole: 18 active units, 26 ring units"]
+    assert captured.out.splitlines() == [
+        "dummy ring whole: 18 active units, 26 ring units",
+        "TOP open from below: none",
+    ]
 
 
 def test_command_missing(gds, capsys):
-    array = CapArray(dropped=((1, 3), (-1, -1)))
+    array = CapArray(dropped=((1, 3), (-1, -1)), shield=True)
     array.write(gds)
     assert main([str(gds)]) == 1
     captured = capsys.readouterr()
-    assert captured.out.splitlines() == [array.message(-1, -1), array.message(1, 3)]
+    assert captured.out.splitlines() == [array.message(-1, -1), array.message(1, 3), "TOP open from below: none"]
+
+
+def test_command_ring_alone_keeps_its_output(gds, capsys):
+    CapArray(columns=2, rows=9, c2_slot=(1, 4)).write(gds)
+    assert main([str(gds), "--cell", "cap_pair", "--net", "TOP", "--check", "dummy-ring"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["dummy ring whole: 18 active units, 26 ring units"]
+
+
+def test_command_open_below_fails_with_a_whole_ring(gds, capsys):
+    CapArray().write(gds)
+    assert main([str(gds), "--cell", "cap_pair", "--net", "TOP"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "dummy ring whole: 3 active units, 12 ring units"
+    assert lines[1].startswith("TOP open from below: ")
+    assert lines[1] != "TOP open from below: none"
+
+
+def test_command_prints_both_failures(gds, capsys):
+    array = CapArray(dropped=((1, 3),))
+    array.write(gds)
+    assert main([str(gds)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == array.message(1, 3)
+    assert lines[1].startswith("TOP open from below: ")
+    assert lines[1] != "TOP open from below: none"
 
 
 def test_command_unreadable(tmp_path, capsys):
@@ -365,3 +403,221 @@ def test_command_no_mim(gds, capsys):
     CapArray(mim=False).write(gds)
     assert main([str(gds), "--cell", "cap_pair"]) == 2
     assert capsys.readouterr().err.splitlines() == ["no MIM capacitor in cap_pair"]
+
+
+# OPEN FROM BELOW
+
+# Two units' bottom plates on met3 with a 1.0 um gap, joined on met4 by plates of the same
+# size and a 1.8 um trunk.
+PLATES = ((-2.0, 0.0, 3.8, 5.0), (-2.0, 6.0, 3.8, 11.0))
+TRUNK = (0.0, 0.0, 1.8, 11.0)
+GAP = (0.0, 5.0, 1.8, 6.0)
+GAP_MESSAGE = ["TOP open from below: 1.80 um2 in 1 piece", "  1.80 um2 from (0.000, 5.000) to (1.800, 6.000) um"]
+TOP_LABEL = ("TOP", MET4_LABEL, 0.9, 2.5)
+
+
+def draw(path, shapes, labels=(TOP_LABEL,), child=None):
+    """Draw boxes (left, bottom, right, top) in um, and the child's boxes in one instance of a second cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("cap_pair")
+
+    def insert(target, layers):
+        for layer, boxes in layers.items():
+            index = layout.layer(*layer)
+            for box in boxes:
+                target.shapes(index).insert(db.DBox(*box))
+
+    insert(cell, shapes)
+    for text, layer, x, y in labels:
+        cell.shapes(layout.layer(*layer)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    if child is not None:
+        strip = layout.create_cell("shield_strip")
+        insert(strip, child)
+        cell.insert(db.DCellInstArray(strip.cell_index(), db.DTrans()))
+    layout.write(str(path))
+    return path
+
+
+def trunk(path, cover=None):
+    shapes = {MET4: PLATES + (TRUNK,), MET3: PLATES}
+    for layer, boxes in (cover or {}).items():
+        shapes[layer] = shapes.get(layer, ()) + boxes
+    return draw(path, shapes)
+
+
+def open_lines(gds, capsys, code):
+    assert main([str(gds), "--cell", "cap_pair", "--check", "open-below"]) == code
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    return captured.out.splitlines()
+
+
+def test_covered_top_passes_with_no_area(gds, capsys):
+    result = open_below(trunk(gds, {MET3: (GAP,)}))
+    assert result.closed
+    assert result.grid_area == 0
+    assert result.area == 0
+    assert result.pieces == ()
+    assert open_lines(gds, capsys, 0) == ["TOP open from below: none"]
+
+
+def test_one_gap_open_fails(gds, capsys):
+    result = open_below(trunk(gds))
+    assert not result.closed
+    assert result.grid_area == 1_800_000
+    assert len(result.pieces) == 1
+    assert result.pieces[0].area == pytest.approx(1.8, abs=1e-9)
+    assert result.pieces[0].box == pytest.approx(GAP, abs=1e-9)
+    assert open_lines(gds, capsys, 1) == GAP_MESSAGE
+
+
+def test_gap_under_met2_only_passes(gds, capsys):
+    assert open_below(trunk(gds, {MET2: (GAP,)})).grid_area == 0
+    assert open_lines(gds, capsys, 0) == ["TOP open from below: none"]
+
+
+def test_cover_from_met3_and_met2_together_passes(gds):
+    halves = {MET3: ((0.0, 5.0, 0.9, 6.0),), MET2: ((0.9, 5.0, 1.8, 6.0),)}
+    assert open_below(trunk(gds, halves)).closed
+
+
+@pytest.mark.parametrize("layer", [MET1, MET3_PIN, MET5], ids=["met1", "met3_pin", "met5"])
+def test_gap_under_other_layers_fails(gds, capsys, layer):
+    # the slice routes its controls on met1, a pin shape is no drawn metal, met5 is above
+    result = open_below(trunk(gds, {layer: (GAP,)}))
+    assert result.grid_area == 1_800_000
+    assert open_lines(gds, capsys, 1) == GAP_MESSAGE
+
+
+def test_cover_in_a_child_cell_counts(gds):
+    draw(gds, {MET4: PLATES + (TRUNK,), MET3: PLATES}, child={MET3: (GAP,)})
+    assert open_below(gds).closed
+
+
+@pytest.mark.parametrize("strip, grid_area, line", [
+    ((0.0, 5.0, 1.8, 5.999), 1800, "TOP open from below: 0.0018 um2 in 1 piece"),
+    ((0.0, 5.0, 1.799, 6.0), 1000, "TOP open from below: 0.001 um2 in 1 piece"),
+], ids=["y", "x"])
+def test_sliver_of_one_grid_unit_fails(gds, capsys, strip, grid_area, line):
+    result = open_below(trunk(gds, {MET3: (strip,)}))
+    assert result.grid_area == grid_area
+    assert not result.closed
+    assert open_lines(gds, capsys, 1)[0] == line
+
+
+@pytest.mark.parametrize("larger", ["below", "above"])
+def test_two_pieces_largest_first(gds, capsys, larger):
+    # gaps of 1.0 and 0.5 um, the larger one drawn first or second
+    if larger == "below":
+        plates = ((-2.0, 0.0, 3.8, 5.0), (-2.0, 6.0, 3.8, 11.0), (-2.0, 11.5, 3.8, 16.5))
+        gaps = ((0.0, 5.0, 1.8, 6.0), (0.0, 11.0, 1.8, 11.5))
+    else:
+        plates = ((-2.0, 0.0, 3.8, 5.0), (-2.0, 5.5, 3.8, 10.5), (-2.0, 11.5, 3.8, 16.5))
+        gaps = ((0.0, 10.5, 1.8, 11.5), (0.0, 5.0, 1.8, 5.5))
+    draw(gds, {MET4: plates + ((0.0, 0.0, 1.8, 16.5),), MET3: plates})
+
+    result = open_below(gds)
+    assert [piece.area for piece in result.pieces] == pytest.approx([1.8, 0.9], abs=1e-9)
+    assert [piece.box for piece in result.pieces] == [pytest.approx(gap, abs=1e-9) for gap in gaps]
+    assert result.grid_area == 2_700_000
+    lines = open_lines(gds, capsys, 1)
+    assert lines[0] == "TOP open from below: 2.70 um2 in 2 pieces"
+    assert [line.split(" um2")[0].strip() for line in lines[1:]] == ["1.80", "0.90"]
+
+
+def test_eleven_pieces_list_the_ten_largest(gds, capsys):
+    # gap k is 0.50 + 0.05 k um high, and the smallest (k = 0) is left off the list
+    plates = []
+    bottom = 0.0
+    for k in range(12):
+        plates.append((-2.0, bottom, 3.8, bottom + 5.0))
+        bottom += 5.0 + 0.5 + 0.05 * k
+    draw(gds, {MET4: tuple(plates) + ((0.0, 0.0, 1.8, plates[-1][3]),), MET3: tuple(plates)})
+
+    result = open_below(gds)
+    assert len(result.pieces) == 11
+    lines = open_lines(gds, capsys, 1)
+    assert lines[0].endswith(" in 11 pieces")
+    areas = [float(line.split(" um2")[0]) for line in lines[1:]]
+    assert areas == pytest.approx([1.8 * (0.5 + 0.05 * k) for k in range(10, 0, -1)], abs=0.005)
+
+
+def test_other_net_open_is_not_counted(gds):
+    vss = (10.0, 0.0, 14.0, 11.0)
+    loose = (20.0, 0.0, 22.0, 2.0)
+    labels = (TOP_LABEL, ("VSS", MET4_PIN, 12.0, 5.0))
+    draw(gds, {MET4: PLATES + (TRUNK, vss, loose), MET3: PLATES + (GAP,)}, labels=labels)
+    assert open_below(gds).closed
+
+
+def test_other_net_name(gds):
+    draw(gds, {MET4: PLATES + (TRUNK,), MET3: PLATES}, labels=(("CTOP", MET4_LABEL, 0.9, 2.5),))
+    assert open_below(gds, net="CTOP").grid_area == 1_800_000
+    with pytest.raises(LayoutCheckError, match="no text TOP on met4 in cap_pair"):
+        open_below(gds)
+
+
+@pytest.mark.parametrize("label_layer", [MET4_LABEL, MET4_PIN, MET4_DRAWING])
+def test_every_met4_label_layer_finds_the_plate(gds, label_layer):
+    draw(gds, {MET4: PLATES + (TRUNK,), MET3: PLATES}, labels=(("TOP", label_layer, 0.9, 2.5),))
+    assert open_below(gds).grid_area == 1_800_000
+
+
+def test_label_on_one_plate_takes_the_whole_net(gds):
+    # the label sits on the upper plate, the gap is reached through the trunk
+    draw(gds, {MET4: PLATES + (TRUNK,), MET3: PLATES}, labels=(("TOP", MET4_LABEL, 3.0, 9.0),))
+    assert open_below(gds).grid_area == 1_800_000
+
+
+# OPEN FROM BELOW: INPUTS IT CANNOT READ
+
+def unreadable(gds, capsys, argv):
+    assert main([str(gds), *argv]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 1
+    return lines[0]
+
+
+EVERY_CHECK = pytest.mark.parametrize("argv", [[], ["--check", "open-below"]], ids=["both", "open-below"])
+
+
+@EVERY_CHECK
+def test_no_top_label_fails(gds, capsys, argv):
+    draw(gds, {MET4: PLATES + (TRUNK,), MET3: PLATES, CAPM: PLATES}, labels=())
+    with pytest.raises(LayoutCheckError, match="no text TOP on met4 in cap_pair"):
+        open_below(gds)
+    assert unreadable(gds, capsys, argv) == "no text TOP on met4 in cap_pair"
+
+
+def test_label_on_met3_is_not_the_top_plate(gds):
+    draw(gds, {MET4: PLATES + (TRUNK,), MET3: PLATES}, labels=(("TOP", (70, 5), 0.9, 2.5),))
+    with pytest.raises(LayoutCheckError, match="no text TOP on met4 in cap_pair"):
+        open_below(gds)
+
+
+@EVERY_CHECK
+def test_no_met4_on_top_fails(gds, capsys, argv):
+    draw(gds, {MET4: ((10.0, 0.0, 14.0, 11.0),), MET3: PLATES, CAPM: PLATES})
+    with pytest.raises(LayoutCheckError, match="no met4 on net TOP in cap_pair"):
+        open_below(gds)
+    line = unreadable(gds, capsys, argv)
+    if argv:
+        assert line == "no met4 on net TOP in cap_pair"
+
+
+@EVERY_CHECK
+def test_open_below_missing_file_fails(tmp_path, capsys, argv):
+    with pytest.raises(LayoutCheckError, match="cannot read GDS"):
+        open_below(tmp_path / "absent.gds")
+    assert unreadable(tmp_path / "absent.gds", capsys, argv).startswith("cannot read GDS: ")
+
+
+@EVERY_CHECK
+def test_open_below_garbled_file_fails(gds, capsys, argv):
+    gds.write_bytes(b"\x00\x06\x00\x02" + random.Random(5).randbytes(2048))
+    with pytest.raises(LayoutCheckError, match="cannot read GDS"):
+        open_below(gds)
+    assert unreadable(gds, capsys, argv).startswith("cannot read GDS: ")

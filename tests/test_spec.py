@@ -36,6 +36,8 @@ def test_real_files_load(real):
     assert real.converter.ladder_bits == 7
     assert real.cap_pair.c1_units == 8
     assert real.cap_pair.c2_units == 1
+    assert (real.cap_pair.trim_bits_max, real.cap_pair.trim_chain_max) == (4, 6)
+    assert real.cap_pair.trim_unit_side_min < real.cap_pair.trim_unit_side_max < real.cap_pair.unit_side_max
     assert real.column.slices_per_bank == 8
 
 
@@ -205,20 +207,26 @@ def with_input(tmp_path, key, value):
     ("c1_units", "0", "cap_pair.c1_units: 0 is below 1"),
     ("c1_units", "-8", "cap_pair.c1_units: -8 is below 1"),
     ("c2_units", "0", "cap_pair.c2_units: 0 is below 1"),
-    ("trim_bits", "0", "cap_pair.trim_bits: 0 is below 1"),
+    ("trim_bits_max", "0", "cap_pair.trim_bits_max: 0 is below 1"),
+    ("trim_chain_max", "1", "cap_pair.trim_chain_max: 1 is below 2"),
     ("trim_step_min", "0", "cap_pair.trim_step_min: 0.0 is not above 0"),
     ("trim_step_min", "0.03", "cap_pair.trim_step_min: 0.03 is not below trim_step_max = 0.03"),
     ("trim_step_max", "0.01", "cap_pair.trim_step_min: 0.02 is not below trim_step_max = 0.01"),
     ("trim_step_max", "1", "cap_pair.trim_step_max: 1.0 is not below 1"),
     ("trim_reach_below_max", "0", "cap_pair.trim_reach_below_max: 0.0 is not above 0"),
     ("trim_reach_below_max", "1", "cap_pair.trim_reach_below_max: 1.0 is not below 1"),
-    ("trim_unit_side", "0", "cap_pair.trim_unit_side: 0.0 is not above 0"),
-    ("unit_side_max", "-8", "cap_pair.unit_side_max: -8.0 is not above 0"),
+    ("trim_reach_above_max", "0", "cap_pair.trim_reach_above_max: 0.0 is not above 0"),
+    ("trim_reach_above_max", "1", "cap_pair.trim_reach_above_max: 1.0 is not below 1"),
+    ("trim_coverage_sigma", "0", "cap_pair.trim_coverage_sigma: 0.0 is not above 0"),
+    ("trim_coverage_sigma", "-5.5", "cap_pair.trim_coverage_sigma: -5.5 is not above 0"),
+    ("trim_unit_side_min", "0", "cap_pair.trim_unit_side_min: 0.0 is not above 0"),
+    ("trim_unit_side_max", "0", "cap_pair.trim_unit_side_max: 0.0 is not above 0"),
+    ("trim_unit_side_max", "8", "cap_pair.trim_unit_side_max: 8.0 is not below unit_side_max = 8.0"),
+    ("unit_side_max", "2", "cap_pair.trim_unit_side_max: 2.0 is not below unit_side_max = 2.0"),
+    ("unit_side_max", "-8", "cap_pair.trim_unit_side_max: 2.0 is not below unit_side_max = -8.0"),
     ("ktc_noise_max", "0", "cap_pair.ktc_noise_max: 0.0 is not above 0"),
     ("ratio_sigma_max", "0", "cap_pair.ratio_sigma_max: 0.0 is not above 0"),
     ("ratio_sigma_max", "1", "cap_pair.ratio_sigma_max: 1.0 is not below 1"),
-    ("edge_coupling", "0", "cap_pair.edge_coupling: 0.0 is not above 0"),
-    ("pair_middle_capacitance", "-0.74e-15", "cap_pair.pair_middle_capacitance: -7.4e-16 is not above 0"),
 ])
 def test_input_just_past_its_range(tmp_path, key, value, says):
     path = with_input(tmp_path, key, value)
@@ -235,10 +243,16 @@ def test_input_just_past_its_range(tmp_path, key, value, says):
     ("column", "mismatch_samples", "1", 1),
     ("cap_pair", "c1_units", "1", 1),
     ("cap_pair", "c2_units", "1", 1),
-    ("cap_pair", "trim_bits", "1", 1),
+    ("cap_pair", "trim_bits_max", "1", 1),
+    ("cap_pair", "trim_chain_max", "2", 2),
     ("cap_pair", "trim_step_min", "0.0299", 0.0299),
     ("cap_pair", "trim_step_max", "0.999", 0.999),
     ("cap_pair", "trim_reach_below_max", "0.999", 0.999),
+    ("cap_pair", "trim_reach_above_max", "0.999", 0.999),
+    ("cap_pair", "trim_coverage_sigma", "1e-300", 1e-300),
+    ("cap_pair", "trim_unit_side_min", "1e-300", 1e-300),
+    ("cap_pair", "trim_unit_side_max", "7.99", 7.99),
+    ("cap_pair", "unit_side_max", "2.01", 2.01),
     ("cap_pair", "ratio_sigma_max", "1e-9", 1e-9),
 ])
 def test_input_just_inside_its_range(tmp_path, table, key, value, read):
@@ -252,11 +266,23 @@ def test_input_just_inside_its_range(tmp_path, table, key, value, read):
     ("column", "line_capacitance", "nan"),
     ("cap_pair", "trim_step_max", "nan"),
     ("cap_pair", "ratio_sigma_max", "-nan"),
+    ("cap_pair", "trim_chain_max", "nan"),
+    ("cap_pair", "trim_coverage_sigma", "nan"),
+    ("cap_pair", "trim_unit_side_max", "nan"),
+    ("cap_pair", "trim_reach_above_max", "inf"),
     ("cap_pair", "c1_units", "-inf"),
 ])
 def test_input_not_finite(tmp_path, table, key, value):
     path = with_input(tmp_path, key, value)
     assert failure(inputs=path) == f"{path}: {table}.{key}: {float(value)!r} is not a finite number"
+
+
+@pytest.mark.parametrize("key, value", [("trim_bits", "3"), ("trim_unit_side", "1.0"), ("edge_coupling", "0.122e-15"),
+                                        ("pair_middle_capacitance", "0.74e-15")])
+def test_removed_input_refused(tmp_path, key, value):
+    path = tmp_path / "column_sar.inputs.toml"
+    path.write_text(INPUTS.read_text().replace("[cap_pair]\n", f"[cap_pair]\n{key} = {value}\n"))
+    assert failure(inputs=path) == f"{path}: cap_pair.{key}: unknown key"
 
 
 @pytest.mark.parametrize("cls", spec.INPUT_TABLES.values())

@@ -6,23 +6,23 @@ from pathlib import Path
 
 import pytest
 
-from jester_column.devices import Mim
-from jester_column.benches.weights import WeightsError, figures, fit, read_log
+from jester_column.benches.weights import WeightsError, figures, read_log
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# C1 = 400 fF, so C0 = 50 fF, and C2 = 48.8 + 1.0 * code fF
+# C1 = 400 fF puts C1 / 8 at 50 fF. C2 is 48.5 + 1.2 code fF for two bits and 48.8 + code fF for three.
 C1 = 400.0
-C2 = [48.8 + code for code in range(8)]
+C2 = [48.5 + 1.2 * code for code in range(4)]
+C2_THREE_BITS = [48.8 + code for code in range(8)]
 
 
-def log(c1=C1, c2=C2, leave_out=()):
+def log(c1=C1, c2=C2, leave_out=(), order=None):
     lines = ["Circuit: * weights", "", "No. of Data Rows : 1"]
     if "c1" not in leave_out:
         lines.append(f"c1_ff = {c1:.6e}")
-    for code, value in enumerate(c2):
+    for code in order or range(len(c2)):
         if code not in leave_out:
-            lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", f"c2_code{code}_ff = {value:.6e}"]
+            lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", f"c2_code{code}_ff = {c2[code]:.6e}"]
     lines.append("Note: Simulation executed from .control section")
     return "\n".join(lines) + "\n"
 
@@ -36,17 +36,28 @@ def steps_from(start, steps):
 
 # READING THE LOG
 
-def test_read_log_in_print_format():
+def test_read_log_two_bits():
     c1, c2 = read_log(log())
     assert c1 == 400.0
     assert c2 == pytest.approx(C2, abs=1e-9)
 
 
+def test_read_log_three_bits():
+    c1, c2 = read_log(log(c2=C2_THREE_BITS))
+    assert c1 == 400.0
+    assert c2 == pytest.approx(C2_THREE_BITS, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [[3, 2, 1, 0], [0, 3, 1, 2]])
+def test_read_log_codes_in_any_order(order):
+    assert read_log(log(order=order))[1] == pytest.approx(C2, abs=1e-9)
+
+
 def test_read_log_long_mantissa():
-    text = "c1_ff = 4.2931840000e+02\n" + "".join(f"c2_code{code}_ff = 5.1800000000e+01\n" for code in range(8))
+    text = "c1_ff = 4.2931840000e+02\n" + "".join(f"c2_code{code}_ff = 5.1800000000e+01\n" for code in range(4))
     c1, c2 = read_log(text)
     assert c1 == 429.3184
-    assert c2 == [51.8] * 8
+    assert c2 == [51.8] * 4
 
 
 @pytest.mark.parametrize("printed, value", [
@@ -64,6 +75,50 @@ def test_read_log_in_ngspice_number_formats(printed, value):
 def test_read_log_ignores_other_lines():
     text = "xc1_ff = 2.0\nError: no such vector c1_ff\n Index   c2_code3_ff\n" + log()
     assert read_log(text)[0] == 400.0
+
+
+# CODE COUNT
+
+@pytest.mark.parametrize("codes", [1, 3, 5, 7])
+def test_code_count_not_a_power_of_two(codes):
+    with pytest.raises(WeightsError, match=rf"the log holds codes 0 to {codes - 1}, not the 2, 4, 8"):
+        read_log(log(c2=C2_THREE_BITS[:codes]))
+
+
+@pytest.mark.parametrize("c2, code", [(C2, 2), (C2, 0), (C2_THREE_BITS, 5), (C2_THREE_BITS, 0)])
+def test_gap_in_the_codes(c2, code):
+    with pytest.raises(WeightsError, match=f"c2_code{code}_ff is not in the log"):
+        read_log(log(c2=c2, leave_out=(code,)))
+
+
+def test_no_code_printed():
+    with pytest.raises(WeightsError, match="no c2_code line is in the log"):
+        read_log("c1_ff = 4.0e+02\n")
+
+
+def test_expected_codes_catch_a_lost_top_bit():
+    # Codes 0 and 1 alone read as a whole 1-bit log; only a caller that knows the bits sees the loss.
+    text = log(leave_out=(2, 3))
+    assert read_log(text)[1] == pytest.approx(C2[:2], abs=1e-9)
+    with pytest.raises(WeightsError, match="c2_code2_ff is not in the log"):
+        read_log(text, codes=4)
+
+
+def test_expected_codes_not_a_power_of_two():
+    with pytest.raises(WeightsError, match="the log holds codes 0 to 2"):
+        read_log(log(c2=C2[:3]), codes=3)
+
+
+@pytest.mark.parametrize("codes, index", [(8, 8), (8, 10), (4, 4), (4, 7)])
+def test_index_outside_the_expected_codes(codes, index):
+    text = log(c2=C2_THREE_BITS[:codes]) + f"c2_code{index}_ff = 5.0e+01\n"
+    with pytest.raises(WeightsError, match=f"c2_code{index}_ff names trim code {index}, outside 0 to {codes - 1}"):
+        read_log(text, codes=codes)
+
+
+def test_last_code_inside_the_expected_codes():
+    text = "c1_ff = 4.0e+02\n" + "".join(f"c2_code{code}_ff = {50 + code}\n" for code in range(4))
+    assert read_log(text, codes=4) == (400.0, [50.0, 51.0, 52.0, 53.0])
 
 
 # REFUSED LINES
@@ -86,30 +141,18 @@ def test_known_name_that_does_not_parse(line):
         read_log("Circuit: * weights\n" + line + "\n" + log())
 
 
-@pytest.mark.parametrize("name", ["c1_ff", "c2_code0_ff", "c2_code7_ff"])
+@pytest.mark.parametrize("name", ["c1_ff", "c2_code0_ff", "c2_code3_ff"])
 def test_repeated_name(name):
     text = log() + f"{name} = 9.1e+02\n"
     with pytest.raises(WeightsError, match=rf"{name} is printed again, first on line \d+"):
         read_log(text)
 
 
-@pytest.mark.parametrize("index", ["02", "00", "007"])
+@pytest.mark.parametrize("index", ["02", "00", "003"])
 def test_index_with_leading_zero(index):
     text = log() + f"c2_code{index}_ff = 5.0e+01\n"
     with pytest.raises(WeightsError, match=f"c2_code{index}_ff has a malformed trim code '{index}'"):
         read_log(text)
-
-
-@pytest.mark.parametrize("codes, index", [(8, 8), (8, 10), (4, 4), (4, 7)])
-def test_index_outside_the_codes(codes, index):
-    text = log(c2=C2[:codes]) + f"c2_code{index}_ff = 5.0e+01\n"
-    with pytest.raises(WeightsError, match=f"c2_code{index}_ff names trim code {index}, outside 0 to {codes - 1}"):
-        read_log(text, codes=codes)
-
-
-def test_last_code_inside_the_codes():
-    text = "c1_ff = 4.0e+02\n" + "".join(f"c2_code{code}_ff = {50 + code}\n" for code in range(4))
-    assert read_log(text, codes=4) == (400.0, [50.0, 51.0, 52.0, 53.0])
 
 
 def test_value_too_large_for_a_float():
@@ -119,14 +162,8 @@ def test_value_too_large_for_a_float():
 
 
 def test_missing_c1():
-    with pytest.raises(WeightsError, match="c1_ff"):
+    with pytest.raises(WeightsError, match="c1_ff is not in the log"):
         read_log(log(leave_out=("c1",)))
-
-
-@pytest.mark.parametrize("code", [0, 5, 7])
-def test_missing_code(code):
-    with pytest.raises(WeightsError, match=f"c2_code{code}_ff"):
-        read_log(log(leave_out=(code,)))
 
 
 def test_empty_log():
@@ -143,68 +180,106 @@ def test_garbled_number(value):
 
 @pytest.mark.parametrize("value", ["nan", "inf"])
 def test_non_finite_number(value):
-    text = log().replace("c2_code3_ff = 5.180000e+01", f"c2_code3_ff = {value}")
+    text = log().replace("c2_code3_ff = 5.210000e+01", f"c2_code3_ff = {value}")
+    assert text != log()
     with pytest.raises(WeightsError):
         read_log(text)
 
 
 # FIGURES
 
-def test_figures_by_hand():
-    # ratios 0.976 + 0.02 code, so nominal sits at code 1.2 and code 0 is 2.4 % low
+def test_figures_by_hand_two_bits():
+    # ratios 0.970, 0.994, 1.018, 1.042: nominal sits a quarter step past code 1
     result = figures(C1, C2)
+    for code, error in enumerate([-3.0, -0.6, 1.8, 4.2]):
+        assert result[f"ratio_error_pct_code{code}"] == pytest.approx(error, abs=1e-9)
+    assert result["reach_below_pct"] == pytest.approx(3.0, abs=1e-9)
+    assert result["reach_above_pct"] == pytest.approx(4.2, abs=1e-9)
+    assert result["step_pct_min"] == pytest.approx(2.4, abs=1e-9)
+    assert result["step_pct_max"] == pytest.approx(2.4, abs=1e-9)
+    assert result["nominal_code"] == pytest.approx(1.25, abs=1e-9)
+    assert result["spare_below_steps"] == pytest.approx(1.25, abs=1e-9)
+    assert result["spare_above_steps"] == pytest.approx(1.75, abs=1e-9)
+    assert len(result) == 4 + 7
+
+
+def test_figures_by_hand_three_bits():
+    # ratios 0.976 + 0.02 code, so nominal sits at code 1.2 and code 0 is 2.4 % low
+    result = figures(C1, C2_THREE_BITS)
     for code in range(8):
-        assert result[f"ratio_error_pct_code{code}"] == pytest.approx(-2.4 + 2 * code)
-    assert result["reach_below_pct"] == pytest.approx(2.4)
-    assert result["step_pct_min"] == pytest.approx(2.0)
-    assert result["step_pct_max"] == pytest.approx(2.0)
-    assert result["nominal_code"] == pytest.approx(1.2)
-    assert result["spare_below_steps"] == pytest.approx(1.2)
-    assert result["spare_above_steps"] == pytest.approx(5.8)
+        assert result[f"ratio_error_pct_code{code}"] == pytest.approx(-2.4 + 2 * code, abs=1e-9)
+    assert result["reach_below_pct"] == pytest.approx(2.4, abs=1e-9)
+    assert result["reach_above_pct"] == pytest.approx(11.6, abs=1e-9)
+    assert result["step_pct_min"] == pytest.approx(2.0, abs=1e-9)
+    assert result["step_pct_max"] == pytest.approx(2.0, abs=1e-9)
+    assert result["nominal_code"] == pytest.approx(1.2, abs=1e-9)
+    assert result["spare_below_steps"] == pytest.approx(1.2, abs=1e-9)
+    assert result["spare_above_steps"] == pytest.approx(5.8, abs=1e-9)
+
+
+def test_reach_above_follows_the_highest_code_only():
+    # the same codes 0 to 2 with code 3 raised by 0.5 fF: 1 % more reach above, nothing else moves below it
+    raised = figures(C1, C2[:3] + [C2[3] + 0.5])
+    assert raised["reach_above_pct"] == pytest.approx(5.2, abs=1e-9)
+    assert raised["reach_below_pct"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_reach_is_taken_against_c1_over_its_units():
+    # C1 = 400 fF as 16 units makes the nominal 25 fF, so C2 = 25.5 fF at the top code is 2 % above
+    result = figures(C1, [24.0, 24.5, 25.0, 25.5], c1_units=16)
+    assert result["reach_above_pct"] == pytest.approx(2.0, abs=1e-9)
+    assert result["reach_below_pct"] == pytest.approx(4.0, abs=1e-9)
 
 
 def test_nominal_above_the_range():
     # ratios 0.8 + 0.02 code end at 0.94, three mean steps short of nominal
     result = figures(C1, [40.0 + code for code in range(8)])
-    assert result["nominal_code"] == pytest.approx(10)
-    assert result["spare_above_steps"] == pytest.approx(-3)
-    assert result["reach_below_pct"] == pytest.approx(20)
+    assert result["nominal_code"] == pytest.approx(10, abs=1e-9)
+    assert result["spare_above_steps"] == pytest.approx(-3, abs=1e-9)
+    assert result["reach_below_pct"] == pytest.approx(20, abs=1e-9)
+    assert result["reach_above_pct"] == pytest.approx(-6, abs=1e-9)
 
 
 def test_nominal_below_the_range():
     # ratios 1.04 + 0.02 code start two mean steps above nominal
     result = figures(C1, [52.0 + code for code in range(8)])
-    assert result["nominal_code"] == pytest.approx(-2)
-    assert result["spare_below_steps"] == pytest.approx(-2)
-    assert result["spare_above_steps"] == pytest.approx(9)
-    assert result["reach_below_pct"] == pytest.approx(-4)
+    assert result["nominal_code"] == pytest.approx(-2, abs=1e-9)
+    assert result["spare_below_steps"] == pytest.approx(-2, abs=1e-9)
+    assert result["spare_above_steps"] == pytest.approx(9, abs=1e-9)
+    assert result["reach_below_pct"] == pytest.approx(-4, abs=1e-9)
+    assert result["reach_above_pct"] == pytest.approx(18, abs=1e-9)
 
 
 def test_nominal_on_the_end_codes():
-    assert figures(C1, [50.0 + code for code in range(8)])["nominal_code"] == pytest.approx(0)
-    assert figures(C1, [43.0 + code for code in range(8)])["nominal_code"] == pytest.approx(7)
+    assert figures(C1, [50.0 + code for code in range(4)])["nominal_code"] == pytest.approx(0, abs=1e-9)
+    assert figures(C1, [47.0 + code for code in range(4)])["nominal_code"] == pytest.approx(3, abs=1e-9)
 
 
 def test_nominal_interpolated_in_an_unequal_step():
     # ratios 0.976, 0.996, 1.006: nominal lies 0.4 of the way through the half-size step
-    result = figures(C1, steps_from(48.8, [1.0, 0.5, 1.0, 1.0, 1.0, 1.0, 1.0]))
-    assert result["nominal_code"] == pytest.approx(1.4)
+    result = figures(C1, steps_from(48.8, [1.0, 0.5, 1.0]))
+    assert result["nominal_code"] == pytest.approx(1.4, abs=1e-9)
 
 
 @pytest.mark.parametrize("steps", [
+    [0.5, 1.0, 1.5],
+    [1.5, 1.0, 0.5],
+    [1.0, 0.5, 1.5],
+    [1.5, 0.5, 1.0],
     [1.0, 0.5, 1.0, 1.0, 1.0, 1.0, 1.5],
     [1.5, 1.0, 1.0, 1.0, 1.0, 0.5, 1.0],
 ])
 def test_step_extremes_in_either_order(steps):
     result = figures(C1, steps_from(48.8, steps))
-    assert result["step_pct_min"] == pytest.approx(1.0)
-    assert result["step_pct_max"] == pytest.approx(3.0)
+    assert result["step_pct_min"] == pytest.approx(1.0, abs=1e-9)
+    assert result["step_pct_max"] == pytest.approx(3.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("c2", [
-    steps_from(48.8, [1.0, 1.0, -0.2, 1.0, 1.0, 1.0, 1.0]),
+    steps_from(48.8, [1.0, -0.2, 1.0]),
+    steps_from(48.8, [1.0, 1.0, -0.1]),
+    steps_from(48.8, [0.0, 1.0, 1.0]),
     steps_from(48.8, [1.0, 1.0, 1.0, 1.0, 1.0, 1.0, -0.1]),
-    steps_from(48.8, [0.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]),
 ])
 def test_falling_or_flat_c2_fails(c2):
     with pytest.raises(WeightsError, match="does not rise"):
@@ -224,8 +299,14 @@ def test_negative_weight_fails(c1, c2):
 
 @pytest.mark.parametrize("c1, c2", [(float("nan"), C2), (C1, C2[:-1] + [float("inf")])])
 def test_non_finite_weight_fails(c1, c2):
-    with pytest.raises(WeightsError):
+    with pytest.raises(WeightsError, match="not a finite number"):
         figures(c1, c2)
+
+
+@pytest.mark.parametrize("c2", [[], [50.0]])
+def test_fewer_than_two_codes_fail(c2):
+    with pytest.raises(WeightsError, match="at least two trim codes"):
+        figures(C1, c2)
 
 
 # COMMAND
@@ -245,38 +326,60 @@ def refused(run, message):
     assert message in run.stderr
 
 
-def test_command_prints_figures(tmp_path):
-    (tmp_path / "run.log").write_text(log())
-    run = command(tmp_path)
+def printed(run):
     assert run.returncode == 0, run.stderr
-    printed = {}
+    values = {}
     for line in run.stdout.splitlines():
         name, value = line.split(" = ")
-        printed[name] = float(value)
-    assert len(printed) == 8 + 6
-    assert printed["nominal_code"] == pytest.approx(1.2)
-    assert printed["spare_below_steps"] == pytest.approx(1.2)
-    assert printed["spare_above_steps"] == pytest.approx(5.8)
-    assert printed["reach_below_pct"] == pytest.approx(2.4)
-    assert printed["ratio_error_pct_code7"] == pytest.approx(11.6)
+        values[name] = float(value)
+    return values
+
+
+def test_command_prints_figures_of_two_bits(tmp_path):
+    (tmp_path / "run.log").write_text(log())
+    values = printed(command(tmp_path))
+    assert len(values) == 4 + 7
+    assert values["ratio_error_pct_code3"] == pytest.approx(4.2, abs=1e-9)
+    assert values["reach_below_pct"] == pytest.approx(3.0, abs=1e-9)
+    assert values["reach_above_pct"] == pytest.approx(4.2, abs=1e-9)
+    assert values["nominal_code"] == pytest.approx(1.25, abs=1e-9)
+    assert values["spare_below_steps"] == pytest.approx(1.25, abs=1e-9)
+    assert values["spare_above_steps"] == pytest.approx(1.75, abs=1e-9)
+
+
+def test_command_prints_figures_of_three_bits(tmp_path):
+    (tmp_path / "run.log").write_text(log(c2=C2_THREE_BITS))
+    values = printed(command(tmp_path))
+    assert len(values) == 8 + 7
+    assert values["reach_above_pct"] == pytest.approx(11.6, abs=1e-9)
+    assert values["spare_above_steps"] == pytest.approx(5.8, abs=1e-9)
 
 
 def test_command_without_log(tmp_path):
     run = command(tmp_path)
-    assert run.returncode != 0
+    assert run.returncode == 1
     assert "run.log" in run.stderr
     assert run.stdout == ""
 
 
-def test_command_with_bad_log(tmp_path):
-    (tmp_path / "run.log").write_text(log(leave_out=(4,)))
-    refused(command(tmp_path), "c2_code4_ff is not in the log")
+def test_command_with_undecodable_log(tmp_path):
+    (tmp_path / "run.log").write_bytes(b"c1_ff = 4.0e+02\n\xff\xfe\n")
+    refused(command(tmp_path), "run.log")
+
+
+@pytest.mark.parametrize("leave_out, message", [
+    ((2,), "c2_code2_ff is not in the log"),
+    ((3,), "the log holds codes 0 to 2"),
+])
+def test_command_with_bad_log(tmp_path, leave_out, message):
+    (tmp_path / "run.log").write_text(log(leave_out=leave_out))
+    refused(command(tmp_path), message)
 
 
 @pytest.mark.parametrize("extra, message", [
     ("c1_ff = 9.1e+02", "c1_ff is printed again"),
     ("c2_code02_ff = 5.0e+01", "malformed trim code '02'"),
-    ("c2_code8_ff = 5.0e+01", "outside 0 to 7"),
+    ("c2_code4_ff = 5.0e+01", "the log holds codes 0 to 4"),
     ("c1_ff = a, b", "is not 'name = number'"),
 ])
 def test_command_refuses_an_ambiguous_log(tmp_path, extra, message):
@@ -284,67 +387,12 @@ def test_command_refuses_an_ambiguous_log(tmp_path, extra, message):
     refused(command(tmp_path), message)
 
 
-@pytest.mark.parametrize("arguments, message", [
-    (["stray"], "unrecognized arguments: stray"),
-    (["--fi", "run.log"], "unrecognized arguments: --fi"),
-    (["--fit"], "expected one argument"),
-    (["--sizing", "design/sizing.json"], "--sizing is only read with --fit"),
-])
-def test_command_refuses_stray_arguments(tmp_path, arguments, message):
+@pytest.mark.parametrize("arguments", [["stray"], ["--fit", "run.log"], ["--help"], [""]])
+def test_command_refuses_any_argument(tmp_path, arguments):
     (tmp_path / "run.log").write_text(log())
-    refused(command(tmp_path, arguments), message)
+    refused(command(tmp_path, arguments), "weights: the post-processor takes no arguments")
 
 
 @pytest.mark.parametrize("folder", [None, ""])
 def test_command_without_signoff_dir(folder):
-    run = command(folder)
-    assert run.returncode != 0
-    assert "SIGNOFF_DIR" in run.stderr
-
-
-# FITTING THE DRAWN PAIR
-
-FIT_MIM = Mim(corner="nom", section="tt", density=2e-15, edge_growth=0.0, perimeter=0.0,
-              mismatch=0.0, sources=())
-FIT_SIZING = {"cap_pair": {"sizes": {"unit_side_um": {"value": 5.0}, "trim_unit_side_um": {"value": 1.0},
-                                     "c1_units": {"value": 8}}}}
-
-
-def test_fit_by_hand():
-    # Edge 0.1 fF/um: a 5 um unit is 50 + 0.1 x 20 = 52 fF, so C1 = 416 fF.
-    # A 1 um trim unit is 2 + 0.4 = 2.4 fF; with a 0.8 fF middle node the pair is
-    # 2.4^2 / (4.8 + 0.8) = 1.0286 fF, the step from code 0 to code 1.
-    pair = 2.4 * 2.4 / 5.6
-    edge, middle = fit(416.0, [50.0, 50.0 + pair], FIT_SIZING, FIT_MIM)
-    assert edge * 1e15 == pytest.approx(0.1, rel=1e-9)
-    assert middle * 1e15 == pytest.approx(0.8, rel=1e-9)
-
-
-def test_fit_sense_of_each_term():
-    # More C1 means more edge; a smaller bit-0 step means more loss to the middle node.
-    low_edge, _ = fit(410.0, [50.0, 51.0], FIT_SIZING, FIT_MIM)
-    high_edge, _ = fit(420.0, [50.0, 51.0], FIT_SIZING, FIT_MIM)
-    assert low_edge < high_edge
-    _, small_loss = fit(416.0, [50.0, 51.1], FIT_SIZING, FIT_MIM)
-    _, large_loss = fit(416.0, [50.0, 50.9], FIT_SIZING, FIT_MIM)
-    assert small_loss < large_loss
-
-
-def test_fit_refuses_a_bit_that_adds_nothing():
-    with pytest.raises(WeightsError, match="bit 0 adds no capacitance"):
-        fit(416.0, [50.0, 50.0], FIT_SIZING, FIT_MIM)
-
-
-def test_fit_command_refuses_a_garbled_log(tmp_path):
-    run_log = tmp_path / "run.log"
-    run_log.write_text("c1_ff = 4.16e+02\nc2_code0_ff = garbled\n")
-    result = subprocess.run([sys.executable, "-m", "jester_column.benches.weights", "--fit", str(run_log),
-                             "--sizing", str(ROOT / "design" / "sizing.json")],
-                            capture_output=True, text=True, cwd=ROOT)
-    refused(result, "weights: line 2 is not 'name = number'")
-
-
-def test_fit_command_refuses_a_missing_log(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "jester_column.benches.weights", "--fit", str(tmp_path / "none.log")],
-                            capture_output=True, text=True, cwd=ROOT)
-    refused(result, "none.log")
+    refused(command(folder), "SIGNOFF_DIR is not set")

@@ -10,12 +10,16 @@ import klayout.db as db
 CAPM = (89, 44)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+MET3 = (70, 20)
+MET2 = (69, 20)
 MET4_LABELS = ((71, 5), (71, 16), (71, 20))  # label, pin, drawing
 
 GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record
 UNIT_SHARE = 0.5  # of the largest active capm area
 SLOT_TOLERANCE = 0.25  # of the pitch, in x and in y
 NEIGHBOURS = tuple((dx, dy) for dx in (-1, 0, 1) for dy in (-1, 0, 1) if (dx, dy) != (0, 0))
+SCREENS = (MET3, MET2)  # a plate or shield on either keeps a line run below off the top plate
+LISTED_PIECES = 10
 
 
 class LayoutCheckError(Exception):
@@ -42,6 +46,25 @@ class RingResult:
     @property
     def whole(self):
         return not self.missing
+
+
+@dataclasses.dataclass(frozen=True)
+class Piece:
+    area: float  # um2
+    box: tuple  # left, bottom, right, top in um
+
+
+@dataclasses.dataclass(frozen=True)
+class OpenResult:
+    cell: str
+    net: str
+    grid_area: int  # database units squared, exact
+    area: float  # um2
+    pieces: tuple  # largest first
+
+    @property
+    def closed(self):
+        return self.grid_area == 0
 
 
 # READING
@@ -98,6 +121,13 @@ def _labels(layout, cell, layers, net):
         if index is not None:
             texts += db.Texts(cell.begin_shapes_rec(index)).with_text(net, False)
     return texts
+
+
+def _plate(layout, cell, net):
+    labels = _labels(layout, cell, MET4_LABELS, net)
+    if labels.is_empty():
+        raise LayoutCheckError(f"no text {net} on met4 in {cell.name}")
+    return _region(layout, cell, MET4).merged().interacting(labels)
 
 
 def _units(region, dbu):
@@ -164,19 +194,18 @@ def _holder(units, x, y, pitch_x, pitch_y):
 
 def dummy_ring(gds_path, cell=None, net="TOP"):
     layout = _read(gds_path)
-    top = _cell(layout, cell, gds_path)
+    return _dummy_ring(layout, _cell(layout, cell, gds_path), net)
+
+
+def _dummy_ring(layout, top, net):
     dbu = layout.dbu
 
     capm = _region(layout, top, CAPM).merged()
     if capm.is_empty():
         raise LayoutCheckError(f"no MIM capacitor in {top.name}")
 
-    labels = _labels(layout, top, MET4_LABELS, net)
-    if labels.is_empty():
-        raise LayoutCheckError(f"no text {net} on met4 in {top.name}")
-
     # active units
-    plate = _region(layout, top, MET4).merged().interacting(labels)
+    plate = _plate(layout, top, net)
     vias = _region(layout, top, VIA3) & plate
     active = _units(capm.overlapping(vias), dbu)
     if not active:
@@ -212,30 +241,112 @@ def dummy_ring(gds_path, cell=None, net="TOP"):
     )
 
 
+# OPEN FROM BELOW
+
+def open_below(gds_path, cell=None, net="TOP"):
+    layout = _read(gds_path)
+    return _open_below(layout, _cell(layout, cell, gds_path), net)
+
+
+def _piece(polygon, dbu):
+    box = polygon.bbox()
+    return Piece(
+        area=polygon.area() * dbu * dbu,
+        box=(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu),
+    )
+
+
+def _open_below(layout, top, net):
+    dbu = layout.dbu
+
+    plate = _plate(layout, top, net)
+    if plate.is_empty():
+        raise LayoutCheckError(f"no met4 on net {net} in {top.name}")
+
+    screen = db.Region()
+    for layer in SCREENS:
+        screen += _region(layout, top, layer)
+    uncovered = (plate - screen).merged()
+
+    # largest first
+    polygons = sorted(
+        uncovered.each(),
+        key=lambda polygon: (-polygon.area(), polygon.bbox().bottom, polygon.bbox().left),
+    )
+    pieces = tuple(_piece(polygon, dbu) for polygon in polygons)
+
+    # The verdict compares the integer area on the database grid, so a one-unit sliver still fails.
+    grid_area = uncovered.area()
+    return OpenResult(cell=top.name, net=net, grid_area=grid_area, area=grid_area * dbu * dbu, pieces=pieces)
+
+
 # COMMAND
+
+def _square_microns(area):
+    # Two decimals would print a sliver of a few grid units as 0.00, next to a failing verdict.
+    return f"{area:.2f}" if area >= 0.005 else f"{area:.2g}"
+
+
+def _report_ring(result):
+    if result.missing:
+        return [f"dummy ring missing at ({x:.3f}, {y:.3f}) um" for x, y in result.missing]
+    return [f"dummy ring whole: {len(result.active)} active units, {len(result.ring)} ring units"]
+
+
+def _report_open(result):
+    if result.closed:
+        return [f"{result.net} open from below: none"]
+    count = len(result.pieces)
+    pieces = "1 piece" if count == 1 else f"{count} pieces"
+    lines = [f"{result.net} open from below: {_square_microns(result.area)} um2 in {pieces}"]
+    for piece in result.pieces[:LISTED_PIECES]:
+        left, bottom, right, top = piece.box
+        lines.append(
+            f"  {_square_microns(piece.area)} um2 from ({left:.3f}, {bottom:.3f}) to ({right:.3f}, {top:.3f}) um"
+        )
+    return lines
+
+
+CHECKS = {
+    "dummy-ring": (_dummy_ring, lambda result: result.whole, _report_ring),
+    "open-below": (_open_below, lambda result: result.closed, _report_open),
+}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m jester_column.checks.layout",
-        description="Check that dummy MIM units ring every active unit of a capacitor array.",
+        description="Check that dummy MIM units ring every active unit of a capacitor array, "
+        "and that no part of its top-plate net is open from below.",
     )
     parser.add_argument("gds", help="flat or hierarchical GDS file")
     parser.add_argument("--cell", help="cell to check (default: the top cell)")
     parser.add_argument("--net", default="TOP", help="top-plate net of the active units (default: TOP)")
+    parser.add_argument(
+        "--check", action="append", choices=tuple(CHECKS), dest="checks",
+        help="run this check only; repeat for more (default: every check)",
+    )
     args = parser.parse_args(argv)
+    names = [name for name in CHECKS if args.checks is None or name in args.checks]
 
+    # Run every check before printing, so that an input one of them cannot read
+    # gives a single line on stderr and no verdict.
+    verdicts = []
     try:
-        result = dummy_ring(args.gds, cell=args.cell, net=args.net)
+        layout = _read(args.gds)
+        top = _cell(layout, args.cell, args.gds)
+        for name in names:
+            run, passed, report = CHECKS[name]
+            result = run(layout, top, args.net)
+            verdicts.append((passed(result), report(result)))
     except LayoutCheckError as error:
         print(error, file=sys.stderr)
         return 2
 
-    if result.missing:
-        for x, y in result.missing:
-            print(f"dummy ring missing at ({x:.3f}, {y:.3f}) um")
-        return 1
-    print(f"dummy ring whole: {len(result.active)} active units, {len(result.ring)} ring units")
-    return 0
+    for _, lines in verdicts:
+        for line in lines:
+            print(line)
+    return 0 if all(passed for passed, _ in verdicts) else 1
 
 
 if __name__ == "__main__":

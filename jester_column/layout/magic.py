@@ -15,12 +15,13 @@ class Canvas:
         self.boxes = []
         self.ports = {}
 
-    def rect(self, layer, x0, y0, x1, y1):
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        """Paints a rectangle. The net is kept in boxes, (layer, net, x0, y0, x1, y1), and not written."""
         x0, x1 = sorted((_snap(x0), _snap(x1)))
         y0, y1 = sorted((_snap(y0), _snap(y1)))
         if x1 - x0 <= 0 or y1 - y0 <= 0:
             raise ValueError(f"empty {layer} rectangle at ({x0}, {y0})")
-        self.boxes.append((layer, x0, y0, x1, y1))
+        self.boxes.append((layer, net, x0, y0, x1, y1))
         self.lines.append(f"box {x0}um {y0}um {x1}um {y1}um")
         self.lines.append(f"paint {layer}")
 
@@ -38,8 +39,8 @@ class Canvas:
 
     def bounds(self, layers=None):
         chosen = [box for box in self.boxes if layers is None or box[0] in layers]
-        return (min(b[1] for b in chosen), min(b[2] for b in chosen),
-                max(b[3] for b in chosen), max(b[4] for b in chosen))
+        return (min(b[2] for b in chosen), min(b[3] for b in chosen),
+                max(b[4] for b in chosen), max(b[5] for b in chosen))
 
     def tcl(self, mag_dir="build/mag", gds_dir="build/gds"):
         head = [

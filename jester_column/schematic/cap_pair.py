@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from ..layout.cap_pair import COLUMNS, plan
+from ..layout.cap_pair import COLUMNS, chain_net, chain_units, plan
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -24,16 +24,18 @@ def netlist(sizing):
             lines.append(f"XC2 TOP C2 {MIM} w={side} l={c2_length}")
 
     # TRIM BANK
+    # Each chain is its units in series from the bit to TOP, with the layout's node names.
+    units = chain_units(trim, drawing.chain_units)
     for bit, element in enumerate(sizing["cap_pair"]["trim_bank"]):
-        for pair in range(element["pairs"]):
-            middle = f"T{bit}M{pair}"
-            lines.append(f"XT{bit}_{pair}A T{bit} {middle} {MIM} w={trim} l={trim}")
-            lines.append(f"XT{bit}_{pair}B TOP {middle} {MIM} w={trim} l={trim}")
+        for chain in range(element["chains"]):
+            for index, (top, bottom) in enumerate(units):
+                lines.append(f"XT{bit}C{chain}U{index} {chain_net(bit, chain, top)} {chain_net(bit, chain, bottom)} "
+                             f"{MIM} w={trim} l={trim}")
 
     # DUMMY RING
     dummies = len(drawing.roles) * COLUMNS - sum(1 for role in drawing.roles if role != "D")
     for index in range(dummies):
-        lines.append(f"XD{index} VSS VSS {MIM} w={side} l={side}")
+        lines.append(f"XD{index} SHIELD SHIELD {MIM} w={side} l={side}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

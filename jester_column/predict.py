@@ -1,0 +1,254 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import devices, parasitics
+from .layout import cap_pair as drawing
+
+GENERATED = ("jester_column/predict.py (jester-column build) from design/sizing.json, the drawn cap_pair and the "
+             "kit's model and tech files; do not edit")
+TOP = "TOP"
+TAPS = {"vm": "C1", "vl": "C2"}  # tap and the port it drives
+DIGITS = 4  # decimals kept of a value in fF
+CORNERS = tuple(devices.CAP_SECTIONS)
+
+
+class PredictionError(Exception):
+    pass
+
+
+# SIZING
+def read_sizing(path):
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except OSError as error:
+        raise PredictionError(f"cannot read {path}: {error.strerror or error}") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise PredictionError(f"{path} is not JSON: {error}") from None
+    pair = document.get("cap_pair") if isinstance(document, dict) else None
+    if not isinstance(pair, dict) or not isinstance(pair.get("sizes"), dict):
+        raise PredictionError(f"{path}: no cap_pair sizes")
+    return document
+
+
+def _size(sizing, name):
+    entry = sizing["cap_pair"]["sizes"].get(name)
+    value = entry.get("value") if isinstance(entry, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PredictionError(f"cap_pair.sizes.{name}: no number in the sizing")
+    return value
+
+
+# DRAWN UNITS
+def mim_units(boxes):
+    """Each MIM unit as (top net, bottom net, w, l): the net of its capm and of the met3 plate under it."""
+    plates = [box for box in boxes if box[0] == "metal3"]
+    units = []
+    for layer, net, x0, y0, x1, y1 in boxes:
+        if layer != parasitics.MIM_LAYER:
+            continue
+        under = {plate[1] for plate in plates
+                 if plate[2] <= x0 and plate[3] <= y0 and plate[4] >= x1 and plate[5] >= y1}
+        if len(under) != 1:
+            where = f"capm of {net} at ({x0}, {y0})"
+            raise PredictionError(f"{where}: {'no met3 plate' if not under else 'met3 of ' + ', '.join(sorted(under))}"
+                                  " under the whole unit")
+        units.append((net, under.pop(), round(x1 - x0, 6), round(y1 - y0, 6)))
+    if not units:
+        raise PredictionError("the drawing has no MIM unit")
+    return units
+
+
+def check_units(units, sizing):
+    """The drawn C1 and C2 units must be the sized ones."""
+    side = _size(sizing, "unit_side_um")
+    count = _size(sizing, "c1_units")
+    c2 = sorted((side, _size(sizing, "c2_fixed_length_um")))
+    c1_units = [sorted((w, l)) for top, bottom, w, l in units if (top, bottom) == (TOP, "C1")]
+    c2_units = [sorted((w, l)) for top, bottom, w, l in units if (top, bottom) == (TOP, "C2")]
+    if len(c1_units) != count or any(unit != [side, side] for unit in c1_units):
+        raise PredictionError(f"the drawing holds {len(c1_units)} C1 units of {c1_units[:1] or 'no'} um where the "
+                              f"sizing has {count} of {side} x {side} um")
+    if c2_units != [c2]:
+        raise PredictionError(f"the drawing holds C2 units {c2_units} um where the sizing has one of {c2} um")
+
+
+# NETWORK
+def network(units, routing, mim):
+    """Capacitance in fF between nets: every MIM unit from the kit's model plus the routing."""
+    values = {}
+    for pair, value in routing.items():
+        _add(values, *pair, value)
+    for top, bottom, w, l in units:
+        _add(values, top, bottom, mim.capacitance(w, l) * 1e15)
+    return values
+
+
+def _add(values, first, second, value):
+    if first == second:
+        return
+    key = tuple(sorted((first, second)))
+    values[key] = values.get(key, 0.0) + value
+
+
+def _voltages(values, driven, floating):
+    """Voltage of each floating net with driven at 1 V and every other net at 0 V."""
+    nodes = {net for pair in values for net in pair}
+    if driven not in nodes:
+        raise PredictionError(f"net {driven} has no capacitance in the network")
+    if driven in floating:
+        raise PredictionError(f"net {driven} cannot be driven and floating")
+    free = sorted(nodes & set(floating))
+    index = {net: position for position, net in enumerate(free)}
+    _check_reach(values, free)
+
+    matrix = np.zeros((len(free), len(free)))
+    source = np.zeros(len(free))
+    for (first, second), value in values.items():
+        if not (math.isfinite(value) and value >= 0):
+            raise PredictionError(f"capacitance {first} to {second} is {value!r} fF")
+        for here, there in ((first, second), (second, first)):
+            if here not in index:
+                continue
+            matrix[index[here], index[here]] += value
+            if there in index:
+                matrix[index[here], index[there]] -= value
+            elif there == driven:
+                source[index[here]] += value
+    solved = np.linalg.solve(matrix, source) if free else []
+    voltages = {net: 0.0 for net in nodes}
+    voltages.update({net: float(solved[index[net]]) for net in free})
+    voltages[driven] = 1.0
+    return voltages
+
+
+def charge(values, driven, floating):
+    """Charge in fC into driven at 1 V, floating nets free and every other net at 0 V, that is in fF."""
+    voltages = _voltages(values, driven, floating)
+    return sum(value * (1 - voltages[second if first == driven else first])
+               for (first, second), value in values.items() if driven in (first, second))
+
+
+def transfer(values, driven, sensed, floating):
+    """Charge in fC that sensed, held at 0 V, gives up when driven goes to 1 V, floating nets free:
+    the weight of driven on sensed, in fF."""
+    if sensed in floating or sensed == driven:
+        raise PredictionError(f"net {sensed} must be held apart from {driven} to be sensed")
+    voltages = _voltages(values, driven, floating)
+    if sensed not in voltages:
+        raise PredictionError(f"net {sensed} has no capacitance in the network")
+    return sum(value * voltages[second if first == sensed else first]
+               for (first, second), value in values.items() if sensed in (first, second))
+
+
+def _check_reach(values, free):
+    """A floating net needs a path to a net held at a voltage, or its voltage is undefined."""
+    held = {net for pair in values for net in pair} - set(free)
+    reached = set(held)
+    changed = True
+    while changed:
+        changed = False
+        for first, second in values:
+            if (first in reached) != (second in reached):
+                reached.update((first, second))
+                changed = True
+    stranded = sorted(set(free) - reached)
+    if stranded:
+        raise PredictionError(f"floating nets {', '.join(stranded)} couple to no driven or grounded net")
+
+
+# TAP LOADS
+def floating_nets(values, ports):
+    """TOP and every net that is not a port; the substrate is held at ground."""
+    nets = {net for pair in values for net in pair}
+    return {net for net in nets if net not in ports and net != parasitics.SUBSTRATE} | {TOP}
+
+
+def tap_loads(values, ports):
+    for name in (TOP, *TAPS.values()):
+        if name not in ports:
+            raise PredictionError(f"the drawing has no port {name}")
+    floating = floating_nets(values, ports)
+    c1 = TAPS["vm"]
+    result = {f"{tap}_tap_load_fF": charge(values, port, floating) for tap, port in TAPS.items()}
+    result["c1_to_top_fF"] = values.get(tuple(sorted((c1, TOP))), 0.0)
+    result["c1_bottom_plate_fF"] = sum(value for pair, value in values.items() if c1 in pair and TOP not in pair)
+    # C1's couplings to anything but TOP removed, which is the load as C1 in series with the top plate
+    alone = {pair: value for pair, value in values.items() if c1 not in pair or TOP in pair}
+    result["c1_in_series_with_top_plate_fF"] = charge(alone, c1, floating)
+    return result
+
+
+def predict(sizing, boxes, ports, mims, tech):
+    """Loads per cap corner from the drawn pair; mims maps 'nom', 'high', 'low' to devices.Mim."""
+    if sorted(mims) != sorted(CORNERS):
+        raise PredictionError(f"MIM data needed at {', '.join(CORNERS)}, got {', '.join(sorted(mims)) or 'none'}")
+    boxes = _tagged(boxes)
+    units = mim_units(boxes)
+    check_units(units, sizing)
+    routing = parasitics.silicon(boxes, tech)
+    extra = parasitics.screened(boxes, tech)
+
+    corners = {corner: tap_loads(network(units, routing, mims[corner]), ports) for corner in CORNERS}
+    deck = network(units, routing, mims["nom"])
+    for pair, value in extra.items():
+        _add(deck, *pair, value)
+    with_term = tap_loads(deck, ports)
+    return {
+        "conditions": ("TOP and the inner nodes of the trim chains floating; the substrate, SHIELD and every port "
+                       "other than the driven one at AC ground (trim bits at V5)"),
+        "corners": {corner: _rounded(loads) for corner, loads in corners.items()},
+        "routing": {
+            "about": ("routing of the drawn pair as silicon has it, each MIM plate screening the met3 under it "
+                      "from the metal above; the same at every cap corner"),
+            "couplings_fF": _listed(routing),
+        },
+        "extraction_only": {
+            "about": ("what Magic's deck counts and silicon does not, because the deck sees through the MIM "
+                      "plates; the loads are those at nom with it added, to be read against an extraction"),
+            "couplings_fF": _listed(extra),
+            "vm_tap_load_fF": round(float(with_term["vm_tap_load_fF"]), DIGITS),
+            "vl_tap_load_fF": round(float(with_term["vl_tap_load_fF"]), DIGITS),
+        },
+    }
+
+
+def _rounded(values):
+    return {name: round(float(value), DIGITS) for name, value in values.items()}
+
+
+def _listed(couplings):
+    pairs = sorted((tuple(sorted(pair)), value) for pair, value in couplings.items())
+    return [{"nets": list(pair), "fF": round(float(value), DIGITS)} for pair, value in pairs]
+
+
+# VIEW
+def _tagged(boxes):
+    tagged = []
+    for box in boxes:
+        if len(box) != 6 or not isinstance(box[1], str):
+            raise PredictionError(f"drawn box {box!r} carries no net")
+        tagged.append(tuple(box))
+    return tagged
+
+
+def write(sizing_path="design/sizing.json", out="design/predictions.json", kit="sky130A"):
+    sizing = read_sizing(sizing_path)
+    try:
+        canvas = drawing.draw(sizing)
+    except (ValueError, KeyError, TypeError) as error:
+        raise PredictionError(f"{sizing_path}: the pair cannot be drawn: {error}") from None
+    mims = {corner: devices.mim(kit=kit, corner=corner) for corner in CORNERS}
+    try:
+        tech = parasitics.coefficients(kit=kit)
+        body = predict(sizing, canvas.boxes, list(canvas.ports), mims, tech)
+    except parasitics.ParasiticsError as error:
+        raise PredictionError(str(error)) from None
+
+    text = '{"generated_by": ' + json.dumps(GENERATED) + ",\n" + json.dumps({"cap_pair": body}, indent=2)[2:]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text + "\n")
+    return out

@@ -22,7 +22,7 @@ a last line of SIGNOFF PASS is signed off. What is not met or not built yet is l
 
 | cell | state |
 |---|---|
-| `cap_pair` | C1 and C2 with a 3-bit C2 trim bank, common-centroid in a ring of dummy units. Clean in drc, lvs and pex; the `weights` bench runs on the extracted pair at six corners |
+| `cap_pair` | C1 and C2 with a 2-bit C2 trim bank of series chains, common-centroid in a ring of dummy units, shielded above and below on its own SHIELD port. Clean in drc, lvs and pex; the `weights` bench runs on the extracted pair at six corners |
 
 Every other cell of the slice is still on the pending list.
 
@@ -33,7 +33,7 @@ Every other cell of the slice is still on the pending list.
 | `install` | makes the venv `build/venv` and installs the project in it (the system Python is externally managed) |
 | `views` | sizes the specification and writes every generated view to `build/views/`, then runs Magic for `build/gds/` and `build/mag/` |
 | `update-views` | copies `build/views/` over the committed `doc/derivation.md`, `design/`, `cells/` and `layout/` |
-| `check-layout` | the dummy-ring check of `cap_pair` on its GDS |
+| `check-layout` | the dummy-ring check and the check that no part of TOP is open from below, on the GDS of `cap_pair` |
 | `test` | pytest, then `signoff run signoff/column_sar.toml` |
 | `signoff` | the sign-off alone |
 
@@ -45,9 +45,9 @@ After a change to the tool, run `make update-views` and commit the views it upda
 | folder | holds |
 |---|---|
 | `spec/` | the design inputs; the limits are in `signoff/column_sar.limits.toml`, a locked copy |
-| `jester_column/` | the tool: `spec.py`, `derive.py`, `devices.py`, the list of cells `cells.py`, one module a cell in each of `sizing/`, `schematic/` and `layout/`, bench post-processors in `benches/`, the layout check in `checks/` |
-| `design/` | `sizing.json`, every size with the constraint that bound it (generated) |
+| `jester_column/` | the tool: `spec.py`, `derive.py`, `devices.py`, the routing estimate `parasitics.py`, the tap loads `predict.py`, the list of cells `cells.py`, one module a cell in each of `sizing/`, `schematic/` and `layout/`, bench post-processors in `benches/`, the layout check in `checks/` |
+| `design/` | `sizing.json`, every size with the constraint that bound it, and `predictions.json`, the tap loads and the extraction-only term (both generated) |
 | `cells/`, `layout/` | schematic netlists and Magic Tcl (generated) |
 | `benches/` | ngspice decks of the sign-off benches; their post-processors are in `jester_column/benches/` |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` planted faults |
-| `doc/` | `derivation.md` (generated), `design_review.rst` |
+| `doc/` | `derivation.md` (generated), `design_review.rst`, and a note a cell (`cap_pair.md`, and `comparator.md` and `sar_logic.md` ahead of their cells) |

@@ -21,6 +21,15 @@ the EKV interpolation of gm/ID puts at an inversion coefficient of about 0.5 to 
 parallel with the pair give k = 2 and a fraction of 0.39. The trim is therefore a voltage derived
 from Vref in series with the Vcm input.
 
+## Reference input
+
+Each decision takes about 5 fC from the input pair's gates (2/3 x 2.97 fF/um2 x 8 um2 x 0.3 V). On
+TOP, about 560 fF, that is 9 mV. On a reference input of 60 fF it would be 83 mV, so the two inputs
+would differ by 74 mV, about 30 LSB, in every column alike. That is three times the trim's half
+range. REF therefore carries a replica of TOP's capacitance, with its shield, dummies and reset
+switch, and the trim array is a small part of it. Reset injection, kT/C and shield bounce then
+match between the inputs as well.
+
 ## Output and noise
 
 The output reaches the 1.8 V logic through an inverter on vddl. The comparator's share of the noise
