@@ -97,6 +97,18 @@ class CapPair:
 
 
 @dataclasses.dataclass(frozen=True)
+class Ladder:
+    unit_sigma_max: float = _fraction()
+    current_max: float = _positive()
+
+
+@dataclasses.dataclass(frozen=True)
+class TapMux:
+    settling_time: float = _positive()
+    first_step_lsb: float = _positive()
+
+
+@dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
     process: str
@@ -150,6 +162,8 @@ class Spec:
     converter: Converter
     column: Column
     cap_pair: CapPair
+    ladder: Ladder
+    tap_mux: TapMux
 
     def row(self, name):
         for row in self.rows:
@@ -172,7 +186,7 @@ class Spec:
         raise SpecError(f"{self.limits_path}: corner {name!r} is not in the specification")
 
 
-INPUT_TABLES = {"converter": Converter, "column": Column, "cap_pair": CapPair}
+INPUT_TABLES = {"converter": Converter, "column": Column, "cap_pair": CapPair, "ladder": Ladder, "tap_mux": TapMux}
 LIMIT_KEYS = {"kind", "kit", "corner", "spec", "fault"}
 
 

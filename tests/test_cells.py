@@ -72,11 +72,16 @@ def test_configured_cells_are_the_list():
 
 # COMMITTED VIEWS
 
+@pytest.fixture(scope="module")
+def sized(specification):
+    return json.loads(json.dumps(sizing.rounded(sizing.size(specification))))
+
+
 @each_cell
-def test_committed_sizing_is_current(cell, specification):
+def test_committed_sizing_is_current(cell, sized):
     committed = json.loads(SIZING.read_text())
     assert cell.name in committed
-    assert json.loads(json.dumps(cell.sizing.size(specification))) == committed[cell.name]
+    assert sized[cell.name] == committed[cell.name]
 
 
 @each_cell

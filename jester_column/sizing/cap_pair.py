@@ -511,7 +511,7 @@ def as_json(result):
     }
 
 
-def size(spec, kit="sky130A"):
+def size(spec, kit="sky130A", sized=None):
     mims = {corner: devices.mim(kit=kit, corner=corner) for corner in CORNERS}
     try:
         tech = parasitics.coefficients(kit=kit)
