@@ -43,7 +43,8 @@ def build(arguments):
         result = sizing.size(specification, kit=arguments.kit)
         out = Path(arguments.out)
         written = write_views(specification, result, out)
-        written.append(predict.write(out / "design/sizing.json", out / "design/predictions.json", kit=arguments.kit))
+        written.append(predict.write(out / "design/sizing.json", out / "design/predictions.json", kit=arguments.kit,
+                                     spec=specification))
     except (spec.SpecError, DeviceError, SizingError, predict.PredictionError, ValueError, KeyError,
             OSError) as error:
         message = f"no key {error}" if isinstance(error, KeyError) else str(error)

@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 
 class DeviceError(Exception):
     pass
@@ -299,6 +301,343 @@ def mim(kit="sky130A", corner="nom", pdk_root=None):
         edge_growth=values["sw_cap_mim_dw"] * scale,
         perimeter=0.0,
         mismatch=mismatch_scale * draw_sigma * values["sw_mm_cmim"],
+        sources=tuple(sources),
+    )
+
+
+# XHIGH POLY RESISTOR
+XHIGH_CELL = "sky130_fd_pr__res_xhigh_po"
+XHIGH_SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
+XHIGH_SUBSTRATE_CAP = "sky130_fd_pr__model__parasitic__cap_p2ps"
+POLY_CAP_SCALE = "sw_fox_poly_cap"
+
+# Resistor corners, like the cap corners, only come with the hh and ll sections; every FET
+# corner section includes parameters_res_nom.
+RES_SECTIONS = {"nom": "tt", "high": "hh", "low": "ll"}
+
+
+def _nested(includes, root):
+    """The includes of a section and every file under root that they include in turn.
+
+    The corner files also include the kit's FET models from outside the combined library, which
+    hold no resistor data and are not followed.
+    """
+    found = []
+    pending = list(includes)
+    while pending:
+        path = pending.pop(0)
+        if path in found:
+            continue
+        found.append(path)
+        for _, text in _statements(path):
+            if text.split(None, 1)[0].lower() == ".include":
+                target = path.parent / text.split(None, 1)[1].strip().strip("\"'")
+                if not target.resolve().is_relative_to(root.resolve()):
+                    continue
+                if not target.is_file():
+                    raise DeviceError(f"{path}: includes {target}, which does not exist")
+                pending.append(target)
+    return found
+
+
+def _subcircuit(includes, cell, section):
+    """The statements of the one definition of a subcircuit among the files."""
+    bodies = []
+    for path in includes:
+        if cell not in path.read_text().lower():
+            continue
+        body = None
+        for number, text in _statements(path):
+            words = text.lower().split()
+            if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+                body, start = [text], number
+            elif body is not None:
+                body.append(text)
+                if words[0] == ".ends":
+                    bodies.append((path, start, body))
+                    body = None
+    if len(bodies) != 1:
+        raise DeviceError(f"{cell} defined {len(bodies)} times in section {section!r}, expected once")
+    return bodies[0]
+
+
+def _xhigh_widths(includes, section):
+    """Drawn width of each fixed-width wrapper of the resistor, by subcircuit name."""
+    widths = {}
+    pattern = re.compile(rf"{XHIGH_CELL}_(\d+p\d+)")
+    names = set()
+    for path in includes:
+        names.update(pattern.findall(path.read_text().lower()))
+    for suffix in sorted(names):
+        name = f"{XHIGH_CELL}_{suffix}"
+        path, start, body = _subcircuit(includes, name, section)
+        lines = [re.sub(r"\s+", " ", text.lower()) for text in body]
+        instance = re.fullmatch(rf"x\S* r0 r1 sub {XHIGH_CELL} l\s*=\s*l w\s*=\s*({NUMBER}) mult\s*=\s*mult",
+                                lines[1]) if len(lines) == 3 else None
+        if not lines[0].startswith(f".subckt {name} r0 r1 sub") or instance is None:
+            raise DeviceError(f"{path}:{start}: {name} is not a plain fixed-width wrapper: {body}")
+        widths[name] = float(instance.group(1))
+    if not widths:
+        raise DeviceError(f"no fixed-width {XHIGH_CELL} wrappers in section {section!r}")
+    return widths
+
+
+def _substrate_cap_form(includes, section):
+    """Capacitance per um^2 of poly over field oxide, in F, before the corner's scale."""
+    path, start, body = _subcircuit(includes, XHIGH_SUBSTRATE_CAP, section)
+    where = f"{path}:{start}: {XHIGH_SUBSTRATE_CAP}"
+    density = None
+    elements = []
+    for text in body[1:-1]:
+        words = text.split()
+        if words[0].lower() == ".param":
+            for name, value in _assignments(text[len(".param"):]):
+                if name == "crpf_precision":
+                    density = _number(value, f"{where}: crpf_precision")
+        elif not words[0].startswith("+"):
+            elements.append(re.sub(r"\s+", "", text).lower())
+    expected = f"c0r0subc={{l*w*crpf_precision*1e-12*{POLY_CAP_SCALE}}}"
+    if density is None or elements != [expected]:
+        raise DeviceError(f"{where}: not the form c0 r0 sub c = {{l*w*crpf_precision*1e-12*{POLY_CAP_SCALE}}}")
+    return path, density * 1e-12
+
+
+def _xhigh_form(includes, section):
+    """Terms of the resistor subcircuit, which must have exactly the form below."""
+    path, start, body = _subcircuit(includes, XHIGH_CELL, section)
+    where = f"{path}:{start}: {XHIGH_CELL}"
+    if body[0].lower().split()[2:5] != ["r0", "r1", "sub"]:
+        raise DeviceError(f"{where}: pins are not r0 r1 sub")
+
+    params, elements, models = {}, {}, {}
+    for text in body[1:-1]:
+        keyword = text.split(None, 1)[0].lower()
+        if keyword == ".param":
+            for name, value in _assignments(text[len(".param"):]):
+                params[name] = re.sub(r"\s+", "", value).lower()
+        elif keyword == ".model":
+            words = text.split(None, 3)
+            models[words[1].lower()] = {name: re.sub(r"\s+", "", value).lower()
+                                        for name, value in _assignments(words[3] if len(words) > 3 else "")}
+        else:
+            words = text.split(None, 4)
+            elements[words[0].lower()] = [word.lower() for word in words[1:4]] + [re.sub(r"\s+", "", " ".join(words[4:])).lower()]
+
+    def match(name, pattern, table=params):
+        if name not in table:
+            raise DeviceError(f"{where}: no {name}")
+        found = re.fullmatch(pattern, table[name])
+        if not found:
+            raise DeviceError(f"{where}: unrecognised {name} {table[name]!r}")
+        return [float(group) for group in found.groups()]
+
+    number = f"({NUMBER})"
+    terms = {}
+    terms["length_offset"], = match("leff", rf"\{{l-{number}\}}")
+    terms["width_offset"], = match("weff", rf"\{{w-{number}\+2\*sw_polycd\}}")
+    head, crowding, crowding_width, head_offset = match(
+        "rhead0", rf"\{{{number}/\(weff-{number}\*max\({number}-w,0\)\+{number}\)\}}")
+    body_crowding = match("rbody0", rf"\{{{XHIGH_SHEET}\*leff/\(weff-{number}\*max\({number}-w,0\)\)\}}")
+    if body_crowding != [crowding, crowding_width]:
+        raise DeviceError(f"{where}: body and head take different current-crowding terms")
+    terms.update(head=head, crowding=crowding, crowding_width=crowding_width, head_offset=head_offset)
+
+    alpha, count = match("rhead", r"\{rhead0\*sw_poly_head_res\*\(1\+sw_mm_sky130_fd_pr__res_generic_po_head\*"
+                         rf"mismatch_factor\*mc_mm_switch\*agauss\(0,{number},{number}\)/sqrt\(w\*mult\)\)\}}")
+    terms["head_draw"] = alpha / count
+    alpha, count = match("rbody", r"\{rbody0\*\(1\+sw_mm_sky130_fd_pr__res_xhigh_po\*mismatch_factor\*"
+                         rf"mc_mm_switch\*agauss\(0,{number},{number}\)/sqrt\(w\*l\*mult\)\)\}}")
+    terms["body_draw"] = alpha / count
+    terms["substrate"] = tuple(match(f"sub{index}", number)[0] for index in range(1, 6))
+
+    # Both heads take the one rhead of the instance, so their mismatch is a single draw.
+    expected = {"rend1": ["r0", "t1", "reshead", "r={rhead}"], "rend2": ["t2", "r1", "reshead", "r={rhead}"]}
+    for name, element in expected.items():
+        if elements.get(name) != element:
+            raise DeviceError(f"{where}: unrecognised head {name} {elements.get(name)!r}")
+    shares, added = [], set()
+    for name, element in elements.items():
+        parasitic = name.startswith("x") and element[1] == "sub" and "parasitic__cap" in element[2]
+        if name not in ("rend1", "rend2", "rbody") and not parasitic:
+            raise DeviceError(f"{where}: unrecognised element {name} {' '.join(element)}")
+        if parasitic:
+            found = re.fullmatch(rf"w=\{{weff\}}l=\{{l\+{number}\}}m={number}", element[3])
+            if element[2] != XHIGH_SUBSTRATE_CAP or element[0] not in ("r0", "r1") or not found:
+                raise DeviceError(f"{where}: unrecognised substrate capacitance {name} {' '.join(element)}")
+            added.add(float(found.group(1)))
+            shares.append(float(found.group(2)))
+    if sorted(element[0] for element in elements.values() if element[2] == XHIGH_SUBSTRATE_CAP) != ["r0", "r1"]:
+        raise DeviceError(f"{where}: no substrate capacitance at each end")
+    if len(added) != 1:
+        raise DeviceError(f"{where}: the two substrate capacitances take different lengths")
+    terms["cap_length_add"], terms["cap_share"] = added.pop(), sum(shares)
+    body_element = elements.get("rbody")
+    if not body_element or body_element[:3] != ["t1", "t2", "resbody"]:
+        raise DeviceError(f"{where}: unrecognised body element {body_element!r}")
+    substrate = re.search(r"\*\(sub1\+sub2\*tanh\(sub3\*\(min\(v\(sub,(r[01])\)\+v\(sub,(r[01])\),sub4\)\+sub5\)\)\)"
+                          r"/\(sub1\+sub2\*tanh\(sub3\*sub5\)\)\}$", body_element[3])
+    if not body_element[3].startswith("r={rbody*(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*efac)**2))") or not substrate:
+        raise DeviceError(f"{where}: unrecognised body resistance {body_element[3]!r}")
+    terms["substrate_terminals"] = substrate.groups()
+
+    for name in ("resbody", "reshead"):
+        if name not in models:
+            raise DeviceError(f"{where}: no .model {name}")
+    terms["body_tc1"] = match("tc1", rf"\{{{number}-{number}\*{XHIGH_SHEET}\}}", models["resbody"])
+    terms["body_tc2"], = match("tc2", number, models["resbody"])
+    terms["head_tc1"], = match("tc1", number, models["reshead"])
+    terms["head_tc2"], = match("tc2", number, models["reshead"])
+    body_tnom, = match("tnom", number, models["resbody"])
+    head_tnom, = match("tnom", number, models["reshead"])
+    if body_tnom != head_tnom:
+        raise DeviceError(f"{where}: body and head have different tnom")
+    terms["tnom"] = body_tnom
+    return path, terms
+
+
+@dataclass(frozen=True)
+class XhighPoly:
+    corner: str
+    section: str
+    sheet: float             # ohm/sq of the body
+    head_scale: float        # sw_poly_head_res
+    polycd: float            # um added to each side of the width
+    length_offset: float     # um taken from l
+    width_offset: float      # um taken from w
+    head: float              # ohm um, one head is head / (effective width + head_offset)
+    head_offset: float       # um
+    crowding: float          # effective width loses crowding * (crowding_width - w) below crowding_width
+    crowding_width: float    # um
+    body_mismatch: float     # um, relative sigma of the body = body_mismatch / sqrt(w l)
+    head_mismatch: float     # um^0.5, relative sigma of both heads = head_mismatch / sqrt(w)
+    body_tc1: float          # 1/K
+    body_tc2: float          # 1/K^2
+    head_tc1: float
+    head_tc2: float
+    tnom: float              # C
+    substrate: tuple         # sub1 .. sub5 of the substrate voltage coefficient
+    substrate_terminals: tuple  # the terminals whose v(sub, terminal) the coefficient adds
+    cap_density: float       # F/um^2 of poly over field oxide at this corner
+    cap_length_add: float    # um the substrate capacitance counts past l
+    cap_share: float         # of the capacitance, both ends together
+    widths: tuple            # (subcircuit, drawn width in um) of each fixed-width wrapper
+    sources: tuple
+
+    def _size(self, w, l):
+        for name, size in (("w", w), ("l", l)):
+            if not (isinstance(size, numbers.Real) and math.isfinite(size) and size > 0):
+                raise ValueError(f"xhigh_po {name} must be a positive number of um, got {size!r}")
+        if l <= self.length_offset:
+            raise ValueError(f"xhigh_po l = {l} um leaves no body past the model's {self.length_offset} um")
+
+    def effective_width(self, w):
+        return w - self.width_offset + 2 * self.polycd - self.crowding * max(self.crowding_width - w, 0)
+
+    def body(self, w, l, temp=None):
+        """Body resistance in ohm at temp (C, default tnom), with no voltage across it."""
+        self._size(w, l)
+        dt = 0.0 if temp is None else temp - self.tnom
+        return self.sheet * (l - self.length_offset) / self.effective_width(w) * (
+            1 + self.body_tc1 * dt + self.body_tc2 * dt * dt)
+
+    def heads(self, w, temp=None):
+        """Resistance in ohm of both heads together."""
+        self._size(w, 1)
+        dt = 0.0 if temp is None else temp - self.tnom
+        one = self.head / (self.effective_width(w) + self.head_offset) * self.head_scale
+        return 2 * one * (1 + self.head_tc1 * dt + self.head_tc2 * dt * dt)
+
+    def substrate_factor(self, terminals):
+        """Factor on the body for the voltages {terminal: V - V(sub)} of r0 and r1, numbers or arrays."""
+        sub1, sub2, sub3, sub4, sub5 = self.substrate
+        volts = sum(-np.asarray(terminals[name], dtype=float) for name in self.substrate_terminals)
+        factor = (sub1 + sub2 * np.tanh(sub3 * (np.minimum(volts, sub4) + sub5))) / (sub1 + sub2 * np.tanh(sub3 * sub5))
+        return float(factor) if factor.ndim == 0 else factor
+
+    def resistance(self, w, l, temp=None, terminals=None):
+        """Resistance of one leg in ohm; terminals as for substrate_factor, default all at V(sub)."""
+        factor = 1.0 if terminals is None else self.substrate_factor(terminals)
+        return self.body(w, l, temp) * factor + self.heads(w, temp)
+
+    def substrate_capacitance(self, w, l):
+        """Capacitance of one leg to the substrate in F, both ends together, as the model holds it."""
+        self._size(w, l)
+        width = w - self.width_offset + 2 * self.polycd
+        return self.cap_share * width * (l + self.cap_length_add) * self.cap_density
+
+    def sigma(self, w, l):
+        """Relative standard deviation of one leg's resistance from body and head mismatch."""
+        body, heads = self.body(w, l), self.heads(w)
+        body_sigma = self.body_mismatch / math.sqrt(w * l)
+        head_sigma = self.head_mismatch / math.sqrt(w)
+        return math.hypot(body * body_sigma, heads * head_sigma) / (body + heads)
+
+    def width(self, name):
+        for cell, value in self.widths:
+            if cell == name:
+                return value
+        raise DeviceError(f"no fixed-width wrapper {name!r}; the kit draws {', '.join(c for c, _ in self.widths)}")
+
+    def cell(self, w):
+        for name, value in self.widths:
+            if value == w:
+                return name
+        raise DeviceError(f"no fixed-width wrapper of {XHIGH_CELL} is {w} um wide")
+
+
+def xhigh_poly(kit="sky130A", corner="nom", pdk_root=None):
+    if corner not in RES_SECTIONS:
+        raise DeviceError(f"resistor corner {corner!r} unknown, use one of {', '.join(RES_SECTIONS)}")
+    root = kit_root(kit, pdk_root)
+    section = RES_SECTIONS[corner]
+
+    switches, includes = _section(root, section)
+    mismatch_switches, _ = _section(root, section + "_mm")
+    mismatch_scale = mismatch_switches["mc_mm_switch"] * mismatch_switches["mismatch_factor"]
+    files = _nested(includes, root)
+    form_path, terms = _xhigh_form(files, section)
+    cap_path, density = _substrate_cap_form(files, section)
+    widths = _xhigh_widths(files, section)
+
+    values = {}
+    sources = [root / LIBRARY, form_path, cap_path]
+    for name in (XHIGH_SHEET, "sw_poly_head_res", "sw_polycd", "sw_mm_sky130_fd_pr__res_xhigh_po",
+                 "sw_mm_sky130_fd_pr__res_generic_po_head", POLY_CAP_SCALE):
+        path, number, value = _lookup(name, includes, section, root / LIBRARY)
+        values[name] = _corner_value(value, switches, f"{path}:{number}: parameter {name}")
+        if path not in sources:
+            sources.append(path)
+    for path in files:
+        if XHIGH_CELL + "_" in path.read_text().lower() and path not in sources:
+            sources.append(path)
+
+    sheet = values[XHIGH_SHEET]
+    base, slope = terms["body_tc1"]
+    return XhighPoly(
+        corner=corner,
+        section=section,
+        sheet=sheet,
+        head_scale=values["sw_poly_head_res"],
+        polycd=values["sw_polycd"],
+        length_offset=terms["length_offset"],
+        width_offset=terms["width_offset"],
+        head=terms["head"],
+        head_offset=terms["head_offset"],
+        crowding=terms["crowding"],
+        crowding_width=terms["crowding_width"],
+        body_mismatch=mismatch_scale * terms["body_draw"] * values["sw_mm_sky130_fd_pr__res_xhigh_po"],
+        head_mismatch=mismatch_scale * terms["head_draw"] * values["sw_mm_sky130_fd_pr__res_generic_po_head"],
+        body_tc1=base - slope * sheet,
+        body_tc2=terms["body_tc2"],
+        head_tc1=terms["head_tc1"],
+        head_tc2=terms["head_tc2"],
+        tnom=terms["tnom"],
+        substrate=terms["substrate"],
+        substrate_terminals=terms["substrate_terminals"],
+        cap_density=density * values[POLY_CAP_SCALE],
+        cap_length_add=terms["cap_length_add"],
+        cap_share=terms["cap_share"],
+        widths=tuple(sorted(widths.items(), key=lambda item: item[1])),
         sources=tuple(sources),
     )
 

@@ -225,6 +225,56 @@ def _listed(couplings):
     return [{"nets": list(pair), "fF": round(float(value), DIGITS)} for pair, value in pairs]
 
 
+# TAP SETTLING
+def settling(spec, sizing, kit="sky130A"):
+    """Elmore time constant of the first V_M step, to the mid tap, per specification corner, with its parts.
+
+    It is the step the settling bench times: C1 from the input at 0 V to the tap the first decision
+    tries, through Sm and the tree, with the bank's columns on that tap.
+    """
+    from .sizing import tap_mux as tap_sizing
+
+    try:
+        sizes = {name: entry["value"] for name, entry in sizing["tap_mux"]["sizes"].items()}
+        counts = tap_sizing.circuit(spec)
+        models, mids, source = tap_sizing.corner_models(spec, sizing, kit, tap_sizing.widths(spec.tap_mux), counts,
+                                                        sizes["calibration_tap"])
+        pairs = models[0].options.pairs
+        tree_index = pairs.index((sizes["tree_nfet_width_um"], sizes["tree_pfet_width_um"]))
+        series_index = pairs.index((sizes["series_nfet_width_um"], sizes["series_pfet_width_um"]))
+    except (KeyError, TypeError) as error:
+        raise PredictionError(f"the tap_mux sizing lacks {error}") from None
+    except ValueError:
+        raise PredictionError("the tap_mux's gate widths are not on the sizing's width grid") from None
+    except tap_sizing.SizingError as error:
+        raise PredictionError(str(error)) from None
+
+    tap = counts.taps // 2
+    columns = spec.column.slices_per_bank
+    corners = {}
+    for model in models:
+        tree, series = model.options.gate(tree_index), model.options.gate(series_index)
+        pitch = float(model.options.pitch[tree_index])
+        parts = tap_sizing.vm_tau(model, tree, series, columns, counts.vm_levels, pitch)
+        corners[model.name] = {
+            "ladder_ohm": round(float(model.ladder[tap]), 1),
+            "tree_gate_ohm": round(float(tree.resistance[tap]), 1),
+            "series_gate_ohm": round(float(series.resistance[tap]), 1),
+            "column_load_fF": round(model.vm_load * 1e15, DIGITS),
+            "ladder_ns": round(float(parts["ladder"][tap]) * 1e9, DIGITS),
+            "tree_ns": round(float(parts["tree"][tap]) * 1e9, DIGITS),
+            "series_ns": round(float(parts["series"][tap]) * 1e9, DIGITS),
+            "tau_ns": round(float(parts["total"][tap]) * 1e9, DIGITS),
+        }
+    return {
+        "conditions": (f"first decision: C1 from 0 V to V_M tap {tap} through Sm and {counts.vm_levels} tree gates, "
+                       f"{columns} columns on the tap, ladder from {source}; Elmore time constant"),
+        "tap": tap,
+        "columns": columns,
+        "corners": corners,
+    }
+
+
 # VIEW
 def _tagged(boxes):
     tagged = []
@@ -235,7 +285,7 @@ def _tagged(boxes):
     return tagged
 
 
-def write(sizing_path="design/sizing.json", out="design/predictions.json", kit="sky130A"):
+def write(sizing_path="design/sizing.json", out="design/predictions.json", kit="sky130A", spec=None):
     sizing = read_sizing(sizing_path)
     try:
         canvas = drawing.draw(sizing)
@@ -248,7 +298,10 @@ def write(sizing_path="design/sizing.json", out="design/predictions.json", kit="
     except parasitics.ParasiticsError as error:
         raise PredictionError(str(error)) from None
 
-    text = '{"generated_by": ' + json.dumps(GENERATED) + ",\n" + json.dumps({"cap_pair": body}, indent=2)[2:]
+    document = {"cap_pair": body}
+    if spec is not None:
+        document["settling"] = settling(spec, sizing, kit)
+    text = '{"generated_by": ' + json.dumps(GENERATED) + ",\n" + json.dumps(document, indent=2)[2:]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text + "\n")
     return out

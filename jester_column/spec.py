@@ -100,12 +100,23 @@ class CapPair:
 class Ladder:
     unit_sigma_max: float = _fraction()
     current_max: float = _positive()
+    legs_max: int = _count()
+    leg_length_min: float = _within(above=0, below="leg_length_max")
+    leg_length_max: float = _positive()
+    seed_sets: int = _count()
 
 
 @dataclasses.dataclass(frozen=True)
 class TapMux:
     settling_time: float = _positive()
     first_step_lsb: float = _positive()
+    gate_length: float = _positive()
+    width_min: float = _within(above=0, below="width_max")
+    width_max: float = _positive()
+    width_ratio: float = _within(above=1)
+    node_wiring: float = _within(above=0)
+    output_wiring: float = _within(above=0)
+    tap_wiring: float = _within(above=0)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from jester_column.devices import CAP_SECTIONS, MIM_CELL, DeviceError, kit_root, mim
+from jester_column.devices import CAP_SECTIONS, MIM_CELL, DeviceError, kit_root, mim, xhigh_poly
+from spice_run import run_ngspice as run_deck
 
 FREQUENCY = 1e6
 MISMATCH_UNITS = 400
@@ -286,3 +287,194 @@ def test_ngspice_mismatch_matches_sigma(tmp_path):
     # The estimate of a standard deviation from 400 draws has a relative error
     # of about 3.5 %, so a 12 % band is over three of those wide.
     assert statistics.stdev(simulated) / mean == pytest.approx(device.sigma(1, 1), rel=0.12)
+
+
+# XHIGH POLY RESISTOR
+def xhigh_hand(sheet, head_scale, w, l, temp=25):
+    """One leg by hand from models_resistors.spice: leff = l - 0.0592, weff = w - 0.056, rhead0 =
+    188.2 / (weff + 1.41), tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 on the body, -4.3e-4 and
+    -1.3e-5 on the heads, tnom 25 C."""
+    crowded = 0.0672 * max(0.69 - w, 0)
+    dt = temp - 25
+    body = sheet * (l - 0.0592) / (w - 0.056 - crowded) * (1 + (-1.47e-3 - 5e-7 * sheet) * dt + 2.7e-6 * dt ** 2)
+    heads = 2 * 188.2 / (w - 0.056 - crowded + 1.41) * head_scale * (1 + -4.3e-4 * dt + -1.3e-5 * dt ** 2)
+    return body, heads
+
+
+@pytest.mark.parametrize("corner, sheet, head_scale", [("nom", 2000, 1.0), ("high", 2300, 1.125), ("low", 1700, 0.875)])
+def test_xhigh_leg_matches_hand_calculation(corner, sheet, head_scale):
+    # parameters_res_*.spice: rs = 2000 +- 300 ohm/sq, sw_poly_head_res = 1 +- 0.125
+    device = xhigh_poly(corner=corner)
+    body, heads = xhigh_hand(sheet, head_scale, 5.73, 3.0)
+    assert device.sheet == sheet
+    assert device.body(5.73, 3.0) == pytest.approx(body, rel=1e-6)
+    assert device.heads(5.73) == pytest.approx(heads, rel=1e-6)
+    assert device.resistance(5.73, 3.0) == pytest.approx(body + heads, rel=1e-6)
+
+
+def test_xhigh_nominal_leg_in_ohm():
+    # 2000 x 2.9408 / 5.674 + 2 x 188.2 / 7.084 = 1036.59 + 53.13 ohm
+    assert xhigh_poly().resistance(5.73, 3.0) == pytest.approx(1089.72, abs=0.05)
+
+
+def test_xhigh_narrow_leg_takes_current_crowding():
+    body, heads = xhigh_hand(2000, 1.0, 0.35, 10.0)
+    assert xhigh_poly().resistance(0.35, 10.0) == pytest.approx(body + heads, rel=1e-6)
+
+
+@pytest.mark.parametrize("temp", [-40, 85])
+def test_xhigh_temperature_matches_hand_calculation(temp):
+    body, heads = xhigh_hand(2300, 1.125, 2.85, 4.0, temp)
+    device = xhigh_poly(corner="high")
+    assert device.body_tc1 == pytest.approx(-1.47e-3 - 5e-7 * 2300)
+    assert device.resistance(2.85, 4.0, temp=temp) == pytest.approx(body + heads, rel=1e-6)
+
+
+def test_xhigh_cold_is_higher_than_hot():
+    device = xhigh_poly()
+    assert device.resistance(5.73, 3.0, temp=-40) > device.resistance(5.73, 3.0) > device.resistance(5.73, 3.0, temp=85)
+
+
+def test_xhigh_mismatch_matches_hand_calculation():
+    # models_global.spice: 4.64 %um on the body over sqrt(w l), 6.3 % um^0.5 on both heads over sqrt(w)
+    device = xhigh_poly()
+    body, heads = xhigh_hand(2000, 1.0, 5.73, 2.7)
+    expected = math.hypot(body * 0.0464 / math.sqrt(5.73 * 2.7), heads * 0.063 / math.sqrt(5.73)) / (body + heads)
+    assert device.body_mismatch == pytest.approx(0.0464)
+    assert device.head_mismatch == pytest.approx(0.063)
+    assert device.sigma(5.73, 2.7) == pytest.approx(expected, rel=1e-9)
+    assert 100 * device.sigma(5.73, 2.7) == pytest.approx(1.13, abs=0.01)
+
+
+def test_xhigh_substrate_coefficient_matches_hand_calculation():
+    # sub1..sub5 = 1.2, 41.26e-3, 8.697e-3, 24, 39.86, on v(sub, r1) + v(sub, r1)
+    device = xhigh_poly()
+    expected = (1.2 + 41.26e-3 * math.tanh(8.697e-3 * (-5.0 + 39.86))) / (1.2 + 41.26e-3 * math.tanh(8.697e-3 * 39.86))
+    assert device.substrate_terminals == ("r1", "r1")
+    assert device.substrate_factor({"r0": 0.0, "r1": 2.5}) == pytest.approx(expected, rel=1e-12)
+    assert device.substrate_factor({"r0": 2.5, "r1": 0.0}) == 1.0
+    # Higher above the substrate is lower in resistance, about 0.05 % a volt.
+    assert 100 * (1 - expected) / 2.5 == pytest.approx(0.0526, abs=0.001)
+
+
+def test_xhigh_widths_are_the_kit_wrappers():
+    device = xhigh_poly()
+    assert [width for _, width in device.widths] == [0.35, 0.69, 1.41, 2.85, 5.73]
+    assert device.cell(5.73) == "sky130_fd_pr__res_xhigh_po_5p73"
+    with pytest.raises(DeviceError, match="5.0 um"):
+        device.cell(5.0)
+
+
+def test_xhigh_unknown_corner_fails():
+    with pytest.raises(DeviceError, match="typical"):
+        xhigh_poly(corner="typical")
+
+
+@pytest.mark.parametrize("w, l", [(0, 1), (5.73, 0), (5.73, 0.05), (math.nan, 1), ("5.73", 1)])
+def test_xhigh_bad_size_fails(w, l):
+    with pytest.raises(ValueError):
+        xhigh_poly().resistance(w, l)
+
+
+@pytest.mark.parametrize(
+    "file, parameter",
+    [
+        ("continuous/parameters_res_nom.spice", "sw_sky130_fd_pr__res_xhigh_po_rs"),
+        ("continuous/parameters_res_nom.spice", "sw_poly_head_res"),
+        ("continuous/models_global.spice", "sw_mm_sky130_fd_pr__res_xhigh_po"),
+        ("continuous/models_global.spice", "sw_mm_sky130_fd_pr__res_generic_po_head"),
+    ],
+)
+def test_xhigh_missing_parameter_fails(kit_copy, file, parameter):
+    pdk_root, combined = kit_copy
+    edit(combined / file, rf"^.*\b{parameter}\b.*\n", "")
+    with pytest.raises(DeviceError, match=f"parameter {parameter} not defined in the files of section"):
+        xhigh_poly(pdk_root=pdk_root)
+
+
+def test_xhigh_garbled_sheet_fails(kit_copy):
+    pdk_root, combined = kit_copy
+    path = combined / "continuous/parameters_res_high.spice"
+    edit(path, r"(sw_sky130_fd_pr__res_xhigh_po_rs = \{2000\.0\+corner_factor\*)300\.0", r"\g<1>3OO")
+    with pytest.raises(DeviceError, match="sw_sky130_fd_pr__res_xhigh_po_rs") as error:
+        xhigh_poly(corner="high", pdk_root=pdk_root)
+    assert str(path) in str(error.value)
+
+
+@pytest.mark.parametrize(
+    "pattern, replacement, says",
+    [
+        (r"(rhead0 = \{)188\.2/", r"\g<1>188.2*1.01/", "rhead0"),
+        (r"(AGAUSS\(0,1\.0,1\)/sqrt\(w\*)l(\*mult\)\))", r"\1leff\2", "rbody"),
+        (r"(\.model resbody r tc1 = \{-1\.47e-3-5e-7\*sw_sky130_fd_pr__res_xhigh_po_rs\}) tc2 = 2\.7e-6", r"\1",
+         "tc2"),
+        (r"\(sub1\+sub2\*tanh\(sub3\*\(min\(v\(sub,r1\)", r"(sub1+sub2*tanh(sub3*(max(v(sub,r1)", "body resistance"),
+        (r"^(rend2 t2 r1 reshead r = \{rhead\})$", r"\1\nrpar r0 r1 1e9", None),
+        (r"(\.subckt\s+sky130_fd_pr__res_xhigh_po) r0 r1 sub", r"\1 r1 r0 sub", "pins"),
+    ],
+)
+def test_xhigh_unrecognised_model_form_fails(kit_copy, pattern, replacement, says):
+    pdk_root, combined = kit_copy
+    edit(combined / "continuous/models_resistors.spice", pattern, replacement)
+    with pytest.raises(DeviceError, match=says or "sky130_fd_pr__res_xhigh_po"):
+        xhigh_poly(pdk_root=pdk_root)
+
+
+def test_xhigh_garbled_wrapper_fails(kit_copy):
+    pdk_root, combined = kit_copy
+    edit(combined / "rescap/sky130_fd_pr__model__res.model.spice",
+         r"(x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w=)2\.85 mult=mult", r"\g<1>2.85 mult=2")
+    with pytest.raises(DeviceError, match="sky130_fd_pr__res_xhigh_po_2p85"):
+        xhigh_poly(pdk_root=pdk_root)
+
+
+def test_xhigh_ngspice_leg_matches_model(tmp_path):
+    device = xhigh_poly()
+    library = kit_root() / "sky130.lib.spice"
+    lines = ["* xhigh_po leg at nom", f".lib {library} tt", ".option temp=25",
+             "VA a 0 dc 0.01", "X1 a 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=3.0",
+             "VB b 0 dc 0.01", "X2 b 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=12.5",
+             ".control", "op", "print -0.01/i(VA)", "print -0.01/i(VB)", ".endc", ".end"]
+    log = run_deck(tmp_path, lines)
+    found = re.findall(r"^-0\.01/i\(v[ab]\)\s*=\s*(\S+)\s*$", log, re.MULTILINE | re.IGNORECASE)
+    assert len(found) == 2, f"ngspice printed {found}, see {tmp_path / 'run.log'}"
+    assert float(found[0]) == pytest.approx(device.resistance(5.73, 3.0), rel=1e-2)
+    assert float(found[1]) == pytest.approx(device.resistance(1.41, 12.5), rel=1e-2)
+
+
+# XHIGH POLY SUBSTRATE CAPACITANCE
+
+@pytest.mark.parametrize("corner, scale", [("nom", 1.0), ("high", 1.19), ("low", 0.81)])
+def test_xhigh_substrate_capacitance_matches_hand_calculation(corner, scale):
+    # 0.106 fF/um^2 of poly over field oxide on (5.73 - 0.056) um x (2.47 + 2.08) um, times sw_fox_poly_cap
+    found = xhigh_poly(corner=corner).substrate_capacitance(5.73, 2.47) * 1e15
+    assert found == pytest.approx(0.106 * 5.674 * 4.55 * scale, rel=1e-6)
+
+
+def test_xhigh_substrate_capacitance_garbled_fails(kit_copy):
+    pdk_root, combined = kit_copy
+    edit(combined / "continuous/models_capacitors.spice", r"c = \{l\*w\*crpf_precision", "c = {2*l*w*crpf_precision")
+    with pytest.raises(DeviceError, match="sky130_fd_pr__model__parasitic__cap_p2ps"):
+        xhigh_poly(pdk_root=pdk_root)
+
+
+def test_xhigh_substrate_capacitance_length_garbled_fails(kit_copy):
+    pdk_root, combined = kit_copy
+    edit(combined / "continuous/models_resistors.spice", r"(xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps "
+         r"w = \{weff\} l = \{l\+)2\.08", r"\g<1>3.08")
+    with pytest.raises(DeviceError, match="different lengths"):
+        xhigh_poly(pdk_root=pdk_root)
+
+
+def test_xhigh_ngspice_substrate_capacitance_matches_model(tmp_path):
+    # Both ends driven together, the substrate at AC ground: the current is j w C.
+    device = xhigh_poly()
+    library = kit_root() / "sky130.lib.spice"
+    lines = ["* xhigh_po leg to substrate at nom", f".lib {library} tt", ".option temp=25",
+             "VA a 0 dc 0 ac 1", "X1 a a 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.47",
+             ".control", "ac lin 1 1e6 1e6", "let c_ff = -imag(i(VA)) / (2 * pi * 1e6) * 1e15", "print c_ff",
+             ".endc", ".end"]
+    log = run_deck(tmp_path, lines)
+    found = re.findall(r"^c_ff\s*=\s*(\S+)\s*$", log, re.MULTILINE | re.IGNORECASE)
+    assert len(found) == 1, f"ngspice printed {found}, see {tmp_path / 'run.log'}"
+    assert float(found[0]) == pytest.approx(device.substrate_capacitance(5.73, 2.47) * 1e15, rel=1e-2)

@@ -227,6 +227,23 @@ def with_input(tmp_path, key, value):
     ("ktc_noise_max", "0", "cap_pair.ktc_noise_max: 0.0 is not above 0"),
     ("ratio_sigma_max", "0", "cap_pair.ratio_sigma_max: 0.0 is not above 0"),
     ("ratio_sigma_max", "1", "cap_pair.ratio_sigma_max: 1.0 is not below 1"),
+    ("unit_sigma_max", "0", "ladder.unit_sigma_max: 0.0 is not above 0"),
+    ("unit_sigma_max", "1", "ladder.unit_sigma_max: 1.0 is not below 1"),
+    ("current_max", "0", "ladder.current_max: 0.0 is not above 0"),
+    ("legs_max", "0", "ladder.legs_max: 0 is below 1"),
+    ("leg_length_min", "0", "ladder.leg_length_min: 0.0 is not above 0"),
+    ("leg_length_min", "40.0", "ladder.leg_length_min: 40.0 is not below leg_length_max = 40.0"),
+    ("leg_length_max", "1.0", "ladder.leg_length_min: 1.0 is not below leg_length_max = 1.0"),
+    ("leg_length_max", "-40", "ladder.leg_length_min: 1.0 is not below leg_length_max = -40.0"),
+    ("seed_sets", "0", "ladder.seed_sets: 0 is below 1"),
+    ("gate_length", "0", "tap_mux.gate_length: 0.0 is not above 0"),
+    ("width_min", "0", "tap_mux.width_min: 0.0 is not above 0"),
+    ("width_min", "6.0", "tap_mux.width_min: 6.0 is not below width_max = 6.0"),
+    ("width_max", "0.42", "tap_mux.width_min: 0.42 is not below width_max = 0.42"),
+    ("width_ratio", "1", "tap_mux.width_ratio: 1.0 is not above 1"),
+    ("node_wiring", "0", "tap_mux.node_wiring: 0.0 is not above 0"),
+    ("output_wiring", "0", "tap_mux.output_wiring: 0.0 is not above 0"),
+    ("tap_wiring", "-1e-15", "tap_mux.tap_wiring: -1e-15 is not above 0"),
 ])
 def test_input_just_past_its_range(tmp_path, key, value, says):
     path = with_input(tmp_path, key, value)
@@ -254,6 +271,17 @@ def test_input_just_past_its_range(tmp_path, key, value, says):
     ("cap_pair", "trim_unit_side_max", "7.99", 7.99),
     ("cap_pair", "unit_side_max", "2.01", 2.01),
     ("cap_pair", "ratio_sigma_max", "1e-9", 1e-9),
+    ("ladder", "legs_max", "1", 1),
+    ("ladder", "leg_length_min", "39.99", 39.99),
+    ("ladder", "leg_length_max", "1.01", 1.01),
+    ("ladder", "seed_sets", "1", 1),
+    ("tap_mux", "gate_length", "1e-300", 1e-300),
+    ("tap_mux", "width_min", "5.99", 5.99),
+    ("tap_mux", "width_max", "0.43", 0.43),
+    ("tap_mux", "width_ratio", "1.001", 1.001),
+    ("tap_mux", "node_wiring", "1e-300", 1e-300),
+    ("tap_mux", "output_wiring", "1e-300", 1e-300),
+    ("tap_mux", "tap_wiring", "1e-300", 1e-300),
 ])
 def test_input_just_inside_its_range(tmp_path, table, key, value, read):
     loaded = spec.load(LIMITS, with_input(tmp_path, key, value))
