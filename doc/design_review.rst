@@ -21,12 +21,17 @@ Review of the plan
        settling, sample slew and pitch.
      - Trim step of 2 to 3 % of C0 from own small MIM units, C0 near 50 fF, each size with its
        binding constraint in ``design/sizing.json``.
-     - Sizing tests of ``cap_pair``. Not built yet: tap_settling, sample_settling, pitch.
+     - Sizing tests of ``cap_pair``; rows tap_settling and predicted_settling on the extracted
+       ladder, trees and pair at six corners (``settling`` bench). Not built yet: sample_settling,
+       pitch.
    * - 2
      - The V_M tree stays connected to C1's bottom plate while it samples, and pulls the column
        line about 250 LSB off.
      - Series gate Sm, open while sampling, break-before-make with Ssw.
-     - Not built yet: sample_settling row with the tree parked at the far tap.
+     - Sm is drawn in ``tap_mux`` and matched by LVS;
+       ``tests/test_tap_mux_netlist.py::test_open_series_gate_isolates_c1``; the ``settling`` bench
+       opens Sm before the sampling switch closes. Not built yet: the sample_settling row with the
+       tree parked at the far tap.
    * - 3
      - A sign-only trim search leaves a residual of a whole step, and a range sized for 4.5 sigma
        sits on the offset_in_range limit.
@@ -37,14 +42,17 @@ Review of the plan
      - The ladder's unit sigma came from the mid-scale INL, but the inl row takes the worst tap of
        40 samples.
      - sigma_unit of at most 0.5 %, the worst of 40 found by a Monte Carlo of the ladder model.
-     - Not built yet: ladder sizing test and the inl row.
+     - The ladder sizing's Monte Carlo and its tests in ``tests/test_ladder.py`` (worst of 40
+       against the Brownian bridge and a plain loop, the bow against ngspice); the inl row on the
+       ``linearity`` bench, 40 samples at six corners. See finding 17.
    * - 5
      - A wide C2 trim reaches far enough below nominal to trim a C1 drawn as 7 C0 back into the
        dnl_carries limit.
      - Reach below nominal of at most 4 %, C2,fixed from the drawn pair, calibration stimulus
        sized against clipping.
      - Row x_trim_reach_below on the extracted pair at six corners, sizing tests. Not built yet:
-       c1_seven_units with the carries bench.
+       c1_seven_units with the carries bench. The behavioural loop clips the search at the
+       range ends (``tests/test_behaviour.py``), and j is sized in ``tap_mux``.
    * - 6
      - .noise sees no dynamic comparator noise and reads the kit's fully-on switch low.
      - Switch noise from kT/C and 4kTR in closed form, comparator noise from .noise in its
@@ -121,8 +129,8 @@ Review of the drawn capacitor pair
        bits had no selectors drawn.
      - Tap loads per cap corner from the drawn pair, bottom plate included, in
        ``design/predictions.json``. Selectors and reset switch with the sampling switch.
-     - ``tests/test_predict.py`` against an AC run of the extracted pair. Not built yet: the
-       selectors and the predicted_settling row.
+     - ``tests/test_predict.py`` against an AC run of the extracted pair; the predicted_settling
+       row. Not built yet: the selectors.
    * - 13
      - Tests compared farads with an absolute tolerance of 1e-12 and could not fail, inputs had no
        ranges, generators ignored inputs they could not draw, and the weights log took the last of
@@ -150,10 +158,51 @@ Review of the revised plan
      - Bound of 4.46 % computed from the dnl_carries limit, trim elements as chains of larger units
        so the step follows C0 more closely, C2 stimulus j sized for the 0.5 LSB limit.
      - Row x_trim_reach_above on the extracted pair at six corners, and the bound's tests in
-       ``tests/test_sizing.py``. Not built yet: the clipping tests of the behavioural loop.
+       ``tests/test_sizing.py``; the clipping tests of ``tests/test_behaviour.py``; j and its
+       just-past case in ``tests/test_tap_mux.py``.
    * - 15
      - The comparator's reference input was far lighter than TOP, so the input pair's kick-back
        gave an offset of about 30 LSB common to every column. The figures are in
        ``doc/comparator.md``.
      - REF carries a replica of TOP's capacitance with its shield, dummies and reset switch.
      - Not built yet: the comparator and its offset rows.
+
+Findings while building the ladder and tap trees (issue 3)
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 16
+     - The plan's settling budget left out the ladder's own capacitance. Each leg's poly body and
+       contact heads sit on field oxide, several pF for the whole string, and a tap's Elmore sum
+       takes half of it wherever the tap is. A first ``settling`` run on the extracted bank saw the
+       mid tap sag by 124 mV and recover with a 29 ns time constant, where the model said 17.7 ns.
+     - The kit's poly-to-substrate capacitance is read from its model and the drawn heads' poly is
+       added, 4.7 pF at nom. The ladder sizing and the Elmore model count half the string, and the
+       prediction takes the slowest mode of the string with every tap's load. The ladder draws 260
+       to 340 uA at tt to keep its share of the budget.
+     - Rows tap_settling and predicted_settling; ``tests/test_devices.py`` (against an AC run of a
+       leg), ``tests/test_ladder.py`` and ``tests/test_elmore.py``.
+   * - 17
+     - With the bow and the heads' own mismatch, a unit sigma of 0.5 % put 11 of 200 seed sets past
+       the inl limit in the tool's Monte Carlo, not the 0.3 % of finding 4.
+     - Unit sigma of at most 0.43 %, for which no set of 200 is past the limit.
+     - The Monte Carlo record in ``design/sizing.json`` and the inl row.
+   * - 18
+     - A C2 search on the sign stops on the last code below balance, so the mean of the two orders
+       is biased low by up to a step. At tt every sample takes code 1 where balance is near 1.5,
+       which leaves the carries near -0.08 LSB before mismatch.
+     - None yet. A half step of C2 during the search, as the comparator trim has, would centre it.
+     - The dnl row still holds (``doc/linearity.md``). Open.
+   * - 19
+     - j = 4 moves the top plate by 0.53 LSB a trim step at the low cap corner, counted with the
+       pair's own C_total. The comparator's input and the slice's wiring will add to C_total and
+       can take the move under 0.5 LSB.
+     - The tap_mux sizing takes C_total from the drawn pair only.
+     - Open until the comparator is drawn; the sizing must then add its input capacitance.

@@ -1,10 +1,15 @@
 import dataclasses
 import functools
+import json
 import math
+import os
+import tempfile
+from fractions import Fraction
+from pathlib import Path
 
 import numpy as np
 
-from . import derive
+DERIVED = Path("build/cache/derive")  # V5's tap and the code weights, so a bench run skips sympy
 
 ORDERS = ("forward", "reverse")
 
@@ -36,13 +41,17 @@ class Converter:
         return self.c1_units // self.c2_units
 
     @functools.cached_property
+    def derived(self):
+        return derived(self.bits, self.ladder_bits, self.c1_units, self.c2_units)
+
+    @functools.cached_property
     def v5_tap(self):
-        return derive.v5_tap(self.bits, self.ladder_bits, self.c1_units, self.c2_units)
+        return self.derived[0]
 
     @functools.cached_property
     def tap_of_code(self):
         """V_M tap and V_L tap of every code, from the derived bit weights."""
-        weights = derive.code_weights(self.bits, self.ladder_bits, self.c1_units, self.c2_units)
+        weights = self.derived[1]
         codes = np.arange(self.codes)
         msb = np.zeros(self.codes, dtype=int)
         lsb = np.zeros(self.codes, dtype=int)
@@ -51,14 +60,43 @@ class Converter:
 
             # A bit of V_M weighs whole ladder steps, a bit of V_L whole LSBs.
             in_taps = weight * self.taps
-            if in_taps.is_integer:
+            if in_taps.denominator == 1:
                 msb += digit * int(in_taps)
             else:
                 in_lsb = weight * self.codes
-                if not in_lsb.is_integer:
+                if in_lsb.denominator != 1:
                     raise BehaviourError(f"D{position} weighs {weight} V_ref, neither whole taps nor whole LSBs")
                 lsb += digit * int(in_lsb)
         return msb, lsb
+
+
+def derived(bits, ladder_bits, c1_units, c2_units, cache=DERIVED):
+    """V5's tap and the weight of each bit in V_ref (fractions, D9 first), from derive.py.
+
+    sympy takes most of a second to load and solve, and the linearity bench runs hundreds of times,
+    so the result is kept under cache, keyed by the four inputs, and written whole or not at all.
+    """
+    path = Path(cache) / f"{bits}_{ladder_bits}_{c1_units}_{c2_units}.json"
+    try:
+        document = json.loads(path.read_text())
+        return int(document["v5_tap"]), [Fraction(weight) for weight in document["weights"]]
+    except (OSError, ValueError, KeyError, TypeError):
+        pass
+
+    from . import derive
+
+    tap = int(derive.v5_tap(bits, ladder_bits, c1_units, c2_units))
+    weights = [Fraction(int(weight.p), int(weight.q))
+               for weight in derive.code_weights(bits, ladder_bits, c1_units, c2_units)]
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, name = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+        with os.fdopen(handle, "w") as stream:
+            json.dump({"v5_tap": tap, "weights": [str(weight) for weight in weights]}, stream)
+        os.replace(name, path)
+    except OSError:
+        pass
+    return tap, weights
 
 
 # INPUTS

@@ -232,6 +232,7 @@ def settling(spec, sizing, kit="sky130A"):
     It is the step the settling bench times: C1 from the input at 0 V to the tap the first decision
     tries, through Sm and the tree, with the bank's columns on that tap.
     """
+    from . import settling as settling_model
     from .sizing import tap_mux as tap_sizing
 
     try:
@@ -256,6 +257,21 @@ def settling(spec, sizing, kit="sky130A"):
         tree, series = model.options.gate(tree_index), model.options.gate(series_index)
         pitch = float(model.options.pitch[tree_index])
         parts = tap_sizing.vm_tau(model, tree, series, columns, counts.vm_levels, pitch)
+        try:
+            unit = float(sizing["ladder"]["corners"][model.name]["total_ohm"]) / counts.taps
+        except (KeyError, TypeError, ValueError) as error:
+            raise PredictionError(f"the ladder sizing lacks corners.{model.name}.total_ohm ({error})") from None
+        elements = [unit / 2] + [unit] * (counts.taps - 1) + [unit / 2]
+        gates = tree.off * (1 + model.tap_open) + model.tap_wiring
+        gates[tap] = tree.on[tap] + model.tap_open[tap] * tree.off[tap] + model.tap_wiring
+        inner = 2 * tree.on[tap] + tree.off[tap] + model.wiring * pitch
+        output = tree.on[tap] + tree.off[tap] + series.on[tap] + model.output_wiring * pitch
+        path = ([(tree.resistance[tap], inner)] * (counts.vm_levels - 1) + [(tree.resistance[tap], output)]
+                + [(series.resistance[tap], series.on[tap] + model.vm_load)])
+        try:
+            slowest = settling_model.slowest_mode(elements, model.line, tap, gates, path, columns)
+        except settling_model.SettlingError as error:
+            raise PredictionError(str(error)) from None
         corners[model.name] = {
             "ladder_ohm": round(float(model.ladder[tap]), 1),
             "tree_gate_ohm": round(float(tree.resistance[tap]), 1),
@@ -264,11 +280,14 @@ def settling(spec, sizing, kit="sky130A"):
             "ladder_ns": round(float(parts["ladder"][tap]) * 1e9, DIGITS),
             "tree_ns": round(float(parts["tree"][tap]) * 1e9, DIGITS),
             "series_ns": round(float(parts["series"][tap]) * 1e9, DIGITS),
-            "tau_ns": round(float(parts["total"][tap]) * 1e9, DIGITS),
+            "elmore_ns": round(float(parts["total"][tap]) * 1e9, DIGITS),
+            "tau_ns": round(slowest * 1e9, DIGITS),
         }
     return {
         "conditions": (f"first decision: C1 from 0 V to V_M tap {tap} through Sm and {counts.vm_levels} tree gates, "
-                       f"{columns} columns on the tap, ladder from {source}; Elmore time constant"),
+                       f"{columns} columns on the tap, ladder from {source}. The parts and elmore_ns are the "
+                       "sizing's Elmore sum; tau_ns is the slowest mode of the string, its capacitance and every "
+                       "column's gates on every tap, with which the step's error decays at the end"),
         "tap": tap,
         "columns": columns,
         "corners": corners,

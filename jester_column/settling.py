@@ -2,6 +2,8 @@ import dataclasses
 import json
 import math
 
+import numpy as np
+
 from . import devices, parasitics, predict
 from .layout import cap_pair as drawing
 
@@ -141,3 +143,54 @@ def cal_parts(ladder_ohm, gate, load, columns, tap_open=1, tap_wiring=0.0, line=
     parts = {"ladder": ladder, "tree": 0 * ladder, "select": terms[0]}
     parts["total"] = parts["ladder"] + parts["select"]
     return parts
+
+
+# SLOWEST MODE OF A BANK
+def slowest_mode(elements, line, tap, gates, loads, columns):
+    """Slowest time constant, in s, of the string and a bank's columns on one tap.
+
+    elements are the string's resistances from VSS to VREF (the half units at the ends included),
+    line its own capacitance, spread evenly over the taps, tap the selected one. gates are, for each
+    tap, what one column hangs on it (its open leaf gate and the tap line's wiring). loads is the
+    selected column's path from the tap outward as (resistance, capacitance of the node after it),
+    with the selected leaf's own capacitance already on the tap in gates. The columns are equal and
+    on the same taps, so they are taken as one path of resistance / columns and capacitance x columns.
+    The late tail of a step's error decays with this time constant.
+    """
+    elements = np.asarray(elements, dtype=float)
+    taps = len(elements) - 1
+    if not 0 <= tap < taps or len(gates) != taps or not loads or columns < 1:
+        raise SettlingError("a string of n + 1 elements, n taps' gates, a path and a column are needed")
+    if min(elements) <= 0 or any(resistance <= 0 for resistance, _ in loads):
+        raise SettlingError("every resistance must be positive")
+
+    nodes = taps + len(loads)
+    conductance = np.zeros((nodes, nodes))
+    capacitance = np.zeros(nodes)
+
+    def join(first, second, resistance):
+        value = 1 / resistance
+        conductance[first, first] += value
+        if second is not None:
+            conductance[second, second] += value
+            conductance[first, second] -= value
+            conductance[second, first] -= value
+
+    join(0, None, elements[0])
+    for index in range(1, taps):
+        join(index - 1, index, elements[index])
+    join(taps - 1, None, elements[-1])
+    capacitance[:taps] = line / taps + columns * np.asarray(gates, dtype=float)
+
+    previous = tap
+    for offset, (resistance, node_capacitance) in enumerate(loads):
+        node = taps + offset
+        join(previous, node, resistance / columns)
+        capacitance[node] = columns * node_capacitance
+        previous = node
+    if min(capacitance) <= 0:
+        raise SettlingError("every node needs a capacitance")
+
+    scale = 1 / np.sqrt(capacitance)
+    rates = np.linalg.eigvalsh(conductance * scale[:, None] * scale[None, :])
+    return 1 / rates.min()

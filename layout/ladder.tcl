@@ -7,13506 +7,16306 @@ erase *
 # DRAWING
 box -2.865um 0.0um 2.865um 2.16um
 paint xpc
-box -2.865um 2.16um 2.865um 3.61um
+box -2.865um 2.16um 2.865um 3.77um
 paint xres
-box -2.865um 3.61um 2.865um 5.77um
+box -2.865um 3.77um 2.865um 5.93um
 paint xpc
 box -2.785um 0.09um 2.785um 2.075um
 paint viali
-box -2.785um 3.695um 2.785um 5.68um
+box -2.785um 3.855um 2.785um 5.84um
 paint viali
 box 3.345um 0.0um 9.075um 2.16um
 paint xpc
-box 3.345um 2.16um 9.075um 3.61um
+box 3.345um 2.16um 9.075um 3.77um
 paint xres
-box 3.345um 3.61um 9.075um 5.77um
+box 3.345um 3.77um 9.075um 5.93um
 paint xpc
 box 3.425um 0.09um 8.995um 2.075um
 paint viali
-box 3.425um 3.695um 8.995um 5.68um
+box 3.425um 3.855um 8.995um 5.84um
 paint viali
 box 9.555um 0.0um 15.285um 2.16um
 paint xpc
-box 9.555um 2.16um 15.285um 3.61um
+box 9.555um 2.16um 15.285um 3.77um
 paint xres
-box 9.555um 3.61um 15.285um 5.77um
+box 9.555um 3.77um 15.285um 5.93um
 paint xpc
 box 9.635um 0.09um 15.205um 2.075um
 paint viali
-box 9.635um 3.695um 15.205um 5.68um
+box 9.635um 3.855um 15.205um 5.84um
 paint viali
 box 15.765um 0.0um 21.495um 2.16um
 paint xpc
-box 15.765um 2.16um 21.495um 3.61um
+box 15.765um 2.16um 21.495um 3.77um
 paint xres
-box 15.765um 3.61um 21.495um 5.77um
+box 15.765um 3.77um 21.495um 5.93um
 paint xpc
 box 15.845um 0.09um 21.415um 2.075um
 paint viali
-box 15.845um 3.695um 21.415um 5.68um
+box 15.845um 3.855um 21.415um 5.84um
 paint viali
 box 21.975um 0.0um 27.705um 2.16um
 paint xpc
-box 21.975um 2.16um 27.705um 3.61um
+box 21.975um 2.16um 27.705um 3.77um
 paint xres
-box 21.975um 3.61um 27.705um 5.77um
+box 21.975um 3.77um 27.705um 5.93um
 paint xpc
 box 22.055um 0.09um 27.625um 2.075um
 paint viali
-box 22.055um 3.695um 27.625um 5.68um
+box 22.055um 3.855um 27.625um 5.84um
 paint viali
 box 28.185um 0.0um 33.915um 2.16um
 paint xpc
-box 28.185um 2.16um 33.915um 3.61um
+box 28.185um 2.16um 33.915um 3.77um
 paint xres
-box 28.185um 3.61um 33.915um 5.77um
+box 28.185um 3.77um 33.915um 5.93um
 paint xpc
 box 28.265um 0.09um 33.835um 2.075um
 paint viali
-box 28.265um 3.695um 33.835um 5.68um
+box 28.265um 3.855um 33.835um 5.84um
 paint viali
 box 34.395um 0.0um 40.125um 2.16um
 paint xpc
-box 34.395um 2.16um 40.125um 3.61um
+box 34.395um 2.16um 40.125um 3.77um
 paint xres
-box 34.395um 3.61um 40.125um 5.77um
+box 34.395um 3.77um 40.125um 5.93um
 paint xpc
 box 34.475um 0.09um 40.045um 2.075um
 paint viali
-box 34.475um 3.695um 40.045um 5.68um
+box 34.475um 3.855um 40.045um 5.84um
 paint viali
 box 40.605um 0.0um 46.335um 2.16um
 paint xpc
-box 40.605um 2.16um 46.335um 3.61um
+box 40.605um 2.16um 46.335um 3.77um
 paint xres
-box 40.605um 3.61um 46.335um 5.77um
+box 40.605um 3.77um 46.335um 5.93um
 paint xpc
 box 40.685um 0.09um 46.255um 2.075um
 paint viali
-box 40.685um 3.695um 46.255um 5.68um
+box 40.685um 3.855um 46.255um 5.84um
 paint viali
 box 46.815um 0.0um 52.545um 2.16um
 paint xpc
-box 46.815um 2.16um 52.545um 3.61um
+box 46.815um 2.16um 52.545um 3.77um
 paint xres
-box 46.815um 3.61um 52.545um 5.77um
+box 46.815um 3.77um 52.545um 5.93um
 paint xpc
 box 46.895um 0.09um 52.465um 2.075um
 paint viali
-box 46.895um 3.695um 52.465um 5.68um
+box 46.895um 3.855um 52.465um 5.84um
 paint viali
 box 53.025um 0.0um 58.755um 2.16um
 paint xpc
-box 53.025um 2.16um 58.755um 3.61um
+box 53.025um 2.16um 58.755um 3.77um
 paint xres
-box 53.025um 3.61um 58.755um 5.77um
+box 53.025um 3.77um 58.755um 5.93um
 paint xpc
 box 53.105um 0.09um 58.675um 2.075um
 paint viali
-box 53.105um 3.695um 58.675um 5.68um
+box 53.105um 3.855um 58.675um 5.84um
 paint viali
 box 59.235um 0.0um 64.965um 2.16um
 paint xpc
-box 59.235um 2.16um 64.965um 3.61um
+box 59.235um 2.16um 64.965um 3.77um
 paint xres
-box 59.235um 3.61um 64.965um 5.77um
+box 59.235um 3.77um 64.965um 5.93um
 paint xpc
 box 59.315um 0.09um 64.885um 2.075um
 paint viali
-box 59.315um 3.695um 64.885um 5.68um
+box 59.315um 3.855um 64.885um 5.84um
 paint viali
 box 65.445um 0.0um 71.175um 2.16um
 paint xpc
-box 65.445um 2.16um 71.175um 3.61um
+box 65.445um 2.16um 71.175um 3.77um
 paint xres
-box 65.445um 3.61um 71.175um 5.77um
+box 65.445um 3.77um 71.175um 5.93um
 paint xpc
 box 65.525um 0.09um 71.095um 2.075um
 paint viali
-box 65.525um 3.695um 71.095um 5.68um
+box 65.525um 3.855um 71.095um 5.84um
 paint viali
 box 71.655um 0.0um 77.385um 2.16um
 paint xpc
-box 71.655um 2.16um 77.385um 3.61um
+box 71.655um 2.16um 77.385um 3.77um
 paint xres
-box 71.655um 3.61um 77.385um 5.77um
+box 71.655um 3.77um 77.385um 5.93um
 paint xpc
 box 71.735um 0.09um 77.305um 2.075um
 paint viali
-box 71.735um 3.695um 77.305um 5.68um
+box 71.735um 3.855um 77.305um 5.84um
 paint viali
 box 77.865um 0.0um 83.595um 2.16um
 paint xpc
-box 77.865um 2.16um 83.595um 3.61um
+box 77.865um 2.16um 83.595um 3.77um
 paint xres
-box 77.865um 3.61um 83.595um 5.77um
+box 77.865um 3.77um 83.595um 5.93um
 paint xpc
 box 77.945um 0.09um 83.515um 2.075um
 paint viali
-box 77.945um 3.695um 83.515um 5.68um
+box 77.945um 3.855um 83.515um 5.84um
 paint viali
 box 84.075um 0.0um 89.805um 2.16um
 paint xpc
-box 84.075um 2.16um 89.805um 3.61um
+box 84.075um 2.16um 89.805um 3.77um
 paint xres
-box 84.075um 3.61um 89.805um 5.77um
+box 84.075um 3.77um 89.805um 5.93um
 paint xpc
 box 84.155um 0.09um 89.725um 2.075um
 paint viali
-box 84.155um 3.695um 89.725um 5.68um
+box 84.155um 3.855um 89.725um 5.84um
 paint viali
 box 90.285um 0.0um 96.015um 2.16um
 paint xpc
-box 90.285um 2.16um 96.015um 3.61um
+box 90.285um 2.16um 96.015um 3.77um
 paint xres
-box 90.285um 3.61um 96.015um 5.77um
+box 90.285um 3.77um 96.015um 5.93um
 paint xpc
 box 90.365um 0.09um 95.935um 2.075um
 paint viali
-box 90.365um 3.695um 95.935um 5.68um
+box 90.365um 3.855um 95.935um 5.84um
 paint viali
 box 96.495um 0.0um 102.225um 2.16um
 paint xpc
-box 96.495um 2.16um 102.225um 3.61um
+box 96.495um 2.16um 102.225um 3.77um
 paint xres
-box 96.495um 3.61um 102.225um 5.77um
+box 96.495um 3.77um 102.225um 5.93um
 paint xpc
 box 96.575um 0.09um 102.145um 2.075um
 paint viali
-box 96.575um 3.695um 102.145um 5.68um
+box 96.575um 3.855um 102.145um 5.84um
 paint viali
 box 102.705um 0.0um 108.435um 2.16um
 paint xpc
-box 102.705um 2.16um 108.435um 3.61um
+box 102.705um 2.16um 108.435um 3.77um
 paint xres
-box 102.705um 3.61um 108.435um 5.77um
+box 102.705um 3.77um 108.435um 5.93um
 paint xpc
 box 102.785um 0.09um 108.355um 2.075um
 paint viali
-box 102.785um 3.695um 108.355um 5.68um
+box 102.785um 3.855um 108.355um 5.84um
 paint viali
 box 108.915um 0.0um 114.645um 2.16um
 paint xpc
-box 108.915um 2.16um 114.645um 3.61um
+box 108.915um 2.16um 114.645um 3.77um
 paint xres
-box 108.915um 3.61um 114.645um 5.77um
+box 108.915um 3.77um 114.645um 5.93um
 paint xpc
 box 108.995um 0.09um 114.565um 2.075um
 paint viali
-box 108.995um 3.695um 114.565um 5.68um
+box 108.995um 3.855um 114.565um 5.84um
 paint viali
 box 115.125um 0.0um 120.855um 2.16um
 paint xpc
-box 115.125um 2.16um 120.855um 3.61um
+box 115.125um 2.16um 120.855um 3.77um
 paint xres
-box 115.125um 3.61um 120.855um 5.77um
+box 115.125um 3.77um 120.855um 5.93um
 paint xpc
 box 115.205um 0.09um 120.775um 2.075um
 paint viali
-box 115.205um 3.695um 120.775um 5.68um
+box 115.205um 3.855um 120.775um 5.84um
 paint viali
 box 121.335um 0.0um 127.065um 2.16um
 paint xpc
-box 121.335um 2.16um 127.065um 3.61um
+box 121.335um 2.16um 127.065um 3.77um
 paint xres
-box 121.335um 3.61um 127.065um 5.77um
+box 121.335um 3.77um 127.065um 5.93um
 paint xpc
 box 121.415um 0.09um 126.985um 2.075um
 paint viali
-box 121.415um 3.695um 126.985um 5.68um
+box 121.415um 3.855um 126.985um 5.84um
 paint viali
 box 127.545um 0.0um 133.275um 2.16um
 paint xpc
-box 127.545um 2.16um 133.275um 3.61um
+box 127.545um 2.16um 133.275um 3.77um
 paint xres
-box 127.545um 3.61um 133.275um 5.77um
+box 127.545um 3.77um 133.275um 5.93um
 paint xpc
 box 127.625um 0.09um 133.195um 2.075um
 paint viali
-box 127.625um 3.695um 133.195um 5.68um
+box 127.625um 3.855um 133.195um 5.84um
 paint viali
 box 133.755um 0.0um 139.485um 2.16um
 paint xpc
-box 133.755um 2.16um 139.485um 3.61um
+box 133.755um 2.16um 139.485um 3.77um
 paint xres
-box 133.755um 3.61um 139.485um 5.77um
+box 133.755um 3.77um 139.485um 5.93um
 paint xpc
 box 133.835um 0.09um 139.405um 2.075um
 paint viali
-box 133.835um 3.695um 139.405um 5.68um
+box 133.835um 3.855um 139.405um 5.84um
 paint viali
 box 139.965um 0.0um 145.695um 2.16um
 paint xpc
-box 139.965um 2.16um 145.695um 3.61um
+box 139.965um 2.16um 145.695um 3.77um
 paint xres
-box 139.965um 3.61um 145.695um 5.77um
+box 139.965um 3.77um 145.695um 5.93um
 paint xpc
 box 140.045um 0.09um 145.615um 2.075um
 paint viali
-box 140.045um 3.695um 145.615um 5.68um
+box 140.045um 3.855um 145.615um 5.84um
 paint viali
 box 146.175um 0.0um 151.905um 2.16um
 paint xpc
-box 146.175um 2.16um 151.905um 3.61um
+box 146.175um 2.16um 151.905um 3.77um
 paint xres
-box 146.175um 3.61um 151.905um 5.77um
+box 146.175um 3.77um 151.905um 5.93um
 paint xpc
 box 146.255um 0.09um 151.825um 2.075um
 paint viali
-box 146.255um 3.695um 151.825um 5.68um
+box 146.255um 3.855um 151.825um 5.84um
 paint viali
 box 152.385um 0.0um 158.115um 2.16um
 paint xpc
-box 152.385um 2.16um 158.115um 3.61um
+box 152.385um 2.16um 158.115um 3.77um
 paint xres
-box 152.385um 3.61um 158.115um 5.77um
+box 152.385um 3.77um 158.115um 5.93um
 paint xpc
 box 152.465um 0.09um 158.035um 2.075um
 paint viali
-box 152.465um 3.695um 158.035um 5.68um
+box 152.465um 3.855um 158.035um 5.84um
 paint viali
 box 158.595um 0.0um 164.325um 2.16um
 paint xpc
-box 158.595um 2.16um 164.325um 3.61um
+box 158.595um 2.16um 164.325um 3.77um
 paint xres
-box 158.595um 3.61um 164.325um 5.77um
+box 158.595um 3.77um 164.325um 5.93um
 paint xpc
 box 158.675um 0.09um 164.245um 2.075um
 paint viali
-box 158.675um 3.695um 164.245um 5.68um
+box 158.675um 3.855um 164.245um 5.84um
 paint viali
 box 164.805um 0.0um 170.535um 2.16um
 paint xpc
-box 164.805um 2.16um 170.535um 3.61um
+box 164.805um 2.16um 170.535um 3.77um
 paint xres
-box 164.805um 3.61um 170.535um 5.77um
+box 164.805um 3.77um 170.535um 5.93um
 paint xpc
 box 164.885um 0.09um 170.455um 2.075um
 paint viali
-box 164.885um 3.695um 170.455um 5.68um
+box 164.885um 3.855um 170.455um 5.84um
 paint viali
 box 171.015um 0.0um 176.745um 2.16um
 paint xpc
-box 171.015um 2.16um 176.745um 3.61um
+box 171.015um 2.16um 176.745um 3.77um
 paint xres
-box 171.015um 3.61um 176.745um 5.77um
+box 171.015um 3.77um 176.745um 5.93um
 paint xpc
 box 171.095um 0.09um 176.665um 2.075um
 paint viali
-box 171.095um 3.695um 176.665um 5.68um
+box 171.095um 3.855um 176.665um 5.84um
 paint viali
 box 177.225um 0.0um 182.955um 2.16um
 paint xpc
-box 177.225um 2.16um 182.955um 3.61um
+box 177.225um 2.16um 182.955um 3.77um
 paint xres
-box 177.225um 3.61um 182.955um 5.77um
+box 177.225um 3.77um 182.955um 5.93um
 paint xpc
 box 177.305um 0.09um 182.875um 2.075um
 paint viali
-box 177.305um 3.695um 182.875um 5.68um
+box 177.305um 3.855um 182.875um 5.84um
 paint viali
 box 183.435um 0.0um 189.165um 2.16um
 paint xpc
-box 183.435um 2.16um 189.165um 3.61um
+box 183.435um 2.16um 189.165um 3.77um
 paint xres
-box 183.435um 3.61um 189.165um 5.77um
+box 183.435um 3.77um 189.165um 5.93um
 paint xpc
 box 183.515um 0.09um 189.085um 2.075um
 paint viali
-box 183.515um 3.695um 189.085um 5.68um
+box 183.515um 3.855um 189.085um 5.84um
 paint viali
 box 189.645um 0.0um 195.375um 2.16um
 paint xpc
-box 189.645um 2.16um 195.375um 3.61um
+box 189.645um 2.16um 195.375um 3.77um
 paint xres
-box 189.645um 3.61um 195.375um 5.77um
+box 189.645um 3.77um 195.375um 5.93um
 paint xpc
 box 189.725um 0.09um 195.295um 2.075um
 paint viali
-box 189.725um 3.695um 195.295um 5.68um
+box 189.725um 3.855um 195.295um 5.84um
 paint viali
 box 195.855um 0.0um 201.585um 2.16um
 paint xpc
-box 195.855um 2.16um 201.585um 3.61um
+box 195.855um 2.16um 201.585um 3.77um
 paint xres
-box 195.855um 3.61um 201.585um 5.77um
+box 195.855um 3.77um 201.585um 5.93um
 paint xpc
 box 195.935um 0.09um 201.505um 2.075um
 paint viali
-box 195.935um 3.695um 201.505um 5.68um
+box 195.935um 3.855um 201.505um 5.84um
 paint viali
 box 202.065um 0.0um 207.795um 2.16um
 paint xpc
-box 202.065um 2.16um 207.795um 3.61um
+box 202.065um 2.16um 207.795um 3.77um
 paint xres
-box 202.065um 3.61um 207.795um 5.77um
+box 202.065um 3.77um 207.795um 5.93um
 paint xpc
 box 202.145um 0.09um 207.715um 2.075um
 paint viali
-box 202.145um 3.695um 207.715um 5.68um
+box 202.145um 3.855um 207.715um 5.84um
 paint viali
-box -2.865um 6.29um 2.865um 8.45um
+box 208.275um 0.0um 214.005um 2.16um
 paint xpc
-box -2.865um 8.45um 2.865um 9.9um
+box 208.275um 2.16um 214.005um 3.77um
 paint xres
-box -2.865um 9.9um 2.865um 12.06um
+box 208.275um 3.77um 214.005um 5.93um
 paint xpc
-box -2.785um 6.38um 2.785um 8.365um
+box 208.355um 0.09um 213.925um 2.075um
 paint viali
-box -2.785um 9.985um 2.785um 11.97um
+box 208.355um 3.855um 213.925um 5.84um
 paint viali
-box 3.345um 6.29um 9.075um 8.45um
+box 214.485um 0.0um 220.215um 2.16um
 paint xpc
-box 3.345um 8.45um 9.075um 9.9um
+box 214.485um 2.16um 220.215um 3.77um
 paint xres
-box 3.345um 9.9um 9.075um 12.06um
+box 214.485um 3.77um 220.215um 5.93um
 paint xpc
-box 3.425um 6.38um 8.995um 8.365um
+box 214.565um 0.09um 220.135um 2.075um
 paint viali
-box 3.425um 9.985um 8.995um 11.97um
+box 214.565um 3.855um 220.135um 5.84um
 paint viali
-box 9.555um 6.29um 15.285um 8.45um
+box 220.695um 0.0um 226.425um 2.16um
 paint xpc
-box 9.555um 8.45um 15.285um 9.9um
+box 220.695um 2.16um 226.425um 3.77um
 paint xres
-box 9.555um 9.9um 15.285um 12.06um
+box 220.695um 3.77um 226.425um 5.93um
 paint xpc
-box 9.635um 6.38um 15.205um 8.365um
+box 220.775um 0.09um 226.345um 2.075um
 paint viali
-box 9.635um 9.985um 15.205um 11.97um
+box 220.775um 3.855um 226.345um 5.84um
 paint viali
-box 15.765um 6.29um 21.495um 8.45um
+box 226.905um 0.0um 232.635um 2.16um
 paint xpc
-box 15.765um 8.45um 21.495um 9.9um
+box 226.905um 2.16um 232.635um 3.77um
 paint xres
-box 15.765um 9.9um 21.495um 12.06um
+box 226.905um 3.77um 232.635um 5.93um
 paint xpc
-box 15.845um 6.38um 21.415um 8.365um
+box 226.985um 0.09um 232.555um 2.075um
 paint viali
-box 15.845um 9.985um 21.415um 11.97um
+box 226.985um 3.855um 232.555um 5.84um
 paint viali
-box 21.975um 6.29um 27.705um 8.45um
+box 233.115um 0.0um 238.845um 2.16um
 paint xpc
-box 21.975um 8.45um 27.705um 9.9um
+box 233.115um 2.16um 238.845um 3.77um
 paint xres
-box 21.975um 9.9um 27.705um 12.06um
+box 233.115um 3.77um 238.845um 5.93um
 paint xpc
-box 22.055um 6.38um 27.625um 8.365um
+box 233.195um 0.09um 238.765um 2.075um
 paint viali
-box 22.055um 9.985um 27.625um 11.97um
+box 233.195um 3.855um 238.765um 5.84um
 paint viali
-box 28.185um 6.29um 33.915um 8.45um
+box 239.325um 0.0um 245.055um 2.16um
 paint xpc
-box 28.185um 8.45um 33.915um 9.9um
+box 239.325um 2.16um 245.055um 3.77um
 paint xres
-box 28.185um 9.9um 33.915um 12.06um
+box 239.325um 3.77um 245.055um 5.93um
 paint xpc
-box 28.265um 6.38um 33.835um 8.365um
+box 239.405um 0.09um 244.975um 2.075um
 paint viali
-box 28.265um 9.985um 33.835um 11.97um
+box 239.405um 3.855um 244.975um 5.84um
 paint viali
-box 34.395um 6.29um 40.125um 8.45um
+box 245.535um 0.0um 251.265um 2.16um
 paint xpc
-box 34.395um 8.45um 40.125um 9.9um
+box 245.535um 2.16um 251.265um 3.77um
 paint xres
-box 34.395um 9.9um 40.125um 12.06um
+box 245.535um 3.77um 251.265um 5.93um
 paint xpc
-box 34.475um 6.38um 40.045um 8.365um
+box 245.615um 0.09um 251.185um 2.075um
 paint viali
-box 34.475um 9.985um 40.045um 11.97um
+box 245.615um 3.855um 251.185um 5.84um
 paint viali
-box 40.605um 6.29um 46.335um 8.45um
+box 251.745um 0.0um 257.475um 2.16um
 paint xpc
-box 40.605um 8.45um 46.335um 9.9um
+box 251.745um 2.16um 257.475um 3.77um
 paint xres
-box 40.605um 9.9um 46.335um 12.06um
+box 251.745um 3.77um 257.475um 5.93um
 paint xpc
-box 40.685um 6.38um 46.255um 8.365um
+box 251.825um 0.09um 257.395um 2.075um
 paint viali
-box 40.685um 9.985um 46.255um 11.97um
+box 251.825um 3.855um 257.395um 5.84um
 paint viali
-box 46.815um 6.29um 52.545um 8.45um
+box -2.865um 6.45um 2.865um 8.61um
 paint xpc
-box 46.815um 8.45um 52.545um 9.9um
+box -2.865um 8.61um 2.865um 10.22um
 paint xres
-box 46.815um 9.9um 52.545um 12.06um
+box -2.865um 10.22um 2.865um 12.38um
 paint xpc
-box 46.895um 6.38um 52.465um 8.365um
+box -2.785um 6.54um 2.785um 8.525um
 paint viali
-box 46.895um 9.985um 52.465um 11.97um
+box -2.785um 10.305um 2.785um 12.29um
 paint viali
-box 53.025um 6.29um 58.755um 8.45um
+box 3.345um 6.45um 9.075um 8.61um
 paint xpc
-box 53.025um 8.45um 58.755um 9.9um
+box 3.345um 8.61um 9.075um 10.22um
 paint xres
-box 53.025um 9.9um 58.755um 12.06um
+box 3.345um 10.22um 9.075um 12.38um
 paint xpc
-box 53.105um 6.38um 58.675um 8.365um
+box 3.425um 6.54um 8.995um 8.525um
 paint viali
-box 53.105um 9.985um 58.675um 11.97um
+box 3.425um 10.305um 8.995um 12.29um
 paint viali
-box 59.235um 6.29um 64.965um 8.45um
+box 9.555um 6.45um 15.285um 8.61um
 paint xpc
-box 59.235um 8.45um 64.965um 9.9um
+box 9.555um 8.61um 15.285um 10.22um
 paint xres
-box 59.235um 9.9um 64.965um 12.06um
+box 9.555um 10.22um 15.285um 12.38um
 paint xpc
-box 59.315um 6.38um 64.885um 8.365um
+box 9.635um 6.54um 15.205um 8.525um
 paint viali
-box 59.315um 9.985um 64.885um 11.97um
+box 9.635um 10.305um 15.205um 12.29um
 paint viali
-box 65.445um 6.29um 71.175um 8.45um
+box 15.765um 6.45um 21.495um 8.61um
 paint xpc
-box 65.445um 8.45um 71.175um 9.9um
+box 15.765um 8.61um 21.495um 10.22um
 paint xres
-box 65.445um 9.9um 71.175um 12.06um
+box 15.765um 10.22um 21.495um 12.38um
 paint xpc
-box 65.525um 6.38um 71.095um 8.365um
+box 15.845um 6.54um 21.415um 8.525um
 paint viali
-box 65.525um 9.985um 71.095um 11.97um
+box 15.845um 10.305um 21.415um 12.29um
 paint viali
-box 71.655um 6.29um 77.385um 8.45um
+box 21.975um 6.45um 27.705um 8.61um
 paint xpc
-box 71.655um 8.45um 77.385um 9.9um
+box 21.975um 8.61um 27.705um 10.22um
 paint xres
-box 71.655um 9.9um 77.385um 12.06um
+box 21.975um 10.22um 27.705um 12.38um
 paint xpc
-box 71.735um 6.38um 77.305um 8.365um
+box 22.055um 6.54um 27.625um 8.525um
 paint viali
-box 71.735um 9.985um 77.305um 11.97um
+box 22.055um 10.305um 27.625um 12.29um
 paint viali
-box 77.865um 6.29um 83.595um 8.45um
+box 28.185um 6.45um 33.915um 8.61um
 paint xpc
-box 77.865um 8.45um 83.595um 9.9um
+box 28.185um 8.61um 33.915um 10.22um
 paint xres
-box 77.865um 9.9um 83.595um 12.06um
+box 28.185um 10.22um 33.915um 12.38um
 paint xpc
-box 77.945um 6.38um 83.515um 8.365um
+box 28.265um 6.54um 33.835um 8.525um
 paint viali
-box 77.945um 9.985um 83.515um 11.97um
+box 28.265um 10.305um 33.835um 12.29um
 paint viali
-box 84.075um 6.29um 89.805um 8.45um
+box 34.395um 6.45um 40.125um 8.61um
 paint xpc
-box 84.075um 8.45um 89.805um 9.9um
+box 34.395um 8.61um 40.125um 10.22um
 paint xres
-box 84.075um 9.9um 89.805um 12.06um
+box 34.395um 10.22um 40.125um 12.38um
 paint xpc
-box 84.155um 6.38um 89.725um 8.365um
+box 34.475um 6.54um 40.045um 8.525um
 paint viali
-box 84.155um 9.985um 89.725um 11.97um
+box 34.475um 10.305um 40.045um 12.29um
 paint viali
-box 90.285um 6.29um 96.015um 8.45um
+box 40.605um 6.45um 46.335um 8.61um
 paint xpc
-box 90.285um 8.45um 96.015um 9.9um
+box 40.605um 8.61um 46.335um 10.22um
 paint xres
-box 90.285um 9.9um 96.015um 12.06um
+box 40.605um 10.22um 46.335um 12.38um
 paint xpc
-box 90.365um 6.38um 95.935um 8.365um
+box 40.685um 6.54um 46.255um 8.525um
 paint viali
-box 90.365um 9.985um 95.935um 11.97um
+box 40.685um 10.305um 46.255um 12.29um
 paint viali
-box 96.495um 6.29um 102.225um 8.45um
+box 46.815um 6.45um 52.545um 8.61um
 paint xpc
-box 96.495um 8.45um 102.225um 9.9um
+box 46.815um 8.61um 52.545um 10.22um
 paint xres
-box 96.495um 9.9um 102.225um 12.06um
+box 46.815um 10.22um 52.545um 12.38um
 paint xpc
-box 96.575um 6.38um 102.145um 8.365um
+box 46.895um 6.54um 52.465um 8.525um
 paint viali
-box 96.575um 9.985um 102.145um 11.97um
+box 46.895um 10.305um 52.465um 12.29um
 paint viali
-box 102.705um 6.29um 108.435um 8.45um
+box 53.025um 6.45um 58.755um 8.61um
 paint xpc
-box 102.705um 8.45um 108.435um 9.9um
+box 53.025um 8.61um 58.755um 10.22um
 paint xres
-box 102.705um 9.9um 108.435um 12.06um
+box 53.025um 10.22um 58.755um 12.38um
 paint xpc
-box 102.785um 6.38um 108.355um 8.365um
+box 53.105um 6.54um 58.675um 8.525um
 paint viali
-box 102.785um 9.985um 108.355um 11.97um
+box 53.105um 10.305um 58.675um 12.29um
 paint viali
-box 108.915um 6.29um 114.645um 8.45um
+box 59.235um 6.45um 64.965um 8.61um
 paint xpc
-box 108.915um 8.45um 114.645um 9.9um
+box 59.235um 8.61um 64.965um 10.22um
 paint xres
-box 108.915um 9.9um 114.645um 12.06um
+box 59.235um 10.22um 64.965um 12.38um
 paint xpc
-box 108.995um 6.38um 114.565um 8.365um
+box 59.315um 6.54um 64.885um 8.525um
 paint viali
-box 108.995um 9.985um 114.565um 11.97um
+box 59.315um 10.305um 64.885um 12.29um
 paint viali
-box 115.125um 6.29um 120.855um 8.45um
+box 65.445um 6.45um 71.175um 8.61um
 paint xpc
-box 115.125um 8.45um 120.855um 9.9um
+box 65.445um 8.61um 71.175um 10.22um
 paint xres
-box 115.125um 9.9um 120.855um 12.06um
+box 65.445um 10.22um 71.175um 12.38um
 paint xpc
-box 115.205um 6.38um 120.775um 8.365um
+box 65.525um 6.54um 71.095um 8.525um
 paint viali
-box 115.205um 9.985um 120.775um 11.97um
+box 65.525um 10.305um 71.095um 12.29um
 paint viali
-box 121.335um 6.29um 127.065um 8.45um
+box 71.655um 6.45um 77.385um 8.61um
 paint xpc
-box 121.335um 8.45um 127.065um 9.9um
+box 71.655um 8.61um 77.385um 10.22um
 paint xres
-box 121.335um 9.9um 127.065um 12.06um
+box 71.655um 10.22um 77.385um 12.38um
 paint xpc
-box 121.415um 6.38um 126.985um 8.365um
+box 71.735um 6.54um 77.305um 8.525um
 paint viali
-box 121.415um 9.985um 126.985um 11.97um
+box 71.735um 10.305um 77.305um 12.29um
 paint viali
-box 127.545um 6.29um 133.275um 8.45um
+box 77.865um 6.45um 83.595um 8.61um
 paint xpc
-box 127.545um 8.45um 133.275um 9.9um
+box 77.865um 8.61um 83.595um 10.22um
 paint xres
-box 127.545um 9.9um 133.275um 12.06um
+box 77.865um 10.22um 83.595um 12.38um
 paint xpc
-box 127.625um 6.38um 133.195um 8.365um
+box 77.945um 6.54um 83.515um 8.525um
 paint viali
-box 127.625um 9.985um 133.195um 11.97um
+box 77.945um 10.305um 83.515um 12.29um
 paint viali
-box 133.755um 6.29um 139.485um 8.45um
+box 84.075um 6.45um 89.805um 8.61um
 paint xpc
-box 133.755um 8.45um 139.485um 9.9um
+box 84.075um 8.61um 89.805um 10.22um
 paint xres
-box 133.755um 9.9um 139.485um 12.06um
+box 84.075um 10.22um 89.805um 12.38um
 paint xpc
-box 133.835um 6.38um 139.405um 8.365um
+box 84.155um 6.54um 89.725um 8.525um
 paint viali
-box 133.835um 9.985um 139.405um 11.97um
+box 84.155um 10.305um 89.725um 12.29um
 paint viali
-box 139.965um 6.29um 145.695um 8.45um
+box 90.285um 6.45um 96.015um 8.61um
 paint xpc
-box 139.965um 8.45um 145.695um 9.9um
+box 90.285um 8.61um 96.015um 10.22um
 paint xres
-box 139.965um 9.9um 145.695um 12.06um
+box 90.285um 10.22um 96.015um 12.38um
 paint xpc
-box 140.045um 6.38um 145.615um 8.365um
+box 90.365um 6.54um 95.935um 8.525um
 paint viali
-box 140.045um 9.985um 145.615um 11.97um
+box 90.365um 10.305um 95.935um 12.29um
 paint viali
-box 146.175um 6.29um 151.905um 8.45um
+box 96.495um 6.45um 102.225um 8.61um
 paint xpc
-box 146.175um 8.45um 151.905um 9.9um
+box 96.495um 8.61um 102.225um 10.22um
 paint xres
-box 146.175um 9.9um 151.905um 12.06um
+box 96.495um 10.22um 102.225um 12.38um
 paint xpc
-box 146.255um 6.38um 151.825um 8.365um
+box 96.575um 6.54um 102.145um 8.525um
 paint viali
-box 146.255um 9.985um 151.825um 11.97um
+box 96.575um 10.305um 102.145um 12.29um
 paint viali
-box 152.385um 6.29um 158.115um 8.45um
+box 102.705um 6.45um 108.435um 8.61um
 paint xpc
-box 152.385um 8.45um 158.115um 9.9um
+box 102.705um 8.61um 108.435um 10.22um
 paint xres
-box 152.385um 9.9um 158.115um 12.06um
+box 102.705um 10.22um 108.435um 12.38um
 paint xpc
-box 152.465um 6.38um 158.035um 8.365um
+box 102.785um 6.54um 108.355um 8.525um
 paint viali
-box 152.465um 9.985um 158.035um 11.97um
+box 102.785um 10.305um 108.355um 12.29um
 paint viali
-box 158.595um 6.29um 164.325um 8.45um
+box 108.915um 6.45um 114.645um 8.61um
 paint xpc
-box 158.595um 8.45um 164.325um 9.9um
+box 108.915um 8.61um 114.645um 10.22um
 paint xres
-box 158.595um 9.9um 164.325um 12.06um
+box 108.915um 10.22um 114.645um 12.38um
 paint xpc
-box 158.675um 6.38um 164.245um 8.365um
+box 108.995um 6.54um 114.565um 8.525um
 paint viali
-box 158.675um 9.985um 164.245um 11.97um
+box 108.995um 10.305um 114.565um 12.29um
 paint viali
-box 164.805um 6.29um 170.535um 8.45um
+box 115.125um 6.45um 120.855um 8.61um
 paint xpc
-box 164.805um 8.45um 170.535um 9.9um
+box 115.125um 8.61um 120.855um 10.22um
 paint xres
-box 164.805um 9.9um 170.535um 12.06um
+box 115.125um 10.22um 120.855um 12.38um
 paint xpc
-box 164.885um 6.38um 170.455um 8.365um
+box 115.205um 6.54um 120.775um 8.525um
 paint viali
-box 164.885um 9.985um 170.455um 11.97um
+box 115.205um 10.305um 120.775um 12.29um
 paint viali
-box 171.015um 6.29um 176.745um 8.45um
+box 121.335um 6.45um 127.065um 8.61um
 paint xpc
-box 171.015um 8.45um 176.745um 9.9um
+box 121.335um 8.61um 127.065um 10.22um
 paint xres
-box 171.015um 9.9um 176.745um 12.06um
+box 121.335um 10.22um 127.065um 12.38um
 paint xpc
-box 171.095um 6.38um 176.665um 8.365um
+box 121.415um 6.54um 126.985um 8.525um
 paint viali
-box 171.095um 9.985um 176.665um 11.97um
+box 121.415um 10.305um 126.985um 12.29um
 paint viali
-box 177.225um 6.29um 182.955um 8.45um
+box 127.545um 6.45um 133.275um 8.61um
 paint xpc
-box 177.225um 8.45um 182.955um 9.9um
+box 127.545um 8.61um 133.275um 10.22um
 paint xres
-box 177.225um 9.9um 182.955um 12.06um
+box 127.545um 10.22um 133.275um 12.38um
 paint xpc
-box 177.305um 6.38um 182.875um 8.365um
+box 127.625um 6.54um 133.195um 8.525um
 paint viali
-box 177.305um 9.985um 182.875um 11.97um
+box 127.625um 10.305um 133.195um 12.29um
 paint viali
-box 183.435um 6.29um 189.165um 8.45um
+box 133.755um 6.45um 139.485um 8.61um
 paint xpc
-box 183.435um 8.45um 189.165um 9.9um
+box 133.755um 8.61um 139.485um 10.22um
 paint xres
-box 183.435um 9.9um 189.165um 12.06um
+box 133.755um 10.22um 139.485um 12.38um
 paint xpc
-box 183.515um 6.38um 189.085um 8.365um
+box 133.835um 6.54um 139.405um 8.525um
 paint viali
-box 183.515um 9.985um 189.085um 11.97um
+box 133.835um 10.305um 139.405um 12.29um
 paint viali
-box 189.645um 6.29um 195.375um 8.45um
+box 139.965um 6.45um 145.695um 8.61um
 paint xpc
-box 189.645um 8.45um 195.375um 9.9um
+box 139.965um 8.61um 145.695um 10.22um
 paint xres
-box 189.645um 9.9um 195.375um 12.06um
+box 139.965um 10.22um 145.695um 12.38um
 paint xpc
-box 189.725um 6.38um 195.295um 8.365um
+box 140.045um 6.54um 145.615um 8.525um
 paint viali
-box 189.725um 9.985um 195.295um 11.97um
+box 140.045um 10.305um 145.615um 12.29um
 paint viali
-box 195.855um 6.29um 201.585um 8.45um
+box 146.175um 6.45um 151.905um 8.61um
 paint xpc
-box 195.855um 8.45um 201.585um 9.9um
+box 146.175um 8.61um 151.905um 10.22um
 paint xres
-box 195.855um 9.9um 201.585um 12.06um
+box 146.175um 10.22um 151.905um 12.38um
 paint xpc
-box 195.935um 6.38um 201.505um 8.365um
+box 146.255um 6.54um 151.825um 8.525um
 paint viali
-box 195.935um 9.985um 201.505um 11.97um
+box 146.255um 10.305um 151.825um 12.29um
 paint viali
-box 202.065um 6.29um 207.795um 8.45um
+box 152.385um 6.45um 158.115um 8.61um
 paint xpc
-box 202.065um 8.45um 207.795um 9.9um
+box 152.385um 8.61um 158.115um 10.22um
 paint xres
-box 202.065um 9.9um 207.795um 12.06um
+box 152.385um 10.22um 158.115um 12.38um
 paint xpc
-box 202.145um 6.38um 207.715um 8.365um
+box 152.465um 6.54um 158.035um 8.525um
 paint viali
-box 202.145um 9.985um 207.715um 11.97um
+box 152.465um 10.305um 158.035um 12.29um
 paint viali
-box -2.865um 12.58um 2.865um 14.74um
+box 158.595um 6.45um 164.325um 8.61um
 paint xpc
-box -2.865um 14.74um 2.865um 16.19um
+box 158.595um 8.61um 164.325um 10.22um
 paint xres
-box -2.865um 16.19um 2.865um 18.35um
+box 158.595um 10.22um 164.325um 12.38um
 paint xpc
-box -2.785um 12.67um 2.785um 14.655um
+box 158.675um 6.54um 164.245um 8.525um
 paint viali
-box -2.785um 16.275um 2.785um 18.26um
+box 158.675um 10.305um 164.245um 12.29um
 paint viali
-box 3.345um 12.58um 9.075um 14.74um
+box 164.805um 6.45um 170.535um 8.61um
 paint xpc
-box 3.345um 14.74um 9.075um 16.19um
+box 164.805um 8.61um 170.535um 10.22um
 paint xres
-box 3.345um 16.19um 9.075um 18.35um
+box 164.805um 10.22um 170.535um 12.38um
 paint xpc
-box 3.425um 12.67um 8.995um 14.655um
+box 164.885um 6.54um 170.455um 8.525um
 paint viali
-box 3.425um 16.275um 8.995um 18.26um
+box 164.885um 10.305um 170.455um 12.29um
 paint viali
-box 9.555um 12.58um 15.285um 14.74um
+box 171.015um 6.45um 176.745um 8.61um
 paint xpc
-box 9.555um 14.74um 15.285um 16.19um
+box 171.015um 8.61um 176.745um 10.22um
 paint xres
-box 9.555um 16.19um 15.285um 18.35um
+box 171.015um 10.22um 176.745um 12.38um
 paint xpc
-box 9.635um 12.67um 15.205um 14.655um
+box 171.095um 6.54um 176.665um 8.525um
 paint viali
-box 9.635um 16.275um 15.205um 18.26um
+box 171.095um 10.305um 176.665um 12.29um
 paint viali
-box 15.765um 12.58um 21.495um 14.74um
+box 177.225um 6.45um 182.955um 8.61um
 paint xpc
-box 15.765um 14.74um 21.495um 16.19um
+box 177.225um 8.61um 182.955um 10.22um
 paint xres
-box 15.765um 16.19um 21.495um 18.35um
+box 177.225um 10.22um 182.955um 12.38um
 paint xpc
-box 15.845um 12.67um 21.415um 14.655um
+box 177.305um 6.54um 182.875um 8.525um
 paint viali
-box 15.845um 16.275um 21.415um 18.26um
+box 177.305um 10.305um 182.875um 12.29um
 paint viali
-box 21.975um 12.58um 27.705um 14.74um
+box 183.435um 6.45um 189.165um 8.61um
 paint xpc
-box 21.975um 14.74um 27.705um 16.19um
+box 183.435um 8.61um 189.165um 10.22um
 paint xres
-box 21.975um 16.19um 27.705um 18.35um
+box 183.435um 10.22um 189.165um 12.38um
 paint xpc
-box 22.055um 12.67um 27.625um 14.655um
+box 183.515um 6.54um 189.085um 8.525um
 paint viali
-box 22.055um 16.275um 27.625um 18.26um
+box 183.515um 10.305um 189.085um 12.29um
 paint viali
-box 28.185um 12.58um 33.915um 14.74um
+box 189.645um 6.45um 195.375um 8.61um
 paint xpc
-box 28.185um 14.74um 33.915um 16.19um
+box 189.645um 8.61um 195.375um 10.22um
 paint xres
-box 28.185um 16.19um 33.915um 18.35um
+box 189.645um 10.22um 195.375um 12.38um
 paint xpc
-box 28.265um 12.67um 33.835um 14.655um
+box 189.725um 6.54um 195.295um 8.525um
 paint viali
-box 28.265um 16.275um 33.835um 18.26um
+box 189.725um 10.305um 195.295um 12.29um
 paint viali
-box 34.395um 12.58um 40.125um 14.74um
+box 195.855um 6.45um 201.585um 8.61um
 paint xpc
-box 34.395um 14.74um 40.125um 16.19um
+box 195.855um 8.61um 201.585um 10.22um
 paint xres
-box 34.395um 16.19um 40.125um 18.35um
+box 195.855um 10.22um 201.585um 12.38um
 paint xpc
-box 34.475um 12.67um 40.045um 14.655um
+box 195.935um 6.54um 201.505um 8.525um
 paint viali
-box 34.475um 16.275um 40.045um 18.26um
+box 195.935um 10.305um 201.505um 12.29um
 paint viali
-box 40.605um 12.58um 46.335um 14.74um
+box 202.065um 6.45um 207.795um 8.61um
 paint xpc
-box 40.605um 14.74um 46.335um 16.19um
+box 202.065um 8.61um 207.795um 10.22um
 paint xres
-box 40.605um 16.19um 46.335um 18.35um
+box 202.065um 10.22um 207.795um 12.38um
 paint xpc
-box 40.685um 12.67um 46.255um 14.655um
+box 202.145um 6.54um 207.715um 8.525um
 paint viali
-box 40.685um 16.275um 46.255um 18.26um
+box 202.145um 10.305um 207.715um 12.29um
 paint viali
-box 46.815um 12.58um 52.545um 14.74um
+box 208.275um 6.45um 214.005um 8.61um
 paint xpc
-box 46.815um 14.74um 52.545um 16.19um
+box 208.275um 8.61um 214.005um 10.22um
 paint xres
-box 46.815um 16.19um 52.545um 18.35um
+box 208.275um 10.22um 214.005um 12.38um
 paint xpc
-box 46.895um 12.67um 52.465um 14.655um
+box 208.355um 6.54um 213.925um 8.525um
 paint viali
-box 46.895um 16.275um 52.465um 18.26um
+box 208.355um 10.305um 213.925um 12.29um
 paint viali
-box 53.025um 12.58um 58.755um 14.74um
+box 214.485um 6.45um 220.215um 8.61um
 paint xpc
-box 53.025um 14.74um 58.755um 16.19um
+box 214.485um 8.61um 220.215um 10.22um
 paint xres
-box 53.025um 16.19um 58.755um 18.35um
+box 214.485um 10.22um 220.215um 12.38um
 paint xpc
-box 53.105um 12.67um 58.675um 14.655um
+box 214.565um 6.54um 220.135um 8.525um
 paint viali
-box 53.105um 16.275um 58.675um 18.26um
+box 214.565um 10.305um 220.135um 12.29um
 paint viali
-box 59.235um 12.58um 64.965um 14.74um
+box 220.695um 6.45um 226.425um 8.61um
 paint xpc
-box 59.235um 14.74um 64.965um 16.19um
+box 220.695um 8.61um 226.425um 10.22um
 paint xres
-box 59.235um 16.19um 64.965um 18.35um
+box 220.695um 10.22um 226.425um 12.38um
 paint xpc
-box 59.315um 12.67um 64.885um 14.655um
+box 220.775um 6.54um 226.345um 8.525um
 paint viali
-box 59.315um 16.275um 64.885um 18.26um
+box 220.775um 10.305um 226.345um 12.29um
 paint viali
-box 65.445um 12.58um 71.175um 14.74um
+box 226.905um 6.45um 232.635um 8.61um
 paint xpc
-box 65.445um 14.74um 71.175um 16.19um
+box 226.905um 8.61um 232.635um 10.22um
 paint xres
-box 65.445um 16.19um 71.175um 18.35um
+box 226.905um 10.22um 232.635um 12.38um
 paint xpc
-box 65.525um 12.67um 71.095um 14.655um
+box 226.985um 6.54um 232.555um 8.525um
 paint viali
-box 65.525um 16.275um 71.095um 18.26um
+box 226.985um 10.305um 232.555um 12.29um
 paint viali
-box 71.655um 12.58um 77.385um 14.74um
+box 233.115um 6.45um 238.845um 8.61um
 paint xpc
-box 71.655um 14.74um 77.385um 16.19um
+box 233.115um 8.61um 238.845um 10.22um
 paint xres
-box 71.655um 16.19um 77.385um 18.35um
+box 233.115um 10.22um 238.845um 12.38um
 paint xpc
-box 71.735um 12.67um 77.305um 14.655um
+box 233.195um 6.54um 238.765um 8.525um
 paint viali
-box 71.735um 16.275um 77.305um 18.26um
+box 233.195um 10.305um 238.765um 12.29um
 paint viali
-box 77.865um 12.58um 83.595um 14.74um
+box 239.325um 6.45um 245.055um 8.61um
 paint xpc
-box 77.865um 14.74um 83.595um 16.19um
+box 239.325um 8.61um 245.055um 10.22um
 paint xres
-box 77.865um 16.19um 83.595um 18.35um
+box 239.325um 10.22um 245.055um 12.38um
 paint xpc
-box 77.945um 12.67um 83.515um 14.655um
+box 239.405um 6.54um 244.975um 8.525um
 paint viali
-box 77.945um 16.275um 83.515um 18.26um
+box 239.405um 10.305um 244.975um 12.29um
 paint viali
-box 84.075um 12.58um 89.805um 14.74um
+box 245.535um 6.45um 251.265um 8.61um
 paint xpc
-box 84.075um 14.74um 89.805um 16.19um
+box 245.535um 8.61um 251.265um 10.22um
 paint xres
-box 84.075um 16.19um 89.805um 18.35um
+box 245.535um 10.22um 251.265um 12.38um
 paint xpc
-box 84.155um 12.67um 89.725um 14.655um
+box 245.615um 6.54um 251.185um 8.525um
 paint viali
-box 84.155um 16.275um 89.725um 18.26um
+box 245.615um 10.305um 251.185um 12.29um
 paint viali
-box 90.285um 12.58um 96.015um 14.74um
+box 251.745um 6.45um 257.475um 8.61um
 paint xpc
-box 90.285um 14.74um 96.015um 16.19um
+box 251.745um 8.61um 257.475um 10.22um
 paint xres
-box 90.285um 16.19um 96.015um 18.35um
+box 251.745um 10.22um 257.475um 12.38um
 paint xpc
-box 90.365um 12.67um 95.935um 14.655um
+box 251.825um 6.54um 257.395um 8.525um
 paint viali
-box 90.365um 16.275um 95.935um 18.26um
+box 251.825um 10.305um 257.395um 12.29um
 paint viali
-box 96.495um 12.58um 102.225um 14.74um
+box -2.865um 12.9um 2.865um 15.06um
 paint xpc
-box 96.495um 14.74um 102.225um 16.19um
+box -2.865um 15.06um 2.865um 16.67um
 paint xres
-box 96.495um 16.19um 102.225um 18.35um
+box -2.865um 16.67um 2.865um 18.83um
 paint xpc
-box 96.575um 12.67um 102.145um 14.655um
+box -2.785um 12.99um 2.785um 14.975um
 paint viali
-box 96.575um 16.275um 102.145um 18.26um
+box -2.785um 16.755um 2.785um 18.74um
 paint viali
-box 102.705um 12.58um 108.435um 14.74um
+box 3.345um 12.9um 9.075um 15.06um
 paint xpc
-box 102.705um 14.74um 108.435um 16.19um
+box 3.345um 15.06um 9.075um 16.67um
 paint xres
-box 102.705um 16.19um 108.435um 18.35um
+box 3.345um 16.67um 9.075um 18.83um
 paint xpc
-box 102.785um 12.67um 108.355um 14.655um
+box 3.425um 12.99um 8.995um 14.975um
 paint viali
-box 102.785um 16.275um 108.355um 18.26um
+box 3.425um 16.755um 8.995um 18.74um
 paint viali
-box 108.915um 12.58um 114.645um 14.74um
+box 9.555um 12.9um 15.285um 15.06um
 paint xpc
-box 108.915um 14.74um 114.645um 16.19um
+box 9.555um 15.06um 15.285um 16.67um
 paint xres
-box 108.915um 16.19um 114.645um 18.35um
+box 9.555um 16.67um 15.285um 18.83um
 paint xpc
-box 108.995um 12.67um 114.565um 14.655um
+box 9.635um 12.99um 15.205um 14.975um
 paint viali
-box 108.995um 16.275um 114.565um 18.26um
+box 9.635um 16.755um 15.205um 18.74um
 paint viali
-box 115.125um 12.58um 120.855um 14.74um
+box 15.765um 12.9um 21.495um 15.06um
 paint xpc
-box 115.125um 14.74um 120.855um 16.19um
+box 15.765um 15.06um 21.495um 16.67um
 paint xres
-box 115.125um 16.19um 120.855um 18.35um
+box 15.765um 16.67um 21.495um 18.83um
 paint xpc
-box 115.205um 12.67um 120.775um 14.655um
+box 15.845um 12.99um 21.415um 14.975um
 paint viali
-box 115.205um 16.275um 120.775um 18.26um
+box 15.845um 16.755um 21.415um 18.74um
 paint viali
-box 121.335um 12.58um 127.065um 14.74um
+box 21.975um 12.9um 27.705um 15.06um
 paint xpc
-box 121.335um 14.74um 127.065um 16.19um
+box 21.975um 15.06um 27.705um 16.67um
 paint xres
-box 121.335um 16.19um 127.065um 18.35um
+box 21.975um 16.67um 27.705um 18.83um
 paint xpc
-box 121.415um 12.67um 126.985um 14.655um
+box 22.055um 12.99um 27.625um 14.975um
 paint viali
-box 121.415um 16.275um 126.985um 18.26um
+box 22.055um 16.755um 27.625um 18.74um
 paint viali
-box 127.545um 12.58um 133.275um 14.74um
+box 28.185um 12.9um 33.915um 15.06um
 paint xpc
-box 127.545um 14.74um 133.275um 16.19um
+box 28.185um 15.06um 33.915um 16.67um
 paint xres
-box 127.545um 16.19um 133.275um 18.35um
+box 28.185um 16.67um 33.915um 18.83um
 paint xpc
-box 127.625um 12.67um 133.195um 14.655um
+box 28.265um 12.99um 33.835um 14.975um
 paint viali
-box 127.625um 16.275um 133.195um 18.26um
+box 28.265um 16.755um 33.835um 18.74um
 paint viali
-box 133.755um 12.58um 139.485um 14.74um
+box 34.395um 12.9um 40.125um 15.06um
 paint xpc
-box 133.755um 14.74um 139.485um 16.19um
+box 34.395um 15.06um 40.125um 16.67um
 paint xres
-box 133.755um 16.19um 139.485um 18.35um
+box 34.395um 16.67um 40.125um 18.83um
 paint xpc
-box 133.835um 12.67um 139.405um 14.655um
+box 34.475um 12.99um 40.045um 14.975um
 paint viali
-box 133.835um 16.275um 139.405um 18.26um
+box 34.475um 16.755um 40.045um 18.74um
 paint viali
-box 139.965um 12.58um 145.695um 14.74um
+box 40.605um 12.9um 46.335um 15.06um
 paint xpc
-box 139.965um 14.74um 145.695um 16.19um
+box 40.605um 15.06um 46.335um 16.67um
 paint xres
-box 139.965um 16.19um 145.695um 18.35um
+box 40.605um 16.67um 46.335um 18.83um
 paint xpc
-box 140.045um 12.67um 145.615um 14.655um
+box 40.685um 12.99um 46.255um 14.975um
 paint viali
-box 140.045um 16.275um 145.615um 18.26um
+box 40.685um 16.755um 46.255um 18.74um
 paint viali
-box 146.175um 12.58um 151.905um 14.74um
+box 46.815um 12.9um 52.545um 15.06um
 paint xpc
-box 146.175um 14.74um 151.905um 16.19um
+box 46.815um 15.06um 52.545um 16.67um
 paint xres
-box 146.175um 16.19um 151.905um 18.35um
+box 46.815um 16.67um 52.545um 18.83um
 paint xpc
-box 146.255um 12.67um 151.825um 14.655um
+box 46.895um 12.99um 52.465um 14.975um
 paint viali
-box 146.255um 16.275um 151.825um 18.26um
+box 46.895um 16.755um 52.465um 18.74um
 paint viali
-box 152.385um 12.58um 158.115um 14.74um
+box 53.025um 12.9um 58.755um 15.06um
 paint xpc
-box 152.385um 14.74um 158.115um 16.19um
+box 53.025um 15.06um 58.755um 16.67um
 paint xres
-box 152.385um 16.19um 158.115um 18.35um
+box 53.025um 16.67um 58.755um 18.83um
 paint xpc
-box 152.465um 12.67um 158.035um 14.655um
+box 53.105um 12.99um 58.675um 14.975um
 paint viali
-box 152.465um 16.275um 158.035um 18.26um
+box 53.105um 16.755um 58.675um 18.74um
 paint viali
-box 158.595um 12.58um 164.325um 14.74um
+box 59.235um 12.9um 64.965um 15.06um
 paint xpc
-box 158.595um 14.74um 164.325um 16.19um
+box 59.235um 15.06um 64.965um 16.67um
 paint xres
-box 158.595um 16.19um 164.325um 18.35um
+box 59.235um 16.67um 64.965um 18.83um
 paint xpc
-box 158.675um 12.67um 164.245um 14.655um
+box 59.315um 12.99um 64.885um 14.975um
 paint viali
-box 158.675um 16.275um 164.245um 18.26um
+box 59.315um 16.755um 64.885um 18.74um
 paint viali
-box 164.805um 12.58um 170.535um 14.74um
+box 65.445um 12.9um 71.175um 15.06um
 paint xpc
-box 164.805um 14.74um 170.535um 16.19um
+box 65.445um 15.06um 71.175um 16.67um
 paint xres
-box 164.805um 16.19um 170.535um 18.35um
+box 65.445um 16.67um 71.175um 18.83um
 paint xpc
-box 164.885um 12.67um 170.455um 14.655um
+box 65.525um 12.99um 71.095um 14.975um
 paint viali
-box 164.885um 16.275um 170.455um 18.26um
+box 65.525um 16.755um 71.095um 18.74um
 paint viali
-box 171.015um 12.58um 176.745um 14.74um
+box 71.655um 12.9um 77.385um 15.06um
 paint xpc
-box 171.015um 14.74um 176.745um 16.19um
+box 71.655um 15.06um 77.385um 16.67um
 paint xres
-box 171.015um 16.19um 176.745um 18.35um
+box 71.655um 16.67um 77.385um 18.83um
 paint xpc
-box 171.095um 12.67um 176.665um 14.655um
+box 71.735um 12.99um 77.305um 14.975um
 paint viali
-box 171.095um 16.275um 176.665um 18.26um
+box 71.735um 16.755um 77.305um 18.74um
 paint viali
-box 177.225um 12.58um 182.955um 14.74um
+box 77.865um 12.9um 83.595um 15.06um
 paint xpc
-box 177.225um 14.74um 182.955um 16.19um
+box 77.865um 15.06um 83.595um 16.67um
 paint xres
-box 177.225um 16.19um 182.955um 18.35um
+box 77.865um 16.67um 83.595um 18.83um
 paint xpc
-box 177.305um 12.67um 182.875um 14.655um
+box 77.945um 12.99um 83.515um 14.975um
 paint viali
-box 177.305um 16.275um 182.875um 18.26um
+box 77.945um 16.755um 83.515um 18.74um
 paint viali
-box 183.435um 12.58um 189.165um 14.74um
+box 84.075um 12.9um 89.805um 15.06um
 paint xpc
-box 183.435um 14.74um 189.165um 16.19um
+box 84.075um 15.06um 89.805um 16.67um
 paint xres
-box 183.435um 16.19um 189.165um 18.35um
+box 84.075um 16.67um 89.805um 18.83um
 paint xpc
-box 183.515um 12.67um 189.085um 14.655um
+box 84.155um 12.99um 89.725um 14.975um
 paint viali
-box 183.515um 16.275um 189.085um 18.26um
+box 84.155um 16.755um 89.725um 18.74um
 paint viali
-box 189.645um 12.58um 195.375um 14.74um
+box 90.285um 12.9um 96.015um 15.06um
 paint xpc
-box 189.645um 14.74um 195.375um 16.19um
+box 90.285um 15.06um 96.015um 16.67um
 paint xres
-box 189.645um 16.19um 195.375um 18.35um
+box 90.285um 16.67um 96.015um 18.83um
 paint xpc
-box 189.725um 12.67um 195.295um 14.655um
+box 90.365um 12.99um 95.935um 14.975um
 paint viali
-box 189.725um 16.275um 195.295um 18.26um
+box 90.365um 16.755um 95.935um 18.74um
 paint viali
-box 195.855um 12.58um 201.585um 14.74um
+box 96.495um 12.9um 102.225um 15.06um
 paint xpc
-box 195.855um 14.74um 201.585um 16.19um
+box 96.495um 15.06um 102.225um 16.67um
 paint xres
-box 195.855um 16.19um 201.585um 18.35um
+box 96.495um 16.67um 102.225um 18.83um
 paint xpc
-box 195.935um 12.67um 201.505um 14.655um
+box 96.575um 12.99um 102.145um 14.975um
 paint viali
-box 195.935um 16.275um 201.505um 18.26um
+box 96.575um 16.755um 102.145um 18.74um
 paint viali
-box 202.065um 12.58um 207.795um 14.74um
+box 102.705um 12.9um 108.435um 15.06um
 paint xpc
-box 202.065um 14.74um 207.795um 16.19um
+box 102.705um 15.06um 108.435um 16.67um
 paint xres
-box 202.065um 16.19um 207.795um 18.35um
+box 102.705um 16.67um 108.435um 18.83um
 paint xpc
-box 202.145um 12.67um 207.715um 14.655um
+box 102.785um 12.99um 108.355um 14.975um
 paint viali
-box 202.145um 16.275um 207.715um 18.26um
+box 102.785um 16.755um 108.355um 18.74um
 paint viali
-box -2.865um 18.87um 2.865um 21.03um
+box 108.915um 12.9um 114.645um 15.06um
 paint xpc
-box -2.865um 21.03um 2.865um 22.48um
+box 108.915um 15.06um 114.645um 16.67um
 paint xres
-box -2.865um 22.48um 2.865um 24.64um
+box 108.915um 16.67um 114.645um 18.83um
 paint xpc
-box -2.785um 18.96um 2.785um 20.945um
+box 108.995um 12.99um 114.565um 14.975um
 paint viali
-box -2.785um 22.565um 2.785um 24.55um
+box 108.995um 16.755um 114.565um 18.74um
 paint viali
-box 3.345um 18.87um 9.075um 21.03um
+box 115.125um 12.9um 120.855um 15.06um
 paint xpc
-box 3.345um 21.03um 9.075um 22.48um
+box 115.125um 15.06um 120.855um 16.67um
 paint xres
-box 3.345um 22.48um 9.075um 24.64um
+box 115.125um 16.67um 120.855um 18.83um
 paint xpc
-box 3.425um 18.96um 8.995um 20.945um
+box 115.205um 12.99um 120.775um 14.975um
 paint viali
-box 3.425um 22.565um 8.995um 24.55um
+box 115.205um 16.755um 120.775um 18.74um
 paint viali
-box 9.555um 18.87um 15.285um 21.03um
+box 121.335um 12.9um 127.065um 15.06um
 paint xpc
-box 9.555um 21.03um 15.285um 22.48um
+box 121.335um 15.06um 127.065um 16.67um
 paint xres
-box 9.555um 22.48um 15.285um 24.64um
+box 121.335um 16.67um 127.065um 18.83um
 paint xpc
-box 9.635um 18.96um 15.205um 20.945um
+box 121.415um 12.99um 126.985um 14.975um
 paint viali
-box 9.635um 22.565um 15.205um 24.55um
+box 121.415um 16.755um 126.985um 18.74um
 paint viali
-box 15.765um 18.87um 21.495um 21.03um
+box 127.545um 12.9um 133.275um 15.06um
 paint xpc
-box 15.765um 21.03um 21.495um 22.48um
+box 127.545um 15.06um 133.275um 16.67um
 paint xres
-box 15.765um 22.48um 21.495um 24.64um
+box 127.545um 16.67um 133.275um 18.83um
 paint xpc
-box 15.845um 18.96um 21.415um 20.945um
+box 127.625um 12.99um 133.195um 14.975um
 paint viali
-box 15.845um 22.565um 21.415um 24.55um
+box 127.625um 16.755um 133.195um 18.74um
 paint viali
-box 21.975um 18.87um 27.705um 21.03um
+box 133.755um 12.9um 139.485um 15.06um
 paint xpc
-box 21.975um 21.03um 27.705um 22.48um
+box 133.755um 15.06um 139.485um 16.67um
 paint xres
-box 21.975um 22.48um 27.705um 24.64um
+box 133.755um 16.67um 139.485um 18.83um
 paint xpc
-box 22.055um 18.96um 27.625um 20.945um
+box 133.835um 12.99um 139.405um 14.975um
 paint viali
-box 22.055um 22.565um 27.625um 24.55um
+box 133.835um 16.755um 139.405um 18.74um
 paint viali
-box 28.185um 18.87um 33.915um 21.03um
+box 139.965um 12.9um 145.695um 15.06um
 paint xpc
-box 28.185um 21.03um 33.915um 22.48um
+box 139.965um 15.06um 145.695um 16.67um
 paint xres
-box 28.185um 22.48um 33.915um 24.64um
+box 139.965um 16.67um 145.695um 18.83um
 paint xpc
-box 28.265um 18.96um 33.835um 20.945um
+box 140.045um 12.99um 145.615um 14.975um
 paint viali
-box 28.265um 22.565um 33.835um 24.55um
+box 140.045um 16.755um 145.615um 18.74um
 paint viali
-box 34.395um 18.87um 40.125um 21.03um
+box 146.175um 12.9um 151.905um 15.06um
 paint xpc
-box 34.395um 21.03um 40.125um 22.48um
+box 146.175um 15.06um 151.905um 16.67um
 paint xres
-box 34.395um 22.48um 40.125um 24.64um
+box 146.175um 16.67um 151.905um 18.83um
 paint xpc
-box 34.475um 18.96um 40.045um 20.945um
+box 146.255um 12.99um 151.825um 14.975um
 paint viali
-box 34.475um 22.565um 40.045um 24.55um
+box 146.255um 16.755um 151.825um 18.74um
 paint viali
-box 40.605um 18.87um 46.335um 21.03um
+box 152.385um 12.9um 158.115um 15.06um
 paint xpc
-box 40.605um 21.03um 46.335um 22.48um
+box 152.385um 15.06um 158.115um 16.67um
 paint xres
-box 40.605um 22.48um 46.335um 24.64um
+box 152.385um 16.67um 158.115um 18.83um
 paint xpc
-box 40.685um 18.96um 46.255um 20.945um
+box 152.465um 12.99um 158.035um 14.975um
 paint viali
-box 40.685um 22.565um 46.255um 24.55um
+box 152.465um 16.755um 158.035um 18.74um
 paint viali
-box 46.815um 18.87um 52.545um 21.03um
+box 158.595um 12.9um 164.325um 15.06um
 paint xpc
-box 46.815um 21.03um 52.545um 22.48um
+box 158.595um 15.06um 164.325um 16.67um
 paint xres
-box 46.815um 22.48um 52.545um 24.64um
+box 158.595um 16.67um 164.325um 18.83um
 paint xpc
-box 46.895um 18.96um 52.465um 20.945um
+box 158.675um 12.99um 164.245um 14.975um
 paint viali
-box 46.895um 22.565um 52.465um 24.55um
+box 158.675um 16.755um 164.245um 18.74um
 paint viali
-box 53.025um 18.87um 58.755um 21.03um
+box 164.805um 12.9um 170.535um 15.06um
 paint xpc
-box 53.025um 21.03um 58.755um 22.48um
+box 164.805um 15.06um 170.535um 16.67um
 paint xres
-box 53.025um 22.48um 58.755um 24.64um
+box 164.805um 16.67um 170.535um 18.83um
 paint xpc
-box 53.105um 18.96um 58.675um 20.945um
+box 164.885um 12.99um 170.455um 14.975um
 paint viali
-box 53.105um 22.565um 58.675um 24.55um
+box 164.885um 16.755um 170.455um 18.74um
 paint viali
-box 59.235um 18.87um 64.965um 21.03um
+box 171.015um 12.9um 176.745um 15.06um
 paint xpc
-box 59.235um 21.03um 64.965um 22.48um
+box 171.015um 15.06um 176.745um 16.67um
 paint xres
-box 59.235um 22.48um 64.965um 24.64um
+box 171.015um 16.67um 176.745um 18.83um
 paint xpc
-box 59.315um 18.96um 64.885um 20.945um
+box 171.095um 12.99um 176.665um 14.975um
 paint viali
-box 59.315um 22.565um 64.885um 24.55um
+box 171.095um 16.755um 176.665um 18.74um
 paint viali
-box 65.445um 18.87um 71.175um 21.03um
+box 177.225um 12.9um 182.955um 15.06um
 paint xpc
-box 65.445um 21.03um 71.175um 22.48um
+box 177.225um 15.06um 182.955um 16.67um
 paint xres
-box 65.445um 22.48um 71.175um 24.64um
+box 177.225um 16.67um 182.955um 18.83um
 paint xpc
-box 65.525um 18.96um 71.095um 20.945um
+box 177.305um 12.99um 182.875um 14.975um
 paint viali
-box 65.525um 22.565um 71.095um 24.55um
+box 177.305um 16.755um 182.875um 18.74um
 paint viali
-box 71.655um 18.87um 77.385um 21.03um
+box 183.435um 12.9um 189.165um 15.06um
 paint xpc
-box 71.655um 21.03um 77.385um 22.48um
+box 183.435um 15.06um 189.165um 16.67um
 paint xres
-box 71.655um 22.48um 77.385um 24.64um
+box 183.435um 16.67um 189.165um 18.83um
 paint xpc
-box 71.735um 18.96um 77.305um 20.945um
+box 183.515um 12.99um 189.085um 14.975um
 paint viali
-box 71.735um 22.565um 77.305um 24.55um
+box 183.515um 16.755um 189.085um 18.74um
 paint viali
-box 77.865um 18.87um 83.595um 21.03um
+box 189.645um 12.9um 195.375um 15.06um
 paint xpc
-box 77.865um 21.03um 83.595um 22.48um
+box 189.645um 15.06um 195.375um 16.67um
 paint xres
-box 77.865um 22.48um 83.595um 24.64um
+box 189.645um 16.67um 195.375um 18.83um
 paint xpc
-box 77.945um 18.96um 83.515um 20.945um
+box 189.725um 12.99um 195.295um 14.975um
 paint viali
-box 77.945um 22.565um 83.515um 24.55um
+box 189.725um 16.755um 195.295um 18.74um
 paint viali
-box 84.075um 18.87um 89.805um 21.03um
+box 195.855um 12.9um 201.585um 15.06um
 paint xpc
-box 84.075um 21.03um 89.805um 22.48um
+box 195.855um 15.06um 201.585um 16.67um
 paint xres
-box 84.075um 22.48um 89.805um 24.64um
+box 195.855um 16.67um 201.585um 18.83um
 paint xpc
-box 84.155um 18.96um 89.725um 20.945um
+box 195.935um 12.99um 201.505um 14.975um
 paint viali
-box 84.155um 22.565um 89.725um 24.55um
+box 195.935um 16.755um 201.505um 18.74um
 paint viali
-box 90.285um 18.87um 96.015um 21.03um
+box 202.065um 12.9um 207.795um 15.06um
 paint xpc
-box 90.285um 21.03um 96.015um 22.48um
+box 202.065um 15.06um 207.795um 16.67um
 paint xres
-box 90.285um 22.48um 96.015um 24.64um
+box 202.065um 16.67um 207.795um 18.83um
 paint xpc
-box 90.365um 18.96um 95.935um 20.945um
+box 202.145um 12.99um 207.715um 14.975um
 paint viali
-box 90.365um 22.565um 95.935um 24.55um
+box 202.145um 16.755um 207.715um 18.74um
 paint viali
-box 96.495um 18.87um 102.225um 21.03um
+box 208.275um 12.9um 214.005um 15.06um
 paint xpc
-box 96.495um 21.03um 102.225um 22.48um
+box 208.275um 15.06um 214.005um 16.67um
 paint xres
-box 96.495um 22.48um 102.225um 24.64um
+box 208.275um 16.67um 214.005um 18.83um
 paint xpc
-box 96.575um 18.96um 102.145um 20.945um
+box 208.355um 12.99um 213.925um 14.975um
 paint viali
-box 96.575um 22.565um 102.145um 24.55um
+box 208.355um 16.755um 213.925um 18.74um
 paint viali
-box 102.705um 18.87um 108.435um 21.03um
+box 214.485um 12.9um 220.215um 15.06um
 paint xpc
-box 102.705um 21.03um 108.435um 22.48um
+box 214.485um 15.06um 220.215um 16.67um
 paint xres
-box 102.705um 22.48um 108.435um 24.64um
+box 214.485um 16.67um 220.215um 18.83um
 paint xpc
-box 102.785um 18.96um 108.355um 20.945um
+box 214.565um 12.99um 220.135um 14.975um
 paint viali
-box 102.785um 22.565um 108.355um 24.55um
+box 214.565um 16.755um 220.135um 18.74um
 paint viali
-box 108.915um 18.87um 114.645um 21.03um
+box 220.695um 12.9um 226.425um 15.06um
 paint xpc
-box 108.915um 21.03um 114.645um 22.48um
+box 220.695um 15.06um 226.425um 16.67um
 paint xres
-box 108.915um 22.48um 114.645um 24.64um
+box 220.695um 16.67um 226.425um 18.83um
 paint xpc
-box 108.995um 18.96um 114.565um 20.945um
+box 220.775um 12.99um 226.345um 14.975um
 paint viali
-box 108.995um 22.565um 114.565um 24.55um
+box 220.775um 16.755um 226.345um 18.74um
 paint viali
-box 115.125um 18.87um 120.855um 21.03um
+box 226.905um 12.9um 232.635um 15.06um
 paint xpc
-box 115.125um 21.03um 120.855um 22.48um
+box 226.905um 15.06um 232.635um 16.67um
 paint xres
-box 115.125um 22.48um 120.855um 24.64um
+box 226.905um 16.67um 232.635um 18.83um
 paint xpc
-box 115.205um 18.96um 120.775um 20.945um
+box 226.985um 12.99um 232.555um 14.975um
 paint viali
-box 115.205um 22.565um 120.775um 24.55um
+box 226.985um 16.755um 232.555um 18.74um
 paint viali
-box 121.335um 18.87um 127.065um 21.03um
+box 233.115um 12.9um 238.845um 15.06um
 paint xpc
-box 121.335um 21.03um 127.065um 22.48um
+box 233.115um 15.06um 238.845um 16.67um
 paint xres
-box 121.335um 22.48um 127.065um 24.64um
+box 233.115um 16.67um 238.845um 18.83um
 paint xpc
-box 121.415um 18.96um 126.985um 20.945um
+box 233.195um 12.99um 238.765um 14.975um
 paint viali
-box 121.415um 22.565um 126.985um 24.55um
+box 233.195um 16.755um 238.765um 18.74um
 paint viali
-box 127.545um 18.87um 133.275um 21.03um
+box 239.325um 12.9um 245.055um 15.06um
 paint xpc
-box 127.545um 21.03um 133.275um 22.48um
+box 239.325um 15.06um 245.055um 16.67um
 paint xres
-box 127.545um 22.48um 133.275um 24.64um
+box 239.325um 16.67um 245.055um 18.83um
 paint xpc
-box 127.625um 18.96um 133.195um 20.945um
+box 239.405um 12.99um 244.975um 14.975um
 paint viali
-box 127.625um 22.565um 133.195um 24.55um
+box 239.405um 16.755um 244.975um 18.74um
 paint viali
-box 133.755um 18.87um 139.485um 21.03um
+box 245.535um 12.9um 251.265um 15.06um
 paint xpc
-box 133.755um 21.03um 139.485um 22.48um
+box 245.535um 15.06um 251.265um 16.67um
 paint xres
-box 133.755um 22.48um 139.485um 24.64um
+box 245.535um 16.67um 251.265um 18.83um
 paint xpc
-box 133.835um 18.96um 139.405um 20.945um
+box 245.615um 12.99um 251.185um 14.975um
 paint viali
-box 133.835um 22.565um 139.405um 24.55um
+box 245.615um 16.755um 251.185um 18.74um
 paint viali
-box 139.965um 18.87um 145.695um 21.03um
+box 251.745um 12.9um 257.475um 15.06um
 paint xpc
-box 139.965um 21.03um 145.695um 22.48um
+box 251.745um 15.06um 257.475um 16.67um
 paint xres
-box 139.965um 22.48um 145.695um 24.64um
+box 251.745um 16.67um 257.475um 18.83um
 paint xpc
-box 140.045um 18.96um 145.615um 20.945um
+box 251.825um 12.99um 257.395um 14.975um
 paint viali
-box 140.045um 22.565um 145.615um 24.55um
+box 251.825um 16.755um 257.395um 18.74um
 paint viali
-box 146.175um 18.87um 151.905um 21.03um
+box -2.865um 19.35um 2.865um 21.51um
 paint xpc
-box 146.175um 21.03um 151.905um 22.48um
+box -2.865um 21.51um 2.865um 23.12um
 paint xres
-box 146.175um 22.48um 151.905um 24.64um
+box -2.865um 23.12um 2.865um 25.28um
 paint xpc
-box 146.255um 18.96um 151.825um 20.945um
+box -2.785um 19.44um 2.785um 21.425um
 paint viali
-box 146.255um 22.565um 151.825um 24.55um
+box -2.785um 23.205um 2.785um 25.19um
 paint viali
-box 152.385um 18.87um 158.115um 21.03um
+box 3.345um 19.35um 9.075um 21.51um
 paint xpc
-box 152.385um 21.03um 158.115um 22.48um
+box 3.345um 21.51um 9.075um 23.12um
 paint xres
-box 152.385um 22.48um 158.115um 24.64um
+box 3.345um 23.12um 9.075um 25.28um
 paint xpc
-box 152.465um 18.96um 158.035um 20.945um
+box 3.425um 19.44um 8.995um 21.425um
 paint viali
-box 152.465um 22.565um 158.035um 24.55um
+box 3.425um 23.205um 8.995um 25.19um
 paint viali
-box 158.595um 18.87um 164.325um 21.03um
+box 9.555um 19.35um 15.285um 21.51um
 paint xpc
-box 158.595um 21.03um 164.325um 22.48um
+box 9.555um 21.51um 15.285um 23.12um
 paint xres
-box 158.595um 22.48um 164.325um 24.64um
+box 9.555um 23.12um 15.285um 25.28um
 paint xpc
-box 158.675um 18.96um 164.245um 20.945um
+box 9.635um 19.44um 15.205um 21.425um
 paint viali
-box 158.675um 22.565um 164.245um 24.55um
+box 9.635um 23.205um 15.205um 25.19um
 paint viali
-box 164.805um 18.87um 170.535um 21.03um
+box 15.765um 19.35um 21.495um 21.51um
 paint xpc
-box 164.805um 21.03um 170.535um 22.48um
+box 15.765um 21.51um 21.495um 23.12um
 paint xres
-box 164.805um 22.48um 170.535um 24.64um
+box 15.765um 23.12um 21.495um 25.28um
 paint xpc
-box 164.885um 18.96um 170.455um 20.945um
+box 15.845um 19.44um 21.415um 21.425um
 paint viali
-box 164.885um 22.565um 170.455um 24.55um
+box 15.845um 23.205um 21.415um 25.19um
 paint viali
-box 171.015um 18.87um 176.745um 21.03um
+box 21.975um 19.35um 27.705um 21.51um
 paint xpc
-box 171.015um 21.03um 176.745um 22.48um
+box 21.975um 21.51um 27.705um 23.12um
 paint xres
-box 171.015um 22.48um 176.745um 24.64um
+box 21.975um 23.12um 27.705um 25.28um
 paint xpc
-box 171.095um 18.96um 176.665um 20.945um
+box 22.055um 19.44um 27.625um 21.425um
 paint viali
-box 171.095um 22.565um 176.665um 24.55um
+box 22.055um 23.205um 27.625um 25.19um
 paint viali
-box 177.225um 18.87um 182.955um 21.03um
+box 28.185um 19.35um 33.915um 21.51um
 paint xpc
-box 177.225um 21.03um 182.955um 22.48um
+box 28.185um 21.51um 33.915um 23.12um
 paint xres
-box 177.225um 22.48um 182.955um 24.64um
+box 28.185um 23.12um 33.915um 25.28um
 paint xpc
-box 177.305um 18.96um 182.875um 20.945um
+box 28.265um 19.44um 33.835um 21.425um
 paint viali
-box 177.305um 22.565um 182.875um 24.55um
+box 28.265um 23.205um 33.835um 25.19um
 paint viali
-box 183.435um 18.87um 189.165um 21.03um
+box 34.395um 19.35um 40.125um 21.51um
 paint xpc
-box 183.435um 21.03um 189.165um 22.48um
+box 34.395um 21.51um 40.125um 23.12um
 paint xres
-box 183.435um 22.48um 189.165um 24.64um
+box 34.395um 23.12um 40.125um 25.28um
 paint xpc
-box 183.515um 18.96um 189.085um 20.945um
+box 34.475um 19.44um 40.045um 21.425um
 paint viali
-box 183.515um 22.565um 189.085um 24.55um
+box 34.475um 23.205um 40.045um 25.19um
 paint viali
-box 189.645um 18.87um 195.375um 21.03um
+box 40.605um 19.35um 46.335um 21.51um
 paint xpc
-box 189.645um 21.03um 195.375um 22.48um
+box 40.605um 21.51um 46.335um 23.12um
 paint xres
-box 189.645um 22.48um 195.375um 24.64um
+box 40.605um 23.12um 46.335um 25.28um
 paint xpc
-box 189.725um 18.96um 195.295um 20.945um
+box 40.685um 19.44um 46.255um 21.425um
 paint viali
-box 189.725um 22.565um 195.295um 24.55um
+box 40.685um 23.205um 46.255um 25.19um
 paint viali
-box 195.855um 18.87um 201.585um 21.03um
+box 46.815um 19.35um 52.545um 21.51um
 paint xpc
-box 195.855um 21.03um 201.585um 22.48um
+box 46.815um 21.51um 52.545um 23.12um
 paint xres
-box 195.855um 22.48um 201.585um 24.64um
+box 46.815um 23.12um 52.545um 25.28um
 paint xpc
-box 195.935um 18.96um 201.505um 20.945um
+box 46.895um 19.44um 52.465um 21.425um
 paint viali
-box 195.935um 22.565um 201.505um 24.55um
+box 46.895um 23.205um 52.465um 25.19um
 paint viali
-box 202.065um 18.87um 207.795um 21.03um
+box 53.025um 19.35um 58.755um 21.51um
 paint xpc
-box 202.065um 21.03um 207.795um 22.48um
+box 53.025um 21.51um 58.755um 23.12um
 paint xres
-box 202.065um 22.48um 207.795um 24.64um
+box 53.025um 23.12um 58.755um 25.28um
 paint xpc
-box 202.145um 18.96um 207.715um 20.945um
+box 53.105um 19.44um 58.675um 21.425um
 paint viali
-box 202.145um 22.565um 207.715um 24.55um
+box 53.105um 23.205um 58.675um 25.19um
 paint viali
-box -2.865um 25.16um 2.865um 27.32um
+box 59.235um 19.35um 64.965um 21.51um
 paint xpc
-box -2.865um 27.32um 2.865um 28.77um
+box 59.235um 21.51um 64.965um 23.12um
 paint xres
-box -2.865um 28.77um 2.865um 30.93um
+box 59.235um 23.12um 64.965um 25.28um
 paint xpc
-box -2.785um 25.25um 2.785um 27.235um
+box 59.315um 19.44um 64.885um 21.425um
 paint viali
-box -2.785um 28.855um 2.785um 30.84um
+box 59.315um 23.205um 64.885um 25.19um
 paint viali
-box 3.345um 25.16um 9.075um 27.32um
+box 65.445um 19.35um 71.175um 21.51um
 paint xpc
-box 3.345um 27.32um 9.075um 28.77um
+box 65.445um 21.51um 71.175um 23.12um
 paint xres
-box 3.345um 28.77um 9.075um 30.93um
+box 65.445um 23.12um 71.175um 25.28um
 paint xpc
-box 3.425um 25.25um 8.995um 27.235um
+box 65.525um 19.44um 71.095um 21.425um
 paint viali
-box 3.425um 28.855um 8.995um 30.84um
+box 65.525um 23.205um 71.095um 25.19um
 paint viali
-box 9.555um 25.16um 15.285um 27.32um
+box 71.655um 19.35um 77.385um 21.51um
 paint xpc
-box 9.555um 27.32um 15.285um 28.77um
+box 71.655um 21.51um 77.385um 23.12um
 paint xres
-box 9.555um 28.77um 15.285um 30.93um
+box 71.655um 23.12um 77.385um 25.28um
 paint xpc
-box 9.635um 25.25um 15.205um 27.235um
+box 71.735um 19.44um 77.305um 21.425um
 paint viali
-box 9.635um 28.855um 15.205um 30.84um
+box 71.735um 23.205um 77.305um 25.19um
 paint viali
-box 15.765um 25.16um 21.495um 27.32um
+box 77.865um 19.35um 83.595um 21.51um
 paint xpc
-box 15.765um 27.32um 21.495um 28.77um
+box 77.865um 21.51um 83.595um 23.12um
 paint xres
-box 15.765um 28.77um 21.495um 30.93um
+box 77.865um 23.12um 83.595um 25.28um
 paint xpc
-box 15.845um 25.25um 21.415um 27.235um
+box 77.945um 19.44um 83.515um 21.425um
 paint viali
-box 15.845um 28.855um 21.415um 30.84um
+box 77.945um 23.205um 83.515um 25.19um
 paint viali
-box 21.975um 25.16um 27.705um 27.32um
+box 84.075um 19.35um 89.805um 21.51um
 paint xpc
-box 21.975um 27.32um 27.705um 28.77um
+box 84.075um 21.51um 89.805um 23.12um
 paint xres
-box 21.975um 28.77um 27.705um 30.93um
+box 84.075um 23.12um 89.805um 25.28um
 paint xpc
-box 22.055um 25.25um 27.625um 27.235um
+box 84.155um 19.44um 89.725um 21.425um
 paint viali
-box 22.055um 28.855um 27.625um 30.84um
+box 84.155um 23.205um 89.725um 25.19um
 paint viali
-box 28.185um 25.16um 33.915um 27.32um
+box 90.285um 19.35um 96.015um 21.51um
 paint xpc
-box 28.185um 27.32um 33.915um 28.77um
+box 90.285um 21.51um 96.015um 23.12um
 paint xres
-box 28.185um 28.77um 33.915um 30.93um
+box 90.285um 23.12um 96.015um 25.28um
 paint xpc
-box 28.265um 25.25um 33.835um 27.235um
+box 90.365um 19.44um 95.935um 21.425um
 paint viali
-box 28.265um 28.855um 33.835um 30.84um
+box 90.365um 23.205um 95.935um 25.19um
 paint viali
-box 34.395um 25.16um 40.125um 27.32um
+box 96.495um 19.35um 102.225um 21.51um
 paint xpc
-box 34.395um 27.32um 40.125um 28.77um
+box 96.495um 21.51um 102.225um 23.12um
 paint xres
-box 34.395um 28.77um 40.125um 30.93um
+box 96.495um 23.12um 102.225um 25.28um
 paint xpc
-box 34.475um 25.25um 40.045um 27.235um
+box 96.575um 19.44um 102.145um 21.425um
 paint viali
-box 34.475um 28.855um 40.045um 30.84um
+box 96.575um 23.205um 102.145um 25.19um
 paint viali
-box 40.605um 25.16um 46.335um 27.32um
+box 102.705um 19.35um 108.435um 21.51um
 paint xpc
-box 40.605um 27.32um 46.335um 28.77um
+box 102.705um 21.51um 108.435um 23.12um
 paint xres
-box 40.605um 28.77um 46.335um 30.93um
+box 102.705um 23.12um 108.435um 25.28um
 paint xpc
-box 40.685um 25.25um 46.255um 27.235um
+box 102.785um 19.44um 108.355um 21.425um
 paint viali
-box 40.685um 28.855um 46.255um 30.84um
+box 102.785um 23.205um 108.355um 25.19um
 paint viali
-box 46.815um 25.16um 52.545um 27.32um
+box 108.915um 19.35um 114.645um 21.51um
 paint xpc
-box 46.815um 27.32um 52.545um 28.77um
+box 108.915um 21.51um 114.645um 23.12um
 paint xres
-box 46.815um 28.77um 52.545um 30.93um
+box 108.915um 23.12um 114.645um 25.28um
 paint xpc
-box 46.895um 25.25um 52.465um 27.235um
+box 108.995um 19.44um 114.565um 21.425um
 paint viali
-box 46.895um 28.855um 52.465um 30.84um
+box 108.995um 23.205um 114.565um 25.19um
 paint viali
-box 53.025um 25.16um 58.755um 27.32um
+box 115.125um 19.35um 120.855um 21.51um
 paint xpc
-box 53.025um 27.32um 58.755um 28.77um
+box 115.125um 21.51um 120.855um 23.12um
 paint xres
-box 53.025um 28.77um 58.755um 30.93um
+box 115.125um 23.12um 120.855um 25.28um
 paint xpc
-box 53.105um 25.25um 58.675um 27.235um
+box 115.205um 19.44um 120.775um 21.425um
 paint viali
-box 53.105um 28.855um 58.675um 30.84um
+box 115.205um 23.205um 120.775um 25.19um
 paint viali
-box 59.235um 25.16um 64.965um 27.32um
+box 121.335um 19.35um 127.065um 21.51um
 paint xpc
-box 59.235um 27.32um 64.965um 28.77um
+box 121.335um 21.51um 127.065um 23.12um
 paint xres
-box 59.235um 28.77um 64.965um 30.93um
+box 121.335um 23.12um 127.065um 25.28um
 paint xpc
-box 59.315um 25.25um 64.885um 27.235um
+box 121.415um 19.44um 126.985um 21.425um
 paint viali
-box 59.315um 28.855um 64.885um 30.84um
+box 121.415um 23.205um 126.985um 25.19um
 paint viali
-box 65.445um 25.16um 71.175um 27.32um
+box 127.545um 19.35um 133.275um 21.51um
 paint xpc
-box 65.445um 27.32um 71.175um 28.77um
+box 127.545um 21.51um 133.275um 23.12um
 paint xres
-box 65.445um 28.77um 71.175um 30.93um
+box 127.545um 23.12um 133.275um 25.28um
 paint xpc
-box 65.525um 25.25um 71.095um 27.235um
+box 127.625um 19.44um 133.195um 21.425um
 paint viali
-box 65.525um 28.855um 71.095um 30.84um
+box 127.625um 23.205um 133.195um 25.19um
 paint viali
-box 71.655um 25.16um 77.385um 27.32um
+box 133.755um 19.35um 139.485um 21.51um
 paint xpc
-box 71.655um 27.32um 77.385um 28.77um
+box 133.755um 21.51um 139.485um 23.12um
 paint xres
-box 71.655um 28.77um 77.385um 30.93um
+box 133.755um 23.12um 139.485um 25.28um
 paint xpc
-box 71.735um 25.25um 77.305um 27.235um
+box 133.835um 19.44um 139.405um 21.425um
 paint viali
-box 71.735um 28.855um 77.305um 30.84um
+box 133.835um 23.205um 139.405um 25.19um
 paint viali
-box 77.865um 25.16um 83.595um 27.32um
+box 139.965um 19.35um 145.695um 21.51um
 paint xpc
-box 77.865um 27.32um 83.595um 28.77um
+box 139.965um 21.51um 145.695um 23.12um
 paint xres
-box 77.865um 28.77um 83.595um 30.93um
+box 139.965um 23.12um 145.695um 25.28um
 paint xpc
-box 77.945um 25.25um 83.515um 27.235um
+box 140.045um 19.44um 145.615um 21.425um
 paint viali
-box 77.945um 28.855um 83.515um 30.84um
+box 140.045um 23.205um 145.615um 25.19um
 paint viali
-box 84.075um 25.16um 89.805um 27.32um
+box 146.175um 19.35um 151.905um 21.51um
 paint xpc
-box 84.075um 27.32um 89.805um 28.77um
+box 146.175um 21.51um 151.905um 23.12um
 paint xres
-box 84.075um 28.77um 89.805um 30.93um
+box 146.175um 23.12um 151.905um 25.28um
 paint xpc
-box 84.155um 25.25um 89.725um 27.235um
+box 146.255um 19.44um 151.825um 21.425um
 paint viali
-box 84.155um 28.855um 89.725um 30.84um
+box 146.255um 23.205um 151.825um 25.19um
 paint viali
-box 90.285um 25.16um 96.015um 27.32um
+box 152.385um 19.35um 158.115um 21.51um
 paint xpc
-box 90.285um 27.32um 96.015um 28.77um
+box 152.385um 21.51um 158.115um 23.12um
 paint xres
-box 90.285um 28.77um 96.015um 30.93um
+box 152.385um 23.12um 158.115um 25.28um
 paint xpc
-box 90.365um 25.25um 95.935um 27.235um
+box 152.465um 19.44um 158.035um 21.425um
 paint viali
-box 90.365um 28.855um 95.935um 30.84um
+box 152.465um 23.205um 158.035um 25.19um
 paint viali
-box 96.495um 25.16um 102.225um 27.32um
+box 158.595um 19.35um 164.325um 21.51um
 paint xpc
-box 96.495um 27.32um 102.225um 28.77um
+box 158.595um 21.51um 164.325um 23.12um
 paint xres
-box 96.495um 28.77um 102.225um 30.93um
+box 158.595um 23.12um 164.325um 25.28um
 paint xpc
-box 96.575um 25.25um 102.145um 27.235um
+box 158.675um 19.44um 164.245um 21.425um
 paint viali
-box 96.575um 28.855um 102.145um 30.84um
+box 158.675um 23.205um 164.245um 25.19um
 paint viali
-box 102.705um 25.16um 108.435um 27.32um
+box 164.805um 19.35um 170.535um 21.51um
 paint xpc
-box 102.705um 27.32um 108.435um 28.77um
+box 164.805um 21.51um 170.535um 23.12um
 paint xres
-box 102.705um 28.77um 108.435um 30.93um
+box 164.805um 23.12um 170.535um 25.28um
 paint xpc
-box 102.785um 25.25um 108.355um 27.235um
+box 164.885um 19.44um 170.455um 21.425um
 paint viali
-box 102.785um 28.855um 108.355um 30.84um
+box 164.885um 23.205um 170.455um 25.19um
 paint viali
-box 108.915um 25.16um 114.645um 27.32um
+box 171.015um 19.35um 176.745um 21.51um
 paint xpc
-box 108.915um 27.32um 114.645um 28.77um
+box 171.015um 21.51um 176.745um 23.12um
 paint xres
-box 108.915um 28.77um 114.645um 30.93um
+box 171.015um 23.12um 176.745um 25.28um
 paint xpc
-box 108.995um 25.25um 114.565um 27.235um
+box 171.095um 19.44um 176.665um 21.425um
 paint viali
-box 108.995um 28.855um 114.565um 30.84um
+box 171.095um 23.205um 176.665um 25.19um
 paint viali
-box 115.125um 25.16um 120.855um 27.32um
+box 177.225um 19.35um 182.955um 21.51um
 paint xpc
-box 115.125um 27.32um 120.855um 28.77um
+box 177.225um 21.51um 182.955um 23.12um
 paint xres
-box 115.125um 28.77um 120.855um 30.93um
+box 177.225um 23.12um 182.955um 25.28um
 paint xpc
-box 115.205um 25.25um 120.775um 27.235um
+box 177.305um 19.44um 182.875um 21.425um
 paint viali
-box 115.205um 28.855um 120.775um 30.84um
+box 177.305um 23.205um 182.875um 25.19um
 paint viali
-box 121.335um 25.16um 127.065um 27.32um
+box 183.435um 19.35um 189.165um 21.51um
 paint xpc
-box 121.335um 27.32um 127.065um 28.77um
+box 183.435um 21.51um 189.165um 23.12um
 paint xres
-box 121.335um 28.77um 127.065um 30.93um
+box 183.435um 23.12um 189.165um 25.28um
 paint xpc
-box 121.415um 25.25um 126.985um 27.235um
+box 183.515um 19.44um 189.085um 21.425um
 paint viali
-box 121.415um 28.855um 126.985um 30.84um
+box 183.515um 23.205um 189.085um 25.19um
 paint viali
-box 127.545um 25.16um 133.275um 27.32um
+box 189.645um 19.35um 195.375um 21.51um
 paint xpc
-box 127.545um 27.32um 133.275um 28.77um
+box 189.645um 21.51um 195.375um 23.12um
 paint xres
-box 127.545um 28.77um 133.275um 30.93um
+box 189.645um 23.12um 195.375um 25.28um
 paint xpc
-box 127.625um 25.25um 133.195um 27.235um
+box 189.725um 19.44um 195.295um 21.425um
 paint viali
-box 127.625um 28.855um 133.195um 30.84um
+box 189.725um 23.205um 195.295um 25.19um
 paint viali
-box 133.755um 25.16um 139.485um 27.32um
+box 195.855um 19.35um 201.585um 21.51um
 paint xpc
-box 133.755um 27.32um 139.485um 28.77um
+box 195.855um 21.51um 201.585um 23.12um
 paint xres
-box 133.755um 28.77um 139.485um 30.93um
+box 195.855um 23.12um 201.585um 25.28um
 paint xpc
-box 133.835um 25.25um 139.405um 27.235um
+box 195.935um 19.44um 201.505um 21.425um
 paint viali
-box 133.835um 28.855um 139.405um 30.84um
+box 195.935um 23.205um 201.505um 25.19um
 paint viali
-box 139.965um 25.16um 145.695um 27.32um
+box 202.065um 19.35um 207.795um 21.51um
 paint xpc
-box 139.965um 27.32um 145.695um 28.77um
+box 202.065um 21.51um 207.795um 23.12um
 paint xres
-box 139.965um 28.77um 145.695um 30.93um
+box 202.065um 23.12um 207.795um 25.28um
 paint xpc
-box 140.045um 25.25um 145.615um 27.235um
+box 202.145um 19.44um 207.715um 21.425um
 paint viali
-box 140.045um 28.855um 145.615um 30.84um
+box 202.145um 23.205um 207.715um 25.19um
 paint viali
-box 146.175um 25.16um 151.905um 27.32um
+box 208.275um 19.35um 214.005um 21.51um
 paint xpc
-box 146.175um 27.32um 151.905um 28.77um
+box 208.275um 21.51um 214.005um 23.12um
 paint xres
-box 146.175um 28.77um 151.905um 30.93um
+box 208.275um 23.12um 214.005um 25.28um
 paint xpc
-box 146.255um 25.25um 151.825um 27.235um
+box 208.355um 19.44um 213.925um 21.425um
 paint viali
-box 146.255um 28.855um 151.825um 30.84um
+box 208.355um 23.205um 213.925um 25.19um
 paint viali
-box 152.385um 25.16um 158.115um 27.32um
+box 214.485um 19.35um 220.215um 21.51um
 paint xpc
-box 152.385um 27.32um 158.115um 28.77um
+box 214.485um 21.51um 220.215um 23.12um
 paint xres
-box 152.385um 28.77um 158.115um 30.93um
+box 214.485um 23.12um 220.215um 25.28um
 paint xpc
-box 152.465um 25.25um 158.035um 27.235um
+box 214.565um 19.44um 220.135um 21.425um
 paint viali
-box 152.465um 28.855um 158.035um 30.84um
+box 214.565um 23.205um 220.135um 25.19um
 paint viali
-box 158.595um 25.16um 164.325um 27.32um
+box 220.695um 19.35um 226.425um 21.51um
 paint xpc
-box 158.595um 27.32um 164.325um 28.77um
+box 220.695um 21.51um 226.425um 23.12um
 paint xres
-box 158.595um 28.77um 164.325um 30.93um
+box 220.695um 23.12um 226.425um 25.28um
 paint xpc
-box 158.675um 25.25um 164.245um 27.235um
+box 220.775um 19.44um 226.345um 21.425um
 paint viali
-box 158.675um 28.855um 164.245um 30.84um
+box 220.775um 23.205um 226.345um 25.19um
 paint viali
-box 164.805um 25.16um 170.535um 27.32um
+box 226.905um 19.35um 232.635um 21.51um
 paint xpc
-box 164.805um 27.32um 170.535um 28.77um
+box 226.905um 21.51um 232.635um 23.12um
 paint xres
-box 164.805um 28.77um 170.535um 30.93um
+box 226.905um 23.12um 232.635um 25.28um
 paint xpc
-box 164.885um 25.25um 170.455um 27.235um
+box 226.985um 19.44um 232.555um 21.425um
 paint viali
-box 164.885um 28.855um 170.455um 30.84um
+box 226.985um 23.205um 232.555um 25.19um
 paint viali
-box 171.015um 25.16um 176.745um 27.32um
+box 233.115um 19.35um 238.845um 21.51um
 paint xpc
-box 171.015um 27.32um 176.745um 28.77um
+box 233.115um 21.51um 238.845um 23.12um
 paint xres
-box 171.015um 28.77um 176.745um 30.93um
+box 233.115um 23.12um 238.845um 25.28um
 paint xpc
-box 171.095um 25.25um 176.665um 27.235um
+box 233.195um 19.44um 238.765um 21.425um
 paint viali
-box 171.095um 28.855um 176.665um 30.84um
+box 233.195um 23.205um 238.765um 25.19um
 paint viali
-box 177.225um 25.16um 182.955um 27.32um
+box 239.325um 19.35um 245.055um 21.51um
 paint xpc
-box 177.225um 27.32um 182.955um 28.77um
+box 239.325um 21.51um 245.055um 23.12um
 paint xres
-box 177.225um 28.77um 182.955um 30.93um
+box 239.325um 23.12um 245.055um 25.28um
 paint xpc
-box 177.305um 25.25um 182.875um 27.235um
+box 239.405um 19.44um 244.975um 21.425um
 paint viali
-box 177.305um 28.855um 182.875um 30.84um
+box 239.405um 23.205um 244.975um 25.19um
 paint viali
-box 183.435um 25.16um 189.165um 27.32um
+box 245.535um 19.35um 251.265um 21.51um
 paint xpc
-box 183.435um 27.32um 189.165um 28.77um
+box 245.535um 21.51um 251.265um 23.12um
 paint xres
-box 183.435um 28.77um 189.165um 30.93um
+box 245.535um 23.12um 251.265um 25.28um
 paint xpc
-box 183.515um 25.25um 189.085um 27.235um
+box 245.615um 19.44um 251.185um 21.425um
 paint viali
-box 183.515um 28.855um 189.085um 30.84um
+box 245.615um 23.205um 251.185um 25.19um
 paint viali
-box 189.645um 25.16um 195.375um 27.32um
+box 251.745um 19.35um 257.475um 21.51um
 paint xpc
-box 189.645um 27.32um 195.375um 28.77um
+box 251.745um 21.51um 257.475um 23.12um
 paint xres
-box 189.645um 28.77um 195.375um 30.93um
+box 251.745um 23.12um 257.475um 25.28um
 paint xpc
-box 189.725um 25.25um 195.295um 27.235um
+box 251.825um 19.44um 257.395um 21.425um
 paint viali
-box 189.725um 28.855um 195.295um 30.84um
+box 251.825um 23.205um 257.395um 25.19um
 paint viali
-box 195.855um 25.16um 201.585um 27.32um
+box -2.865um 25.8um 2.865um 27.96um
 paint xpc
-box 195.855um 27.32um 201.585um 28.77um
+box -2.865um 27.96um 2.865um 29.57um
 paint xres
-box 195.855um 28.77um 201.585um 30.93um
+box -2.865um 29.57um 2.865um 31.73um
 paint xpc
-box 195.935um 25.25um 201.505um 27.235um
+box -2.785um 25.89um 2.785um 27.875um
 paint viali
-box 195.935um 28.855um 201.505um 30.84um
+box -2.785um 29.655um 2.785um 31.64um
 paint viali
-box 202.065um 25.16um 207.795um 27.32um
+box 3.345um 25.8um 9.075um 27.96um
 paint xpc
-box 202.065um 27.32um 207.795um 28.77um
+box 3.345um 27.96um 9.075um 29.57um
 paint xres
-box 202.065um 28.77um 207.795um 30.93um
+box 3.345um 29.57um 9.075um 31.73um
 paint xpc
-box 202.145um 25.25um 207.715um 27.235um
+box 3.425um 25.89um 8.995um 27.875um
 paint viali
-box 202.145um 28.855um 207.715um 30.84um
+box 3.425um 29.655um 8.995um 31.64um
 paint viali
-box -2.865um 31.45um 2.865um 33.61um
+box 9.555um 25.8um 15.285um 27.96um
 paint xpc
-box -2.865um 33.61um 2.865um 35.06um
+box 9.555um 27.96um 15.285um 29.57um
 paint xres
-box -2.865um 35.06um 2.865um 37.22um
+box 9.555um 29.57um 15.285um 31.73um
 paint xpc
-box -2.785um 31.54um 2.785um 33.525um
+box 9.635um 25.89um 15.205um 27.875um
 paint viali
-box -2.785um 35.145um 2.785um 37.13um
+box 9.635um 29.655um 15.205um 31.64um
 paint viali
-box 3.345um 31.45um 9.075um 33.61um
+box 15.765um 25.8um 21.495um 27.96um
 paint xpc
-box 3.345um 33.61um 9.075um 35.06um
+box 15.765um 27.96um 21.495um 29.57um
 paint xres
-box 3.345um 35.06um 9.075um 37.22um
+box 15.765um 29.57um 21.495um 31.73um
 paint xpc
-box 3.425um 31.54um 8.995um 33.525um
+box 15.845um 25.89um 21.415um 27.875um
 paint viali
-box 3.425um 35.145um 8.995um 37.13um
+box 15.845um 29.655um 21.415um 31.64um
 paint viali
-box 9.555um 31.45um 15.285um 33.61um
+box 21.975um 25.8um 27.705um 27.96um
 paint xpc
-box 9.555um 33.61um 15.285um 35.06um
+box 21.975um 27.96um 27.705um 29.57um
 paint xres
-box 9.555um 35.06um 15.285um 37.22um
+box 21.975um 29.57um 27.705um 31.73um
 paint xpc
-box 9.635um 31.54um 15.205um 33.525um
+box 22.055um 25.89um 27.625um 27.875um
 paint viali
-box 9.635um 35.145um 15.205um 37.13um
+box 22.055um 29.655um 27.625um 31.64um
 paint viali
-box 15.765um 31.45um 21.495um 33.61um
+box 28.185um 25.8um 33.915um 27.96um
 paint xpc
-box 15.765um 33.61um 21.495um 35.06um
+box 28.185um 27.96um 33.915um 29.57um
 paint xres
-box 15.765um 35.06um 21.495um 37.22um
+box 28.185um 29.57um 33.915um 31.73um
 paint xpc
-box 15.845um 31.54um 21.415um 33.525um
+box 28.265um 25.89um 33.835um 27.875um
 paint viali
-box 15.845um 35.145um 21.415um 37.13um
+box 28.265um 29.655um 33.835um 31.64um
 paint viali
-box 21.975um 31.45um 27.705um 33.61um
+box 34.395um 25.8um 40.125um 27.96um
 paint xpc
-box 21.975um 33.61um 27.705um 35.06um
+box 34.395um 27.96um 40.125um 29.57um
 paint xres
-box 21.975um 35.06um 27.705um 37.22um
+box 34.395um 29.57um 40.125um 31.73um
 paint xpc
-box 22.055um 31.54um 27.625um 33.525um
+box 34.475um 25.89um 40.045um 27.875um
 paint viali
-box 22.055um 35.145um 27.625um 37.13um
+box 34.475um 29.655um 40.045um 31.64um
 paint viali
-box 28.185um 31.45um 33.915um 33.61um
+box 40.605um 25.8um 46.335um 27.96um
 paint xpc
-box 28.185um 33.61um 33.915um 35.06um
+box 40.605um 27.96um 46.335um 29.57um
 paint xres
-box 28.185um 35.06um 33.915um 37.22um
+box 40.605um 29.57um 46.335um 31.73um
 paint xpc
-box 28.265um 31.54um 33.835um 33.525um
+box 40.685um 25.89um 46.255um 27.875um
 paint viali
-box 28.265um 35.145um 33.835um 37.13um
+box 40.685um 29.655um 46.255um 31.64um
 paint viali
-box 34.395um 31.45um 40.125um 33.61um
+box 46.815um 25.8um 52.545um 27.96um
 paint xpc
-box 34.395um 33.61um 40.125um 35.06um
+box 46.815um 27.96um 52.545um 29.57um
 paint xres
-box 34.395um 35.06um 40.125um 37.22um
+box 46.815um 29.57um 52.545um 31.73um
 paint xpc
-box 34.475um 31.54um 40.045um 33.525um
+box 46.895um 25.89um 52.465um 27.875um
 paint viali
-box 34.475um 35.145um 40.045um 37.13um
+box 46.895um 29.655um 52.465um 31.64um
 paint viali
-box 40.605um 31.45um 46.335um 33.61um
+box 53.025um 25.8um 58.755um 27.96um
 paint xpc
-box 40.605um 33.61um 46.335um 35.06um
+box 53.025um 27.96um 58.755um 29.57um
 paint xres
-box 40.605um 35.06um 46.335um 37.22um
+box 53.025um 29.57um 58.755um 31.73um
 paint xpc
-box 40.685um 31.54um 46.255um 33.525um
+box 53.105um 25.89um 58.675um 27.875um
 paint viali
-box 40.685um 35.145um 46.255um 37.13um
+box 53.105um 29.655um 58.675um 31.64um
 paint viali
-box 46.815um 31.45um 52.545um 33.61um
+box 59.235um 25.8um 64.965um 27.96um
 paint xpc
-box 46.815um 33.61um 52.545um 35.06um
+box 59.235um 27.96um 64.965um 29.57um
 paint xres
-box 46.815um 35.06um 52.545um 37.22um
+box 59.235um 29.57um 64.965um 31.73um
 paint xpc
-box 46.895um 31.54um 52.465um 33.525um
+box 59.315um 25.89um 64.885um 27.875um
 paint viali
-box 46.895um 35.145um 52.465um 37.13um
+box 59.315um 29.655um 64.885um 31.64um
 paint viali
-box 53.025um 31.45um 58.755um 33.61um
+box 65.445um 25.8um 71.175um 27.96um
 paint xpc
-box 53.025um 33.61um 58.755um 35.06um
+box 65.445um 27.96um 71.175um 29.57um
 paint xres
-box 53.025um 35.06um 58.755um 37.22um
+box 65.445um 29.57um 71.175um 31.73um
 paint xpc
-box 53.105um 31.54um 58.675um 33.525um
+box 65.525um 25.89um 71.095um 27.875um
 paint viali
-box 53.105um 35.145um 58.675um 37.13um
+box 65.525um 29.655um 71.095um 31.64um
 paint viali
-box 59.235um 31.45um 64.965um 33.61um
+box 71.655um 25.8um 77.385um 27.96um
 paint xpc
-box 59.235um 33.61um 64.965um 35.06um
+box 71.655um 27.96um 77.385um 29.57um
 paint xres
-box 59.235um 35.06um 64.965um 37.22um
+box 71.655um 29.57um 77.385um 31.73um
 paint xpc
-box 59.315um 31.54um 64.885um 33.525um
+box 71.735um 25.89um 77.305um 27.875um
 paint viali
-box 59.315um 35.145um 64.885um 37.13um
+box 71.735um 29.655um 77.305um 31.64um
 paint viali
-box 65.445um 31.45um 71.175um 33.61um
+box 77.865um 25.8um 83.595um 27.96um
 paint xpc
-box 65.445um 33.61um 71.175um 35.06um
+box 77.865um 27.96um 83.595um 29.57um
 paint xres
-box 65.445um 35.06um 71.175um 37.22um
+box 77.865um 29.57um 83.595um 31.73um
 paint xpc
-box 65.525um 31.54um 71.095um 33.525um
+box 77.945um 25.89um 83.515um 27.875um
 paint viali
-box 65.525um 35.145um 71.095um 37.13um
+box 77.945um 29.655um 83.515um 31.64um
 paint viali
-box 71.655um 31.45um 77.385um 33.61um
+box 84.075um 25.8um 89.805um 27.96um
 paint xpc
-box 71.655um 33.61um 77.385um 35.06um
+box 84.075um 27.96um 89.805um 29.57um
 paint xres
-box 71.655um 35.06um 77.385um 37.22um
+box 84.075um 29.57um 89.805um 31.73um
 paint xpc
-box 71.735um 31.54um 77.305um 33.525um
+box 84.155um 25.89um 89.725um 27.875um
 paint viali
-box 71.735um 35.145um 77.305um 37.13um
+box 84.155um 29.655um 89.725um 31.64um
 paint viali
-box 77.865um 31.45um 83.595um 33.61um
+box 90.285um 25.8um 96.015um 27.96um
 paint xpc
-box 77.865um 33.61um 83.595um 35.06um
+box 90.285um 27.96um 96.015um 29.57um
 paint xres
-box 77.865um 35.06um 83.595um 37.22um
+box 90.285um 29.57um 96.015um 31.73um
 paint xpc
-box 77.945um 31.54um 83.515um 33.525um
+box 90.365um 25.89um 95.935um 27.875um
 paint viali
-box 77.945um 35.145um 83.515um 37.13um
+box 90.365um 29.655um 95.935um 31.64um
 paint viali
-box 84.075um 31.45um 89.805um 33.61um
+box 96.495um 25.8um 102.225um 27.96um
 paint xpc
-box 84.075um 33.61um 89.805um 35.06um
+box 96.495um 27.96um 102.225um 29.57um
 paint xres
-box 84.075um 35.06um 89.805um 37.22um
+box 96.495um 29.57um 102.225um 31.73um
 paint xpc
-box 84.155um 31.54um 89.725um 33.525um
+box 96.575um 25.89um 102.145um 27.875um
 paint viali
-box 84.155um 35.145um 89.725um 37.13um
+box 96.575um 29.655um 102.145um 31.64um
 paint viali
-box 90.285um 31.45um 96.015um 33.61um
+box 102.705um 25.8um 108.435um 27.96um
 paint xpc
-box 90.285um 33.61um 96.015um 35.06um
+box 102.705um 27.96um 108.435um 29.57um
 paint xres
-box 90.285um 35.06um 96.015um 37.22um
+box 102.705um 29.57um 108.435um 31.73um
 paint xpc
-box 90.365um 31.54um 95.935um 33.525um
+box 102.785um 25.89um 108.355um 27.875um
 paint viali
-box 90.365um 35.145um 95.935um 37.13um
+box 102.785um 29.655um 108.355um 31.64um
 paint viali
-box 96.495um 31.45um 102.225um 33.61um
+box 108.915um 25.8um 114.645um 27.96um
 paint xpc
-box 96.495um 33.61um 102.225um 35.06um
+box 108.915um 27.96um 114.645um 29.57um
 paint xres
-box 96.495um 35.06um 102.225um 37.22um
+box 108.915um 29.57um 114.645um 31.73um
 paint xpc
-box 96.575um 31.54um 102.145um 33.525um
+box 108.995um 25.89um 114.565um 27.875um
 paint viali
-box 96.575um 35.145um 102.145um 37.13um
+box 108.995um 29.655um 114.565um 31.64um
 paint viali
-box 102.705um 31.45um 108.435um 33.61um
+box 115.125um 25.8um 120.855um 27.96um
 paint xpc
-box 102.705um 33.61um 108.435um 35.06um
+box 115.125um 27.96um 120.855um 29.57um
 paint xres
-box 102.705um 35.06um 108.435um 37.22um
+box 115.125um 29.57um 120.855um 31.73um
 paint xpc
-box 102.785um 31.54um 108.355um 33.525um
+box 115.205um 25.89um 120.775um 27.875um
 paint viali
-box 102.785um 35.145um 108.355um 37.13um
+box 115.205um 29.655um 120.775um 31.64um
 paint viali
-box 108.915um 31.45um 114.645um 33.61um
+box 121.335um 25.8um 127.065um 27.96um
 paint xpc
-box 108.915um 33.61um 114.645um 35.06um
+box 121.335um 27.96um 127.065um 29.57um
 paint xres
-box 108.915um 35.06um 114.645um 37.22um
+box 121.335um 29.57um 127.065um 31.73um
 paint xpc
-box 108.995um 31.54um 114.565um 33.525um
+box 121.415um 25.89um 126.985um 27.875um
 paint viali
-box 108.995um 35.145um 114.565um 37.13um
+box 121.415um 29.655um 126.985um 31.64um
 paint viali
-box 115.125um 31.45um 120.855um 33.61um
+box 127.545um 25.8um 133.275um 27.96um
 paint xpc
-box 115.125um 33.61um 120.855um 35.06um
+box 127.545um 27.96um 133.275um 29.57um
 paint xres
-box 115.125um 35.06um 120.855um 37.22um
+box 127.545um 29.57um 133.275um 31.73um
 paint xpc
-box 115.205um 31.54um 120.775um 33.525um
+box 127.625um 25.89um 133.195um 27.875um
 paint viali
-box 115.205um 35.145um 120.775um 37.13um
+box 127.625um 29.655um 133.195um 31.64um
 paint viali
-box 121.335um 31.45um 127.065um 33.61um
+box 133.755um 25.8um 139.485um 27.96um
 paint xpc
-box 121.335um 33.61um 127.065um 35.06um
+box 133.755um 27.96um 139.485um 29.57um
 paint xres
-box 121.335um 35.06um 127.065um 37.22um
+box 133.755um 29.57um 139.485um 31.73um
 paint xpc
-box 121.415um 31.54um 126.985um 33.525um
+box 133.835um 25.89um 139.405um 27.875um
 paint viali
-box 121.415um 35.145um 126.985um 37.13um
+box 133.835um 29.655um 139.405um 31.64um
 paint viali
-box 127.545um 31.45um 133.275um 33.61um
+box 139.965um 25.8um 145.695um 27.96um
 paint xpc
-box 127.545um 33.61um 133.275um 35.06um
+box 139.965um 27.96um 145.695um 29.57um
 paint xres
-box 127.545um 35.06um 133.275um 37.22um
+box 139.965um 29.57um 145.695um 31.73um
 paint xpc
-box 127.625um 31.54um 133.195um 33.525um
+box 140.045um 25.89um 145.615um 27.875um
 paint viali
-box 127.625um 35.145um 133.195um 37.13um
+box 140.045um 29.655um 145.615um 31.64um
 paint viali
-box 133.755um 31.45um 139.485um 33.61um
+box 146.175um 25.8um 151.905um 27.96um
 paint xpc
-box 133.755um 33.61um 139.485um 35.06um
+box 146.175um 27.96um 151.905um 29.57um
 paint xres
-box 133.755um 35.06um 139.485um 37.22um
+box 146.175um 29.57um 151.905um 31.73um
 paint xpc
-box 133.835um 31.54um 139.405um 33.525um
+box 146.255um 25.89um 151.825um 27.875um
 paint viali
-box 133.835um 35.145um 139.405um 37.13um
+box 146.255um 29.655um 151.825um 31.64um
 paint viali
-box 139.965um 31.45um 145.695um 33.61um
+box 152.385um 25.8um 158.115um 27.96um
 paint xpc
-box 139.965um 33.61um 145.695um 35.06um
+box 152.385um 27.96um 158.115um 29.57um
 paint xres
-box 139.965um 35.06um 145.695um 37.22um
+box 152.385um 29.57um 158.115um 31.73um
 paint xpc
-box 140.045um 31.54um 145.615um 33.525um
+box 152.465um 25.89um 158.035um 27.875um
 paint viali
-box 140.045um 35.145um 145.615um 37.13um
+box 152.465um 29.655um 158.035um 31.64um
 paint viali
-box 146.175um 31.45um 151.905um 33.61um
+box 158.595um 25.8um 164.325um 27.96um
 paint xpc
-box 146.175um 33.61um 151.905um 35.06um
+box 158.595um 27.96um 164.325um 29.57um
 paint xres
-box 146.175um 35.06um 151.905um 37.22um
+box 158.595um 29.57um 164.325um 31.73um
 paint xpc
-box 146.255um 31.54um 151.825um 33.525um
+box 158.675um 25.89um 164.245um 27.875um
 paint viali
-box 146.255um 35.145um 151.825um 37.13um
+box 158.675um 29.655um 164.245um 31.64um
 paint viali
-box 152.385um 31.45um 158.115um 33.61um
+box 164.805um 25.8um 170.535um 27.96um
 paint xpc
-box 152.385um 33.61um 158.115um 35.06um
+box 164.805um 27.96um 170.535um 29.57um
 paint xres
-box 152.385um 35.06um 158.115um 37.22um
+box 164.805um 29.57um 170.535um 31.73um
 paint xpc
-box 152.465um 31.54um 158.035um 33.525um
+box 164.885um 25.89um 170.455um 27.875um
 paint viali
-box 152.465um 35.145um 158.035um 37.13um
+box 164.885um 29.655um 170.455um 31.64um
 paint viali
-box 158.595um 31.45um 164.325um 33.61um
+box 171.015um 25.8um 176.745um 27.96um
 paint xpc
-box 158.595um 33.61um 164.325um 35.06um
+box 171.015um 27.96um 176.745um 29.57um
 paint xres
-box 158.595um 35.06um 164.325um 37.22um
+box 171.015um 29.57um 176.745um 31.73um
 paint xpc
-box 158.675um 31.54um 164.245um 33.525um
+box 171.095um 25.89um 176.665um 27.875um
 paint viali
-box 158.675um 35.145um 164.245um 37.13um
+box 171.095um 29.655um 176.665um 31.64um
 paint viali
-box 164.805um 31.45um 170.535um 33.61um
+box 177.225um 25.8um 182.955um 27.96um
 paint xpc
-box 164.805um 33.61um 170.535um 35.06um
+box 177.225um 27.96um 182.955um 29.57um
 paint xres
-box 164.805um 35.06um 170.535um 37.22um
+box 177.225um 29.57um 182.955um 31.73um
 paint xpc
-box 164.885um 31.54um 170.455um 33.525um
+box 177.305um 25.89um 182.875um 27.875um
 paint viali
-box 164.885um 35.145um 170.455um 37.13um
+box 177.305um 29.655um 182.875um 31.64um
 paint viali
-box 171.015um 31.45um 176.745um 33.61um
+box 183.435um 25.8um 189.165um 27.96um
 paint xpc
-box 171.015um 33.61um 176.745um 35.06um
+box 183.435um 27.96um 189.165um 29.57um
 paint xres
-box 171.015um 35.06um 176.745um 37.22um
+box 183.435um 29.57um 189.165um 31.73um
 paint xpc
-box 171.095um 31.54um 176.665um 33.525um
+box 183.515um 25.89um 189.085um 27.875um
 paint viali
-box 171.095um 35.145um 176.665um 37.13um
+box 183.515um 29.655um 189.085um 31.64um
 paint viali
-box 177.225um 31.45um 182.955um 33.61um
+box 189.645um 25.8um 195.375um 27.96um
 paint xpc
-box 177.225um 33.61um 182.955um 35.06um
+box 189.645um 27.96um 195.375um 29.57um
 paint xres
-box 177.225um 35.06um 182.955um 37.22um
+box 189.645um 29.57um 195.375um 31.73um
 paint xpc
-box 177.305um 31.54um 182.875um 33.525um
+box 189.725um 25.89um 195.295um 27.875um
 paint viali
-box 177.305um 35.145um 182.875um 37.13um
+box 189.725um 29.655um 195.295um 31.64um
 paint viali
-box 183.435um 31.45um 189.165um 33.61um
+box 195.855um 25.8um 201.585um 27.96um
 paint xpc
-box 183.435um 33.61um 189.165um 35.06um
+box 195.855um 27.96um 201.585um 29.57um
 paint xres
-box 183.435um 35.06um 189.165um 37.22um
+box 195.855um 29.57um 201.585um 31.73um
 paint xpc
-box 183.515um 31.54um 189.085um 33.525um
+box 195.935um 25.89um 201.505um 27.875um
 paint viali
-box 183.515um 35.145um 189.085um 37.13um
+box 195.935um 29.655um 201.505um 31.64um
 paint viali
-box 189.645um 31.45um 195.375um 33.61um
+box 202.065um 25.8um 207.795um 27.96um
 paint xpc
-box 189.645um 33.61um 195.375um 35.06um
+box 202.065um 27.96um 207.795um 29.57um
 paint xres
-box 189.645um 35.06um 195.375um 37.22um
+box 202.065um 29.57um 207.795um 31.73um
 paint xpc
-box 189.725um 31.54um 195.295um 33.525um
+box 202.145um 25.89um 207.715um 27.875um
 paint viali
-box 189.725um 35.145um 195.295um 37.13um
+box 202.145um 29.655um 207.715um 31.64um
 paint viali
-box 195.855um 31.45um 201.585um 33.61um
+box 208.275um 25.8um 214.005um 27.96um
 paint xpc
-box 195.855um 33.61um 201.585um 35.06um
+box 208.275um 27.96um 214.005um 29.57um
 paint xres
-box 195.855um 35.06um 201.585um 37.22um
+box 208.275um 29.57um 214.005um 31.73um
 paint xpc
-box 195.935um 31.54um 201.505um 33.525um
+box 208.355um 25.89um 213.925um 27.875um
 paint viali
-box 195.935um 35.145um 201.505um 37.13um
+box 208.355um 29.655um 213.925um 31.64um
 paint viali
-box 202.065um 31.45um 207.795um 33.61um
+box 214.485um 25.8um 220.215um 27.96um
 paint xpc
-box 202.065um 33.61um 207.795um 35.06um
+box 214.485um 27.96um 220.215um 29.57um
 paint xres
-box 202.065um 35.06um 207.795um 37.22um
+box 214.485um 29.57um 220.215um 31.73um
 paint xpc
-box 202.145um 31.54um 207.715um 33.525um
+box 214.565um 25.89um 220.135um 27.875um
 paint viali
-box 202.145um 35.145um 207.715um 37.13um
+box 214.565um 29.655um 220.135um 31.64um
 paint viali
-box -2.865um 37.74um 2.865um 39.9um
+box 220.695um 25.8um 226.425um 27.96um
 paint xpc
-box -2.865um 39.9um 2.865um 41.35um
+box 220.695um 27.96um 226.425um 29.57um
 paint xres
-box -2.865um 41.35um 2.865um 43.51um
+box 220.695um 29.57um 226.425um 31.73um
 paint xpc
-box -2.785um 37.83um 2.785um 39.815um
+box 220.775um 25.89um 226.345um 27.875um
 paint viali
-box -2.785um 41.435um 2.785um 43.42um
+box 220.775um 29.655um 226.345um 31.64um
 paint viali
-box 3.345um 37.74um 9.075um 39.9um
+box 226.905um 25.8um 232.635um 27.96um
 paint xpc
-box 3.345um 39.9um 9.075um 41.35um
+box 226.905um 27.96um 232.635um 29.57um
 paint xres
-box 3.345um 41.35um 9.075um 43.51um
+box 226.905um 29.57um 232.635um 31.73um
 paint xpc
-box 3.425um 37.83um 8.995um 39.815um
+box 226.985um 25.89um 232.555um 27.875um
 paint viali
-box 3.425um 41.435um 8.995um 43.42um
+box 226.985um 29.655um 232.555um 31.64um
 paint viali
-box 9.555um 37.74um 15.285um 39.9um
+box 233.115um 25.8um 238.845um 27.96um
 paint xpc
-box 9.555um 39.9um 15.285um 41.35um
+box 233.115um 27.96um 238.845um 29.57um
 paint xres
-box 9.555um 41.35um 15.285um 43.51um
+box 233.115um 29.57um 238.845um 31.73um
 paint xpc
-box 9.635um 37.83um 15.205um 39.815um
+box 233.195um 25.89um 238.765um 27.875um
 paint viali
-box 9.635um 41.435um 15.205um 43.42um
+box 233.195um 29.655um 238.765um 31.64um
 paint viali
-box 15.765um 37.74um 21.495um 39.9um
+box 239.325um 25.8um 245.055um 27.96um
 paint xpc
-box 15.765um 39.9um 21.495um 41.35um
+box 239.325um 27.96um 245.055um 29.57um
 paint xres
-box 15.765um 41.35um 21.495um 43.51um
+box 239.325um 29.57um 245.055um 31.73um
 paint xpc
-box 15.845um 37.83um 21.415um 39.815um
+box 239.405um 25.89um 244.975um 27.875um
 paint viali
-box 15.845um 41.435um 21.415um 43.42um
+box 239.405um 29.655um 244.975um 31.64um
 paint viali
-box 21.975um 37.74um 27.705um 39.9um
+box 245.535um 25.8um 251.265um 27.96um
 paint xpc
-box 21.975um 39.9um 27.705um 41.35um
+box 245.535um 27.96um 251.265um 29.57um
 paint xres
-box 21.975um 41.35um 27.705um 43.51um
+box 245.535um 29.57um 251.265um 31.73um
 paint xpc
-box 22.055um 37.83um 27.625um 39.815um
+box 245.615um 25.89um 251.185um 27.875um
 paint viali
-box 22.055um 41.435um 27.625um 43.42um
+box 245.615um 29.655um 251.185um 31.64um
 paint viali
-box 28.185um 37.74um 33.915um 39.9um
+box 251.745um 25.8um 257.475um 27.96um
 paint xpc
-box 28.185um 39.9um 33.915um 41.35um
+box 251.745um 27.96um 257.475um 29.57um
 paint xres
-box 28.185um 41.35um 33.915um 43.51um
+box 251.745um 29.57um 257.475um 31.73um
 paint xpc
-box 28.265um 37.83um 33.835um 39.815um
+box 251.825um 25.89um 257.395um 27.875um
 paint viali
-box 28.265um 41.435um 33.835um 43.42um
+box 251.825um 29.655um 257.395um 31.64um
 paint viali
-box 34.395um 37.74um 40.125um 39.9um
+box -2.865um 32.25um 2.865um 34.41um
 paint xpc
-box 34.395um 39.9um 40.125um 41.35um
+box -2.865um 34.41um 2.865um 36.02um
 paint xres
-box 34.395um 41.35um 40.125um 43.51um
+box -2.865um 36.02um 2.865um 38.18um
 paint xpc
-box 34.475um 37.83um 40.045um 39.815um
+box -2.785um 32.34um 2.785um 34.325um
 paint viali
-box 34.475um 41.435um 40.045um 43.42um
+box -2.785um 36.105um 2.785um 38.09um
 paint viali
-box 40.605um 37.74um 46.335um 39.9um
+box 3.345um 32.25um 9.075um 34.41um
 paint xpc
-box 40.605um 39.9um 46.335um 41.35um
+box 3.345um 34.41um 9.075um 36.02um
 paint xres
-box 40.605um 41.35um 46.335um 43.51um
+box 3.345um 36.02um 9.075um 38.18um
 paint xpc
-box 40.685um 37.83um 46.255um 39.815um
+box 3.425um 32.34um 8.995um 34.325um
 paint viali
-box 40.685um 41.435um 46.255um 43.42um
+box 3.425um 36.105um 8.995um 38.09um
 paint viali
-box 46.815um 37.74um 52.545um 39.9um
+box 9.555um 32.25um 15.285um 34.41um
 paint xpc
-box 46.815um 39.9um 52.545um 41.35um
+box 9.555um 34.41um 15.285um 36.02um
 paint xres
-box 46.815um 41.35um 52.545um 43.51um
+box 9.555um 36.02um 15.285um 38.18um
 paint xpc
-box 46.895um 37.83um 52.465um 39.815um
+box 9.635um 32.34um 15.205um 34.325um
 paint viali
-box 46.895um 41.435um 52.465um 43.42um
+box 9.635um 36.105um 15.205um 38.09um
 paint viali
-box 53.025um 37.74um 58.755um 39.9um
+box 15.765um 32.25um 21.495um 34.41um
 paint xpc
-box 53.025um 39.9um 58.755um 41.35um
+box 15.765um 34.41um 21.495um 36.02um
 paint xres
-box 53.025um 41.35um 58.755um 43.51um
+box 15.765um 36.02um 21.495um 38.18um
 paint xpc
-box 53.105um 37.83um 58.675um 39.815um
+box 15.845um 32.34um 21.415um 34.325um
 paint viali
-box 53.105um 41.435um 58.675um 43.42um
+box 15.845um 36.105um 21.415um 38.09um
 paint viali
-box 59.235um 37.74um 64.965um 39.9um
+box 21.975um 32.25um 27.705um 34.41um
 paint xpc
-box 59.235um 39.9um 64.965um 41.35um
+box 21.975um 34.41um 27.705um 36.02um
 paint xres
-box 59.235um 41.35um 64.965um 43.51um
+box 21.975um 36.02um 27.705um 38.18um
 paint xpc
-box 59.315um 37.83um 64.885um 39.815um
+box 22.055um 32.34um 27.625um 34.325um
 paint viali
-box 59.315um 41.435um 64.885um 43.42um
+box 22.055um 36.105um 27.625um 38.09um
 paint viali
-box 65.445um 37.74um 71.175um 39.9um
+box 28.185um 32.25um 33.915um 34.41um
 paint xpc
-box 65.445um 39.9um 71.175um 41.35um
+box 28.185um 34.41um 33.915um 36.02um
 paint xres
-box 65.445um 41.35um 71.175um 43.51um
+box 28.185um 36.02um 33.915um 38.18um
 paint xpc
-box 65.525um 37.83um 71.095um 39.815um
+box 28.265um 32.34um 33.835um 34.325um
 paint viali
-box 65.525um 41.435um 71.095um 43.42um
+box 28.265um 36.105um 33.835um 38.09um
 paint viali
-box 71.655um 37.74um 77.385um 39.9um
+box 34.395um 32.25um 40.125um 34.41um
 paint xpc
-box 71.655um 39.9um 77.385um 41.35um
+box 34.395um 34.41um 40.125um 36.02um
 paint xres
-box 71.655um 41.35um 77.385um 43.51um
+box 34.395um 36.02um 40.125um 38.18um
 paint xpc
-box 71.735um 37.83um 77.305um 39.815um
+box 34.475um 32.34um 40.045um 34.325um
 paint viali
-box 71.735um 41.435um 77.305um 43.42um
+box 34.475um 36.105um 40.045um 38.09um
 paint viali
-box 77.865um 37.74um 83.595um 39.9um
+box 40.605um 32.25um 46.335um 34.41um
 paint xpc
-box 77.865um 39.9um 83.595um 41.35um
+box 40.605um 34.41um 46.335um 36.02um
 paint xres
-box 77.865um 41.35um 83.595um 43.51um
+box 40.605um 36.02um 46.335um 38.18um
 paint xpc
-box 77.945um 37.83um 83.515um 39.815um
+box 40.685um 32.34um 46.255um 34.325um
 paint viali
-box 77.945um 41.435um 83.515um 43.42um
+box 40.685um 36.105um 46.255um 38.09um
 paint viali
-box 84.075um 37.74um 89.805um 39.9um
+box 46.815um 32.25um 52.545um 34.41um
 paint xpc
-box 84.075um 39.9um 89.805um 41.35um
+box 46.815um 34.41um 52.545um 36.02um
 paint xres
-box 84.075um 41.35um 89.805um 43.51um
+box 46.815um 36.02um 52.545um 38.18um
 paint xpc
-box 84.155um 37.83um 89.725um 39.815um
+box 46.895um 32.34um 52.465um 34.325um
 paint viali
-box 84.155um 41.435um 89.725um 43.42um
+box 46.895um 36.105um 52.465um 38.09um
 paint viali
-box 90.285um 37.74um 96.015um 39.9um
+box 53.025um 32.25um 58.755um 34.41um
 paint xpc
-box 90.285um 39.9um 96.015um 41.35um
+box 53.025um 34.41um 58.755um 36.02um
 paint xres
-box 90.285um 41.35um 96.015um 43.51um
+box 53.025um 36.02um 58.755um 38.18um
 paint xpc
-box 90.365um 37.83um 95.935um 39.815um
+box 53.105um 32.34um 58.675um 34.325um
 paint viali
-box 90.365um 41.435um 95.935um 43.42um
+box 53.105um 36.105um 58.675um 38.09um
 paint viali
-box 96.495um 37.74um 102.225um 39.9um
+box 59.235um 32.25um 64.965um 34.41um
 paint xpc
-box 96.495um 39.9um 102.225um 41.35um
+box 59.235um 34.41um 64.965um 36.02um
 paint xres
-box 96.495um 41.35um 102.225um 43.51um
+box 59.235um 36.02um 64.965um 38.18um
 paint xpc
-box 96.575um 37.83um 102.145um 39.815um
+box 59.315um 32.34um 64.885um 34.325um
 paint viali
-box 96.575um 41.435um 102.145um 43.42um
+box 59.315um 36.105um 64.885um 38.09um
 paint viali
-box 102.705um 37.74um 108.435um 39.9um
+box 65.445um 32.25um 71.175um 34.41um
 paint xpc
-box 102.705um 39.9um 108.435um 41.35um
+box 65.445um 34.41um 71.175um 36.02um
 paint xres
-box 102.705um 41.35um 108.435um 43.51um
+box 65.445um 36.02um 71.175um 38.18um
 paint xpc
-box 102.785um 37.83um 108.355um 39.815um
+box 65.525um 32.34um 71.095um 34.325um
 paint viali
-box 102.785um 41.435um 108.355um 43.42um
+box 65.525um 36.105um 71.095um 38.09um
 paint viali
-box 108.915um 37.74um 114.645um 39.9um
+box 71.655um 32.25um 77.385um 34.41um
 paint xpc
-box 108.915um 39.9um 114.645um 41.35um
+box 71.655um 34.41um 77.385um 36.02um
 paint xres
-box 108.915um 41.35um 114.645um 43.51um
+box 71.655um 36.02um 77.385um 38.18um
 paint xpc
-box 108.995um 37.83um 114.565um 39.815um
+box 71.735um 32.34um 77.305um 34.325um
 paint viali
-box 108.995um 41.435um 114.565um 43.42um
+box 71.735um 36.105um 77.305um 38.09um
 paint viali
-box 115.125um 37.74um 120.855um 39.9um
+box 77.865um 32.25um 83.595um 34.41um
 paint xpc
-box 115.125um 39.9um 120.855um 41.35um
+box 77.865um 34.41um 83.595um 36.02um
 paint xres
-box 115.125um 41.35um 120.855um 43.51um
+box 77.865um 36.02um 83.595um 38.18um
 paint xpc
-box 115.205um 37.83um 120.775um 39.815um
+box 77.945um 32.34um 83.515um 34.325um
 paint viali
-box 115.205um 41.435um 120.775um 43.42um
+box 77.945um 36.105um 83.515um 38.09um
 paint viali
-box 121.335um 37.74um 127.065um 39.9um
+box 84.075um 32.25um 89.805um 34.41um
 paint xpc
-box 121.335um 39.9um 127.065um 41.35um
+box 84.075um 34.41um 89.805um 36.02um
 paint xres
-box 121.335um 41.35um 127.065um 43.51um
+box 84.075um 36.02um 89.805um 38.18um
 paint xpc
-box 121.415um 37.83um 126.985um 39.815um
+box 84.155um 32.34um 89.725um 34.325um
 paint viali
-box 121.415um 41.435um 126.985um 43.42um
+box 84.155um 36.105um 89.725um 38.09um
 paint viali
-box 127.545um 37.74um 133.275um 39.9um
+box 90.285um 32.25um 96.015um 34.41um
 paint xpc
-box 127.545um 39.9um 133.275um 41.35um
+box 90.285um 34.41um 96.015um 36.02um
 paint xres
-box 127.545um 41.35um 133.275um 43.51um
+box 90.285um 36.02um 96.015um 38.18um
 paint xpc
-box 127.625um 37.83um 133.195um 39.815um
+box 90.365um 32.34um 95.935um 34.325um
 paint viali
-box 127.625um 41.435um 133.195um 43.42um
+box 90.365um 36.105um 95.935um 38.09um
 paint viali
-box 133.755um 37.74um 139.485um 39.9um
+box 96.495um 32.25um 102.225um 34.41um
 paint xpc
-box 133.755um 39.9um 139.485um 41.35um
+box 96.495um 34.41um 102.225um 36.02um
 paint xres
-box 133.755um 41.35um 139.485um 43.51um
+box 96.495um 36.02um 102.225um 38.18um
 paint xpc
-box 133.835um 37.83um 139.405um 39.815um
+box 96.575um 32.34um 102.145um 34.325um
 paint viali
-box 133.835um 41.435um 139.405um 43.42um
+box 96.575um 36.105um 102.145um 38.09um
 paint viali
-box 139.965um 37.74um 145.695um 39.9um
+box 102.705um 32.25um 108.435um 34.41um
 paint xpc
-box 139.965um 39.9um 145.695um 41.35um
+box 102.705um 34.41um 108.435um 36.02um
 paint xres
-box 139.965um 41.35um 145.695um 43.51um
+box 102.705um 36.02um 108.435um 38.18um
 paint xpc
-box 140.045um 37.83um 145.615um 39.815um
+box 102.785um 32.34um 108.355um 34.325um
 paint viali
-box 140.045um 41.435um 145.615um 43.42um
+box 102.785um 36.105um 108.355um 38.09um
 paint viali
-box 146.175um 37.74um 151.905um 39.9um
+box 108.915um 32.25um 114.645um 34.41um
 paint xpc
-box 146.175um 39.9um 151.905um 41.35um
+box 108.915um 34.41um 114.645um 36.02um
 paint xres
-box 146.175um 41.35um 151.905um 43.51um
+box 108.915um 36.02um 114.645um 38.18um
 paint xpc
-box 146.255um 37.83um 151.825um 39.815um
+box 108.995um 32.34um 114.565um 34.325um
 paint viali
-box 146.255um 41.435um 151.825um 43.42um
+box 108.995um 36.105um 114.565um 38.09um
 paint viali
-box 152.385um 37.74um 158.115um 39.9um
+box 115.125um 32.25um 120.855um 34.41um
 paint xpc
-box 152.385um 39.9um 158.115um 41.35um
+box 115.125um 34.41um 120.855um 36.02um
 paint xres
-box 152.385um 41.35um 158.115um 43.51um
+box 115.125um 36.02um 120.855um 38.18um
 paint xpc
-box 152.465um 37.83um 158.035um 39.815um
+box 115.205um 32.34um 120.775um 34.325um
 paint viali
-box 152.465um 41.435um 158.035um 43.42um
+box 115.205um 36.105um 120.775um 38.09um
 paint viali
-box 158.595um 37.74um 164.325um 39.9um
+box 121.335um 32.25um 127.065um 34.41um
 paint xpc
-box 158.595um 39.9um 164.325um 41.35um
+box 121.335um 34.41um 127.065um 36.02um
 paint xres
-box 158.595um 41.35um 164.325um 43.51um
+box 121.335um 36.02um 127.065um 38.18um
 paint xpc
-box 158.675um 37.83um 164.245um 39.815um
+box 121.415um 32.34um 126.985um 34.325um
 paint viali
-box 158.675um 41.435um 164.245um 43.42um
+box 121.415um 36.105um 126.985um 38.09um
 paint viali
-box 164.805um 37.74um 170.535um 39.9um
+box 127.545um 32.25um 133.275um 34.41um
 paint xpc
-box 164.805um 39.9um 170.535um 41.35um
+box 127.545um 34.41um 133.275um 36.02um
 paint xres
-box 164.805um 41.35um 170.535um 43.51um
+box 127.545um 36.02um 133.275um 38.18um
 paint xpc
-box 164.885um 37.83um 170.455um 39.815um
+box 127.625um 32.34um 133.195um 34.325um
 paint viali
-box 164.885um 41.435um 170.455um 43.42um
+box 127.625um 36.105um 133.195um 38.09um
 paint viali
-box 171.015um 37.74um 176.745um 39.9um
+box 133.755um 32.25um 139.485um 34.41um
 paint xpc
-box 171.015um 39.9um 176.745um 41.35um
+box 133.755um 34.41um 139.485um 36.02um
 paint xres
-box 171.015um 41.35um 176.745um 43.51um
+box 133.755um 36.02um 139.485um 38.18um
 paint xpc
-box 171.095um 37.83um 176.665um 39.815um
+box 133.835um 32.34um 139.405um 34.325um
 paint viali
-box 171.095um 41.435um 176.665um 43.42um
+box 133.835um 36.105um 139.405um 38.09um
 paint viali
-box 177.225um 37.74um 182.955um 39.9um
+box 139.965um 32.25um 145.695um 34.41um
 paint xpc
-box 177.225um 39.9um 182.955um 41.35um
+box 139.965um 34.41um 145.695um 36.02um
 paint xres
-box 177.225um 41.35um 182.955um 43.51um
+box 139.965um 36.02um 145.695um 38.18um
 paint xpc
-box 177.305um 37.83um 182.875um 39.815um
+box 140.045um 32.34um 145.615um 34.325um
 paint viali
-box 177.305um 41.435um 182.875um 43.42um
+box 140.045um 36.105um 145.615um 38.09um
 paint viali
-box 183.435um 37.74um 189.165um 39.9um
+box 146.175um 32.25um 151.905um 34.41um
 paint xpc
-box 183.435um 39.9um 189.165um 41.35um
+box 146.175um 34.41um 151.905um 36.02um
 paint xres
-box 183.435um 41.35um 189.165um 43.51um
+box 146.175um 36.02um 151.905um 38.18um
 paint xpc
-box 183.515um 37.83um 189.085um 39.815um
+box 146.255um 32.34um 151.825um 34.325um
 paint viali
-box 183.515um 41.435um 189.085um 43.42um
+box 146.255um 36.105um 151.825um 38.09um
 paint viali
-box 189.645um 37.74um 195.375um 39.9um
+box 152.385um 32.25um 158.115um 34.41um
 paint xpc
-box 189.645um 39.9um 195.375um 41.35um
+box 152.385um 34.41um 158.115um 36.02um
 paint xres
-box 189.645um 41.35um 195.375um 43.51um
+box 152.385um 36.02um 158.115um 38.18um
 paint xpc
-box 189.725um 37.83um 195.295um 39.815um
+box 152.465um 32.34um 158.035um 34.325um
 paint viali
-box 189.725um 41.435um 195.295um 43.42um
+box 152.465um 36.105um 158.035um 38.09um
 paint viali
-box 195.855um 37.74um 201.585um 39.9um
+box 158.595um 32.25um 164.325um 34.41um
 paint xpc
-box 195.855um 39.9um 201.585um 41.35um
+box 158.595um 34.41um 164.325um 36.02um
 paint xres
-box 195.855um 41.35um 201.585um 43.51um
+box 158.595um 36.02um 164.325um 38.18um
 paint xpc
-box 195.935um 37.83um 201.505um 39.815um
+box 158.675um 32.34um 164.245um 34.325um
 paint viali
-box 195.935um 41.435um 201.505um 43.42um
+box 158.675um 36.105um 164.245um 38.09um
 paint viali
-box 202.065um 37.74um 207.795um 39.9um
+box 164.805um 32.25um 170.535um 34.41um
 paint xpc
-box 202.065um 39.9um 207.795um 41.35um
+box 164.805um 34.41um 170.535um 36.02um
 paint xres
-box 202.065um 41.35um 207.795um 43.51um
+box 164.805um 36.02um 170.535um 38.18um
 paint xpc
-box 202.145um 37.83um 207.715um 39.815um
+box 164.885um 32.34um 170.455um 34.325um
 paint viali
-box 202.145um 41.435um 207.715um 43.42um
+box 164.885um 36.105um 170.455um 38.09um
 paint viali
-box -2.865um 44.03um 2.865um 46.19um
+box 171.015um 32.25um 176.745um 34.41um
 paint xpc
-box -2.865um 46.19um 2.865um 47.64um
+box 171.015um 34.41um 176.745um 36.02um
 paint xres
-box -2.865um 47.64um 2.865um 49.8um
+box 171.015um 36.02um 176.745um 38.18um
 paint xpc
-box -2.785um 44.12um 2.785um 46.105um
+box 171.095um 32.34um 176.665um 34.325um
 paint viali
-box -2.785um 47.725um 2.785um 49.71um
+box 171.095um 36.105um 176.665um 38.09um
 paint viali
-box 3.345um 44.03um 9.075um 46.19um
+box 177.225um 32.25um 182.955um 34.41um
 paint xpc
-box 3.345um 46.19um 9.075um 47.64um
+box 177.225um 34.41um 182.955um 36.02um
 paint xres
-box 3.345um 47.64um 9.075um 49.8um
+box 177.225um 36.02um 182.955um 38.18um
 paint xpc
-box 3.425um 44.12um 8.995um 46.105um
+box 177.305um 32.34um 182.875um 34.325um
 paint viali
-box 3.425um 47.725um 8.995um 49.71um
+box 177.305um 36.105um 182.875um 38.09um
 paint viali
-box 9.555um 44.03um 15.285um 46.19um
+box 183.435um 32.25um 189.165um 34.41um
 paint xpc
-box 9.555um 46.19um 15.285um 47.64um
+box 183.435um 34.41um 189.165um 36.02um
 paint xres
-box 9.555um 47.64um 15.285um 49.8um
+box 183.435um 36.02um 189.165um 38.18um
 paint xpc
-box 9.635um 44.12um 15.205um 46.105um
+box 183.515um 32.34um 189.085um 34.325um
 paint viali
-box 9.635um 47.725um 15.205um 49.71um
+box 183.515um 36.105um 189.085um 38.09um
 paint viali
-box 15.765um 44.03um 21.495um 46.19um
+box 189.645um 32.25um 195.375um 34.41um
 paint xpc
-box 15.765um 46.19um 21.495um 47.64um
+box 189.645um 34.41um 195.375um 36.02um
 paint xres
-box 15.765um 47.64um 21.495um 49.8um
+box 189.645um 36.02um 195.375um 38.18um
 paint xpc
-box 15.845um 44.12um 21.415um 46.105um
+box 189.725um 32.34um 195.295um 34.325um
 paint viali
-box 15.845um 47.725um 21.415um 49.71um
+box 189.725um 36.105um 195.295um 38.09um
 paint viali
-box 21.975um 44.03um 27.705um 46.19um
+box 195.855um 32.25um 201.585um 34.41um
 paint xpc
-box 21.975um 46.19um 27.705um 47.64um
+box 195.855um 34.41um 201.585um 36.02um
 paint xres
-box 21.975um 47.64um 27.705um 49.8um
+box 195.855um 36.02um 201.585um 38.18um
 paint xpc
-box 22.055um 44.12um 27.625um 46.105um
+box 195.935um 32.34um 201.505um 34.325um
 paint viali
-box 22.055um 47.725um 27.625um 49.71um
+box 195.935um 36.105um 201.505um 38.09um
 paint viali
-box 28.185um 44.03um 33.915um 46.19um
+box 202.065um 32.25um 207.795um 34.41um
 paint xpc
-box 28.185um 46.19um 33.915um 47.64um
+box 202.065um 34.41um 207.795um 36.02um
 paint xres
-box 28.185um 47.64um 33.915um 49.8um
+box 202.065um 36.02um 207.795um 38.18um
 paint xpc
-box 28.265um 44.12um 33.835um 46.105um
+box 202.145um 32.34um 207.715um 34.325um
 paint viali
-box 28.265um 47.725um 33.835um 49.71um
+box 202.145um 36.105um 207.715um 38.09um
 paint viali
-box 34.395um 44.03um 40.125um 46.19um
+box 208.275um 32.25um 214.005um 34.41um
 paint xpc
-box 34.395um 46.19um 40.125um 47.64um
+box 208.275um 34.41um 214.005um 36.02um
 paint xres
-box 34.395um 47.64um 40.125um 49.8um
+box 208.275um 36.02um 214.005um 38.18um
 paint xpc
-box 34.475um 44.12um 40.045um 46.105um
+box 208.355um 32.34um 213.925um 34.325um
 paint viali
-box 34.475um 47.725um 40.045um 49.71um
+box 208.355um 36.105um 213.925um 38.09um
 paint viali
-box 40.605um 44.03um 46.335um 46.19um
+box 214.485um 32.25um 220.215um 34.41um
 paint xpc
-box 40.605um 46.19um 46.335um 47.64um
+box 214.485um 34.41um 220.215um 36.02um
 paint xres
-box 40.605um 47.64um 46.335um 49.8um
+box 214.485um 36.02um 220.215um 38.18um
 paint xpc
-box 40.685um 44.12um 46.255um 46.105um
+box 214.565um 32.34um 220.135um 34.325um
 paint viali
-box 40.685um 47.725um 46.255um 49.71um
+box 214.565um 36.105um 220.135um 38.09um
 paint viali
-box 46.815um 44.03um 52.545um 46.19um
+box 220.695um 32.25um 226.425um 34.41um
 paint xpc
-box 46.815um 46.19um 52.545um 47.64um
+box 220.695um 34.41um 226.425um 36.02um
 paint xres
-box 46.815um 47.64um 52.545um 49.8um
+box 220.695um 36.02um 226.425um 38.18um
 paint xpc
-box 46.895um 44.12um 52.465um 46.105um
+box 220.775um 32.34um 226.345um 34.325um
 paint viali
-box 46.895um 47.725um 52.465um 49.71um
+box 220.775um 36.105um 226.345um 38.09um
 paint viali
-box 53.025um 44.03um 58.755um 46.19um
+box 226.905um 32.25um 232.635um 34.41um
 paint xpc
-box 53.025um 46.19um 58.755um 47.64um
+box 226.905um 34.41um 232.635um 36.02um
 paint xres
-box 53.025um 47.64um 58.755um 49.8um
+box 226.905um 36.02um 232.635um 38.18um
 paint xpc
-box 53.105um 44.12um 58.675um 46.105um
+box 226.985um 32.34um 232.555um 34.325um
 paint viali
-box 53.105um 47.725um 58.675um 49.71um
+box 226.985um 36.105um 232.555um 38.09um
 paint viali
-box 59.235um 44.03um 64.965um 46.19um
+box 233.115um 32.25um 238.845um 34.41um
 paint xpc
-box 59.235um 46.19um 64.965um 47.64um
+box 233.115um 34.41um 238.845um 36.02um
 paint xres
-box 59.235um 47.64um 64.965um 49.8um
+box 233.115um 36.02um 238.845um 38.18um
 paint xpc
-box 59.315um 44.12um 64.885um 46.105um
+box 233.195um 32.34um 238.765um 34.325um
 paint viali
-box 59.315um 47.725um 64.885um 49.71um
+box 233.195um 36.105um 238.765um 38.09um
 paint viali
-box 65.445um 44.03um 71.175um 46.19um
+box 239.325um 32.25um 245.055um 34.41um
 paint xpc
-box 65.445um 46.19um 71.175um 47.64um
+box 239.325um 34.41um 245.055um 36.02um
 paint xres
-box 65.445um 47.64um 71.175um 49.8um
+box 239.325um 36.02um 245.055um 38.18um
 paint xpc
-box 65.525um 44.12um 71.095um 46.105um
+box 239.405um 32.34um 244.975um 34.325um
 paint viali
-box 65.525um 47.725um 71.095um 49.71um
+box 239.405um 36.105um 244.975um 38.09um
 paint viali
-box 71.655um 44.03um 77.385um 46.19um
+box 245.535um 32.25um 251.265um 34.41um
 paint xpc
-box 71.655um 46.19um 77.385um 47.64um
+box 245.535um 34.41um 251.265um 36.02um
 paint xres
-box 71.655um 47.64um 77.385um 49.8um
+box 245.535um 36.02um 251.265um 38.18um
 paint xpc
-box 71.735um 44.12um 77.305um 46.105um
+box 245.615um 32.34um 251.185um 34.325um
 paint viali
-box 71.735um 47.725um 77.305um 49.71um
+box 245.615um 36.105um 251.185um 38.09um
 paint viali
-box 77.865um 44.03um 83.595um 46.19um
+box 251.745um 32.25um 257.475um 34.41um
 paint xpc
-box 77.865um 46.19um 83.595um 47.64um
+box 251.745um 34.41um 257.475um 36.02um
 paint xres
-box 77.865um 47.64um 83.595um 49.8um
+box 251.745um 36.02um 257.475um 38.18um
 paint xpc
-box 77.945um 44.12um 83.515um 46.105um
+box 251.825um 32.34um 257.395um 34.325um
 paint viali
-box 77.945um 47.725um 83.515um 49.71um
+box 251.825um 36.105um 257.395um 38.09um
 paint viali
-box 84.075um 44.03um 89.805um 46.19um
+box -2.865um 38.7um 2.865um 40.86um
 paint xpc
-box 84.075um 46.19um 89.805um 47.64um
+box -2.865um 40.86um 2.865um 42.47um
 paint xres
-box 84.075um 47.64um 89.805um 49.8um
+box -2.865um 42.47um 2.865um 44.63um
 paint xpc
-box 84.155um 44.12um 89.725um 46.105um
+box -2.785um 38.79um 2.785um 40.775um
 paint viali
-box 84.155um 47.725um 89.725um 49.71um
+box -2.785um 42.555um 2.785um 44.54um
 paint viali
-box 90.285um 44.03um 96.015um 46.19um
+box 3.345um 38.7um 9.075um 40.86um
 paint xpc
-box 90.285um 46.19um 96.015um 47.64um
+box 3.345um 40.86um 9.075um 42.47um
 paint xres
-box 90.285um 47.64um 96.015um 49.8um
+box 3.345um 42.47um 9.075um 44.63um
 paint xpc
-box 90.365um 44.12um 95.935um 46.105um
+box 3.425um 38.79um 8.995um 40.775um
 paint viali
-box 90.365um 47.725um 95.935um 49.71um
+box 3.425um 42.555um 8.995um 44.54um
 paint viali
-box 96.495um 44.03um 102.225um 46.19um
+box 9.555um 38.7um 15.285um 40.86um
 paint xpc
-box 96.495um 46.19um 102.225um 47.64um
+box 9.555um 40.86um 15.285um 42.47um
 paint xres
-box 96.495um 47.64um 102.225um 49.8um
+box 9.555um 42.47um 15.285um 44.63um
 paint xpc
-box 96.575um 44.12um 102.145um 46.105um
+box 9.635um 38.79um 15.205um 40.775um
 paint viali
-box 96.575um 47.725um 102.145um 49.71um
+box 9.635um 42.555um 15.205um 44.54um
 paint viali
-box 102.705um 44.03um 108.435um 46.19um
+box 15.765um 38.7um 21.495um 40.86um
 paint xpc
-box 102.705um 46.19um 108.435um 47.64um
+box 15.765um 40.86um 21.495um 42.47um
 paint xres
-box 102.705um 47.64um 108.435um 49.8um
+box 15.765um 42.47um 21.495um 44.63um
 paint xpc
-box 102.785um 44.12um 108.355um 46.105um
+box 15.845um 38.79um 21.415um 40.775um
 paint viali
-box 102.785um 47.725um 108.355um 49.71um
+box 15.845um 42.555um 21.415um 44.54um
 paint viali
-box 108.915um 44.03um 114.645um 46.19um
+box 21.975um 38.7um 27.705um 40.86um
 paint xpc
-box 108.915um 46.19um 114.645um 47.64um
+box 21.975um 40.86um 27.705um 42.47um
 paint xres
-box 108.915um 47.64um 114.645um 49.8um
+box 21.975um 42.47um 27.705um 44.63um
 paint xpc
-box 108.995um 44.12um 114.565um 46.105um
+box 22.055um 38.79um 27.625um 40.775um
 paint viali
-box 108.995um 47.725um 114.565um 49.71um
+box 22.055um 42.555um 27.625um 44.54um
 paint viali
-box 115.125um 44.03um 120.855um 46.19um
+box 28.185um 38.7um 33.915um 40.86um
 paint xpc
-box 115.125um 46.19um 120.855um 47.64um
+box 28.185um 40.86um 33.915um 42.47um
 paint xres
-box 115.125um 47.64um 120.855um 49.8um
+box 28.185um 42.47um 33.915um 44.63um
 paint xpc
-box 115.205um 44.12um 120.775um 46.105um
+box 28.265um 38.79um 33.835um 40.775um
 paint viali
-box 115.205um 47.725um 120.775um 49.71um
+box 28.265um 42.555um 33.835um 44.54um
 paint viali
-box 121.335um 44.03um 127.065um 46.19um
+box 34.395um 38.7um 40.125um 40.86um
 paint xpc
-box 121.335um 46.19um 127.065um 47.64um
+box 34.395um 40.86um 40.125um 42.47um
 paint xres
-box 121.335um 47.64um 127.065um 49.8um
+box 34.395um 42.47um 40.125um 44.63um
 paint xpc
-box 121.415um 44.12um 126.985um 46.105um
+box 34.475um 38.79um 40.045um 40.775um
 paint viali
-box 121.415um 47.725um 126.985um 49.71um
+box 34.475um 42.555um 40.045um 44.54um
 paint viali
-box 127.545um 44.03um 133.275um 46.19um
+box 40.605um 38.7um 46.335um 40.86um
 paint xpc
-box 127.545um 46.19um 133.275um 47.64um
+box 40.605um 40.86um 46.335um 42.47um
 paint xres
-box 127.545um 47.64um 133.275um 49.8um
+box 40.605um 42.47um 46.335um 44.63um
 paint xpc
-box 127.625um 44.12um 133.195um 46.105um
+box 40.685um 38.79um 46.255um 40.775um
 paint viali
-box 127.625um 47.725um 133.195um 49.71um
+box 40.685um 42.555um 46.255um 44.54um
 paint viali
-box 133.755um 44.03um 139.485um 46.19um
+box 46.815um 38.7um 52.545um 40.86um
 paint xpc
-box 133.755um 46.19um 139.485um 47.64um
+box 46.815um 40.86um 52.545um 42.47um
 paint xres
-box 133.755um 47.64um 139.485um 49.8um
+box 46.815um 42.47um 52.545um 44.63um
 paint xpc
-box 133.835um 44.12um 139.405um 46.105um
+box 46.895um 38.79um 52.465um 40.775um
 paint viali
-box 133.835um 47.725um 139.405um 49.71um
+box 46.895um 42.555um 52.465um 44.54um
 paint viali
-box 139.965um 44.03um 145.695um 46.19um
+box 53.025um 38.7um 58.755um 40.86um
 paint xpc
-box 139.965um 46.19um 145.695um 47.64um
+box 53.025um 40.86um 58.755um 42.47um
 paint xres
-box 139.965um 47.64um 145.695um 49.8um
+box 53.025um 42.47um 58.755um 44.63um
 paint xpc
-box 140.045um 44.12um 145.615um 46.105um
+box 53.105um 38.79um 58.675um 40.775um
 paint viali
-box 140.045um 47.725um 145.615um 49.71um
+box 53.105um 42.555um 58.675um 44.54um
 paint viali
-box 146.175um 44.03um 151.905um 46.19um
+box 59.235um 38.7um 64.965um 40.86um
 paint xpc
-box 146.175um 46.19um 151.905um 47.64um
+box 59.235um 40.86um 64.965um 42.47um
 paint xres
-box 146.175um 47.64um 151.905um 49.8um
+box 59.235um 42.47um 64.965um 44.63um
 paint xpc
-box 146.255um 44.12um 151.825um 46.105um
+box 59.315um 38.79um 64.885um 40.775um
 paint viali
-box 146.255um 47.725um 151.825um 49.71um
+box 59.315um 42.555um 64.885um 44.54um
 paint viali
-box 152.385um 44.03um 158.115um 46.19um
+box 65.445um 38.7um 71.175um 40.86um
 paint xpc
-box 152.385um 46.19um 158.115um 47.64um
+box 65.445um 40.86um 71.175um 42.47um
 paint xres
-box 152.385um 47.64um 158.115um 49.8um
+box 65.445um 42.47um 71.175um 44.63um
 paint xpc
-box 152.465um 44.12um 158.035um 46.105um
+box 65.525um 38.79um 71.095um 40.775um
 paint viali
-box 152.465um 47.725um 158.035um 49.71um
+box 65.525um 42.555um 71.095um 44.54um
 paint viali
-box 158.595um 44.03um 164.325um 46.19um
+box 71.655um 38.7um 77.385um 40.86um
 paint xpc
-box 158.595um 46.19um 164.325um 47.64um
+box 71.655um 40.86um 77.385um 42.47um
 paint xres
-box 158.595um 47.64um 164.325um 49.8um
+box 71.655um 42.47um 77.385um 44.63um
 paint xpc
-box 158.675um 44.12um 164.245um 46.105um
+box 71.735um 38.79um 77.305um 40.775um
 paint viali
-box 158.675um 47.725um 164.245um 49.71um
+box 71.735um 42.555um 77.305um 44.54um
 paint viali
-box 164.805um 44.03um 170.535um 46.19um
+box 77.865um 38.7um 83.595um 40.86um
 paint xpc
-box 164.805um 46.19um 170.535um 47.64um
+box 77.865um 40.86um 83.595um 42.47um
 paint xres
-box 164.805um 47.64um 170.535um 49.8um
+box 77.865um 42.47um 83.595um 44.63um
 paint xpc
-box 164.885um 44.12um 170.455um 46.105um
+box 77.945um 38.79um 83.515um 40.775um
 paint viali
-box 164.885um 47.725um 170.455um 49.71um
+box 77.945um 42.555um 83.515um 44.54um
 paint viali
-box 171.015um 44.03um 176.745um 46.19um
+box 84.075um 38.7um 89.805um 40.86um
 paint xpc
-box 171.015um 46.19um 176.745um 47.64um
+box 84.075um 40.86um 89.805um 42.47um
 paint xres
-box 171.015um 47.64um 176.745um 49.8um
+box 84.075um 42.47um 89.805um 44.63um
 paint xpc
-box 171.095um 44.12um 176.665um 46.105um
+box 84.155um 38.79um 89.725um 40.775um
 paint viali
-box 171.095um 47.725um 176.665um 49.71um
+box 84.155um 42.555um 89.725um 44.54um
 paint viali
-box 177.225um 44.03um 182.955um 46.19um
+box 90.285um 38.7um 96.015um 40.86um
 paint xpc
-box 177.225um 46.19um 182.955um 47.64um
+box 90.285um 40.86um 96.015um 42.47um
 paint xres
-box 177.225um 47.64um 182.955um 49.8um
+box 90.285um 42.47um 96.015um 44.63um
 paint xpc
-box 177.305um 44.12um 182.875um 46.105um
+box 90.365um 38.79um 95.935um 40.775um
 paint viali
-box 177.305um 47.725um 182.875um 49.71um
+box 90.365um 42.555um 95.935um 44.54um
 paint viali
-box 183.435um 44.03um 189.165um 46.19um
+box 96.495um 38.7um 102.225um 40.86um
 paint xpc
-box 183.435um 46.19um 189.165um 47.64um
+box 96.495um 40.86um 102.225um 42.47um
 paint xres
-box 183.435um 47.64um 189.165um 49.8um
+box 96.495um 42.47um 102.225um 44.63um
 paint xpc
-box 183.515um 44.12um 189.085um 46.105um
+box 96.575um 38.79um 102.145um 40.775um
 paint viali
-box 183.515um 47.725um 189.085um 49.71um
+box 96.575um 42.555um 102.145um 44.54um
 paint viali
-box 189.645um 44.03um 195.375um 46.19um
+box 102.705um 38.7um 108.435um 40.86um
 paint xpc
-box 189.645um 46.19um 195.375um 47.64um
+box 102.705um 40.86um 108.435um 42.47um
 paint xres
-box 189.645um 47.64um 195.375um 49.8um
+box 102.705um 42.47um 108.435um 44.63um
 paint xpc
-box 189.725um 44.12um 195.295um 46.105um
+box 102.785um 38.79um 108.355um 40.775um
 paint viali
-box 189.725um 47.725um 195.295um 49.71um
+box 102.785um 42.555um 108.355um 44.54um
 paint viali
-box 195.855um 44.03um 201.585um 46.19um
+box 108.915um 38.7um 114.645um 40.86um
 paint xpc
-box 195.855um 46.19um 201.585um 47.64um
+box 108.915um 40.86um 114.645um 42.47um
 paint xres
-box 195.855um 47.64um 201.585um 49.8um
+box 108.915um 42.47um 114.645um 44.63um
 paint xpc
-box 195.935um 44.12um 201.505um 46.105um
+box 108.995um 38.79um 114.565um 40.775um
 paint viali
-box 195.935um 47.725um 201.505um 49.71um
+box 108.995um 42.555um 114.565um 44.54um
 paint viali
-box 202.065um 44.03um 207.795um 46.19um
+box 115.125um 38.7um 120.855um 40.86um
 paint xpc
-box 202.065um 46.19um 207.795um 47.64um
+box 115.125um 40.86um 120.855um 42.47um
 paint xres
-box 202.065um 47.64um 207.795um 49.8um
+box 115.125um 42.47um 120.855um 44.63um
 paint xpc
-box 202.145um 44.12um 207.715um 46.105um
+box 115.205um 38.79um 120.775um 40.775um
 paint viali
-box 202.145um 47.725um 207.715um 49.71um
+box 115.205um 42.555um 120.775um 44.54um
 paint viali
-box -2.865um 50.32um 2.865um 52.48um
+box 121.335um 38.7um 127.065um 40.86um
 paint xpc
-box -2.865um 52.48um 2.865um 53.93um
+box 121.335um 40.86um 127.065um 42.47um
 paint xres
-box -2.865um 53.93um 2.865um 56.09um
+box 121.335um 42.47um 127.065um 44.63um
 paint xpc
-box -2.785um 50.41um 2.785um 52.395um
+box 121.415um 38.79um 126.985um 40.775um
 paint viali
-box -2.785um 54.015um 2.785um 56.0um
+box 121.415um 42.555um 126.985um 44.54um
 paint viali
-box 3.345um 50.32um 9.075um 52.48um
+box 127.545um 38.7um 133.275um 40.86um
 paint xpc
-box 3.345um 52.48um 9.075um 53.93um
+box 127.545um 40.86um 133.275um 42.47um
 paint xres
-box 3.345um 53.93um 9.075um 56.09um
+box 127.545um 42.47um 133.275um 44.63um
 paint xpc
-box 3.425um 50.41um 8.995um 52.395um
+box 127.625um 38.79um 133.195um 40.775um
 paint viali
-box 3.425um 54.015um 8.995um 56.0um
+box 127.625um 42.555um 133.195um 44.54um
 paint viali
-box 9.555um 50.32um 15.285um 52.48um
+box 133.755um 38.7um 139.485um 40.86um
 paint xpc
-box 9.555um 52.48um 15.285um 53.93um
+box 133.755um 40.86um 139.485um 42.47um
 paint xres
-box 9.555um 53.93um 15.285um 56.09um
+box 133.755um 42.47um 139.485um 44.63um
 paint xpc
-box 9.635um 50.41um 15.205um 52.395um
+box 133.835um 38.79um 139.405um 40.775um
 paint viali
-box 9.635um 54.015um 15.205um 56.0um
+box 133.835um 42.555um 139.405um 44.54um
 paint viali
-box 15.765um 50.32um 21.495um 52.48um
+box 139.965um 38.7um 145.695um 40.86um
 paint xpc
-box 15.765um 52.48um 21.495um 53.93um
+box 139.965um 40.86um 145.695um 42.47um
 paint xres
-box 15.765um 53.93um 21.495um 56.09um
+box 139.965um 42.47um 145.695um 44.63um
 paint xpc
-box 15.845um 50.41um 21.415um 52.395um
+box 140.045um 38.79um 145.615um 40.775um
 paint viali
-box 15.845um 54.015um 21.415um 56.0um
+box 140.045um 42.555um 145.615um 44.54um
 paint viali
-box 21.975um 50.32um 27.705um 52.48um
+box 146.175um 38.7um 151.905um 40.86um
 paint xpc
-box 21.975um 52.48um 27.705um 53.93um
+box 146.175um 40.86um 151.905um 42.47um
 paint xres
-box 21.975um 53.93um 27.705um 56.09um
+box 146.175um 42.47um 151.905um 44.63um
 paint xpc
-box 22.055um 50.41um 27.625um 52.395um
+box 146.255um 38.79um 151.825um 40.775um
 paint viali
-box 22.055um 54.015um 27.625um 56.0um
+box 146.255um 42.555um 151.825um 44.54um
 paint viali
-box 28.185um 50.32um 33.915um 52.48um
+box 152.385um 38.7um 158.115um 40.86um
 paint xpc
-box 28.185um 52.48um 33.915um 53.93um
+box 152.385um 40.86um 158.115um 42.47um
 paint xres
-box 28.185um 53.93um 33.915um 56.09um
+box 152.385um 42.47um 158.115um 44.63um
 paint xpc
-box 28.265um 50.41um 33.835um 52.395um
+box 152.465um 38.79um 158.035um 40.775um
 paint viali
-box 28.265um 54.015um 33.835um 56.0um
+box 152.465um 42.555um 158.035um 44.54um
 paint viali
-box 34.395um 50.32um 40.125um 52.48um
+box 158.595um 38.7um 164.325um 40.86um
 paint xpc
-box 34.395um 52.48um 40.125um 53.93um
+box 158.595um 40.86um 164.325um 42.47um
 paint xres
-box 34.395um 53.93um 40.125um 56.09um
+box 158.595um 42.47um 164.325um 44.63um
 paint xpc
-box 34.475um 50.41um 40.045um 52.395um
+box 158.675um 38.79um 164.245um 40.775um
 paint viali
-box 34.475um 54.015um 40.045um 56.0um
+box 158.675um 42.555um 164.245um 44.54um
 paint viali
-box 40.605um 50.32um 46.335um 52.48um
+box 164.805um 38.7um 170.535um 40.86um
 paint xpc
-box 40.605um 52.48um 46.335um 53.93um
+box 164.805um 40.86um 170.535um 42.47um
 paint xres
-box 40.605um 53.93um 46.335um 56.09um
+box 164.805um 42.47um 170.535um 44.63um
 paint xpc
-box 40.685um 50.41um 46.255um 52.395um
+box 164.885um 38.79um 170.455um 40.775um
 paint viali
-box 40.685um 54.015um 46.255um 56.0um
+box 164.885um 42.555um 170.455um 44.54um
 paint viali
-box 46.815um 50.32um 52.545um 52.48um
+box 171.015um 38.7um 176.745um 40.86um
 paint xpc
-box 46.815um 52.48um 52.545um 53.93um
+box 171.015um 40.86um 176.745um 42.47um
 paint xres
-box 46.815um 53.93um 52.545um 56.09um
+box 171.015um 42.47um 176.745um 44.63um
 paint xpc
-box 46.895um 50.41um 52.465um 52.395um
+box 171.095um 38.79um 176.665um 40.775um
 paint viali
-box 46.895um 54.015um 52.465um 56.0um
+box 171.095um 42.555um 176.665um 44.54um
 paint viali
-box 53.025um 50.32um 58.755um 52.48um
+box 177.225um 38.7um 182.955um 40.86um
 paint xpc
-box 53.025um 52.48um 58.755um 53.93um
+box 177.225um 40.86um 182.955um 42.47um
 paint xres
-box 53.025um 53.93um 58.755um 56.09um
+box 177.225um 42.47um 182.955um 44.63um
 paint xpc
-box 53.105um 50.41um 58.675um 52.395um
+box 177.305um 38.79um 182.875um 40.775um
 paint viali
-box 53.105um 54.015um 58.675um 56.0um
+box 177.305um 42.555um 182.875um 44.54um
 paint viali
-box 59.235um 50.32um 64.965um 52.48um
+box 183.435um 38.7um 189.165um 40.86um
 paint xpc
-box 59.235um 52.48um 64.965um 53.93um
+box 183.435um 40.86um 189.165um 42.47um
 paint xres
-box 59.235um 53.93um 64.965um 56.09um
+box 183.435um 42.47um 189.165um 44.63um
 paint xpc
-box 59.315um 50.41um 64.885um 52.395um
+box 183.515um 38.79um 189.085um 40.775um
 paint viali
-box 59.315um 54.015um 64.885um 56.0um
+box 183.515um 42.555um 189.085um 44.54um
 paint viali
-box 65.445um 50.32um 71.175um 52.48um
+box 189.645um 38.7um 195.375um 40.86um
 paint xpc
-box 65.445um 52.48um 71.175um 53.93um
+box 189.645um 40.86um 195.375um 42.47um
 paint xres
-box 65.445um 53.93um 71.175um 56.09um
+box 189.645um 42.47um 195.375um 44.63um
 paint xpc
-box 65.525um 50.41um 71.095um 52.395um
+box 189.725um 38.79um 195.295um 40.775um
 paint viali
-box 65.525um 54.015um 71.095um 56.0um
+box 189.725um 42.555um 195.295um 44.54um
 paint viali
-box 71.655um 50.32um 77.385um 52.48um
+box 195.855um 38.7um 201.585um 40.86um
 paint xpc
-box 71.655um 52.48um 77.385um 53.93um
+box 195.855um 40.86um 201.585um 42.47um
 paint xres
-box 71.655um 53.93um 77.385um 56.09um
+box 195.855um 42.47um 201.585um 44.63um
 paint xpc
-box 71.735um 50.41um 77.305um 52.395um
+box 195.935um 38.79um 201.505um 40.775um
 paint viali
-box 71.735um 54.015um 77.305um 56.0um
+box 195.935um 42.555um 201.505um 44.54um
 paint viali
-box 77.865um 50.32um 83.595um 52.48um
+box 202.065um 38.7um 207.795um 40.86um
 paint xpc
-box 77.865um 52.48um 83.595um 53.93um
+box 202.065um 40.86um 207.795um 42.47um
 paint xres
-box 77.865um 53.93um 83.595um 56.09um
+box 202.065um 42.47um 207.795um 44.63um
 paint xpc
-box 77.945um 50.41um 83.515um 52.395um
+box 202.145um 38.79um 207.715um 40.775um
 paint viali
-box 77.945um 54.015um 83.515um 56.0um
+box 202.145um 42.555um 207.715um 44.54um
 paint viali
-box 84.075um 50.32um 89.805um 52.48um
+box 208.275um 38.7um 214.005um 40.86um
 paint xpc
-box 84.075um 52.48um 89.805um 53.93um
+box 208.275um 40.86um 214.005um 42.47um
 paint xres
-box 84.075um 53.93um 89.805um 56.09um
+box 208.275um 42.47um 214.005um 44.63um
 paint xpc
-box 84.155um 50.41um 89.725um 52.395um
+box 208.355um 38.79um 213.925um 40.775um
 paint viali
-box 84.155um 54.015um 89.725um 56.0um
+box 208.355um 42.555um 213.925um 44.54um
 paint viali
-box 90.285um 50.32um 96.015um 52.48um
+box 214.485um 38.7um 220.215um 40.86um
 paint xpc
-box 90.285um 52.48um 96.015um 53.93um
+box 214.485um 40.86um 220.215um 42.47um
 paint xres
-box 90.285um 53.93um 96.015um 56.09um
+box 214.485um 42.47um 220.215um 44.63um
 paint xpc
-box 90.365um 50.41um 95.935um 52.395um
+box 214.565um 38.79um 220.135um 40.775um
 paint viali
-box 90.365um 54.015um 95.935um 56.0um
+box 214.565um 42.555um 220.135um 44.54um
 paint viali
-box 96.495um 50.32um 102.225um 52.48um
+box 220.695um 38.7um 226.425um 40.86um
 paint xpc
-box 96.495um 52.48um 102.225um 53.93um
+box 220.695um 40.86um 226.425um 42.47um
 paint xres
-box 96.495um 53.93um 102.225um 56.09um
+box 220.695um 42.47um 226.425um 44.63um
 paint xpc
-box 96.575um 50.41um 102.145um 52.395um
+box 220.775um 38.79um 226.345um 40.775um
 paint viali
-box 96.575um 54.015um 102.145um 56.0um
+box 220.775um 42.555um 226.345um 44.54um
 paint viali
-box 102.705um 50.32um 108.435um 52.48um
+box 226.905um 38.7um 232.635um 40.86um
 paint xpc
-box 102.705um 52.48um 108.435um 53.93um
+box 226.905um 40.86um 232.635um 42.47um
 paint xres
-box 102.705um 53.93um 108.435um 56.09um
+box 226.905um 42.47um 232.635um 44.63um
 paint xpc
-box 102.785um 50.41um 108.355um 52.395um
+box 226.985um 38.79um 232.555um 40.775um
 paint viali
-box 102.785um 54.015um 108.355um 56.0um
+box 226.985um 42.555um 232.555um 44.54um
 paint viali
-box 108.915um 50.32um 114.645um 52.48um
+box 233.115um 38.7um 238.845um 40.86um
 paint xpc
-box 108.915um 52.48um 114.645um 53.93um
+box 233.115um 40.86um 238.845um 42.47um
 paint xres
-box 108.915um 53.93um 114.645um 56.09um
+box 233.115um 42.47um 238.845um 44.63um
 paint xpc
-box 108.995um 50.41um 114.565um 52.395um
+box 233.195um 38.79um 238.765um 40.775um
 paint viali
-box 108.995um 54.015um 114.565um 56.0um
+box 233.195um 42.555um 238.765um 44.54um
 paint viali
-box 115.125um 50.32um 120.855um 52.48um
+box 239.325um 38.7um 245.055um 40.86um
 paint xpc
-box 115.125um 52.48um 120.855um 53.93um
+box 239.325um 40.86um 245.055um 42.47um
 paint xres
-box 115.125um 53.93um 120.855um 56.09um
+box 239.325um 42.47um 245.055um 44.63um
 paint xpc
-box 115.205um 50.41um 120.775um 52.395um
+box 239.405um 38.79um 244.975um 40.775um
 paint viali
-box 115.205um 54.015um 120.775um 56.0um
+box 239.405um 42.555um 244.975um 44.54um
 paint viali
-box 121.335um 50.32um 127.065um 52.48um
+box 245.535um 38.7um 251.265um 40.86um
 paint xpc
-box 121.335um 52.48um 127.065um 53.93um
+box 245.535um 40.86um 251.265um 42.47um
 paint xres
-box 121.335um 53.93um 127.065um 56.09um
+box 245.535um 42.47um 251.265um 44.63um
 paint xpc
-box 121.415um 50.41um 126.985um 52.395um
+box 245.615um 38.79um 251.185um 40.775um
 paint viali
-box 121.415um 54.015um 126.985um 56.0um
+box 245.615um 42.555um 251.185um 44.54um
 paint viali
-box 127.545um 50.32um 133.275um 52.48um
+box 251.745um 38.7um 257.475um 40.86um
 paint xpc
-box 127.545um 52.48um 133.275um 53.93um
+box 251.745um 40.86um 257.475um 42.47um
 paint xres
-box 127.545um 53.93um 133.275um 56.09um
+box 251.745um 42.47um 257.475um 44.63um
 paint xpc
-box 127.625um 50.41um 133.195um 52.395um
+box 251.825um 38.79um 257.395um 40.775um
 paint viali
-box 127.625um 54.015um 133.195um 56.0um
+box 251.825um 42.555um 257.395um 44.54um
 paint viali
-box 133.755um 50.32um 139.485um 52.48um
+box -2.865um 45.15um 2.865um 47.31um
 paint xpc
-box 133.755um 52.48um 139.485um 53.93um
+box -2.865um 47.31um 2.865um 48.92um
 paint xres
-box 133.755um 53.93um 139.485um 56.09um
+box -2.865um 48.92um 2.865um 51.08um
 paint xpc
-box 133.835um 50.41um 139.405um 52.395um
+box -2.785um 45.24um 2.785um 47.225um
 paint viali
-box 133.835um 54.015um 139.405um 56.0um
+box -2.785um 49.005um 2.785um 50.99um
 paint viali
-box 139.965um 50.32um 145.695um 52.48um
+box 3.345um 45.15um 9.075um 47.31um
 paint xpc
-box 139.965um 52.48um 145.695um 53.93um
+box 3.345um 47.31um 9.075um 48.92um
 paint xres
-box 139.965um 53.93um 145.695um 56.09um
+box 3.345um 48.92um 9.075um 51.08um
 paint xpc
-box 140.045um 50.41um 145.615um 52.395um
+box 3.425um 45.24um 8.995um 47.225um
 paint viali
-box 140.045um 54.015um 145.615um 56.0um
+box 3.425um 49.005um 8.995um 50.99um
 paint viali
-box 146.175um 50.32um 151.905um 52.48um
+box 9.555um 45.15um 15.285um 47.31um
 paint xpc
-box 146.175um 52.48um 151.905um 53.93um
+box 9.555um 47.31um 15.285um 48.92um
 paint xres
-box 146.175um 53.93um 151.905um 56.09um
+box 9.555um 48.92um 15.285um 51.08um
 paint xpc
-box 146.255um 50.41um 151.825um 52.395um
+box 9.635um 45.24um 15.205um 47.225um
 paint viali
-box 146.255um 54.015um 151.825um 56.0um
+box 9.635um 49.005um 15.205um 50.99um
 paint viali
-box 152.385um 50.32um 158.115um 52.48um
+box 15.765um 45.15um 21.495um 47.31um
 paint xpc
-box 152.385um 52.48um 158.115um 53.93um
+box 15.765um 47.31um 21.495um 48.92um
 paint xres
-box 152.385um 53.93um 158.115um 56.09um
+box 15.765um 48.92um 21.495um 51.08um
 paint xpc
-box 152.465um 50.41um 158.035um 52.395um
+box 15.845um 45.24um 21.415um 47.225um
 paint viali
-box 152.465um 54.015um 158.035um 56.0um
+box 15.845um 49.005um 21.415um 50.99um
 paint viali
-box 158.595um 50.32um 164.325um 52.48um
+box 21.975um 45.15um 27.705um 47.31um
 paint xpc
-box 158.595um 52.48um 164.325um 53.93um
+box 21.975um 47.31um 27.705um 48.92um
 paint xres
-box 158.595um 53.93um 164.325um 56.09um
+box 21.975um 48.92um 27.705um 51.08um
 paint xpc
-box 158.675um 50.41um 164.245um 52.395um
+box 22.055um 45.24um 27.625um 47.225um
 paint viali
-box 158.675um 54.015um 164.245um 56.0um
+box 22.055um 49.005um 27.625um 50.99um
 paint viali
-box 164.805um 50.32um 170.535um 52.48um
+box 28.185um 45.15um 33.915um 47.31um
 paint xpc
-box 164.805um 52.48um 170.535um 53.93um
+box 28.185um 47.31um 33.915um 48.92um
 paint xres
-box 164.805um 53.93um 170.535um 56.09um
+box 28.185um 48.92um 33.915um 51.08um
 paint xpc
-box 164.885um 50.41um 170.455um 52.395um
+box 28.265um 45.24um 33.835um 47.225um
 paint viali
-box 164.885um 54.015um 170.455um 56.0um
+box 28.265um 49.005um 33.835um 50.99um
 paint viali
-box 171.015um 50.32um 176.745um 52.48um
+box 34.395um 45.15um 40.125um 47.31um
 paint xpc
-box 171.015um 52.48um 176.745um 53.93um
+box 34.395um 47.31um 40.125um 48.92um
 paint xres
-box 171.015um 53.93um 176.745um 56.09um
+box 34.395um 48.92um 40.125um 51.08um
 paint xpc
-box 171.095um 50.41um 176.665um 52.395um
+box 34.475um 45.24um 40.045um 47.225um
 paint viali
-box 171.095um 54.015um 176.665um 56.0um
+box 34.475um 49.005um 40.045um 50.99um
 paint viali
-box 177.225um 50.32um 182.955um 52.48um
+box 40.605um 45.15um 46.335um 47.31um
 paint xpc
-box 177.225um 52.48um 182.955um 53.93um
+box 40.605um 47.31um 46.335um 48.92um
 paint xres
-box 177.225um 53.93um 182.955um 56.09um
+box 40.605um 48.92um 46.335um 51.08um
 paint xpc
-box 177.305um 50.41um 182.875um 52.395um
+box 40.685um 45.24um 46.255um 47.225um
 paint viali
-box 177.305um 54.015um 182.875um 56.0um
+box 40.685um 49.005um 46.255um 50.99um
 paint viali
-box 183.435um 50.32um 189.165um 52.48um
+box 46.815um 45.15um 52.545um 47.31um
 paint xpc
-box 183.435um 52.48um 189.165um 53.93um
+box 46.815um 47.31um 52.545um 48.92um
 paint xres
-box 183.435um 53.93um 189.165um 56.09um
+box 46.815um 48.92um 52.545um 51.08um
 paint xpc
-box 183.515um 50.41um 189.085um 52.395um
+box 46.895um 45.24um 52.465um 47.225um
 paint viali
-box 183.515um 54.015um 189.085um 56.0um
+box 46.895um 49.005um 52.465um 50.99um
 paint viali
-box 189.645um 50.32um 195.375um 52.48um
+box 53.025um 45.15um 58.755um 47.31um
 paint xpc
-box 189.645um 52.48um 195.375um 53.93um
+box 53.025um 47.31um 58.755um 48.92um
 paint xres
-box 189.645um 53.93um 195.375um 56.09um
+box 53.025um 48.92um 58.755um 51.08um
 paint xpc
-box 189.725um 50.41um 195.295um 52.395um
+box 53.105um 45.24um 58.675um 47.225um
 paint viali
-box 189.725um 54.015um 195.295um 56.0um
+box 53.105um 49.005um 58.675um 50.99um
 paint viali
-box 195.855um 50.32um 201.585um 52.48um
+box 59.235um 45.15um 64.965um 47.31um
 paint xpc
-box 195.855um 52.48um 201.585um 53.93um
+box 59.235um 47.31um 64.965um 48.92um
 paint xres
-box 195.855um 53.93um 201.585um 56.09um
+box 59.235um 48.92um 64.965um 51.08um
 paint xpc
-box 195.935um 50.41um 201.505um 52.395um
+box 59.315um 45.24um 64.885um 47.225um
 paint viali
-box 195.935um 54.015um 201.505um 56.0um
+box 59.315um 49.005um 64.885um 50.99um
 paint viali
-box 202.065um 50.32um 207.795um 52.48um
+box 65.445um 45.15um 71.175um 47.31um
 paint xpc
-box 202.065um 52.48um 207.795um 53.93um
+box 65.445um 47.31um 71.175um 48.92um
 paint xres
-box 202.065um 53.93um 207.795um 56.09um
+box 65.445um 48.92um 71.175um 51.08um
 paint xpc
-box 202.145um 50.41um 207.715um 52.395um
+box 65.525um 45.24um 71.095um 47.225um
 paint viali
-box 202.145um 54.015um 207.715um 56.0um
+box 65.525um 49.005um 71.095um 50.99um
 paint viali
-box -2.865um 56.61um 2.865um 58.77um
+box 71.655um 45.15um 77.385um 47.31um
 paint xpc
-box -2.865um 58.77um 2.865um 60.22um
+box 71.655um 47.31um 77.385um 48.92um
 paint xres
-box -2.865um 60.22um 2.865um 62.38um
+box 71.655um 48.92um 77.385um 51.08um
 paint xpc
-box -2.785um 56.7um 2.785um 58.685um
+box 71.735um 45.24um 77.305um 47.225um
 paint viali
-box -2.785um 60.305um 2.785um 62.29um
+box 71.735um 49.005um 77.305um 50.99um
 paint viali
-box 3.345um 56.61um 9.075um 58.77um
+box 77.865um 45.15um 83.595um 47.31um
 paint xpc
-box 3.345um 58.77um 9.075um 60.22um
+box 77.865um 47.31um 83.595um 48.92um
 paint xres
-box 3.345um 60.22um 9.075um 62.38um
+box 77.865um 48.92um 83.595um 51.08um
 paint xpc
-box 3.425um 56.7um 8.995um 58.685um
+box 77.945um 45.24um 83.515um 47.225um
 paint viali
-box 3.425um 60.305um 8.995um 62.29um
+box 77.945um 49.005um 83.515um 50.99um
 paint viali
-box 9.555um 56.61um 15.285um 58.77um
+box 84.075um 45.15um 89.805um 47.31um
 paint xpc
-box 9.555um 58.77um 15.285um 60.22um
+box 84.075um 47.31um 89.805um 48.92um
 paint xres
-box 9.555um 60.22um 15.285um 62.38um
+box 84.075um 48.92um 89.805um 51.08um
 paint xpc
-box 9.635um 56.7um 15.205um 58.685um
+box 84.155um 45.24um 89.725um 47.225um
 paint viali
-box 9.635um 60.305um 15.205um 62.29um
+box 84.155um 49.005um 89.725um 50.99um
 paint viali
-box 15.765um 56.61um 21.495um 58.77um
+box 90.285um 45.15um 96.015um 47.31um
 paint xpc
-box 15.765um 58.77um 21.495um 60.22um
+box 90.285um 47.31um 96.015um 48.92um
 paint xres
-box 15.765um 60.22um 21.495um 62.38um
+box 90.285um 48.92um 96.015um 51.08um
 paint xpc
-box 15.845um 56.7um 21.415um 58.685um
+box 90.365um 45.24um 95.935um 47.225um
 paint viali
-box 15.845um 60.305um 21.415um 62.29um
+box 90.365um 49.005um 95.935um 50.99um
 paint viali
-box 21.975um 56.61um 27.705um 58.77um
+box 96.495um 45.15um 102.225um 47.31um
 paint xpc
-box 21.975um 58.77um 27.705um 60.22um
+box 96.495um 47.31um 102.225um 48.92um
 paint xres
-box 21.975um 60.22um 27.705um 62.38um
+box 96.495um 48.92um 102.225um 51.08um
 paint xpc
-box 22.055um 56.7um 27.625um 58.685um
+box 96.575um 45.24um 102.145um 47.225um
 paint viali
-box 22.055um 60.305um 27.625um 62.29um
+box 96.575um 49.005um 102.145um 50.99um
 paint viali
-box 28.185um 56.61um 33.915um 58.77um
+box 102.705um 45.15um 108.435um 47.31um
 paint xpc
-box 28.185um 58.77um 33.915um 60.22um
+box 102.705um 47.31um 108.435um 48.92um
 paint xres
-box 28.185um 60.22um 33.915um 62.38um
+box 102.705um 48.92um 108.435um 51.08um
 paint xpc
-box 28.265um 56.7um 33.835um 58.685um
+box 102.785um 45.24um 108.355um 47.225um
 paint viali
-box 28.265um 60.305um 33.835um 62.29um
+box 102.785um 49.005um 108.355um 50.99um
 paint viali
-box 34.395um 56.61um 40.125um 58.77um
+box 108.915um 45.15um 114.645um 47.31um
 paint xpc
-box 34.395um 58.77um 40.125um 60.22um
+box 108.915um 47.31um 114.645um 48.92um
 paint xres
-box 34.395um 60.22um 40.125um 62.38um
+box 108.915um 48.92um 114.645um 51.08um
 paint xpc
-box 34.475um 56.7um 40.045um 58.685um
+box 108.995um 45.24um 114.565um 47.225um
 paint viali
-box 34.475um 60.305um 40.045um 62.29um
+box 108.995um 49.005um 114.565um 50.99um
 paint viali
-box 40.605um 56.61um 46.335um 58.77um
+box 115.125um 45.15um 120.855um 47.31um
 paint xpc
-box 40.605um 58.77um 46.335um 60.22um
+box 115.125um 47.31um 120.855um 48.92um
 paint xres
-box 40.605um 60.22um 46.335um 62.38um
+box 115.125um 48.92um 120.855um 51.08um
 paint xpc
-box 40.685um 56.7um 46.255um 58.685um
+box 115.205um 45.24um 120.775um 47.225um
 paint viali
-box 40.685um 60.305um 46.255um 62.29um
+box 115.205um 49.005um 120.775um 50.99um
 paint viali
-box 46.815um 56.61um 52.545um 58.77um
+box 121.335um 45.15um 127.065um 47.31um
 paint xpc
-box 46.815um 58.77um 52.545um 60.22um
+box 121.335um 47.31um 127.065um 48.92um
 paint xres
-box 46.815um 60.22um 52.545um 62.38um
+box 121.335um 48.92um 127.065um 51.08um
 paint xpc
-box 46.895um 56.7um 52.465um 58.685um
+box 121.415um 45.24um 126.985um 47.225um
 paint viali
-box 46.895um 60.305um 52.465um 62.29um
+box 121.415um 49.005um 126.985um 50.99um
 paint viali
-box 53.025um 56.61um 58.755um 58.77um
+box 127.545um 45.15um 133.275um 47.31um
 paint xpc
-box 53.025um 58.77um 58.755um 60.22um
+box 127.545um 47.31um 133.275um 48.92um
 paint xres
-box 53.025um 60.22um 58.755um 62.38um
+box 127.545um 48.92um 133.275um 51.08um
 paint xpc
-box 53.105um 56.7um 58.675um 58.685um
+box 127.625um 45.24um 133.195um 47.225um
 paint viali
-box 53.105um 60.305um 58.675um 62.29um
+box 127.625um 49.005um 133.195um 50.99um
 paint viali
-box 59.235um 56.61um 64.965um 58.77um
+box 133.755um 45.15um 139.485um 47.31um
 paint xpc
-box 59.235um 58.77um 64.965um 60.22um
+box 133.755um 47.31um 139.485um 48.92um
 paint xres
-box 59.235um 60.22um 64.965um 62.38um
+box 133.755um 48.92um 139.485um 51.08um
 paint xpc
-box 59.315um 56.7um 64.885um 58.685um
+box 133.835um 45.24um 139.405um 47.225um
 paint viali
-box 59.315um 60.305um 64.885um 62.29um
+box 133.835um 49.005um 139.405um 50.99um
 paint viali
-box 65.445um 56.61um 71.175um 58.77um
+box 139.965um 45.15um 145.695um 47.31um
 paint xpc
-box 65.445um 58.77um 71.175um 60.22um
+box 139.965um 47.31um 145.695um 48.92um
 paint xres
-box 65.445um 60.22um 71.175um 62.38um
+box 139.965um 48.92um 145.695um 51.08um
 paint xpc
-box 65.525um 56.7um 71.095um 58.685um
+box 140.045um 45.24um 145.615um 47.225um
 paint viali
-box 65.525um 60.305um 71.095um 62.29um
+box 140.045um 49.005um 145.615um 50.99um
 paint viali
-box 71.655um 56.61um 77.385um 58.77um
+box 146.175um 45.15um 151.905um 47.31um
 paint xpc
-box 71.655um 58.77um 77.385um 60.22um
+box 146.175um 47.31um 151.905um 48.92um
 paint xres
-box 71.655um 60.22um 77.385um 62.38um
+box 146.175um 48.92um 151.905um 51.08um
 paint xpc
-box 71.735um 56.7um 77.305um 58.685um
+box 146.255um 45.24um 151.825um 47.225um
 paint viali
-box 71.735um 60.305um 77.305um 62.29um
+box 146.255um 49.005um 151.825um 50.99um
 paint viali
-box 77.865um 56.61um 83.595um 58.77um
+box 152.385um 45.15um 158.115um 47.31um
 paint xpc
-box 77.865um 58.77um 83.595um 60.22um
+box 152.385um 47.31um 158.115um 48.92um
 paint xres
-box 77.865um 60.22um 83.595um 62.38um
+box 152.385um 48.92um 158.115um 51.08um
 paint xpc
-box 77.945um 56.7um 83.515um 58.685um
+box 152.465um 45.24um 158.035um 47.225um
 paint viali
-box 77.945um 60.305um 83.515um 62.29um
+box 152.465um 49.005um 158.035um 50.99um
 paint viali
-box 84.075um 56.61um 89.805um 58.77um
+box 158.595um 45.15um 164.325um 47.31um
 paint xpc
-box 84.075um 58.77um 89.805um 60.22um
+box 158.595um 47.31um 164.325um 48.92um
 paint xres
-box 84.075um 60.22um 89.805um 62.38um
+box 158.595um 48.92um 164.325um 51.08um
 paint xpc
-box 84.155um 56.7um 89.725um 58.685um
+box 158.675um 45.24um 164.245um 47.225um
 paint viali
-box 84.155um 60.305um 89.725um 62.29um
+box 158.675um 49.005um 164.245um 50.99um
 paint viali
-box 90.285um 56.61um 96.015um 58.77um
+box 164.805um 45.15um 170.535um 47.31um
 paint xpc
-box 90.285um 58.77um 96.015um 60.22um
+box 164.805um 47.31um 170.535um 48.92um
 paint xres
-box 90.285um 60.22um 96.015um 62.38um
+box 164.805um 48.92um 170.535um 51.08um
 paint xpc
-box 90.365um 56.7um 95.935um 58.685um
+box 164.885um 45.24um 170.455um 47.225um
 paint viali
-box 90.365um 60.305um 95.935um 62.29um
+box 164.885um 49.005um 170.455um 50.99um
 paint viali
-box 96.495um 56.61um 102.225um 58.77um
+box 171.015um 45.15um 176.745um 47.31um
 paint xpc
-box 96.495um 58.77um 102.225um 60.22um
+box 171.015um 47.31um 176.745um 48.92um
 paint xres
-box 96.495um 60.22um 102.225um 62.38um
+box 171.015um 48.92um 176.745um 51.08um
 paint xpc
-box 96.575um 56.7um 102.145um 58.685um
+box 171.095um 45.24um 176.665um 47.225um
 paint viali
-box 96.575um 60.305um 102.145um 62.29um
+box 171.095um 49.005um 176.665um 50.99um
 paint viali
-box 102.705um 56.61um 108.435um 58.77um
+box 177.225um 45.15um 182.955um 47.31um
 paint xpc
-box 102.705um 58.77um 108.435um 60.22um
+box 177.225um 47.31um 182.955um 48.92um
 paint xres
-box 102.705um 60.22um 108.435um 62.38um
+box 177.225um 48.92um 182.955um 51.08um
 paint xpc
-box 102.785um 56.7um 108.355um 58.685um
+box 177.305um 45.24um 182.875um 47.225um
 paint viali
-box 102.785um 60.305um 108.355um 62.29um
+box 177.305um 49.005um 182.875um 50.99um
 paint viali
-box 108.915um 56.61um 114.645um 58.77um
+box 183.435um 45.15um 189.165um 47.31um
 paint xpc
-box 108.915um 58.77um 114.645um 60.22um
+box 183.435um 47.31um 189.165um 48.92um
 paint xres
-box 108.915um 60.22um 114.645um 62.38um
+box 183.435um 48.92um 189.165um 51.08um
 paint xpc
-box 108.995um 56.7um 114.565um 58.685um
+box 183.515um 45.24um 189.085um 47.225um
 paint viali
-box 108.995um 60.305um 114.565um 62.29um
+box 183.515um 49.005um 189.085um 50.99um
 paint viali
-box 115.125um 56.61um 120.855um 58.77um
+box 189.645um 45.15um 195.375um 47.31um
 paint xpc
-box 115.125um 58.77um 120.855um 60.22um
+box 189.645um 47.31um 195.375um 48.92um
 paint xres
-box 115.125um 60.22um 120.855um 62.38um
+box 189.645um 48.92um 195.375um 51.08um
 paint xpc
-box 115.205um 56.7um 120.775um 58.685um
+box 189.725um 45.24um 195.295um 47.225um
 paint viali
-box 115.205um 60.305um 120.775um 62.29um
+box 189.725um 49.005um 195.295um 50.99um
 paint viali
-box 121.335um 56.61um 127.065um 58.77um
+box 195.855um 45.15um 201.585um 47.31um
 paint xpc
-box 121.335um 58.77um 127.065um 60.22um
+box 195.855um 47.31um 201.585um 48.92um
 paint xres
-box 121.335um 60.22um 127.065um 62.38um
+box 195.855um 48.92um 201.585um 51.08um
 paint xpc
-box 121.415um 56.7um 126.985um 58.685um
+box 195.935um 45.24um 201.505um 47.225um
 paint viali
-box 121.415um 60.305um 126.985um 62.29um
+box 195.935um 49.005um 201.505um 50.99um
 paint viali
-box 127.545um 56.61um 133.275um 58.77um
+box 202.065um 45.15um 207.795um 47.31um
 paint xpc
-box 127.545um 58.77um 133.275um 60.22um
+box 202.065um 47.31um 207.795um 48.92um
 paint xres
-box 127.545um 60.22um 133.275um 62.38um
+box 202.065um 48.92um 207.795um 51.08um
 paint xpc
-box 127.625um 56.7um 133.195um 58.685um
+box 202.145um 45.24um 207.715um 47.225um
 paint viali
-box 127.625um 60.305um 133.195um 62.29um
+box 202.145um 49.005um 207.715um 50.99um
 paint viali
-box 133.755um 56.61um 139.485um 58.77um
+box 208.275um 45.15um 214.005um 47.31um
 paint xpc
-box 133.755um 58.77um 139.485um 60.22um
+box 208.275um 47.31um 214.005um 48.92um
 paint xres
-box 133.755um 60.22um 139.485um 62.38um
+box 208.275um 48.92um 214.005um 51.08um
 paint xpc
-box 133.835um 56.7um 139.405um 58.685um
+box 208.355um 45.24um 213.925um 47.225um
 paint viali
-box 133.835um 60.305um 139.405um 62.29um
+box 208.355um 49.005um 213.925um 50.99um
 paint viali
-box 139.965um 56.61um 145.695um 58.77um
+box 214.485um 45.15um 220.215um 47.31um
 paint xpc
-box 139.965um 58.77um 145.695um 60.22um
+box 214.485um 47.31um 220.215um 48.92um
 paint xres
-box 139.965um 60.22um 145.695um 62.38um
+box 214.485um 48.92um 220.215um 51.08um
 paint xpc
-box 140.045um 56.7um 145.615um 58.685um
+box 214.565um 45.24um 220.135um 47.225um
 paint viali
-box 140.045um 60.305um 145.615um 62.29um
+box 214.565um 49.005um 220.135um 50.99um
 paint viali
-box 146.175um 56.61um 151.905um 58.77um
+box 220.695um 45.15um 226.425um 47.31um
 paint xpc
-box 146.175um 58.77um 151.905um 60.22um
+box 220.695um 47.31um 226.425um 48.92um
 paint xres
-box 146.175um 60.22um 151.905um 62.38um
+box 220.695um 48.92um 226.425um 51.08um
 paint xpc
-box 146.255um 56.7um 151.825um 58.685um
+box 220.775um 45.24um 226.345um 47.225um
 paint viali
-box 146.255um 60.305um 151.825um 62.29um
+box 220.775um 49.005um 226.345um 50.99um
 paint viali
-box 152.385um 56.61um 158.115um 58.77um
+box 226.905um 45.15um 232.635um 47.31um
 paint xpc
-box 152.385um 58.77um 158.115um 60.22um
+box 226.905um 47.31um 232.635um 48.92um
 paint xres
-box 152.385um 60.22um 158.115um 62.38um
+box 226.905um 48.92um 232.635um 51.08um
 paint xpc
-box 152.465um 56.7um 158.035um 58.685um
+box 226.985um 45.24um 232.555um 47.225um
 paint viali
-box 152.465um 60.305um 158.035um 62.29um
+box 226.985um 49.005um 232.555um 50.99um
 paint viali
-box 158.595um 56.61um 164.325um 58.77um
+box 233.115um 45.15um 238.845um 47.31um
 paint xpc
-box 158.595um 58.77um 164.325um 60.22um
+box 233.115um 47.31um 238.845um 48.92um
 paint xres
-box 158.595um 60.22um 164.325um 62.38um
+box 233.115um 48.92um 238.845um 51.08um
 paint xpc
-box 158.675um 56.7um 164.245um 58.685um
+box 233.195um 45.24um 238.765um 47.225um
 paint viali
-box 158.675um 60.305um 164.245um 62.29um
+box 233.195um 49.005um 238.765um 50.99um
 paint viali
-box 164.805um 56.61um 170.535um 58.77um
+box 239.325um 45.15um 245.055um 47.31um
 paint xpc
-box 164.805um 58.77um 170.535um 60.22um
+box 239.325um 47.31um 245.055um 48.92um
 paint xres
-box 164.805um 60.22um 170.535um 62.38um
+box 239.325um 48.92um 245.055um 51.08um
 paint xpc
-box 164.885um 56.7um 170.455um 58.685um
+box 239.405um 45.24um 244.975um 47.225um
 paint viali
-box 164.885um 60.305um 170.455um 62.29um
+box 239.405um 49.005um 244.975um 50.99um
 paint viali
-box 171.015um 56.61um 176.745um 58.77um
+box 245.535um 45.15um 251.265um 47.31um
 paint xpc
-box 171.015um 58.77um 176.745um 60.22um
+box 245.535um 47.31um 251.265um 48.92um
 paint xres
-box 171.015um 60.22um 176.745um 62.38um
+box 245.535um 48.92um 251.265um 51.08um
 paint xpc
-box 171.095um 56.7um 176.665um 58.685um
+box 245.615um 45.24um 251.185um 47.225um
 paint viali
-box 171.095um 60.305um 176.665um 62.29um
+box 245.615um 49.005um 251.185um 50.99um
 paint viali
-box 177.225um 56.61um 182.955um 58.77um
+box 251.745um 45.15um 257.475um 47.31um
 paint xpc
-box 177.225um 58.77um 182.955um 60.22um
+box 251.745um 47.31um 257.475um 48.92um
 paint xres
-box 177.225um 60.22um 182.955um 62.38um
+box 251.745um 48.92um 257.475um 51.08um
 paint xpc
-box 177.305um 56.7um 182.875um 58.685um
+box 251.825um 45.24um 257.395um 47.225um
 paint viali
-box 177.305um 60.305um 182.875um 62.29um
+box 251.825um 49.005um 257.395um 50.99um
 paint viali
-box 183.435um 56.61um 189.165um 58.77um
+box -2.865um 51.6um 2.865um 53.76um
 paint xpc
-box 183.435um 58.77um 189.165um 60.22um
+box -2.865um 53.76um 2.865um 55.37um
 paint xres
-box 183.435um 60.22um 189.165um 62.38um
+box -2.865um 55.37um 2.865um 57.53um
 paint xpc
-box 183.515um 56.7um 189.085um 58.685um
+box -2.785um 51.69um 2.785um 53.675um
 paint viali
-box 183.515um 60.305um 189.085um 62.29um
+box -2.785um 55.455um 2.785um 57.44um
 paint viali
-box 189.645um 56.61um 195.375um 58.77um
+box 3.345um 51.6um 9.075um 53.76um
 paint xpc
-box 189.645um 58.77um 195.375um 60.22um
+box 3.345um 53.76um 9.075um 55.37um
 paint xres
-box 189.645um 60.22um 195.375um 62.38um
+box 3.345um 55.37um 9.075um 57.53um
 paint xpc
-box 189.725um 56.7um 195.295um 58.685um
+box 3.425um 51.69um 8.995um 53.675um
 paint viali
-box 189.725um 60.305um 195.295um 62.29um
+box 3.425um 55.455um 8.995um 57.44um
 paint viali
-box 195.855um 56.61um 201.585um 58.77um
+box 9.555um 51.6um 15.285um 53.76um
 paint xpc
-box 195.855um 58.77um 201.585um 60.22um
+box 9.555um 53.76um 15.285um 55.37um
 paint xres
-box 195.855um 60.22um 201.585um 62.38um
+box 9.555um 55.37um 15.285um 57.53um
 paint xpc
-box 195.935um 56.7um 201.505um 58.685um
+box 9.635um 51.69um 15.205um 53.675um
 paint viali
-box 195.935um 60.305um 201.505um 62.29um
+box 9.635um 55.455um 15.205um 57.44um
 paint viali
-box 202.065um 56.61um 207.795um 58.77um
+box 15.765um 51.6um 21.495um 53.76um
 paint xpc
-box 202.065um 58.77um 207.795um 60.22um
+box 15.765um 53.76um 21.495um 55.37um
 paint xres
-box 202.065um 60.22um 207.795um 62.38um
+box 15.765um 55.37um 21.495um 57.53um
 paint xpc
-box 202.145um 56.7um 207.715um 58.685um
+box 15.845um 51.69um 21.415um 53.675um
 paint viali
-box 202.145um 60.305um 207.715um 62.29um
+box 15.845um 55.455um 21.415um 57.44um
 paint viali
-box -2.865um 62.9um 2.865um 65.06um
+box 21.975um 51.6um 27.705um 53.76um
 paint xpc
-box -2.865um 65.06um 2.865um 66.51um
+box 21.975um 53.76um 27.705um 55.37um
 paint xres
-box -2.865um 66.51um 2.865um 68.67um
+box 21.975um 55.37um 27.705um 57.53um
 paint xpc
-box -2.785um 62.99um 2.785um 64.975um
+box 22.055um 51.69um 27.625um 53.675um
 paint viali
-box -2.785um 66.595um 2.785um 68.58um
+box 22.055um 55.455um 27.625um 57.44um
 paint viali
-box 3.345um 62.9um 9.075um 65.06um
+box 28.185um 51.6um 33.915um 53.76um
 paint xpc
-box 3.345um 65.06um 9.075um 66.51um
+box 28.185um 53.76um 33.915um 55.37um
 paint xres
-box 3.345um 66.51um 9.075um 68.67um
+box 28.185um 55.37um 33.915um 57.53um
 paint xpc
-box 3.425um 62.99um 8.995um 64.975um
+box 28.265um 51.69um 33.835um 53.675um
 paint viali
-box 3.425um 66.595um 8.995um 68.58um
+box 28.265um 55.455um 33.835um 57.44um
 paint viali
-box 9.555um 62.9um 15.285um 65.06um
+box 34.395um 51.6um 40.125um 53.76um
 paint xpc
-box 9.555um 65.06um 15.285um 66.51um
+box 34.395um 53.76um 40.125um 55.37um
 paint xres
-box 9.555um 66.51um 15.285um 68.67um
+box 34.395um 55.37um 40.125um 57.53um
 paint xpc
-box 9.635um 62.99um 15.205um 64.975um
+box 34.475um 51.69um 40.045um 53.675um
 paint viali
-box 9.635um 66.595um 15.205um 68.58um
+box 34.475um 55.455um 40.045um 57.44um
 paint viali
-box 15.765um 62.9um 21.495um 65.06um
+box 40.605um 51.6um 46.335um 53.76um
 paint xpc
-box 15.765um 65.06um 21.495um 66.51um
+box 40.605um 53.76um 46.335um 55.37um
 paint xres
-box 15.765um 66.51um 21.495um 68.67um
+box 40.605um 55.37um 46.335um 57.53um
 paint xpc
-box 15.845um 62.99um 21.415um 64.975um
+box 40.685um 51.69um 46.255um 53.675um
 paint viali
-box 15.845um 66.595um 21.415um 68.58um
+box 40.685um 55.455um 46.255um 57.44um
 paint viali
-box 21.975um 62.9um 27.705um 65.06um
+box 46.815um 51.6um 52.545um 53.76um
 paint xpc
-box 21.975um 65.06um 27.705um 66.51um
+box 46.815um 53.76um 52.545um 55.37um
 paint xres
-box 21.975um 66.51um 27.705um 68.67um
+box 46.815um 55.37um 52.545um 57.53um
 paint xpc
-box 22.055um 62.99um 27.625um 64.975um
+box 46.895um 51.69um 52.465um 53.675um
 paint viali
-box 22.055um 66.595um 27.625um 68.58um
+box 46.895um 55.455um 52.465um 57.44um
 paint viali
-box 28.185um 62.9um 33.915um 65.06um
+box 53.025um 51.6um 58.755um 53.76um
 paint xpc
-box 28.185um 65.06um 33.915um 66.51um
+box 53.025um 53.76um 58.755um 55.37um
 paint xres
-box 28.185um 66.51um 33.915um 68.67um
+box 53.025um 55.37um 58.755um 57.53um
 paint xpc
-box 28.265um 62.99um 33.835um 64.975um
+box 53.105um 51.69um 58.675um 53.675um
 paint viali
-box 28.265um 66.595um 33.835um 68.58um
+box 53.105um 55.455um 58.675um 57.44um
 paint viali
-box 34.395um 62.9um 40.125um 65.06um
+box 59.235um 51.6um 64.965um 53.76um
 paint xpc
-box 34.395um 65.06um 40.125um 66.51um
+box 59.235um 53.76um 64.965um 55.37um
 paint xres
-box 34.395um 66.51um 40.125um 68.67um
+box 59.235um 55.37um 64.965um 57.53um
 paint xpc
-box 34.475um 62.99um 40.045um 64.975um
+box 59.315um 51.69um 64.885um 53.675um
 paint viali
-box 34.475um 66.595um 40.045um 68.58um
+box 59.315um 55.455um 64.885um 57.44um
 paint viali
-box 40.605um 62.9um 46.335um 65.06um
+box 65.445um 51.6um 71.175um 53.76um
 paint xpc
-box 40.605um 65.06um 46.335um 66.51um
+box 65.445um 53.76um 71.175um 55.37um
 paint xres
-box 40.605um 66.51um 46.335um 68.67um
+box 65.445um 55.37um 71.175um 57.53um
 paint xpc
-box 40.685um 62.99um 46.255um 64.975um
+box 65.525um 51.69um 71.095um 53.675um
 paint viali
-box 40.685um 66.595um 46.255um 68.58um
+box 65.525um 55.455um 71.095um 57.44um
 paint viali
-box 46.815um 62.9um 52.545um 65.06um
+box 71.655um 51.6um 77.385um 53.76um
 paint xpc
-box 46.815um 65.06um 52.545um 66.51um
+box 71.655um 53.76um 77.385um 55.37um
 paint xres
-box 46.815um 66.51um 52.545um 68.67um
+box 71.655um 55.37um 77.385um 57.53um
 paint xpc
-box 46.895um 62.99um 52.465um 64.975um
+box 71.735um 51.69um 77.305um 53.675um
 paint viali
-box 46.895um 66.595um 52.465um 68.58um
+box 71.735um 55.455um 77.305um 57.44um
 paint viali
-box 53.025um 62.9um 58.755um 65.06um
+box 77.865um 51.6um 83.595um 53.76um
 paint xpc
-box 53.025um 65.06um 58.755um 66.51um
+box 77.865um 53.76um 83.595um 55.37um
 paint xres
-box 53.025um 66.51um 58.755um 68.67um
+box 77.865um 55.37um 83.595um 57.53um
 paint xpc
-box 53.105um 62.99um 58.675um 64.975um
+box 77.945um 51.69um 83.515um 53.675um
 paint viali
-box 53.105um 66.595um 58.675um 68.58um
+box 77.945um 55.455um 83.515um 57.44um
 paint viali
-box 59.235um 62.9um 64.965um 65.06um
+box 84.075um 51.6um 89.805um 53.76um
 paint xpc
-box 59.235um 65.06um 64.965um 66.51um
+box 84.075um 53.76um 89.805um 55.37um
 paint xres
-box 59.235um 66.51um 64.965um 68.67um
+box 84.075um 55.37um 89.805um 57.53um
 paint xpc
-box 59.315um 62.99um 64.885um 64.975um
+box 84.155um 51.69um 89.725um 53.675um
 paint viali
-box 59.315um 66.595um 64.885um 68.58um
+box 84.155um 55.455um 89.725um 57.44um
 paint viali
-box 65.445um 62.9um 71.175um 65.06um
+box 90.285um 51.6um 96.015um 53.76um
 paint xpc
-box 65.445um 65.06um 71.175um 66.51um
+box 90.285um 53.76um 96.015um 55.37um
 paint xres
-box 65.445um 66.51um 71.175um 68.67um
+box 90.285um 55.37um 96.015um 57.53um
 paint xpc
-box 65.525um 62.99um 71.095um 64.975um
+box 90.365um 51.69um 95.935um 53.675um
 paint viali
-box 65.525um 66.595um 71.095um 68.58um
+box 90.365um 55.455um 95.935um 57.44um
 paint viali
-box 71.655um 62.9um 77.385um 65.06um
+box 96.495um 51.6um 102.225um 53.76um
 paint xpc
-box 71.655um 65.06um 77.385um 66.51um
+box 96.495um 53.76um 102.225um 55.37um
 paint xres
-box 71.655um 66.51um 77.385um 68.67um
+box 96.495um 55.37um 102.225um 57.53um
 paint xpc
-box 71.735um 62.99um 77.305um 64.975um
+box 96.575um 51.69um 102.145um 53.675um
 paint viali
-box 71.735um 66.595um 77.305um 68.58um
+box 96.575um 55.455um 102.145um 57.44um
 paint viali
-box 77.865um 62.9um 83.595um 65.06um
+box 102.705um 51.6um 108.435um 53.76um
 paint xpc
-box 77.865um 65.06um 83.595um 66.51um
+box 102.705um 53.76um 108.435um 55.37um
 paint xres
-box 77.865um 66.51um 83.595um 68.67um
+box 102.705um 55.37um 108.435um 57.53um
 paint xpc
-box 77.945um 62.99um 83.515um 64.975um
+box 102.785um 51.69um 108.355um 53.675um
 paint viali
-box 77.945um 66.595um 83.515um 68.58um
+box 102.785um 55.455um 108.355um 57.44um
 paint viali
-box 84.075um 62.9um 89.805um 65.06um
+box 108.915um 51.6um 114.645um 53.76um
 paint xpc
-box 84.075um 65.06um 89.805um 66.51um
+box 108.915um 53.76um 114.645um 55.37um
 paint xres
-box 84.075um 66.51um 89.805um 68.67um
+box 108.915um 55.37um 114.645um 57.53um
 paint xpc
-box 84.155um 62.99um 89.725um 64.975um
+box 108.995um 51.69um 114.565um 53.675um
 paint viali
-box 84.155um 66.595um 89.725um 68.58um
+box 108.995um 55.455um 114.565um 57.44um
 paint viali
-box 90.285um 62.9um 96.015um 65.06um
+box 115.125um 51.6um 120.855um 53.76um
 paint xpc
-box 90.285um 65.06um 96.015um 66.51um
+box 115.125um 53.76um 120.855um 55.37um
 paint xres
-box 90.285um 66.51um 96.015um 68.67um
+box 115.125um 55.37um 120.855um 57.53um
 paint xpc
-box 90.365um 62.99um 95.935um 64.975um
+box 115.205um 51.69um 120.775um 53.675um
 paint viali
-box 90.365um 66.595um 95.935um 68.58um
+box 115.205um 55.455um 120.775um 57.44um
 paint viali
-box 96.495um 62.9um 102.225um 65.06um
+box 121.335um 51.6um 127.065um 53.76um
 paint xpc
-box 96.495um 65.06um 102.225um 66.51um
+box 121.335um 53.76um 127.065um 55.37um
 paint xres
-box 96.495um 66.51um 102.225um 68.67um
+box 121.335um 55.37um 127.065um 57.53um
 paint xpc
-box 96.575um 62.99um 102.145um 64.975um
+box 121.415um 51.69um 126.985um 53.675um
 paint viali
-box 96.575um 66.595um 102.145um 68.58um
+box 121.415um 55.455um 126.985um 57.44um
 paint viali
-box 102.705um 62.9um 108.435um 65.06um
+box 127.545um 51.6um 133.275um 53.76um
 paint xpc
-box 102.705um 65.06um 108.435um 66.51um
+box 127.545um 53.76um 133.275um 55.37um
 paint xres
-box 102.705um 66.51um 108.435um 68.67um
+box 127.545um 55.37um 133.275um 57.53um
 paint xpc
-box 102.785um 62.99um 108.355um 64.975um
+box 127.625um 51.69um 133.195um 53.675um
 paint viali
-box 102.785um 66.595um 108.355um 68.58um
+box 127.625um 55.455um 133.195um 57.44um
 paint viali
-box 108.915um 62.9um 114.645um 65.06um
+box 133.755um 51.6um 139.485um 53.76um
 paint xpc
-box 108.915um 65.06um 114.645um 66.51um
+box 133.755um 53.76um 139.485um 55.37um
 paint xres
-box 108.915um 66.51um 114.645um 68.67um
+box 133.755um 55.37um 139.485um 57.53um
 paint xpc
-box 108.995um 62.99um 114.565um 64.975um
+box 133.835um 51.69um 139.405um 53.675um
 paint viali
-box 108.995um 66.595um 114.565um 68.58um
+box 133.835um 55.455um 139.405um 57.44um
 paint viali
-box 115.125um 62.9um 120.855um 65.06um
+box 139.965um 51.6um 145.695um 53.76um
 paint xpc
-box 115.125um 65.06um 120.855um 66.51um
+box 139.965um 53.76um 145.695um 55.37um
 paint xres
-box 115.125um 66.51um 120.855um 68.67um
+box 139.965um 55.37um 145.695um 57.53um
 paint xpc
-box 115.205um 62.99um 120.775um 64.975um
+box 140.045um 51.69um 145.615um 53.675um
 paint viali
-box 115.205um 66.595um 120.775um 68.58um
+box 140.045um 55.455um 145.615um 57.44um
 paint viali
-box 121.335um 62.9um 127.065um 65.06um
+box 146.175um 51.6um 151.905um 53.76um
 paint xpc
-box 121.335um 65.06um 127.065um 66.51um
+box 146.175um 53.76um 151.905um 55.37um
 paint xres
-box 121.335um 66.51um 127.065um 68.67um
+box 146.175um 55.37um 151.905um 57.53um
 paint xpc
-box 121.415um 62.99um 126.985um 64.975um
+box 146.255um 51.69um 151.825um 53.675um
 paint viali
-box 121.415um 66.595um 126.985um 68.58um
+box 146.255um 55.455um 151.825um 57.44um
 paint viali
-box 127.545um 62.9um 133.275um 65.06um
+box 152.385um 51.6um 158.115um 53.76um
 paint xpc
-box 127.545um 65.06um 133.275um 66.51um
+box 152.385um 53.76um 158.115um 55.37um
 paint xres
-box 127.545um 66.51um 133.275um 68.67um
+box 152.385um 55.37um 158.115um 57.53um
 paint xpc
-box 127.625um 62.99um 133.195um 64.975um
+box 152.465um 51.69um 158.035um 53.675um
 paint viali
-box 127.625um 66.595um 133.195um 68.58um
+box 152.465um 55.455um 158.035um 57.44um
 paint viali
-box 133.755um 62.9um 139.485um 65.06um
+box 158.595um 51.6um 164.325um 53.76um
 paint xpc
-box 133.755um 65.06um 139.485um 66.51um
+box 158.595um 53.76um 164.325um 55.37um
 paint xres
-box 133.755um 66.51um 139.485um 68.67um
+box 158.595um 55.37um 164.325um 57.53um
 paint xpc
-box 133.835um 62.99um 139.405um 64.975um
+box 158.675um 51.69um 164.245um 53.675um
 paint viali
-box 133.835um 66.595um 139.405um 68.58um
+box 158.675um 55.455um 164.245um 57.44um
 paint viali
-box 139.965um 62.9um 145.695um 65.06um
+box 164.805um 51.6um 170.535um 53.76um
 paint xpc
-box 139.965um 65.06um 145.695um 66.51um
+box 164.805um 53.76um 170.535um 55.37um
 paint xres
-box 139.965um 66.51um 145.695um 68.67um
+box 164.805um 55.37um 170.535um 57.53um
 paint xpc
-box 140.045um 62.99um 145.615um 64.975um
+box 164.885um 51.69um 170.455um 53.675um
 paint viali
-box 140.045um 66.595um 145.615um 68.58um
+box 164.885um 55.455um 170.455um 57.44um
 paint viali
-box 146.175um 62.9um 151.905um 65.06um
+box 171.015um 51.6um 176.745um 53.76um
 paint xpc
-box 146.175um 65.06um 151.905um 66.51um
+box 171.015um 53.76um 176.745um 55.37um
 paint xres
-box 146.175um 66.51um 151.905um 68.67um
+box 171.015um 55.37um 176.745um 57.53um
 paint xpc
-box 146.255um 62.99um 151.825um 64.975um
+box 171.095um 51.69um 176.665um 53.675um
 paint viali
-box 146.255um 66.595um 151.825um 68.58um
+box 171.095um 55.455um 176.665um 57.44um
 paint viali
-box 152.385um 62.9um 158.115um 65.06um
+box 177.225um 51.6um 182.955um 53.76um
 paint xpc
-box 152.385um 65.06um 158.115um 66.51um
+box 177.225um 53.76um 182.955um 55.37um
 paint xres
-box 152.385um 66.51um 158.115um 68.67um
+box 177.225um 55.37um 182.955um 57.53um
 paint xpc
-box 152.465um 62.99um 158.035um 64.975um
+box 177.305um 51.69um 182.875um 53.675um
 paint viali
-box 152.465um 66.595um 158.035um 68.58um
+box 177.305um 55.455um 182.875um 57.44um
 paint viali
-box 158.595um 62.9um 164.325um 65.06um
+box 183.435um 51.6um 189.165um 53.76um
 paint xpc
-box 158.595um 65.06um 164.325um 66.51um
+box 183.435um 53.76um 189.165um 55.37um
 paint xres
-box 158.595um 66.51um 164.325um 68.67um
+box 183.435um 55.37um 189.165um 57.53um
 paint xpc
-box 158.675um 62.99um 164.245um 64.975um
+box 183.515um 51.69um 189.085um 53.675um
 paint viali
-box 158.675um 66.595um 164.245um 68.58um
+box 183.515um 55.455um 189.085um 57.44um
 paint viali
-box 164.805um 62.9um 170.535um 65.06um
+box 189.645um 51.6um 195.375um 53.76um
 paint xpc
-box 164.805um 65.06um 170.535um 66.51um
+box 189.645um 53.76um 195.375um 55.37um
 paint xres
-box 164.805um 66.51um 170.535um 68.67um
+box 189.645um 55.37um 195.375um 57.53um
 paint xpc
-box 164.885um 62.99um 170.455um 64.975um
+box 189.725um 51.69um 195.295um 53.675um
 paint viali
-box 164.885um 66.595um 170.455um 68.58um
+box 189.725um 55.455um 195.295um 57.44um
 paint viali
-box 171.015um 62.9um 176.745um 65.06um
+box 195.855um 51.6um 201.585um 53.76um
 paint xpc
-box 171.015um 65.06um 176.745um 66.51um
+box 195.855um 53.76um 201.585um 55.37um
 paint xres
-box 171.015um 66.51um 176.745um 68.67um
+box 195.855um 55.37um 201.585um 57.53um
 paint xpc
-box 171.095um 62.99um 176.665um 64.975um
+box 195.935um 51.69um 201.505um 53.675um
 paint viali
-box 171.095um 66.595um 176.665um 68.58um
+box 195.935um 55.455um 201.505um 57.44um
 paint viali
-box 177.225um 62.9um 182.955um 65.06um
+box 202.065um 51.6um 207.795um 53.76um
 paint xpc
-box 177.225um 65.06um 182.955um 66.51um
+box 202.065um 53.76um 207.795um 55.37um
 paint xres
-box 177.225um 66.51um 182.955um 68.67um
+box 202.065um 55.37um 207.795um 57.53um
 paint xpc
-box 177.305um 62.99um 182.875um 64.975um
+box 202.145um 51.69um 207.715um 53.675um
 paint viali
-box 177.305um 66.595um 182.875um 68.58um
+box 202.145um 55.455um 207.715um 57.44um
 paint viali
-box 183.435um 62.9um 189.165um 65.06um
+box 208.275um 51.6um 214.005um 53.76um
 paint xpc
-box 183.435um 65.06um 189.165um 66.51um
+box 208.275um 53.76um 214.005um 55.37um
 paint xres
-box 183.435um 66.51um 189.165um 68.67um
+box 208.275um 55.37um 214.005um 57.53um
 paint xpc
-box 183.515um 62.99um 189.085um 64.975um
+box 208.355um 51.69um 213.925um 53.675um
 paint viali
-box 183.515um 66.595um 189.085um 68.58um
+box 208.355um 55.455um 213.925um 57.44um
 paint viali
-box 189.645um 62.9um 195.375um 65.06um
+box 214.485um 51.6um 220.215um 53.76um
 paint xpc
-box 189.645um 65.06um 195.375um 66.51um
+box 214.485um 53.76um 220.215um 55.37um
 paint xres
-box 189.645um 66.51um 195.375um 68.67um
+box 214.485um 55.37um 220.215um 57.53um
 paint xpc
-box 189.725um 62.99um 195.295um 64.975um
+box 214.565um 51.69um 220.135um 53.675um
 paint viali
-box 189.725um 66.595um 195.295um 68.58um
+box 214.565um 55.455um 220.135um 57.44um
 paint viali
-box 195.855um 62.9um 201.585um 65.06um
+box 220.695um 51.6um 226.425um 53.76um
 paint xpc
-box 195.855um 65.06um 201.585um 66.51um
+box 220.695um 53.76um 226.425um 55.37um
 paint xres
-box 195.855um 66.51um 201.585um 68.67um
+box 220.695um 55.37um 226.425um 57.53um
 paint xpc
-box 195.935um 62.99um 201.505um 64.975um
+box 220.775um 51.69um 226.345um 53.675um
 paint viali
-box 195.935um 66.595um 201.505um 68.58um
+box 220.775um 55.455um 226.345um 57.44um
 paint viali
-box 202.065um 62.9um 207.795um 65.06um
+box 226.905um 51.6um 232.635um 53.76um
 paint xpc
-box 202.065um 65.06um 207.795um 66.51um
+box 226.905um 53.76um 232.635um 55.37um
 paint xres
-box 202.065um 66.51um 207.795um 68.67um
+box 226.905um 55.37um 232.635um 57.53um
 paint xpc
-box 202.145um 62.99um 207.715um 64.975um
+box 226.985um 51.69um 232.555um 53.675um
 paint viali
-box 202.145um 66.595um 207.715um 68.58um
+box 226.985um 55.455um 232.555um 57.44um
 paint viali
-box -2.865um 69.19um 2.865um 71.35um
+box 233.115um 51.6um 238.845um 53.76um
 paint xpc
-box -2.865um 71.35um 2.865um 72.8um
+box 233.115um 53.76um 238.845um 55.37um
 paint xres
-box -2.865um 72.8um 2.865um 74.96um
+box 233.115um 55.37um 238.845um 57.53um
 paint xpc
-box -2.785um 69.28um 2.785um 71.265um
+box 233.195um 51.69um 238.765um 53.675um
 paint viali
-box -2.785um 72.885um 2.785um 74.87um
+box 233.195um 55.455um 238.765um 57.44um
 paint viali
-box 3.345um 69.19um 9.075um 71.35um
+box 239.325um 51.6um 245.055um 53.76um
 paint xpc
-box 3.345um 71.35um 9.075um 72.8um
+box 239.325um 53.76um 245.055um 55.37um
 paint xres
-box 3.345um 72.8um 9.075um 74.96um
+box 239.325um 55.37um 245.055um 57.53um
 paint xpc
-box 3.425um 69.28um 8.995um 71.265um
+box 239.405um 51.69um 244.975um 53.675um
 paint viali
-box 3.425um 72.885um 8.995um 74.87um
+box 239.405um 55.455um 244.975um 57.44um
 paint viali
-box 9.555um 69.19um 15.285um 71.35um
+box 245.535um 51.6um 251.265um 53.76um
 paint xpc
-box 9.555um 71.35um 15.285um 72.8um
+box 245.535um 53.76um 251.265um 55.37um
 paint xres
-box 9.555um 72.8um 15.285um 74.96um
+box 245.535um 55.37um 251.265um 57.53um
 paint xpc
-box 9.635um 69.28um 15.205um 71.265um
+box 245.615um 51.69um 251.185um 53.675um
 paint viali
-box 9.635um 72.885um 15.205um 74.87um
+box 245.615um 55.455um 251.185um 57.44um
 paint viali
-box 15.765um 69.19um 21.495um 71.35um
+box 251.745um 51.6um 257.475um 53.76um
 paint xpc
-box 15.765um 71.35um 21.495um 72.8um
+box 251.745um 53.76um 257.475um 55.37um
 paint xres
-box 15.765um 72.8um 21.495um 74.96um
+box 251.745um 55.37um 257.475um 57.53um
 paint xpc
-box 15.845um 69.28um 21.415um 71.265um
+box 251.825um 51.69um 257.395um 53.675um
 paint viali
-box 15.845um 72.885um 21.415um 74.87um
+box 251.825um 55.455um 257.395um 57.44um
 paint viali
-box 21.975um 69.19um 27.705um 71.35um
+box -2.865um 58.05um 2.865um 60.21um
 paint xpc
-box 21.975um 71.35um 27.705um 72.8um
+box -2.865um 60.21um 2.865um 61.82um
 paint xres
-box 21.975um 72.8um 27.705um 74.96um
+box -2.865um 61.82um 2.865um 63.98um
 paint xpc
-box 22.055um 69.28um 27.625um 71.265um
+box -2.785um 58.14um 2.785um 60.125um
 paint viali
-box 22.055um 72.885um 27.625um 74.87um
+box -2.785um 61.905um 2.785um 63.89um
 paint viali
-box 28.185um 69.19um 33.915um 71.35um
+box 3.345um 58.05um 9.075um 60.21um
 paint xpc
-box 28.185um 71.35um 33.915um 72.8um
+box 3.345um 60.21um 9.075um 61.82um
 paint xres
-box 28.185um 72.8um 33.915um 74.96um
+box 3.345um 61.82um 9.075um 63.98um
 paint xpc
-box 28.265um 69.28um 33.835um 71.265um
+box 3.425um 58.14um 8.995um 60.125um
 paint viali
-box 28.265um 72.885um 33.835um 74.87um
+box 3.425um 61.905um 8.995um 63.89um
 paint viali
-box 34.395um 69.19um 40.125um 71.35um
+box 9.555um 58.05um 15.285um 60.21um
 paint xpc
-box 34.395um 71.35um 40.125um 72.8um
+box 9.555um 60.21um 15.285um 61.82um
 paint xres
-box 34.395um 72.8um 40.125um 74.96um
+box 9.555um 61.82um 15.285um 63.98um
 paint xpc
-box 34.475um 69.28um 40.045um 71.265um
+box 9.635um 58.14um 15.205um 60.125um
 paint viali
-box 34.475um 72.885um 40.045um 74.87um
+box 9.635um 61.905um 15.205um 63.89um
 paint viali
-box 40.605um 69.19um 46.335um 71.35um
+box 15.765um 58.05um 21.495um 60.21um
 paint xpc
-box 40.605um 71.35um 46.335um 72.8um
+box 15.765um 60.21um 21.495um 61.82um
 paint xres
-box 40.605um 72.8um 46.335um 74.96um
+box 15.765um 61.82um 21.495um 63.98um
 paint xpc
-box 40.685um 69.28um 46.255um 71.265um
+box 15.845um 58.14um 21.415um 60.125um
 paint viali
-box 40.685um 72.885um 46.255um 74.87um
+box 15.845um 61.905um 21.415um 63.89um
 paint viali
-box 46.815um 69.19um 52.545um 71.35um
+box 21.975um 58.05um 27.705um 60.21um
 paint xpc
-box 46.815um 71.35um 52.545um 72.8um
+box 21.975um 60.21um 27.705um 61.82um
 paint xres
-box 46.815um 72.8um 52.545um 74.96um
+box 21.975um 61.82um 27.705um 63.98um
 paint xpc
-box 46.895um 69.28um 52.465um 71.265um
+box 22.055um 58.14um 27.625um 60.125um
 paint viali
-box 46.895um 72.885um 52.465um 74.87um
+box 22.055um 61.905um 27.625um 63.89um
 paint viali
-box 53.025um 69.19um 58.755um 71.35um
+box 28.185um 58.05um 33.915um 60.21um
 paint xpc
-box 53.025um 71.35um 58.755um 72.8um
+box 28.185um 60.21um 33.915um 61.82um
 paint xres
-box 53.025um 72.8um 58.755um 74.96um
+box 28.185um 61.82um 33.915um 63.98um
 paint xpc
-box 53.105um 69.28um 58.675um 71.265um
+box 28.265um 58.14um 33.835um 60.125um
 paint viali
-box 53.105um 72.885um 58.675um 74.87um
+box 28.265um 61.905um 33.835um 63.89um
 paint viali
-box 59.235um 69.19um 64.965um 71.35um
+box 34.395um 58.05um 40.125um 60.21um
 paint xpc
-box 59.235um 71.35um 64.965um 72.8um
+box 34.395um 60.21um 40.125um 61.82um
 paint xres
-box 59.235um 72.8um 64.965um 74.96um
+box 34.395um 61.82um 40.125um 63.98um
 paint xpc
-box 59.315um 69.28um 64.885um 71.265um
+box 34.475um 58.14um 40.045um 60.125um
 paint viali
-box 59.315um 72.885um 64.885um 74.87um
+box 34.475um 61.905um 40.045um 63.89um
 paint viali
-box 65.445um 69.19um 71.175um 71.35um
+box 40.605um 58.05um 46.335um 60.21um
 paint xpc
-box 65.445um 71.35um 71.175um 72.8um
+box 40.605um 60.21um 46.335um 61.82um
 paint xres
-box 65.445um 72.8um 71.175um 74.96um
+box 40.605um 61.82um 46.335um 63.98um
 paint xpc
-box 65.525um 69.28um 71.095um 71.265um
+box 40.685um 58.14um 46.255um 60.125um
 paint viali
-box 65.525um 72.885um 71.095um 74.87um
+box 40.685um 61.905um 46.255um 63.89um
 paint viali
-box 71.655um 69.19um 77.385um 71.35um
+box 46.815um 58.05um 52.545um 60.21um
 paint xpc
-box 71.655um 71.35um 77.385um 72.8um
+box 46.815um 60.21um 52.545um 61.82um
 paint xres
-box 71.655um 72.8um 77.385um 74.96um
+box 46.815um 61.82um 52.545um 63.98um
 paint xpc
-box 71.735um 69.28um 77.305um 71.265um
+box 46.895um 58.14um 52.465um 60.125um
 paint viali
-box 71.735um 72.885um 77.305um 74.87um
+box 46.895um 61.905um 52.465um 63.89um
 paint viali
-box 77.865um 69.19um 83.595um 71.35um
+box 53.025um 58.05um 58.755um 60.21um
 paint xpc
-box 77.865um 71.35um 83.595um 72.8um
+box 53.025um 60.21um 58.755um 61.82um
 paint xres
-box 77.865um 72.8um 83.595um 74.96um
+box 53.025um 61.82um 58.755um 63.98um
 paint xpc
-box 77.945um 69.28um 83.515um 71.265um
+box 53.105um 58.14um 58.675um 60.125um
 paint viali
-box 77.945um 72.885um 83.515um 74.87um
+box 53.105um 61.905um 58.675um 63.89um
 paint viali
-box 84.075um 69.19um 89.805um 71.35um
+box 59.235um 58.05um 64.965um 60.21um
 paint xpc
-box 84.075um 71.35um 89.805um 72.8um
+box 59.235um 60.21um 64.965um 61.82um
 paint xres
-box 84.075um 72.8um 89.805um 74.96um
+box 59.235um 61.82um 64.965um 63.98um
 paint xpc
-box 84.155um 69.28um 89.725um 71.265um
+box 59.315um 58.14um 64.885um 60.125um
 paint viali
-box 84.155um 72.885um 89.725um 74.87um
+box 59.315um 61.905um 64.885um 63.89um
 paint viali
-box 90.285um 69.19um 96.015um 71.35um
+box 65.445um 58.05um 71.175um 60.21um
 paint xpc
-box 90.285um 71.35um 96.015um 72.8um
+box 65.445um 60.21um 71.175um 61.82um
 paint xres
-box 90.285um 72.8um 96.015um 74.96um
+box 65.445um 61.82um 71.175um 63.98um
 paint xpc
-box 90.365um 69.28um 95.935um 71.265um
+box 65.525um 58.14um 71.095um 60.125um
 paint viali
-box 90.365um 72.885um 95.935um 74.87um
+box 65.525um 61.905um 71.095um 63.89um
 paint viali
-box 96.495um 69.19um 102.225um 71.35um
+box 71.655um 58.05um 77.385um 60.21um
 paint xpc
-box 96.495um 71.35um 102.225um 72.8um
+box 71.655um 60.21um 77.385um 61.82um
 paint xres
-box 96.495um 72.8um 102.225um 74.96um
+box 71.655um 61.82um 77.385um 63.98um
 paint xpc
-box 96.575um 69.28um 102.145um 71.265um
+box 71.735um 58.14um 77.305um 60.125um
 paint viali
-box 96.575um 72.885um 102.145um 74.87um
+box 71.735um 61.905um 77.305um 63.89um
 paint viali
-box 102.705um 69.19um 108.435um 71.35um
+box 77.865um 58.05um 83.595um 60.21um
 paint xpc
-box 102.705um 71.35um 108.435um 72.8um
+box 77.865um 60.21um 83.595um 61.82um
 paint xres
-box 102.705um 72.8um 108.435um 74.96um
+box 77.865um 61.82um 83.595um 63.98um
 paint xpc
-box 102.785um 69.28um 108.355um 71.265um
+box 77.945um 58.14um 83.515um 60.125um
 paint viali
-box 102.785um 72.885um 108.355um 74.87um
+box 77.945um 61.905um 83.515um 63.89um
 paint viali
-box 108.915um 69.19um 114.645um 71.35um
+box 84.075um 58.05um 89.805um 60.21um
 paint xpc
-box 108.915um 71.35um 114.645um 72.8um
+box 84.075um 60.21um 89.805um 61.82um
 paint xres
-box 108.915um 72.8um 114.645um 74.96um
+box 84.075um 61.82um 89.805um 63.98um
 paint xpc
-box 108.995um 69.28um 114.565um 71.265um
+box 84.155um 58.14um 89.725um 60.125um
 paint viali
-box 108.995um 72.885um 114.565um 74.87um
+box 84.155um 61.905um 89.725um 63.89um
 paint viali
-box 115.125um 69.19um 120.855um 71.35um
+box 90.285um 58.05um 96.015um 60.21um
 paint xpc
-box 115.125um 71.35um 120.855um 72.8um
+box 90.285um 60.21um 96.015um 61.82um
 paint xres
-box 115.125um 72.8um 120.855um 74.96um
+box 90.285um 61.82um 96.015um 63.98um
 paint xpc
-box 115.205um 69.28um 120.775um 71.265um
+box 90.365um 58.14um 95.935um 60.125um
 paint viali
-box 115.205um 72.885um 120.775um 74.87um
+box 90.365um 61.905um 95.935um 63.89um
 paint viali
-box 121.335um 69.19um 127.065um 71.35um
+box 96.495um 58.05um 102.225um 60.21um
 paint xpc
-box 121.335um 71.35um 127.065um 72.8um
+box 96.495um 60.21um 102.225um 61.82um
 paint xres
-box 121.335um 72.8um 127.065um 74.96um
+box 96.495um 61.82um 102.225um 63.98um
 paint xpc
-box 121.415um 69.28um 126.985um 71.265um
+box 96.575um 58.14um 102.145um 60.125um
 paint viali
-box 121.415um 72.885um 126.985um 74.87um
+box 96.575um 61.905um 102.145um 63.89um
 paint viali
-box 127.545um 69.19um 133.275um 71.35um
+box 102.705um 58.05um 108.435um 60.21um
 paint xpc
-box 127.545um 71.35um 133.275um 72.8um
+box 102.705um 60.21um 108.435um 61.82um
 paint xres
-box 127.545um 72.8um 133.275um 74.96um
+box 102.705um 61.82um 108.435um 63.98um
 paint xpc
-box 127.625um 69.28um 133.195um 71.265um
+box 102.785um 58.14um 108.355um 60.125um
 paint viali
-box 127.625um 72.885um 133.195um 74.87um
+box 102.785um 61.905um 108.355um 63.89um
 paint viali
-box 133.755um 69.19um 139.485um 71.35um
+box 108.915um 58.05um 114.645um 60.21um
 paint xpc
-box 133.755um 71.35um 139.485um 72.8um
+box 108.915um 60.21um 114.645um 61.82um
 paint xres
-box 133.755um 72.8um 139.485um 74.96um
+box 108.915um 61.82um 114.645um 63.98um
 paint xpc
-box 133.835um 69.28um 139.405um 71.265um
+box 108.995um 58.14um 114.565um 60.125um
 paint viali
-box 133.835um 72.885um 139.405um 74.87um
+box 108.995um 61.905um 114.565um 63.89um
 paint viali
-box 139.965um 69.19um 145.695um 71.35um
+box 115.125um 58.05um 120.855um 60.21um
 paint xpc
-box 139.965um 71.35um 145.695um 72.8um
+box 115.125um 60.21um 120.855um 61.82um
 paint xres
-box 139.965um 72.8um 145.695um 74.96um
+box 115.125um 61.82um 120.855um 63.98um
 paint xpc
-box 140.045um 69.28um 145.615um 71.265um
+box 115.205um 58.14um 120.775um 60.125um
 paint viali
-box 140.045um 72.885um 145.615um 74.87um
+box 115.205um 61.905um 120.775um 63.89um
 paint viali
-box 146.175um 69.19um 151.905um 71.35um
+box 121.335um 58.05um 127.065um 60.21um
 paint xpc
-box 146.175um 71.35um 151.905um 72.8um
+box 121.335um 60.21um 127.065um 61.82um
 paint xres
-box 146.175um 72.8um 151.905um 74.96um
+box 121.335um 61.82um 127.065um 63.98um
 paint xpc
-box 146.255um 69.28um 151.825um 71.265um
+box 121.415um 58.14um 126.985um 60.125um
 paint viali
-box 146.255um 72.885um 151.825um 74.87um
+box 121.415um 61.905um 126.985um 63.89um
 paint viali
-box 152.385um 69.19um 158.115um 71.35um
+box 127.545um 58.05um 133.275um 60.21um
 paint xpc
-box 152.385um 71.35um 158.115um 72.8um
+box 127.545um 60.21um 133.275um 61.82um
 paint xres
-box 152.385um 72.8um 158.115um 74.96um
+box 127.545um 61.82um 133.275um 63.98um
 paint xpc
-box 152.465um 69.28um 158.035um 71.265um
+box 127.625um 58.14um 133.195um 60.125um
 paint viali
-box 152.465um 72.885um 158.035um 74.87um
+box 127.625um 61.905um 133.195um 63.89um
 paint viali
-box 158.595um 69.19um 164.325um 71.35um
+box 133.755um 58.05um 139.485um 60.21um
 paint xpc
-box 158.595um 71.35um 164.325um 72.8um
+box 133.755um 60.21um 139.485um 61.82um
 paint xres
-box 158.595um 72.8um 164.325um 74.96um
+box 133.755um 61.82um 139.485um 63.98um
 paint xpc
-box 158.675um 69.28um 164.245um 71.265um
+box 133.835um 58.14um 139.405um 60.125um
 paint viali
-box 158.675um 72.885um 164.245um 74.87um
+box 133.835um 61.905um 139.405um 63.89um
 paint viali
-box 164.805um 69.19um 170.535um 71.35um
+box 139.965um 58.05um 145.695um 60.21um
 paint xpc
-box 164.805um 71.35um 170.535um 72.8um
+box 139.965um 60.21um 145.695um 61.82um
 paint xres
-box 164.805um 72.8um 170.535um 74.96um
+box 139.965um 61.82um 145.695um 63.98um
 paint xpc
-box 164.885um 69.28um 170.455um 71.265um
+box 140.045um 58.14um 145.615um 60.125um
 paint viali
-box 164.885um 72.885um 170.455um 74.87um
+box 140.045um 61.905um 145.615um 63.89um
 paint viali
-box 171.015um 69.19um 176.745um 71.35um
+box 146.175um 58.05um 151.905um 60.21um
 paint xpc
-box 171.015um 71.35um 176.745um 72.8um
+box 146.175um 60.21um 151.905um 61.82um
 paint xres
-box 171.015um 72.8um 176.745um 74.96um
+box 146.175um 61.82um 151.905um 63.98um
 paint xpc
-box 171.095um 69.28um 176.665um 71.265um
+box 146.255um 58.14um 151.825um 60.125um
 paint viali
-box 171.095um 72.885um 176.665um 74.87um
+box 146.255um 61.905um 151.825um 63.89um
 paint viali
-box 177.225um 69.19um 182.955um 71.35um
+box 152.385um 58.05um 158.115um 60.21um
 paint xpc
-box 177.225um 71.35um 182.955um 72.8um
+box 152.385um 60.21um 158.115um 61.82um
 paint xres
-box 177.225um 72.8um 182.955um 74.96um
+box 152.385um 61.82um 158.115um 63.98um
 paint xpc
-box 177.305um 69.28um 182.875um 71.265um
+box 152.465um 58.14um 158.035um 60.125um
 paint viali
-box 177.305um 72.885um 182.875um 74.87um
+box 152.465um 61.905um 158.035um 63.89um
 paint viali
-box 183.435um 69.19um 189.165um 71.35um
+box 158.595um 58.05um 164.325um 60.21um
 paint xpc
-box 183.435um 71.35um 189.165um 72.8um
+box 158.595um 60.21um 164.325um 61.82um
 paint xres
-box 183.435um 72.8um 189.165um 74.96um
+box 158.595um 61.82um 164.325um 63.98um
 paint xpc
-box 183.515um 69.28um 189.085um 71.265um
+box 158.675um 58.14um 164.245um 60.125um
 paint viali
-box 183.515um 72.885um 189.085um 74.87um
+box 158.675um 61.905um 164.245um 63.89um
 paint viali
-box 189.645um 69.19um 195.375um 71.35um
+box 164.805um 58.05um 170.535um 60.21um
 paint xpc
-box 189.645um 71.35um 195.375um 72.8um
+box 164.805um 60.21um 170.535um 61.82um
 paint xres
-box 189.645um 72.8um 195.375um 74.96um
+box 164.805um 61.82um 170.535um 63.98um
 paint xpc
-box 189.725um 69.28um 195.295um 71.265um
+box 164.885um 58.14um 170.455um 60.125um
 paint viali
-box 189.725um 72.885um 195.295um 74.87um
+box 164.885um 61.905um 170.455um 63.89um
 paint viali
-box 195.855um 69.19um 201.585um 71.35um
+box 171.015um 58.05um 176.745um 60.21um
 paint xpc
-box 195.855um 71.35um 201.585um 72.8um
+box 171.015um 60.21um 176.745um 61.82um
 paint xres
-box 195.855um 72.8um 201.585um 74.96um
+box 171.015um 61.82um 176.745um 63.98um
 paint xpc
-box 195.935um 69.28um 201.505um 71.265um
+box 171.095um 58.14um 176.665um 60.125um
 paint viali
-box 195.935um 72.885um 201.505um 74.87um
+box 171.095um 61.905um 176.665um 63.89um
 paint viali
-box 202.065um 69.19um 207.795um 71.35um
+box 177.225um 58.05um 182.955um 60.21um
 paint xpc
-box 202.065um 71.35um 207.795um 72.8um
+box 177.225um 60.21um 182.955um 61.82um
 paint xres
-box 202.065um 72.8um 207.795um 74.96um
+box 177.225um 61.82um 182.955um 63.98um
 paint xpc
-box 202.145um 69.28um 207.715um 71.265um
+box 177.305um 58.14um 182.875um 60.125um
 paint viali
-box 202.145um 72.885um 207.715um 74.87um
+box 177.305um 61.905um 182.875um 63.89um
 paint viali
-box -2.865um 75.48um 2.865um 77.64um
+box 183.435um 58.05um 189.165um 60.21um
 paint xpc
-box -2.865um 77.64um 2.865um 79.09um
+box 183.435um 60.21um 189.165um 61.82um
 paint xres
-box -2.865um 79.09um 2.865um 81.25um
+box 183.435um 61.82um 189.165um 63.98um
 paint xpc
-box -2.785um 75.57um 2.785um 77.555um
+box 183.515um 58.14um 189.085um 60.125um
 paint viali
-box -2.785um 79.175um 2.785um 81.16um
+box 183.515um 61.905um 189.085um 63.89um
 paint viali
-box 3.345um 75.48um 9.075um 77.64um
+box 189.645um 58.05um 195.375um 60.21um
 paint xpc
-box 3.345um 77.64um 9.075um 79.09um
+box 189.645um 60.21um 195.375um 61.82um
 paint xres
-box 3.345um 79.09um 9.075um 81.25um
+box 189.645um 61.82um 195.375um 63.98um
 paint xpc
-box 3.425um 75.57um 8.995um 77.555um
+box 189.725um 58.14um 195.295um 60.125um
 paint viali
-box 3.425um 79.175um 8.995um 81.16um
+box 189.725um 61.905um 195.295um 63.89um
 paint viali
-box 9.555um 75.48um 15.285um 77.64um
+box 195.855um 58.05um 201.585um 60.21um
 paint xpc
-box 9.555um 77.64um 15.285um 79.09um
+box 195.855um 60.21um 201.585um 61.82um
 paint xres
-box 9.555um 79.09um 15.285um 81.25um
+box 195.855um 61.82um 201.585um 63.98um
 paint xpc
-box 9.635um 75.57um 15.205um 77.555um
+box 195.935um 58.14um 201.505um 60.125um
 paint viali
-box 9.635um 79.175um 15.205um 81.16um
+box 195.935um 61.905um 201.505um 63.89um
 paint viali
-box 15.765um 75.48um 21.495um 77.64um
+box 202.065um 58.05um 207.795um 60.21um
 paint xpc
-box 15.765um 77.64um 21.495um 79.09um
+box 202.065um 60.21um 207.795um 61.82um
 paint xres
-box 15.765um 79.09um 21.495um 81.25um
+box 202.065um 61.82um 207.795um 63.98um
 paint xpc
-box 15.845um 75.57um 21.415um 77.555um
+box 202.145um 58.14um 207.715um 60.125um
 paint viali
-box 15.845um 79.175um 21.415um 81.16um
+box 202.145um 61.905um 207.715um 63.89um
 paint viali
-box 21.975um 75.48um 27.705um 77.64um
+box 208.275um 58.05um 214.005um 60.21um
 paint xpc
-box 21.975um 77.64um 27.705um 79.09um
+box 208.275um 60.21um 214.005um 61.82um
 paint xres
-box 21.975um 79.09um 27.705um 81.25um
+box 208.275um 61.82um 214.005um 63.98um
 paint xpc
-box 22.055um 75.57um 27.625um 77.555um
+box 208.355um 58.14um 213.925um 60.125um
 paint viali
-box 22.055um 79.175um 27.625um 81.16um
+box 208.355um 61.905um 213.925um 63.89um
 paint viali
-box 28.185um 75.48um 33.915um 77.64um
+box 214.485um 58.05um 220.215um 60.21um
 paint xpc
-box 28.185um 77.64um 33.915um 79.09um
+box 214.485um 60.21um 220.215um 61.82um
 paint xres
-box 28.185um 79.09um 33.915um 81.25um
+box 214.485um 61.82um 220.215um 63.98um
 paint xpc
-box 28.265um 75.57um 33.835um 77.555um
+box 214.565um 58.14um 220.135um 60.125um
 paint viali
-box 28.265um 79.175um 33.835um 81.16um
+box 214.565um 61.905um 220.135um 63.89um
 paint viali
-box 34.395um 75.48um 40.125um 77.64um
+box 220.695um 58.05um 226.425um 60.21um
 paint xpc
-box 34.395um 77.64um 40.125um 79.09um
+box 220.695um 60.21um 226.425um 61.82um
 paint xres
-box 34.395um 79.09um 40.125um 81.25um
+box 220.695um 61.82um 226.425um 63.98um
 paint xpc
-box 34.475um 75.57um 40.045um 77.555um
+box 220.775um 58.14um 226.345um 60.125um
 paint viali
-box 34.475um 79.175um 40.045um 81.16um
+box 220.775um 61.905um 226.345um 63.89um
 paint viali
-box 40.605um 75.48um 46.335um 77.64um
+box 226.905um 58.05um 232.635um 60.21um
 paint xpc
-box 40.605um 77.64um 46.335um 79.09um
+box 226.905um 60.21um 232.635um 61.82um
 paint xres
-box 40.605um 79.09um 46.335um 81.25um
+box 226.905um 61.82um 232.635um 63.98um
 paint xpc
-box 40.685um 75.57um 46.255um 77.555um
+box 226.985um 58.14um 232.555um 60.125um
 paint viali
-box 40.685um 79.175um 46.255um 81.16um
+box 226.985um 61.905um 232.555um 63.89um
 paint viali
-box 46.815um 75.48um 52.545um 77.64um
+box 233.115um 58.05um 238.845um 60.21um
 paint xpc
-box 46.815um 77.64um 52.545um 79.09um
+box 233.115um 60.21um 238.845um 61.82um
 paint xres
-box 46.815um 79.09um 52.545um 81.25um
+box 233.115um 61.82um 238.845um 63.98um
 paint xpc
-box 46.895um 75.57um 52.465um 77.555um
+box 233.195um 58.14um 238.765um 60.125um
 paint viali
-box 46.895um 79.175um 52.465um 81.16um
+box 233.195um 61.905um 238.765um 63.89um
 paint viali
-box 53.025um 75.48um 58.755um 77.64um
+box 239.325um 58.05um 245.055um 60.21um
 paint xpc
-box 53.025um 77.64um 58.755um 79.09um
+box 239.325um 60.21um 245.055um 61.82um
 paint xres
-box 53.025um 79.09um 58.755um 81.25um
+box 239.325um 61.82um 245.055um 63.98um
 paint xpc
-box 53.105um 75.57um 58.675um 77.555um
+box 239.405um 58.14um 244.975um 60.125um
 paint viali
-box 53.105um 79.175um 58.675um 81.16um
+box 239.405um 61.905um 244.975um 63.89um
 paint viali
-box 59.235um 75.48um 64.965um 77.64um
+box 245.535um 58.05um 251.265um 60.21um
 paint xpc
-box 59.235um 77.64um 64.965um 79.09um
+box 245.535um 60.21um 251.265um 61.82um
 paint xres
-box 59.235um 79.09um 64.965um 81.25um
+box 245.535um 61.82um 251.265um 63.98um
 paint xpc
-box 59.315um 75.57um 64.885um 77.555um
+box 245.615um 58.14um 251.185um 60.125um
 paint viali
-box 59.315um 79.175um 64.885um 81.16um
+box 245.615um 61.905um 251.185um 63.89um
 paint viali
-box 65.445um 75.48um 71.175um 77.64um
+box 251.745um 58.05um 257.475um 60.21um
 paint xpc
-box 65.445um 77.64um 71.175um 79.09um
+box 251.745um 60.21um 257.475um 61.82um
 paint xres
-box 65.445um 79.09um 71.175um 81.25um
+box 251.745um 61.82um 257.475um 63.98um
 paint xpc
-box 65.525um 75.57um 71.095um 77.555um
+box 251.825um 58.14um 257.395um 60.125um
 paint viali
-box 65.525um 79.175um 71.095um 81.16um
+box 251.825um 61.905um 257.395um 63.89um
 paint viali
-box 71.655um 75.48um 77.385um 77.64um
+box -2.865um 64.5um 2.865um 66.66um
 paint xpc
-box 71.655um 77.64um 77.385um 79.09um
+box -2.865um 66.66um 2.865um 68.27um
 paint xres
-box 71.655um 79.09um 77.385um 81.25um
+box -2.865um 68.27um 2.865um 70.43um
 paint xpc
-box 71.735um 75.57um 77.305um 77.555um
+box -2.785um 64.59um 2.785um 66.575um
 paint viali
-box 71.735um 79.175um 77.305um 81.16um
+box -2.785um 68.355um 2.785um 70.34um
 paint viali
-box 77.865um 75.48um 83.595um 77.64um
+box 3.345um 64.5um 9.075um 66.66um
 paint xpc
-box 77.865um 77.64um 83.595um 79.09um
+box 3.345um 66.66um 9.075um 68.27um
 paint xres
-box 77.865um 79.09um 83.595um 81.25um
+box 3.345um 68.27um 9.075um 70.43um
 paint xpc
-box 77.945um 75.57um 83.515um 77.555um
+box 3.425um 64.59um 8.995um 66.575um
 paint viali
-box 77.945um 79.175um 83.515um 81.16um
+box 3.425um 68.355um 8.995um 70.34um
 paint viali
-box 84.075um 75.48um 89.805um 77.64um
+box 9.555um 64.5um 15.285um 66.66um
 paint xpc
-box 84.075um 77.64um 89.805um 79.09um
+box 9.555um 66.66um 15.285um 68.27um
 paint xres
-box 84.075um 79.09um 89.805um 81.25um
+box 9.555um 68.27um 15.285um 70.43um
 paint xpc
-box 84.155um 75.57um 89.725um 77.555um
+box 9.635um 64.59um 15.205um 66.575um
 paint viali
-box 84.155um 79.175um 89.725um 81.16um
+box 9.635um 68.355um 15.205um 70.34um
 paint viali
-box 90.285um 75.48um 96.015um 77.64um
+box 15.765um 64.5um 21.495um 66.66um
 paint xpc
-box 90.285um 77.64um 96.015um 79.09um
+box 15.765um 66.66um 21.495um 68.27um
 paint xres
-box 90.285um 79.09um 96.015um 81.25um
+box 15.765um 68.27um 21.495um 70.43um
 paint xpc
-box 90.365um 75.57um 95.935um 77.555um
+box 15.845um 64.59um 21.415um 66.575um
 paint viali
-box 90.365um 79.175um 95.935um 81.16um
+box 15.845um 68.355um 21.415um 70.34um
 paint viali
-box 96.495um 75.48um 102.225um 77.64um
+box 21.975um 64.5um 27.705um 66.66um
 paint xpc
-box 96.495um 77.64um 102.225um 79.09um
+box 21.975um 66.66um 27.705um 68.27um
 paint xres
-box 96.495um 79.09um 102.225um 81.25um
+box 21.975um 68.27um 27.705um 70.43um
 paint xpc
-box 96.575um 75.57um 102.145um 77.555um
+box 22.055um 64.59um 27.625um 66.575um
 paint viali
-box 96.575um 79.175um 102.145um 81.16um
+box 22.055um 68.355um 27.625um 70.34um
 paint viali
-box 102.705um 75.48um 108.435um 77.64um
+box 28.185um 64.5um 33.915um 66.66um
 paint xpc
-box 102.705um 77.64um 108.435um 79.09um
+box 28.185um 66.66um 33.915um 68.27um
 paint xres
-box 102.705um 79.09um 108.435um 81.25um
+box 28.185um 68.27um 33.915um 70.43um
 paint xpc
-box 102.785um 75.57um 108.355um 77.555um
+box 28.265um 64.59um 33.835um 66.575um
 paint viali
-box 102.785um 79.175um 108.355um 81.16um
+box 28.265um 68.355um 33.835um 70.34um
 paint viali
-box 108.915um 75.48um 114.645um 77.64um
+box 34.395um 64.5um 40.125um 66.66um
 paint xpc
-box 108.915um 77.64um 114.645um 79.09um
+box 34.395um 66.66um 40.125um 68.27um
 paint xres
-box 108.915um 79.09um 114.645um 81.25um
+box 34.395um 68.27um 40.125um 70.43um
 paint xpc
-box 108.995um 75.57um 114.565um 77.555um
+box 34.475um 64.59um 40.045um 66.575um
 paint viali
-box 108.995um 79.175um 114.565um 81.16um
+box 34.475um 68.355um 40.045um 70.34um
 paint viali
-box 115.125um 75.48um 120.855um 77.64um
+box 40.605um 64.5um 46.335um 66.66um
 paint xpc
-box 115.125um 77.64um 120.855um 79.09um
+box 40.605um 66.66um 46.335um 68.27um
 paint xres
-box 115.125um 79.09um 120.855um 81.25um
+box 40.605um 68.27um 46.335um 70.43um
 paint xpc
-box 115.205um 75.57um 120.775um 77.555um
+box 40.685um 64.59um 46.255um 66.575um
 paint viali
-box 115.205um 79.175um 120.775um 81.16um
+box 40.685um 68.355um 46.255um 70.34um
 paint viali
-box 121.335um 75.48um 127.065um 77.64um
+box 46.815um 64.5um 52.545um 66.66um
 paint xpc
-box 121.335um 77.64um 127.065um 79.09um
+box 46.815um 66.66um 52.545um 68.27um
 paint xres
-box 121.335um 79.09um 127.065um 81.25um
+box 46.815um 68.27um 52.545um 70.43um
 paint xpc
-box 121.415um 75.57um 126.985um 77.555um
+box 46.895um 64.59um 52.465um 66.575um
 paint viali
-box 121.415um 79.175um 126.985um 81.16um
+box 46.895um 68.355um 52.465um 70.34um
 paint viali
-box 127.545um 75.48um 133.275um 77.64um
+box 53.025um 64.5um 58.755um 66.66um
 paint xpc
-box 127.545um 77.64um 133.275um 79.09um
+box 53.025um 66.66um 58.755um 68.27um
 paint xres
-box 127.545um 79.09um 133.275um 81.25um
+box 53.025um 68.27um 58.755um 70.43um
 paint xpc
-box 127.625um 75.57um 133.195um 77.555um
+box 53.105um 64.59um 58.675um 66.575um
 paint viali
-box 127.625um 79.175um 133.195um 81.16um
+box 53.105um 68.355um 58.675um 70.34um
 paint viali
-box 133.755um 75.48um 139.485um 77.64um
+box 59.235um 64.5um 64.965um 66.66um
 paint xpc
-box 133.755um 77.64um 139.485um 79.09um
+box 59.235um 66.66um 64.965um 68.27um
 paint xres
-box 133.755um 79.09um 139.485um 81.25um
+box 59.235um 68.27um 64.965um 70.43um
 paint xpc
-box 133.835um 75.57um 139.405um 77.555um
+box 59.315um 64.59um 64.885um 66.575um
 paint viali
-box 133.835um 79.175um 139.405um 81.16um
+box 59.315um 68.355um 64.885um 70.34um
 paint viali
-box 139.965um 75.48um 145.695um 77.64um
+box 65.445um 64.5um 71.175um 66.66um
 paint xpc
-box 139.965um 77.64um 145.695um 79.09um
+box 65.445um 66.66um 71.175um 68.27um
 paint xres
-box 139.965um 79.09um 145.695um 81.25um
+box 65.445um 68.27um 71.175um 70.43um
 paint xpc
-box 140.045um 75.57um 145.615um 77.555um
+box 65.525um 64.59um 71.095um 66.575um
 paint viali
-box 140.045um 79.175um 145.615um 81.16um
+box 65.525um 68.355um 71.095um 70.34um
 paint viali
-box 146.175um 75.48um 151.905um 77.64um
+box 71.655um 64.5um 77.385um 66.66um
 paint xpc
-box 146.175um 77.64um 151.905um 79.09um
+box 71.655um 66.66um 77.385um 68.27um
 paint xres
-box 146.175um 79.09um 151.905um 81.25um
+box 71.655um 68.27um 77.385um 70.43um
 paint xpc
-box 146.255um 75.57um 151.825um 77.555um
+box 71.735um 64.59um 77.305um 66.575um
 paint viali
-box 146.255um 79.175um 151.825um 81.16um
+box 71.735um 68.355um 77.305um 70.34um
 paint viali
-box 152.385um 75.48um 158.115um 77.64um
+box 77.865um 64.5um 83.595um 66.66um
 paint xpc
-box 152.385um 77.64um 158.115um 79.09um
+box 77.865um 66.66um 83.595um 68.27um
 paint xres
-box 152.385um 79.09um 158.115um 81.25um
+box 77.865um 68.27um 83.595um 70.43um
 paint xpc
-box 152.465um 75.57um 158.035um 77.555um
+box 77.945um 64.59um 83.515um 66.575um
 paint viali
-box 152.465um 79.175um 158.035um 81.16um
+box 77.945um 68.355um 83.515um 70.34um
 paint viali
-box 158.595um 75.48um 164.325um 77.64um
+box 84.075um 64.5um 89.805um 66.66um
 paint xpc
-box 158.595um 77.64um 164.325um 79.09um
+box 84.075um 66.66um 89.805um 68.27um
 paint xres
-box 158.595um 79.09um 164.325um 81.25um
+box 84.075um 68.27um 89.805um 70.43um
 paint xpc
-box 158.675um 75.57um 164.245um 77.555um
+box 84.155um 64.59um 89.725um 66.575um
 paint viali
-box 158.675um 79.175um 164.245um 81.16um
+box 84.155um 68.355um 89.725um 70.34um
 paint viali
-box 164.805um 75.48um 170.535um 77.64um
+box 90.285um 64.5um 96.015um 66.66um
 paint xpc
-box 164.805um 77.64um 170.535um 79.09um
+box 90.285um 66.66um 96.015um 68.27um
 paint xres
-box 164.805um 79.09um 170.535um 81.25um
+box 90.285um 68.27um 96.015um 70.43um
 paint xpc
-box 164.885um 75.57um 170.455um 77.555um
+box 90.365um 64.59um 95.935um 66.575um
 paint viali
-box 164.885um 79.175um 170.455um 81.16um
+box 90.365um 68.355um 95.935um 70.34um
 paint viali
-box 171.015um 75.48um 176.745um 77.64um
+box 96.495um 64.5um 102.225um 66.66um
 paint xpc
-box 171.015um 77.64um 176.745um 79.09um
+box 96.495um 66.66um 102.225um 68.27um
 paint xres
-box 171.015um 79.09um 176.745um 81.25um
+box 96.495um 68.27um 102.225um 70.43um
 paint xpc
-box 171.095um 75.57um 176.665um 77.555um
+box 96.575um 64.59um 102.145um 66.575um
 paint viali
-box 171.095um 79.175um 176.665um 81.16um
+box 96.575um 68.355um 102.145um 70.34um
 paint viali
-box 177.225um 75.48um 182.955um 77.64um
+box 102.705um 64.5um 108.435um 66.66um
 paint xpc
-box 177.225um 77.64um 182.955um 79.09um
+box 102.705um 66.66um 108.435um 68.27um
 paint xres
-box 177.225um 79.09um 182.955um 81.25um
+box 102.705um 68.27um 108.435um 70.43um
 paint xpc
-box 177.305um 75.57um 182.875um 77.555um
+box 102.785um 64.59um 108.355um 66.575um
 paint viali
-box 177.305um 79.175um 182.875um 81.16um
+box 102.785um 68.355um 108.355um 70.34um
 paint viali
-box 183.435um 75.48um 189.165um 77.64um
+box 108.915um 64.5um 114.645um 66.66um
 paint xpc
-box 183.435um 77.64um 189.165um 79.09um
+box 108.915um 66.66um 114.645um 68.27um
 paint xres
-box 183.435um 79.09um 189.165um 81.25um
+box 108.915um 68.27um 114.645um 70.43um
 paint xpc
-box 183.515um 75.57um 189.085um 77.555um
+box 108.995um 64.59um 114.565um 66.575um
 paint viali
-box 183.515um 79.175um 189.085um 81.16um
+box 108.995um 68.355um 114.565um 70.34um
 paint viali
-box 189.645um 75.48um 195.375um 77.64um
+box 115.125um 64.5um 120.855um 66.66um
 paint xpc
-box 189.645um 77.64um 195.375um 79.09um
+box 115.125um 66.66um 120.855um 68.27um
 paint xres
-box 189.645um 79.09um 195.375um 81.25um
+box 115.125um 68.27um 120.855um 70.43um
 paint xpc
-box 189.725um 75.57um 195.295um 77.555um
+box 115.205um 64.59um 120.775um 66.575um
 paint viali
-box 189.725um 79.175um 195.295um 81.16um
+box 115.205um 68.355um 120.775um 70.34um
 paint viali
-box 195.855um 75.48um 201.585um 77.64um
+box 121.335um 64.5um 127.065um 66.66um
 paint xpc
-box 195.855um 77.64um 201.585um 79.09um
+box 121.335um 66.66um 127.065um 68.27um
 paint xres
-box 195.855um 79.09um 201.585um 81.25um
+box 121.335um 68.27um 127.065um 70.43um
 paint xpc
-box 195.935um 75.57um 201.505um 77.555um
+box 121.415um 64.59um 126.985um 66.575um
 paint viali
-box 195.935um 79.175um 201.505um 81.16um
+box 121.415um 68.355um 126.985um 70.34um
 paint viali
-box 202.065um 75.48um 207.795um 77.64um
+box 127.545um 64.5um 133.275um 66.66um
 paint xpc
-box 202.065um 77.64um 207.795um 79.09um
+box 127.545um 66.66um 133.275um 68.27um
 paint xres
-box 202.065um 79.09um 207.795um 81.25um
+box 127.545um 68.27um 133.275um 70.43um
 paint xpc
-box 202.145um 75.57um 207.715um 77.555um
+box 127.625um 64.59um 133.195um 66.575um
 paint viali
-box 202.145um 79.175um 207.715um 81.16um
+box 127.625um 68.355um 133.195um 70.34um
 paint viali
-box -2.865um 81.77um 2.865um 83.93um
+box 133.755um 64.5um 139.485um 66.66um
 paint xpc
-box -2.865um 83.93um 2.865um 85.38um
+box 133.755um 66.66um 139.485um 68.27um
 paint xres
-box -2.865um 85.38um 2.865um 87.54um
+box 133.755um 68.27um 139.485um 70.43um
 paint xpc
-box -2.785um 81.86um 2.785um 83.845um
+box 133.835um 64.59um 139.405um 66.575um
 paint viali
-box -2.785um 85.465um 2.785um 87.45um
+box 133.835um 68.355um 139.405um 70.34um
 paint viali
-box 3.345um 81.77um 9.075um 83.93um
+box 139.965um 64.5um 145.695um 66.66um
 paint xpc
-box 3.345um 83.93um 9.075um 85.38um
+box 139.965um 66.66um 145.695um 68.27um
 paint xres
-box 3.345um 85.38um 9.075um 87.54um
+box 139.965um 68.27um 145.695um 70.43um
 paint xpc
-box 3.425um 81.86um 8.995um 83.845um
+box 140.045um 64.59um 145.615um 66.575um
 paint viali
-box 3.425um 85.465um 8.995um 87.45um
+box 140.045um 68.355um 145.615um 70.34um
 paint viali
-box 9.555um 81.77um 15.285um 83.93um
+box 146.175um 64.5um 151.905um 66.66um
 paint xpc
-box 9.555um 83.93um 15.285um 85.38um
+box 146.175um 66.66um 151.905um 68.27um
 paint xres
-box 9.555um 85.38um 15.285um 87.54um
+box 146.175um 68.27um 151.905um 70.43um
 paint xpc
-box 9.635um 81.86um 15.205um 83.845um
+box 146.255um 64.59um 151.825um 66.575um
 paint viali
-box 9.635um 85.465um 15.205um 87.45um
+box 146.255um 68.355um 151.825um 70.34um
 paint viali
-box 15.765um 81.77um 21.495um 83.93um
+box 152.385um 64.5um 158.115um 66.66um
 paint xpc
-box 15.765um 83.93um 21.495um 85.38um
+box 152.385um 66.66um 158.115um 68.27um
 paint xres
-box 15.765um 85.38um 21.495um 87.54um
+box 152.385um 68.27um 158.115um 70.43um
 paint xpc
-box 15.845um 81.86um 21.415um 83.845um
+box 152.465um 64.59um 158.035um 66.575um
 paint viali
-box 15.845um 85.465um 21.415um 87.45um
+box 152.465um 68.355um 158.035um 70.34um
 paint viali
-box 21.975um 81.77um 27.705um 83.93um
+box 158.595um 64.5um 164.325um 66.66um
 paint xpc
-box 21.975um 83.93um 27.705um 85.38um
+box 158.595um 66.66um 164.325um 68.27um
 paint xres
-box 21.975um 85.38um 27.705um 87.54um
+box 158.595um 68.27um 164.325um 70.43um
 paint xpc
-box 22.055um 81.86um 27.625um 83.845um
+box 158.675um 64.59um 164.245um 66.575um
 paint viali
-box 22.055um 85.465um 27.625um 87.45um
+box 158.675um 68.355um 164.245um 70.34um
 paint viali
-box 28.185um 81.77um 33.915um 83.93um
+box 164.805um 64.5um 170.535um 66.66um
 paint xpc
-box 28.185um 83.93um 33.915um 85.38um
+box 164.805um 66.66um 170.535um 68.27um
 paint xres
-box 28.185um 85.38um 33.915um 87.54um
+box 164.805um 68.27um 170.535um 70.43um
 paint xpc
-box 28.265um 81.86um 33.835um 83.845um
+box 164.885um 64.59um 170.455um 66.575um
 paint viali
-box 28.265um 85.465um 33.835um 87.45um
+box 164.885um 68.355um 170.455um 70.34um
 paint viali
-box 34.395um 81.77um 40.125um 83.93um
+box 171.015um 64.5um 176.745um 66.66um
 paint xpc
-box 34.395um 83.93um 40.125um 85.38um
+box 171.015um 66.66um 176.745um 68.27um
 paint xres
-box 34.395um 85.38um 40.125um 87.54um
+box 171.015um 68.27um 176.745um 70.43um
 paint xpc
-box 34.475um 81.86um 40.045um 83.845um
+box 171.095um 64.59um 176.665um 66.575um
 paint viali
-box 34.475um 85.465um 40.045um 87.45um
+box 171.095um 68.355um 176.665um 70.34um
 paint viali
-box 40.605um 81.77um 46.335um 83.93um
+box 177.225um 64.5um 182.955um 66.66um
 paint xpc
-box 40.605um 83.93um 46.335um 85.38um
+box 177.225um 66.66um 182.955um 68.27um
 paint xres
-box 40.605um 85.38um 46.335um 87.54um
+box 177.225um 68.27um 182.955um 70.43um
 paint xpc
-box 40.685um 81.86um 46.255um 83.845um
+box 177.305um 64.59um 182.875um 66.575um
 paint viali
-box 40.685um 85.465um 46.255um 87.45um
+box 177.305um 68.355um 182.875um 70.34um
 paint viali
-box 46.815um 81.77um 52.545um 83.93um
+box 183.435um 64.5um 189.165um 66.66um
 paint xpc
-box 46.815um 83.93um 52.545um 85.38um
+box 183.435um 66.66um 189.165um 68.27um
 paint xres
-box 46.815um 85.38um 52.545um 87.54um
+box 183.435um 68.27um 189.165um 70.43um
 paint xpc
-box 46.895um 81.86um 52.465um 83.845um
+box 183.515um 64.59um 189.085um 66.575um
 paint viali
-box 46.895um 85.465um 52.465um 87.45um
+box 183.515um 68.355um 189.085um 70.34um
 paint viali
-box 53.025um 81.77um 58.755um 83.93um
+box 189.645um 64.5um 195.375um 66.66um
 paint xpc
-box 53.025um 83.93um 58.755um 85.38um
+box 189.645um 66.66um 195.375um 68.27um
 paint xres
-box 53.025um 85.38um 58.755um 87.54um
+box 189.645um 68.27um 195.375um 70.43um
 paint xpc
-box 53.105um 81.86um 58.675um 83.845um
+box 189.725um 64.59um 195.295um 66.575um
 paint viali
-box 53.105um 85.465um 58.675um 87.45um
+box 189.725um 68.355um 195.295um 70.34um
 paint viali
-box 59.235um 81.77um 64.965um 83.93um
+box 195.855um 64.5um 201.585um 66.66um
 paint xpc
-box 59.235um 83.93um 64.965um 85.38um
+box 195.855um 66.66um 201.585um 68.27um
 paint xres
-box 59.235um 85.38um 64.965um 87.54um
+box 195.855um 68.27um 201.585um 70.43um
 paint xpc
-box 59.315um 81.86um 64.885um 83.845um
+box 195.935um 64.59um 201.505um 66.575um
 paint viali
-box 59.315um 85.465um 64.885um 87.45um
+box 195.935um 68.355um 201.505um 70.34um
 paint viali
-box 65.445um 81.77um 71.175um 83.93um
+box 202.065um 64.5um 207.795um 66.66um
 paint xpc
-box 65.445um 83.93um 71.175um 85.38um
+box 202.065um 66.66um 207.795um 68.27um
 paint xres
-box 65.445um 85.38um 71.175um 87.54um
+box 202.065um 68.27um 207.795um 70.43um
 paint xpc
-box 65.525um 81.86um 71.095um 83.845um
+box 202.145um 64.59um 207.715um 66.575um
 paint viali
-box 65.525um 85.465um 71.095um 87.45um
+box 202.145um 68.355um 207.715um 70.34um
 paint viali
-box 71.655um 81.77um 77.385um 83.93um
+box 208.275um 64.5um 214.005um 66.66um
 paint xpc
-box 71.655um 83.93um 77.385um 85.38um
+box 208.275um 66.66um 214.005um 68.27um
 paint xres
-box 71.655um 85.38um 77.385um 87.54um
+box 208.275um 68.27um 214.005um 70.43um
 paint xpc
-box 71.735um 81.86um 77.305um 83.845um
+box 208.355um 64.59um 213.925um 66.575um
 paint viali
-box 71.735um 85.465um 77.305um 87.45um
+box 208.355um 68.355um 213.925um 70.34um
 paint viali
-box 77.865um 81.77um 83.595um 83.93um
+box 214.485um 64.5um 220.215um 66.66um
 paint xpc
-box 77.865um 83.93um 83.595um 85.38um
+box 214.485um 66.66um 220.215um 68.27um
 paint xres
-box 77.865um 85.38um 83.595um 87.54um
+box 214.485um 68.27um 220.215um 70.43um
 paint xpc
-box 77.945um 81.86um 83.515um 83.845um
+box 214.565um 64.59um 220.135um 66.575um
 paint viali
-box 77.945um 85.465um 83.515um 87.45um
+box 214.565um 68.355um 220.135um 70.34um
 paint viali
-box 84.075um 81.77um 89.805um 83.93um
+box 220.695um 64.5um 226.425um 66.66um
 paint xpc
-box 84.075um 83.93um 89.805um 85.38um
+box 220.695um 66.66um 226.425um 68.27um
 paint xres
-box 84.075um 85.38um 89.805um 87.54um
+box 220.695um 68.27um 226.425um 70.43um
 paint xpc
-box 84.155um 81.86um 89.725um 83.845um
+box 220.775um 64.59um 226.345um 66.575um
 paint viali
-box 84.155um 85.465um 89.725um 87.45um
+box 220.775um 68.355um 226.345um 70.34um
 paint viali
-box 90.285um 81.77um 96.015um 83.93um
+box 226.905um 64.5um 232.635um 66.66um
 paint xpc
-box 90.285um 83.93um 96.015um 85.38um
+box 226.905um 66.66um 232.635um 68.27um
 paint xres
-box 90.285um 85.38um 96.015um 87.54um
+box 226.905um 68.27um 232.635um 70.43um
 paint xpc
-box 90.365um 81.86um 95.935um 83.845um
+box 226.985um 64.59um 232.555um 66.575um
 paint viali
-box 90.365um 85.465um 95.935um 87.45um
+box 226.985um 68.355um 232.555um 70.34um
 paint viali
-box 96.495um 81.77um 102.225um 83.93um
+box 233.115um 64.5um 238.845um 66.66um
 paint xpc
-box 96.495um 83.93um 102.225um 85.38um
+box 233.115um 66.66um 238.845um 68.27um
 paint xres
-box 96.495um 85.38um 102.225um 87.54um
+box 233.115um 68.27um 238.845um 70.43um
 paint xpc
-box 96.575um 81.86um 102.145um 83.845um
+box 233.195um 64.59um 238.765um 66.575um
 paint viali
-box 96.575um 85.465um 102.145um 87.45um
+box 233.195um 68.355um 238.765um 70.34um
 paint viali
-box 102.705um 81.77um 108.435um 83.93um
+box 239.325um 64.5um 245.055um 66.66um
 paint xpc
-box 102.705um 83.93um 108.435um 85.38um
+box 239.325um 66.66um 245.055um 68.27um
 paint xres
-box 102.705um 85.38um 108.435um 87.54um
+box 239.325um 68.27um 245.055um 70.43um
 paint xpc
-box 102.785um 81.86um 108.355um 83.845um
+box 239.405um 64.59um 244.975um 66.575um
 paint viali
-box 102.785um 85.465um 108.355um 87.45um
+box 239.405um 68.355um 244.975um 70.34um
 paint viali
-box 108.915um 81.77um 114.645um 83.93um
+box 245.535um 64.5um 251.265um 66.66um
 paint xpc
-box 108.915um 83.93um 114.645um 85.38um
+box 245.535um 66.66um 251.265um 68.27um
 paint xres
-box 108.915um 85.38um 114.645um 87.54um
+box 245.535um 68.27um 251.265um 70.43um
 paint xpc
-box 108.995um 81.86um 114.565um 83.845um
+box 245.615um 64.59um 251.185um 66.575um
 paint viali
-box 108.995um 85.465um 114.565um 87.45um
+box 245.615um 68.355um 251.185um 70.34um
 paint viali
-box 115.125um 81.77um 120.855um 83.93um
+box 251.745um 64.5um 257.475um 66.66um
 paint xpc
-box 115.125um 83.93um 120.855um 85.38um
+box 251.745um 66.66um 257.475um 68.27um
 paint xres
-box 115.125um 85.38um 120.855um 87.54um
+box 251.745um 68.27um 257.475um 70.43um
 paint xpc
-box 115.205um 81.86um 120.775um 83.845um
+box 251.825um 64.59um 257.395um 66.575um
 paint viali
-box 115.205um 85.465um 120.775um 87.45um
+box 251.825um 68.355um 257.395um 70.34um
 paint viali
-box 121.335um 81.77um 127.065um 83.93um
+box -2.865um 70.95um 2.865um 73.11um
 paint xpc
-box 121.335um 83.93um 127.065um 85.38um
+box -2.865um 73.11um 2.865um 74.72um
 paint xres
-box 121.335um 85.38um 127.065um 87.54um
+box -2.865um 74.72um 2.865um 76.88um
 paint xpc
-box 121.415um 81.86um 126.985um 83.845um
+box -2.785um 71.04um 2.785um 73.025um
 paint viali
-box 121.415um 85.465um 126.985um 87.45um
+box -2.785um 74.805um 2.785um 76.79um
 paint viali
-box 127.545um 81.77um 133.275um 83.93um
+box 3.345um 70.95um 9.075um 73.11um
 paint xpc
-box 127.545um 83.93um 133.275um 85.38um
+box 3.345um 73.11um 9.075um 74.72um
 paint xres
-box 127.545um 85.38um 133.275um 87.54um
+box 3.345um 74.72um 9.075um 76.88um
 paint xpc
-box 127.625um 81.86um 133.195um 83.845um
+box 3.425um 71.04um 8.995um 73.025um
 paint viali
-box 127.625um 85.465um 133.195um 87.45um
+box 3.425um 74.805um 8.995um 76.79um
 paint viali
-box 133.755um 81.77um 139.485um 83.93um
+box 9.555um 70.95um 15.285um 73.11um
 paint xpc
-box 133.755um 83.93um 139.485um 85.38um
+box 9.555um 73.11um 15.285um 74.72um
 paint xres
-box 133.755um 85.38um 139.485um 87.54um
+box 9.555um 74.72um 15.285um 76.88um
 paint xpc
-box 133.835um 81.86um 139.405um 83.845um
+box 9.635um 71.04um 15.205um 73.025um
 paint viali
-box 133.835um 85.465um 139.405um 87.45um
+box 9.635um 74.805um 15.205um 76.79um
 paint viali
-box 139.965um 81.77um 145.695um 83.93um
+box 15.765um 70.95um 21.495um 73.11um
 paint xpc
-box 139.965um 83.93um 145.695um 85.38um
+box 15.765um 73.11um 21.495um 74.72um
 paint xres
-box 139.965um 85.38um 145.695um 87.54um
+box 15.765um 74.72um 21.495um 76.88um
 paint xpc
-box 140.045um 81.86um 145.615um 83.845um
+box 15.845um 71.04um 21.415um 73.025um
 paint viali
-box 140.045um 85.465um 145.615um 87.45um
+box 15.845um 74.805um 21.415um 76.79um
 paint viali
-box 146.175um 81.77um 151.905um 83.93um
+box 21.975um 70.95um 27.705um 73.11um
 paint xpc
-box 146.175um 83.93um 151.905um 85.38um
+box 21.975um 73.11um 27.705um 74.72um
 paint xres
-box 146.175um 85.38um 151.905um 87.54um
+box 21.975um 74.72um 27.705um 76.88um
 paint xpc
-box 146.255um 81.86um 151.825um 83.845um
+box 22.055um 71.04um 27.625um 73.025um
 paint viali
-box 146.255um 85.465um 151.825um 87.45um
+box 22.055um 74.805um 27.625um 76.79um
 paint viali
-box 152.385um 81.77um 158.115um 83.93um
+box 28.185um 70.95um 33.915um 73.11um
 paint xpc
-box 152.385um 83.93um 158.115um 85.38um
+box 28.185um 73.11um 33.915um 74.72um
 paint xres
-box 152.385um 85.38um 158.115um 87.54um
+box 28.185um 74.72um 33.915um 76.88um
 paint xpc
-box 152.465um 81.86um 158.035um 83.845um
+box 28.265um 71.04um 33.835um 73.025um
 paint viali
-box 152.465um 85.465um 158.035um 87.45um
+box 28.265um 74.805um 33.835um 76.79um
 paint viali
-box 158.595um 81.77um 164.325um 83.93um
+box 34.395um 70.95um 40.125um 73.11um
 paint xpc
-box 158.595um 83.93um 164.325um 85.38um
+box 34.395um 73.11um 40.125um 74.72um
 paint xres
-box 158.595um 85.38um 164.325um 87.54um
+box 34.395um 74.72um 40.125um 76.88um
 paint xpc
-box 158.675um 81.86um 164.245um 83.845um
+box 34.475um 71.04um 40.045um 73.025um
 paint viali
-box 158.675um 85.465um 164.245um 87.45um
+box 34.475um 74.805um 40.045um 76.79um
 paint viali
-box 164.805um 81.77um 170.535um 83.93um
+box 40.605um 70.95um 46.335um 73.11um
 paint xpc
-box 164.805um 83.93um 170.535um 85.38um
+box 40.605um 73.11um 46.335um 74.72um
 paint xres
-box 164.805um 85.38um 170.535um 87.54um
+box 40.605um 74.72um 46.335um 76.88um
 paint xpc
-box 164.885um 81.86um 170.455um 83.845um
+box 40.685um 71.04um 46.255um 73.025um
 paint viali
-box 164.885um 85.465um 170.455um 87.45um
+box 40.685um 74.805um 46.255um 76.79um
 paint viali
-box 171.015um 81.77um 176.745um 83.93um
+box 46.815um 70.95um 52.545um 73.11um
 paint xpc
-box 171.015um 83.93um 176.745um 85.38um
+box 46.815um 73.11um 52.545um 74.72um
 paint xres
-box 171.015um 85.38um 176.745um 87.54um
+box 46.815um 74.72um 52.545um 76.88um
 paint xpc
-box 171.095um 81.86um 176.665um 83.845um
+box 46.895um 71.04um 52.465um 73.025um
 paint viali
-box 171.095um 85.465um 176.665um 87.45um
+box 46.895um 74.805um 52.465um 76.79um
 paint viali
-box 177.225um 81.77um 182.955um 83.93um
+box 53.025um 70.95um 58.755um 73.11um
 paint xpc
-box 177.225um 83.93um 182.955um 85.38um
+box 53.025um 73.11um 58.755um 74.72um
 paint xres
-box 177.225um 85.38um 182.955um 87.54um
+box 53.025um 74.72um 58.755um 76.88um
 paint xpc
-box 177.305um 81.86um 182.875um 83.845um
+box 53.105um 71.04um 58.675um 73.025um
 paint viali
-box 177.305um 85.465um 182.875um 87.45um
+box 53.105um 74.805um 58.675um 76.79um
 paint viali
-box 183.435um 81.77um 189.165um 83.93um
+box 59.235um 70.95um 64.965um 73.11um
 paint xpc
-box 183.435um 83.93um 189.165um 85.38um
+box 59.235um 73.11um 64.965um 74.72um
 paint xres
-box 183.435um 85.38um 189.165um 87.54um
+box 59.235um 74.72um 64.965um 76.88um
 paint xpc
-box 183.515um 81.86um 189.085um 83.845um
+box 59.315um 71.04um 64.885um 73.025um
 paint viali
-box 183.515um 85.465um 189.085um 87.45um
+box 59.315um 74.805um 64.885um 76.79um
 paint viali
-box 189.645um 81.77um 195.375um 83.93um
+box 65.445um 70.95um 71.175um 73.11um
 paint xpc
-box 189.645um 83.93um 195.375um 85.38um
+box 65.445um 73.11um 71.175um 74.72um
 paint xres
-box 189.645um 85.38um 195.375um 87.54um
+box 65.445um 74.72um 71.175um 76.88um
 paint xpc
-box 189.725um 81.86um 195.295um 83.845um
+box 65.525um 71.04um 71.095um 73.025um
 paint viali
-box 189.725um 85.465um 195.295um 87.45um
+box 65.525um 74.805um 71.095um 76.79um
 paint viali
-box 195.855um 81.77um 201.585um 83.93um
+box 71.655um 70.95um 77.385um 73.11um
 paint xpc
-box 195.855um 83.93um 201.585um 85.38um
+box 71.655um 73.11um 77.385um 74.72um
 paint xres
-box 195.855um 85.38um 201.585um 87.54um
+box 71.655um 74.72um 77.385um 76.88um
 paint xpc
-box 195.935um 81.86um 201.505um 83.845um
+box 71.735um 71.04um 77.305um 73.025um
 paint viali
-box 195.935um 85.465um 201.505um 87.45um
+box 71.735um 74.805um 77.305um 76.79um
 paint viali
-box 202.065um 81.77um 207.795um 83.93um
+box 77.865um 70.95um 83.595um 73.11um
 paint xpc
-box 202.065um 83.93um 207.795um 85.38um
+box 77.865um 73.11um 83.595um 74.72um
 paint xres
-box 202.065um 85.38um 207.795um 87.54um
+box 77.865um 74.72um 83.595um 76.88um
 paint xpc
-box 202.145um 81.86um 207.715um 83.845um
+box 77.945um 71.04um 83.515um 73.025um
 paint viali
-box 202.145um 85.465um 207.715um 87.45um
+box 77.945um 74.805um 83.515um 76.79um
 paint viali
-box -2.865um 88.06um 2.865um 90.22um
+box 84.075um 70.95um 89.805um 73.11um
 paint xpc
-box -2.865um 90.22um 2.865um 91.67um
+box 84.075um 73.11um 89.805um 74.72um
 paint xres
-box -2.865um 91.67um 2.865um 93.83um
+box 84.075um 74.72um 89.805um 76.88um
 paint xpc
-box -2.785um 88.15um 2.785um 90.135um
+box 84.155um 71.04um 89.725um 73.025um
 paint viali
-box -2.785um 91.755um 2.785um 93.74um
+box 84.155um 74.805um 89.725um 76.79um
 paint viali
-box 3.345um 88.06um 9.075um 90.22um
+box 90.285um 70.95um 96.015um 73.11um
 paint xpc
-box 3.345um 90.22um 9.075um 91.67um
+box 90.285um 73.11um 96.015um 74.72um
 paint xres
-box 3.345um 91.67um 9.075um 93.83um
+box 90.285um 74.72um 96.015um 76.88um
 paint xpc
-box 3.425um 88.15um 8.995um 90.135um
+box 90.365um 71.04um 95.935um 73.025um
 paint viali
-box 3.425um 91.755um 8.995um 93.74um
+box 90.365um 74.805um 95.935um 76.79um
 paint viali
-box 9.555um 88.06um 15.285um 90.22um
+box 96.495um 70.95um 102.225um 73.11um
 paint xpc
-box 9.555um 90.22um 15.285um 91.67um
+box 96.495um 73.11um 102.225um 74.72um
 paint xres
-box 9.555um 91.67um 15.285um 93.83um
+box 96.495um 74.72um 102.225um 76.88um
 paint xpc
-box 9.635um 88.15um 15.205um 90.135um
+box 96.575um 71.04um 102.145um 73.025um
 paint viali
-box 9.635um 91.755um 15.205um 93.74um
+box 96.575um 74.805um 102.145um 76.79um
 paint viali
-box 15.765um 88.06um 21.495um 90.22um
+box 102.705um 70.95um 108.435um 73.11um
 paint xpc
-box 15.765um 90.22um 21.495um 91.67um
+box 102.705um 73.11um 108.435um 74.72um
 paint xres
-box 15.765um 91.67um 21.495um 93.83um
+box 102.705um 74.72um 108.435um 76.88um
 paint xpc
-box 15.845um 88.15um 21.415um 90.135um
+box 102.785um 71.04um 108.355um 73.025um
 paint viali
-box 15.845um 91.755um 21.415um 93.74um
+box 102.785um 74.805um 108.355um 76.79um
 paint viali
-box 21.975um 88.06um 27.705um 90.22um
+box 108.915um 70.95um 114.645um 73.11um
 paint xpc
-box 21.975um 90.22um 27.705um 91.67um
+box 108.915um 73.11um 114.645um 74.72um
 paint xres
-box 21.975um 91.67um 27.705um 93.83um
+box 108.915um 74.72um 114.645um 76.88um
 paint xpc
-box 22.055um 88.15um 27.625um 90.135um
+box 108.995um 71.04um 114.565um 73.025um
 paint viali
-box 22.055um 91.755um 27.625um 93.74um
+box 108.995um 74.805um 114.565um 76.79um
 paint viali
-box 28.185um 88.06um 33.915um 90.22um
+box 115.125um 70.95um 120.855um 73.11um
 paint xpc
-box 28.185um 90.22um 33.915um 91.67um
+box 115.125um 73.11um 120.855um 74.72um
 paint xres
-box 28.185um 91.67um 33.915um 93.83um
+box 115.125um 74.72um 120.855um 76.88um
 paint xpc
-box 28.265um 88.15um 33.835um 90.135um
+box 115.205um 71.04um 120.775um 73.025um
 paint viali
-box 28.265um 91.755um 33.835um 93.74um
+box 115.205um 74.805um 120.775um 76.79um
 paint viali
-box 34.395um 88.06um 40.125um 90.22um
+box 121.335um 70.95um 127.065um 73.11um
 paint xpc
-box 34.395um 90.22um 40.125um 91.67um
+box 121.335um 73.11um 127.065um 74.72um
 paint xres
-box 34.395um 91.67um 40.125um 93.83um
+box 121.335um 74.72um 127.065um 76.88um
 paint xpc
-box 34.475um 88.15um 40.045um 90.135um
+box 121.415um 71.04um 126.985um 73.025um
 paint viali
-box 34.475um 91.755um 40.045um 93.74um
+box 121.415um 74.805um 126.985um 76.79um
 paint viali
-box 40.605um 88.06um 46.335um 90.22um
+box 127.545um 70.95um 133.275um 73.11um
 paint xpc
-box 40.605um 90.22um 46.335um 91.67um
+box 127.545um 73.11um 133.275um 74.72um
 paint xres
-box 40.605um 91.67um 46.335um 93.83um
+box 127.545um 74.72um 133.275um 76.88um
 paint xpc
-box 40.685um 88.15um 46.255um 90.135um
+box 127.625um 71.04um 133.195um 73.025um
 paint viali
-box 40.685um 91.755um 46.255um 93.74um
+box 127.625um 74.805um 133.195um 76.79um
 paint viali
-box 46.815um 88.06um 52.545um 90.22um
+box 133.755um 70.95um 139.485um 73.11um
 paint xpc
-box 46.815um 90.22um 52.545um 91.67um
+box 133.755um 73.11um 139.485um 74.72um
 paint xres
-box 46.815um 91.67um 52.545um 93.83um
+box 133.755um 74.72um 139.485um 76.88um
 paint xpc
-box 46.895um 88.15um 52.465um 90.135um
+box 133.835um 71.04um 139.405um 73.025um
 paint viali
-box 46.895um 91.755um 52.465um 93.74um
+box 133.835um 74.805um 139.405um 76.79um
 paint viali
-box 53.025um 88.06um 58.755um 90.22um
+box 139.965um 70.95um 145.695um 73.11um
 paint xpc
-box 53.025um 90.22um 58.755um 91.67um
+box 139.965um 73.11um 145.695um 74.72um
 paint xres
-box 53.025um 91.67um 58.755um 93.83um
+box 139.965um 74.72um 145.695um 76.88um
 paint xpc
-box 53.105um 88.15um 58.675um 90.135um
+box 140.045um 71.04um 145.615um 73.025um
 paint viali
-box 53.105um 91.755um 58.675um 93.74um
+box 140.045um 74.805um 145.615um 76.79um
 paint viali
-box 59.235um 88.06um 64.965um 90.22um
+box 146.175um 70.95um 151.905um 73.11um
 paint xpc
-box 59.235um 90.22um 64.965um 91.67um
+box 146.175um 73.11um 151.905um 74.72um
 paint xres
-box 59.235um 91.67um 64.965um 93.83um
+box 146.175um 74.72um 151.905um 76.88um
 paint xpc
-box 59.315um 88.15um 64.885um 90.135um
+box 146.255um 71.04um 151.825um 73.025um
 paint viali
-box 59.315um 91.755um 64.885um 93.74um
+box 146.255um 74.805um 151.825um 76.79um
 paint viali
-box 65.445um 88.06um 71.175um 90.22um
+box 152.385um 70.95um 158.115um 73.11um
 paint xpc
-box 65.445um 90.22um 71.175um 91.67um
+box 152.385um 73.11um 158.115um 74.72um
 paint xres
-box 65.445um 91.67um 71.175um 93.83um
+box 152.385um 74.72um 158.115um 76.88um
 paint xpc
-box 65.525um 88.15um 71.095um 90.135um
+box 152.465um 71.04um 158.035um 73.025um
 paint viali
-box 65.525um 91.755um 71.095um 93.74um
+box 152.465um 74.805um 158.035um 76.79um
 paint viali
-box 71.655um 88.06um 77.385um 90.22um
+box 158.595um 70.95um 164.325um 73.11um
 paint xpc
-box 71.655um 90.22um 77.385um 91.67um
+box 158.595um 73.11um 164.325um 74.72um
 paint xres
-box 71.655um 91.67um 77.385um 93.83um
+box 158.595um 74.72um 164.325um 76.88um
 paint xpc
-box 71.735um 88.15um 77.305um 90.135um
+box 158.675um 71.04um 164.245um 73.025um
 paint viali
-box 71.735um 91.755um 77.305um 93.74um
+box 158.675um 74.805um 164.245um 76.79um
 paint viali
-box 77.865um 88.06um 83.595um 90.22um
+box 164.805um 70.95um 170.535um 73.11um
 paint xpc
-box 77.865um 90.22um 83.595um 91.67um
+box 164.805um 73.11um 170.535um 74.72um
 paint xres
-box 77.865um 91.67um 83.595um 93.83um
+box 164.805um 74.72um 170.535um 76.88um
 paint xpc
-box 77.945um 88.15um 83.515um 90.135um
+box 164.885um 71.04um 170.455um 73.025um
 paint viali
-box 77.945um 91.755um 83.515um 93.74um
+box 164.885um 74.805um 170.455um 76.79um
 paint viali
-box 84.075um 88.06um 89.805um 90.22um
+box 171.015um 70.95um 176.745um 73.11um
 paint xpc
-box 84.075um 90.22um 89.805um 91.67um
+box 171.015um 73.11um 176.745um 74.72um
 paint xres
-box 84.075um 91.67um 89.805um 93.83um
+box 171.015um 74.72um 176.745um 76.88um
 paint xpc
-box 84.155um 88.15um 89.725um 90.135um
+box 171.095um 71.04um 176.665um 73.025um
 paint viali
-box 84.155um 91.755um 89.725um 93.74um
+box 171.095um 74.805um 176.665um 76.79um
 paint viali
-box 90.285um 88.06um 96.015um 90.22um
+box 177.225um 70.95um 182.955um 73.11um
 paint xpc
-box 90.285um 90.22um 96.015um 91.67um
+box 177.225um 73.11um 182.955um 74.72um
 paint xres
-box 90.285um 91.67um 96.015um 93.83um
+box 177.225um 74.72um 182.955um 76.88um
 paint xpc
-box 90.365um 88.15um 95.935um 90.135um
+box 177.305um 71.04um 182.875um 73.025um
 paint viali
-box 90.365um 91.755um 95.935um 93.74um
+box 177.305um 74.805um 182.875um 76.79um
 paint viali
-box 96.495um 88.06um 102.225um 90.22um
+box 183.435um 70.95um 189.165um 73.11um
 paint xpc
-box 96.495um 90.22um 102.225um 91.67um
+box 183.435um 73.11um 189.165um 74.72um
 paint xres
-box 96.495um 91.67um 102.225um 93.83um
+box 183.435um 74.72um 189.165um 76.88um
 paint xpc
-box 96.575um 88.15um 102.145um 90.135um
+box 183.515um 71.04um 189.085um 73.025um
 paint viali
-box 96.575um 91.755um 102.145um 93.74um
+box 183.515um 74.805um 189.085um 76.79um
 paint viali
-box 102.705um 88.06um 108.435um 90.22um
+box 189.645um 70.95um 195.375um 73.11um
 paint xpc
-box 102.705um 90.22um 108.435um 91.67um
+box 189.645um 73.11um 195.375um 74.72um
 paint xres
-box 102.705um 91.67um 108.435um 93.83um
+box 189.645um 74.72um 195.375um 76.88um
 paint xpc
-box 102.785um 88.15um 108.355um 90.135um
+box 189.725um 71.04um 195.295um 73.025um
 paint viali
-box 102.785um 91.755um 108.355um 93.74um
+box 189.725um 74.805um 195.295um 76.79um
 paint viali
-box 108.915um 88.06um 114.645um 90.22um
+box 195.855um 70.95um 201.585um 73.11um
 paint xpc
-box 108.915um 90.22um 114.645um 91.67um
+box 195.855um 73.11um 201.585um 74.72um
 paint xres
-box 108.915um 91.67um 114.645um 93.83um
+box 195.855um 74.72um 201.585um 76.88um
 paint xpc
-box 108.995um 88.15um 114.565um 90.135um
+box 195.935um 71.04um 201.505um 73.025um
 paint viali
-box 108.995um 91.755um 114.565um 93.74um
+box 195.935um 74.805um 201.505um 76.79um
 paint viali
-box 115.125um 88.06um 120.855um 90.22um
+box 202.065um 70.95um 207.795um 73.11um
 paint xpc
-box 115.125um 90.22um 120.855um 91.67um
+box 202.065um 73.11um 207.795um 74.72um
 paint xres
-box 115.125um 91.67um 120.855um 93.83um
+box 202.065um 74.72um 207.795um 76.88um
 paint xpc
-box 115.205um 88.15um 120.775um 90.135um
+box 202.145um 71.04um 207.715um 73.025um
 paint viali
-box 115.205um 91.755um 120.775um 93.74um
+box 202.145um 74.805um 207.715um 76.79um
 paint viali
-box 121.335um 88.06um 127.065um 90.22um
+box 208.275um 70.95um 214.005um 73.11um
 paint xpc
-box 121.335um 90.22um 127.065um 91.67um
+box 208.275um 73.11um 214.005um 74.72um
 paint xres
-box 121.335um 91.67um 127.065um 93.83um
+box 208.275um 74.72um 214.005um 76.88um
 paint xpc
-box 121.415um 88.15um 126.985um 90.135um
+box 208.355um 71.04um 213.925um 73.025um
 paint viali
-box 121.415um 91.755um 126.985um 93.74um
+box 208.355um 74.805um 213.925um 76.79um
 paint viali
-box 127.545um 88.06um 133.275um 90.22um
+box 214.485um 70.95um 220.215um 73.11um
 paint xpc
-box 127.545um 90.22um 133.275um 91.67um
+box 214.485um 73.11um 220.215um 74.72um
 paint xres
-box 127.545um 91.67um 133.275um 93.83um
+box 214.485um 74.72um 220.215um 76.88um
 paint xpc
-box 127.625um 88.15um 133.195um 90.135um
+box 214.565um 71.04um 220.135um 73.025um
 paint viali
-box 127.625um 91.755um 133.195um 93.74um
+box 214.565um 74.805um 220.135um 76.79um
 paint viali
-box 133.755um 88.06um 139.485um 90.22um
+box 220.695um 70.95um 226.425um 73.11um
 paint xpc
-box 133.755um 90.22um 139.485um 91.67um
+box 220.695um 73.11um 226.425um 74.72um
 paint xres
-box 133.755um 91.67um 139.485um 93.83um
+box 220.695um 74.72um 226.425um 76.88um
 paint xpc
-box 133.835um 88.15um 139.405um 90.135um
+box 220.775um 71.04um 226.345um 73.025um
 paint viali
-box 133.835um 91.755um 139.405um 93.74um
+box 220.775um 74.805um 226.345um 76.79um
 paint viali
-box 139.965um 88.06um 145.695um 90.22um
+box 226.905um 70.95um 232.635um 73.11um
 paint xpc
-box 139.965um 90.22um 145.695um 91.67um
+box 226.905um 73.11um 232.635um 74.72um
 paint xres
-box 139.965um 91.67um 145.695um 93.83um
+box 226.905um 74.72um 232.635um 76.88um
 paint xpc
-box 140.045um 88.15um 145.615um 90.135um
+box 226.985um 71.04um 232.555um 73.025um
 paint viali
-box 140.045um 91.755um 145.615um 93.74um
+box 226.985um 74.805um 232.555um 76.79um
 paint viali
-box 146.175um 88.06um 151.905um 90.22um
+box 233.115um 70.95um 238.845um 73.11um
 paint xpc
-box 146.175um 90.22um 151.905um 91.67um
+box 233.115um 73.11um 238.845um 74.72um
 paint xres
-box 146.175um 91.67um 151.905um 93.83um
+box 233.115um 74.72um 238.845um 76.88um
 paint xpc
-box 146.255um 88.15um 151.825um 90.135um
+box 233.195um 71.04um 238.765um 73.025um
 paint viali
-box 146.255um 91.755um 151.825um 93.74um
+box 233.195um 74.805um 238.765um 76.79um
 paint viali
-box 152.385um 88.06um 158.115um 90.22um
+box 239.325um 70.95um 245.055um 73.11um
 paint xpc
-box 152.385um 90.22um 158.115um 91.67um
+box 239.325um 73.11um 245.055um 74.72um
 paint xres
-box 152.385um 91.67um 158.115um 93.83um
+box 239.325um 74.72um 245.055um 76.88um
 paint xpc
-box 152.465um 88.15um 158.035um 90.135um
+box 239.405um 71.04um 244.975um 73.025um
 paint viali
-box 152.465um 91.755um 158.035um 93.74um
+box 239.405um 74.805um 244.975um 76.79um
 paint viali
-box 158.595um 88.06um 164.325um 90.22um
+box 245.535um 70.95um 251.265um 73.11um
 paint xpc
-box 158.595um 90.22um 164.325um 91.67um
+box 245.535um 73.11um 251.265um 74.72um
 paint xres
-box 158.595um 91.67um 164.325um 93.83um
+box 245.535um 74.72um 251.265um 76.88um
 paint xpc
-box 158.675um 88.15um 164.245um 90.135um
+box 245.615um 71.04um 251.185um 73.025um
 paint viali
-box 158.675um 91.755um 164.245um 93.74um
+box 245.615um 74.805um 251.185um 76.79um
 paint viali
-box 164.805um 88.06um 170.535um 90.22um
+box 251.745um 70.95um 257.475um 73.11um
 paint xpc
-box 164.805um 90.22um 170.535um 91.67um
+box 251.745um 73.11um 257.475um 74.72um
 paint xres
-box 164.805um 91.67um 170.535um 93.83um
+box 251.745um 74.72um 257.475um 76.88um
 paint xpc
-box 164.885um 88.15um 170.455um 90.135um
+box 251.825um 71.04um 257.395um 73.025um
 paint viali
-box 164.885um 91.755um 170.455um 93.74um
+box 251.825um 74.805um 257.395um 76.79um
 paint viali
-box 171.015um 88.06um 176.745um 90.22um
+box -2.865um 77.4um 2.865um 79.56um
 paint xpc
-box 171.015um 90.22um 176.745um 91.67um
+box -2.865um 79.56um 2.865um 81.17um
 paint xres
-box 171.015um 91.67um 176.745um 93.83um
+box -2.865um 81.17um 2.865um 83.33um
 paint xpc
-box 171.095um 88.15um 176.665um 90.135um
+box -2.785um 77.49um 2.785um 79.475um
 paint viali
-box 171.095um 91.755um 176.665um 93.74um
+box -2.785um 81.255um 2.785um 83.24um
 paint viali
-box 177.225um 88.06um 182.955um 90.22um
+box 3.345um 77.4um 9.075um 79.56um
 paint xpc
-box 177.225um 90.22um 182.955um 91.67um
+box 3.345um 79.56um 9.075um 81.17um
 paint xres
-box 177.225um 91.67um 182.955um 93.83um
+box 3.345um 81.17um 9.075um 83.33um
 paint xpc
-box 177.305um 88.15um 182.875um 90.135um
+box 3.425um 77.49um 8.995um 79.475um
 paint viali
-box 177.305um 91.755um 182.875um 93.74um
+box 3.425um 81.255um 8.995um 83.24um
 paint viali
-box 183.435um 88.06um 189.165um 90.22um
+box 9.555um 77.4um 15.285um 79.56um
 paint xpc
-box 183.435um 90.22um 189.165um 91.67um
+box 9.555um 79.56um 15.285um 81.17um
 paint xres
-box 183.435um 91.67um 189.165um 93.83um
+box 9.555um 81.17um 15.285um 83.33um
 paint xpc
-box 183.515um 88.15um 189.085um 90.135um
+box 9.635um 77.49um 15.205um 79.475um
 paint viali
-box 183.515um 91.755um 189.085um 93.74um
+box 9.635um 81.255um 15.205um 83.24um
 paint viali
-box 189.645um 88.06um 195.375um 90.22um
+box 15.765um 77.4um 21.495um 79.56um
 paint xpc
-box 189.645um 90.22um 195.375um 91.67um
+box 15.765um 79.56um 21.495um 81.17um
 paint xres
-box 189.645um 91.67um 195.375um 93.83um
+box 15.765um 81.17um 21.495um 83.33um
 paint xpc
-box 189.725um 88.15um 195.295um 90.135um
+box 15.845um 77.49um 21.415um 79.475um
 paint viali
-box 189.725um 91.755um 195.295um 93.74um
+box 15.845um 81.255um 21.415um 83.24um
 paint viali
-box 195.855um 88.06um 201.585um 90.22um
+box 21.975um 77.4um 27.705um 79.56um
 paint xpc
-box 195.855um 90.22um 201.585um 91.67um
+box 21.975um 79.56um 27.705um 81.17um
 paint xres
-box 195.855um 91.67um 201.585um 93.83um
+box 21.975um 81.17um 27.705um 83.33um
 paint xpc
-box 195.935um 88.15um 201.505um 90.135um
+box 22.055um 77.49um 27.625um 79.475um
 paint viali
-box 195.935um 91.755um 201.505um 93.74um
+box 22.055um 81.255um 27.625um 83.24um
 paint viali
-box 202.065um 88.06um 207.795um 90.22um
+box 28.185um 77.4um 33.915um 79.56um
 paint xpc
-box 202.065um 90.22um 207.795um 91.67um
+box 28.185um 79.56um 33.915um 81.17um
 paint xres
-box 202.065um 91.67um 207.795um 93.83um
+box 28.185um 81.17um 33.915um 83.33um
 paint xpc
-box 202.145um 88.15um 207.715um 90.135um
+box 28.265um 77.49um 33.835um 79.475um
 paint viali
-box 202.145um 91.755um 207.715um 93.74um
+box 28.265um 81.255um 33.835um 83.24um
 paint viali
-box -2.865um 94.35um 2.865um 96.51um
+box 34.395um 77.4um 40.125um 79.56um
 paint xpc
-box -2.865um 96.51um 2.865um 97.96um
+box 34.395um 79.56um 40.125um 81.17um
 paint xres
-box -2.865um 97.96um 2.865um 100.12um
+box 34.395um 81.17um 40.125um 83.33um
 paint xpc
-box -2.785um 94.44um 2.785um 96.425um
+box 34.475um 77.49um 40.045um 79.475um
 paint viali
-box -2.785um 98.045um 2.785um 100.03um
+box 34.475um 81.255um 40.045um 83.24um
 paint viali
-box 3.345um 94.35um 9.075um 96.51um
+box 40.605um 77.4um 46.335um 79.56um
 paint xpc
-box 3.345um 96.51um 9.075um 97.96um
+box 40.605um 79.56um 46.335um 81.17um
 paint xres
-box 3.345um 97.96um 9.075um 100.12um
+box 40.605um 81.17um 46.335um 83.33um
 paint xpc
-box 3.425um 94.44um 8.995um 96.425um
+box 40.685um 77.49um 46.255um 79.475um
 paint viali
-box 3.425um 98.045um 8.995um 100.03um
+box 40.685um 81.255um 46.255um 83.24um
 paint viali
-box 9.555um 94.35um 15.285um 96.51um
+box 46.815um 77.4um 52.545um 79.56um
 paint xpc
-box 9.555um 96.51um 15.285um 97.96um
+box 46.815um 79.56um 52.545um 81.17um
 paint xres
-box 9.555um 97.96um 15.285um 100.12um
+box 46.815um 81.17um 52.545um 83.33um
 paint xpc
-box 9.635um 94.44um 15.205um 96.425um
+box 46.895um 77.49um 52.465um 79.475um
 paint viali
-box 9.635um 98.045um 15.205um 100.03um
+box 46.895um 81.255um 52.465um 83.24um
 paint viali
-box 15.765um 94.35um 21.495um 96.51um
+box 53.025um 77.4um 58.755um 79.56um
 paint xpc
-box 15.765um 96.51um 21.495um 97.96um
+box 53.025um 79.56um 58.755um 81.17um
 paint xres
-box 15.765um 97.96um 21.495um 100.12um
+box 53.025um 81.17um 58.755um 83.33um
 paint xpc
-box 15.845um 94.44um 21.415um 96.425um
+box 53.105um 77.49um 58.675um 79.475um
 paint viali
-box 15.845um 98.045um 21.415um 100.03um
+box 53.105um 81.255um 58.675um 83.24um
 paint viali
-box 21.975um 94.35um 27.705um 96.51um
+box 59.235um 77.4um 64.965um 79.56um
 paint xpc
-box 21.975um 96.51um 27.705um 97.96um
+box 59.235um 79.56um 64.965um 81.17um
 paint xres
-box 21.975um 97.96um 27.705um 100.12um
+box 59.235um 81.17um 64.965um 83.33um
 paint xpc
-box 22.055um 94.44um 27.625um 96.425um
+box 59.315um 77.49um 64.885um 79.475um
 paint viali
-box 22.055um 98.045um 27.625um 100.03um
+box 59.315um 81.255um 64.885um 83.24um
 paint viali
-box 28.185um 94.35um 33.915um 96.51um
+box 65.445um 77.4um 71.175um 79.56um
 paint xpc
-box 28.185um 96.51um 33.915um 97.96um
+box 65.445um 79.56um 71.175um 81.17um
 paint xres
-box 28.185um 97.96um 33.915um 100.12um
+box 65.445um 81.17um 71.175um 83.33um
 paint xpc
-box 28.265um 94.44um 33.835um 96.425um
+box 65.525um 77.49um 71.095um 79.475um
 paint viali
-box 28.265um 98.045um 33.835um 100.03um
+box 65.525um 81.255um 71.095um 83.24um
 paint viali
-box 34.395um 94.35um 40.125um 96.51um
+box 71.655um 77.4um 77.385um 79.56um
 paint xpc
-box 34.395um 96.51um 40.125um 97.96um
+box 71.655um 79.56um 77.385um 81.17um
 paint xres
-box 34.395um 97.96um 40.125um 100.12um
+box 71.655um 81.17um 77.385um 83.33um
 paint xpc
-box 34.475um 94.44um 40.045um 96.425um
+box 71.735um 77.49um 77.305um 79.475um
 paint viali
-box 34.475um 98.045um 40.045um 100.03um
+box 71.735um 81.255um 77.305um 83.24um
 paint viali
-box 40.605um 94.35um 46.335um 96.51um
+box 77.865um 77.4um 83.595um 79.56um
 paint xpc
-box 40.605um 96.51um 46.335um 97.96um
+box 77.865um 79.56um 83.595um 81.17um
 paint xres
-box 40.605um 97.96um 46.335um 100.12um
+box 77.865um 81.17um 83.595um 83.33um
 paint xpc
-box 40.685um 94.44um 46.255um 96.425um
+box 77.945um 77.49um 83.515um 79.475um
 paint viali
-box 40.685um 98.045um 46.255um 100.03um
+box 77.945um 81.255um 83.515um 83.24um
 paint viali
-box 46.815um 94.35um 52.545um 96.51um
+box 84.075um 77.4um 89.805um 79.56um
 paint xpc
-box 46.815um 96.51um 52.545um 97.96um
+box 84.075um 79.56um 89.805um 81.17um
 paint xres
-box 46.815um 97.96um 52.545um 100.12um
+box 84.075um 81.17um 89.805um 83.33um
 paint xpc
-box 46.895um 94.44um 52.465um 96.425um
+box 84.155um 77.49um 89.725um 79.475um
 paint viali
-box 46.895um 98.045um 52.465um 100.03um
+box 84.155um 81.255um 89.725um 83.24um
 paint viali
-box 53.025um 94.35um 58.755um 96.51um
+box 90.285um 77.4um 96.015um 79.56um
 paint xpc
-box 53.025um 96.51um 58.755um 97.96um
+box 90.285um 79.56um 96.015um 81.17um
 paint xres
-box 53.025um 97.96um 58.755um 100.12um
+box 90.285um 81.17um 96.015um 83.33um
 paint xpc
-box 53.105um 94.44um 58.675um 96.425um
+box 90.365um 77.49um 95.935um 79.475um
 paint viali
-box 53.105um 98.045um 58.675um 100.03um
+box 90.365um 81.255um 95.935um 83.24um
 paint viali
-box 59.235um 94.35um 64.965um 96.51um
+box 96.495um 77.4um 102.225um 79.56um
 paint xpc
-box 59.235um 96.51um 64.965um 97.96um
+box 96.495um 79.56um 102.225um 81.17um
 paint xres
-box 59.235um 97.96um 64.965um 100.12um
+box 96.495um 81.17um 102.225um 83.33um
 paint xpc
-box 59.315um 94.44um 64.885um 96.425um
+box 96.575um 77.49um 102.145um 79.475um
 paint viali
-box 59.315um 98.045um 64.885um 100.03um
+box 96.575um 81.255um 102.145um 83.24um
 paint viali
-box 65.445um 94.35um 71.175um 96.51um
+box 102.705um 77.4um 108.435um 79.56um
 paint xpc
-box 65.445um 96.51um 71.175um 97.96um
+box 102.705um 79.56um 108.435um 81.17um
 paint xres
-box 65.445um 97.96um 71.175um 100.12um
+box 102.705um 81.17um 108.435um 83.33um
 paint xpc
-box 65.525um 94.44um 71.095um 96.425um
+box 102.785um 77.49um 108.355um 79.475um
 paint viali
-box 65.525um 98.045um 71.095um 100.03um
+box 102.785um 81.255um 108.355um 83.24um
 paint viali
-box 71.655um 94.35um 77.385um 96.51um
+box 108.915um 77.4um 114.645um 79.56um
 paint xpc
-box 71.655um 96.51um 77.385um 97.96um
+box 108.915um 79.56um 114.645um 81.17um
 paint xres
-box 71.655um 97.96um 77.385um 100.12um
+box 108.915um 81.17um 114.645um 83.33um
 paint xpc
-box 71.735um 94.44um 77.305um 96.425um
+box 108.995um 77.49um 114.565um 79.475um
 paint viali
-box 71.735um 98.045um 77.305um 100.03um
+box 108.995um 81.255um 114.565um 83.24um
 paint viali
-box 77.865um 94.35um 83.595um 96.51um
+box 115.125um 77.4um 120.855um 79.56um
 paint xpc
-box 77.865um 96.51um 83.595um 97.96um
+box 115.125um 79.56um 120.855um 81.17um
 paint xres
-box 77.865um 97.96um 83.595um 100.12um
+box 115.125um 81.17um 120.855um 83.33um
 paint xpc
-box 77.945um 94.44um 83.515um 96.425um
+box 115.205um 77.49um 120.775um 79.475um
 paint viali
-box 77.945um 98.045um 83.515um 100.03um
+box 115.205um 81.255um 120.775um 83.24um
 paint viali
-box 84.075um 94.35um 89.805um 96.51um
+box 121.335um 77.4um 127.065um 79.56um
 paint xpc
-box 84.075um 96.51um 89.805um 97.96um
+box 121.335um 79.56um 127.065um 81.17um
 paint xres
-box 84.075um 97.96um 89.805um 100.12um
+box 121.335um 81.17um 127.065um 83.33um
 paint xpc
-box 84.155um 94.44um 89.725um 96.425um
+box 121.415um 77.49um 126.985um 79.475um
 paint viali
-box 84.155um 98.045um 89.725um 100.03um
+box 121.415um 81.255um 126.985um 83.24um
 paint viali
-box 90.285um 94.35um 96.015um 96.51um
+box 127.545um 77.4um 133.275um 79.56um
 paint xpc
-box 90.285um 96.51um 96.015um 97.96um
+box 127.545um 79.56um 133.275um 81.17um
 paint xres
-box 90.285um 97.96um 96.015um 100.12um
+box 127.545um 81.17um 133.275um 83.33um
 paint xpc
-box 90.365um 94.44um 95.935um 96.425um
+box 127.625um 77.49um 133.195um 79.475um
 paint viali
-box 90.365um 98.045um 95.935um 100.03um
+box 127.625um 81.255um 133.195um 83.24um
 paint viali
-box 96.495um 94.35um 102.225um 96.51um
+box 133.755um 77.4um 139.485um 79.56um
 paint xpc
-box 96.495um 96.51um 102.225um 97.96um
+box 133.755um 79.56um 139.485um 81.17um
 paint xres
-box 96.495um 97.96um 102.225um 100.12um
+box 133.755um 81.17um 139.485um 83.33um
 paint xpc
-box 96.575um 94.44um 102.145um 96.425um
+box 133.835um 77.49um 139.405um 79.475um
 paint viali
-box 96.575um 98.045um 102.145um 100.03um
+box 133.835um 81.255um 139.405um 83.24um
 paint viali
-box 102.705um 94.35um 108.435um 96.51um
+box 139.965um 77.4um 145.695um 79.56um
 paint xpc
-box 102.705um 96.51um 108.435um 97.96um
+box 139.965um 79.56um 145.695um 81.17um
 paint xres
-box 102.705um 97.96um 108.435um 100.12um
+box 139.965um 81.17um 145.695um 83.33um
 paint xpc
-box 102.785um 94.44um 108.355um 96.425um
+box 140.045um 77.49um 145.615um 79.475um
 paint viali
-box 102.785um 98.045um 108.355um 100.03um
+box 140.045um 81.255um 145.615um 83.24um
 paint viali
-box 108.915um 94.35um 114.645um 96.51um
+box 146.175um 77.4um 151.905um 79.56um
 paint xpc
-box 108.915um 96.51um 114.645um 97.96um
+box 146.175um 79.56um 151.905um 81.17um
 paint xres
-box 108.915um 97.96um 114.645um 100.12um
+box 146.175um 81.17um 151.905um 83.33um
 paint xpc
-box 108.995um 94.44um 114.565um 96.425um
+box 146.255um 77.49um 151.825um 79.475um
 paint viali
-box 108.995um 98.045um 114.565um 100.03um
+box 146.255um 81.255um 151.825um 83.24um
 paint viali
-box 115.125um 94.35um 120.855um 96.51um
+box 152.385um 77.4um 158.115um 79.56um
 paint xpc
-box 115.125um 96.51um 120.855um 97.96um
+box 152.385um 79.56um 158.115um 81.17um
 paint xres
-box 115.125um 97.96um 120.855um 100.12um
+box 152.385um 81.17um 158.115um 83.33um
 paint xpc
-box 115.205um 94.44um 120.775um 96.425um
+box 152.465um 77.49um 158.035um 79.475um
 paint viali
-box 115.205um 98.045um 120.775um 100.03um
+box 152.465um 81.255um 158.035um 83.24um
 paint viali
-box 121.335um 94.35um 127.065um 96.51um
+box 158.595um 77.4um 164.325um 79.56um
 paint xpc
-box 121.335um 96.51um 127.065um 97.96um
+box 158.595um 79.56um 164.325um 81.17um
 paint xres
-box 121.335um 97.96um 127.065um 100.12um
+box 158.595um 81.17um 164.325um 83.33um
 paint xpc
-box 121.415um 94.44um 126.985um 96.425um
+box 158.675um 77.49um 164.245um 79.475um
 paint viali
-box 121.415um 98.045um 126.985um 100.03um
+box 158.675um 81.255um 164.245um 83.24um
 paint viali
-box 127.545um 94.35um 133.275um 96.51um
+box 164.805um 77.4um 170.535um 79.56um
 paint xpc
-box 127.545um 96.51um 133.275um 97.96um
+box 164.805um 79.56um 170.535um 81.17um
 paint xres
-box 127.545um 97.96um 133.275um 100.12um
+box 164.805um 81.17um 170.535um 83.33um
 paint xpc
-box 127.625um 94.44um 133.195um 96.425um
+box 164.885um 77.49um 170.455um 79.475um
 paint viali
-box 127.625um 98.045um 133.195um 100.03um
+box 164.885um 81.255um 170.455um 83.24um
 paint viali
-box 133.755um 94.35um 139.485um 96.51um
+box 171.015um 77.4um 176.745um 79.56um
 paint xpc
-box 133.755um 96.51um 139.485um 97.96um
+box 171.015um 79.56um 176.745um 81.17um
 paint xres
-box 133.755um 97.96um 139.485um 100.12um
+box 171.015um 81.17um 176.745um 83.33um
 paint xpc
-box 133.835um 94.44um 139.405um 96.425um
+box 171.095um 77.49um 176.665um 79.475um
 paint viali
-box 133.835um 98.045um 139.405um 100.03um
+box 171.095um 81.255um 176.665um 83.24um
 paint viali
-box 139.965um 94.35um 145.695um 96.51um
+box 177.225um 77.4um 182.955um 79.56um
 paint xpc
-box 139.965um 96.51um 145.695um 97.96um
+box 177.225um 79.56um 182.955um 81.17um
 paint xres
-box 139.965um 97.96um 145.695um 100.12um
+box 177.225um 81.17um 182.955um 83.33um
 paint xpc
-box 140.045um 94.44um 145.615um 96.425um
+box 177.305um 77.49um 182.875um 79.475um
 paint viali
-box 140.045um 98.045um 145.615um 100.03um
+box 177.305um 81.255um 182.875um 83.24um
 paint viali
-box 146.175um 94.35um 151.905um 96.51um
+box 183.435um 77.4um 189.165um 79.56um
 paint xpc
-box 146.175um 96.51um 151.905um 97.96um
+box 183.435um 79.56um 189.165um 81.17um
 paint xres
-box 146.175um 97.96um 151.905um 100.12um
+box 183.435um 81.17um 189.165um 83.33um
 paint xpc
-box 146.255um 94.44um 151.825um 96.425um
+box 183.515um 77.49um 189.085um 79.475um
 paint viali
-box 146.255um 98.045um 151.825um 100.03um
+box 183.515um 81.255um 189.085um 83.24um
 paint viali
-box 152.385um 94.35um 158.115um 96.51um
+box 189.645um 77.4um 195.375um 79.56um
 paint xpc
-box 152.385um 96.51um 158.115um 97.96um
+box 189.645um 79.56um 195.375um 81.17um
 paint xres
-box 152.385um 97.96um 158.115um 100.12um
+box 189.645um 81.17um 195.375um 83.33um
 paint xpc
-box 152.465um 94.44um 158.035um 96.425um
+box 189.725um 77.49um 195.295um 79.475um
 paint viali
-box 152.465um 98.045um 158.035um 100.03um
+box 189.725um 81.255um 195.295um 83.24um
 paint viali
-box 158.595um 94.35um 164.325um 96.51um
+box 195.855um 77.4um 201.585um 79.56um
 paint xpc
-box 158.595um 96.51um 164.325um 97.96um
+box 195.855um 79.56um 201.585um 81.17um
 paint xres
-box 158.595um 97.96um 164.325um 100.12um
+box 195.855um 81.17um 201.585um 83.33um
 paint xpc
-box 158.675um 94.44um 164.245um 96.425um
+box 195.935um 77.49um 201.505um 79.475um
 paint viali
-box 158.675um 98.045um 164.245um 100.03um
+box 195.935um 81.255um 201.505um 83.24um
 paint viali
-box 164.805um 94.35um 170.535um 96.51um
+box 202.065um 77.4um 207.795um 79.56um
 paint xpc
-box 164.805um 96.51um 170.535um 97.96um
+box 202.065um 79.56um 207.795um 81.17um
 paint xres
-box 164.805um 97.96um 170.535um 100.12um
+box 202.065um 81.17um 207.795um 83.33um
 paint xpc
-box 164.885um 94.44um 170.455um 96.425um
+box 202.145um 77.49um 207.715um 79.475um
 paint viali
-box 164.885um 98.045um 170.455um 100.03um
+box 202.145um 81.255um 207.715um 83.24um
 paint viali
-box 171.015um 94.35um 176.745um 96.51um
+box 208.275um 77.4um 214.005um 79.56um
 paint xpc
-box 171.015um 96.51um 176.745um 97.96um
+box 208.275um 79.56um 214.005um 81.17um
 paint xres
-box 171.015um 97.96um 176.745um 100.12um
+box 208.275um 81.17um 214.005um 83.33um
 paint xpc
-box 171.095um 94.44um 176.665um 96.425um
+box 208.355um 77.49um 213.925um 79.475um
 paint viali
-box 171.095um 98.045um 176.665um 100.03um
+box 208.355um 81.255um 213.925um 83.24um
 paint viali
-box 177.225um 94.35um 182.955um 96.51um
+box 214.485um 77.4um 220.215um 79.56um
 paint xpc
-box 177.225um 96.51um 182.955um 97.96um
+box 214.485um 79.56um 220.215um 81.17um
 paint xres
-box 177.225um 97.96um 182.955um 100.12um
+box 214.485um 81.17um 220.215um 83.33um
 paint xpc
-box 177.305um 94.44um 182.875um 96.425um
+box 214.565um 77.49um 220.135um 79.475um
 paint viali
-box 177.305um 98.045um 182.875um 100.03um
+box 214.565um 81.255um 220.135um 83.24um
 paint viali
-box 183.435um 94.35um 189.165um 96.51um
+box 220.695um 77.4um 226.425um 79.56um
 paint xpc
-box 183.435um 96.51um 189.165um 97.96um
+box 220.695um 79.56um 226.425um 81.17um
 paint xres
-box 183.435um 97.96um 189.165um 100.12um
+box 220.695um 81.17um 226.425um 83.33um
 paint xpc
-box 183.515um 94.44um 189.085um 96.425um
+box 220.775um 77.49um 226.345um 79.475um
 paint viali
-box 183.515um 98.045um 189.085um 100.03um
+box 220.775um 81.255um 226.345um 83.24um
 paint viali
-box 189.645um 94.35um 195.375um 96.51um
+box 226.905um 77.4um 232.635um 79.56um
 paint xpc
-box 189.645um 96.51um 195.375um 97.96um
+box 226.905um 79.56um 232.635um 81.17um
 paint xres
-box 189.645um 97.96um 195.375um 100.12um
+box 226.905um 81.17um 232.635um 83.33um
 paint xpc
-box 189.725um 94.44um 195.295um 96.425um
+box 226.985um 77.49um 232.555um 79.475um
 paint viali
-box 189.725um 98.045um 195.295um 100.03um
+box 226.985um 81.255um 232.555um 83.24um
 paint viali
-box 195.855um 94.35um 201.585um 96.51um
+box 233.115um 77.4um 238.845um 79.56um
 paint xpc
-box 195.855um 96.51um 201.585um 97.96um
+box 233.115um 79.56um 238.845um 81.17um
 paint xres
-box 195.855um 97.96um 201.585um 100.12um
+box 233.115um 81.17um 238.845um 83.33um
 paint xpc
-box 195.935um 94.44um 201.505um 96.425um
+box 233.195um 77.49um 238.765um 79.475um
 paint viali
-box 195.935um 98.045um 201.505um 100.03um
+box 233.195um 81.255um 238.765um 83.24um
 paint viali
-box 202.065um 94.35um 207.795um 96.51um
+box 239.325um 77.4um 245.055um 79.56um
 paint xpc
-box 202.065um 96.51um 207.795um 97.96um
+box 239.325um 79.56um 245.055um 81.17um
 paint xres
-box 202.065um 97.96um 207.795um 100.12um
+box 239.325um 81.17um 245.055um 83.33um
 paint xpc
-box 202.145um 94.44um 207.715um 96.425um
+box 239.405um 77.49um 244.975um 79.475um
 paint viali
-box 202.145um 98.045um 207.715um 100.03um
+box 239.405um 81.255um 244.975um 83.24um
 paint viali
-box -2.865um 100.64um 2.865um 102.8um
+box 245.535um 77.4um 251.265um 79.56um
 paint xpc
-box -2.865um 102.8um 2.865um 104.25um
+box 245.535um 79.56um 251.265um 81.17um
 paint xres
-box -2.865um 104.25um 2.865um 106.41um
+box 245.535um 81.17um 251.265um 83.33um
 paint xpc
-box -2.785um 100.73um 2.785um 102.715um
+box 245.615um 77.49um 251.185um 79.475um
 paint viali
-box -2.785um 104.335um 2.785um 106.32um
+box 245.615um 81.255um 251.185um 83.24um
 paint viali
-box 3.345um 100.64um 9.075um 102.8um
+box 251.745um 77.4um 257.475um 79.56um
 paint xpc
-box 3.345um 102.8um 9.075um 104.25um
+box 251.745um 79.56um 257.475um 81.17um
 paint xres
-box 3.345um 104.25um 9.075um 106.41um
+box 251.745um 81.17um 257.475um 83.33um
 paint xpc
-box 3.425um 100.73um 8.995um 102.715um
+box 251.825um 77.49um 257.395um 79.475um
 paint viali
-box 3.425um 104.335um 8.995um 106.32um
+box 251.825um 81.255um 257.395um 83.24um
 paint viali
-box 9.555um 100.64um 15.285um 102.8um
+box -2.865um 83.85um 2.865um 86.01um
 paint xpc
-box 9.555um 102.8um 15.285um 104.25um
+box -2.865um 86.01um 2.865um 87.62um
 paint xres
-box 9.555um 104.25um 15.285um 106.41um
+box -2.865um 87.62um 2.865um 89.78um
 paint xpc
-box 9.635um 100.73um 15.205um 102.715um
+box -2.785um 83.94um 2.785um 85.925um
 paint viali
-box 9.635um 104.335um 15.205um 106.32um
+box -2.785um 87.705um 2.785um 89.69um
 paint viali
-box 15.765um 100.64um 21.495um 102.8um
+box 3.345um 83.85um 9.075um 86.01um
 paint xpc
-box 15.765um 102.8um 21.495um 104.25um
+box 3.345um 86.01um 9.075um 87.62um
 paint xres
-box 15.765um 104.25um 21.495um 106.41um
+box 3.345um 87.62um 9.075um 89.78um
 paint xpc
-box 15.845um 100.73um 21.415um 102.715um
+box 3.425um 83.94um 8.995um 85.925um
 paint viali
-box 15.845um 104.335um 21.415um 106.32um
+box 3.425um 87.705um 8.995um 89.69um
 paint viali
-box 21.975um 100.64um 27.705um 102.8um
+box 9.555um 83.85um 15.285um 86.01um
 paint xpc
-box 21.975um 102.8um 27.705um 104.25um
+box 9.555um 86.01um 15.285um 87.62um
 paint xres
-box 21.975um 104.25um 27.705um 106.41um
+box 9.555um 87.62um 15.285um 89.78um
 paint xpc
-box 22.055um 100.73um 27.625um 102.715um
+box 9.635um 83.94um 15.205um 85.925um
 paint viali
-box 22.055um 104.335um 27.625um 106.32um
+box 9.635um 87.705um 15.205um 89.69um
 paint viali
-box 28.185um 100.64um 33.915um 102.8um
+box 15.765um 83.85um 21.495um 86.01um
 paint xpc
-box 28.185um 102.8um 33.915um 104.25um
+box 15.765um 86.01um 21.495um 87.62um
 paint xres
-box 28.185um 104.25um 33.915um 106.41um
+box 15.765um 87.62um 21.495um 89.78um
 paint xpc
-box 28.265um 100.73um 33.835um 102.715um
+box 15.845um 83.94um 21.415um 85.925um
 paint viali
-box 28.265um 104.335um 33.835um 106.32um
+box 15.845um 87.705um 21.415um 89.69um
 paint viali
-box 34.395um 100.64um 40.125um 102.8um
+box 21.975um 83.85um 27.705um 86.01um
 paint xpc
-box 34.395um 102.8um 40.125um 104.25um
+box 21.975um 86.01um 27.705um 87.62um
 paint xres
-box 34.395um 104.25um 40.125um 106.41um
+box 21.975um 87.62um 27.705um 89.78um
 paint xpc
-box 34.475um 100.73um 40.045um 102.715um
+box 22.055um 83.94um 27.625um 85.925um
 paint viali
-box 34.475um 104.335um 40.045um 106.32um
+box 22.055um 87.705um 27.625um 89.69um
 paint viali
-box 40.605um 100.64um 46.335um 102.8um
+box 28.185um 83.85um 33.915um 86.01um
 paint xpc
-box 40.605um 102.8um 46.335um 104.25um
+box 28.185um 86.01um 33.915um 87.62um
 paint xres
-box 40.605um 104.25um 46.335um 106.41um
+box 28.185um 87.62um 33.915um 89.78um
 paint xpc
-box 40.685um 100.73um 46.255um 102.715um
+box 28.265um 83.94um 33.835um 85.925um
 paint viali
-box 40.685um 104.335um 46.255um 106.32um
+box 28.265um 87.705um 33.835um 89.69um
 paint viali
-box 46.815um 100.64um 52.545um 102.8um
+box 34.395um 83.85um 40.125um 86.01um
 paint xpc
-box 46.815um 102.8um 52.545um 104.25um
+box 34.395um 86.01um 40.125um 87.62um
 paint xres
-box 46.815um 104.25um 52.545um 106.41um
+box 34.395um 87.62um 40.125um 89.78um
 paint xpc
-box 46.895um 100.73um 52.465um 102.715um
+box 34.475um 83.94um 40.045um 85.925um
 paint viali
-box 46.895um 104.335um 52.465um 106.32um
+box 34.475um 87.705um 40.045um 89.69um
 paint viali
-box 53.025um 100.64um 58.755um 102.8um
+box 40.605um 83.85um 46.335um 86.01um
 paint xpc
-box 53.025um 102.8um 58.755um 104.25um
+box 40.605um 86.01um 46.335um 87.62um
 paint xres
-box 53.025um 104.25um 58.755um 106.41um
+box 40.605um 87.62um 46.335um 89.78um
 paint xpc
-box 53.105um 100.73um 58.675um 102.715um
+box 40.685um 83.94um 46.255um 85.925um
 paint viali
-box 53.105um 104.335um 58.675um 106.32um
+box 40.685um 87.705um 46.255um 89.69um
 paint viali
-box 59.235um 100.64um 64.965um 102.8um
+box 46.815um 83.85um 52.545um 86.01um
 paint xpc
-box 59.235um 102.8um 64.965um 104.25um
+box 46.815um 86.01um 52.545um 87.62um
 paint xres
-box 59.235um 104.25um 64.965um 106.41um
+box 46.815um 87.62um 52.545um 89.78um
 paint xpc
-box 59.315um 100.73um 64.885um 102.715um
+box 46.895um 83.94um 52.465um 85.925um
 paint viali
-box 59.315um 104.335um 64.885um 106.32um
+box 46.895um 87.705um 52.465um 89.69um
 paint viali
-box 65.445um 100.64um 71.175um 102.8um
+box 53.025um 83.85um 58.755um 86.01um
 paint xpc
-box 65.445um 102.8um 71.175um 104.25um
+box 53.025um 86.01um 58.755um 87.62um
 paint xres
-box 65.445um 104.25um 71.175um 106.41um
+box 53.025um 87.62um 58.755um 89.78um
 paint xpc
-box 65.525um 100.73um 71.095um 102.715um
+box 53.105um 83.94um 58.675um 85.925um
 paint viali
-box 65.525um 104.335um 71.095um 106.32um
+box 53.105um 87.705um 58.675um 89.69um
 paint viali
-box 71.655um 100.64um 77.385um 102.8um
+box 59.235um 83.85um 64.965um 86.01um
 paint xpc
-box 71.655um 102.8um 77.385um 104.25um
+box 59.235um 86.01um 64.965um 87.62um
 paint xres
-box 71.655um 104.25um 77.385um 106.41um
+box 59.235um 87.62um 64.965um 89.78um
 paint xpc
-box 71.735um 100.73um 77.305um 102.715um
+box 59.315um 83.94um 64.885um 85.925um
 paint viali
-box 71.735um 104.335um 77.305um 106.32um
+box 59.315um 87.705um 64.885um 89.69um
 paint viali
-box 77.865um 100.64um 83.595um 102.8um
+box 65.445um 83.85um 71.175um 86.01um
 paint xpc
-box 77.865um 102.8um 83.595um 104.25um
+box 65.445um 86.01um 71.175um 87.62um
 paint xres
-box 77.865um 104.25um 83.595um 106.41um
+box 65.445um 87.62um 71.175um 89.78um
 paint xpc
-box 77.945um 100.73um 83.515um 102.715um
+box 65.525um 83.94um 71.095um 85.925um
 paint viali
-box 77.945um 104.335um 83.515um 106.32um
+box 65.525um 87.705um 71.095um 89.69um
 paint viali
-box 84.075um 100.64um 89.805um 102.8um
+box 71.655um 83.85um 77.385um 86.01um
 paint xpc
-box 84.075um 102.8um 89.805um 104.25um
+box 71.655um 86.01um 77.385um 87.62um
 paint xres
-box 84.075um 104.25um 89.805um 106.41um
+box 71.655um 87.62um 77.385um 89.78um
 paint xpc
-box 84.155um 100.73um 89.725um 102.715um
+box 71.735um 83.94um 77.305um 85.925um
 paint viali
-box 84.155um 104.335um 89.725um 106.32um
+box 71.735um 87.705um 77.305um 89.69um
 paint viali
-box 90.285um 100.64um 96.015um 102.8um
+box 77.865um 83.85um 83.595um 86.01um
 paint xpc
-box 90.285um 102.8um 96.015um 104.25um
+box 77.865um 86.01um 83.595um 87.62um
 paint xres
-box 90.285um 104.25um 96.015um 106.41um
+box 77.865um 87.62um 83.595um 89.78um
 paint xpc
-box 90.365um 100.73um 95.935um 102.715um
+box 77.945um 83.94um 83.515um 85.925um
 paint viali
-box 90.365um 104.335um 95.935um 106.32um
+box 77.945um 87.705um 83.515um 89.69um
 paint viali
-box 96.495um 100.64um 102.225um 102.8um
+box 84.075um 83.85um 89.805um 86.01um
 paint xpc
-box 96.495um 102.8um 102.225um 104.25um
+box 84.075um 86.01um 89.805um 87.62um
 paint xres
-box 96.495um 104.25um 102.225um 106.41um
+box 84.075um 87.62um 89.805um 89.78um
 paint xpc
-box 96.575um 100.73um 102.145um 102.715um
+box 84.155um 83.94um 89.725um 85.925um
 paint viali
-box 96.575um 104.335um 102.145um 106.32um
+box 84.155um 87.705um 89.725um 89.69um
 paint viali
-box 102.705um 100.64um 108.435um 102.8um
+box 90.285um 83.85um 96.015um 86.01um
 paint xpc
-box 102.705um 102.8um 108.435um 104.25um
+box 90.285um 86.01um 96.015um 87.62um
 paint xres
-box 102.705um 104.25um 108.435um 106.41um
+box 90.285um 87.62um 96.015um 89.78um
 paint xpc
-box 102.785um 100.73um 108.355um 102.715um
+box 90.365um 83.94um 95.935um 85.925um
 paint viali
-box 102.785um 104.335um 108.355um 106.32um
+box 90.365um 87.705um 95.935um 89.69um
 paint viali
-box 108.915um 100.64um 114.645um 102.8um
+box 96.495um 83.85um 102.225um 86.01um
 paint xpc
-box 108.915um 102.8um 114.645um 104.25um
+box 96.495um 86.01um 102.225um 87.62um
 paint xres
-box 108.915um 104.25um 114.645um 106.41um
+box 96.495um 87.62um 102.225um 89.78um
 paint xpc
-box 108.995um 100.73um 114.565um 102.715um
+box 96.575um 83.94um 102.145um 85.925um
 paint viali
-box 108.995um 104.335um 114.565um 106.32um
+box 96.575um 87.705um 102.145um 89.69um
 paint viali
-box 115.125um 100.64um 120.855um 102.8um
+box 102.705um 83.85um 108.435um 86.01um
 paint xpc
-box 115.125um 102.8um 120.855um 104.25um
+box 102.705um 86.01um 108.435um 87.62um
 paint xres
-box 115.125um 104.25um 120.855um 106.41um
+box 102.705um 87.62um 108.435um 89.78um
 paint xpc
-box 115.205um 100.73um 120.775um 102.715um
+box 102.785um 83.94um 108.355um 85.925um
 paint viali
-box 115.205um 104.335um 120.775um 106.32um
+box 102.785um 87.705um 108.355um 89.69um
 paint viali
-box 121.335um 100.64um 127.065um 102.8um
+box 108.915um 83.85um 114.645um 86.01um
 paint xpc
-box 121.335um 102.8um 127.065um 104.25um
+box 108.915um 86.01um 114.645um 87.62um
 paint xres
-box 121.335um 104.25um 127.065um 106.41um
+box 108.915um 87.62um 114.645um 89.78um
 paint xpc
-box 121.415um 100.73um 126.985um 102.715um
+box 108.995um 83.94um 114.565um 85.925um
 paint viali
-box 121.415um 104.335um 126.985um 106.32um
+box 108.995um 87.705um 114.565um 89.69um
 paint viali
-box 127.545um 100.64um 133.275um 102.8um
+box 115.125um 83.85um 120.855um 86.01um
 paint xpc
-box 127.545um 102.8um 133.275um 104.25um
+box 115.125um 86.01um 120.855um 87.62um
 paint xres
-box 127.545um 104.25um 133.275um 106.41um
+box 115.125um 87.62um 120.855um 89.78um
 paint xpc
-box 127.625um 100.73um 133.195um 102.715um
+box 115.205um 83.94um 120.775um 85.925um
 paint viali
-box 127.625um 104.335um 133.195um 106.32um
+box 115.205um 87.705um 120.775um 89.69um
 paint viali
-box 133.755um 100.64um 139.485um 102.8um
+box 121.335um 83.85um 127.065um 86.01um
 paint xpc
-box 133.755um 102.8um 139.485um 104.25um
+box 121.335um 86.01um 127.065um 87.62um
 paint xres
-box 133.755um 104.25um 139.485um 106.41um
+box 121.335um 87.62um 127.065um 89.78um
 paint xpc
-box 133.835um 100.73um 139.405um 102.715um
+box 121.415um 83.94um 126.985um 85.925um
 paint viali
-box 133.835um 104.335um 139.405um 106.32um
+box 121.415um 87.705um 126.985um 89.69um
 paint viali
-box 139.965um 100.64um 145.695um 102.8um
+box 127.545um 83.85um 133.275um 86.01um
 paint xpc
-box 139.965um 102.8um 145.695um 104.25um
+box 127.545um 86.01um 133.275um 87.62um
 paint xres
-box 139.965um 104.25um 145.695um 106.41um
+box 127.545um 87.62um 133.275um 89.78um
 paint xpc
-box 140.045um 100.73um 145.615um 102.715um
+box 127.625um 83.94um 133.195um 85.925um
 paint viali
-box 140.045um 104.335um 145.615um 106.32um
+box 127.625um 87.705um 133.195um 89.69um
 paint viali
-box 146.175um 100.64um 151.905um 102.8um
+box 133.755um 83.85um 139.485um 86.01um
 paint xpc
-box 146.175um 102.8um 151.905um 104.25um
+box 133.755um 86.01um 139.485um 87.62um
 paint xres
-box 146.175um 104.25um 151.905um 106.41um
+box 133.755um 87.62um 139.485um 89.78um
 paint xpc
-box 146.255um 100.73um 151.825um 102.715um
+box 133.835um 83.94um 139.405um 85.925um
 paint viali
-box 146.255um 104.335um 151.825um 106.32um
+box 133.835um 87.705um 139.405um 89.69um
 paint viali
-box 152.385um 100.64um 158.115um 102.8um
+box 139.965um 83.85um 145.695um 86.01um
 paint xpc
-box 152.385um 102.8um 158.115um 104.25um
+box 139.965um 86.01um 145.695um 87.62um
 paint xres
-box 152.385um 104.25um 158.115um 106.41um
+box 139.965um 87.62um 145.695um 89.78um
 paint xpc
-box 152.465um 100.73um 158.035um 102.715um
+box 140.045um 83.94um 145.615um 85.925um
 paint viali
-box 152.465um 104.335um 158.035um 106.32um
+box 140.045um 87.705um 145.615um 89.69um
 paint viali
-box 158.595um 100.64um 164.325um 102.8um
+box 146.175um 83.85um 151.905um 86.01um
 paint xpc
-box 158.595um 102.8um 164.325um 104.25um
+box 146.175um 86.01um 151.905um 87.62um
 paint xres
-box 158.595um 104.25um 164.325um 106.41um
+box 146.175um 87.62um 151.905um 89.78um
 paint xpc
-box 158.675um 100.73um 164.245um 102.715um
+box 146.255um 83.94um 151.825um 85.925um
 paint viali
-box 158.675um 104.335um 164.245um 106.32um
+box 146.255um 87.705um 151.825um 89.69um
 paint viali
-box 164.805um 100.64um 170.535um 102.8um
+box 152.385um 83.85um 158.115um 86.01um
 paint xpc
-box 164.805um 102.8um 170.535um 104.25um
+box 152.385um 86.01um 158.115um 87.62um
 paint xres
-box 164.805um 104.25um 170.535um 106.41um
+box 152.385um 87.62um 158.115um 89.78um
 paint xpc
-box 164.885um 100.73um 170.455um 102.715um
+box 152.465um 83.94um 158.035um 85.925um
 paint viali
-box 164.885um 104.335um 170.455um 106.32um
+box 152.465um 87.705um 158.035um 89.69um
 paint viali
-box 171.015um 100.64um 176.745um 102.8um
+box 158.595um 83.85um 164.325um 86.01um
 paint xpc
-box 171.015um 102.8um 176.745um 104.25um
+box 158.595um 86.01um 164.325um 87.62um
 paint xres
-box 171.015um 104.25um 176.745um 106.41um
+box 158.595um 87.62um 164.325um 89.78um
 paint xpc
-box 171.095um 100.73um 176.665um 102.715um
+box 158.675um 83.94um 164.245um 85.925um
 paint viali
-box 171.095um 104.335um 176.665um 106.32um
+box 158.675um 87.705um 164.245um 89.69um
 paint viali
-box 177.225um 100.64um 182.955um 102.8um
+box 164.805um 83.85um 170.535um 86.01um
 paint xpc
-box 177.225um 102.8um 182.955um 104.25um
+box 164.805um 86.01um 170.535um 87.62um
 paint xres
-box 177.225um 104.25um 182.955um 106.41um
+box 164.805um 87.62um 170.535um 89.78um
 paint xpc
-box 177.305um 100.73um 182.875um 102.715um
+box 164.885um 83.94um 170.455um 85.925um
 paint viali
-box 177.305um 104.335um 182.875um 106.32um
+box 164.885um 87.705um 170.455um 89.69um
 paint viali
-box 183.435um 100.64um 189.165um 102.8um
+box 171.015um 83.85um 176.745um 86.01um
 paint xpc
-box 183.435um 102.8um 189.165um 104.25um
+box 171.015um 86.01um 176.745um 87.62um
 paint xres
-box 183.435um 104.25um 189.165um 106.41um
+box 171.015um 87.62um 176.745um 89.78um
 paint xpc
-box 183.515um 100.73um 189.085um 102.715um
+box 171.095um 83.94um 176.665um 85.925um
 paint viali
-box 183.515um 104.335um 189.085um 106.32um
+box 171.095um 87.705um 176.665um 89.69um
 paint viali
-box 189.645um 100.64um 195.375um 102.8um
+box 177.225um 83.85um 182.955um 86.01um
 paint xpc
-box 189.645um 102.8um 195.375um 104.25um
+box 177.225um 86.01um 182.955um 87.62um
 paint xres
-box 189.645um 104.25um 195.375um 106.41um
+box 177.225um 87.62um 182.955um 89.78um
 paint xpc
-box 189.725um 100.73um 195.295um 102.715um
+box 177.305um 83.94um 182.875um 85.925um
 paint viali
-box 189.725um 104.335um 195.295um 106.32um
+box 177.305um 87.705um 182.875um 89.69um
 paint viali
-box 195.855um 100.64um 201.585um 102.8um
+box 183.435um 83.85um 189.165um 86.01um
 paint xpc
-box 195.855um 102.8um 201.585um 104.25um
+box 183.435um 86.01um 189.165um 87.62um
 paint xres
-box 195.855um 104.25um 201.585um 106.41um
+box 183.435um 87.62um 189.165um 89.78um
 paint xpc
-box 195.935um 100.73um 201.505um 102.715um
+box 183.515um 83.94um 189.085um 85.925um
 paint viali
-box 195.935um 104.335um 201.505um 106.32um
+box 183.515um 87.705um 189.085um 89.69um
 paint viali
-box 202.065um 100.64um 207.795um 102.8um
+box 189.645um 83.85um 195.375um 86.01um
 paint xpc
-box 202.065um 102.8um 207.795um 104.25um
+box 189.645um 86.01um 195.375um 87.62um
 paint xres
-box 202.065um 104.25um 207.795um 106.41um
+box 189.645um 87.62um 195.375um 89.78um
 paint xpc
-box 202.145um 100.73um 207.715um 102.715um
+box 189.725um 83.94um 195.295um 85.925um
 paint viali
-box 202.145um 104.335um 207.715um 106.32um
+box 189.725um 87.705um 195.295um 89.69um
 paint viali
-box -2.865um 106.93um 2.865um 109.09um
+box 195.855um 83.85um 201.585um 86.01um
 paint xpc
-box -2.865um 109.09um 2.865um 110.54um
+box 195.855um 86.01um 201.585um 87.62um
 paint xres
-box -2.865um 110.54um 2.865um 112.7um
+box 195.855um 87.62um 201.585um 89.78um
 paint xpc
-box -2.785um 107.02um 2.785um 109.005um
+box 195.935um 83.94um 201.505um 85.925um
 paint viali
-box -2.785um 110.625um 2.785um 112.61um
+box 195.935um 87.705um 201.505um 89.69um
 paint viali
-box 3.345um 106.93um 9.075um 109.09um
+box 202.065um 83.85um 207.795um 86.01um
 paint xpc
-box 3.345um 109.09um 9.075um 110.54um
+box 202.065um 86.01um 207.795um 87.62um
 paint xres
-box 3.345um 110.54um 9.075um 112.7um
+box 202.065um 87.62um 207.795um 89.78um
 paint xpc
-box 3.425um 107.02um 8.995um 109.005um
+box 202.145um 83.94um 207.715um 85.925um
 paint viali
-box 3.425um 110.625um 8.995um 112.61um
+box 202.145um 87.705um 207.715um 89.69um
 paint viali
-box 9.555um 106.93um 15.285um 109.09um
+box 208.275um 83.85um 214.005um 86.01um
 paint xpc
-box 9.555um 109.09um 15.285um 110.54um
+box 208.275um 86.01um 214.005um 87.62um
 paint xres
-box 9.555um 110.54um 15.285um 112.7um
+box 208.275um 87.62um 214.005um 89.78um
 paint xpc
-box 9.635um 107.02um 15.205um 109.005um
+box 208.355um 83.94um 213.925um 85.925um
 paint viali
-box 9.635um 110.625um 15.205um 112.61um
+box 208.355um 87.705um 213.925um 89.69um
 paint viali
-box 15.765um 106.93um 21.495um 109.09um
+box 214.485um 83.85um 220.215um 86.01um
 paint xpc
-box 15.765um 109.09um 21.495um 110.54um
+box 214.485um 86.01um 220.215um 87.62um
 paint xres
-box 15.765um 110.54um 21.495um 112.7um
+box 214.485um 87.62um 220.215um 89.78um
 paint xpc
-box 15.845um 107.02um 21.415um 109.005um
+box 214.565um 83.94um 220.135um 85.925um
 paint viali
-box 15.845um 110.625um 21.415um 112.61um
+box 214.565um 87.705um 220.135um 89.69um
 paint viali
-box 21.975um 106.93um 27.705um 109.09um
+box 220.695um 83.85um 226.425um 86.01um
 paint xpc
-box 21.975um 109.09um 27.705um 110.54um
+box 220.695um 86.01um 226.425um 87.62um
 paint xres
-box 21.975um 110.54um 27.705um 112.7um
+box 220.695um 87.62um 226.425um 89.78um
 paint xpc
-box 22.055um 107.02um 27.625um 109.005um
+box 220.775um 83.94um 226.345um 85.925um
 paint viali
-box 22.055um 110.625um 27.625um 112.61um
+box 220.775um 87.705um 226.345um 89.69um
 paint viali
-box 28.185um 106.93um 33.915um 109.09um
+box 226.905um 83.85um 232.635um 86.01um
 paint xpc
-box 28.185um 109.09um 33.915um 110.54um
+box 226.905um 86.01um 232.635um 87.62um
 paint xres
-box 28.185um 110.54um 33.915um 112.7um
+box 226.905um 87.62um 232.635um 89.78um
 paint xpc
-box 28.265um 107.02um 33.835um 109.005um
+box 226.985um 83.94um 232.555um 85.925um
 paint viali
-box 28.265um 110.625um 33.835um 112.61um
+box 226.985um 87.705um 232.555um 89.69um
 paint viali
-box 34.395um 106.93um 40.125um 109.09um
+box 233.115um 83.85um 238.845um 86.01um
 paint xpc
-box 34.395um 109.09um 40.125um 110.54um
+box 233.115um 86.01um 238.845um 87.62um
 paint xres
-box 34.395um 110.54um 40.125um 112.7um
+box 233.115um 87.62um 238.845um 89.78um
 paint xpc
-box 34.475um 107.02um 40.045um 109.005um
+box 233.195um 83.94um 238.765um 85.925um
 paint viali
-box 34.475um 110.625um 40.045um 112.61um
+box 233.195um 87.705um 238.765um 89.69um
 paint viali
-box 40.605um 106.93um 46.335um 109.09um
+box 239.325um 83.85um 245.055um 86.01um
 paint xpc
-box 40.605um 109.09um 46.335um 110.54um
+box 239.325um 86.01um 245.055um 87.62um
 paint xres
-box 40.605um 110.54um 46.335um 112.7um
+box 239.325um 87.62um 245.055um 89.78um
 paint xpc
-box 40.685um 107.02um 46.255um 109.005um
+box 239.405um 83.94um 244.975um 85.925um
 paint viali
-box 40.685um 110.625um 46.255um 112.61um
+box 239.405um 87.705um 244.975um 89.69um
 paint viali
-box 46.815um 106.93um 52.545um 109.09um
+box 245.535um 83.85um 251.265um 86.01um
 paint xpc
-box 46.815um 109.09um 52.545um 110.54um
+box 245.535um 86.01um 251.265um 87.62um
 paint xres
-box 46.815um 110.54um 52.545um 112.7um
+box 245.535um 87.62um 251.265um 89.78um
 paint xpc
-box 46.895um 107.02um 52.465um 109.005um
+box 245.615um 83.94um 251.185um 85.925um
 paint viali
-box 46.895um 110.625um 52.465um 112.61um
+box 245.615um 87.705um 251.185um 89.69um
 paint viali
-box 53.025um 106.93um 58.755um 109.09um
+box 251.745um 83.85um 257.475um 86.01um
 paint xpc
-box 53.025um 109.09um 58.755um 110.54um
+box 251.745um 86.01um 257.475um 87.62um
 paint xres
-box 53.025um 110.54um 58.755um 112.7um
+box 251.745um 87.62um 257.475um 89.78um
 paint xpc
-box 53.105um 107.02um 58.675um 109.005um
+box 251.825um 83.94um 257.395um 85.925um
 paint viali
-box 53.105um 110.625um 58.675um 112.61um
+box 251.825um 87.705um 257.395um 89.69um
 paint viali
-box 59.235um 106.93um 64.965um 109.09um
+box -2.865um 90.3um 2.865um 92.46um
 paint xpc
-box 59.235um 109.09um 64.965um 110.54um
+box -2.865um 92.46um 2.865um 94.07um
 paint xres
-box 59.235um 110.54um 64.965um 112.7um
+box -2.865um 94.07um 2.865um 96.23um
 paint xpc
-box 59.315um 107.02um 64.885um 109.005um
+box -2.785um 90.39um 2.785um 92.375um
 paint viali
-box 59.315um 110.625um 64.885um 112.61um
+box -2.785um 94.155um 2.785um 96.14um
 paint viali
-box 65.445um 106.93um 71.175um 109.09um
+box 3.345um 90.3um 9.075um 92.46um
 paint xpc
-box 65.445um 109.09um 71.175um 110.54um
+box 3.345um 92.46um 9.075um 94.07um
 paint xres
-box 65.445um 110.54um 71.175um 112.7um
+box 3.345um 94.07um 9.075um 96.23um
 paint xpc
-box 65.525um 107.02um 71.095um 109.005um
+box 3.425um 90.39um 8.995um 92.375um
 paint viali
-box 65.525um 110.625um 71.095um 112.61um
+box 3.425um 94.155um 8.995um 96.14um
 paint viali
-box 71.655um 106.93um 77.385um 109.09um
+box 9.555um 90.3um 15.285um 92.46um
 paint xpc
-box 71.655um 109.09um 77.385um 110.54um
+box 9.555um 92.46um 15.285um 94.07um
 paint xres
-box 71.655um 110.54um 77.385um 112.7um
+box 9.555um 94.07um 15.285um 96.23um
 paint xpc
-box 71.735um 107.02um 77.305um 109.005um
+box 9.635um 90.39um 15.205um 92.375um
 paint viali
-box 71.735um 110.625um 77.305um 112.61um
+box 9.635um 94.155um 15.205um 96.14um
 paint viali
-box 77.865um 106.93um 83.595um 109.09um
+box 15.765um 90.3um 21.495um 92.46um
 paint xpc
-box 77.865um 109.09um 83.595um 110.54um
+box 15.765um 92.46um 21.495um 94.07um
 paint xres
-box 77.865um 110.54um 83.595um 112.7um
+box 15.765um 94.07um 21.495um 96.23um
 paint xpc
-box 77.945um 107.02um 83.515um 109.005um
+box 15.845um 90.39um 21.415um 92.375um
 paint viali
-box 77.945um 110.625um 83.515um 112.61um
+box 15.845um 94.155um 21.415um 96.14um
 paint viali
-box 84.075um 106.93um 89.805um 109.09um
+box 21.975um 90.3um 27.705um 92.46um
 paint xpc
-box 84.075um 109.09um 89.805um 110.54um
+box 21.975um 92.46um 27.705um 94.07um
 paint xres
-box 84.075um 110.54um 89.805um 112.7um
+box 21.975um 94.07um 27.705um 96.23um
 paint xpc
-box 84.155um 107.02um 89.725um 109.005um
+box 22.055um 90.39um 27.625um 92.375um
 paint viali
-box 84.155um 110.625um 89.725um 112.61um
+box 22.055um 94.155um 27.625um 96.14um
 paint viali
-box 90.285um 106.93um 96.015um 109.09um
+box 28.185um 90.3um 33.915um 92.46um
 paint xpc
-box 90.285um 109.09um 96.015um 110.54um
+box 28.185um 92.46um 33.915um 94.07um
 paint xres
-box 90.285um 110.54um 96.015um 112.7um
+box 28.185um 94.07um 33.915um 96.23um
 paint xpc
-box 90.365um 107.02um 95.935um 109.005um
+box 28.265um 90.39um 33.835um 92.375um
 paint viali
-box 90.365um 110.625um 95.935um 112.61um
+box 28.265um 94.155um 33.835um 96.14um
 paint viali
-box 96.495um 106.93um 102.225um 109.09um
+box 34.395um 90.3um 40.125um 92.46um
 paint xpc
-box 96.495um 109.09um 102.225um 110.54um
+box 34.395um 92.46um 40.125um 94.07um
 paint xres
-box 96.495um 110.54um 102.225um 112.7um
+box 34.395um 94.07um 40.125um 96.23um
 paint xpc
-box 96.575um 107.02um 102.145um 109.005um
+box 34.475um 90.39um 40.045um 92.375um
 paint viali
-box 96.575um 110.625um 102.145um 112.61um
+box 34.475um 94.155um 40.045um 96.14um
 paint viali
-box 102.705um 106.93um 108.435um 109.09um
+box 40.605um 90.3um 46.335um 92.46um
 paint xpc
-box 102.705um 109.09um 108.435um 110.54um
+box 40.605um 92.46um 46.335um 94.07um
 paint xres
-box 102.705um 110.54um 108.435um 112.7um
+box 40.605um 94.07um 46.335um 96.23um
 paint xpc
-box 102.785um 107.02um 108.355um 109.005um
+box 40.685um 90.39um 46.255um 92.375um
 paint viali
-box 102.785um 110.625um 108.355um 112.61um
+box 40.685um 94.155um 46.255um 96.14um
 paint viali
-box 108.915um 106.93um 114.645um 109.09um
+box 46.815um 90.3um 52.545um 92.46um
 paint xpc
-box 108.915um 109.09um 114.645um 110.54um
+box 46.815um 92.46um 52.545um 94.07um
 paint xres
-box 108.915um 110.54um 114.645um 112.7um
+box 46.815um 94.07um 52.545um 96.23um
 paint xpc
-box 108.995um 107.02um 114.565um 109.005um
+box 46.895um 90.39um 52.465um 92.375um
 paint viali
-box 108.995um 110.625um 114.565um 112.61um
+box 46.895um 94.155um 52.465um 96.14um
 paint viali
-box 115.125um 106.93um 120.855um 109.09um
+box 53.025um 90.3um 58.755um 92.46um
 paint xpc
-box 115.125um 109.09um 120.855um 110.54um
+box 53.025um 92.46um 58.755um 94.07um
 paint xres
-box 115.125um 110.54um 120.855um 112.7um
+box 53.025um 94.07um 58.755um 96.23um
 paint xpc
-box 115.205um 107.02um 120.775um 109.005um
+box 53.105um 90.39um 58.675um 92.375um
 paint viali
-box 115.205um 110.625um 120.775um 112.61um
+box 53.105um 94.155um 58.675um 96.14um
 paint viali
-box 121.335um 106.93um 127.065um 109.09um
+box 59.235um 90.3um 64.965um 92.46um
 paint xpc
-box 121.335um 109.09um 127.065um 110.54um
+box 59.235um 92.46um 64.965um 94.07um
 paint xres
-box 121.335um 110.54um 127.065um 112.7um
+box 59.235um 94.07um 64.965um 96.23um
 paint xpc
-box 121.415um 107.02um 126.985um 109.005um
+box 59.315um 90.39um 64.885um 92.375um
 paint viali
-box 121.415um 110.625um 126.985um 112.61um
+box 59.315um 94.155um 64.885um 96.14um
 paint viali
-box 127.545um 106.93um 133.275um 109.09um
+box 65.445um 90.3um 71.175um 92.46um
 paint xpc
-box 127.545um 109.09um 133.275um 110.54um
+box 65.445um 92.46um 71.175um 94.07um
 paint xres
-box 127.545um 110.54um 133.275um 112.7um
+box 65.445um 94.07um 71.175um 96.23um
 paint xpc
-box 127.625um 107.02um 133.195um 109.005um
+box 65.525um 90.39um 71.095um 92.375um
 paint viali
-box 127.625um 110.625um 133.195um 112.61um
+box 65.525um 94.155um 71.095um 96.14um
 paint viali
-box 133.755um 106.93um 139.485um 109.09um
+box 71.655um 90.3um 77.385um 92.46um
 paint xpc
-box 133.755um 109.09um 139.485um 110.54um
+box 71.655um 92.46um 77.385um 94.07um
 paint xres
-box 133.755um 110.54um 139.485um 112.7um
+box 71.655um 94.07um 77.385um 96.23um
 paint xpc
-box 133.835um 107.02um 139.405um 109.005um
+box 71.735um 90.39um 77.305um 92.375um
 paint viali
-box 133.835um 110.625um 139.405um 112.61um
+box 71.735um 94.155um 77.305um 96.14um
 paint viali
-box 139.965um 106.93um 145.695um 109.09um
+box 77.865um 90.3um 83.595um 92.46um
 paint xpc
-box 139.965um 109.09um 145.695um 110.54um
+box 77.865um 92.46um 83.595um 94.07um
 paint xres
-box 139.965um 110.54um 145.695um 112.7um
+box 77.865um 94.07um 83.595um 96.23um
 paint xpc
-box 140.045um 107.02um 145.615um 109.005um
+box 77.945um 90.39um 83.515um 92.375um
 paint viali
-box 140.045um 110.625um 145.615um 112.61um
+box 77.945um 94.155um 83.515um 96.14um
 paint viali
-box 146.175um 106.93um 151.905um 109.09um
+box 84.075um 90.3um 89.805um 92.46um
 paint xpc
-box 146.175um 109.09um 151.905um 110.54um
+box 84.075um 92.46um 89.805um 94.07um
 paint xres
-box 146.175um 110.54um 151.905um 112.7um
+box 84.075um 94.07um 89.805um 96.23um
 paint xpc
-box 146.255um 107.02um 151.825um 109.005um
+box 84.155um 90.39um 89.725um 92.375um
 paint viali
-box 146.255um 110.625um 151.825um 112.61um
+box 84.155um 94.155um 89.725um 96.14um
 paint viali
-box 152.385um 106.93um 158.115um 109.09um
+box 90.285um 90.3um 96.015um 92.46um
 paint xpc
-box 152.385um 109.09um 158.115um 110.54um
+box 90.285um 92.46um 96.015um 94.07um
 paint xres
-box 152.385um 110.54um 158.115um 112.7um
+box 90.285um 94.07um 96.015um 96.23um
 paint xpc
-box 152.465um 107.02um 158.035um 109.005um
+box 90.365um 90.39um 95.935um 92.375um
 paint viali
-box 152.465um 110.625um 158.035um 112.61um
+box 90.365um 94.155um 95.935um 96.14um
 paint viali
-box 158.595um 106.93um 164.325um 109.09um
+box 96.495um 90.3um 102.225um 92.46um
 paint xpc
-box 158.595um 109.09um 164.325um 110.54um
+box 96.495um 92.46um 102.225um 94.07um
 paint xres
-box 158.595um 110.54um 164.325um 112.7um
+box 96.495um 94.07um 102.225um 96.23um
 paint xpc
-box 158.675um 107.02um 164.245um 109.005um
+box 96.575um 90.39um 102.145um 92.375um
 paint viali
-box 158.675um 110.625um 164.245um 112.61um
+box 96.575um 94.155um 102.145um 96.14um
 paint viali
-box 164.805um 106.93um 170.535um 109.09um
+box 102.705um 90.3um 108.435um 92.46um
 paint xpc
-box 164.805um 109.09um 170.535um 110.54um
+box 102.705um 92.46um 108.435um 94.07um
 paint xres
-box 164.805um 110.54um 170.535um 112.7um
+box 102.705um 94.07um 108.435um 96.23um
 paint xpc
-box 164.885um 107.02um 170.455um 109.005um
+box 102.785um 90.39um 108.355um 92.375um
 paint viali
-box 164.885um 110.625um 170.455um 112.61um
+box 102.785um 94.155um 108.355um 96.14um
 paint viali
-box 171.015um 106.93um 176.745um 109.09um
+box 108.915um 90.3um 114.645um 92.46um
 paint xpc
-box 171.015um 109.09um 176.745um 110.54um
+box 108.915um 92.46um 114.645um 94.07um
 paint xres
-box 171.015um 110.54um 176.745um 112.7um
+box 108.915um 94.07um 114.645um 96.23um
 paint xpc
-box 171.095um 107.02um 176.665um 109.005um
+box 108.995um 90.39um 114.565um 92.375um
 paint viali
-box 171.095um 110.625um 176.665um 112.61um
+box 108.995um 94.155um 114.565um 96.14um
 paint viali
-box 177.225um 106.93um 182.955um 109.09um
+box 115.125um 90.3um 120.855um 92.46um
 paint xpc
-box 177.225um 109.09um 182.955um 110.54um
+box 115.125um 92.46um 120.855um 94.07um
 paint xres
-box 177.225um 110.54um 182.955um 112.7um
+box 115.125um 94.07um 120.855um 96.23um
 paint xpc
-box 177.305um 107.02um 182.875um 109.005um
+box 115.205um 90.39um 120.775um 92.375um
 paint viali
-box 177.305um 110.625um 182.875um 112.61um
+box 115.205um 94.155um 120.775um 96.14um
 paint viali
-box 183.435um 106.93um 189.165um 109.09um
+box 121.335um 90.3um 127.065um 92.46um
 paint xpc
-box 183.435um 109.09um 189.165um 110.54um
+box 121.335um 92.46um 127.065um 94.07um
 paint xres
-box 183.435um 110.54um 189.165um 112.7um
+box 121.335um 94.07um 127.065um 96.23um
 paint xpc
-box 183.515um 107.02um 189.085um 109.005um
+box 121.415um 90.39um 126.985um 92.375um
 paint viali
-box 183.515um 110.625um 189.085um 112.61um
+box 121.415um 94.155um 126.985um 96.14um
 paint viali
-box 189.645um 106.93um 195.375um 109.09um
+box 127.545um 90.3um 133.275um 92.46um
 paint xpc
-box 189.645um 109.09um 195.375um 110.54um
+box 127.545um 92.46um 133.275um 94.07um
 paint xres
-box 189.645um 110.54um 195.375um 112.7um
+box 127.545um 94.07um 133.275um 96.23um
 paint xpc
-box 189.725um 107.02um 195.295um 109.005um
+box 127.625um 90.39um 133.195um 92.375um
 paint viali
-box 189.725um 110.625um 195.295um 112.61um
+box 127.625um 94.155um 133.195um 96.14um
 paint viali
-box 195.855um 106.93um 201.585um 109.09um
+box 133.755um 90.3um 139.485um 92.46um
 paint xpc
-box 195.855um 109.09um 201.585um 110.54um
+box 133.755um 92.46um 139.485um 94.07um
 paint xres
-box 195.855um 110.54um 201.585um 112.7um
+box 133.755um 94.07um 139.485um 96.23um
 paint xpc
-box 195.935um 107.02um 201.505um 109.005um
+box 133.835um 90.39um 139.405um 92.375um
 paint viali
-box 195.935um 110.625um 201.505um 112.61um
+box 133.835um 94.155um 139.405um 96.14um
 paint viali
-box 202.065um 106.93um 207.795um 109.09um
+box 139.965um 90.3um 145.695um 92.46um
 paint xpc
-box 202.065um 109.09um 207.795um 110.54um
+box 139.965um 92.46um 145.695um 94.07um
 paint xres
-box 202.065um 110.54um 207.795um 112.7um
+box 139.965um 94.07um 145.695um 96.23um
 paint xpc
-box 202.145um 107.02um 207.715um 109.005um
+box 140.045um 90.39um 145.615um 92.375um
 paint viali
-box 202.145um 110.625um 207.715um 112.61um
+box 140.045um 94.155um 145.615um 96.14um
 paint viali
-box -2.865um 113.22um 2.865um 115.38um
+box 146.175um 90.3um 151.905um 92.46um
 paint xpc
-box -2.865um 115.38um 2.865um 116.83um
+box 146.175um 92.46um 151.905um 94.07um
 paint xres
-box -2.865um 116.83um 2.865um 118.99um
+box 146.175um 94.07um 151.905um 96.23um
 paint xpc
-box -2.785um 113.31um 2.785um 115.295um
+box 146.255um 90.39um 151.825um 92.375um
 paint viali
-box -2.785um 116.915um 2.785um 118.9um
+box 146.255um 94.155um 151.825um 96.14um
 paint viali
-box 3.345um 113.22um 9.075um 115.38um
+box 152.385um 90.3um 158.115um 92.46um
 paint xpc
-box 3.345um 115.38um 9.075um 116.83um
+box 152.385um 92.46um 158.115um 94.07um
 paint xres
-box 3.345um 116.83um 9.075um 118.99um
+box 152.385um 94.07um 158.115um 96.23um
 paint xpc
-box 3.425um 113.31um 8.995um 115.295um
+box 152.465um 90.39um 158.035um 92.375um
 paint viali
-box 3.425um 116.915um 8.995um 118.9um
+box 152.465um 94.155um 158.035um 96.14um
 paint viali
-box 9.555um 113.22um 15.285um 115.38um
+box 158.595um 90.3um 164.325um 92.46um
 paint xpc
-box 9.555um 115.38um 15.285um 116.83um
+box 158.595um 92.46um 164.325um 94.07um
 paint xres
-box 9.555um 116.83um 15.285um 118.99um
+box 158.595um 94.07um 164.325um 96.23um
 paint xpc
-box 9.635um 113.31um 15.205um 115.295um
+box 158.675um 90.39um 164.245um 92.375um
 paint viali
-box 9.635um 116.915um 15.205um 118.9um
+box 158.675um 94.155um 164.245um 96.14um
 paint viali
-box 15.765um 113.22um 21.495um 115.38um
+box 164.805um 90.3um 170.535um 92.46um
 paint xpc
-box 15.765um 115.38um 21.495um 116.83um
+box 164.805um 92.46um 170.535um 94.07um
 paint xres
-box 15.765um 116.83um 21.495um 118.99um
+box 164.805um 94.07um 170.535um 96.23um
 paint xpc
-box 15.845um 113.31um 21.415um 115.295um
+box 164.885um 90.39um 170.455um 92.375um
 paint viali
-box 15.845um 116.915um 21.415um 118.9um
+box 164.885um 94.155um 170.455um 96.14um
 paint viali
-box 21.975um 113.22um 27.705um 115.38um
+box 171.015um 90.3um 176.745um 92.46um
 paint xpc
-box 21.975um 115.38um 27.705um 116.83um
+box 171.015um 92.46um 176.745um 94.07um
 paint xres
-box 21.975um 116.83um 27.705um 118.99um
+box 171.015um 94.07um 176.745um 96.23um
 paint xpc
-box 22.055um 113.31um 27.625um 115.295um
+box 171.095um 90.39um 176.665um 92.375um
 paint viali
-box 22.055um 116.915um 27.625um 118.9um
+box 171.095um 94.155um 176.665um 96.14um
 paint viali
-box 28.185um 113.22um 33.915um 115.38um
+box 177.225um 90.3um 182.955um 92.46um
 paint xpc
-box 28.185um 115.38um 33.915um 116.83um
+box 177.225um 92.46um 182.955um 94.07um
 paint xres
-box 28.185um 116.83um 33.915um 118.99um
+box 177.225um 94.07um 182.955um 96.23um
 paint xpc
-box 28.265um 113.31um 33.835um 115.295um
+box 177.305um 90.39um 182.875um 92.375um
 paint viali
-box 28.265um 116.915um 33.835um 118.9um
+box 177.305um 94.155um 182.875um 96.14um
 paint viali
-box 34.395um 113.22um 40.125um 115.38um
+box 183.435um 90.3um 189.165um 92.46um
 paint xpc
-box 34.395um 115.38um 40.125um 116.83um
+box 183.435um 92.46um 189.165um 94.07um
 paint xres
-box 34.395um 116.83um 40.125um 118.99um
+box 183.435um 94.07um 189.165um 96.23um
 paint xpc
-box 34.475um 113.31um 40.045um 115.295um
+box 183.515um 90.39um 189.085um 92.375um
 paint viali
-box 34.475um 116.915um 40.045um 118.9um
+box 183.515um 94.155um 189.085um 96.14um
 paint viali
-box 40.605um 113.22um 46.335um 115.38um
+box 189.645um 90.3um 195.375um 92.46um
 paint xpc
-box 40.605um 115.38um 46.335um 116.83um
+box 189.645um 92.46um 195.375um 94.07um
 paint xres
-box 40.605um 116.83um 46.335um 118.99um
+box 189.645um 94.07um 195.375um 96.23um
 paint xpc
-box 40.685um 113.31um 46.255um 115.295um
+box 189.725um 90.39um 195.295um 92.375um
 paint viali
-box 40.685um 116.915um 46.255um 118.9um
+box 189.725um 94.155um 195.295um 96.14um
 paint viali
-box 46.815um 113.22um 52.545um 115.38um
+box 195.855um 90.3um 201.585um 92.46um
 paint xpc
-box 46.815um 115.38um 52.545um 116.83um
+box 195.855um 92.46um 201.585um 94.07um
 paint xres
-box 46.815um 116.83um 52.545um 118.99um
+box 195.855um 94.07um 201.585um 96.23um
 paint xpc
-box 46.895um 113.31um 52.465um 115.295um
+box 195.935um 90.39um 201.505um 92.375um
 paint viali
-box 46.895um 116.915um 52.465um 118.9um
+box 195.935um 94.155um 201.505um 96.14um
 paint viali
-box 53.025um 113.22um 58.755um 115.38um
+box 202.065um 90.3um 207.795um 92.46um
 paint xpc
-box 53.025um 115.38um 58.755um 116.83um
+box 202.065um 92.46um 207.795um 94.07um
 paint xres
-box 53.025um 116.83um 58.755um 118.99um
+box 202.065um 94.07um 207.795um 96.23um
 paint xpc
-box 53.105um 113.31um 58.675um 115.295um
+box 202.145um 90.39um 207.715um 92.375um
 paint viali
-box 53.105um 116.915um 58.675um 118.9um
+box 202.145um 94.155um 207.715um 96.14um
 paint viali
-box 59.235um 113.22um 64.965um 115.38um
+box 208.275um 90.3um 214.005um 92.46um
 paint xpc
-box 59.235um 115.38um 64.965um 116.83um
+box 208.275um 92.46um 214.005um 94.07um
 paint xres
-box 59.235um 116.83um 64.965um 118.99um
+box 208.275um 94.07um 214.005um 96.23um
 paint xpc
-box 59.315um 113.31um 64.885um 115.295um
+box 208.355um 90.39um 213.925um 92.375um
 paint viali
-box 59.315um 116.915um 64.885um 118.9um
+box 208.355um 94.155um 213.925um 96.14um
 paint viali
-box 65.445um 113.22um 71.175um 115.38um
+box 214.485um 90.3um 220.215um 92.46um
 paint xpc
-box 65.445um 115.38um 71.175um 116.83um
+box 214.485um 92.46um 220.215um 94.07um
 paint xres
-box 65.445um 116.83um 71.175um 118.99um
+box 214.485um 94.07um 220.215um 96.23um
 paint xpc
-box 65.525um 113.31um 71.095um 115.295um
+box 214.565um 90.39um 220.135um 92.375um
 paint viali
-box 65.525um 116.915um 71.095um 118.9um
+box 214.565um 94.155um 220.135um 96.14um
 paint viali
-box 71.655um 113.22um 77.385um 115.38um
+box 220.695um 90.3um 226.425um 92.46um
 paint xpc
-box 71.655um 115.38um 77.385um 116.83um
+box 220.695um 92.46um 226.425um 94.07um
 paint xres
-box 71.655um 116.83um 77.385um 118.99um
+box 220.695um 94.07um 226.425um 96.23um
 paint xpc
-box 71.735um 113.31um 77.305um 115.295um
+box 220.775um 90.39um 226.345um 92.375um
 paint viali
-box 71.735um 116.915um 77.305um 118.9um
+box 220.775um 94.155um 226.345um 96.14um
 paint viali
-box 77.865um 113.22um 83.595um 115.38um
+box 226.905um 90.3um 232.635um 92.46um
 paint xpc
-box 77.865um 115.38um 83.595um 116.83um
+box 226.905um 92.46um 232.635um 94.07um
 paint xres
-box 77.865um 116.83um 83.595um 118.99um
+box 226.905um 94.07um 232.635um 96.23um
 paint xpc
-box 77.945um 113.31um 83.515um 115.295um
+box 226.985um 90.39um 232.555um 92.375um
 paint viali
-box 77.945um 116.915um 83.515um 118.9um
+box 226.985um 94.155um 232.555um 96.14um
 paint viali
-box 84.075um 113.22um 89.805um 115.38um
+box 233.115um 90.3um 238.845um 92.46um
 paint xpc
-box 84.075um 115.38um 89.805um 116.83um
+box 233.115um 92.46um 238.845um 94.07um
 paint xres
-box 84.075um 116.83um 89.805um 118.99um
+box 233.115um 94.07um 238.845um 96.23um
 paint xpc
-box 84.155um 113.31um 89.725um 115.295um
+box 233.195um 90.39um 238.765um 92.375um
 paint viali
-box 84.155um 116.915um 89.725um 118.9um
+box 233.195um 94.155um 238.765um 96.14um
 paint viali
-box 90.285um 113.22um 96.015um 115.38um
+box 239.325um 90.3um 245.055um 92.46um
 paint xpc
-box 90.285um 115.38um 96.015um 116.83um
+box 239.325um 92.46um 245.055um 94.07um
 paint xres
-box 90.285um 116.83um 96.015um 118.99um
+box 239.325um 94.07um 245.055um 96.23um
 paint xpc
-box 90.365um 113.31um 95.935um 115.295um
+box 239.405um 90.39um 244.975um 92.375um
 paint viali
-box 90.365um 116.915um 95.935um 118.9um
+box 239.405um 94.155um 244.975um 96.14um
 paint viali
-box 96.495um 113.22um 102.225um 115.38um
+box 245.535um 90.3um 251.265um 92.46um
 paint xpc
-box 96.495um 115.38um 102.225um 116.83um
+box 245.535um 92.46um 251.265um 94.07um
 paint xres
-box 96.495um 116.83um 102.225um 118.99um
+box 245.535um 94.07um 251.265um 96.23um
 paint xpc
-box 96.575um 113.31um 102.145um 115.295um
+box 245.615um 90.39um 251.185um 92.375um
 paint viali
-box 96.575um 116.915um 102.145um 118.9um
+box 245.615um 94.155um 251.185um 96.14um
 paint viali
-box 102.705um 113.22um 108.435um 115.38um
+box 251.745um 90.3um 257.475um 92.46um
 paint xpc
-box 102.705um 115.38um 108.435um 116.83um
+box 251.745um 92.46um 257.475um 94.07um
 paint xres
-box 102.705um 116.83um 108.435um 118.99um
+box 251.745um 94.07um 257.475um 96.23um
 paint xpc
-box 102.785um 113.31um 108.355um 115.295um
+box 251.825um 90.39um 257.395um 92.375um
 paint viali
-box 102.785um 116.915um 108.355um 118.9um
+box 251.825um 94.155um 257.395um 96.14um
 paint viali
-box 108.915um 113.22um 114.645um 115.38um
+box -2.865um 96.75um 2.865um 98.91um
 paint xpc
-box 108.915um 115.38um 114.645um 116.83um
+box -2.865um 98.91um 2.865um 100.52um
 paint xres
-box 108.915um 116.83um 114.645um 118.99um
+box -2.865um 100.52um 2.865um 102.68um
 paint xpc
-box 108.995um 113.31um 114.565um 115.295um
+box -2.785um 96.84um 2.785um 98.825um
 paint viali
-box 108.995um 116.915um 114.565um 118.9um
+box -2.785um 100.605um 2.785um 102.59um
 paint viali
-box 115.125um 113.22um 120.855um 115.38um
+box 3.345um 96.75um 9.075um 98.91um
 paint xpc
-box 115.125um 115.38um 120.855um 116.83um
+box 3.345um 98.91um 9.075um 100.52um
 paint xres
-box 115.125um 116.83um 120.855um 118.99um
+box 3.345um 100.52um 9.075um 102.68um
 paint xpc
-box 115.205um 113.31um 120.775um 115.295um
+box 3.425um 96.84um 8.995um 98.825um
 paint viali
-box 115.205um 116.915um 120.775um 118.9um
+box 3.425um 100.605um 8.995um 102.59um
 paint viali
-box 121.335um 113.22um 127.065um 115.38um
+box 9.555um 96.75um 15.285um 98.91um
 paint xpc
-box 121.335um 115.38um 127.065um 116.83um
+box 9.555um 98.91um 15.285um 100.52um
 paint xres
-box 121.335um 116.83um 127.065um 118.99um
+box 9.555um 100.52um 15.285um 102.68um
 paint xpc
-box 121.415um 113.31um 126.985um 115.295um
+box 9.635um 96.84um 15.205um 98.825um
 paint viali
-box 121.415um 116.915um 126.985um 118.9um
+box 9.635um 100.605um 15.205um 102.59um
 paint viali
-box 127.545um 113.22um 133.275um 115.38um
+box 15.765um 96.75um 21.495um 98.91um
 paint xpc
-box 127.545um 115.38um 133.275um 116.83um
+box 15.765um 98.91um 21.495um 100.52um
 paint xres
-box 127.545um 116.83um 133.275um 118.99um
+box 15.765um 100.52um 21.495um 102.68um
 paint xpc
-box 127.625um 113.31um 133.195um 115.295um
+box 15.845um 96.84um 21.415um 98.825um
 paint viali
-box 127.625um 116.915um 133.195um 118.9um
+box 15.845um 100.605um 21.415um 102.59um
 paint viali
-box 133.755um 113.22um 139.485um 115.38um
+box 21.975um 96.75um 27.705um 98.91um
 paint xpc
-box 133.755um 115.38um 139.485um 116.83um
+box 21.975um 98.91um 27.705um 100.52um
 paint xres
-box 133.755um 116.83um 139.485um 118.99um
+box 21.975um 100.52um 27.705um 102.68um
 paint xpc
-box 133.835um 113.31um 139.405um 115.295um
+box 22.055um 96.84um 27.625um 98.825um
 paint viali
-box 133.835um 116.915um 139.405um 118.9um
+box 22.055um 100.605um 27.625um 102.59um
 paint viali
-box 139.965um 113.22um 145.695um 115.38um
+box 28.185um 96.75um 33.915um 98.91um
 paint xpc
-box 139.965um 115.38um 145.695um 116.83um
+box 28.185um 98.91um 33.915um 100.52um
 paint xres
-box 139.965um 116.83um 145.695um 118.99um
+box 28.185um 100.52um 33.915um 102.68um
 paint xpc
-box 140.045um 113.31um 145.615um 115.295um
+box 28.265um 96.84um 33.835um 98.825um
 paint viali
-box 140.045um 116.915um 145.615um 118.9um
+box 28.265um 100.605um 33.835um 102.59um
 paint viali
-box 146.175um 113.22um 151.905um 115.38um
+box 34.395um 96.75um 40.125um 98.91um
 paint xpc
-box 146.175um 115.38um 151.905um 116.83um
+box 34.395um 98.91um 40.125um 100.52um
 paint xres
-box 146.175um 116.83um 151.905um 118.99um
+box 34.395um 100.52um 40.125um 102.68um
 paint xpc
-box 146.255um 113.31um 151.825um 115.295um
+box 34.475um 96.84um 40.045um 98.825um
 paint viali
-box 146.255um 116.915um 151.825um 118.9um
+box 34.475um 100.605um 40.045um 102.59um
 paint viali
-box 152.385um 113.22um 158.115um 115.38um
+box 40.605um 96.75um 46.335um 98.91um
 paint xpc
-box 152.385um 115.38um 158.115um 116.83um
+box 40.605um 98.91um 46.335um 100.52um
 paint xres
-box 152.385um 116.83um 158.115um 118.99um
+box 40.605um 100.52um 46.335um 102.68um
 paint xpc
-box 152.465um 113.31um 158.035um 115.295um
+box 40.685um 96.84um 46.255um 98.825um
 paint viali
-box 152.465um 116.915um 158.035um 118.9um
+box 40.685um 100.605um 46.255um 102.59um
 paint viali
-box 158.595um 113.22um 164.325um 115.38um
+box 46.815um 96.75um 52.545um 98.91um
 paint xpc
-box 158.595um 115.38um 164.325um 116.83um
+box 46.815um 98.91um 52.545um 100.52um
 paint xres
-box 158.595um 116.83um 164.325um 118.99um
+box 46.815um 100.52um 52.545um 102.68um
 paint xpc
-box 158.675um 113.31um 164.245um 115.295um
+box 46.895um 96.84um 52.465um 98.825um
 paint viali
-box 158.675um 116.915um 164.245um 118.9um
+box 46.895um 100.605um 52.465um 102.59um
 paint viali
-box 164.805um 113.22um 170.535um 115.38um
+box 53.025um 96.75um 58.755um 98.91um
 paint xpc
-box 164.805um 115.38um 170.535um 116.83um
+box 53.025um 98.91um 58.755um 100.52um
 paint xres
-box 164.805um 116.83um 170.535um 118.99um
+box 53.025um 100.52um 58.755um 102.68um
 paint xpc
-box 164.885um 113.31um 170.455um 115.295um
+box 53.105um 96.84um 58.675um 98.825um
 paint viali
-box 164.885um 116.915um 170.455um 118.9um
+box 53.105um 100.605um 58.675um 102.59um
 paint viali
-box 171.015um 113.22um 176.745um 115.38um
+box 59.235um 96.75um 64.965um 98.91um
 paint xpc
-box 171.015um 115.38um 176.745um 116.83um
+box 59.235um 98.91um 64.965um 100.52um
 paint xres
-box 171.015um 116.83um 176.745um 118.99um
+box 59.235um 100.52um 64.965um 102.68um
 paint xpc
-box 171.095um 113.31um 176.665um 115.295um
+box 59.315um 96.84um 64.885um 98.825um
 paint viali
-box 171.095um 116.915um 176.665um 118.9um
+box 59.315um 100.605um 64.885um 102.59um
 paint viali
-box 177.225um 113.22um 182.955um 115.38um
+box 65.445um 96.75um 71.175um 98.91um
 paint xpc
-box 177.225um 115.38um 182.955um 116.83um
+box 65.445um 98.91um 71.175um 100.52um
 paint xres
-box 177.225um 116.83um 182.955um 118.99um
+box 65.445um 100.52um 71.175um 102.68um
 paint xpc
-box 177.305um 113.31um 182.875um 115.295um
+box 65.525um 96.84um 71.095um 98.825um
 paint viali
-box 177.305um 116.915um 182.875um 118.9um
+box 65.525um 100.605um 71.095um 102.59um
 paint viali
-box 183.435um 113.22um 189.165um 115.38um
+box 71.655um 96.75um 77.385um 98.91um
 paint xpc
-box 183.435um 115.38um 189.165um 116.83um
+box 71.655um 98.91um 77.385um 100.52um
 paint xres
-box 183.435um 116.83um 189.165um 118.99um
+box 71.655um 100.52um 77.385um 102.68um
 paint xpc
-box 183.515um 113.31um 189.085um 115.295um
+box 71.735um 96.84um 77.305um 98.825um
 paint viali
-box 183.515um 116.915um 189.085um 118.9um
+box 71.735um 100.605um 77.305um 102.59um
 paint viali
-box 189.645um 113.22um 195.375um 115.38um
+box 77.865um 96.75um 83.595um 98.91um
 paint xpc
-box 189.645um 115.38um 195.375um 116.83um
+box 77.865um 98.91um 83.595um 100.52um
 paint xres
-box 189.645um 116.83um 195.375um 118.99um
+box 77.865um 100.52um 83.595um 102.68um
 paint xpc
-box 189.725um 113.31um 195.295um 115.295um
+box 77.945um 96.84um 83.515um 98.825um
 paint viali
-box 189.725um 116.915um 195.295um 118.9um
+box 77.945um 100.605um 83.515um 102.59um
 paint viali
-box 195.855um 113.22um 201.585um 115.38um
+box 84.075um 96.75um 89.805um 98.91um
 paint xpc
-box 195.855um 115.38um 201.585um 116.83um
+box 84.075um 98.91um 89.805um 100.52um
 paint xres
-box 195.855um 116.83um 201.585um 118.99um
+box 84.075um 100.52um 89.805um 102.68um
 paint xpc
-box 195.935um 113.31um 201.505um 115.295um
+box 84.155um 96.84um 89.725um 98.825um
 paint viali
-box 195.935um 116.915um 201.505um 118.9um
+box 84.155um 100.605um 89.725um 102.59um
 paint viali
-box 202.065um 113.22um 207.795um 115.38um
+box 90.285um 96.75um 96.015um 98.91um
 paint xpc
-box 202.065um 115.38um 207.795um 116.83um
+box 90.285um 98.91um 96.015um 100.52um
 paint xres
-box 202.065um 116.83um 207.795um 118.99um
+box 90.285um 100.52um 96.015um 102.68um
 paint xpc
-box 202.145um 113.31um 207.715um 115.295um
+box 90.365um 96.84um 95.935um 98.825um
 paint viali
-box 202.145um 116.915um 207.715um 118.9um
+box 90.365um 100.605um 95.935um 102.59um
 paint viali
-box -2.865um 119.51um 2.865um 121.67um
+box 96.495um 96.75um 102.225um 98.91um
 paint xpc
-box -2.865um 121.67um 2.865um 123.12um
+box 96.495um 98.91um 102.225um 100.52um
 paint xres
-box -2.865um 123.12um 2.865um 125.28um
+box 96.495um 100.52um 102.225um 102.68um
 paint xpc
-box -2.785um 119.6um 2.785um 121.585um
+box 96.575um 96.84um 102.145um 98.825um
 paint viali
-box -2.785um 123.205um 2.785um 125.19um
+box 96.575um 100.605um 102.145um 102.59um
 paint viali
-box 3.345um 119.51um 9.075um 121.67um
+box 102.705um 96.75um 108.435um 98.91um
 paint xpc
-box 3.345um 121.67um 9.075um 123.12um
+box 102.705um 98.91um 108.435um 100.52um
 paint xres
-box 3.345um 123.12um 9.075um 125.28um
+box 102.705um 100.52um 108.435um 102.68um
 paint xpc
-box 3.425um 119.6um 8.995um 121.585um
+box 102.785um 96.84um 108.355um 98.825um
 paint viali
-box 3.425um 123.205um 8.995um 125.19um
+box 102.785um 100.605um 108.355um 102.59um
 paint viali
-box 9.555um 119.51um 15.285um 121.67um
+box 108.915um 96.75um 114.645um 98.91um
 paint xpc
-box 9.555um 121.67um 15.285um 123.12um
+box 108.915um 98.91um 114.645um 100.52um
 paint xres
-box 9.555um 123.12um 15.285um 125.28um
+box 108.915um 100.52um 114.645um 102.68um
 paint xpc
-box 9.635um 119.6um 15.205um 121.585um
+box 108.995um 96.84um 114.565um 98.825um
 paint viali
-box 9.635um 123.205um 15.205um 125.19um
+box 108.995um 100.605um 114.565um 102.59um
 paint viali
-box 15.765um 119.51um 21.495um 121.67um
+box 115.125um 96.75um 120.855um 98.91um
 paint xpc
-box 15.765um 121.67um 21.495um 123.12um
+box 115.125um 98.91um 120.855um 100.52um
 paint xres
-box 15.765um 123.12um 21.495um 125.28um
+box 115.125um 100.52um 120.855um 102.68um
 paint xpc
-box 15.845um 119.6um 21.415um 121.585um
+box 115.205um 96.84um 120.775um 98.825um
 paint viali
-box 15.845um 123.205um 21.415um 125.19um
+box 115.205um 100.605um 120.775um 102.59um
 paint viali
-box 21.975um 119.51um 27.705um 121.67um
+box 121.335um 96.75um 127.065um 98.91um
 paint xpc
-box 21.975um 121.67um 27.705um 123.12um
+box 121.335um 98.91um 127.065um 100.52um
 paint xres
-box 21.975um 123.12um 27.705um 125.28um
+box 121.335um 100.52um 127.065um 102.68um
 paint xpc
-box 22.055um 119.6um 27.625um 121.585um
+box 121.415um 96.84um 126.985um 98.825um
 paint viali
-box 22.055um 123.205um 27.625um 125.19um
+box 121.415um 100.605um 126.985um 102.59um
 paint viali
-box 28.185um 119.51um 33.915um 121.67um
+box 127.545um 96.75um 133.275um 98.91um
 paint xpc
-box 28.185um 121.67um 33.915um 123.12um
+box 127.545um 98.91um 133.275um 100.52um
 paint xres
-box 28.185um 123.12um 33.915um 125.28um
+box 127.545um 100.52um 133.275um 102.68um
 paint xpc
-box 28.265um 119.6um 33.835um 121.585um
+box 127.625um 96.84um 133.195um 98.825um
 paint viali
-box 28.265um 123.205um 33.835um 125.19um
+box 127.625um 100.605um 133.195um 102.59um
 paint viali
-box 34.395um 119.51um 40.125um 121.67um
+box 133.755um 96.75um 139.485um 98.91um
 paint xpc
-box 34.395um 121.67um 40.125um 123.12um
+box 133.755um 98.91um 139.485um 100.52um
 paint xres
-box 34.395um 123.12um 40.125um 125.28um
+box 133.755um 100.52um 139.485um 102.68um
 paint xpc
-box 34.475um 119.6um 40.045um 121.585um
+box 133.835um 96.84um 139.405um 98.825um
 paint viali
-box 34.475um 123.205um 40.045um 125.19um
+box 133.835um 100.605um 139.405um 102.59um
 paint viali
-box 40.605um 119.51um 46.335um 121.67um
+box 139.965um 96.75um 145.695um 98.91um
 paint xpc
-box 40.605um 121.67um 46.335um 123.12um
+box 139.965um 98.91um 145.695um 100.52um
 paint xres
-box 40.605um 123.12um 46.335um 125.28um
+box 139.965um 100.52um 145.695um 102.68um
 paint xpc
-box 40.685um 119.6um 46.255um 121.585um
+box 140.045um 96.84um 145.615um 98.825um
 paint viali
-box 40.685um 123.205um 46.255um 125.19um
+box 140.045um 100.605um 145.615um 102.59um
 paint viali
-box 46.815um 119.51um 52.545um 121.67um
+box 146.175um 96.75um 151.905um 98.91um
 paint xpc
-box 46.815um 121.67um 52.545um 123.12um
+box 146.175um 98.91um 151.905um 100.52um
 paint xres
-box 46.815um 123.12um 52.545um 125.28um
+box 146.175um 100.52um 151.905um 102.68um
 paint xpc
-box 46.895um 119.6um 52.465um 121.585um
+box 146.255um 96.84um 151.825um 98.825um
 paint viali
-box 46.895um 123.205um 52.465um 125.19um
+box 146.255um 100.605um 151.825um 102.59um
 paint viali
-box 53.025um 119.51um 58.755um 121.67um
+box 152.385um 96.75um 158.115um 98.91um
 paint xpc
-box 53.025um 121.67um 58.755um 123.12um
+box 152.385um 98.91um 158.115um 100.52um
 paint xres
-box 53.025um 123.12um 58.755um 125.28um
+box 152.385um 100.52um 158.115um 102.68um
 paint xpc
-box 53.105um 119.6um 58.675um 121.585um
+box 152.465um 96.84um 158.035um 98.825um
 paint viali
-box 53.105um 123.205um 58.675um 125.19um
+box 152.465um 100.605um 158.035um 102.59um
 paint viali
-box 59.235um 119.51um 64.965um 121.67um
+box 158.595um 96.75um 164.325um 98.91um
 paint xpc
-box 59.235um 121.67um 64.965um 123.12um
+box 158.595um 98.91um 164.325um 100.52um
 paint xres
-box 59.235um 123.12um 64.965um 125.28um
+box 158.595um 100.52um 164.325um 102.68um
 paint xpc
-box 59.315um 119.6um 64.885um 121.585um
+box 158.675um 96.84um 164.245um 98.825um
 paint viali
-box 59.315um 123.205um 64.885um 125.19um
+box 158.675um 100.605um 164.245um 102.59um
 paint viali
-box 65.445um 119.51um 71.175um 121.67um
+box 164.805um 96.75um 170.535um 98.91um
 paint xpc
-box 65.445um 121.67um 71.175um 123.12um
+box 164.805um 98.91um 170.535um 100.52um
 paint xres
-box 65.445um 123.12um 71.175um 125.28um
+box 164.805um 100.52um 170.535um 102.68um
 paint xpc
-box 65.525um 119.6um 71.095um 121.585um
+box 164.885um 96.84um 170.455um 98.825um
 paint viali
-box 65.525um 123.205um 71.095um 125.19um
+box 164.885um 100.605um 170.455um 102.59um
 paint viali
-box 71.655um 119.51um 77.385um 121.67um
+box 171.015um 96.75um 176.745um 98.91um
 paint xpc
-box 71.655um 121.67um 77.385um 123.12um
+box 171.015um 98.91um 176.745um 100.52um
 paint xres
-box 71.655um 123.12um 77.385um 125.28um
+box 171.015um 100.52um 176.745um 102.68um
 paint xpc
-box 71.735um 119.6um 77.305um 121.585um
+box 171.095um 96.84um 176.665um 98.825um
 paint viali
-box 71.735um 123.205um 77.305um 125.19um
+box 171.095um 100.605um 176.665um 102.59um
 paint viali
-box 77.865um 119.51um 83.595um 121.67um
+box 177.225um 96.75um 182.955um 98.91um
 paint xpc
-box 77.865um 121.67um 83.595um 123.12um
+box 177.225um 98.91um 182.955um 100.52um
 paint xres
-box 77.865um 123.12um 83.595um 125.28um
+box 177.225um 100.52um 182.955um 102.68um
 paint xpc
-box 77.945um 119.6um 83.515um 121.585um
+box 177.305um 96.84um 182.875um 98.825um
 paint viali
-box 77.945um 123.205um 83.515um 125.19um
+box 177.305um 100.605um 182.875um 102.59um
 paint viali
-box 84.075um 119.51um 89.805um 121.67um
+box 183.435um 96.75um 189.165um 98.91um
 paint xpc
-box 84.075um 121.67um 89.805um 123.12um
+box 183.435um 98.91um 189.165um 100.52um
 paint xres
-box 84.075um 123.12um 89.805um 125.28um
+box 183.435um 100.52um 189.165um 102.68um
 paint xpc
-box 84.155um 119.6um 89.725um 121.585um
+box 183.515um 96.84um 189.085um 98.825um
 paint viali
-box 84.155um 123.205um 89.725um 125.19um
+box 183.515um 100.605um 189.085um 102.59um
 paint viali
-box 90.285um 119.51um 96.015um 121.67um
+box 189.645um 96.75um 195.375um 98.91um
 paint xpc
-box 90.285um 121.67um 96.015um 123.12um
+box 189.645um 98.91um 195.375um 100.52um
 paint xres
-box 90.285um 123.12um 96.015um 125.28um
+box 189.645um 100.52um 195.375um 102.68um
 paint xpc
-box 90.365um 119.6um 95.935um 121.585um
+box 189.725um 96.84um 195.295um 98.825um
 paint viali
-box 90.365um 123.205um 95.935um 125.19um
+box 189.725um 100.605um 195.295um 102.59um
 paint viali
-box 96.495um 119.51um 102.225um 121.67um
+box 195.855um 96.75um 201.585um 98.91um
 paint xpc
-box 96.495um 121.67um 102.225um 123.12um
+box 195.855um 98.91um 201.585um 100.52um
 paint xres
-box 96.495um 123.12um 102.225um 125.28um
+box 195.855um 100.52um 201.585um 102.68um
 paint xpc
-box 96.575um 119.6um 102.145um 121.585um
+box 195.935um 96.84um 201.505um 98.825um
 paint viali
-box 96.575um 123.205um 102.145um 125.19um
+box 195.935um 100.605um 201.505um 102.59um
 paint viali
-box 102.705um 119.51um 108.435um 121.67um
+box 202.065um 96.75um 207.795um 98.91um
 paint xpc
-box 102.705um 121.67um 108.435um 123.12um
+box 202.065um 98.91um 207.795um 100.52um
 paint xres
-box 102.705um 123.12um 108.435um 125.28um
+box 202.065um 100.52um 207.795um 102.68um
 paint xpc
-box 102.785um 119.6um 108.355um 121.585um
+box 202.145um 96.84um 207.715um 98.825um
 paint viali
-box 102.785um 123.205um 108.355um 125.19um
+box 202.145um 100.605um 207.715um 102.59um
 paint viali
-box 108.915um 119.51um 114.645um 121.67um
+box 208.275um 96.75um 214.005um 98.91um
 paint xpc
-box 108.915um 121.67um 114.645um 123.12um
+box 208.275um 98.91um 214.005um 100.52um
 paint xres
-box 108.915um 123.12um 114.645um 125.28um
+box 208.275um 100.52um 214.005um 102.68um
 paint xpc
-box 108.995um 119.6um 114.565um 121.585um
+box 208.355um 96.84um 213.925um 98.825um
 paint viali
-box 108.995um 123.205um 114.565um 125.19um
+box 208.355um 100.605um 213.925um 102.59um
 paint viali
-box 115.125um 119.51um 120.855um 121.67um
+box 214.485um 96.75um 220.215um 98.91um
 paint xpc
-box 115.125um 121.67um 120.855um 123.12um
+box 214.485um 98.91um 220.215um 100.52um
 paint xres
-box 115.125um 123.12um 120.855um 125.28um
+box 214.485um 100.52um 220.215um 102.68um
 paint xpc
-box 115.205um 119.6um 120.775um 121.585um
+box 214.565um 96.84um 220.135um 98.825um
 paint viali
-box 115.205um 123.205um 120.775um 125.19um
+box 214.565um 100.605um 220.135um 102.59um
 paint viali
-box 121.335um 119.51um 127.065um 121.67um
+box 220.695um 96.75um 226.425um 98.91um
 paint xpc
-box 121.335um 121.67um 127.065um 123.12um
+box 220.695um 98.91um 226.425um 100.52um
 paint xres
-box 121.335um 123.12um 127.065um 125.28um
+box 220.695um 100.52um 226.425um 102.68um
 paint xpc
-box 121.415um 119.6um 126.985um 121.585um
+box 220.775um 96.84um 226.345um 98.825um
 paint viali
-box 121.415um 123.205um 126.985um 125.19um
+box 220.775um 100.605um 226.345um 102.59um
 paint viali
-box 127.545um 119.51um 133.275um 121.67um
+box 226.905um 96.75um 232.635um 98.91um
 paint xpc
-box 127.545um 121.67um 133.275um 123.12um
+box 226.905um 98.91um 232.635um 100.52um
 paint xres
-box 127.545um 123.12um 133.275um 125.28um
+box 226.905um 100.52um 232.635um 102.68um
 paint xpc
-box 127.625um 119.6um 133.195um 121.585um
+box 226.985um 96.84um 232.555um 98.825um
 paint viali
-box 127.625um 123.205um 133.195um 125.19um
+box 226.985um 100.605um 232.555um 102.59um
 paint viali
-box 133.755um 119.51um 139.485um 121.67um
+box 233.115um 96.75um 238.845um 98.91um
 paint xpc
-box 133.755um 121.67um 139.485um 123.12um
+box 233.115um 98.91um 238.845um 100.52um
 paint xres
-box 133.755um 123.12um 139.485um 125.28um
+box 233.115um 100.52um 238.845um 102.68um
 paint xpc
-box 133.835um 119.6um 139.405um 121.585um
+box 233.195um 96.84um 238.765um 98.825um
 paint viali
-box 133.835um 123.205um 139.405um 125.19um
+box 233.195um 100.605um 238.765um 102.59um
 paint viali
-box 139.965um 119.51um 145.695um 121.67um
+box 239.325um 96.75um 245.055um 98.91um
 paint xpc
-box 139.965um 121.67um 145.695um 123.12um
+box 239.325um 98.91um 245.055um 100.52um
 paint xres
-box 139.965um 123.12um 145.695um 125.28um
+box 239.325um 100.52um 245.055um 102.68um
 paint xpc
-box 140.045um 119.6um 145.615um 121.585um
+box 239.405um 96.84um 244.975um 98.825um
 paint viali
-box 140.045um 123.205um 145.615um 125.19um
+box 239.405um 100.605um 244.975um 102.59um
 paint viali
-box 146.175um 119.51um 151.905um 121.67um
+box 245.535um 96.75um 251.265um 98.91um
 paint xpc
-box 146.175um 121.67um 151.905um 123.12um
+box 245.535um 98.91um 251.265um 100.52um
 paint xres
-box 146.175um 123.12um 151.905um 125.28um
+box 245.535um 100.52um 251.265um 102.68um
 paint xpc
-box 146.255um 119.6um 151.825um 121.585um
+box 245.615um 96.84um 251.185um 98.825um
 paint viali
-box 146.255um 123.205um 151.825um 125.19um
+box 245.615um 100.605um 251.185um 102.59um
 paint viali
-box 152.385um 119.51um 158.115um 121.67um
+box 251.745um 96.75um 257.475um 98.91um
 paint xpc
-box 152.385um 121.67um 158.115um 123.12um
+box 251.745um 98.91um 257.475um 100.52um
 paint xres
-box 152.385um 123.12um 158.115um 125.28um
+box 251.745um 100.52um 257.475um 102.68um
 paint xpc
-box 152.465um 119.6um 158.035um 121.585um
+box 251.825um 96.84um 257.395um 98.825um
 paint viali
-box 152.465um 123.205um 158.035um 125.19um
+box 251.825um 100.605um 257.395um 102.59um
 paint viali
-box 158.595um 119.51um 164.325um 121.67um
+box -2.865um 103.2um 2.865um 105.36um
 paint xpc
-box 158.595um 121.67um 164.325um 123.12um
+box -2.865um 105.36um 2.865um 106.97um
 paint xres
-box 158.595um 123.12um 164.325um 125.28um
+box -2.865um 106.97um 2.865um 109.13um
 paint xpc
-box 158.675um 119.6um 164.245um 121.585um
+box -2.785um 103.29um 2.785um 105.275um
 paint viali
-box 158.675um 123.205um 164.245um 125.19um
+box -2.785um 107.055um 2.785um 109.04um
 paint viali
-box 164.805um 119.51um 170.535um 121.67um
+box 3.345um 103.2um 9.075um 105.36um
 paint xpc
-box 164.805um 121.67um 170.535um 123.12um
+box 3.345um 105.36um 9.075um 106.97um
 paint xres
-box 164.805um 123.12um 170.535um 125.28um
+box 3.345um 106.97um 9.075um 109.13um
 paint xpc
-box 164.885um 119.6um 170.455um 121.585um
+box 3.425um 103.29um 8.995um 105.275um
 paint viali
-box 164.885um 123.205um 170.455um 125.19um
+box 3.425um 107.055um 8.995um 109.04um
 paint viali
-box 171.015um 119.51um 176.745um 121.67um
+box 9.555um 103.2um 15.285um 105.36um
 paint xpc
-box 171.015um 121.67um 176.745um 123.12um
+box 9.555um 105.36um 15.285um 106.97um
 paint xres
-box 171.015um 123.12um 176.745um 125.28um
+box 9.555um 106.97um 15.285um 109.13um
 paint xpc
-box 171.095um 119.6um 176.665um 121.585um
+box 9.635um 103.29um 15.205um 105.275um
 paint viali
-box 171.095um 123.205um 176.665um 125.19um
+box 9.635um 107.055um 15.205um 109.04um
 paint viali
-box 177.225um 119.51um 182.955um 121.67um
+box 15.765um 103.2um 21.495um 105.36um
 paint xpc
-box 177.225um 121.67um 182.955um 123.12um
+box 15.765um 105.36um 21.495um 106.97um
 paint xres
-box 177.225um 123.12um 182.955um 125.28um
+box 15.765um 106.97um 21.495um 109.13um
 paint xpc
-box 177.305um 119.6um 182.875um 121.585um
+box 15.845um 103.29um 21.415um 105.275um
 paint viali
-box 177.305um 123.205um 182.875um 125.19um
+box 15.845um 107.055um 21.415um 109.04um
 paint viali
-box 183.435um 119.51um 189.165um 121.67um
+box 21.975um 103.2um 27.705um 105.36um
 paint xpc
-box 183.435um 121.67um 189.165um 123.12um
+box 21.975um 105.36um 27.705um 106.97um
 paint xres
-box 183.435um 123.12um 189.165um 125.28um
+box 21.975um 106.97um 27.705um 109.13um
 paint xpc
-box 183.515um 119.6um 189.085um 121.585um
+box 22.055um 103.29um 27.625um 105.275um
 paint viali
-box 183.515um 123.205um 189.085um 125.19um
+box 22.055um 107.055um 27.625um 109.04um
 paint viali
-box 189.645um 119.51um 195.375um 121.67um
+box 28.185um 103.2um 33.915um 105.36um
 paint xpc
-box 189.645um 121.67um 195.375um 123.12um
+box 28.185um 105.36um 33.915um 106.97um
 paint xres
-box 189.645um 123.12um 195.375um 125.28um
+box 28.185um 106.97um 33.915um 109.13um
 paint xpc
-box 189.725um 119.6um 195.295um 121.585um
+box 28.265um 103.29um 33.835um 105.275um
 paint viali
-box 189.725um 123.205um 195.295um 125.19um
+box 28.265um 107.055um 33.835um 109.04um
 paint viali
-box 195.855um 119.51um 201.585um 121.67um
+box 34.395um 103.2um 40.125um 105.36um
 paint xpc
-box 195.855um 121.67um 201.585um 123.12um
+box 34.395um 105.36um 40.125um 106.97um
 paint xres
-box 195.855um 123.12um 201.585um 125.28um
+box 34.395um 106.97um 40.125um 109.13um
 paint xpc
-box 195.935um 119.6um 201.505um 121.585um
+box 34.475um 103.29um 40.045um 105.275um
 paint viali
-box 195.935um 123.205um 201.505um 125.19um
+box 34.475um 107.055um 40.045um 109.04um
 paint viali
-box 202.065um 119.51um 207.795um 121.67um
+box 40.605um 103.2um 46.335um 105.36um
 paint xpc
-box 202.065um 121.67um 207.795um 123.12um
+box 40.605um 105.36um 46.335um 106.97um
 paint xres
-box 202.065um 123.12um 207.795um 125.28um
+box 40.605um 106.97um 46.335um 109.13um
 paint xpc
-box 202.145um 119.6um 207.715um 121.585um
+box 40.685um 103.29um 46.255um 105.275um
 paint viali
-box 202.145um 123.205um 207.715um 125.19um
+box 40.685um 107.055um 46.255um 109.04um
 paint viali
-box -2.865um 125.8um 2.865um 127.96um
+box 46.815um 103.2um 52.545um 105.36um
 paint xpc
-box -2.865um 127.96um 2.865um 129.41um
+box 46.815um 105.36um 52.545um 106.97um
 paint xres
-box -2.865um 129.41um 2.865um 131.57um
+box 46.815um 106.97um 52.545um 109.13um
 paint xpc
-box -2.785um 125.89um 2.785um 127.875um
+box 46.895um 103.29um 52.465um 105.275um
 paint viali
-box -2.785um 129.495um 2.785um 131.48um
+box 46.895um 107.055um 52.465um 109.04um
 paint viali
-box 3.345um 125.8um 9.075um 127.96um
+box 53.025um 103.2um 58.755um 105.36um
 paint xpc
-box 3.345um 127.96um 9.075um 129.41um
+box 53.025um 105.36um 58.755um 106.97um
 paint xres
-box 3.345um 129.41um 9.075um 131.57um
+box 53.025um 106.97um 58.755um 109.13um
 paint xpc
-box 3.425um 125.89um 8.995um 127.875um
+box 53.105um 103.29um 58.675um 105.275um
 paint viali
-box 3.425um 129.495um 8.995um 131.48um
+box 53.105um 107.055um 58.675um 109.04um
 paint viali
-box 9.555um 125.8um 15.285um 127.96um
+box 59.235um 103.2um 64.965um 105.36um
 paint xpc
-box 9.555um 127.96um 15.285um 129.41um
+box 59.235um 105.36um 64.965um 106.97um
 paint xres
-box 9.555um 129.41um 15.285um 131.57um
+box 59.235um 106.97um 64.965um 109.13um
 paint xpc
-box 9.635um 125.89um 15.205um 127.875um
+box 59.315um 103.29um 64.885um 105.275um
 paint viali
-box 9.635um 129.495um 15.205um 131.48um
+box 59.315um 107.055um 64.885um 109.04um
 paint viali
-box 15.765um 125.8um 21.495um 127.96um
+box 65.445um 103.2um 71.175um 105.36um
 paint xpc
-box 15.765um 127.96um 21.495um 129.41um
+box 65.445um 105.36um 71.175um 106.97um
 paint xres
-box 15.765um 129.41um 21.495um 131.57um
+box 65.445um 106.97um 71.175um 109.13um
 paint xpc
-box 15.845um 125.89um 21.415um 127.875um
+box 65.525um 103.29um 71.095um 105.275um
 paint viali
-box 15.845um 129.495um 21.415um 131.48um
+box 65.525um 107.055um 71.095um 109.04um
 paint viali
-box 21.975um 125.8um 27.705um 127.96um
+box 71.655um 103.2um 77.385um 105.36um
 paint xpc
-box 21.975um 127.96um 27.705um 129.41um
+box 71.655um 105.36um 77.385um 106.97um
 paint xres
-box 21.975um 129.41um 27.705um 131.57um
+box 71.655um 106.97um 77.385um 109.13um
 paint xpc
-box 22.055um 125.89um 27.625um 127.875um
+box 71.735um 103.29um 77.305um 105.275um
 paint viali
-box 22.055um 129.495um 27.625um 131.48um
+box 71.735um 107.055um 77.305um 109.04um
 paint viali
-box 28.185um 125.8um 33.915um 127.96um
+box 77.865um 103.2um 83.595um 105.36um
 paint xpc
-box 28.185um 127.96um 33.915um 129.41um
+box 77.865um 105.36um 83.595um 106.97um
 paint xres
-box 28.185um 129.41um 33.915um 131.57um
+box 77.865um 106.97um 83.595um 109.13um
 paint xpc
-box 28.265um 125.89um 33.835um 127.875um
+box 77.945um 103.29um 83.515um 105.275um
 paint viali
-box 28.265um 129.495um 33.835um 131.48um
+box 77.945um 107.055um 83.515um 109.04um
 paint viali
-box 34.395um 125.8um 40.125um 127.96um
+box 84.075um 103.2um 89.805um 105.36um
 paint xpc
-box 34.395um 127.96um 40.125um 129.41um
+box 84.075um 105.36um 89.805um 106.97um
 paint xres
-box 34.395um 129.41um 40.125um 131.57um
+box 84.075um 106.97um 89.805um 109.13um
 paint xpc
-box 34.475um 125.89um 40.045um 127.875um
+box 84.155um 103.29um 89.725um 105.275um
 paint viali
-box 34.475um 129.495um 40.045um 131.48um
+box 84.155um 107.055um 89.725um 109.04um
 paint viali
-box 40.605um 125.8um 46.335um 127.96um
+box 90.285um 103.2um 96.015um 105.36um
 paint xpc
-box 40.605um 127.96um 46.335um 129.41um
+box 90.285um 105.36um 96.015um 106.97um
 paint xres
-box 40.605um 129.41um 46.335um 131.57um
+box 90.285um 106.97um 96.015um 109.13um
 paint xpc
-box 40.685um 125.89um 46.255um 127.875um
+box 90.365um 103.29um 95.935um 105.275um
 paint viali
-box 40.685um 129.495um 46.255um 131.48um
+box 90.365um 107.055um 95.935um 109.04um
 paint viali
-box 46.815um 125.8um 52.545um 127.96um
+box 96.495um 103.2um 102.225um 105.36um
 paint xpc
-box 46.815um 127.96um 52.545um 129.41um
+box 96.495um 105.36um 102.225um 106.97um
 paint xres
-box 46.815um 129.41um 52.545um 131.57um
+box 96.495um 106.97um 102.225um 109.13um
 paint xpc
-box 46.895um 125.89um 52.465um 127.875um
+box 96.575um 103.29um 102.145um 105.275um
 paint viali
-box 46.895um 129.495um 52.465um 131.48um
+box 96.575um 107.055um 102.145um 109.04um
 paint viali
-box 53.025um 125.8um 58.755um 127.96um
+box 102.705um 103.2um 108.435um 105.36um
 paint xpc
-box 53.025um 127.96um 58.755um 129.41um
+box 102.705um 105.36um 108.435um 106.97um
 paint xres
-box 53.025um 129.41um 58.755um 131.57um
+box 102.705um 106.97um 108.435um 109.13um
 paint xpc
-box 53.105um 125.89um 58.675um 127.875um
+box 102.785um 103.29um 108.355um 105.275um
 paint viali
-box 53.105um 129.495um 58.675um 131.48um
+box 102.785um 107.055um 108.355um 109.04um
 paint viali
-box 59.235um 125.8um 64.965um 127.96um
+box 108.915um 103.2um 114.645um 105.36um
 paint xpc
-box 59.235um 127.96um 64.965um 129.41um
+box 108.915um 105.36um 114.645um 106.97um
 paint xres
-box 59.235um 129.41um 64.965um 131.57um
+box 108.915um 106.97um 114.645um 109.13um
 paint xpc
-box 59.315um 125.89um 64.885um 127.875um
+box 108.995um 103.29um 114.565um 105.275um
 paint viali
-box 59.315um 129.495um 64.885um 131.48um
+box 108.995um 107.055um 114.565um 109.04um
 paint viali
-box 65.445um 125.8um 71.175um 127.96um
+box 115.125um 103.2um 120.855um 105.36um
 paint xpc
-box 65.445um 127.96um 71.175um 129.41um
+box 115.125um 105.36um 120.855um 106.97um
 paint xres
-box 65.445um 129.41um 71.175um 131.57um
+box 115.125um 106.97um 120.855um 109.13um
 paint xpc
-box 65.525um 125.89um 71.095um 127.875um
+box 115.205um 103.29um 120.775um 105.275um
 paint viali
-box 65.525um 129.495um 71.095um 131.48um
+box 115.205um 107.055um 120.775um 109.04um
 paint viali
-box 71.655um 125.8um 77.385um 127.96um
+box 121.335um 103.2um 127.065um 105.36um
 paint xpc
-box 71.655um 127.96um 77.385um 129.41um
+box 121.335um 105.36um 127.065um 106.97um
 paint xres
-box 71.655um 129.41um 77.385um 131.57um
+box 121.335um 106.97um 127.065um 109.13um
 paint xpc
-box 71.735um 125.89um 77.305um 127.875um
+box 121.415um 103.29um 126.985um 105.275um
 paint viali
-box 71.735um 129.495um 77.305um 131.48um
+box 121.415um 107.055um 126.985um 109.04um
 paint viali
-box 77.865um 125.8um 83.595um 127.96um
+box 127.545um 103.2um 133.275um 105.36um
 paint xpc
-box 77.865um 127.96um 83.595um 129.41um
+box 127.545um 105.36um 133.275um 106.97um
 paint xres
-box 77.865um 129.41um 83.595um 131.57um
+box 127.545um 106.97um 133.275um 109.13um
 paint xpc
-box 77.945um 125.89um 83.515um 127.875um
+box 127.625um 103.29um 133.195um 105.275um
 paint viali
-box 77.945um 129.495um 83.515um 131.48um
+box 127.625um 107.055um 133.195um 109.04um
 paint viali
-box 84.075um 125.8um 89.805um 127.96um
+box 133.755um 103.2um 139.485um 105.36um
 paint xpc
-box 84.075um 127.96um 89.805um 129.41um
+box 133.755um 105.36um 139.485um 106.97um
 paint xres
-box 84.075um 129.41um 89.805um 131.57um
+box 133.755um 106.97um 139.485um 109.13um
 paint xpc
-box 84.155um 125.89um 89.725um 127.875um
+box 133.835um 103.29um 139.405um 105.275um
 paint viali
-box 84.155um 129.495um 89.725um 131.48um
+box 133.835um 107.055um 139.405um 109.04um
 paint viali
-box 90.285um 125.8um 96.015um 127.96um
+box 139.965um 103.2um 145.695um 105.36um
 paint xpc
-box 90.285um 127.96um 96.015um 129.41um
+box 139.965um 105.36um 145.695um 106.97um
 paint xres
-box 90.285um 129.41um 96.015um 131.57um
+box 139.965um 106.97um 145.695um 109.13um
 paint xpc
-box 90.365um 125.89um 95.935um 127.875um
+box 140.045um 103.29um 145.615um 105.275um
 paint viali
-box 90.365um 129.495um 95.935um 131.48um
+box 140.045um 107.055um 145.615um 109.04um
 paint viali
-box 96.495um 125.8um 102.225um 127.96um
+box 146.175um 103.2um 151.905um 105.36um
 paint xpc
-box 96.495um 127.96um 102.225um 129.41um
+box 146.175um 105.36um 151.905um 106.97um
 paint xres
-box 96.495um 129.41um 102.225um 131.57um
+box 146.175um 106.97um 151.905um 109.13um
 paint xpc
-box 96.575um 125.89um 102.145um 127.875um
+box 146.255um 103.29um 151.825um 105.275um
 paint viali
-box 96.575um 129.495um 102.145um 131.48um
+box 146.255um 107.055um 151.825um 109.04um
 paint viali
-box 102.705um 125.8um 108.435um 127.96um
+box 152.385um 103.2um 158.115um 105.36um
 paint xpc
-box 102.705um 127.96um 108.435um 129.41um
+box 152.385um 105.36um 158.115um 106.97um
 paint xres
-box 102.705um 129.41um 108.435um 131.57um
+box 152.385um 106.97um 158.115um 109.13um
 paint xpc
-box 102.785um 125.89um 108.355um 127.875um
+box 152.465um 103.29um 158.035um 105.275um
 paint viali
-box 102.785um 129.495um 108.355um 131.48um
+box 152.465um 107.055um 158.035um 109.04um
 paint viali
-box 108.915um 125.8um 114.645um 127.96um
+box 158.595um 103.2um 164.325um 105.36um
 paint xpc
-box 108.915um 127.96um 114.645um 129.41um
+box 158.595um 105.36um 164.325um 106.97um
 paint xres
-box 108.915um 129.41um 114.645um 131.57um
+box 158.595um 106.97um 164.325um 109.13um
 paint xpc
-box 108.995um 125.89um 114.565um 127.875um
+box 158.675um 103.29um 164.245um 105.275um
 paint viali
-box 108.995um 129.495um 114.565um 131.48um
+box 158.675um 107.055um 164.245um 109.04um
 paint viali
-box 115.125um 125.8um 120.855um 127.96um
+box 164.805um 103.2um 170.535um 105.36um
 paint xpc
-box 115.125um 127.96um 120.855um 129.41um
+box 164.805um 105.36um 170.535um 106.97um
 paint xres
-box 115.125um 129.41um 120.855um 131.57um
+box 164.805um 106.97um 170.535um 109.13um
 paint xpc
-box 115.205um 125.89um 120.775um 127.875um
+box 164.885um 103.29um 170.455um 105.275um
 paint viali
-box 115.205um 129.495um 120.775um 131.48um
+box 164.885um 107.055um 170.455um 109.04um
 paint viali
-box 121.335um 125.8um 127.065um 127.96um
+box 171.015um 103.2um 176.745um 105.36um
 paint xpc
-box 121.335um 127.96um 127.065um 129.41um
+box 171.015um 105.36um 176.745um 106.97um
 paint xres
-box 121.335um 129.41um 127.065um 131.57um
+box 171.015um 106.97um 176.745um 109.13um
 paint xpc
-box 121.415um 125.89um 126.985um 127.875um
+box 171.095um 103.29um 176.665um 105.275um
 paint viali
-box 121.415um 129.495um 126.985um 131.48um
+box 171.095um 107.055um 176.665um 109.04um
 paint viali
-box 127.545um 125.8um 133.275um 127.96um
+box 177.225um 103.2um 182.955um 105.36um
 paint xpc
-box 127.545um 127.96um 133.275um 129.41um
+box 177.225um 105.36um 182.955um 106.97um
 paint xres
-box 127.545um 129.41um 133.275um 131.57um
+box 177.225um 106.97um 182.955um 109.13um
 paint xpc
-box 127.625um 125.89um 133.195um 127.875um
+box 177.305um 103.29um 182.875um 105.275um
 paint viali
-box 127.625um 129.495um 133.195um 131.48um
+box 177.305um 107.055um 182.875um 109.04um
 paint viali
-box 133.755um 125.8um 139.485um 127.96um
+box 183.435um 103.2um 189.165um 105.36um
 paint xpc
-box 133.755um 127.96um 139.485um 129.41um
+box 183.435um 105.36um 189.165um 106.97um
 paint xres
-box 133.755um 129.41um 139.485um 131.57um
+box 183.435um 106.97um 189.165um 109.13um
 paint xpc
-box 133.835um 125.89um 139.405um 127.875um
+box 183.515um 103.29um 189.085um 105.275um
 paint viali
-box 133.835um 129.495um 139.405um 131.48um
+box 183.515um 107.055um 189.085um 109.04um
 paint viali
-box 139.965um 125.8um 145.695um 127.96um
+box 189.645um 103.2um 195.375um 105.36um
 paint xpc
-box 139.965um 127.96um 145.695um 129.41um
+box 189.645um 105.36um 195.375um 106.97um
 paint xres
-box 139.965um 129.41um 145.695um 131.57um
+box 189.645um 106.97um 195.375um 109.13um
 paint xpc
-box 140.045um 125.89um 145.615um 127.875um
+box 189.725um 103.29um 195.295um 105.275um
 paint viali
-box 140.045um 129.495um 145.615um 131.48um
+box 189.725um 107.055um 195.295um 109.04um
 paint viali
-box 146.175um 125.8um 151.905um 127.96um
+box 195.855um 103.2um 201.585um 105.36um
 paint xpc
-box 146.175um 127.96um 151.905um 129.41um
+box 195.855um 105.36um 201.585um 106.97um
 paint xres
-box 146.175um 129.41um 151.905um 131.57um
+box 195.855um 106.97um 201.585um 109.13um
 paint xpc
-box 146.255um 125.89um 151.825um 127.875um
+box 195.935um 103.29um 201.505um 105.275um
 paint viali
-box 146.255um 129.495um 151.825um 131.48um
+box 195.935um 107.055um 201.505um 109.04um
 paint viali
-box 152.385um 125.8um 158.115um 127.96um
+box 202.065um 103.2um 207.795um 105.36um
 paint xpc
-box 152.385um 127.96um 158.115um 129.41um
+box 202.065um 105.36um 207.795um 106.97um
 paint xres
-box 152.385um 129.41um 158.115um 131.57um
+box 202.065um 106.97um 207.795um 109.13um
 paint xpc
-box 152.465um 125.89um 158.035um 127.875um
+box 202.145um 103.29um 207.715um 105.275um
 paint viali
-box 152.465um 129.495um 158.035um 131.48um
+box 202.145um 107.055um 207.715um 109.04um
 paint viali
-box 158.595um 125.8um 164.325um 127.96um
+box 208.275um 103.2um 214.005um 105.36um
 paint xpc
-box 158.595um 127.96um 164.325um 129.41um
+box 208.275um 105.36um 214.005um 106.97um
 paint xres
-box 158.595um 129.41um 164.325um 131.57um
+box 208.275um 106.97um 214.005um 109.13um
 paint xpc
-box 158.675um 125.89um 164.245um 127.875um
+box 208.355um 103.29um 213.925um 105.275um
 paint viali
-box 158.675um 129.495um 164.245um 131.48um
+box 208.355um 107.055um 213.925um 109.04um
 paint viali
-box 164.805um 125.8um 170.535um 127.96um
+box 214.485um 103.2um 220.215um 105.36um
 paint xpc
-box 164.805um 127.96um 170.535um 129.41um
+box 214.485um 105.36um 220.215um 106.97um
 paint xres
-box 164.805um 129.41um 170.535um 131.57um
+box 214.485um 106.97um 220.215um 109.13um
 paint xpc
-box 164.885um 125.89um 170.455um 127.875um
+box 214.565um 103.29um 220.135um 105.275um
 paint viali
-box 164.885um 129.495um 170.455um 131.48um
+box 214.565um 107.055um 220.135um 109.04um
 paint viali
-box 171.015um 125.8um 176.745um 127.96um
+box 220.695um 103.2um 226.425um 105.36um
 paint xpc
-box 171.015um 127.96um 176.745um 129.41um
+box 220.695um 105.36um 226.425um 106.97um
 paint xres
-box 171.015um 129.41um 176.745um 131.57um
+box 220.695um 106.97um 226.425um 109.13um
 paint xpc
-box 171.095um 125.89um 176.665um 127.875um
+box 220.775um 103.29um 226.345um 105.275um
 paint viali
-box 171.095um 129.495um 176.665um 131.48um
+box 220.775um 107.055um 226.345um 109.04um
 paint viali
-box 177.225um 125.8um 182.955um 127.96um
+box 226.905um 103.2um 232.635um 105.36um
 paint xpc
-box 177.225um 127.96um 182.955um 129.41um
+box 226.905um 105.36um 232.635um 106.97um
 paint xres
-box 177.225um 129.41um 182.955um 131.57um
+box 226.905um 106.97um 232.635um 109.13um
 paint xpc
-box 177.305um 125.89um 182.875um 127.875um
+box 226.985um 103.29um 232.555um 105.275um
 paint viali
-box 177.305um 129.495um 182.875um 131.48um
+box 226.985um 107.055um 232.555um 109.04um
 paint viali
-box 183.435um 125.8um 189.165um 127.96um
+box 233.115um 103.2um 238.845um 105.36um
 paint xpc
-box 183.435um 127.96um 189.165um 129.41um
+box 233.115um 105.36um 238.845um 106.97um
 paint xres
-box 183.435um 129.41um 189.165um 131.57um
+box 233.115um 106.97um 238.845um 109.13um
 paint xpc
-box 183.515um 125.89um 189.085um 127.875um
+box 233.195um 103.29um 238.765um 105.275um
 paint viali
-box 183.515um 129.495um 189.085um 131.48um
+box 233.195um 107.055um 238.765um 109.04um
 paint viali
-box 189.645um 125.8um 195.375um 127.96um
+box 239.325um 103.2um 245.055um 105.36um
 paint xpc
-box 189.645um 127.96um 195.375um 129.41um
+box 239.325um 105.36um 245.055um 106.97um
 paint xres
-box 189.645um 129.41um 195.375um 131.57um
+box 239.325um 106.97um 245.055um 109.13um
 paint xpc
-box 189.725um 125.89um 195.295um 127.875um
+box 239.405um 103.29um 244.975um 105.275um
 paint viali
-box 189.725um 129.495um 195.295um 131.48um
+box 239.405um 107.055um 244.975um 109.04um
 paint viali
-box 195.855um 125.8um 201.585um 127.96um
+box 245.535um 103.2um 251.265um 105.36um
 paint xpc
-box 195.855um 127.96um 201.585um 129.41um
+box 245.535um 105.36um 251.265um 106.97um
 paint xres
-box 195.855um 129.41um 201.585um 131.57um
+box 245.535um 106.97um 251.265um 109.13um
 paint xpc
-box 195.935um 125.89um 201.505um 127.875um
+box 245.615um 103.29um 251.185um 105.275um
 paint viali
-box 195.935um 129.495um 201.505um 131.48um
+box 245.615um 107.055um 251.185um 109.04um
 paint viali
-box 202.065um 125.8um 207.795um 127.96um
+box 251.745um 103.2um 257.475um 105.36um
 paint xpc
-box 202.065um 127.96um 207.795um 129.41um
+box 251.745um 105.36um 257.475um 106.97um
 paint xres
-box 202.065um 129.41um 207.795um 131.57um
+box 251.745um 106.97um 257.475um 109.13um
 paint xpc
-box 202.145um 125.89um 207.715um 127.875um
+box 251.825um 103.29um 257.395um 105.275um
 paint viali
-box 202.145um 129.495um 207.715um 131.48um
+box 251.825um 107.055um 257.395um 109.04um
 paint viali
-box -2.865um 132.09um 2.865um 134.25um
+box -2.865um 109.65um 2.865um 111.81um
 paint xpc
-box -2.865um 134.25um 2.865um 135.7um
+box -2.865um 111.81um 2.865um 113.42um
 paint xres
-box -2.865um 135.7um 2.865um 137.86um
+box -2.865um 113.42um 2.865um 115.58um
 paint xpc
-box -2.785um 132.18um 2.785um 134.165um
+box -2.785um 109.74um 2.785um 111.725um
 paint viali
-box -2.785um 135.785um 2.785um 137.77um
+box -2.785um 113.505um 2.785um 115.49um
 paint viali
-box 3.345um 132.09um 9.075um 134.25um
+box 3.345um 109.65um 9.075um 111.81um
 paint xpc
-box 3.345um 134.25um 9.075um 135.7um
+box 3.345um 111.81um 9.075um 113.42um
 paint xres
-box 3.345um 135.7um 9.075um 137.86um
+box 3.345um 113.42um 9.075um 115.58um
 paint xpc
-box 3.425um 132.18um 8.995um 134.165um
+box 3.425um 109.74um 8.995um 111.725um
 paint viali
-box 3.425um 135.785um 8.995um 137.77um
+box 3.425um 113.505um 8.995um 115.49um
 paint viali
-box 9.555um 132.09um 15.285um 134.25um
+box 9.555um 109.65um 15.285um 111.81um
 paint xpc
-box 9.555um 134.25um 15.285um 135.7um
+box 9.555um 111.81um 15.285um 113.42um
 paint xres
-box 9.555um 135.7um 15.285um 137.86um
+box 9.555um 113.42um 15.285um 115.58um
 paint xpc
-box 9.635um 132.18um 15.205um 134.165um
+box 9.635um 109.74um 15.205um 111.725um
 paint viali
-box 9.635um 135.785um 15.205um 137.77um
+box 9.635um 113.505um 15.205um 115.49um
 paint viali
-box 15.765um 132.09um 21.495um 134.25um
+box 15.765um 109.65um 21.495um 111.81um
 paint xpc
-box 15.765um 134.25um 21.495um 135.7um
+box 15.765um 111.81um 21.495um 113.42um
 paint xres
-box 15.765um 135.7um 21.495um 137.86um
+box 15.765um 113.42um 21.495um 115.58um
 paint xpc
-box 15.845um 132.18um 21.415um 134.165um
+box 15.845um 109.74um 21.415um 111.725um
 paint viali
-box 15.845um 135.785um 21.415um 137.77um
+box 15.845um 113.505um 21.415um 115.49um
 paint viali
-box 21.975um 132.09um 27.705um 134.25um
+box 21.975um 109.65um 27.705um 111.81um
 paint xpc
-box 21.975um 134.25um 27.705um 135.7um
+box 21.975um 111.81um 27.705um 113.42um
 paint xres
-box 21.975um 135.7um 27.705um 137.86um
+box 21.975um 113.42um 27.705um 115.58um
 paint xpc
-box 22.055um 132.18um 27.625um 134.165um
+box 22.055um 109.74um 27.625um 111.725um
 paint viali
-box 22.055um 135.785um 27.625um 137.77um
+box 22.055um 113.505um 27.625um 115.49um
 paint viali
-box 28.185um 132.09um 33.915um 134.25um
+box 28.185um 109.65um 33.915um 111.81um
 paint xpc
-box 28.185um 134.25um 33.915um 135.7um
+box 28.185um 111.81um 33.915um 113.42um
 paint xres
-box 28.185um 135.7um 33.915um 137.86um
+box 28.185um 113.42um 33.915um 115.58um
 paint xpc
-box 28.265um 132.18um 33.835um 134.165um
+box 28.265um 109.74um 33.835um 111.725um
 paint viali
-box 28.265um 135.785um 33.835um 137.77um
+box 28.265um 113.505um 33.835um 115.49um
 paint viali
-box 34.395um 132.09um 40.125um 134.25um
+box 34.395um 109.65um 40.125um 111.81um
 paint xpc
-box 34.395um 134.25um 40.125um 135.7um
+box 34.395um 111.81um 40.125um 113.42um
 paint xres
-box 34.395um 135.7um 40.125um 137.86um
+box 34.395um 113.42um 40.125um 115.58um
 paint xpc
-box 34.475um 132.18um 40.045um 134.165um
+box 34.475um 109.74um 40.045um 111.725um
 paint viali
-box 34.475um 135.785um 40.045um 137.77um
+box 34.475um 113.505um 40.045um 115.49um
 paint viali
-box 40.605um 132.09um 46.335um 134.25um
+box 40.605um 109.65um 46.335um 111.81um
 paint xpc
-box 40.605um 134.25um 46.335um 135.7um
+box 40.605um 111.81um 46.335um 113.42um
 paint xres
-box 40.605um 135.7um 46.335um 137.86um
+box 40.605um 113.42um 46.335um 115.58um
 paint xpc
-box 40.685um 132.18um 46.255um 134.165um
+box 40.685um 109.74um 46.255um 111.725um
 paint viali
-box 40.685um 135.785um 46.255um 137.77um
+box 40.685um 113.505um 46.255um 115.49um
 paint viali
-box 46.815um 132.09um 52.545um 134.25um
+box 46.815um 109.65um 52.545um 111.81um
 paint xpc
-box 46.815um 134.25um 52.545um 135.7um
+box 46.815um 111.81um 52.545um 113.42um
 paint xres
-box 46.815um 135.7um 52.545um 137.86um
+box 46.815um 113.42um 52.545um 115.58um
 paint xpc
-box 46.895um 132.18um 52.465um 134.165um
+box 46.895um 109.74um 52.465um 111.725um
 paint viali
-box 46.895um 135.785um 52.465um 137.77um
+box 46.895um 113.505um 52.465um 115.49um
 paint viali
-box 53.025um 132.09um 58.755um 134.25um
+box 53.025um 109.65um 58.755um 111.81um
 paint xpc
-box 53.025um 134.25um 58.755um 135.7um
+box 53.025um 111.81um 58.755um 113.42um
 paint xres
-box 53.025um 135.7um 58.755um 137.86um
+box 53.025um 113.42um 58.755um 115.58um
 paint xpc
-box 53.105um 132.18um 58.675um 134.165um
+box 53.105um 109.74um 58.675um 111.725um
 paint viali
-box 53.105um 135.785um 58.675um 137.77um
+box 53.105um 113.505um 58.675um 115.49um
 paint viali
-box 59.235um 132.09um 64.965um 134.25um
+box 59.235um 109.65um 64.965um 111.81um
 paint xpc
-box 59.235um 134.25um 64.965um 135.7um
+box 59.235um 111.81um 64.965um 113.42um
 paint xres
-box 59.235um 135.7um 64.965um 137.86um
+box 59.235um 113.42um 64.965um 115.58um
 paint xpc
-box 59.315um 132.18um 64.885um 134.165um
+box 59.315um 109.74um 64.885um 111.725um
 paint viali
-box 59.315um 135.785um 64.885um 137.77um
+box 59.315um 113.505um 64.885um 115.49um
 paint viali
-box 65.445um 132.09um 71.175um 134.25um
+box 65.445um 109.65um 71.175um 111.81um
 paint xpc
-box 65.445um 134.25um 71.175um 135.7um
+box 65.445um 111.81um 71.175um 113.42um
 paint xres
-box 65.445um 135.7um 71.175um 137.86um
+box 65.445um 113.42um 71.175um 115.58um
 paint xpc
-box 65.525um 132.18um 71.095um 134.165um
+box 65.525um 109.74um 71.095um 111.725um
 paint viali
-box 65.525um 135.785um 71.095um 137.77um
+box 65.525um 113.505um 71.095um 115.49um
 paint viali
-box 71.655um 132.09um 77.385um 134.25um
+box 71.655um 109.65um 77.385um 111.81um
 paint xpc
-box 71.655um 134.25um 77.385um 135.7um
+box 71.655um 111.81um 77.385um 113.42um
 paint xres
-box 71.655um 135.7um 77.385um 137.86um
+box 71.655um 113.42um 77.385um 115.58um
 paint xpc
-box 71.735um 132.18um 77.305um 134.165um
+box 71.735um 109.74um 77.305um 111.725um
 paint viali
-box 71.735um 135.785um 77.305um 137.77um
+box 71.735um 113.505um 77.305um 115.49um
 paint viali
-box 77.865um 132.09um 83.595um 134.25um
+box 77.865um 109.65um 83.595um 111.81um
 paint xpc
-box 77.865um 134.25um 83.595um 135.7um
+box 77.865um 111.81um 83.595um 113.42um
 paint xres
-box 77.865um 135.7um 83.595um 137.86um
+box 77.865um 113.42um 83.595um 115.58um
 paint xpc
-box 77.945um 132.18um 83.515um 134.165um
+box 77.945um 109.74um 83.515um 111.725um
 paint viali
-box 77.945um 135.785um 83.515um 137.77um
+box 77.945um 113.505um 83.515um 115.49um
 paint viali
-box 84.075um 132.09um 89.805um 134.25um
+box 84.075um 109.65um 89.805um 111.81um
 paint xpc
-box 84.075um 134.25um 89.805um 135.7um
+box 84.075um 111.81um 89.805um 113.42um
 paint xres
-box 84.075um 135.7um 89.805um 137.86um
+box 84.075um 113.42um 89.805um 115.58um
 paint xpc
-box 84.155um 132.18um 89.725um 134.165um
+box 84.155um 109.74um 89.725um 111.725um
 paint viali
-box 84.155um 135.785um 89.725um 137.77um
+box 84.155um 113.505um 89.725um 115.49um
 paint viali
-box 90.285um 132.09um 96.015um 134.25um
+box 90.285um 109.65um 96.015um 111.81um
 paint xpc
-box 90.285um 134.25um 96.015um 135.7um
+box 90.285um 111.81um 96.015um 113.42um
 paint xres
-box 90.285um 135.7um 96.015um 137.86um
+box 90.285um 113.42um 96.015um 115.58um
 paint xpc
-box 90.365um 132.18um 95.935um 134.165um
+box 90.365um 109.74um 95.935um 111.725um
 paint viali
-box 90.365um 135.785um 95.935um 137.77um
+box 90.365um 113.505um 95.935um 115.49um
 paint viali
-box 96.495um 132.09um 102.225um 134.25um
+box 96.495um 109.65um 102.225um 111.81um
 paint xpc
-box 96.495um 134.25um 102.225um 135.7um
+box 96.495um 111.81um 102.225um 113.42um
 paint xres
-box 96.495um 135.7um 102.225um 137.86um
+box 96.495um 113.42um 102.225um 115.58um
 paint xpc
-box 96.575um 132.18um 102.145um 134.165um
+box 96.575um 109.74um 102.145um 111.725um
 paint viali
-box 96.575um 135.785um 102.145um 137.77um
+box 96.575um 113.505um 102.145um 115.49um
 paint viali
-box 102.705um 132.09um 108.435um 134.25um
+box 102.705um 109.65um 108.435um 111.81um
 paint xpc
-box 102.705um 134.25um 108.435um 135.7um
+box 102.705um 111.81um 108.435um 113.42um
 paint xres
-box 102.705um 135.7um 108.435um 137.86um
+box 102.705um 113.42um 108.435um 115.58um
 paint xpc
-box 102.785um 132.18um 108.355um 134.165um
+box 102.785um 109.74um 108.355um 111.725um
 paint viali
-box 102.785um 135.785um 108.355um 137.77um
+box 102.785um 113.505um 108.355um 115.49um
 paint viali
-box 108.915um 132.09um 114.645um 134.25um
+box 108.915um 109.65um 114.645um 111.81um
 paint xpc
-box 108.915um 134.25um 114.645um 135.7um
+box 108.915um 111.81um 114.645um 113.42um
 paint xres
-box 108.915um 135.7um 114.645um 137.86um
+box 108.915um 113.42um 114.645um 115.58um
 paint xpc
-box 108.995um 132.18um 114.565um 134.165um
+box 108.995um 109.74um 114.565um 111.725um
 paint viali
-box 108.995um 135.785um 114.565um 137.77um
+box 108.995um 113.505um 114.565um 115.49um
 paint viali
-box 115.125um 132.09um 120.855um 134.25um
+box 115.125um 109.65um 120.855um 111.81um
 paint xpc
-box 115.125um 134.25um 120.855um 135.7um
+box 115.125um 111.81um 120.855um 113.42um
 paint xres
-box 115.125um 135.7um 120.855um 137.86um
+box 115.125um 113.42um 120.855um 115.58um
 paint xpc
-box 115.205um 132.18um 120.775um 134.165um
+box 115.205um 109.74um 120.775um 111.725um
 paint viali
-box 115.205um 135.785um 120.775um 137.77um
+box 115.205um 113.505um 120.775um 115.49um
 paint viali
-box 121.335um 132.09um 127.065um 134.25um
+box 121.335um 109.65um 127.065um 111.81um
 paint xpc
-box 121.335um 134.25um 127.065um 135.7um
+box 121.335um 111.81um 127.065um 113.42um
 paint xres
-box 121.335um 135.7um 127.065um 137.86um
+box 121.335um 113.42um 127.065um 115.58um
 paint xpc
-box 121.415um 132.18um 126.985um 134.165um
+box 121.415um 109.74um 126.985um 111.725um
 paint viali
-box 121.415um 135.785um 126.985um 137.77um
+box 121.415um 113.505um 126.985um 115.49um
 paint viali
-box 127.545um 132.09um 133.275um 134.25um
+box 127.545um 109.65um 133.275um 111.81um
 paint xpc
-box 127.545um 134.25um 133.275um 135.7um
+box 127.545um 111.81um 133.275um 113.42um
 paint xres
-box 127.545um 135.7um 133.275um 137.86um
+box 127.545um 113.42um 133.275um 115.58um
 paint xpc
-box 127.625um 132.18um 133.195um 134.165um
+box 127.625um 109.74um 133.195um 111.725um
 paint viali
-box 127.625um 135.785um 133.195um 137.77um
+box 127.625um 113.505um 133.195um 115.49um
 paint viali
-box 133.755um 132.09um 139.485um 134.25um
+box 133.755um 109.65um 139.485um 111.81um
 paint xpc
-box 133.755um 134.25um 139.485um 135.7um
+box 133.755um 111.81um 139.485um 113.42um
 paint xres
-box 133.755um 135.7um 139.485um 137.86um
+box 133.755um 113.42um 139.485um 115.58um
 paint xpc
-box 133.835um 132.18um 139.405um 134.165um
+box 133.835um 109.74um 139.405um 111.725um
 paint viali
-box 133.835um 135.785um 139.405um 137.77um
+box 133.835um 113.505um 139.405um 115.49um
 paint viali
-box 139.965um 132.09um 145.695um 134.25um
+box 139.965um 109.65um 145.695um 111.81um
 paint xpc
-box 139.965um 134.25um 145.695um 135.7um
+box 139.965um 111.81um 145.695um 113.42um
 paint xres
-box 139.965um 135.7um 145.695um 137.86um
+box 139.965um 113.42um 145.695um 115.58um
 paint xpc
-box 140.045um 132.18um 145.615um 134.165um
+box 140.045um 109.74um 145.615um 111.725um
 paint viali
-box 140.045um 135.785um 145.615um 137.77um
+box 140.045um 113.505um 145.615um 115.49um
 paint viali
-box 146.175um 132.09um 151.905um 134.25um
+box 146.175um 109.65um 151.905um 111.81um
 paint xpc
-box 146.175um 134.25um 151.905um 135.7um
+box 146.175um 111.81um 151.905um 113.42um
 paint xres
-box 146.175um 135.7um 151.905um 137.86um
+box 146.175um 113.42um 151.905um 115.58um
 paint xpc
-box 146.255um 132.18um 151.825um 134.165um
+box 146.255um 109.74um 151.825um 111.725um
 paint viali
-box 146.255um 135.785um 151.825um 137.77um
+box 146.255um 113.505um 151.825um 115.49um
 paint viali
-box 152.385um 132.09um 158.115um 134.25um
+box 152.385um 109.65um 158.115um 111.81um
 paint xpc
-box 152.385um 134.25um 158.115um 135.7um
+box 152.385um 111.81um 158.115um 113.42um
 paint xres
-box 152.385um 135.7um 158.115um 137.86um
+box 152.385um 113.42um 158.115um 115.58um
 paint xpc
-box 152.465um 132.18um 158.035um 134.165um
+box 152.465um 109.74um 158.035um 111.725um
 paint viali
-box 152.465um 135.785um 158.035um 137.77um
+box 152.465um 113.505um 158.035um 115.49um
 paint viali
-box 158.595um 132.09um 164.325um 134.25um
+box 158.595um 109.65um 164.325um 111.81um
 paint xpc
-box 158.595um 134.25um 164.325um 135.7um
+box 158.595um 111.81um 164.325um 113.42um
 paint xres
-box 158.595um 135.7um 164.325um 137.86um
+box 158.595um 113.42um 164.325um 115.58um
 paint xpc
-box 158.675um 132.18um 164.245um 134.165um
+box 158.675um 109.74um 164.245um 111.725um
 paint viali
-box 158.675um 135.785um 164.245um 137.77um
+box 158.675um 113.505um 164.245um 115.49um
 paint viali
-box 164.805um 132.09um 170.535um 134.25um
+box 164.805um 109.65um 170.535um 111.81um
 paint xpc
-box 164.805um 134.25um 170.535um 135.7um
+box 164.805um 111.81um 170.535um 113.42um
 paint xres
-box 164.805um 135.7um 170.535um 137.86um
+box 164.805um 113.42um 170.535um 115.58um
 paint xpc
-box 164.885um 132.18um 170.455um 134.165um
+box 164.885um 109.74um 170.455um 111.725um
 paint viali
-box 164.885um 135.785um 170.455um 137.77um
+box 164.885um 113.505um 170.455um 115.49um
 paint viali
-box 171.015um 132.09um 176.745um 134.25um
+box 171.015um 109.65um 176.745um 111.81um
 paint xpc
-box 171.015um 134.25um 176.745um 135.7um
+box 171.015um 111.81um 176.745um 113.42um
 paint xres
-box 171.015um 135.7um 176.745um 137.86um
+box 171.015um 113.42um 176.745um 115.58um
 paint xpc
-box 171.095um 132.18um 176.665um 134.165um
+box 171.095um 109.74um 176.665um 111.725um
 paint viali
-box 171.095um 135.785um 176.665um 137.77um
+box 171.095um 113.505um 176.665um 115.49um
 paint viali
-box 177.225um 132.09um 182.955um 134.25um
+box 177.225um 109.65um 182.955um 111.81um
 paint xpc
-box 177.225um 134.25um 182.955um 135.7um
+box 177.225um 111.81um 182.955um 113.42um
 paint xres
-box 177.225um 135.7um 182.955um 137.86um
+box 177.225um 113.42um 182.955um 115.58um
 paint xpc
-box 177.305um 132.18um 182.875um 134.165um
+box 177.305um 109.74um 182.875um 111.725um
 paint viali
-box 177.305um 135.785um 182.875um 137.77um
+box 177.305um 113.505um 182.875um 115.49um
 paint viali
-box 183.435um 132.09um 189.165um 134.25um
+box 183.435um 109.65um 189.165um 111.81um
 paint xpc
-box 183.435um 134.25um 189.165um 135.7um
+box 183.435um 111.81um 189.165um 113.42um
 paint xres
-box 183.435um 135.7um 189.165um 137.86um
+box 183.435um 113.42um 189.165um 115.58um
 paint xpc
-box 183.515um 132.18um 189.085um 134.165um
+box 183.515um 109.74um 189.085um 111.725um
 paint viali
-box 183.515um 135.785um 189.085um 137.77um
+box 183.515um 113.505um 189.085um 115.49um
 paint viali
-box 189.645um 132.09um 195.375um 134.25um
+box 189.645um 109.65um 195.375um 111.81um
 paint xpc
-box 189.645um 134.25um 195.375um 135.7um
+box 189.645um 111.81um 195.375um 113.42um
 paint xres
-box 189.645um 135.7um 195.375um 137.86um
+box 189.645um 113.42um 195.375um 115.58um
 paint xpc
-box 189.725um 132.18um 195.295um 134.165um
+box 189.725um 109.74um 195.295um 111.725um
 paint viali
-box 189.725um 135.785um 195.295um 137.77um
+box 189.725um 113.505um 195.295um 115.49um
 paint viali
-box 195.855um 132.09um 201.585um 134.25um
+box 195.855um 109.65um 201.585um 111.81um
 paint xpc
-box 195.855um 134.25um 201.585um 135.7um
+box 195.855um 111.81um 201.585um 113.42um
 paint xres
-box 195.855um 135.7um 201.585um 137.86um
+box 195.855um 113.42um 201.585um 115.58um
 paint xpc
-box 195.935um 132.18um 201.505um 134.165um
+box 195.935um 109.74um 201.505um 111.725um
 paint viali
-box 195.935um 135.785um 201.505um 137.77um
+box 195.935um 113.505um 201.505um 115.49um
 paint viali
-box 202.065um 132.09um 207.795um 134.25um
+box 202.065um 109.65um 207.795um 111.81um
 paint xpc
-box 202.065um 134.25um 207.795um 135.7um
+box 202.065um 111.81um 207.795um 113.42um
 paint xres
-box 202.065um 135.7um 207.795um 137.86um
+box 202.065um 113.42um 207.795um 115.58um
 paint xpc
-box 202.145um 132.18um 207.715um 134.165um
+box 202.145um 109.74um 207.715um 111.725um
 paint viali
-box 202.145um 135.785um 207.715um 137.77um
+box 202.145um 113.505um 207.715um 115.49um
 paint viali
-box -2.865um 138.38um 2.865um 140.54um
+box 208.275um 109.65um 214.005um 111.81um
 paint xpc
-box -2.865um 140.54um 2.865um 141.99um
+box 208.275um 111.81um 214.005um 113.42um
 paint xres
-box -2.865um 141.99um 2.865um 144.15um
+box 208.275um 113.42um 214.005um 115.58um
 paint xpc
-box -2.785um 138.47um 2.785um 140.455um
+box 208.355um 109.74um 213.925um 111.725um
 paint viali
-box -2.785um 142.075um 2.785um 144.06um
+box 208.355um 113.505um 213.925um 115.49um
 paint viali
-box 3.345um 138.38um 9.075um 140.54um
+box 214.485um 109.65um 220.215um 111.81um
 paint xpc
-box 3.345um 140.54um 9.075um 141.99um
+box 214.485um 111.81um 220.215um 113.42um
 paint xres
-box 3.345um 141.99um 9.075um 144.15um
+box 214.485um 113.42um 220.215um 115.58um
 paint xpc
-box 3.425um 138.47um 8.995um 140.455um
+box 214.565um 109.74um 220.135um 111.725um
 paint viali
-box 3.425um 142.075um 8.995um 144.06um
+box 214.565um 113.505um 220.135um 115.49um
 paint viali
-box 9.555um 138.38um 15.285um 140.54um
+box 220.695um 109.65um 226.425um 111.81um
 paint xpc
-box 9.555um 140.54um 15.285um 141.99um
+box 220.695um 111.81um 226.425um 113.42um
 paint xres
-box 9.555um 141.99um 15.285um 144.15um
+box 220.695um 113.42um 226.425um 115.58um
 paint xpc
-box 9.635um 138.47um 15.205um 140.455um
+box 220.775um 109.74um 226.345um 111.725um
 paint viali
-box 9.635um 142.075um 15.205um 144.06um
+box 220.775um 113.505um 226.345um 115.49um
 paint viali
-box 15.765um 138.38um 21.495um 140.54um
+box 226.905um 109.65um 232.635um 111.81um
 paint xpc
-box 15.765um 140.54um 21.495um 141.99um
+box 226.905um 111.81um 232.635um 113.42um
 paint xres
-box 15.765um 141.99um 21.495um 144.15um
+box 226.905um 113.42um 232.635um 115.58um
 paint xpc
-box 15.845um 138.47um 21.415um 140.455um
+box 226.985um 109.74um 232.555um 111.725um
 paint viali
-box 15.845um 142.075um 21.415um 144.06um
+box 226.985um 113.505um 232.555um 115.49um
 paint viali
-box 21.975um 138.38um 27.705um 140.54um
+box 233.115um 109.65um 238.845um 111.81um
 paint xpc
-box 21.975um 140.54um 27.705um 141.99um
+box 233.115um 111.81um 238.845um 113.42um
 paint xres
-box 21.975um 141.99um 27.705um 144.15um
+box 233.115um 113.42um 238.845um 115.58um
 paint xpc
-box 22.055um 138.47um 27.625um 140.455um
+box 233.195um 109.74um 238.765um 111.725um
 paint viali
-box 22.055um 142.075um 27.625um 144.06um
+box 233.195um 113.505um 238.765um 115.49um
 paint viali
-box 28.185um 138.38um 33.915um 140.54um
+box 239.325um 109.65um 245.055um 111.81um
 paint xpc
-box 28.185um 140.54um 33.915um 141.99um
+box 239.325um 111.81um 245.055um 113.42um
 paint xres
-box 28.185um 141.99um 33.915um 144.15um
+box 239.325um 113.42um 245.055um 115.58um
 paint xpc
-box 28.265um 138.47um 33.835um 140.455um
+box 239.405um 109.74um 244.975um 111.725um
 paint viali
-box 28.265um 142.075um 33.835um 144.06um
+box 239.405um 113.505um 244.975um 115.49um
 paint viali
-box 34.395um 138.38um 40.125um 140.54um
+box 245.535um 109.65um 251.265um 111.81um
 paint xpc
-box 34.395um 140.54um 40.125um 141.99um
+box 245.535um 111.81um 251.265um 113.42um
 paint xres
-box 34.395um 141.99um 40.125um 144.15um
+box 245.535um 113.42um 251.265um 115.58um
 paint xpc
-box 34.475um 138.47um 40.045um 140.455um
+box 245.615um 109.74um 251.185um 111.725um
 paint viali
-box 34.475um 142.075um 40.045um 144.06um
+box 245.615um 113.505um 251.185um 115.49um
 paint viali
-box 40.605um 138.38um 46.335um 140.54um
+box 251.745um 109.65um 257.475um 111.81um
 paint xpc
-box 40.605um 140.54um 46.335um 141.99um
+box 251.745um 111.81um 257.475um 113.42um
 paint xres
-box 40.605um 141.99um 46.335um 144.15um
+box 251.745um 113.42um 257.475um 115.58um
 paint xpc
-box 40.685um 138.47um 46.255um 140.455um
+box 251.825um 109.74um 257.395um 111.725um
 paint viali
-box 40.685um 142.075um 46.255um 144.06um
+box 251.825um 113.505um 257.395um 115.49um
 paint viali
-box 46.815um 138.38um 52.545um 140.54um
+box -2.865um 116.1um 2.865um 118.26um
 paint xpc
-box 46.815um 140.54um 52.545um 141.99um
+box -2.865um 118.26um 2.865um 119.87um
 paint xres
-box 46.815um 141.99um 52.545um 144.15um
+box -2.865um 119.87um 2.865um 122.03um
 paint xpc
-box 46.895um 138.47um 52.465um 140.455um
+box -2.785um 116.19um 2.785um 118.175um
 paint viali
-box 46.895um 142.075um 52.465um 144.06um
+box -2.785um 119.955um 2.785um 121.94um
 paint viali
-box 53.025um 138.38um 58.755um 140.54um
+box 3.345um 116.1um 9.075um 118.26um
 paint xpc
-box 53.025um 140.54um 58.755um 141.99um
+box 3.345um 118.26um 9.075um 119.87um
 paint xres
-box 53.025um 141.99um 58.755um 144.15um
+box 3.345um 119.87um 9.075um 122.03um
 paint xpc
-box 53.105um 138.47um 58.675um 140.455um
+box 3.425um 116.19um 8.995um 118.175um
 paint viali
-box 53.105um 142.075um 58.675um 144.06um
+box 3.425um 119.955um 8.995um 121.94um
 paint viali
-box 59.235um 138.38um 64.965um 140.54um
+box 9.555um 116.1um 15.285um 118.26um
 paint xpc
-box 59.235um 140.54um 64.965um 141.99um
+box 9.555um 118.26um 15.285um 119.87um
 paint xres
-box 59.235um 141.99um 64.965um 144.15um
+box 9.555um 119.87um 15.285um 122.03um
 paint xpc
-box 59.315um 138.47um 64.885um 140.455um
+box 9.635um 116.19um 15.205um 118.175um
 paint viali
-box 59.315um 142.075um 64.885um 144.06um
+box 9.635um 119.955um 15.205um 121.94um
 paint viali
-box 65.445um 138.38um 71.175um 140.54um
+box 15.765um 116.1um 21.495um 118.26um
 paint xpc
-box 65.445um 140.54um 71.175um 141.99um
+box 15.765um 118.26um 21.495um 119.87um
 paint xres
-box 65.445um 141.99um 71.175um 144.15um
+box 15.765um 119.87um 21.495um 122.03um
 paint xpc
-box 65.525um 138.47um 71.095um 140.455um
+box 15.845um 116.19um 21.415um 118.175um
 paint viali
-box 65.525um 142.075um 71.095um 144.06um
+box 15.845um 119.955um 21.415um 121.94um
 paint viali
-box 71.655um 138.38um 77.385um 140.54um
+box 21.975um 116.1um 27.705um 118.26um
 paint xpc
-box 71.655um 140.54um 77.385um 141.99um
+box 21.975um 118.26um 27.705um 119.87um
 paint xres
-box 71.655um 141.99um 77.385um 144.15um
+box 21.975um 119.87um 27.705um 122.03um
 paint xpc
-box 71.735um 138.47um 77.305um 140.455um
+box 22.055um 116.19um 27.625um 118.175um
 paint viali
-box 71.735um 142.075um 77.305um 144.06um
+box 22.055um 119.955um 27.625um 121.94um
 paint viali
-box 77.865um 138.38um 83.595um 140.54um
+box 28.185um 116.1um 33.915um 118.26um
 paint xpc
-box 77.865um 140.54um 83.595um 141.99um
+box 28.185um 118.26um 33.915um 119.87um
 paint xres
-box 77.865um 141.99um 83.595um 144.15um
+box 28.185um 119.87um 33.915um 122.03um
 paint xpc
-box 77.945um 138.47um 83.515um 140.455um
+box 28.265um 116.19um 33.835um 118.175um
 paint viali
-box 77.945um 142.075um 83.515um 144.06um
+box 28.265um 119.955um 33.835um 121.94um
 paint viali
-box 84.075um 138.38um 89.805um 140.54um
+box 34.395um 116.1um 40.125um 118.26um
 paint xpc
-box 84.075um 140.54um 89.805um 141.99um
+box 34.395um 118.26um 40.125um 119.87um
 paint xres
-box 84.075um 141.99um 89.805um 144.15um
+box 34.395um 119.87um 40.125um 122.03um
 paint xpc
-box 84.155um 138.47um 89.725um 140.455um
+box 34.475um 116.19um 40.045um 118.175um
 paint viali
-box 84.155um 142.075um 89.725um 144.06um
+box 34.475um 119.955um 40.045um 121.94um
 paint viali
-box 90.285um 138.38um 96.015um 140.54um
+box 40.605um 116.1um 46.335um 118.26um
 paint xpc
-box 90.285um 140.54um 96.015um 141.99um
+box 40.605um 118.26um 46.335um 119.87um
 paint xres
-box 90.285um 141.99um 96.015um 144.15um
+box 40.605um 119.87um 46.335um 122.03um
 paint xpc
-box 90.365um 138.47um 95.935um 140.455um
+box 40.685um 116.19um 46.255um 118.175um
 paint viali
-box 90.365um 142.075um 95.935um 144.06um
+box 40.685um 119.955um 46.255um 121.94um
 paint viali
-box 96.495um 138.38um 102.225um 140.54um
+box 46.815um 116.1um 52.545um 118.26um
 paint xpc
-box 96.495um 140.54um 102.225um 141.99um
+box 46.815um 118.26um 52.545um 119.87um
 paint xres
-box 96.495um 141.99um 102.225um 144.15um
+box 46.815um 119.87um 52.545um 122.03um
 paint xpc
-box 96.575um 138.47um 102.145um 140.455um
+box 46.895um 116.19um 52.465um 118.175um
 paint viali
-box 96.575um 142.075um 102.145um 144.06um
+box 46.895um 119.955um 52.465um 121.94um
 paint viali
-box 102.705um 138.38um 108.435um 140.54um
+box 53.025um 116.1um 58.755um 118.26um
 paint xpc
-box 102.705um 140.54um 108.435um 141.99um
+box 53.025um 118.26um 58.755um 119.87um
 paint xres
-box 102.705um 141.99um 108.435um 144.15um
+box 53.025um 119.87um 58.755um 122.03um
 paint xpc
-box 102.785um 138.47um 108.355um 140.455um
+box 53.105um 116.19um 58.675um 118.175um
 paint viali
-box 102.785um 142.075um 108.355um 144.06um
+box 53.105um 119.955um 58.675um 121.94um
 paint viali
-box 108.915um 138.38um 114.645um 140.54um
+box 59.235um 116.1um 64.965um 118.26um
 paint xpc
-box 108.915um 140.54um 114.645um 141.99um
+box 59.235um 118.26um 64.965um 119.87um
 paint xres
-box 108.915um 141.99um 114.645um 144.15um
+box 59.235um 119.87um 64.965um 122.03um
 paint xpc
-box 108.995um 138.47um 114.565um 140.455um
+box 59.315um 116.19um 64.885um 118.175um
 paint viali
-box 108.995um 142.075um 114.565um 144.06um
+box 59.315um 119.955um 64.885um 121.94um
 paint viali
-box 115.125um 138.38um 120.855um 140.54um
+box 65.445um 116.1um 71.175um 118.26um
 paint xpc
-box 115.125um 140.54um 120.855um 141.99um
+box 65.445um 118.26um 71.175um 119.87um
 paint xres
-box 115.125um 141.99um 120.855um 144.15um
+box 65.445um 119.87um 71.175um 122.03um
 paint xpc
-box 115.205um 138.47um 120.775um 140.455um
+box 65.525um 116.19um 71.095um 118.175um
 paint viali
-box 115.205um 142.075um 120.775um 144.06um
+box 65.525um 119.955um 71.095um 121.94um
 paint viali
-box 121.335um 138.38um 127.065um 140.54um
+box 71.655um 116.1um 77.385um 118.26um
 paint xpc
-box 121.335um 140.54um 127.065um 141.99um
+box 71.655um 118.26um 77.385um 119.87um
 paint xres
-box 121.335um 141.99um 127.065um 144.15um
+box 71.655um 119.87um 77.385um 122.03um
 paint xpc
-box 121.415um 138.47um 126.985um 140.455um
+box 71.735um 116.19um 77.305um 118.175um
 paint viali
-box 121.415um 142.075um 126.985um 144.06um
+box 71.735um 119.955um 77.305um 121.94um
 paint viali
-box 127.545um 138.38um 133.275um 140.54um
+box 77.865um 116.1um 83.595um 118.26um
 paint xpc
-box 127.545um 140.54um 133.275um 141.99um
+box 77.865um 118.26um 83.595um 119.87um
 paint xres
-box 127.545um 141.99um 133.275um 144.15um
+box 77.865um 119.87um 83.595um 122.03um
 paint xpc
-box 127.625um 138.47um 133.195um 140.455um
+box 77.945um 116.19um 83.515um 118.175um
 paint viali
-box 127.625um 142.075um 133.195um 144.06um
+box 77.945um 119.955um 83.515um 121.94um
 paint viali
-box 133.755um 138.38um 139.485um 140.54um
+box 84.075um 116.1um 89.805um 118.26um
 paint xpc
-box 133.755um 140.54um 139.485um 141.99um
+box 84.075um 118.26um 89.805um 119.87um
 paint xres
-box 133.755um 141.99um 139.485um 144.15um
+box 84.075um 119.87um 89.805um 122.03um
 paint xpc
-box 133.835um 138.47um 139.405um 140.455um
+box 84.155um 116.19um 89.725um 118.175um
 paint viali
-box 133.835um 142.075um 139.405um 144.06um
+box 84.155um 119.955um 89.725um 121.94um
 paint viali
-box 139.965um 138.38um 145.695um 140.54um
+box 90.285um 116.1um 96.015um 118.26um
 paint xpc
-box 139.965um 140.54um 145.695um 141.99um
+box 90.285um 118.26um 96.015um 119.87um
 paint xres
-box 139.965um 141.99um 145.695um 144.15um
+box 90.285um 119.87um 96.015um 122.03um
 paint xpc
-box 140.045um 138.47um 145.615um 140.455um
+box 90.365um 116.19um 95.935um 118.175um
 paint viali
-box 140.045um 142.075um 145.615um 144.06um
+box 90.365um 119.955um 95.935um 121.94um
 paint viali
-box 146.175um 138.38um 151.905um 140.54um
+box 96.495um 116.1um 102.225um 118.26um
 paint xpc
-box 146.175um 140.54um 151.905um 141.99um
+box 96.495um 118.26um 102.225um 119.87um
 paint xres
-box 146.175um 141.99um 151.905um 144.15um
+box 96.495um 119.87um 102.225um 122.03um
 paint xpc
-box 146.255um 138.47um 151.825um 140.455um
+box 96.575um 116.19um 102.145um 118.175um
 paint viali
-box 146.255um 142.075um 151.825um 144.06um
+box 96.575um 119.955um 102.145um 121.94um
 paint viali
-box 152.385um 138.38um 158.115um 140.54um
+box 102.705um 116.1um 108.435um 118.26um
 paint xpc
-box 152.385um 140.54um 158.115um 141.99um
+box 102.705um 118.26um 108.435um 119.87um
 paint xres
-box 152.385um 141.99um 158.115um 144.15um
+box 102.705um 119.87um 108.435um 122.03um
 paint xpc
-box 152.465um 138.47um 158.035um 140.455um
+box 102.785um 116.19um 108.355um 118.175um
 paint viali
-box 152.465um 142.075um 158.035um 144.06um
+box 102.785um 119.955um 108.355um 121.94um
 paint viali
-box 158.595um 138.38um 164.325um 140.54um
+box 108.915um 116.1um 114.645um 118.26um
 paint xpc
-box 158.595um 140.54um 164.325um 141.99um
+box 108.915um 118.26um 114.645um 119.87um
 paint xres
-box 158.595um 141.99um 164.325um 144.15um
+box 108.915um 119.87um 114.645um 122.03um
 paint xpc
-box 158.675um 138.47um 164.245um 140.455um
+box 108.995um 116.19um 114.565um 118.175um
 paint viali
-box 158.675um 142.075um 164.245um 144.06um
+box 108.995um 119.955um 114.565um 121.94um
 paint viali
-box 164.805um 138.38um 170.535um 140.54um
+box 115.125um 116.1um 120.855um 118.26um
 paint xpc
-box 164.805um 140.54um 170.535um 141.99um
+box 115.125um 118.26um 120.855um 119.87um
 paint xres
-box 164.805um 141.99um 170.535um 144.15um
+box 115.125um 119.87um 120.855um 122.03um
 paint xpc
-box 164.885um 138.47um 170.455um 140.455um
+box 115.205um 116.19um 120.775um 118.175um
 paint viali
-box 164.885um 142.075um 170.455um 144.06um
+box 115.205um 119.955um 120.775um 121.94um
 paint viali
-box 171.015um 138.38um 176.745um 140.54um
+box 121.335um 116.1um 127.065um 118.26um
 paint xpc
-box 171.015um 140.54um 176.745um 141.99um
+box 121.335um 118.26um 127.065um 119.87um
 paint xres
-box 171.015um 141.99um 176.745um 144.15um
+box 121.335um 119.87um 127.065um 122.03um
 paint xpc
-box 171.095um 138.47um 176.665um 140.455um
+box 121.415um 116.19um 126.985um 118.175um
 paint viali
-box 171.095um 142.075um 176.665um 144.06um
+box 121.415um 119.955um 126.985um 121.94um
 paint viali
-box 177.225um 138.38um 182.955um 140.54um
+box 127.545um 116.1um 133.275um 118.26um
 paint xpc
-box 177.225um 140.54um 182.955um 141.99um
+box 127.545um 118.26um 133.275um 119.87um
 paint xres
-box 177.225um 141.99um 182.955um 144.15um
+box 127.545um 119.87um 133.275um 122.03um
 paint xpc
-box 177.305um 138.47um 182.875um 140.455um
+box 127.625um 116.19um 133.195um 118.175um
 paint viali
-box 177.305um 142.075um 182.875um 144.06um
+box 127.625um 119.955um 133.195um 121.94um
 paint viali
-box 183.435um 138.38um 189.165um 140.54um
+box 133.755um 116.1um 139.485um 118.26um
 paint xpc
-box 183.435um 140.54um 189.165um 141.99um
+box 133.755um 118.26um 139.485um 119.87um
 paint xres
-box 183.435um 141.99um 189.165um 144.15um
+box 133.755um 119.87um 139.485um 122.03um
 paint xpc
-box 183.515um 138.47um 189.085um 140.455um
+box 133.835um 116.19um 139.405um 118.175um
 paint viali
-box 183.515um 142.075um 189.085um 144.06um
+box 133.835um 119.955um 139.405um 121.94um
 paint viali
-box 189.645um 138.38um 195.375um 140.54um
+box 139.965um 116.1um 145.695um 118.26um
 paint xpc
-box 189.645um 140.54um 195.375um 141.99um
+box 139.965um 118.26um 145.695um 119.87um
 paint xres
-box 189.645um 141.99um 195.375um 144.15um
+box 139.965um 119.87um 145.695um 122.03um
 paint xpc
-box 189.725um 138.47um 195.295um 140.455um
+box 140.045um 116.19um 145.615um 118.175um
 paint viali
-box 189.725um 142.075um 195.295um 144.06um
+box 140.045um 119.955um 145.615um 121.94um
 paint viali
-box 195.855um 138.38um 201.585um 140.54um
+box 146.175um 116.1um 151.905um 118.26um
 paint xpc
-box 195.855um 140.54um 201.585um 141.99um
+box 146.175um 118.26um 151.905um 119.87um
 paint xres
-box 195.855um 141.99um 201.585um 144.15um
+box 146.175um 119.87um 151.905um 122.03um
 paint xpc
-box 195.935um 138.47um 201.505um 140.455um
+box 146.255um 116.19um 151.825um 118.175um
 paint viali
-box 195.935um 142.075um 201.505um 144.06um
+box 146.255um 119.955um 151.825um 121.94um
 paint viali
-box 202.065um 138.38um 207.795um 140.54um
+box 152.385um 116.1um 158.115um 118.26um
 paint xpc
-box 202.065um 140.54um 207.795um 141.99um
+box 152.385um 118.26um 158.115um 119.87um
 paint xres
-box 202.065um 141.99um 207.795um 144.15um
+box 152.385um 119.87um 158.115um 122.03um
 paint xpc
-box 202.145um 138.47um 207.715um 140.455um
+box 152.465um 116.19um 158.035um 118.175um
 paint viali
-box 202.145um 142.075um 207.715um 144.06um
+box 152.465um 119.955um 158.035um 121.94um
 paint viali
-box -2.865um 144.67um 2.865um 146.83um
+box 158.595um 116.1um 164.325um 118.26um
 paint xpc
-box -2.865um 146.83um 2.865um 148.28um
+box 158.595um 118.26um 164.325um 119.87um
 paint xres
-box -2.865um 148.28um 2.865um 150.44um
+box 158.595um 119.87um 164.325um 122.03um
 paint xpc
-box -2.785um 144.76um 2.785um 146.745um
+box 158.675um 116.19um 164.245um 118.175um
 paint viali
-box -2.785um 148.365um 2.785um 150.35um
+box 158.675um 119.955um 164.245um 121.94um
 paint viali
-box 3.345um 144.67um 9.075um 146.83um
+box 164.805um 116.1um 170.535um 118.26um
 paint xpc
-box 3.345um 146.83um 9.075um 148.28um
+box 164.805um 118.26um 170.535um 119.87um
 paint xres
-box 3.345um 148.28um 9.075um 150.44um
+box 164.805um 119.87um 170.535um 122.03um
 paint xpc
-box 3.425um 144.76um 8.995um 146.745um
+box 164.885um 116.19um 170.455um 118.175um
 paint viali
-box 3.425um 148.365um 8.995um 150.35um
+box 164.885um 119.955um 170.455um 121.94um
 paint viali
-box 9.555um 144.67um 15.285um 146.83um
+box 171.015um 116.1um 176.745um 118.26um
 paint xpc
-box 9.555um 146.83um 15.285um 148.28um
+box 171.015um 118.26um 176.745um 119.87um
 paint xres
-box 9.555um 148.28um 15.285um 150.44um
+box 171.015um 119.87um 176.745um 122.03um
 paint xpc
-box 9.635um 144.76um 15.205um 146.745um
+box 171.095um 116.19um 176.665um 118.175um
 paint viali
-box 9.635um 148.365um 15.205um 150.35um
+box 171.095um 119.955um 176.665um 121.94um
 paint viali
-box 15.765um 144.67um 21.495um 146.83um
+box 177.225um 116.1um 182.955um 118.26um
 paint xpc
-box 15.765um 146.83um 21.495um 148.28um
+box 177.225um 118.26um 182.955um 119.87um
 paint xres
-box 15.765um 148.28um 21.495um 150.44um
+box 177.225um 119.87um 182.955um 122.03um
 paint xpc
-box 15.845um 144.76um 21.415um 146.745um
+box 177.305um 116.19um 182.875um 118.175um
 paint viali
-box 15.845um 148.365um 21.415um 150.35um
+box 177.305um 119.955um 182.875um 121.94um
 paint viali
-box 21.975um 144.67um 27.705um 146.83um
+box 183.435um 116.1um 189.165um 118.26um
 paint xpc
-box 21.975um 146.83um 27.705um 148.28um
+box 183.435um 118.26um 189.165um 119.87um
 paint xres
-box 21.975um 148.28um 27.705um 150.44um
+box 183.435um 119.87um 189.165um 122.03um
 paint xpc
-box 22.055um 144.76um 27.625um 146.745um
+box 183.515um 116.19um 189.085um 118.175um
 paint viali
-box 22.055um 148.365um 27.625um 150.35um
+box 183.515um 119.955um 189.085um 121.94um
 paint viali
-box 28.185um 144.67um 33.915um 146.83um
+box 189.645um 116.1um 195.375um 118.26um
 paint xpc
-box 28.185um 146.83um 33.915um 148.28um
+box 189.645um 118.26um 195.375um 119.87um
 paint xres
-box 28.185um 148.28um 33.915um 150.44um
+box 189.645um 119.87um 195.375um 122.03um
 paint xpc
-box 28.265um 144.76um 33.835um 146.745um
+box 189.725um 116.19um 195.295um 118.175um
 paint viali
-box 28.265um 148.365um 33.835um 150.35um
+box 189.725um 119.955um 195.295um 121.94um
 paint viali
-box 34.395um 144.67um 40.125um 146.83um
+box 195.855um 116.1um 201.585um 118.26um
 paint xpc
-box 34.395um 146.83um 40.125um 148.28um
+box 195.855um 118.26um 201.585um 119.87um
 paint xres
-box 34.395um 148.28um 40.125um 150.44um
+box 195.855um 119.87um 201.585um 122.03um
 paint xpc
-box 34.475um 144.76um 40.045um 146.745um
+box 195.935um 116.19um 201.505um 118.175um
 paint viali
-box 34.475um 148.365um 40.045um 150.35um
+box 195.935um 119.955um 201.505um 121.94um
 paint viali
-box 40.605um 144.67um 46.335um 146.83um
+box 202.065um 116.1um 207.795um 118.26um
 paint xpc
-box 40.605um 146.83um 46.335um 148.28um
+box 202.065um 118.26um 207.795um 119.87um
 paint xres
-box 40.605um 148.28um 46.335um 150.44um
+box 202.065um 119.87um 207.795um 122.03um
 paint xpc
-box 40.685um 144.76um 46.255um 146.745um
+box 202.145um 116.19um 207.715um 118.175um
 paint viali
-box 40.685um 148.365um 46.255um 150.35um
+box 202.145um 119.955um 207.715um 121.94um
 paint viali
-box 46.815um 144.67um 52.545um 146.83um
+box 208.275um 116.1um 214.005um 118.26um
 paint xpc
-box 46.815um 146.83um 52.545um 148.28um
+box 208.275um 118.26um 214.005um 119.87um
 paint xres
-box 46.815um 148.28um 52.545um 150.44um
+box 208.275um 119.87um 214.005um 122.03um
 paint xpc
-box 46.895um 144.76um 52.465um 146.745um
+box 208.355um 116.19um 213.925um 118.175um
 paint viali
-box 46.895um 148.365um 52.465um 150.35um
+box 208.355um 119.955um 213.925um 121.94um
 paint viali
-box 53.025um 144.67um 58.755um 146.83um
+box 214.485um 116.1um 220.215um 118.26um
 paint xpc
-box 53.025um 146.83um 58.755um 148.28um
+box 214.485um 118.26um 220.215um 119.87um
 paint xres
-box 53.025um 148.28um 58.755um 150.44um
+box 214.485um 119.87um 220.215um 122.03um
 paint xpc
-box 53.105um 144.76um 58.675um 146.745um
+box 214.565um 116.19um 220.135um 118.175um
 paint viali
-box 53.105um 148.365um 58.675um 150.35um
+box 214.565um 119.955um 220.135um 121.94um
 paint viali
-box 59.235um 144.67um 64.965um 146.83um
+box 220.695um 116.1um 226.425um 118.26um
 paint xpc
-box 59.235um 146.83um 64.965um 148.28um
+box 220.695um 118.26um 226.425um 119.87um
 paint xres
-box 59.235um 148.28um 64.965um 150.44um
+box 220.695um 119.87um 226.425um 122.03um
 paint xpc
-box 59.315um 144.76um 64.885um 146.745um
+box 220.775um 116.19um 226.345um 118.175um
 paint viali
-box 59.315um 148.365um 64.885um 150.35um
+box 220.775um 119.955um 226.345um 121.94um
 paint viali
-box 65.445um 144.67um 71.175um 146.83um
+box 226.905um 116.1um 232.635um 118.26um
 paint xpc
-box 65.445um 146.83um 71.175um 148.28um
+box 226.905um 118.26um 232.635um 119.87um
 paint xres
-box 65.445um 148.28um 71.175um 150.44um
+box 226.905um 119.87um 232.635um 122.03um
 paint xpc
-box 65.525um 144.76um 71.095um 146.745um
+box 226.985um 116.19um 232.555um 118.175um
 paint viali
-box 65.525um 148.365um 71.095um 150.35um
+box 226.985um 119.955um 232.555um 121.94um
 paint viali
-box 71.655um 144.67um 77.385um 146.83um
+box 233.115um 116.1um 238.845um 118.26um
 paint xpc
-box 71.655um 146.83um 77.385um 148.28um
+box 233.115um 118.26um 238.845um 119.87um
 paint xres
-box 71.655um 148.28um 77.385um 150.44um
+box 233.115um 119.87um 238.845um 122.03um
 paint xpc
-box 71.735um 144.76um 77.305um 146.745um
+box 233.195um 116.19um 238.765um 118.175um
 paint viali
-box 71.735um 148.365um 77.305um 150.35um
+box 233.195um 119.955um 238.765um 121.94um
 paint viali
-box 77.865um 144.67um 83.595um 146.83um
+box 239.325um 116.1um 245.055um 118.26um
 paint xpc
-box 77.865um 146.83um 83.595um 148.28um
+box 239.325um 118.26um 245.055um 119.87um
 paint xres
-box 77.865um 148.28um 83.595um 150.44um
+box 239.325um 119.87um 245.055um 122.03um
 paint xpc
-box 77.945um 144.76um 83.515um 146.745um
+box 239.405um 116.19um 244.975um 118.175um
 paint viali
-box 77.945um 148.365um 83.515um 150.35um
+box 239.405um 119.955um 244.975um 121.94um
 paint viali
-box 84.075um 144.67um 89.805um 146.83um
+box 245.535um 116.1um 251.265um 118.26um
 paint xpc
-box 84.075um 146.83um 89.805um 148.28um
+box 245.535um 118.26um 251.265um 119.87um
 paint xres
-box 84.075um 148.28um 89.805um 150.44um
+box 245.535um 119.87um 251.265um 122.03um
 paint xpc
-box 84.155um 144.76um 89.725um 146.745um
+box 245.615um 116.19um 251.185um 118.175um
 paint viali
-box 84.155um 148.365um 89.725um 150.35um
+box 245.615um 119.955um 251.185um 121.94um
 paint viali
-box 90.285um 144.67um 96.015um 146.83um
+box 251.745um 116.1um 257.475um 118.26um
 paint xpc
-box 90.285um 146.83um 96.015um 148.28um
+box 251.745um 118.26um 257.475um 119.87um
 paint xres
-box 90.285um 148.28um 96.015um 150.44um
+box 251.745um 119.87um 257.475um 122.03um
 paint xpc
-box 90.365um 144.76um 95.935um 146.745um
+box 251.825um 116.19um 257.395um 118.175um
 paint viali
-box 90.365um 148.365um 95.935um 150.35um
+box 251.825um 119.955um 257.395um 121.94um
 paint viali
-box 96.495um 144.67um 102.225um 146.83um
+box -2.865um 122.55um 2.865um 124.71um
 paint xpc
-box 96.495um 146.83um 102.225um 148.28um
+box -2.865um 124.71um 2.865um 126.32um
 paint xres
-box 96.495um 148.28um 102.225um 150.44um
+box -2.865um 126.32um 2.865um 128.48um
 paint xpc
-box 96.575um 144.76um 102.145um 146.745um
+box -2.785um 122.64um 2.785um 124.625um
 paint viali
-box 96.575um 148.365um 102.145um 150.35um
+box -2.785um 126.405um 2.785um 128.39um
 paint viali
-box 102.705um 144.67um 108.435um 146.83um
+box 3.345um 122.55um 9.075um 124.71um
 paint xpc
-box 102.705um 146.83um 108.435um 148.28um
+box 3.345um 124.71um 9.075um 126.32um
 paint xres
-box 102.705um 148.28um 108.435um 150.44um
+box 3.345um 126.32um 9.075um 128.48um
 paint xpc
-box 102.785um 144.76um 108.355um 146.745um
+box 3.425um 122.64um 8.995um 124.625um
 paint viali
-box 102.785um 148.365um 108.355um 150.35um
+box 3.425um 126.405um 8.995um 128.39um
 paint viali
-box 108.915um 144.67um 114.645um 146.83um
+box 9.555um 122.55um 15.285um 124.71um
 paint xpc
-box 108.915um 146.83um 114.645um 148.28um
+box 9.555um 124.71um 15.285um 126.32um
 paint xres
-box 108.915um 148.28um 114.645um 150.44um
+box 9.555um 126.32um 15.285um 128.48um
 paint xpc
-box 108.995um 144.76um 114.565um 146.745um
+box 9.635um 122.64um 15.205um 124.625um
 paint viali
-box 108.995um 148.365um 114.565um 150.35um
+box 9.635um 126.405um 15.205um 128.39um
 paint viali
-box 115.125um 144.67um 120.855um 146.83um
+box 15.765um 122.55um 21.495um 124.71um
 paint xpc
-box 115.125um 146.83um 120.855um 148.28um
+box 15.765um 124.71um 21.495um 126.32um
 paint xres
-box 115.125um 148.28um 120.855um 150.44um
+box 15.765um 126.32um 21.495um 128.48um
 paint xpc
-box 115.205um 144.76um 120.775um 146.745um
+box 15.845um 122.64um 21.415um 124.625um
 paint viali
-box 115.205um 148.365um 120.775um 150.35um
+box 15.845um 126.405um 21.415um 128.39um
 paint viali
-box 121.335um 144.67um 127.065um 146.83um
+box 21.975um 122.55um 27.705um 124.71um
 paint xpc
-box 121.335um 146.83um 127.065um 148.28um
+box 21.975um 124.71um 27.705um 126.32um
 paint xres
-box 121.335um 148.28um 127.065um 150.44um
+box 21.975um 126.32um 27.705um 128.48um
 paint xpc
-box 121.415um 144.76um 126.985um 146.745um
+box 22.055um 122.64um 27.625um 124.625um
 paint viali
-box 121.415um 148.365um 126.985um 150.35um
+box 22.055um 126.405um 27.625um 128.39um
 paint viali
-box 127.545um 144.67um 133.275um 146.83um
+box 28.185um 122.55um 33.915um 124.71um
 paint xpc
-box 127.545um 146.83um 133.275um 148.28um
+box 28.185um 124.71um 33.915um 126.32um
 paint xres
-box 127.545um 148.28um 133.275um 150.44um
+box 28.185um 126.32um 33.915um 128.48um
 paint xpc
-box 127.625um 144.76um 133.195um 146.745um
+box 28.265um 122.64um 33.835um 124.625um
 paint viali
-box 127.625um 148.365um 133.195um 150.35um
+box 28.265um 126.405um 33.835um 128.39um
 paint viali
-box 133.755um 144.67um 139.485um 146.83um
+box 34.395um 122.55um 40.125um 124.71um
 paint xpc
-box 133.755um 146.83um 139.485um 148.28um
+box 34.395um 124.71um 40.125um 126.32um
 paint xres
-box 133.755um 148.28um 139.485um 150.44um
+box 34.395um 126.32um 40.125um 128.48um
 paint xpc
-box 133.835um 144.76um 139.405um 146.745um
+box 34.475um 122.64um 40.045um 124.625um
 paint viali
-box 133.835um 148.365um 139.405um 150.35um
+box 34.475um 126.405um 40.045um 128.39um
 paint viali
-box 139.965um 144.67um 145.695um 146.83um
+box 40.605um 122.55um 46.335um 124.71um
 paint xpc
-box 139.965um 146.83um 145.695um 148.28um
+box 40.605um 124.71um 46.335um 126.32um
 paint xres
-box 139.965um 148.28um 145.695um 150.44um
+box 40.605um 126.32um 46.335um 128.48um
 paint xpc
-box 140.045um 144.76um 145.615um 146.745um
+box 40.685um 122.64um 46.255um 124.625um
 paint viali
-box 140.045um 148.365um 145.615um 150.35um
+box 40.685um 126.405um 46.255um 128.39um
 paint viali
-box 146.175um 144.67um 151.905um 146.83um
+box 46.815um 122.55um 52.545um 124.71um
 paint xpc
-box 146.175um 146.83um 151.905um 148.28um
+box 46.815um 124.71um 52.545um 126.32um
 paint xres
-box 146.175um 148.28um 151.905um 150.44um
+box 46.815um 126.32um 52.545um 128.48um
 paint xpc
-box 146.255um 144.76um 151.825um 146.745um
+box 46.895um 122.64um 52.465um 124.625um
 paint viali
-box 146.255um 148.365um 151.825um 150.35um
+box 46.895um 126.405um 52.465um 128.39um
 paint viali
-box 152.385um 144.67um 158.115um 146.83um
+box 53.025um 122.55um 58.755um 124.71um
 paint xpc
-box 152.385um 146.83um 158.115um 148.28um
+box 53.025um 124.71um 58.755um 126.32um
 paint xres
-box 152.385um 148.28um 158.115um 150.44um
+box 53.025um 126.32um 58.755um 128.48um
 paint xpc
-box 152.465um 144.76um 158.035um 146.745um
+box 53.105um 122.64um 58.675um 124.625um
 paint viali
-box 152.465um 148.365um 158.035um 150.35um
+box 53.105um 126.405um 58.675um 128.39um
 paint viali
-box 158.595um 144.67um 164.325um 146.83um
+box 59.235um 122.55um 64.965um 124.71um
 paint xpc
-box 158.595um 146.83um 164.325um 148.28um
+box 59.235um 124.71um 64.965um 126.32um
 paint xres
-box 158.595um 148.28um 164.325um 150.44um
+box 59.235um 126.32um 64.965um 128.48um
 paint xpc
-box 158.675um 144.76um 164.245um 146.745um
+box 59.315um 122.64um 64.885um 124.625um
 paint viali
-box 158.675um 148.365um 164.245um 150.35um
+box 59.315um 126.405um 64.885um 128.39um
 paint viali
-box 164.805um 144.67um 170.535um 146.83um
+box 65.445um 122.55um 71.175um 124.71um
 paint xpc
-box 164.805um 146.83um 170.535um 148.28um
+box 65.445um 124.71um 71.175um 126.32um
 paint xres
-box 164.805um 148.28um 170.535um 150.44um
+box 65.445um 126.32um 71.175um 128.48um
 paint xpc
-box 164.885um 144.76um 170.455um 146.745um
+box 65.525um 122.64um 71.095um 124.625um
 paint viali
-box 164.885um 148.365um 170.455um 150.35um
+box 65.525um 126.405um 71.095um 128.39um
 paint viali
-box 171.015um 144.67um 176.745um 146.83um
+box 71.655um 122.55um 77.385um 124.71um
 paint xpc
-box 171.015um 146.83um 176.745um 148.28um
+box 71.655um 124.71um 77.385um 126.32um
 paint xres
-box 171.015um 148.28um 176.745um 150.44um
+box 71.655um 126.32um 77.385um 128.48um
 paint xpc
-box 171.095um 144.76um 176.665um 146.745um
+box 71.735um 122.64um 77.305um 124.625um
 paint viali
-box 171.095um 148.365um 176.665um 150.35um
+box 71.735um 126.405um 77.305um 128.39um
 paint viali
-box 177.225um 144.67um 182.955um 146.83um
+box 77.865um 122.55um 83.595um 124.71um
 paint xpc
-box 177.225um 146.83um 182.955um 148.28um
+box 77.865um 124.71um 83.595um 126.32um
 paint xres
-box 177.225um 148.28um 182.955um 150.44um
+box 77.865um 126.32um 83.595um 128.48um
 paint xpc
-box 177.305um 144.76um 182.875um 146.745um
+box 77.945um 122.64um 83.515um 124.625um
 paint viali
-box 177.305um 148.365um 182.875um 150.35um
+box 77.945um 126.405um 83.515um 128.39um
 paint viali
-box 183.435um 144.67um 189.165um 146.83um
+box 84.075um 122.55um 89.805um 124.71um
 paint xpc
-box 183.435um 146.83um 189.165um 148.28um
+box 84.075um 124.71um 89.805um 126.32um
 paint xres
-box 183.435um 148.28um 189.165um 150.44um
+box 84.075um 126.32um 89.805um 128.48um
 paint xpc
-box 183.515um 144.76um 189.085um 146.745um
+box 84.155um 122.64um 89.725um 124.625um
 paint viali
-box 183.515um 148.365um 189.085um 150.35um
+box 84.155um 126.405um 89.725um 128.39um
 paint viali
-box 189.645um 144.67um 195.375um 146.83um
+box 90.285um 122.55um 96.015um 124.71um
 paint xpc
-box 189.645um 146.83um 195.375um 148.28um
+box 90.285um 124.71um 96.015um 126.32um
 paint xres
-box 189.645um 148.28um 195.375um 150.44um
+box 90.285um 126.32um 96.015um 128.48um
 paint xpc
-box 189.725um 144.76um 195.295um 146.745um
+box 90.365um 122.64um 95.935um 124.625um
 paint viali
-box 189.725um 148.365um 195.295um 150.35um
+box 90.365um 126.405um 95.935um 128.39um
 paint viali
-box 195.855um 144.67um 201.585um 146.83um
+box 96.495um 122.55um 102.225um 124.71um
 paint xpc
-box 195.855um 146.83um 201.585um 148.28um
+box 96.495um 124.71um 102.225um 126.32um
 paint xres
-box 195.855um 148.28um 201.585um 150.44um
+box 96.495um 126.32um 102.225um 128.48um
 paint xpc
-box 195.935um 144.76um 201.505um 146.745um
+box 96.575um 122.64um 102.145um 124.625um
 paint viali
-box 195.935um 148.365um 201.505um 150.35um
+box 96.575um 126.405um 102.145um 128.39um
 paint viali
-box 202.065um 144.67um 207.795um 146.83um
+box 102.705um 122.55um 108.435um 124.71um
 paint xpc
-box 202.065um 146.83um 207.795um 148.28um
+box 102.705um 124.71um 108.435um 126.32um
 paint xres
-box 202.065um 148.28um 207.795um 150.44um
+box 102.705um 126.32um 108.435um 128.48um
 paint xpc
-box 202.145um 144.76um 207.715um 146.745um
+box 102.785um 122.64um 108.355um 124.625um
 paint viali
-box 202.145um 148.365um 207.715um 150.35um
+box 102.785um 126.405um 108.355um 128.39um
 paint viali
-box -2.865um 150.96um 2.865um 153.12um
+box 108.915um 122.55um 114.645um 124.71um
 paint xpc
-box -2.865um 153.12um 2.865um 154.57um
+box 108.915um 124.71um 114.645um 126.32um
 paint xres
-box -2.865um 154.57um 2.865um 156.73um
+box 108.915um 126.32um 114.645um 128.48um
 paint xpc
-box -2.785um 151.05um 2.785um 153.035um
+box 108.995um 122.64um 114.565um 124.625um
 paint viali
-box -2.785um 154.655um 2.785um 156.64um
+box 108.995um 126.405um 114.565um 128.39um
 paint viali
-box 3.345um 150.96um 9.075um 153.12um
+box 115.125um 122.55um 120.855um 124.71um
 paint xpc
-box 3.345um 153.12um 9.075um 154.57um
+box 115.125um 124.71um 120.855um 126.32um
 paint xres
-box 3.345um 154.57um 9.075um 156.73um
+box 115.125um 126.32um 120.855um 128.48um
 paint xpc
-box 3.425um 151.05um 8.995um 153.035um
+box 115.205um 122.64um 120.775um 124.625um
 paint viali
-box 3.425um 154.655um 8.995um 156.64um
+box 115.205um 126.405um 120.775um 128.39um
 paint viali
-box 9.555um 150.96um 15.285um 153.12um
+box 121.335um 122.55um 127.065um 124.71um
 paint xpc
-box 9.555um 153.12um 15.285um 154.57um
+box 121.335um 124.71um 127.065um 126.32um
 paint xres
-box 9.555um 154.57um 15.285um 156.73um
+box 121.335um 126.32um 127.065um 128.48um
 paint xpc
-box 9.635um 151.05um 15.205um 153.035um
+box 121.415um 122.64um 126.985um 124.625um
 paint viali
-box 9.635um 154.655um 15.205um 156.64um
+box 121.415um 126.405um 126.985um 128.39um
 paint viali
-box 15.765um 150.96um 21.495um 153.12um
+box 127.545um 122.55um 133.275um 124.71um
 paint xpc
-box 15.765um 153.12um 21.495um 154.57um
+box 127.545um 124.71um 133.275um 126.32um
 paint xres
-box 15.765um 154.57um 21.495um 156.73um
+box 127.545um 126.32um 133.275um 128.48um
 paint xpc
-box 15.845um 151.05um 21.415um 153.035um
+box 127.625um 122.64um 133.195um 124.625um
 paint viali
-box 15.845um 154.655um 21.415um 156.64um
+box 127.625um 126.405um 133.195um 128.39um
 paint viali
-box 21.975um 150.96um 27.705um 153.12um
+box 133.755um 122.55um 139.485um 124.71um
 paint xpc
-box 21.975um 153.12um 27.705um 154.57um
+box 133.755um 124.71um 139.485um 126.32um
 paint xres
-box 21.975um 154.57um 27.705um 156.73um
+box 133.755um 126.32um 139.485um 128.48um
 paint xpc
-box 22.055um 151.05um 27.625um 153.035um
+box 133.835um 122.64um 139.405um 124.625um
 paint viali
-box 22.055um 154.655um 27.625um 156.64um
+box 133.835um 126.405um 139.405um 128.39um
 paint viali
-box 28.185um 150.96um 33.915um 153.12um
+box 139.965um 122.55um 145.695um 124.71um
 paint xpc
-box 28.185um 153.12um 33.915um 154.57um
+box 139.965um 124.71um 145.695um 126.32um
 paint xres
-box 28.185um 154.57um 33.915um 156.73um
+box 139.965um 126.32um 145.695um 128.48um
 paint xpc
-box 28.265um 151.05um 33.835um 153.035um
+box 140.045um 122.64um 145.615um 124.625um
 paint viali
-box 28.265um 154.655um 33.835um 156.64um
+box 140.045um 126.405um 145.615um 128.39um
 paint viali
-box 34.395um 150.96um 40.125um 153.12um
+box 146.175um 122.55um 151.905um 124.71um
 paint xpc
-box 34.395um 153.12um 40.125um 154.57um
+box 146.175um 124.71um 151.905um 126.32um
 paint xres
-box 34.395um 154.57um 40.125um 156.73um
+box 146.175um 126.32um 151.905um 128.48um
 paint xpc
-box 34.475um 151.05um 40.045um 153.035um
+box 146.255um 122.64um 151.825um 124.625um
 paint viali
-box 34.475um 154.655um 40.045um 156.64um
+box 146.255um 126.405um 151.825um 128.39um
 paint viali
-box 40.605um 150.96um 46.335um 153.12um
+box 152.385um 122.55um 158.115um 124.71um
 paint xpc
-box 40.605um 153.12um 46.335um 154.57um
+box 152.385um 124.71um 158.115um 126.32um
 paint xres
-box 40.605um 154.57um 46.335um 156.73um
+box 152.385um 126.32um 158.115um 128.48um
 paint xpc
-box 40.685um 151.05um 46.255um 153.035um
+box 152.465um 122.64um 158.035um 124.625um
 paint viali
-box 40.685um 154.655um 46.255um 156.64um
+box 152.465um 126.405um 158.035um 128.39um
 paint viali
-box 46.815um 150.96um 52.545um 153.12um
+box 158.595um 122.55um 164.325um 124.71um
 paint xpc
-box 46.815um 153.12um 52.545um 154.57um
+box 158.595um 124.71um 164.325um 126.32um
 paint xres
-box 46.815um 154.57um 52.545um 156.73um
+box 158.595um 126.32um 164.325um 128.48um
 paint xpc
-box 46.895um 151.05um 52.465um 153.035um
+box 158.675um 122.64um 164.245um 124.625um
 paint viali
-box 46.895um 154.655um 52.465um 156.64um
+box 158.675um 126.405um 164.245um 128.39um
 paint viali
-box 53.025um 150.96um 58.755um 153.12um
+box 164.805um 122.55um 170.535um 124.71um
 paint xpc
-box 53.025um 153.12um 58.755um 154.57um
+box 164.805um 124.71um 170.535um 126.32um
 paint xres
-box 53.025um 154.57um 58.755um 156.73um
+box 164.805um 126.32um 170.535um 128.48um
 paint xpc
-box 53.105um 151.05um 58.675um 153.035um
+box 164.885um 122.64um 170.455um 124.625um
 paint viali
-box 53.105um 154.655um 58.675um 156.64um
+box 164.885um 126.405um 170.455um 128.39um
 paint viali
-box 59.235um 150.96um 64.965um 153.12um
+box 171.015um 122.55um 176.745um 124.71um
 paint xpc
-box 59.235um 153.12um 64.965um 154.57um
+box 171.015um 124.71um 176.745um 126.32um
 paint xres
-box 59.235um 154.57um 64.965um 156.73um
+box 171.015um 126.32um 176.745um 128.48um
 paint xpc
-box 59.315um 151.05um 64.885um 153.035um
+box 171.095um 122.64um 176.665um 124.625um
 paint viali
-box 59.315um 154.655um 64.885um 156.64um
+box 171.095um 126.405um 176.665um 128.39um
 paint viali
-box 65.445um 150.96um 71.175um 153.12um
+box 177.225um 122.55um 182.955um 124.71um
 paint xpc
-box 65.445um 153.12um 71.175um 154.57um
+box 177.225um 124.71um 182.955um 126.32um
 paint xres
-box 65.445um 154.57um 71.175um 156.73um
+box 177.225um 126.32um 182.955um 128.48um
 paint xpc
-box 65.525um 151.05um 71.095um 153.035um
+box 177.305um 122.64um 182.875um 124.625um
 paint viali
-box 65.525um 154.655um 71.095um 156.64um
+box 177.305um 126.405um 182.875um 128.39um
 paint viali
-box 71.655um 150.96um 77.385um 153.12um
+box 183.435um 122.55um 189.165um 124.71um
 paint xpc
-box 71.655um 153.12um 77.385um 154.57um
+box 183.435um 124.71um 189.165um 126.32um
 paint xres
-box 71.655um 154.57um 77.385um 156.73um
+box 183.435um 126.32um 189.165um 128.48um
 paint xpc
-box 71.735um 151.05um 77.305um 153.035um
+box 183.515um 122.64um 189.085um 124.625um
 paint viali
-box 71.735um 154.655um 77.305um 156.64um
+box 183.515um 126.405um 189.085um 128.39um
 paint viali
-box 77.865um 150.96um 83.595um 153.12um
+box 189.645um 122.55um 195.375um 124.71um
 paint xpc
-box 77.865um 153.12um 83.595um 154.57um
+box 189.645um 124.71um 195.375um 126.32um
 paint xres
-box 77.865um 154.57um 83.595um 156.73um
+box 189.645um 126.32um 195.375um 128.48um
 paint xpc
-box 77.945um 151.05um 83.515um 153.035um
+box 189.725um 122.64um 195.295um 124.625um
 paint viali
-box 77.945um 154.655um 83.515um 156.64um
+box 189.725um 126.405um 195.295um 128.39um
 paint viali
-box 84.075um 150.96um 89.805um 153.12um
+box 195.855um 122.55um 201.585um 124.71um
 paint xpc
-box 84.075um 153.12um 89.805um 154.57um
+box 195.855um 124.71um 201.585um 126.32um
 paint xres
-box 84.075um 154.57um 89.805um 156.73um
+box 195.855um 126.32um 201.585um 128.48um
 paint xpc
-box 84.155um 151.05um 89.725um 153.035um
+box 195.935um 122.64um 201.505um 124.625um
 paint viali
-box 84.155um 154.655um 89.725um 156.64um
+box 195.935um 126.405um 201.505um 128.39um
 paint viali
-box 90.285um 150.96um 96.015um 153.12um
+box 202.065um 122.55um 207.795um 124.71um
 paint xpc
-box 90.285um 153.12um 96.015um 154.57um
+box 202.065um 124.71um 207.795um 126.32um
 paint xres
-box 90.285um 154.57um 96.015um 156.73um
+box 202.065um 126.32um 207.795um 128.48um
 paint xpc
-box 90.365um 151.05um 95.935um 153.035um
+box 202.145um 122.64um 207.715um 124.625um
 paint viali
-box 90.365um 154.655um 95.935um 156.64um
+box 202.145um 126.405um 207.715um 128.39um
 paint viali
-box 96.495um 150.96um 102.225um 153.12um
+box 208.275um 122.55um 214.005um 124.71um
 paint xpc
-box 96.495um 153.12um 102.225um 154.57um
+box 208.275um 124.71um 214.005um 126.32um
 paint xres
-box 96.495um 154.57um 102.225um 156.73um
+box 208.275um 126.32um 214.005um 128.48um
 paint xpc
-box 96.575um 151.05um 102.145um 153.035um
+box 208.355um 122.64um 213.925um 124.625um
 paint viali
-box 96.575um 154.655um 102.145um 156.64um
+box 208.355um 126.405um 213.925um 128.39um
 paint viali
-box 102.705um 150.96um 108.435um 153.12um
+box 214.485um 122.55um 220.215um 124.71um
 paint xpc
-box 102.705um 153.12um 108.435um 154.57um
+box 214.485um 124.71um 220.215um 126.32um
 paint xres
-box 102.705um 154.57um 108.435um 156.73um
+box 214.485um 126.32um 220.215um 128.48um
 paint xpc
-box 102.785um 151.05um 108.355um 153.035um
+box 214.565um 122.64um 220.135um 124.625um
 paint viali
-box 102.785um 154.655um 108.355um 156.64um
+box 214.565um 126.405um 220.135um 128.39um
 paint viali
-box 108.915um 150.96um 114.645um 153.12um
+box 220.695um 122.55um 226.425um 124.71um
 paint xpc
-box 108.915um 153.12um 114.645um 154.57um
+box 220.695um 124.71um 226.425um 126.32um
 paint xres
-box 108.915um 154.57um 114.645um 156.73um
+box 220.695um 126.32um 226.425um 128.48um
 paint xpc
-box 108.995um 151.05um 114.565um 153.035um
+box 220.775um 122.64um 226.345um 124.625um
 paint viali
-box 108.995um 154.655um 114.565um 156.64um
+box 220.775um 126.405um 226.345um 128.39um
 paint viali
-box 115.125um 150.96um 120.855um 153.12um
+box 226.905um 122.55um 232.635um 124.71um
 paint xpc
-box 115.125um 153.12um 120.855um 154.57um
+box 226.905um 124.71um 232.635um 126.32um
 paint xres
-box 115.125um 154.57um 120.855um 156.73um
+box 226.905um 126.32um 232.635um 128.48um
 paint xpc
-box 115.205um 151.05um 120.775um 153.035um
+box 226.985um 122.64um 232.555um 124.625um
 paint viali
-box 115.205um 154.655um 120.775um 156.64um
+box 226.985um 126.405um 232.555um 128.39um
 paint viali
-box 121.335um 150.96um 127.065um 153.12um
+box 233.115um 122.55um 238.845um 124.71um
 paint xpc
-box 121.335um 153.12um 127.065um 154.57um
+box 233.115um 124.71um 238.845um 126.32um
 paint xres
-box 121.335um 154.57um 127.065um 156.73um
+box 233.115um 126.32um 238.845um 128.48um
 paint xpc
-box 121.415um 151.05um 126.985um 153.035um
+box 233.195um 122.64um 238.765um 124.625um
 paint viali
-box 121.415um 154.655um 126.985um 156.64um
+box 233.195um 126.405um 238.765um 128.39um
 paint viali
-box 127.545um 150.96um 133.275um 153.12um
+box 239.325um 122.55um 245.055um 124.71um
 paint xpc
-box 127.545um 153.12um 133.275um 154.57um
+box 239.325um 124.71um 245.055um 126.32um
 paint xres
-box 127.545um 154.57um 133.275um 156.73um
+box 239.325um 126.32um 245.055um 128.48um
 paint xpc
-box 127.625um 151.05um 133.195um 153.035um
+box 239.405um 122.64um 244.975um 124.625um
 paint viali
-box 127.625um 154.655um 133.195um 156.64um
+box 239.405um 126.405um 244.975um 128.39um
 paint viali
-box 133.755um 150.96um 139.485um 153.12um
+box 245.535um 122.55um 251.265um 124.71um
 paint xpc
-box 133.755um 153.12um 139.485um 154.57um
+box 245.535um 124.71um 251.265um 126.32um
 paint xres
-box 133.755um 154.57um 139.485um 156.73um
+box 245.535um 126.32um 251.265um 128.48um
 paint xpc
-box 133.835um 151.05um 139.405um 153.035um
+box 245.615um 122.64um 251.185um 124.625um
 paint viali
-box 133.835um 154.655um 139.405um 156.64um
+box 245.615um 126.405um 251.185um 128.39um
 paint viali
-box 139.965um 150.96um 145.695um 153.12um
+box 251.745um 122.55um 257.475um 124.71um
 paint xpc
-box 139.965um 153.12um 145.695um 154.57um
+box 251.745um 124.71um 257.475um 126.32um
 paint xres
-box 139.965um 154.57um 145.695um 156.73um
+box 251.745um 126.32um 257.475um 128.48um
 paint xpc
-box 140.045um 151.05um 145.615um 153.035um
+box 251.825um 122.64um 257.395um 124.625um
 paint viali
-box 140.045um 154.655um 145.615um 156.64um
+box 251.825um 126.405um 257.395um 128.39um
 paint viali
-box 146.175um 150.96um 151.905um 153.12um
+box -2.865um 129.0um 2.865um 131.16um
 paint xpc
-box 146.175um 153.12um 151.905um 154.57um
+box -2.865um 131.16um 2.865um 132.77um
 paint xres
-box 146.175um 154.57um 151.905um 156.73um
+box -2.865um 132.77um 2.865um 134.93um
 paint xpc
-box 146.255um 151.05um 151.825um 153.035um
+box -2.785um 129.09um 2.785um 131.075um
 paint viali
-box 146.255um 154.655um 151.825um 156.64um
+box -2.785um 132.855um 2.785um 134.84um
 paint viali
-box 152.385um 150.96um 158.115um 153.12um
+box 3.345um 129.0um 9.075um 131.16um
 paint xpc
-box 152.385um 153.12um 158.115um 154.57um
+box 3.345um 131.16um 9.075um 132.77um
 paint xres
-box 152.385um 154.57um 158.115um 156.73um
+box 3.345um 132.77um 9.075um 134.93um
 paint xpc
-box 152.465um 151.05um 158.035um 153.035um
+box 3.425um 129.09um 8.995um 131.075um
 paint viali
-box 152.465um 154.655um 158.035um 156.64um
+box 3.425um 132.855um 8.995um 134.84um
 paint viali
-box 158.595um 150.96um 164.325um 153.12um
+box 9.555um 129.0um 15.285um 131.16um
 paint xpc
-box 158.595um 153.12um 164.325um 154.57um
+box 9.555um 131.16um 15.285um 132.77um
 paint xres
-box 158.595um 154.57um 164.325um 156.73um
+box 9.555um 132.77um 15.285um 134.93um
 paint xpc
-box 158.675um 151.05um 164.245um 153.035um
+box 9.635um 129.09um 15.205um 131.075um
 paint viali
-box 158.675um 154.655um 164.245um 156.64um
+box 9.635um 132.855um 15.205um 134.84um
 paint viali
-box 164.805um 150.96um 170.535um 153.12um
+box 15.765um 129.0um 21.495um 131.16um
 paint xpc
-box 164.805um 153.12um 170.535um 154.57um
+box 15.765um 131.16um 21.495um 132.77um
 paint xres
-box 164.805um 154.57um 170.535um 156.73um
+box 15.765um 132.77um 21.495um 134.93um
 paint xpc
-box 164.885um 151.05um 170.455um 153.035um
+box 15.845um 129.09um 21.415um 131.075um
 paint viali
-box 164.885um 154.655um 170.455um 156.64um
+box 15.845um 132.855um 21.415um 134.84um
 paint viali
-box 171.015um 150.96um 176.745um 153.12um
+box 21.975um 129.0um 27.705um 131.16um
 paint xpc
-box 171.015um 153.12um 176.745um 154.57um
+box 21.975um 131.16um 27.705um 132.77um
 paint xres
-box 171.015um 154.57um 176.745um 156.73um
+box 21.975um 132.77um 27.705um 134.93um
 paint xpc
-box 171.095um 151.05um 176.665um 153.035um
+box 22.055um 129.09um 27.625um 131.075um
 paint viali
-box 171.095um 154.655um 176.665um 156.64um
+box 22.055um 132.855um 27.625um 134.84um
 paint viali
-box 177.225um 150.96um 182.955um 153.12um
+box 28.185um 129.0um 33.915um 131.16um
 paint xpc
-box 177.225um 153.12um 182.955um 154.57um
+box 28.185um 131.16um 33.915um 132.77um
 paint xres
-box 177.225um 154.57um 182.955um 156.73um
+box 28.185um 132.77um 33.915um 134.93um
 paint xpc
-box 177.305um 151.05um 182.875um 153.035um
+box 28.265um 129.09um 33.835um 131.075um
 paint viali
-box 177.305um 154.655um 182.875um 156.64um
+box 28.265um 132.855um 33.835um 134.84um
 paint viali
-box 183.435um 150.96um 189.165um 153.12um
+box 34.395um 129.0um 40.125um 131.16um
 paint xpc
-box 183.435um 153.12um 189.165um 154.57um
+box 34.395um 131.16um 40.125um 132.77um
 paint xres
-box 183.435um 154.57um 189.165um 156.73um
+box 34.395um 132.77um 40.125um 134.93um
 paint xpc
-box 183.515um 151.05um 189.085um 153.035um
+box 34.475um 129.09um 40.045um 131.075um
 paint viali
-box 183.515um 154.655um 189.085um 156.64um
+box 34.475um 132.855um 40.045um 134.84um
 paint viali
-box 189.645um 150.96um 195.375um 153.12um
+box 40.605um 129.0um 46.335um 131.16um
 paint xpc
-box 189.645um 153.12um 195.375um 154.57um
+box 40.605um 131.16um 46.335um 132.77um
 paint xres
-box 189.645um 154.57um 195.375um 156.73um
+box 40.605um 132.77um 46.335um 134.93um
 paint xpc
-box 189.725um 151.05um 195.295um 153.035um
+box 40.685um 129.09um 46.255um 131.075um
 paint viali
-box 189.725um 154.655um 195.295um 156.64um
+box 40.685um 132.855um 46.255um 134.84um
 paint viali
-box 195.855um 150.96um 201.585um 153.12um
+box 46.815um 129.0um 52.545um 131.16um
 paint xpc
-box 195.855um 153.12um 201.585um 154.57um
+box 46.815um 131.16um 52.545um 132.77um
 paint xres
-box 195.855um 154.57um 201.585um 156.73um
+box 46.815um 132.77um 52.545um 134.93um
 paint xpc
-box 195.935um 151.05um 201.505um 153.035um
+box 46.895um 129.09um 52.465um 131.075um
 paint viali
-box 195.935um 154.655um 201.505um 156.64um
+box 46.895um 132.855um 52.465um 134.84um
 paint viali
-box 202.065um 150.96um 207.795um 153.12um
+box 53.025um 129.0um 58.755um 131.16um
 paint xpc
-box 202.065um 153.12um 207.795um 154.57um
+box 53.025um 131.16um 58.755um 132.77um
 paint xres
-box 202.065um 154.57um 207.795um 156.73um
+box 53.025um 132.77um 58.755um 134.93um
 paint xpc
-box 202.145um 151.05um 207.715um 153.035um
+box 53.105um 129.09um 58.675um 131.075um
 paint viali
-box 202.145um 154.655um 207.715um 156.64um
+box 53.105um 132.855um 58.675um 134.84um
 paint viali
-box -2.865um 157.25um 2.865um 159.41um
+box 59.235um 129.0um 64.965um 131.16um
 paint xpc
-box -2.865um 159.41um 2.865um 160.86um
+box 59.235um 131.16um 64.965um 132.77um
 paint xres
-box -2.865um 160.86um 2.865um 163.02um
+box 59.235um 132.77um 64.965um 134.93um
 paint xpc
-box -2.785um 157.34um 2.785um 159.325um
+box 59.315um 129.09um 64.885um 131.075um
 paint viali
-box -2.785um 160.945um 2.785um 162.93um
+box 59.315um 132.855um 64.885um 134.84um
 paint viali
-box 3.345um 157.25um 9.075um 159.41um
+box 65.445um 129.0um 71.175um 131.16um
 paint xpc
-box 3.345um 159.41um 9.075um 160.86um
+box 65.445um 131.16um 71.175um 132.77um
 paint xres
-box 3.345um 160.86um 9.075um 163.02um
+box 65.445um 132.77um 71.175um 134.93um
 paint xpc
-box 3.425um 157.34um 8.995um 159.325um
+box 65.525um 129.09um 71.095um 131.075um
 paint viali
-box 3.425um 160.945um 8.995um 162.93um
+box 65.525um 132.855um 71.095um 134.84um
 paint viali
-box 9.555um 157.25um 15.285um 159.41um
+box 71.655um 129.0um 77.385um 131.16um
 paint xpc
-box 9.555um 159.41um 15.285um 160.86um
+box 71.655um 131.16um 77.385um 132.77um
 paint xres
-box 9.555um 160.86um 15.285um 163.02um
+box 71.655um 132.77um 77.385um 134.93um
 paint xpc
-box 9.635um 157.34um 15.205um 159.325um
+box 71.735um 129.09um 77.305um 131.075um
 paint viali
-box 9.635um 160.945um 15.205um 162.93um
+box 71.735um 132.855um 77.305um 134.84um
 paint viali
-box 15.765um 157.25um 21.495um 159.41um
+box 77.865um 129.0um 83.595um 131.16um
 paint xpc
-box 15.765um 159.41um 21.495um 160.86um
+box 77.865um 131.16um 83.595um 132.77um
 paint xres
-box 15.765um 160.86um 21.495um 163.02um
+box 77.865um 132.77um 83.595um 134.93um
 paint xpc
-box 15.845um 157.34um 21.415um 159.325um
+box 77.945um 129.09um 83.515um 131.075um
 paint viali
-box 15.845um 160.945um 21.415um 162.93um
+box 77.945um 132.855um 83.515um 134.84um
 paint viali
-box 21.975um 157.25um 27.705um 159.41um
+box 84.075um 129.0um 89.805um 131.16um
 paint xpc
-box 21.975um 159.41um 27.705um 160.86um
+box 84.075um 131.16um 89.805um 132.77um
 paint xres
-box 21.975um 160.86um 27.705um 163.02um
+box 84.075um 132.77um 89.805um 134.93um
 paint xpc
-box 22.055um 157.34um 27.625um 159.325um
+box 84.155um 129.09um 89.725um 131.075um
 paint viali
-box 22.055um 160.945um 27.625um 162.93um
+box 84.155um 132.855um 89.725um 134.84um
 paint viali
-box 28.185um 157.25um 33.915um 159.41um
+box 90.285um 129.0um 96.015um 131.16um
 paint xpc
-box 28.185um 159.41um 33.915um 160.86um
+box 90.285um 131.16um 96.015um 132.77um
 paint xres
-box 28.185um 160.86um 33.915um 163.02um
+box 90.285um 132.77um 96.015um 134.93um
 paint xpc
-box 28.265um 157.34um 33.835um 159.325um
+box 90.365um 129.09um 95.935um 131.075um
 paint viali
-box 28.265um 160.945um 33.835um 162.93um
+box 90.365um 132.855um 95.935um 134.84um
 paint viali
-box 34.395um 157.25um 40.125um 159.41um
+box 96.495um 129.0um 102.225um 131.16um
 paint xpc
-box 34.395um 159.41um 40.125um 160.86um
+box 96.495um 131.16um 102.225um 132.77um
 paint xres
-box 34.395um 160.86um 40.125um 163.02um
+box 96.495um 132.77um 102.225um 134.93um
 paint xpc
-box 34.475um 157.34um 40.045um 159.325um
+box 96.575um 129.09um 102.145um 131.075um
 paint viali
-box 34.475um 160.945um 40.045um 162.93um
+box 96.575um 132.855um 102.145um 134.84um
 paint viali
-box 40.605um 157.25um 46.335um 159.41um
+box 102.705um 129.0um 108.435um 131.16um
 paint xpc
-box 40.605um 159.41um 46.335um 160.86um
+box 102.705um 131.16um 108.435um 132.77um
 paint xres
-box 40.605um 160.86um 46.335um 163.02um
+box 102.705um 132.77um 108.435um 134.93um
 paint xpc
-box 40.685um 157.34um 46.255um 159.325um
+box 102.785um 129.09um 108.355um 131.075um
 paint viali
-box 40.685um 160.945um 46.255um 162.93um
+box 102.785um 132.855um 108.355um 134.84um
 paint viali
-box 46.815um 157.25um 52.545um 159.41um
+box 108.915um 129.0um 114.645um 131.16um
 paint xpc
-box 46.815um 159.41um 52.545um 160.86um
+box 108.915um 131.16um 114.645um 132.77um
 paint xres
-box 46.815um 160.86um 52.545um 163.02um
+box 108.915um 132.77um 114.645um 134.93um
 paint xpc
-box 46.895um 157.34um 52.465um 159.325um
+box 108.995um 129.09um 114.565um 131.075um
 paint viali
-box 46.895um 160.945um 52.465um 162.93um
+box 108.995um 132.855um 114.565um 134.84um
 paint viali
-box 53.025um 157.25um 58.755um 159.41um
+box 115.125um 129.0um 120.855um 131.16um
 paint xpc
-box 53.025um 159.41um 58.755um 160.86um
+box 115.125um 131.16um 120.855um 132.77um
 paint xres
-box 53.025um 160.86um 58.755um 163.02um
+box 115.125um 132.77um 120.855um 134.93um
 paint xpc
-box 53.105um 157.34um 58.675um 159.325um
+box 115.205um 129.09um 120.775um 131.075um
 paint viali
-box 53.105um 160.945um 58.675um 162.93um
+box 115.205um 132.855um 120.775um 134.84um
 paint viali
-box 59.235um 157.25um 64.965um 159.41um
+box 121.335um 129.0um 127.065um 131.16um
 paint xpc
-box 59.235um 159.41um 64.965um 160.86um
+box 121.335um 131.16um 127.065um 132.77um
 paint xres
-box 59.235um 160.86um 64.965um 163.02um
+box 121.335um 132.77um 127.065um 134.93um
 paint xpc
-box 59.315um 157.34um 64.885um 159.325um
+box 121.415um 129.09um 126.985um 131.075um
 paint viali
-box 59.315um 160.945um 64.885um 162.93um
+box 121.415um 132.855um 126.985um 134.84um
 paint viali
-box 65.445um 157.25um 71.175um 159.41um
+box 127.545um 129.0um 133.275um 131.16um
 paint xpc
-box 65.445um 159.41um 71.175um 160.86um
+box 127.545um 131.16um 133.275um 132.77um
 paint xres
-box 65.445um 160.86um 71.175um 163.02um
+box 127.545um 132.77um 133.275um 134.93um
 paint xpc
-box 65.525um 157.34um 71.095um 159.325um
+box 127.625um 129.09um 133.195um 131.075um
 paint viali
-box 65.525um 160.945um 71.095um 162.93um
+box 127.625um 132.855um 133.195um 134.84um
 paint viali
-box 71.655um 157.25um 77.385um 159.41um
+box 133.755um 129.0um 139.485um 131.16um
 paint xpc
-box 71.655um 159.41um 77.385um 160.86um
+box 133.755um 131.16um 139.485um 132.77um
 paint xres
-box 71.655um 160.86um 77.385um 163.02um
+box 133.755um 132.77um 139.485um 134.93um
 paint xpc
-box 71.735um 157.34um 77.305um 159.325um
+box 133.835um 129.09um 139.405um 131.075um
 paint viali
-box 71.735um 160.945um 77.305um 162.93um
+box 133.835um 132.855um 139.405um 134.84um
 paint viali
-box 77.865um 157.25um 83.595um 159.41um
+box 139.965um 129.0um 145.695um 131.16um
 paint xpc
-box 77.865um 159.41um 83.595um 160.86um
+box 139.965um 131.16um 145.695um 132.77um
 paint xres
-box 77.865um 160.86um 83.595um 163.02um
+box 139.965um 132.77um 145.695um 134.93um
 paint xpc
-box 77.945um 157.34um 83.515um 159.325um
+box 140.045um 129.09um 145.615um 131.075um
 paint viali
-box 77.945um 160.945um 83.515um 162.93um
+box 140.045um 132.855um 145.615um 134.84um
 paint viali
-box 84.075um 157.25um 89.805um 159.41um
+box 146.175um 129.0um 151.905um 131.16um
 paint xpc
-box 84.075um 159.41um 89.805um 160.86um
+box 146.175um 131.16um 151.905um 132.77um
 paint xres
-box 84.075um 160.86um 89.805um 163.02um
+box 146.175um 132.77um 151.905um 134.93um
 paint xpc
-box 84.155um 157.34um 89.725um 159.325um
+box 146.255um 129.09um 151.825um 131.075um
 paint viali
-box 84.155um 160.945um 89.725um 162.93um
+box 146.255um 132.855um 151.825um 134.84um
 paint viali
-box 90.285um 157.25um 96.015um 159.41um
+box 152.385um 129.0um 158.115um 131.16um
 paint xpc
-box 90.285um 159.41um 96.015um 160.86um
+box 152.385um 131.16um 158.115um 132.77um
 paint xres
-box 90.285um 160.86um 96.015um 163.02um
+box 152.385um 132.77um 158.115um 134.93um
 paint xpc
-box 90.365um 157.34um 95.935um 159.325um
+box 152.465um 129.09um 158.035um 131.075um
 paint viali
-box 90.365um 160.945um 95.935um 162.93um
+box 152.465um 132.855um 158.035um 134.84um
 paint viali
-box 96.495um 157.25um 102.225um 159.41um
+box 158.595um 129.0um 164.325um 131.16um
 paint xpc
-box 96.495um 159.41um 102.225um 160.86um
+box 158.595um 131.16um 164.325um 132.77um
 paint xres
-box 96.495um 160.86um 102.225um 163.02um
+box 158.595um 132.77um 164.325um 134.93um
 paint xpc
-box 96.575um 157.34um 102.145um 159.325um
+box 158.675um 129.09um 164.245um 131.075um
 paint viali
-box 96.575um 160.945um 102.145um 162.93um
+box 158.675um 132.855um 164.245um 134.84um
 paint viali
-box 102.705um 157.25um 108.435um 159.41um
+box 164.805um 129.0um 170.535um 131.16um
 paint xpc
-box 102.705um 159.41um 108.435um 160.86um
+box 164.805um 131.16um 170.535um 132.77um
 paint xres
-box 102.705um 160.86um 108.435um 163.02um
+box 164.805um 132.77um 170.535um 134.93um
 paint xpc
-box 102.785um 157.34um 108.355um 159.325um
+box 164.885um 129.09um 170.455um 131.075um
 paint viali
-box 102.785um 160.945um 108.355um 162.93um
+box 164.885um 132.855um 170.455um 134.84um
 paint viali
-box 108.915um 157.25um 114.645um 159.41um
+box 171.015um 129.0um 176.745um 131.16um
 paint xpc
-box 108.915um 159.41um 114.645um 160.86um
+box 171.015um 131.16um 176.745um 132.77um
 paint xres
-box 108.915um 160.86um 114.645um 163.02um
+box 171.015um 132.77um 176.745um 134.93um
 paint xpc
-box 108.995um 157.34um 114.565um 159.325um
+box 171.095um 129.09um 176.665um 131.075um
 paint viali
-box 108.995um 160.945um 114.565um 162.93um
+box 171.095um 132.855um 176.665um 134.84um
 paint viali
-box 115.125um 157.25um 120.855um 159.41um
+box 177.225um 129.0um 182.955um 131.16um
 paint xpc
-box 115.125um 159.41um 120.855um 160.86um
+box 177.225um 131.16um 182.955um 132.77um
 paint xres
-box 115.125um 160.86um 120.855um 163.02um
+box 177.225um 132.77um 182.955um 134.93um
 paint xpc
-box 115.205um 157.34um 120.775um 159.325um
+box 177.305um 129.09um 182.875um 131.075um
 paint viali
-box 115.205um 160.945um 120.775um 162.93um
+box 177.305um 132.855um 182.875um 134.84um
 paint viali
-box 121.335um 157.25um 127.065um 159.41um
+box 183.435um 129.0um 189.165um 131.16um
 paint xpc
-box 121.335um 159.41um 127.065um 160.86um
+box 183.435um 131.16um 189.165um 132.77um
 paint xres
-box 121.335um 160.86um 127.065um 163.02um
+box 183.435um 132.77um 189.165um 134.93um
 paint xpc
-box 121.415um 157.34um 126.985um 159.325um
+box 183.515um 129.09um 189.085um 131.075um
 paint viali
-box 121.415um 160.945um 126.985um 162.93um
+box 183.515um 132.855um 189.085um 134.84um
 paint viali
-box 127.545um 157.25um 133.275um 159.41um
+box 189.645um 129.0um 195.375um 131.16um
 paint xpc
-box 127.545um 159.41um 133.275um 160.86um
+box 189.645um 131.16um 195.375um 132.77um
 paint xres
-box 127.545um 160.86um 133.275um 163.02um
+box 189.645um 132.77um 195.375um 134.93um
 paint xpc
-box 127.625um 157.34um 133.195um 159.325um
+box 189.725um 129.09um 195.295um 131.075um
 paint viali
-box 127.625um 160.945um 133.195um 162.93um
+box 189.725um 132.855um 195.295um 134.84um
 paint viali
-box 133.755um 157.25um 139.485um 159.41um
+box 195.855um 129.0um 201.585um 131.16um
 paint xpc
-box 133.755um 159.41um 139.485um 160.86um
+box 195.855um 131.16um 201.585um 132.77um
 paint xres
-box 133.755um 160.86um 139.485um 163.02um
+box 195.855um 132.77um 201.585um 134.93um
 paint xpc
-box 133.835um 157.34um 139.405um 159.325um
+box 195.935um 129.09um 201.505um 131.075um
 paint viali
-box 133.835um 160.945um 139.405um 162.93um
+box 195.935um 132.855um 201.505um 134.84um
 paint viali
-box 139.965um 157.25um 145.695um 159.41um
+box 202.065um 129.0um 207.795um 131.16um
 paint xpc
-box 139.965um 159.41um 145.695um 160.86um
+box 202.065um 131.16um 207.795um 132.77um
 paint xres
-box 139.965um 160.86um 145.695um 163.02um
+box 202.065um 132.77um 207.795um 134.93um
 paint xpc
-box 140.045um 157.34um 145.615um 159.325um
+box 202.145um 129.09um 207.715um 131.075um
 paint viali
-box 140.045um 160.945um 145.615um 162.93um
+box 202.145um 132.855um 207.715um 134.84um
 paint viali
-box 146.175um 157.25um 151.905um 159.41um
+box 208.275um 129.0um 214.005um 131.16um
 paint xpc
-box 146.175um 159.41um 151.905um 160.86um
+box 208.275um 131.16um 214.005um 132.77um
 paint xres
-box 146.175um 160.86um 151.905um 163.02um
+box 208.275um 132.77um 214.005um 134.93um
 paint xpc
-box 146.255um 157.34um 151.825um 159.325um
+box 208.355um 129.09um 213.925um 131.075um
 paint viali
-box 146.255um 160.945um 151.825um 162.93um
+box 208.355um 132.855um 213.925um 134.84um
 paint viali
-box 152.385um 157.25um 158.115um 159.41um
+box 214.485um 129.0um 220.215um 131.16um
 paint xpc
-box 152.385um 159.41um 158.115um 160.86um
+box 214.485um 131.16um 220.215um 132.77um
 paint xres
-box 152.385um 160.86um 158.115um 163.02um
+box 214.485um 132.77um 220.215um 134.93um
 paint xpc
-box 152.465um 157.34um 158.035um 159.325um
+box 214.565um 129.09um 220.135um 131.075um
 paint viali
-box 152.465um 160.945um 158.035um 162.93um
+box 214.565um 132.855um 220.135um 134.84um
 paint viali
-box 158.595um 157.25um 164.325um 159.41um
+box 220.695um 129.0um 226.425um 131.16um
 paint xpc
-box 158.595um 159.41um 164.325um 160.86um
+box 220.695um 131.16um 226.425um 132.77um
 paint xres
-box 158.595um 160.86um 164.325um 163.02um
+box 220.695um 132.77um 226.425um 134.93um
 paint xpc
-box 158.675um 157.34um 164.245um 159.325um
+box 220.775um 129.09um 226.345um 131.075um
 paint viali
-box 158.675um 160.945um 164.245um 162.93um
+box 220.775um 132.855um 226.345um 134.84um
 paint viali
-box 164.805um 157.25um 170.535um 159.41um
+box 226.905um 129.0um 232.635um 131.16um
 paint xpc
-box 164.805um 159.41um 170.535um 160.86um
+box 226.905um 131.16um 232.635um 132.77um
 paint xres
-box 164.805um 160.86um 170.535um 163.02um
+box 226.905um 132.77um 232.635um 134.93um
 paint xpc
-box 164.885um 157.34um 170.455um 159.325um
+box 226.985um 129.09um 232.555um 131.075um
 paint viali
-box 164.885um 160.945um 170.455um 162.93um
+box 226.985um 132.855um 232.555um 134.84um
 paint viali
-box 171.015um 157.25um 176.745um 159.41um
+box 233.115um 129.0um 238.845um 131.16um
 paint xpc
-box 171.015um 159.41um 176.745um 160.86um
+box 233.115um 131.16um 238.845um 132.77um
 paint xres
-box 171.015um 160.86um 176.745um 163.02um
+box 233.115um 132.77um 238.845um 134.93um
 paint xpc
-box 171.095um 157.34um 176.665um 159.325um
+box 233.195um 129.09um 238.765um 131.075um
 paint viali
-box 171.095um 160.945um 176.665um 162.93um
+box 233.195um 132.855um 238.765um 134.84um
 paint viali
-box 177.225um 157.25um 182.955um 159.41um
+box 239.325um 129.0um 245.055um 131.16um
 paint xpc
-box 177.225um 159.41um 182.955um 160.86um
+box 239.325um 131.16um 245.055um 132.77um
 paint xres
-box 177.225um 160.86um 182.955um 163.02um
+box 239.325um 132.77um 245.055um 134.93um
 paint xpc
-box 177.305um 157.34um 182.875um 159.325um
+box 239.405um 129.09um 244.975um 131.075um
 paint viali
-box 177.305um 160.945um 182.875um 162.93um
+box 239.405um 132.855um 244.975um 134.84um
 paint viali
-box 183.435um 157.25um 189.165um 159.41um
+box 245.535um 129.0um 251.265um 131.16um
 paint xpc
-box 183.435um 159.41um 189.165um 160.86um
+box 245.535um 131.16um 251.265um 132.77um
 paint xres
-box 183.435um 160.86um 189.165um 163.02um
+box 245.535um 132.77um 251.265um 134.93um
 paint xpc
-box 183.515um 157.34um 189.085um 159.325um
+box 245.615um 129.09um 251.185um 131.075um
 paint viali
-box 183.515um 160.945um 189.085um 162.93um
+box 245.615um 132.855um 251.185um 134.84um
 paint viali
-box 189.645um 157.25um 195.375um 159.41um
+box 251.745um 129.0um 257.475um 131.16um
 paint xpc
-box 189.645um 159.41um 195.375um 160.86um
+box 251.745um 131.16um 257.475um 132.77um
 paint xres
-box 189.645um 160.86um 195.375um 163.02um
+box 251.745um 132.77um 257.475um 134.93um
 paint xpc
-box 189.725um 157.34um 195.295um 159.325um
+box 251.825um 129.09um 257.395um 131.075um
 paint viali
-box 189.725um 160.945um 195.295um 162.93um
+box 251.825um 132.855um 257.395um 134.84um
 paint viali
-box 195.855um 157.25um 201.585um 159.41um
+box -2.865um 135.45um 2.865um 137.61um
 paint xpc
-box 195.855um 159.41um 201.585um 160.86um
+box -2.865um 137.61um 2.865um 139.22um
 paint xres
-box 195.855um 160.86um 201.585um 163.02um
+box -2.865um 139.22um 2.865um 141.38um
 paint xpc
-box 195.935um 157.34um 201.505um 159.325um
+box -2.785um 135.54um 2.785um 137.525um
 paint viali
-box 195.935um 160.945um 201.505um 162.93um
+box -2.785um 139.305um 2.785um 141.29um
 paint viali
-box 202.065um 157.25um 207.795um 159.41um
+box 3.345um 135.45um 9.075um 137.61um
 paint xpc
-box 202.065um 159.41um 207.795um 160.86um
+box 3.345um 137.61um 9.075um 139.22um
 paint xres
-box 202.065um 160.86um 207.795um 163.02um
+box 3.345um 139.22um 9.075um 141.38um
 paint xpc
-box 202.145um 157.34um 207.715um 159.325um
+box 3.425um 135.54um 8.995um 137.525um
 paint viali
-box 202.145um 160.945um 207.715um 162.93um
+box 3.425um 139.305um 8.995um 141.29um
 paint viali
-box -2.865um 163.54um 2.865um 165.7um
+box 9.555um 135.45um 15.285um 137.61um
 paint xpc
-box -2.865um 165.7um 2.865um 167.15um
+box 9.555um 137.61um 15.285um 139.22um
 paint xres
-box -2.865um 167.15um 2.865um 169.31um
+box 9.555um 139.22um 15.285um 141.38um
 paint xpc
-box -2.785um 163.63um 2.785um 165.615um
+box 9.635um 135.54um 15.205um 137.525um
 paint viali
-box -2.785um 167.235um 2.785um 169.22um
+box 9.635um 139.305um 15.205um 141.29um
 paint viali
-box 3.345um 163.54um 9.075um 165.7um
+box 15.765um 135.45um 21.495um 137.61um
 paint xpc
-box 3.345um 165.7um 9.075um 167.15um
+box 15.765um 137.61um 21.495um 139.22um
 paint xres
-box 3.345um 167.15um 9.075um 169.31um
+box 15.765um 139.22um 21.495um 141.38um
 paint xpc
-box 3.425um 163.63um 8.995um 165.615um
+box 15.845um 135.54um 21.415um 137.525um
 paint viali
-box 3.425um 167.235um 8.995um 169.22um
+box 15.845um 139.305um 21.415um 141.29um
 paint viali
-box 9.555um 163.54um 15.285um 165.7um
+box 21.975um 135.45um 27.705um 137.61um
 paint xpc
-box 9.555um 165.7um 15.285um 167.15um
+box 21.975um 137.61um 27.705um 139.22um
 paint xres
-box 9.555um 167.15um 15.285um 169.31um
+box 21.975um 139.22um 27.705um 141.38um
 paint xpc
-box 9.635um 163.63um 15.205um 165.615um
+box 22.055um 135.54um 27.625um 137.525um
 paint viali
-box 9.635um 167.235um 15.205um 169.22um
+box 22.055um 139.305um 27.625um 141.29um
 paint viali
-box 15.765um 163.54um 21.495um 165.7um
+box 28.185um 135.45um 33.915um 137.61um
 paint xpc
-box 15.765um 165.7um 21.495um 167.15um
+box 28.185um 137.61um 33.915um 139.22um
 paint xres
-box 15.765um 167.15um 21.495um 169.31um
+box 28.185um 139.22um 33.915um 141.38um
 paint xpc
-box 15.845um 163.63um 21.415um 165.615um
+box 28.265um 135.54um 33.835um 137.525um
 paint viali
-box 15.845um 167.235um 21.415um 169.22um
+box 28.265um 139.305um 33.835um 141.29um
 paint viali
-box 21.975um 163.54um 27.705um 165.7um
+box 34.395um 135.45um 40.125um 137.61um
 paint xpc
-box 21.975um 165.7um 27.705um 167.15um
+box 34.395um 137.61um 40.125um 139.22um
 paint xres
-box 21.975um 167.15um 27.705um 169.31um
+box 34.395um 139.22um 40.125um 141.38um
 paint xpc
-box 22.055um 163.63um 27.625um 165.615um
+box 34.475um 135.54um 40.045um 137.525um
 paint viali
-box 22.055um 167.235um 27.625um 169.22um
+box 34.475um 139.305um 40.045um 141.29um
 paint viali
-box 28.185um 163.54um 33.915um 165.7um
+box 40.605um 135.45um 46.335um 137.61um
 paint xpc
-box 28.185um 165.7um 33.915um 167.15um
+box 40.605um 137.61um 46.335um 139.22um
 paint xres
-box 28.185um 167.15um 33.915um 169.31um
+box 40.605um 139.22um 46.335um 141.38um
 paint xpc
-box 28.265um 163.63um 33.835um 165.615um
+box 40.685um 135.54um 46.255um 137.525um
 paint viali
-box 28.265um 167.235um 33.835um 169.22um
+box 40.685um 139.305um 46.255um 141.29um
 paint viali
-box 34.395um 163.54um 40.125um 165.7um
+box 46.815um 135.45um 52.545um 137.61um
 paint xpc
-box 34.395um 165.7um 40.125um 167.15um
+box 46.815um 137.61um 52.545um 139.22um
 paint xres
-box 34.395um 167.15um 40.125um 169.31um
+box 46.815um 139.22um 52.545um 141.38um
 paint xpc
-box 34.475um 163.63um 40.045um 165.615um
+box 46.895um 135.54um 52.465um 137.525um
 paint viali
-box 34.475um 167.235um 40.045um 169.22um
+box 46.895um 139.305um 52.465um 141.29um
 paint viali
-box 40.605um 163.54um 46.335um 165.7um
+box 53.025um 135.45um 58.755um 137.61um
 paint xpc
-box 40.605um 165.7um 46.335um 167.15um
+box 53.025um 137.61um 58.755um 139.22um
 paint xres
-box 40.605um 167.15um 46.335um 169.31um
+box 53.025um 139.22um 58.755um 141.38um
 paint xpc
-box 40.685um 163.63um 46.255um 165.615um
+box 53.105um 135.54um 58.675um 137.525um
 paint viali
-box 40.685um 167.235um 46.255um 169.22um
+box 53.105um 139.305um 58.675um 141.29um
 paint viali
-box 46.815um 163.54um 52.545um 165.7um
+box 59.235um 135.45um 64.965um 137.61um
 paint xpc
-box 46.815um 165.7um 52.545um 167.15um
+box 59.235um 137.61um 64.965um 139.22um
 paint xres
-box 46.815um 167.15um 52.545um 169.31um
+box 59.235um 139.22um 64.965um 141.38um
 paint xpc
-box 46.895um 163.63um 52.465um 165.615um
+box 59.315um 135.54um 64.885um 137.525um
 paint viali
-box 46.895um 167.235um 52.465um 169.22um
+box 59.315um 139.305um 64.885um 141.29um
 paint viali
-box 53.025um 163.54um 58.755um 165.7um
+box 65.445um 135.45um 71.175um 137.61um
 paint xpc
-box 53.025um 165.7um 58.755um 167.15um
+box 65.445um 137.61um 71.175um 139.22um
 paint xres
-box 53.025um 167.15um 58.755um 169.31um
+box 65.445um 139.22um 71.175um 141.38um
 paint xpc
-box 53.105um 163.63um 58.675um 165.615um
+box 65.525um 135.54um 71.095um 137.525um
 paint viali
-box 53.105um 167.235um 58.675um 169.22um
+box 65.525um 139.305um 71.095um 141.29um
 paint viali
-box 59.235um 163.54um 64.965um 165.7um
+box 71.655um 135.45um 77.385um 137.61um
 paint xpc
-box 59.235um 165.7um 64.965um 167.15um
+box 71.655um 137.61um 77.385um 139.22um
 paint xres
-box 59.235um 167.15um 64.965um 169.31um
+box 71.655um 139.22um 77.385um 141.38um
 paint xpc
-box 59.315um 163.63um 64.885um 165.615um
+box 71.735um 135.54um 77.305um 137.525um
 paint viali
-box 59.315um 167.235um 64.885um 169.22um
+box 71.735um 139.305um 77.305um 141.29um
 paint viali
-box 65.445um 163.54um 71.175um 165.7um
+box 77.865um 135.45um 83.595um 137.61um
 paint xpc
-box 65.445um 165.7um 71.175um 167.15um
+box 77.865um 137.61um 83.595um 139.22um
 paint xres
-box 65.445um 167.15um 71.175um 169.31um
+box 77.865um 139.22um 83.595um 141.38um
 paint xpc
-box 65.525um 163.63um 71.095um 165.615um
+box 77.945um 135.54um 83.515um 137.525um
 paint viali
-box 65.525um 167.235um 71.095um 169.22um
+box 77.945um 139.305um 83.515um 141.29um
 paint viali
-box 71.655um 163.54um 77.385um 165.7um
+box 84.075um 135.45um 89.805um 137.61um
 paint xpc
-box 71.655um 165.7um 77.385um 167.15um
+box 84.075um 137.61um 89.805um 139.22um
 paint xres
-box 71.655um 167.15um 77.385um 169.31um
+box 84.075um 139.22um 89.805um 141.38um
 paint xpc
-box 71.735um 163.63um 77.305um 165.615um
+box 84.155um 135.54um 89.725um 137.525um
 paint viali
-box 71.735um 167.235um 77.305um 169.22um
+box 84.155um 139.305um 89.725um 141.29um
 paint viali
-box 77.865um 163.54um 83.595um 165.7um
+box 90.285um 135.45um 96.015um 137.61um
 paint xpc
-box 77.865um 165.7um 83.595um 167.15um
+box 90.285um 137.61um 96.015um 139.22um
 paint xres
-box 77.865um 167.15um 83.595um 169.31um
+box 90.285um 139.22um 96.015um 141.38um
 paint xpc
-box 77.945um 163.63um 83.515um 165.615um
+box 90.365um 135.54um 95.935um 137.525um
 paint viali
-box 77.945um 167.235um 83.515um 169.22um
+box 90.365um 139.305um 95.935um 141.29um
 paint viali
-box 84.075um 163.54um 89.805um 165.7um
+box 96.495um 135.45um 102.225um 137.61um
 paint xpc
-box 84.075um 165.7um 89.805um 167.15um
+box 96.495um 137.61um 102.225um 139.22um
 paint xres
-box 84.075um 167.15um 89.805um 169.31um
+box 96.495um 139.22um 102.225um 141.38um
 paint xpc
-box 84.155um 163.63um 89.725um 165.615um
+box 96.575um 135.54um 102.145um 137.525um
 paint viali
-box 84.155um 167.235um 89.725um 169.22um
+box 96.575um 139.305um 102.145um 141.29um
 paint viali
-box 90.285um 163.54um 96.015um 165.7um
+box 102.705um 135.45um 108.435um 137.61um
 paint xpc
-box 90.285um 165.7um 96.015um 167.15um
+box 102.705um 137.61um 108.435um 139.22um
 paint xres
-box 90.285um 167.15um 96.015um 169.31um
+box 102.705um 139.22um 108.435um 141.38um
 paint xpc
-box 90.365um 163.63um 95.935um 165.615um
+box 102.785um 135.54um 108.355um 137.525um
 paint viali
-box 90.365um 167.235um 95.935um 169.22um
+box 102.785um 139.305um 108.355um 141.29um
 paint viali
-box 96.495um 163.54um 102.225um 165.7um
+box 108.915um 135.45um 114.645um 137.61um
 paint xpc
-box 96.495um 165.7um 102.225um 167.15um
+box 108.915um 137.61um 114.645um 139.22um
 paint xres
-box 96.495um 167.15um 102.225um 169.31um
+box 108.915um 139.22um 114.645um 141.38um
 paint xpc
-box 96.575um 163.63um 102.145um 165.615um
+box 108.995um 135.54um 114.565um 137.525um
 paint viali
-box 96.575um 167.235um 102.145um 169.22um
+box 108.995um 139.305um 114.565um 141.29um
 paint viali
-box 102.705um 163.54um 108.435um 165.7um
+box 115.125um 135.45um 120.855um 137.61um
 paint xpc
-box 102.705um 165.7um 108.435um 167.15um
+box 115.125um 137.61um 120.855um 139.22um
 paint xres
-box 102.705um 167.15um 108.435um 169.31um
+box 115.125um 139.22um 120.855um 141.38um
 paint xpc
-box 102.785um 163.63um 108.355um 165.615um
+box 115.205um 135.54um 120.775um 137.525um
 paint viali
-box 102.785um 167.235um 108.355um 169.22um
+box 115.205um 139.305um 120.775um 141.29um
 paint viali
-box 108.915um 163.54um 114.645um 165.7um
+box 121.335um 135.45um 127.065um 137.61um
 paint xpc
-box 108.915um 165.7um 114.645um 167.15um
+box 121.335um 137.61um 127.065um 139.22um
 paint xres
-box 108.915um 167.15um 114.645um 169.31um
+box 121.335um 139.22um 127.065um 141.38um
 paint xpc
-box 108.995um 163.63um 114.565um 165.615um
+box 121.415um 135.54um 126.985um 137.525um
 paint viali
-box 108.995um 167.235um 114.565um 169.22um
+box 121.415um 139.305um 126.985um 141.29um
 paint viali
-box 115.125um 163.54um 120.855um 165.7um
+box 127.545um 135.45um 133.275um 137.61um
 paint xpc
-box 115.125um 165.7um 120.855um 167.15um
+box 127.545um 137.61um 133.275um 139.22um
 paint xres
-box 115.125um 167.15um 120.855um 169.31um
+box 127.545um 139.22um 133.275um 141.38um
 paint xpc
-box 115.205um 163.63um 120.775um 165.615um
+box 127.625um 135.54um 133.195um 137.525um
 paint viali
-box 115.205um 167.235um 120.775um 169.22um
+box 127.625um 139.305um 133.195um 141.29um
 paint viali
-box 121.335um 163.54um 127.065um 165.7um
+box 133.755um 135.45um 139.485um 137.61um
 paint xpc
-box 121.335um 165.7um 127.065um 167.15um
+box 133.755um 137.61um 139.485um 139.22um
 paint xres
-box 121.335um 167.15um 127.065um 169.31um
+box 133.755um 139.22um 139.485um 141.38um
 paint xpc
-box 121.415um 163.63um 126.985um 165.615um
+box 133.835um 135.54um 139.405um 137.525um
 paint viali
-box 121.415um 167.235um 126.985um 169.22um
+box 133.835um 139.305um 139.405um 141.29um
 paint viali
-box 127.545um 163.54um 133.275um 165.7um
+box 139.965um 135.45um 145.695um 137.61um
 paint xpc
-box 127.545um 165.7um 133.275um 167.15um
+box 139.965um 137.61um 145.695um 139.22um
 paint xres
-box 127.545um 167.15um 133.275um 169.31um
+box 139.965um 139.22um 145.695um 141.38um
 paint xpc
-box 127.625um 163.63um 133.195um 165.615um
+box 140.045um 135.54um 145.615um 137.525um
 paint viali
-box 127.625um 167.235um 133.195um 169.22um
+box 140.045um 139.305um 145.615um 141.29um
 paint viali
-box 133.755um 163.54um 139.485um 165.7um
+box 146.175um 135.45um 151.905um 137.61um
 paint xpc
-box 133.755um 165.7um 139.485um 167.15um
+box 146.175um 137.61um 151.905um 139.22um
 paint xres
-box 133.755um 167.15um 139.485um 169.31um
+box 146.175um 139.22um 151.905um 141.38um
 paint xpc
-box 133.835um 163.63um 139.405um 165.615um
+box 146.255um 135.54um 151.825um 137.525um
 paint viali
-box 133.835um 167.235um 139.405um 169.22um
+box 146.255um 139.305um 151.825um 141.29um
 paint viali
-box 139.965um 163.54um 145.695um 165.7um
+box 152.385um 135.45um 158.115um 137.61um
 paint xpc
-box 139.965um 165.7um 145.695um 167.15um
+box 152.385um 137.61um 158.115um 139.22um
 paint xres
-box 139.965um 167.15um 145.695um 169.31um
+box 152.385um 139.22um 158.115um 141.38um
 paint xpc
-box 140.045um 163.63um 145.615um 165.615um
+box 152.465um 135.54um 158.035um 137.525um
 paint viali
-box 140.045um 167.235um 145.615um 169.22um
+box 152.465um 139.305um 158.035um 141.29um
 paint viali
-box 146.175um 163.54um 151.905um 165.7um
+box 158.595um 135.45um 164.325um 137.61um
 paint xpc
-box 146.175um 165.7um 151.905um 167.15um
+box 158.595um 137.61um 164.325um 139.22um
 paint xres
-box 146.175um 167.15um 151.905um 169.31um
+box 158.595um 139.22um 164.325um 141.38um
 paint xpc
-box 146.255um 163.63um 151.825um 165.615um
+box 158.675um 135.54um 164.245um 137.525um
 paint viali
-box 146.255um 167.235um 151.825um 169.22um
+box 158.675um 139.305um 164.245um 141.29um
 paint viali
-box 152.385um 163.54um 158.115um 165.7um
+box 164.805um 135.45um 170.535um 137.61um
 paint xpc
-box 152.385um 165.7um 158.115um 167.15um
+box 164.805um 137.61um 170.535um 139.22um
 paint xres
-box 152.385um 167.15um 158.115um 169.31um
+box 164.805um 139.22um 170.535um 141.38um
 paint xpc
-box 152.465um 163.63um 158.035um 165.615um
+box 164.885um 135.54um 170.455um 137.525um
 paint viali
-box 152.465um 167.235um 158.035um 169.22um
+box 164.885um 139.305um 170.455um 141.29um
 paint viali
-box 158.595um 163.54um 164.325um 165.7um
+box 171.015um 135.45um 176.745um 137.61um
 paint xpc
-box 158.595um 165.7um 164.325um 167.15um
+box 171.015um 137.61um 176.745um 139.22um
 paint xres
-box 158.595um 167.15um 164.325um 169.31um
+box 171.015um 139.22um 176.745um 141.38um
 paint xpc
-box 158.675um 163.63um 164.245um 165.615um
+box 171.095um 135.54um 176.665um 137.525um
 paint viali
-box 158.675um 167.235um 164.245um 169.22um
+box 171.095um 139.305um 176.665um 141.29um
 paint viali
-box 164.805um 163.54um 170.535um 165.7um
+box 177.225um 135.45um 182.955um 137.61um
 paint xpc
-box 164.805um 165.7um 170.535um 167.15um
+box 177.225um 137.61um 182.955um 139.22um
 paint xres
-box 164.805um 167.15um 170.535um 169.31um
+box 177.225um 139.22um 182.955um 141.38um
 paint xpc
-box 164.885um 163.63um 170.455um 165.615um
+box 177.305um 135.54um 182.875um 137.525um
 paint viali
-box 164.885um 167.235um 170.455um 169.22um
+box 177.305um 139.305um 182.875um 141.29um
 paint viali
-box 171.015um 163.54um 176.745um 165.7um
+box 183.435um 135.45um 189.165um 137.61um
 paint xpc
-box 171.015um 165.7um 176.745um 167.15um
+box 183.435um 137.61um 189.165um 139.22um
 paint xres
-box 171.015um 167.15um 176.745um 169.31um
+box 183.435um 139.22um 189.165um 141.38um
 paint xpc
-box 171.095um 163.63um 176.665um 165.615um
+box 183.515um 135.54um 189.085um 137.525um
 paint viali
-box 171.095um 167.235um 176.665um 169.22um
+box 183.515um 139.305um 189.085um 141.29um
 paint viali
-box 177.225um 163.54um 182.955um 165.7um
+box 189.645um 135.45um 195.375um 137.61um
 paint xpc
-box 177.225um 165.7um 182.955um 167.15um
+box 189.645um 137.61um 195.375um 139.22um
 paint xres
-box 177.225um 167.15um 182.955um 169.31um
+box 189.645um 139.22um 195.375um 141.38um
 paint xpc
-box 177.305um 163.63um 182.875um 165.615um
+box 189.725um 135.54um 195.295um 137.525um
 paint viali
-box 177.305um 167.235um 182.875um 169.22um
+box 189.725um 139.305um 195.295um 141.29um
 paint viali
-box 183.435um 163.54um 189.165um 165.7um
+box 195.855um 135.45um 201.585um 137.61um
 paint xpc
-box 183.435um 165.7um 189.165um 167.15um
+box 195.855um 137.61um 201.585um 139.22um
 paint xres
-box 183.435um 167.15um 189.165um 169.31um
+box 195.855um 139.22um 201.585um 141.38um
 paint xpc
-box 183.515um 163.63um 189.085um 165.615um
+box 195.935um 135.54um 201.505um 137.525um
 paint viali
-box 183.515um 167.235um 189.085um 169.22um
+box 195.935um 139.305um 201.505um 141.29um
 paint viali
-box 189.645um 163.54um 195.375um 165.7um
+box 202.065um 135.45um 207.795um 137.61um
 paint xpc
-box 189.645um 165.7um 195.375um 167.15um
+box 202.065um 137.61um 207.795um 139.22um
 paint xres
-box 189.645um 167.15um 195.375um 169.31um
+box 202.065um 139.22um 207.795um 141.38um
 paint xpc
-box 189.725um 163.63um 195.295um 165.615um
+box 202.145um 135.54um 207.715um 137.525um
 paint viali
-box 189.725um 167.235um 195.295um 169.22um
+box 202.145um 139.305um 207.715um 141.29um
 paint viali
-box 195.855um 163.54um 201.585um 165.7um
+box 208.275um 135.45um 214.005um 137.61um
 paint xpc
-box 195.855um 165.7um 201.585um 167.15um
+box 208.275um 137.61um 214.005um 139.22um
 paint xres
-box 195.855um 167.15um 201.585um 169.31um
+box 208.275um 139.22um 214.005um 141.38um
 paint xpc
-box 195.935um 163.63um 201.505um 165.615um
+box 208.355um 135.54um 213.925um 137.525um
 paint viali
-box 195.935um 167.235um 201.505um 169.22um
+box 208.355um 139.305um 213.925um 141.29um
 paint viali
-box 202.065um 163.54um 207.795um 165.7um
+box 214.485um 135.45um 220.215um 137.61um
 paint xpc
-box 202.065um 165.7um 207.795um 167.15um
+box 214.485um 137.61um 220.215um 139.22um
 paint xres
-box 202.065um 167.15um 207.795um 169.31um
+box 214.485um 139.22um 220.215um 141.38um
 paint xpc
-box 202.145um 163.63um 207.715um 165.615um
+box 214.565um 135.54um 220.135um 137.525um
 paint viali
-box 202.145um 167.235um 207.715um 169.22um
+box 214.565um 139.305um 220.135um 141.29um
 paint viali
-box -2.865um 169.83um 2.865um 171.99um
+box 220.695um 135.45um 226.425um 137.61um
 paint xpc
-box -2.865um 171.99um 2.865um 173.44um
+box 220.695um 137.61um 226.425um 139.22um
 paint xres
-box -2.865um 173.44um 2.865um 175.6um
+box 220.695um 139.22um 226.425um 141.38um
 paint xpc
-box -2.785um 169.92um 2.785um 171.905um
+box 220.775um 135.54um 226.345um 137.525um
 paint viali
-box -2.785um 173.525um 2.785um 175.51um
+box 220.775um 139.305um 226.345um 141.29um
 paint viali
-box 3.345um 169.83um 9.075um 171.99um
+box 226.905um 135.45um 232.635um 137.61um
 paint xpc
-box 3.345um 171.99um 9.075um 173.44um
+box 226.905um 137.61um 232.635um 139.22um
 paint xres
-box 3.345um 173.44um 9.075um 175.6um
+box 226.905um 139.22um 232.635um 141.38um
 paint xpc
-box 3.425um 169.92um 8.995um 171.905um
+box 226.985um 135.54um 232.555um 137.525um
 paint viali
-box 3.425um 173.525um 8.995um 175.51um
+box 226.985um 139.305um 232.555um 141.29um
 paint viali
-box 9.555um 169.83um 15.285um 171.99um
+box 233.115um 135.45um 238.845um 137.61um
 paint xpc
-box 9.555um 171.99um 15.285um 173.44um
+box 233.115um 137.61um 238.845um 139.22um
 paint xres
-box 9.555um 173.44um 15.285um 175.6um
+box 233.115um 139.22um 238.845um 141.38um
 paint xpc
-box 9.635um 169.92um 15.205um 171.905um
+box 233.195um 135.54um 238.765um 137.525um
 paint viali
-box 9.635um 173.525um 15.205um 175.51um
+box 233.195um 139.305um 238.765um 141.29um
 paint viali
-box 15.765um 169.83um 21.495um 171.99um
+box 239.325um 135.45um 245.055um 137.61um
 paint xpc
-box 15.765um 171.99um 21.495um 173.44um
+box 239.325um 137.61um 245.055um 139.22um
 paint xres
-box 15.765um 173.44um 21.495um 175.6um
+box 239.325um 139.22um 245.055um 141.38um
 paint xpc
-box 15.845um 169.92um 21.415um 171.905um
+box 239.405um 135.54um 244.975um 137.525um
 paint viali
-box 15.845um 173.525um 21.415um 175.51um
+box 239.405um 139.305um 244.975um 141.29um
 paint viali
-box 21.975um 169.83um 27.705um 171.99um
+box 245.535um 135.45um 251.265um 137.61um
 paint xpc
-box 21.975um 171.99um 27.705um 173.44um
+box 245.535um 137.61um 251.265um 139.22um
 paint xres
-box 21.975um 173.44um 27.705um 175.6um
+box 245.535um 139.22um 251.265um 141.38um
 paint xpc
-box 22.055um 169.92um 27.625um 171.905um
+box 245.615um 135.54um 251.185um 137.525um
 paint viali
-box 22.055um 173.525um 27.625um 175.51um
+box 245.615um 139.305um 251.185um 141.29um
 paint viali
-box 28.185um 169.83um 33.915um 171.99um
+box 251.745um 135.45um 257.475um 137.61um
 paint xpc
-box 28.185um 171.99um 33.915um 173.44um
+box 251.745um 137.61um 257.475um 139.22um
 paint xres
-box 28.185um 173.44um 33.915um 175.6um
+box 251.745um 139.22um 257.475um 141.38um
 paint xpc
-box 28.265um 169.92um 33.835um 171.905um
+box 251.825um 135.54um 257.395um 137.525um
 paint viali
-box 28.265um 173.525um 33.835um 175.51um
+box 251.825um 139.305um 257.395um 141.29um
 paint viali
-box 34.395um 169.83um 40.125um 171.99um
+box -2.865um 141.9um 2.865um 144.06um
 paint xpc
-box 34.395um 171.99um 40.125um 173.44um
+box -2.865um 144.06um 2.865um 145.67um
 paint xres
-box 34.395um 173.44um 40.125um 175.6um
+box -2.865um 145.67um 2.865um 147.83um
 paint xpc
-box 34.475um 169.92um 40.045um 171.905um
+box -2.785um 141.99um 2.785um 143.975um
 paint viali
-box 34.475um 173.525um 40.045um 175.51um
+box -2.785um 145.755um 2.785um 147.74um
 paint viali
-box 40.605um 169.83um 46.335um 171.99um
+box 3.345um 141.9um 9.075um 144.06um
 paint xpc
-box 40.605um 171.99um 46.335um 173.44um
+box 3.345um 144.06um 9.075um 145.67um
 paint xres
-box 40.605um 173.44um 46.335um 175.6um
+box 3.345um 145.67um 9.075um 147.83um
 paint xpc
-box 40.685um 169.92um 46.255um 171.905um
+box 3.425um 141.99um 8.995um 143.975um
 paint viali
-box 40.685um 173.525um 46.255um 175.51um
+box 3.425um 145.755um 8.995um 147.74um
 paint viali
-box 46.815um 169.83um 52.545um 171.99um
+box 9.555um 141.9um 15.285um 144.06um
 paint xpc
-box 46.815um 171.99um 52.545um 173.44um
+box 9.555um 144.06um 15.285um 145.67um
 paint xres
-box 46.815um 173.44um 52.545um 175.6um
+box 9.555um 145.67um 15.285um 147.83um
 paint xpc
-box 46.895um 169.92um 52.465um 171.905um
+box 9.635um 141.99um 15.205um 143.975um
 paint viali
-box 46.895um 173.525um 52.465um 175.51um
+box 9.635um 145.755um 15.205um 147.74um
 paint viali
-box 53.025um 169.83um 58.755um 171.99um
+box 15.765um 141.9um 21.495um 144.06um
 paint xpc
-box 53.025um 171.99um 58.755um 173.44um
+box 15.765um 144.06um 21.495um 145.67um
 paint xres
-box 53.025um 173.44um 58.755um 175.6um
+box 15.765um 145.67um 21.495um 147.83um
 paint xpc
-box 53.105um 169.92um 58.675um 171.905um
+box 15.845um 141.99um 21.415um 143.975um
 paint viali
-box 53.105um 173.525um 58.675um 175.51um
+box 15.845um 145.755um 21.415um 147.74um
 paint viali
-box 59.235um 169.83um 64.965um 171.99um
+box 21.975um 141.9um 27.705um 144.06um
 paint xpc
-box 59.235um 171.99um 64.965um 173.44um
+box 21.975um 144.06um 27.705um 145.67um
 paint xres
-box 59.235um 173.44um 64.965um 175.6um
+box 21.975um 145.67um 27.705um 147.83um
 paint xpc
-box 59.315um 169.92um 64.885um 171.905um
+box 22.055um 141.99um 27.625um 143.975um
 paint viali
-box 59.315um 173.525um 64.885um 175.51um
+box 22.055um 145.755um 27.625um 147.74um
 paint viali
-box 65.445um 169.83um 71.175um 171.99um
+box 28.185um 141.9um 33.915um 144.06um
 paint xpc
-box 65.445um 171.99um 71.175um 173.44um
+box 28.185um 144.06um 33.915um 145.67um
 paint xres
-box 65.445um 173.44um 71.175um 175.6um
+box 28.185um 145.67um 33.915um 147.83um
 paint xpc
-box 65.525um 169.92um 71.095um 171.905um
+box 28.265um 141.99um 33.835um 143.975um
 paint viali
-box 65.525um 173.525um 71.095um 175.51um
+box 28.265um 145.755um 33.835um 147.74um
 paint viali
-box 71.655um 169.83um 77.385um 171.99um
+box 34.395um 141.9um 40.125um 144.06um
 paint xpc
-box 71.655um 171.99um 77.385um 173.44um
+box 34.395um 144.06um 40.125um 145.67um
 paint xres
-box 71.655um 173.44um 77.385um 175.6um
+box 34.395um 145.67um 40.125um 147.83um
 paint xpc
-box 71.735um 169.92um 77.305um 171.905um
+box 34.475um 141.99um 40.045um 143.975um
 paint viali
-box 71.735um 173.525um 77.305um 175.51um
+box 34.475um 145.755um 40.045um 147.74um
 paint viali
-box 77.865um 169.83um 83.595um 171.99um
+box 40.605um 141.9um 46.335um 144.06um
 paint xpc
-box 77.865um 171.99um 83.595um 173.44um
+box 40.605um 144.06um 46.335um 145.67um
 paint xres
-box 77.865um 173.44um 83.595um 175.6um
+box 40.605um 145.67um 46.335um 147.83um
 paint xpc
-box 77.945um 169.92um 83.515um 171.905um
+box 40.685um 141.99um 46.255um 143.975um
 paint viali
-box 77.945um 173.525um 83.515um 175.51um
+box 40.685um 145.755um 46.255um 147.74um
 paint viali
-box 84.075um 169.83um 89.805um 171.99um
+box 46.815um 141.9um 52.545um 144.06um
 paint xpc
-box 84.075um 171.99um 89.805um 173.44um
+box 46.815um 144.06um 52.545um 145.67um
 paint xres
-box 84.075um 173.44um 89.805um 175.6um
+box 46.815um 145.67um 52.545um 147.83um
 paint xpc
-box 84.155um 169.92um 89.725um 171.905um
+box 46.895um 141.99um 52.465um 143.975um
 paint viali
-box 84.155um 173.525um 89.725um 175.51um
+box 46.895um 145.755um 52.465um 147.74um
 paint viali
-box 90.285um 169.83um 96.015um 171.99um
+box 53.025um 141.9um 58.755um 144.06um
 paint xpc
-box 90.285um 171.99um 96.015um 173.44um
+box 53.025um 144.06um 58.755um 145.67um
 paint xres
-box 90.285um 173.44um 96.015um 175.6um
+box 53.025um 145.67um 58.755um 147.83um
 paint xpc
-box 90.365um 169.92um 95.935um 171.905um
+box 53.105um 141.99um 58.675um 143.975um
 paint viali
-box 90.365um 173.525um 95.935um 175.51um
+box 53.105um 145.755um 58.675um 147.74um
 paint viali
-box 96.495um 169.83um 102.225um 171.99um
+box 59.235um 141.9um 64.965um 144.06um
 paint xpc
-box 96.495um 171.99um 102.225um 173.44um
+box 59.235um 144.06um 64.965um 145.67um
 paint xres
-box 96.495um 173.44um 102.225um 175.6um
+box 59.235um 145.67um 64.965um 147.83um
 paint xpc
-box 96.575um 169.92um 102.145um 171.905um
+box 59.315um 141.99um 64.885um 143.975um
 paint viali
-box 96.575um 173.525um 102.145um 175.51um
+box 59.315um 145.755um 64.885um 147.74um
 paint viali
-box 102.705um 169.83um 108.435um 171.99um
+box 65.445um 141.9um 71.175um 144.06um
 paint xpc
-box 102.705um 171.99um 108.435um 173.44um
+box 65.445um 144.06um 71.175um 145.67um
 paint xres
-box 102.705um 173.44um 108.435um 175.6um
+box 65.445um 145.67um 71.175um 147.83um
 paint xpc
-box 102.785um 169.92um 108.355um 171.905um
+box 65.525um 141.99um 71.095um 143.975um
 paint viali
-box 102.785um 173.525um 108.355um 175.51um
+box 65.525um 145.755um 71.095um 147.74um
 paint viali
-box 108.915um 169.83um 114.645um 171.99um
+box 71.655um 141.9um 77.385um 144.06um
 paint xpc
-box 108.915um 171.99um 114.645um 173.44um
+box 71.655um 144.06um 77.385um 145.67um
 paint xres
-box 108.915um 173.44um 114.645um 175.6um
+box 71.655um 145.67um 77.385um 147.83um
 paint xpc
-box 108.995um 169.92um 114.565um 171.905um
+box 71.735um 141.99um 77.305um 143.975um
 paint viali
-box 108.995um 173.525um 114.565um 175.51um
+box 71.735um 145.755um 77.305um 147.74um
 paint viali
-box 115.125um 169.83um 120.855um 171.99um
+box 77.865um 141.9um 83.595um 144.06um
 paint xpc
-box 115.125um 171.99um 120.855um 173.44um
+box 77.865um 144.06um 83.595um 145.67um
 paint xres
-box 115.125um 173.44um 120.855um 175.6um
+box 77.865um 145.67um 83.595um 147.83um
 paint xpc
-box 115.205um 169.92um 120.775um 171.905um
+box 77.945um 141.99um 83.515um 143.975um
 paint viali
-box 115.205um 173.525um 120.775um 175.51um
+box 77.945um 145.755um 83.515um 147.74um
 paint viali
-box 121.335um 169.83um 127.065um 171.99um
+box 84.075um 141.9um 89.805um 144.06um
 paint xpc
-box 121.335um 171.99um 127.065um 173.44um
+box 84.075um 144.06um 89.805um 145.67um
 paint xres
-box 121.335um 173.44um 127.065um 175.6um
+box 84.075um 145.67um 89.805um 147.83um
 paint xpc
-box 121.415um 169.92um 126.985um 171.905um
+box 84.155um 141.99um 89.725um 143.975um
 paint viali
-box 121.415um 173.525um 126.985um 175.51um
+box 84.155um 145.755um 89.725um 147.74um
 paint viali
-box 127.545um 169.83um 133.275um 171.99um
+box 90.285um 141.9um 96.015um 144.06um
 paint xpc
-box 127.545um 171.99um 133.275um 173.44um
+box 90.285um 144.06um 96.015um 145.67um
 paint xres
-box 127.545um 173.44um 133.275um 175.6um
+box 90.285um 145.67um 96.015um 147.83um
 paint xpc
-box 127.625um 169.92um 133.195um 171.905um
+box 90.365um 141.99um 95.935um 143.975um
 paint viali
-box 127.625um 173.525um 133.195um 175.51um
+box 90.365um 145.755um 95.935um 147.74um
 paint viali
-box 133.755um 169.83um 139.485um 171.99um
+box 96.495um 141.9um 102.225um 144.06um
 paint xpc
-box 133.755um 171.99um 139.485um 173.44um
+box 96.495um 144.06um 102.225um 145.67um
 paint xres
-box 133.755um 173.44um 139.485um 175.6um
+box 96.495um 145.67um 102.225um 147.83um
 paint xpc
-box 133.835um 169.92um 139.405um 171.905um
+box 96.575um 141.99um 102.145um 143.975um
 paint viali
-box 133.835um 173.525um 139.405um 175.51um
+box 96.575um 145.755um 102.145um 147.74um
 paint viali
-box 139.965um 169.83um 145.695um 171.99um
+box 102.705um 141.9um 108.435um 144.06um
 paint xpc
-box 139.965um 171.99um 145.695um 173.44um
+box 102.705um 144.06um 108.435um 145.67um
 paint xres
-box 139.965um 173.44um 145.695um 175.6um
+box 102.705um 145.67um 108.435um 147.83um
 paint xpc
-box 140.045um 169.92um 145.615um 171.905um
+box 102.785um 141.99um 108.355um 143.975um
 paint viali
-box 140.045um 173.525um 145.615um 175.51um
+box 102.785um 145.755um 108.355um 147.74um
 paint viali
-box 146.175um 169.83um 151.905um 171.99um
+box 108.915um 141.9um 114.645um 144.06um
 paint xpc
-box 146.175um 171.99um 151.905um 173.44um
+box 108.915um 144.06um 114.645um 145.67um
 paint xres
-box 146.175um 173.44um 151.905um 175.6um
+box 108.915um 145.67um 114.645um 147.83um
 paint xpc
-box 146.255um 169.92um 151.825um 171.905um
+box 108.995um 141.99um 114.565um 143.975um
 paint viali
-box 146.255um 173.525um 151.825um 175.51um
+box 108.995um 145.755um 114.565um 147.74um
 paint viali
-box 152.385um 169.83um 158.115um 171.99um
+box 115.125um 141.9um 120.855um 144.06um
 paint xpc
-box 152.385um 171.99um 158.115um 173.44um
+box 115.125um 144.06um 120.855um 145.67um
 paint xres
-box 152.385um 173.44um 158.115um 175.6um
+box 115.125um 145.67um 120.855um 147.83um
 paint xpc
-box 152.465um 169.92um 158.035um 171.905um
+box 115.205um 141.99um 120.775um 143.975um
 paint viali
-box 152.465um 173.525um 158.035um 175.51um
+box 115.205um 145.755um 120.775um 147.74um
 paint viali
-box 158.595um 169.83um 164.325um 171.99um
+box 121.335um 141.9um 127.065um 144.06um
 paint xpc
-box 158.595um 171.99um 164.325um 173.44um
+box 121.335um 144.06um 127.065um 145.67um
 paint xres
-box 158.595um 173.44um 164.325um 175.6um
+box 121.335um 145.67um 127.065um 147.83um
 paint xpc
-box 158.675um 169.92um 164.245um 171.905um
+box 121.415um 141.99um 126.985um 143.975um
 paint viali
-box 158.675um 173.525um 164.245um 175.51um
+box 121.415um 145.755um 126.985um 147.74um
 paint viali
-box 164.805um 169.83um 170.535um 171.99um
+box 127.545um 141.9um 133.275um 144.06um
 paint xpc
-box 164.805um 171.99um 170.535um 173.44um
+box 127.545um 144.06um 133.275um 145.67um
 paint xres
-box 164.805um 173.44um 170.535um 175.6um
+box 127.545um 145.67um 133.275um 147.83um
 paint xpc
-box 164.885um 169.92um 170.455um 171.905um
+box 127.625um 141.99um 133.195um 143.975um
 paint viali
-box 164.885um 173.525um 170.455um 175.51um
+box 127.625um 145.755um 133.195um 147.74um
 paint viali
-box 171.015um 169.83um 176.745um 171.99um
+box 133.755um 141.9um 139.485um 144.06um
 paint xpc
-box 171.015um 171.99um 176.745um 173.44um
+box 133.755um 144.06um 139.485um 145.67um
 paint xres
-box 171.015um 173.44um 176.745um 175.6um
+box 133.755um 145.67um 139.485um 147.83um
 paint xpc
-box 171.095um 169.92um 176.665um 171.905um
+box 133.835um 141.99um 139.405um 143.975um
 paint viali
-box 171.095um 173.525um 176.665um 175.51um
+box 133.835um 145.755um 139.405um 147.74um
 paint viali
-box 177.225um 169.83um 182.955um 171.99um
+box 139.965um 141.9um 145.695um 144.06um
 paint xpc
-box 177.225um 171.99um 182.955um 173.44um
+box 139.965um 144.06um 145.695um 145.67um
 paint xres
-box 177.225um 173.44um 182.955um 175.6um
+box 139.965um 145.67um 145.695um 147.83um
 paint xpc
-box 177.305um 169.92um 182.875um 171.905um
+box 140.045um 141.99um 145.615um 143.975um
 paint viali
-box 177.305um 173.525um 182.875um 175.51um
+box 140.045um 145.755um 145.615um 147.74um
 paint viali
-box 183.435um 169.83um 189.165um 171.99um
+box 146.175um 141.9um 151.905um 144.06um
 paint xpc
-box 183.435um 171.99um 189.165um 173.44um
+box 146.175um 144.06um 151.905um 145.67um
 paint xres
-box 183.435um 173.44um 189.165um 175.6um
+box 146.175um 145.67um 151.905um 147.83um
 paint xpc
-box 183.515um 169.92um 189.085um 171.905um
+box 146.255um 141.99um 151.825um 143.975um
 paint viali
-box 183.515um 173.525um 189.085um 175.51um
+box 146.255um 145.755um 151.825um 147.74um
 paint viali
-box 189.645um 169.83um 195.375um 171.99um
+box 152.385um 141.9um 158.115um 144.06um
 paint xpc
-box 189.645um 171.99um 195.375um 173.44um
+box 152.385um 144.06um 158.115um 145.67um
 paint xres
-box 189.645um 173.44um 195.375um 175.6um
+box 152.385um 145.67um 158.115um 147.83um
 paint xpc
-box 189.725um 169.92um 195.295um 171.905um
+box 152.465um 141.99um 158.035um 143.975um
 paint viali
-box 189.725um 173.525um 195.295um 175.51um
+box 152.465um 145.755um 158.035um 147.74um
 paint viali
-box 195.855um 169.83um 201.585um 171.99um
+box 158.595um 141.9um 164.325um 144.06um
 paint xpc
-box 195.855um 171.99um 201.585um 173.44um
+box 158.595um 144.06um 164.325um 145.67um
 paint xres
-box 195.855um 173.44um 201.585um 175.6um
+box 158.595um 145.67um 164.325um 147.83um
 paint xpc
-box 195.935um 169.92um 201.505um 171.905um
+box 158.675um 141.99um 164.245um 143.975um
 paint viali
-box 195.935um 173.525um 201.505um 175.51um
+box 158.675um 145.755um 164.245um 147.74um
 paint viali
-box 202.065um 169.83um 207.795um 171.99um
+box 164.805um 141.9um 170.535um 144.06um
 paint xpc
-box 202.065um 171.99um 207.795um 173.44um
+box 164.805um 144.06um 170.535um 145.67um
 paint xres
-box 202.065um 173.44um 207.795um 175.6um
+box 164.805um 145.67um 170.535um 147.83um
 paint xpc
-box 202.145um 169.92um 207.715um 171.905um
+box 164.885um 141.99um 170.455um 143.975um
 paint viali
-box 202.145um 173.525um 207.715um 175.51um
+box 164.885um 145.755um 170.455um 147.74um
 paint viali
-box -2.865um 176.12um 2.865um 178.28um
+box 171.015um 141.9um 176.745um 144.06um
 paint xpc
-box -2.865um 178.28um 2.865um 179.73um
+box 171.015um 144.06um 176.745um 145.67um
 paint xres
-box -2.865um 179.73um 2.865um 181.89um
+box 171.015um 145.67um 176.745um 147.83um
 paint xpc
-box -2.785um 176.21um 2.785um 178.195um
+box 171.095um 141.99um 176.665um 143.975um
 paint viali
-box -2.785um 179.815um 2.785um 181.8um
+box 171.095um 145.755um 176.665um 147.74um
 paint viali
-box 3.345um 176.12um 9.075um 178.28um
+box 177.225um 141.9um 182.955um 144.06um
 paint xpc
-box 3.345um 178.28um 9.075um 179.73um
+box 177.225um 144.06um 182.955um 145.67um
 paint xres
-box 3.345um 179.73um 9.075um 181.89um
+box 177.225um 145.67um 182.955um 147.83um
 paint xpc
-box 3.425um 176.21um 8.995um 178.195um
+box 177.305um 141.99um 182.875um 143.975um
 paint viali
-box 3.425um 179.815um 8.995um 181.8um
+box 177.305um 145.755um 182.875um 147.74um
 paint viali
-box 9.555um 176.12um 15.285um 178.28um
+box 183.435um 141.9um 189.165um 144.06um
 paint xpc
-box 9.555um 178.28um 15.285um 179.73um
+box 183.435um 144.06um 189.165um 145.67um
 paint xres
-box 9.555um 179.73um 15.285um 181.89um
+box 183.435um 145.67um 189.165um 147.83um
 paint xpc
-box 9.635um 176.21um 15.205um 178.195um
+box 183.515um 141.99um 189.085um 143.975um
 paint viali
-box 9.635um 179.815um 15.205um 181.8um
+box 183.515um 145.755um 189.085um 147.74um
 paint viali
-box 15.765um 176.12um 21.495um 178.28um
+box 189.645um 141.9um 195.375um 144.06um
 paint xpc
-box 15.765um 178.28um 21.495um 179.73um
+box 189.645um 144.06um 195.375um 145.67um
 paint xres
-box 15.765um 179.73um 21.495um 181.89um
+box 189.645um 145.67um 195.375um 147.83um
 paint xpc
-box 15.845um 176.21um 21.415um 178.195um
+box 189.725um 141.99um 195.295um 143.975um
 paint viali
-box 15.845um 179.815um 21.415um 181.8um
+box 189.725um 145.755um 195.295um 147.74um
 paint viali
-box 21.975um 176.12um 27.705um 178.28um
+box 195.855um 141.9um 201.585um 144.06um
 paint xpc
-box 21.975um 178.28um 27.705um 179.73um
+box 195.855um 144.06um 201.585um 145.67um
 paint xres
-box 21.975um 179.73um 27.705um 181.89um
+box 195.855um 145.67um 201.585um 147.83um
 paint xpc
-box 22.055um 176.21um 27.625um 178.195um
+box 195.935um 141.99um 201.505um 143.975um
 paint viali
-box 22.055um 179.815um 27.625um 181.8um
+box 195.935um 145.755um 201.505um 147.74um
 paint viali
-box 28.185um 176.12um 33.915um 178.28um
+box 202.065um 141.9um 207.795um 144.06um
 paint xpc
-box 28.185um 178.28um 33.915um 179.73um
+box 202.065um 144.06um 207.795um 145.67um
 paint xres
-box 28.185um 179.73um 33.915um 181.89um
+box 202.065um 145.67um 207.795um 147.83um
 paint xpc
-box 28.265um 176.21um 33.835um 178.195um
+box 202.145um 141.99um 207.715um 143.975um
 paint viali
-box 28.265um 179.815um 33.835um 181.8um
+box 202.145um 145.755um 207.715um 147.74um
 paint viali
-box 34.395um 176.12um 40.125um 178.28um
+box 208.275um 141.9um 214.005um 144.06um
 paint xpc
-box 34.395um 178.28um 40.125um 179.73um
+box 208.275um 144.06um 214.005um 145.67um
 paint xres
-box 34.395um 179.73um 40.125um 181.89um
+box 208.275um 145.67um 214.005um 147.83um
 paint xpc
-box 34.475um 176.21um 40.045um 178.195um
+box 208.355um 141.99um 213.925um 143.975um
 paint viali
-box 34.475um 179.815um 40.045um 181.8um
+box 208.355um 145.755um 213.925um 147.74um
 paint viali
-box 40.605um 176.12um 46.335um 178.28um
+box 214.485um 141.9um 220.215um 144.06um
 paint xpc
-box 40.605um 178.28um 46.335um 179.73um
+box 214.485um 144.06um 220.215um 145.67um
 paint xres
-box 40.605um 179.73um 46.335um 181.89um
+box 214.485um 145.67um 220.215um 147.83um
 paint xpc
-box 40.685um 176.21um 46.255um 178.195um
+box 214.565um 141.99um 220.135um 143.975um
 paint viali
-box 40.685um 179.815um 46.255um 181.8um
+box 214.565um 145.755um 220.135um 147.74um
 paint viali
-box 46.815um 176.12um 52.545um 178.28um
+box 220.695um 141.9um 226.425um 144.06um
 paint xpc
-box 46.815um 178.28um 52.545um 179.73um
+box 220.695um 144.06um 226.425um 145.67um
 paint xres
-box 46.815um 179.73um 52.545um 181.89um
+box 220.695um 145.67um 226.425um 147.83um
 paint xpc
-box 46.895um 176.21um 52.465um 178.195um
+box 220.775um 141.99um 226.345um 143.975um
 paint viali
-box 46.895um 179.815um 52.465um 181.8um
+box 220.775um 145.755um 226.345um 147.74um
 paint viali
-box 53.025um 176.12um 58.755um 178.28um
+box 226.905um 141.9um 232.635um 144.06um
 paint xpc
-box 53.025um 178.28um 58.755um 179.73um
+box 226.905um 144.06um 232.635um 145.67um
 paint xres
-box 53.025um 179.73um 58.755um 181.89um
+box 226.905um 145.67um 232.635um 147.83um
 paint xpc
-box 53.105um 176.21um 58.675um 178.195um
+box 226.985um 141.99um 232.555um 143.975um
 paint viali
-box 53.105um 179.815um 58.675um 181.8um
+box 226.985um 145.755um 232.555um 147.74um
 paint viali
-box 59.235um 176.12um 64.965um 178.28um
+box 233.115um 141.9um 238.845um 144.06um
 paint xpc
-box 59.235um 178.28um 64.965um 179.73um
+box 233.115um 144.06um 238.845um 145.67um
 paint xres
-box 59.235um 179.73um 64.965um 181.89um
+box 233.115um 145.67um 238.845um 147.83um
 paint xpc
-box 59.315um 176.21um 64.885um 178.195um
+box 233.195um 141.99um 238.765um 143.975um
 paint viali
-box 59.315um 179.815um 64.885um 181.8um
+box 233.195um 145.755um 238.765um 147.74um
 paint viali
-box 65.445um 176.12um 71.175um 178.28um
+box 239.325um 141.9um 245.055um 144.06um
 paint xpc
-box 65.445um 178.28um 71.175um 179.73um
+box 239.325um 144.06um 245.055um 145.67um
 paint xres
-box 65.445um 179.73um 71.175um 181.89um
+box 239.325um 145.67um 245.055um 147.83um
 paint xpc
-box 65.525um 176.21um 71.095um 178.195um
+box 239.405um 141.99um 244.975um 143.975um
 paint viali
-box 65.525um 179.815um 71.095um 181.8um
+box 239.405um 145.755um 244.975um 147.74um
 paint viali
-box 71.655um 176.12um 77.385um 178.28um
+box 245.535um 141.9um 251.265um 144.06um
 paint xpc
-box 71.655um 178.28um 77.385um 179.73um
+box 245.535um 144.06um 251.265um 145.67um
 paint xres
-box 71.655um 179.73um 77.385um 181.89um
+box 245.535um 145.67um 251.265um 147.83um
 paint xpc
-box 71.735um 176.21um 77.305um 178.195um
+box 245.615um 141.99um 251.185um 143.975um
 paint viali
-box 71.735um 179.815um 77.305um 181.8um
+box 245.615um 145.755um 251.185um 147.74um
 paint viali
-box 77.865um 176.12um 83.595um 178.28um
+box 251.745um 141.9um 257.475um 144.06um
 paint xpc
-box 77.865um 178.28um 83.595um 179.73um
+box 251.745um 144.06um 257.475um 145.67um
 paint xres
-box 77.865um 179.73um 83.595um 181.89um
+box 251.745um 145.67um 257.475um 147.83um
 paint xpc
-box 77.945um 176.21um 83.515um 178.195um
+box 251.825um 141.99um 257.395um 143.975um
 paint viali
-box 77.945um 179.815um 83.515um 181.8um
+box 251.825um 145.755um 257.395um 147.74um
 paint viali
-box 84.075um 176.12um 89.805um 178.28um
+box -2.865um 148.35um 2.865um 150.51um
 paint xpc
-box 84.075um 178.28um 89.805um 179.73um
+box -2.865um 150.51um 2.865um 152.12um
 paint xres
-box 84.075um 179.73um 89.805um 181.89um
+box -2.865um 152.12um 2.865um 154.28um
 paint xpc
-box 84.155um 176.21um 89.725um 178.195um
+box -2.785um 148.44um 2.785um 150.425um
 paint viali
-box 84.155um 179.815um 89.725um 181.8um
+box -2.785um 152.205um 2.785um 154.19um
 paint viali
-box 90.285um 176.12um 96.015um 178.28um
+box 3.345um 148.35um 9.075um 150.51um
 paint xpc
-box 90.285um 178.28um 96.015um 179.73um
+box 3.345um 150.51um 9.075um 152.12um
 paint xres
-box 90.285um 179.73um 96.015um 181.89um
+box 3.345um 152.12um 9.075um 154.28um
 paint xpc
-box 90.365um 176.21um 95.935um 178.195um
+box 3.425um 148.44um 8.995um 150.425um
 paint viali
-box 90.365um 179.815um 95.935um 181.8um
+box 3.425um 152.205um 8.995um 154.19um
 paint viali
-box 96.495um 176.12um 102.225um 178.28um
+box 9.555um 148.35um 15.285um 150.51um
 paint xpc
-box 96.495um 178.28um 102.225um 179.73um
+box 9.555um 150.51um 15.285um 152.12um
 paint xres
-box 96.495um 179.73um 102.225um 181.89um
+box 9.555um 152.12um 15.285um 154.28um
 paint xpc
-box 96.575um 176.21um 102.145um 178.195um
+box 9.635um 148.44um 15.205um 150.425um
 paint viali
-box 96.575um 179.815um 102.145um 181.8um
+box 9.635um 152.205um 15.205um 154.19um
 paint viali
-box 102.705um 176.12um 108.435um 178.28um
+box 15.765um 148.35um 21.495um 150.51um
 paint xpc
-box 102.705um 178.28um 108.435um 179.73um
+box 15.765um 150.51um 21.495um 152.12um
 paint xres
-box 102.705um 179.73um 108.435um 181.89um
+box 15.765um 152.12um 21.495um 154.28um
 paint xpc
-box 102.785um 176.21um 108.355um 178.195um
+box 15.845um 148.44um 21.415um 150.425um
 paint viali
-box 102.785um 179.815um 108.355um 181.8um
+box 15.845um 152.205um 21.415um 154.19um
 paint viali
-box 108.915um 176.12um 114.645um 178.28um
+box 21.975um 148.35um 27.705um 150.51um
 paint xpc
-box 108.915um 178.28um 114.645um 179.73um
+box 21.975um 150.51um 27.705um 152.12um
 paint xres
-box 108.915um 179.73um 114.645um 181.89um
+box 21.975um 152.12um 27.705um 154.28um
 paint xpc
-box 108.995um 176.21um 114.565um 178.195um
+box 22.055um 148.44um 27.625um 150.425um
 paint viali
-box 108.995um 179.815um 114.565um 181.8um
+box 22.055um 152.205um 27.625um 154.19um
 paint viali
-box 115.125um 176.12um 120.855um 178.28um
+box 28.185um 148.35um 33.915um 150.51um
 paint xpc
-box 115.125um 178.28um 120.855um 179.73um
+box 28.185um 150.51um 33.915um 152.12um
 paint xres
-box 115.125um 179.73um 120.855um 181.89um
+box 28.185um 152.12um 33.915um 154.28um
 paint xpc
-box 115.205um 176.21um 120.775um 178.195um
+box 28.265um 148.44um 33.835um 150.425um
 paint viali
-box 115.205um 179.815um 120.775um 181.8um
+box 28.265um 152.205um 33.835um 154.19um
 paint viali
-box 121.335um 176.12um 127.065um 178.28um
+box 34.395um 148.35um 40.125um 150.51um
 paint xpc
-box 121.335um 178.28um 127.065um 179.73um
+box 34.395um 150.51um 40.125um 152.12um
 paint xres
-box 121.335um 179.73um 127.065um 181.89um
+box 34.395um 152.12um 40.125um 154.28um
 paint xpc
-box 121.415um 176.21um 126.985um 178.195um
+box 34.475um 148.44um 40.045um 150.425um
 paint viali
-box 121.415um 179.815um 126.985um 181.8um
+box 34.475um 152.205um 40.045um 154.19um
 paint viali
-box 127.545um 176.12um 133.275um 178.28um
+box 40.605um 148.35um 46.335um 150.51um
 paint xpc
-box 127.545um 178.28um 133.275um 179.73um
+box 40.605um 150.51um 46.335um 152.12um
 paint xres
-box 127.545um 179.73um 133.275um 181.89um
+box 40.605um 152.12um 46.335um 154.28um
 paint xpc
-box 127.625um 176.21um 133.195um 178.195um
+box 40.685um 148.44um 46.255um 150.425um
 paint viali
-box 127.625um 179.815um 133.195um 181.8um
+box 40.685um 152.205um 46.255um 154.19um
 paint viali
-box 133.755um 176.12um 139.485um 178.28um
+box 46.815um 148.35um 52.545um 150.51um
 paint xpc
-box 133.755um 178.28um 139.485um 179.73um
+box 46.815um 150.51um 52.545um 152.12um
 paint xres
-box 133.755um 179.73um 139.485um 181.89um
+box 46.815um 152.12um 52.545um 154.28um
 paint xpc
-box 133.835um 176.21um 139.405um 178.195um
+box 46.895um 148.44um 52.465um 150.425um
 paint viali
-box 133.835um 179.815um 139.405um 181.8um
+box 46.895um 152.205um 52.465um 154.19um
 paint viali
-box 139.965um 176.12um 145.695um 178.28um
+box 53.025um 148.35um 58.755um 150.51um
 paint xpc
-box 139.965um 178.28um 145.695um 179.73um
+box 53.025um 150.51um 58.755um 152.12um
 paint xres
-box 139.965um 179.73um 145.695um 181.89um
+box 53.025um 152.12um 58.755um 154.28um
 paint xpc
-box 140.045um 176.21um 145.615um 178.195um
+box 53.105um 148.44um 58.675um 150.425um
 paint viali
-box 140.045um 179.815um 145.615um 181.8um
+box 53.105um 152.205um 58.675um 154.19um
 paint viali
-box 146.175um 176.12um 151.905um 178.28um
+box 59.235um 148.35um 64.965um 150.51um
 paint xpc
-box 146.175um 178.28um 151.905um 179.73um
+box 59.235um 150.51um 64.965um 152.12um
 paint xres
-box 146.175um 179.73um 151.905um 181.89um
+box 59.235um 152.12um 64.965um 154.28um
 paint xpc
-box 146.255um 176.21um 151.825um 178.195um
+box 59.315um 148.44um 64.885um 150.425um
 paint viali
-box 146.255um 179.815um 151.825um 181.8um
+box 59.315um 152.205um 64.885um 154.19um
 paint viali
-box 152.385um 176.12um 158.115um 178.28um
+box 65.445um 148.35um 71.175um 150.51um
 paint xpc
-box 152.385um 178.28um 158.115um 179.73um
+box 65.445um 150.51um 71.175um 152.12um
 paint xres
-box 152.385um 179.73um 158.115um 181.89um
+box 65.445um 152.12um 71.175um 154.28um
 paint xpc
-box 152.465um 176.21um 158.035um 178.195um
+box 65.525um 148.44um 71.095um 150.425um
 paint viali
-box 152.465um 179.815um 158.035um 181.8um
+box 65.525um 152.205um 71.095um 154.19um
 paint viali
-box 158.595um 176.12um 164.325um 178.28um
+box 71.655um 148.35um 77.385um 150.51um
 paint xpc
-box 158.595um 178.28um 164.325um 179.73um
+box 71.655um 150.51um 77.385um 152.12um
 paint xres
-box 158.595um 179.73um 164.325um 181.89um
+box 71.655um 152.12um 77.385um 154.28um
 paint xpc
-box 158.675um 176.21um 164.245um 178.195um
+box 71.735um 148.44um 77.305um 150.425um
 paint viali
-box 158.675um 179.815um 164.245um 181.8um
+box 71.735um 152.205um 77.305um 154.19um
 paint viali
-box 164.805um 176.12um 170.535um 178.28um
+box 77.865um 148.35um 83.595um 150.51um
 paint xpc
-box 164.805um 178.28um 170.535um 179.73um
+box 77.865um 150.51um 83.595um 152.12um
 paint xres
-box 164.805um 179.73um 170.535um 181.89um
+box 77.865um 152.12um 83.595um 154.28um
 paint xpc
-box 164.885um 176.21um 170.455um 178.195um
+box 77.945um 148.44um 83.515um 150.425um
 paint viali
-box 164.885um 179.815um 170.455um 181.8um
+box 77.945um 152.205um 83.515um 154.19um
 paint viali
-box 171.015um 176.12um 176.745um 178.28um
+box 84.075um 148.35um 89.805um 150.51um
 paint xpc
-box 171.015um 178.28um 176.745um 179.73um
+box 84.075um 150.51um 89.805um 152.12um
 paint xres
-box 171.015um 179.73um 176.745um 181.89um
+box 84.075um 152.12um 89.805um 154.28um
 paint xpc
-box 171.095um 176.21um 176.665um 178.195um
+box 84.155um 148.44um 89.725um 150.425um
 paint viali
-box 171.095um 179.815um 176.665um 181.8um
+box 84.155um 152.205um 89.725um 154.19um
 paint viali
-box 177.225um 176.12um 182.955um 178.28um
+box 90.285um 148.35um 96.015um 150.51um
 paint xpc
-box 177.225um 178.28um 182.955um 179.73um
+box 90.285um 150.51um 96.015um 152.12um
 paint xres
-box 177.225um 179.73um 182.955um 181.89um
+box 90.285um 152.12um 96.015um 154.28um
 paint xpc
-box 177.305um 176.21um 182.875um 178.195um
+box 90.365um 148.44um 95.935um 150.425um
 paint viali
-box 177.305um 179.815um 182.875um 181.8um
+box 90.365um 152.205um 95.935um 154.19um
 paint viali
-box 183.435um 176.12um 189.165um 178.28um
+box 96.495um 148.35um 102.225um 150.51um
 paint xpc
-box 183.435um 178.28um 189.165um 179.73um
+box 96.495um 150.51um 102.225um 152.12um
 paint xres
-box 183.435um 179.73um 189.165um 181.89um
+box 96.495um 152.12um 102.225um 154.28um
 paint xpc
-box 183.515um 176.21um 189.085um 178.195um
+box 96.575um 148.44um 102.145um 150.425um
 paint viali
-box 183.515um 179.815um 189.085um 181.8um
+box 96.575um 152.205um 102.145um 154.19um
 paint viali
-box 189.645um 176.12um 195.375um 178.28um
+box 102.705um 148.35um 108.435um 150.51um
 paint xpc
-box 189.645um 178.28um 195.375um 179.73um
+box 102.705um 150.51um 108.435um 152.12um
 paint xres
-box 189.645um 179.73um 195.375um 181.89um
+box 102.705um 152.12um 108.435um 154.28um
 paint xpc
-box 189.725um 176.21um 195.295um 178.195um
+box 102.785um 148.44um 108.355um 150.425um
 paint viali
-box 189.725um 179.815um 195.295um 181.8um
+box 102.785um 152.205um 108.355um 154.19um
 paint viali
-box 195.855um 176.12um 201.585um 178.28um
+box 108.915um 148.35um 114.645um 150.51um
 paint xpc
-box 195.855um 178.28um 201.585um 179.73um
+box 108.915um 150.51um 114.645um 152.12um
 paint xres
-box 195.855um 179.73um 201.585um 181.89um
+box 108.915um 152.12um 114.645um 154.28um
 paint xpc
-box 195.935um 176.21um 201.505um 178.195um
+box 108.995um 148.44um 114.565um 150.425um
 paint viali
-box 195.935um 179.815um 201.505um 181.8um
+box 108.995um 152.205um 114.565um 154.19um
 paint viali
-box 202.065um 176.12um 207.795um 178.28um
+box 115.125um 148.35um 120.855um 150.51um
 paint xpc
-box 202.065um 178.28um 207.795um 179.73um
+box 115.125um 150.51um 120.855um 152.12um
 paint xres
-box 202.065um 179.73um 207.795um 181.89um
+box 115.125um 152.12um 120.855um 154.28um
 paint xpc
-box 202.145um 176.21um 207.715um 178.195um
+box 115.205um 148.44um 120.775um 150.425um
 paint viali
-box 202.145um 179.815um 207.715um 181.8um
+box 115.205um 152.205um 120.775um 154.19um
 paint viali
-box -2.865um 182.41um 2.865um 184.57um
+box 121.335um 148.35um 127.065um 150.51um
 paint xpc
-box -2.865um 184.57um 2.865um 186.02um
+box 121.335um 150.51um 127.065um 152.12um
 paint xres
-box -2.865um 186.02um 2.865um 188.18um
+box 121.335um 152.12um 127.065um 154.28um
 paint xpc
-box -2.785um 182.5um 2.785um 184.485um
+box 121.415um 148.44um 126.985um 150.425um
 paint viali
-box -2.785um 186.105um 2.785um 188.09um
+box 121.415um 152.205um 126.985um 154.19um
 paint viali
-box 3.345um 182.41um 9.075um 184.57um
+box 127.545um 148.35um 133.275um 150.51um
 paint xpc
-box 3.345um 184.57um 9.075um 186.02um
+box 127.545um 150.51um 133.275um 152.12um
 paint xres
-box 3.345um 186.02um 9.075um 188.18um
+box 127.545um 152.12um 133.275um 154.28um
 paint xpc
-box 3.425um 182.5um 8.995um 184.485um
+box 127.625um 148.44um 133.195um 150.425um
 paint viali
-box 3.425um 186.105um 8.995um 188.09um
+box 127.625um 152.205um 133.195um 154.19um
 paint viali
-box 9.555um 182.41um 15.285um 184.57um
+box 133.755um 148.35um 139.485um 150.51um
 paint xpc
-box 9.555um 184.57um 15.285um 186.02um
+box 133.755um 150.51um 139.485um 152.12um
 paint xres
-box 9.555um 186.02um 15.285um 188.18um
+box 133.755um 152.12um 139.485um 154.28um
 paint xpc
-box 9.635um 182.5um 15.205um 184.485um
+box 133.835um 148.44um 139.405um 150.425um
 paint viali
-box 9.635um 186.105um 15.205um 188.09um
+box 133.835um 152.205um 139.405um 154.19um
 paint viali
-box 15.765um 182.41um 21.495um 184.57um
+box 139.965um 148.35um 145.695um 150.51um
 paint xpc
-box 15.765um 184.57um 21.495um 186.02um
+box 139.965um 150.51um 145.695um 152.12um
 paint xres
-box 15.765um 186.02um 21.495um 188.18um
+box 139.965um 152.12um 145.695um 154.28um
 paint xpc
-box 15.845um 182.5um 21.415um 184.485um
+box 140.045um 148.44um 145.615um 150.425um
 paint viali
-box 15.845um 186.105um 21.415um 188.09um
+box 140.045um 152.205um 145.615um 154.19um
 paint viali
-box 21.975um 182.41um 27.705um 184.57um
+box 146.175um 148.35um 151.905um 150.51um
 paint xpc
-box 21.975um 184.57um 27.705um 186.02um
+box 146.175um 150.51um 151.905um 152.12um
 paint xres
-box 21.975um 186.02um 27.705um 188.18um
+box 146.175um 152.12um 151.905um 154.28um
 paint xpc
-box 22.055um 182.5um 27.625um 184.485um
+box 146.255um 148.44um 151.825um 150.425um
 paint viali
-box 22.055um 186.105um 27.625um 188.09um
+box 146.255um 152.205um 151.825um 154.19um
 paint viali
-box 28.185um 182.41um 33.915um 184.57um
+box 152.385um 148.35um 158.115um 150.51um
 paint xpc
-box 28.185um 184.57um 33.915um 186.02um
+box 152.385um 150.51um 158.115um 152.12um
 paint xres
-box 28.185um 186.02um 33.915um 188.18um
+box 152.385um 152.12um 158.115um 154.28um
 paint xpc
-box 28.265um 182.5um 33.835um 184.485um
+box 152.465um 148.44um 158.035um 150.425um
 paint viali
-box 28.265um 186.105um 33.835um 188.09um
+box 152.465um 152.205um 158.035um 154.19um
 paint viali
-box 34.395um 182.41um 40.125um 184.57um
+box 158.595um 148.35um 164.325um 150.51um
 paint xpc
-box 34.395um 184.57um 40.125um 186.02um
+box 158.595um 150.51um 164.325um 152.12um
 paint xres
-box 34.395um 186.02um 40.125um 188.18um
+box 158.595um 152.12um 164.325um 154.28um
 paint xpc
-box 34.475um 182.5um 40.045um 184.485um
+box 158.675um 148.44um 164.245um 150.425um
 paint viali
-box 34.475um 186.105um 40.045um 188.09um
+box 158.675um 152.205um 164.245um 154.19um
 paint viali
-box 40.605um 182.41um 46.335um 184.57um
+box 164.805um 148.35um 170.535um 150.51um
 paint xpc
-box 40.605um 184.57um 46.335um 186.02um
+box 164.805um 150.51um 170.535um 152.12um
 paint xres
-box 40.605um 186.02um 46.335um 188.18um
+box 164.805um 152.12um 170.535um 154.28um
 paint xpc
-box 40.685um 182.5um 46.255um 184.485um
+box 164.885um 148.44um 170.455um 150.425um
 paint viali
-box 40.685um 186.105um 46.255um 188.09um
+box 164.885um 152.205um 170.455um 154.19um
 paint viali
-box 46.815um 182.41um 52.545um 184.57um
+box 171.015um 148.35um 176.745um 150.51um
 paint xpc
-box 46.815um 184.57um 52.545um 186.02um
+box 171.015um 150.51um 176.745um 152.12um
 paint xres
-box 46.815um 186.02um 52.545um 188.18um
+box 171.015um 152.12um 176.745um 154.28um
 paint xpc
-box 46.895um 182.5um 52.465um 184.485um
+box 171.095um 148.44um 176.665um 150.425um
 paint viali
-box 46.895um 186.105um 52.465um 188.09um
+box 171.095um 152.205um 176.665um 154.19um
 paint viali
-box 53.025um 182.41um 58.755um 184.57um
+box 177.225um 148.35um 182.955um 150.51um
 paint xpc
-box 53.025um 184.57um 58.755um 186.02um
+box 177.225um 150.51um 182.955um 152.12um
 paint xres
-box 53.025um 186.02um 58.755um 188.18um
+box 177.225um 152.12um 182.955um 154.28um
 paint xpc
-box 53.105um 182.5um 58.675um 184.485um
+box 177.305um 148.44um 182.875um 150.425um
 paint viali
-box 53.105um 186.105um 58.675um 188.09um
+box 177.305um 152.205um 182.875um 154.19um
 paint viali
-box 59.235um 182.41um 64.965um 184.57um
+box 183.435um 148.35um 189.165um 150.51um
 paint xpc
-box 59.235um 184.57um 64.965um 186.02um
+box 183.435um 150.51um 189.165um 152.12um
 paint xres
-box 59.235um 186.02um 64.965um 188.18um
+box 183.435um 152.12um 189.165um 154.28um
 paint xpc
-box 59.315um 182.5um 64.885um 184.485um
+box 183.515um 148.44um 189.085um 150.425um
 paint viali
-box 59.315um 186.105um 64.885um 188.09um
+box 183.515um 152.205um 189.085um 154.19um
 paint viali
-box 65.445um 182.41um 71.175um 184.57um
+box 189.645um 148.35um 195.375um 150.51um
 paint xpc
-box 65.445um 184.57um 71.175um 186.02um
+box 189.645um 150.51um 195.375um 152.12um
 paint xres
-box 65.445um 186.02um 71.175um 188.18um
+box 189.645um 152.12um 195.375um 154.28um
 paint xpc
-box 65.525um 182.5um 71.095um 184.485um
+box 189.725um 148.44um 195.295um 150.425um
 paint viali
-box 65.525um 186.105um 71.095um 188.09um
+box 189.725um 152.205um 195.295um 154.19um
 paint viali
-box 71.655um 182.41um 77.385um 184.57um
+box 195.855um 148.35um 201.585um 150.51um
 paint xpc
-box 71.655um 184.57um 77.385um 186.02um
+box 195.855um 150.51um 201.585um 152.12um
 paint xres
-box 71.655um 186.02um 77.385um 188.18um
+box 195.855um 152.12um 201.585um 154.28um
 paint xpc
-box 71.735um 182.5um 77.305um 184.485um
+box 195.935um 148.44um 201.505um 150.425um
 paint viali
-box 71.735um 186.105um 77.305um 188.09um
+box 195.935um 152.205um 201.505um 154.19um
 paint viali
-box 77.865um 182.41um 83.595um 184.57um
+box 202.065um 148.35um 207.795um 150.51um
 paint xpc
-box 77.865um 184.57um 83.595um 186.02um
+box 202.065um 150.51um 207.795um 152.12um
 paint xres
-box 77.865um 186.02um 83.595um 188.18um
+box 202.065um 152.12um 207.795um 154.28um
 paint xpc
-box 77.945um 182.5um 83.515um 184.485um
+box 202.145um 148.44um 207.715um 150.425um
 paint viali
-box 77.945um 186.105um 83.515um 188.09um
+box 202.145um 152.205um 207.715um 154.19um
 paint viali
-box 84.075um 182.41um 89.805um 184.57um
+box 208.275um 148.35um 214.005um 150.51um
 paint xpc
-box 84.075um 184.57um 89.805um 186.02um
+box 208.275um 150.51um 214.005um 152.12um
 paint xres
-box 84.075um 186.02um 89.805um 188.18um
+box 208.275um 152.12um 214.005um 154.28um
 paint xpc
-box 84.155um 182.5um 89.725um 184.485um
+box 208.355um 148.44um 213.925um 150.425um
 paint viali
-box 84.155um 186.105um 89.725um 188.09um
+box 208.355um 152.205um 213.925um 154.19um
 paint viali
-box 90.285um 182.41um 96.015um 184.57um
+box 214.485um 148.35um 220.215um 150.51um
 paint xpc
-box 90.285um 184.57um 96.015um 186.02um
+box 214.485um 150.51um 220.215um 152.12um
 paint xres
-box 90.285um 186.02um 96.015um 188.18um
+box 214.485um 152.12um 220.215um 154.28um
 paint xpc
-box 90.365um 182.5um 95.935um 184.485um
+box 214.565um 148.44um 220.135um 150.425um
 paint viali
-box 90.365um 186.105um 95.935um 188.09um
+box 214.565um 152.205um 220.135um 154.19um
 paint viali
-box 96.495um 182.41um 102.225um 184.57um
+box 220.695um 148.35um 226.425um 150.51um
 paint xpc
-box 96.495um 184.57um 102.225um 186.02um
+box 220.695um 150.51um 226.425um 152.12um
 paint xres
-box 96.495um 186.02um 102.225um 188.18um
+box 220.695um 152.12um 226.425um 154.28um
 paint xpc
-box 96.575um 182.5um 102.145um 184.485um
+box 220.775um 148.44um 226.345um 150.425um
 paint viali
-box 96.575um 186.105um 102.145um 188.09um
+box 220.775um 152.205um 226.345um 154.19um
 paint viali
-box 102.705um 182.41um 108.435um 184.57um
+box 226.905um 148.35um 232.635um 150.51um
 paint xpc
-box 102.705um 184.57um 108.435um 186.02um
+box 226.905um 150.51um 232.635um 152.12um
 paint xres
-box 102.705um 186.02um 108.435um 188.18um
+box 226.905um 152.12um 232.635um 154.28um
 paint xpc
-box 102.785um 182.5um 108.355um 184.485um
+box 226.985um 148.44um 232.555um 150.425um
 paint viali
-box 102.785um 186.105um 108.355um 188.09um
+box 226.985um 152.205um 232.555um 154.19um
 paint viali
-box 108.915um 182.41um 114.645um 184.57um
+box 233.115um 148.35um 238.845um 150.51um
 paint xpc
-box 108.915um 184.57um 114.645um 186.02um
+box 233.115um 150.51um 238.845um 152.12um
 paint xres
-box 108.915um 186.02um 114.645um 188.18um
+box 233.115um 152.12um 238.845um 154.28um
 paint xpc
-box 108.995um 182.5um 114.565um 184.485um
+box 233.195um 148.44um 238.765um 150.425um
 paint viali
-box 108.995um 186.105um 114.565um 188.09um
+box 233.195um 152.205um 238.765um 154.19um
 paint viali
-box 115.125um 182.41um 120.855um 184.57um
+box 239.325um 148.35um 245.055um 150.51um
 paint xpc
-box 115.125um 184.57um 120.855um 186.02um
+box 239.325um 150.51um 245.055um 152.12um
 paint xres
-box 115.125um 186.02um 120.855um 188.18um
+box 239.325um 152.12um 245.055um 154.28um
 paint xpc
-box 115.205um 182.5um 120.775um 184.485um
+box 239.405um 148.44um 244.975um 150.425um
 paint viali
-box 115.205um 186.105um 120.775um 188.09um
+box 239.405um 152.205um 244.975um 154.19um
 paint viali
-box 121.335um 182.41um 127.065um 184.57um
+box 245.535um 148.35um 251.265um 150.51um
 paint xpc
-box 121.335um 184.57um 127.065um 186.02um
+box 245.535um 150.51um 251.265um 152.12um
 paint xres
-box 121.335um 186.02um 127.065um 188.18um
+box 245.535um 152.12um 251.265um 154.28um
 paint xpc
-box 121.415um 182.5um 126.985um 184.485um
+box 245.615um 148.44um 251.185um 150.425um
 paint viali
-box 121.415um 186.105um 126.985um 188.09um
+box 245.615um 152.205um 251.185um 154.19um
 paint viali
-box 127.545um 182.41um 133.275um 184.57um
+box 251.745um 148.35um 257.475um 150.51um
 paint xpc
-box 127.545um 184.57um 133.275um 186.02um
+box 251.745um 150.51um 257.475um 152.12um
 paint xres
-box 127.545um 186.02um 133.275um 188.18um
+box 251.745um 152.12um 257.475um 154.28um
 paint xpc
-box 127.625um 182.5um 133.195um 184.485um
+box 251.825um 148.44um 257.395um 150.425um
 paint viali
-box 127.625um 186.105um 133.195um 188.09um
+box 251.825um 152.205um 257.395um 154.19um
 paint viali
-box 133.755um 182.41um 139.485um 184.57um
+box -2.865um 154.8um 2.865um 156.96um
 paint xpc
-box 133.755um 184.57um 139.485um 186.02um
+box -2.865um 156.96um 2.865um 158.57um
 paint xres
-box 133.755um 186.02um 139.485um 188.18um
+box -2.865um 158.57um 2.865um 160.73um
 paint xpc
-box 133.835um 182.5um 139.405um 184.485um
+box -2.785um 154.89um 2.785um 156.875um
 paint viali
-box 133.835um 186.105um 139.405um 188.09um
+box -2.785um 158.655um 2.785um 160.64um
 paint viali
-box 139.965um 182.41um 145.695um 184.57um
+box 3.345um 154.8um 9.075um 156.96um
 paint xpc
-box 139.965um 184.57um 145.695um 186.02um
+box 3.345um 156.96um 9.075um 158.57um
 paint xres
-box 139.965um 186.02um 145.695um 188.18um
+box 3.345um 158.57um 9.075um 160.73um
 paint xpc
-box 140.045um 182.5um 145.615um 184.485um
+box 3.425um 154.89um 8.995um 156.875um
 paint viali
-box 140.045um 186.105um 145.615um 188.09um
+box 3.425um 158.655um 8.995um 160.64um
 paint viali
-box 146.175um 182.41um 151.905um 184.57um
+box 9.555um 154.8um 15.285um 156.96um
 paint xpc
-box 146.175um 184.57um 151.905um 186.02um
+box 9.555um 156.96um 15.285um 158.57um
 paint xres
-box 146.175um 186.02um 151.905um 188.18um
+box 9.555um 158.57um 15.285um 160.73um
 paint xpc
-box 146.255um 182.5um 151.825um 184.485um
+box 9.635um 154.89um 15.205um 156.875um
 paint viali
-box 146.255um 186.105um 151.825um 188.09um
+box 9.635um 158.655um 15.205um 160.64um
 paint viali
-box 152.385um 182.41um 158.115um 184.57um
+box 15.765um 154.8um 21.495um 156.96um
 paint xpc
-box 152.385um 184.57um 158.115um 186.02um
+box 15.765um 156.96um 21.495um 158.57um
 paint xres
-box 152.385um 186.02um 158.115um 188.18um
+box 15.765um 158.57um 21.495um 160.73um
 paint xpc
-box 152.465um 182.5um 158.035um 184.485um
+box 15.845um 154.89um 21.415um 156.875um
 paint viali
-box 152.465um 186.105um 158.035um 188.09um
+box 15.845um 158.655um 21.415um 160.64um
 paint viali
-box 158.595um 182.41um 164.325um 184.57um
+box 21.975um 154.8um 27.705um 156.96um
 paint xpc
-box 158.595um 184.57um 164.325um 186.02um
+box 21.975um 156.96um 27.705um 158.57um
 paint xres
-box 158.595um 186.02um 164.325um 188.18um
+box 21.975um 158.57um 27.705um 160.73um
 paint xpc
-box 158.675um 182.5um 164.245um 184.485um
+box 22.055um 154.89um 27.625um 156.875um
 paint viali
-box 158.675um 186.105um 164.245um 188.09um
+box 22.055um 158.655um 27.625um 160.64um
 paint viali
-box 164.805um 182.41um 170.535um 184.57um
+box 28.185um 154.8um 33.915um 156.96um
 paint xpc
-box 164.805um 184.57um 170.535um 186.02um
+box 28.185um 156.96um 33.915um 158.57um
 paint xres
-box 164.805um 186.02um 170.535um 188.18um
+box 28.185um 158.57um 33.915um 160.73um
 paint xpc
-box 164.885um 182.5um 170.455um 184.485um
+box 28.265um 154.89um 33.835um 156.875um
 paint viali
-box 164.885um 186.105um 170.455um 188.09um
+box 28.265um 158.655um 33.835um 160.64um
 paint viali
-box 171.015um 182.41um 176.745um 184.57um
+box 34.395um 154.8um 40.125um 156.96um
 paint xpc
-box 171.015um 184.57um 176.745um 186.02um
+box 34.395um 156.96um 40.125um 158.57um
 paint xres
-box 171.015um 186.02um 176.745um 188.18um
+box 34.395um 158.57um 40.125um 160.73um
 paint xpc
-box 171.095um 182.5um 176.665um 184.485um
+box 34.475um 154.89um 40.045um 156.875um
 paint viali
-box 171.095um 186.105um 176.665um 188.09um
+box 34.475um 158.655um 40.045um 160.64um
 paint viali
-box 177.225um 182.41um 182.955um 184.57um
+box 40.605um 154.8um 46.335um 156.96um
 paint xpc
-box 177.225um 184.57um 182.955um 186.02um
+box 40.605um 156.96um 46.335um 158.57um
 paint xres
-box 177.225um 186.02um 182.955um 188.18um
+box 40.605um 158.57um 46.335um 160.73um
 paint xpc
-box 177.305um 182.5um 182.875um 184.485um
+box 40.685um 154.89um 46.255um 156.875um
 paint viali
-box 177.305um 186.105um 182.875um 188.09um
+box 40.685um 158.655um 46.255um 160.64um
 paint viali
-box 183.435um 182.41um 189.165um 184.57um
+box 46.815um 154.8um 52.545um 156.96um
 paint xpc
-box 183.435um 184.57um 189.165um 186.02um
+box 46.815um 156.96um 52.545um 158.57um
 paint xres
-box 183.435um 186.02um 189.165um 188.18um
+box 46.815um 158.57um 52.545um 160.73um
 paint xpc
-box 183.515um 182.5um 189.085um 184.485um
+box 46.895um 154.89um 52.465um 156.875um
 paint viali
-box 183.515um 186.105um 189.085um 188.09um
+box 46.895um 158.655um 52.465um 160.64um
 paint viali
-box 189.645um 182.41um 195.375um 184.57um
+box 53.025um 154.8um 58.755um 156.96um
 paint xpc
-box 189.645um 184.57um 195.375um 186.02um
+box 53.025um 156.96um 58.755um 158.57um
 paint xres
-box 189.645um 186.02um 195.375um 188.18um
+box 53.025um 158.57um 58.755um 160.73um
 paint xpc
-box 189.725um 182.5um 195.295um 184.485um
+box 53.105um 154.89um 58.675um 156.875um
 paint viali
-box 189.725um 186.105um 195.295um 188.09um
+box 53.105um 158.655um 58.675um 160.64um
 paint viali
-box 195.855um 182.41um 201.585um 184.57um
+box 59.235um 154.8um 64.965um 156.96um
 paint xpc
-box 195.855um 184.57um 201.585um 186.02um
+box 59.235um 156.96um 64.965um 158.57um
 paint xres
-box 195.855um 186.02um 201.585um 188.18um
+box 59.235um 158.57um 64.965um 160.73um
 paint xpc
-box 195.935um 182.5um 201.505um 184.485um
+box 59.315um 154.89um 64.885um 156.875um
 paint viali
-box 195.935um 186.105um 201.505um 188.09um
+box 59.315um 158.655um 64.885um 160.64um
 paint viali
-box 202.065um 182.41um 207.795um 184.57um
+box 65.445um 154.8um 71.175um 156.96um
 paint xpc
-box 202.065um 184.57um 207.795um 186.02um
+box 65.445um 156.96um 71.175um 158.57um
 paint xres
-box 202.065um 186.02um 207.795um 188.18um
+box 65.445um 158.57um 71.175um 160.73um
 paint xpc
-box 202.145um 182.5um 207.715um 184.485um
+box 65.525um 154.89um 71.095um 156.875um
 paint viali
-box 202.145um 186.105um 207.715um 188.09um
+box 65.525um 158.655um 71.095um 160.64um
 paint viali
-box -2.865um 188.7um 2.865um 190.86um
+box 71.655um 154.8um 77.385um 156.96um
 paint xpc
-box -2.865um 190.86um 2.865um 192.31um
+box 71.655um 156.96um 77.385um 158.57um
 paint xres
-box -2.865um 192.31um 2.865um 194.47um
+box 71.655um 158.57um 77.385um 160.73um
 paint xpc
-box -2.785um 188.79um 2.785um 190.775um
+box 71.735um 154.89um 77.305um 156.875um
 paint viali
-box -2.785um 192.395um 2.785um 194.38um
+box 71.735um 158.655um 77.305um 160.64um
 paint viali
-box 3.345um 188.7um 9.075um 190.86um
+box 77.865um 154.8um 83.595um 156.96um
 paint xpc
-box 3.345um 190.86um 9.075um 192.31um
+box 77.865um 156.96um 83.595um 158.57um
 paint xres
-box 3.345um 192.31um 9.075um 194.47um
+box 77.865um 158.57um 83.595um 160.73um
 paint xpc
-box 3.425um 188.79um 8.995um 190.775um
+box 77.945um 154.89um 83.515um 156.875um
 paint viali
-box 3.425um 192.395um 8.995um 194.38um
+box 77.945um 158.655um 83.515um 160.64um
 paint viali
-box 9.555um 188.7um 15.285um 190.86um
+box 84.075um 154.8um 89.805um 156.96um
 paint xpc
-box 9.555um 190.86um 15.285um 192.31um
+box 84.075um 156.96um 89.805um 158.57um
 paint xres
-box 9.555um 192.31um 15.285um 194.47um
+box 84.075um 158.57um 89.805um 160.73um
 paint xpc
-box 9.635um 188.79um 15.205um 190.775um
+box 84.155um 154.89um 89.725um 156.875um
 paint viali
-box 9.635um 192.395um 15.205um 194.38um
+box 84.155um 158.655um 89.725um 160.64um
 paint viali
-box 15.765um 188.7um 21.495um 190.86um
+box 90.285um 154.8um 96.015um 156.96um
 paint xpc
-box 15.765um 190.86um 21.495um 192.31um
+box 90.285um 156.96um 96.015um 158.57um
 paint xres
-box 15.765um 192.31um 21.495um 194.47um
+box 90.285um 158.57um 96.015um 160.73um
 paint xpc
-box 15.845um 188.79um 21.415um 190.775um
+box 90.365um 154.89um 95.935um 156.875um
 paint viali
-box 15.845um 192.395um 21.415um 194.38um
+box 90.365um 158.655um 95.935um 160.64um
 paint viali
-box 21.975um 188.7um 27.705um 190.86um
+box 96.495um 154.8um 102.225um 156.96um
 paint xpc
-box 21.975um 190.86um 27.705um 192.31um
+box 96.495um 156.96um 102.225um 158.57um
 paint xres
-box 21.975um 192.31um 27.705um 194.47um
+box 96.495um 158.57um 102.225um 160.73um
 paint xpc
-box 22.055um 188.79um 27.625um 190.775um
+box 96.575um 154.89um 102.145um 156.875um
 paint viali
-box 22.055um 192.395um 27.625um 194.38um
+box 96.575um 158.655um 102.145um 160.64um
 paint viali
-box 28.185um 188.7um 33.915um 190.86um
+box 102.705um 154.8um 108.435um 156.96um
 paint xpc
-box 28.185um 190.86um 33.915um 192.31um
+box 102.705um 156.96um 108.435um 158.57um
 paint xres
-box 28.185um 192.31um 33.915um 194.47um
+box 102.705um 158.57um 108.435um 160.73um
 paint xpc
-box 28.265um 188.79um 33.835um 190.775um
+box 102.785um 154.89um 108.355um 156.875um
 paint viali
-box 28.265um 192.395um 33.835um 194.38um
+box 102.785um 158.655um 108.355um 160.64um
 paint viali
-box 34.395um 188.7um 40.125um 190.86um
+box 108.915um 154.8um 114.645um 156.96um
 paint xpc
-box 34.395um 190.86um 40.125um 192.31um
+box 108.915um 156.96um 114.645um 158.57um
 paint xres
-box 34.395um 192.31um 40.125um 194.47um
+box 108.915um 158.57um 114.645um 160.73um
 paint xpc
-box 34.475um 188.79um 40.045um 190.775um
+box 108.995um 154.89um 114.565um 156.875um
 paint viali
-box 34.475um 192.395um 40.045um 194.38um
+box 108.995um 158.655um 114.565um 160.64um
 paint viali
-box 40.605um 188.7um 46.335um 190.86um
+box 115.125um 154.8um 120.855um 156.96um
 paint xpc
-box 40.605um 190.86um 46.335um 192.31um
+box 115.125um 156.96um 120.855um 158.57um
 paint xres
-box 40.605um 192.31um 46.335um 194.47um
+box 115.125um 158.57um 120.855um 160.73um
 paint xpc
-box 40.685um 188.79um 46.255um 190.775um
+box 115.205um 154.89um 120.775um 156.875um
 paint viali
-box 40.685um 192.395um 46.255um 194.38um
+box 115.205um 158.655um 120.775um 160.64um
 paint viali
-box 46.815um 188.7um 52.545um 190.86um
+box 121.335um 154.8um 127.065um 156.96um
 paint xpc
-box 46.815um 190.86um 52.545um 192.31um
+box 121.335um 156.96um 127.065um 158.57um
 paint xres
-box 46.815um 192.31um 52.545um 194.47um
+box 121.335um 158.57um 127.065um 160.73um
 paint xpc
-box 46.895um 188.79um 52.465um 190.775um
+box 121.415um 154.89um 126.985um 156.875um
 paint viali
-box 46.895um 192.395um 52.465um 194.38um
+box 121.415um 158.655um 126.985um 160.64um
 paint viali
-box 53.025um 188.7um 58.755um 190.86um
+box 127.545um 154.8um 133.275um 156.96um
 paint xpc
-box 53.025um 190.86um 58.755um 192.31um
+box 127.545um 156.96um 133.275um 158.57um
 paint xres
-box 53.025um 192.31um 58.755um 194.47um
+box 127.545um 158.57um 133.275um 160.73um
 paint xpc
-box 53.105um 188.79um 58.675um 190.775um
+box 127.625um 154.89um 133.195um 156.875um
 paint viali
-box 53.105um 192.395um 58.675um 194.38um
+box 127.625um 158.655um 133.195um 160.64um
 paint viali
-box 59.235um 188.7um 64.965um 190.86um
+box 133.755um 154.8um 139.485um 156.96um
 paint xpc
-box 59.235um 190.86um 64.965um 192.31um
+box 133.755um 156.96um 139.485um 158.57um
 paint xres
-box 59.235um 192.31um 64.965um 194.47um
+box 133.755um 158.57um 139.485um 160.73um
 paint xpc
-box 59.315um 188.79um 64.885um 190.775um
+box 133.835um 154.89um 139.405um 156.875um
 paint viali
-box 59.315um 192.395um 64.885um 194.38um
+box 133.835um 158.655um 139.405um 160.64um
 paint viali
-box 65.445um 188.7um 71.175um 190.86um
+box 139.965um 154.8um 145.695um 156.96um
 paint xpc
-box 65.445um 190.86um 71.175um 192.31um
+box 139.965um 156.96um 145.695um 158.57um
 paint xres
-box 65.445um 192.31um 71.175um 194.47um
+box 139.965um 158.57um 145.695um 160.73um
 paint xpc
-box 65.525um 188.79um 71.095um 190.775um
+box 140.045um 154.89um 145.615um 156.875um
 paint viali
-box 65.525um 192.395um 71.095um 194.38um
+box 140.045um 158.655um 145.615um 160.64um
 paint viali
-box 71.655um 188.7um 77.385um 190.86um
+box 146.175um 154.8um 151.905um 156.96um
 paint xpc
-box 71.655um 190.86um 77.385um 192.31um
+box 146.175um 156.96um 151.905um 158.57um
 paint xres
-box 71.655um 192.31um 77.385um 194.47um
+box 146.175um 158.57um 151.905um 160.73um
 paint xpc
-box 71.735um 188.79um 77.305um 190.775um
+box 146.255um 154.89um 151.825um 156.875um
 paint viali
-box 71.735um 192.395um 77.305um 194.38um
+box 146.255um 158.655um 151.825um 160.64um
 paint viali
-box 77.865um 188.7um 83.595um 190.86um
+box 152.385um 154.8um 158.115um 156.96um
 paint xpc
-box 77.865um 190.86um 83.595um 192.31um
+box 152.385um 156.96um 158.115um 158.57um
 paint xres
-box 77.865um 192.31um 83.595um 194.47um
+box 152.385um 158.57um 158.115um 160.73um
 paint xpc
-box 77.945um 188.79um 83.515um 190.775um
+box 152.465um 154.89um 158.035um 156.875um
 paint viali
-box 77.945um 192.395um 83.515um 194.38um
+box 152.465um 158.655um 158.035um 160.64um
 paint viali
-box 84.075um 188.7um 89.805um 190.86um
+box 158.595um 154.8um 164.325um 156.96um
 paint xpc
-box 84.075um 190.86um 89.805um 192.31um
+box 158.595um 156.96um 164.325um 158.57um
 paint xres
-box 84.075um 192.31um 89.805um 194.47um
+box 158.595um 158.57um 164.325um 160.73um
 paint xpc
-box 84.155um 188.79um 89.725um 190.775um
+box 158.675um 154.89um 164.245um 156.875um
 paint viali
-box 84.155um 192.395um 89.725um 194.38um
+box 158.675um 158.655um 164.245um 160.64um
 paint viali
-box 90.285um 188.7um 96.015um 190.86um
+box 164.805um 154.8um 170.535um 156.96um
 paint xpc
-box 90.285um 190.86um 96.015um 192.31um
+box 164.805um 156.96um 170.535um 158.57um
 paint xres
-box 90.285um 192.31um 96.015um 194.47um
+box 164.805um 158.57um 170.535um 160.73um
 paint xpc
-box 90.365um 188.79um 95.935um 190.775um
+box 164.885um 154.89um 170.455um 156.875um
 paint viali
-box 90.365um 192.395um 95.935um 194.38um
+box 164.885um 158.655um 170.455um 160.64um
 paint viali
-box 96.495um 188.7um 102.225um 190.86um
+box 171.015um 154.8um 176.745um 156.96um
 paint xpc
-box 96.495um 190.86um 102.225um 192.31um
+box 171.015um 156.96um 176.745um 158.57um
 paint xres
-box 96.495um 192.31um 102.225um 194.47um
+box 171.015um 158.57um 176.745um 160.73um
 paint xpc
-box 96.575um 188.79um 102.145um 190.775um
+box 171.095um 154.89um 176.665um 156.875um
 paint viali
-box 96.575um 192.395um 102.145um 194.38um
+box 171.095um 158.655um 176.665um 160.64um
 paint viali
-box 102.705um 188.7um 108.435um 190.86um
+box 177.225um 154.8um 182.955um 156.96um
 paint xpc
-box 102.705um 190.86um 108.435um 192.31um
+box 177.225um 156.96um 182.955um 158.57um
 paint xres
-box 102.705um 192.31um 108.435um 194.47um
+box 177.225um 158.57um 182.955um 160.73um
 paint xpc
-box 102.785um 188.79um 108.355um 190.775um
+box 177.305um 154.89um 182.875um 156.875um
 paint viali
-box 102.785um 192.395um 108.355um 194.38um
+box 177.305um 158.655um 182.875um 160.64um
 paint viali
-box 108.915um 188.7um 114.645um 190.86um
+box 183.435um 154.8um 189.165um 156.96um
 paint xpc
-box 108.915um 190.86um 114.645um 192.31um
+box 183.435um 156.96um 189.165um 158.57um
 paint xres
-box 108.915um 192.31um 114.645um 194.47um
+box 183.435um 158.57um 189.165um 160.73um
 paint xpc
-box 108.995um 188.79um 114.565um 190.775um
+box 183.515um 154.89um 189.085um 156.875um
 paint viali
-box 108.995um 192.395um 114.565um 194.38um
+box 183.515um 158.655um 189.085um 160.64um
 paint viali
-box 115.125um 188.7um 120.855um 190.86um
+box 189.645um 154.8um 195.375um 156.96um
 paint xpc
-box 115.125um 190.86um 120.855um 192.31um
+box 189.645um 156.96um 195.375um 158.57um
 paint xres
-box 115.125um 192.31um 120.855um 194.47um
+box 189.645um 158.57um 195.375um 160.73um
 paint xpc
-box 115.205um 188.79um 120.775um 190.775um
+box 189.725um 154.89um 195.295um 156.875um
 paint viali
-box 115.205um 192.395um 120.775um 194.38um
+box 189.725um 158.655um 195.295um 160.64um
 paint viali
-box 121.335um 188.7um 127.065um 190.86um
+box 195.855um 154.8um 201.585um 156.96um
 paint xpc
-box 121.335um 190.86um 127.065um 192.31um
+box 195.855um 156.96um 201.585um 158.57um
 paint xres
-box 121.335um 192.31um 127.065um 194.47um
+box 195.855um 158.57um 201.585um 160.73um
 paint xpc
-box 121.415um 188.79um 126.985um 190.775um
+box 195.935um 154.89um 201.505um 156.875um
 paint viali
-box 121.415um 192.395um 126.985um 194.38um
+box 195.935um 158.655um 201.505um 160.64um
 paint viali
-box 127.545um 188.7um 133.275um 190.86um
+box 202.065um 154.8um 207.795um 156.96um
 paint xpc
-box 127.545um 190.86um 133.275um 192.31um
+box 202.065um 156.96um 207.795um 158.57um
 paint xres
-box 127.545um 192.31um 133.275um 194.47um
+box 202.065um 158.57um 207.795um 160.73um
 paint xpc
-box 127.625um 188.79um 133.195um 190.775um
+box 202.145um 154.89um 207.715um 156.875um
 paint viali
-box 127.625um 192.395um 133.195um 194.38um
+box 202.145um 158.655um 207.715um 160.64um
 paint viali
-box 133.755um 188.7um 139.485um 190.86um
+box 208.275um 154.8um 214.005um 156.96um
 paint xpc
-box 133.755um 190.86um 139.485um 192.31um
+box 208.275um 156.96um 214.005um 158.57um
 paint xres
-box 133.755um 192.31um 139.485um 194.47um
+box 208.275um 158.57um 214.005um 160.73um
 paint xpc
-box 133.835um 188.79um 139.405um 190.775um
+box 208.355um 154.89um 213.925um 156.875um
 paint viali
-box 133.835um 192.395um 139.405um 194.38um
+box 208.355um 158.655um 213.925um 160.64um
 paint viali
-box 139.965um 188.7um 145.695um 190.86um
+box 214.485um 154.8um 220.215um 156.96um
 paint xpc
-box 139.965um 190.86um 145.695um 192.31um
+box 214.485um 156.96um 220.215um 158.57um
 paint xres
-box 139.965um 192.31um 145.695um 194.47um
+box 214.485um 158.57um 220.215um 160.73um
 paint xpc
-box 140.045um 188.79um 145.615um 190.775um
+box 214.565um 154.89um 220.135um 156.875um
 paint viali
-box 140.045um 192.395um 145.615um 194.38um
+box 214.565um 158.655um 220.135um 160.64um
 paint viali
-box 146.175um 188.7um 151.905um 190.86um
+box 220.695um 154.8um 226.425um 156.96um
 paint xpc
-box 146.175um 190.86um 151.905um 192.31um
+box 220.695um 156.96um 226.425um 158.57um
 paint xres
-box 146.175um 192.31um 151.905um 194.47um
+box 220.695um 158.57um 226.425um 160.73um
 paint xpc
-box 146.255um 188.79um 151.825um 190.775um
+box 220.775um 154.89um 226.345um 156.875um
 paint viali
-box 146.255um 192.395um 151.825um 194.38um
+box 220.775um 158.655um 226.345um 160.64um
 paint viali
-box 152.385um 188.7um 158.115um 190.86um
+box 226.905um 154.8um 232.635um 156.96um
 paint xpc
-box 152.385um 190.86um 158.115um 192.31um
+box 226.905um 156.96um 232.635um 158.57um
 paint xres
-box 152.385um 192.31um 158.115um 194.47um
+box 226.905um 158.57um 232.635um 160.73um
 paint xpc
-box 152.465um 188.79um 158.035um 190.775um
+box 226.985um 154.89um 232.555um 156.875um
 paint viali
-box 152.465um 192.395um 158.035um 194.38um
+box 226.985um 158.655um 232.555um 160.64um
 paint viali
-box 158.595um 188.7um 164.325um 190.86um
+box 233.115um 154.8um 238.845um 156.96um
 paint xpc
-box 158.595um 190.86um 164.325um 192.31um
+box 233.115um 156.96um 238.845um 158.57um
 paint xres
-box 158.595um 192.31um 164.325um 194.47um
+box 233.115um 158.57um 238.845um 160.73um
 paint xpc
-box 158.675um 188.79um 164.245um 190.775um
+box 233.195um 154.89um 238.765um 156.875um
 paint viali
-box 158.675um 192.395um 164.245um 194.38um
+box 233.195um 158.655um 238.765um 160.64um
 paint viali
-box 164.805um 188.7um 170.535um 190.86um
+box 239.325um 154.8um 245.055um 156.96um
 paint xpc
-box 164.805um 190.86um 170.535um 192.31um
+box 239.325um 156.96um 245.055um 158.57um
 paint xres
-box 164.805um 192.31um 170.535um 194.47um
+box 239.325um 158.57um 245.055um 160.73um
 paint xpc
-box 164.885um 188.79um 170.455um 190.775um
+box 239.405um 154.89um 244.975um 156.875um
 paint viali
-box 164.885um 192.395um 170.455um 194.38um
+box 239.405um 158.655um 244.975um 160.64um
 paint viali
-box 171.015um 188.7um 176.745um 190.86um
+box 245.535um 154.8um 251.265um 156.96um
 paint xpc
-box 171.015um 190.86um 176.745um 192.31um
+box 245.535um 156.96um 251.265um 158.57um
 paint xres
-box 171.015um 192.31um 176.745um 194.47um
+box 245.535um 158.57um 251.265um 160.73um
 paint xpc
-box 171.095um 188.79um 176.665um 190.775um
+box 245.615um 154.89um 251.185um 156.875um
 paint viali
-box 171.095um 192.395um 176.665um 194.38um
+box 245.615um 158.655um 251.185um 160.64um
 paint viali
-box 177.225um 188.7um 182.955um 190.86um
+box 251.745um 154.8um 257.475um 156.96um
 paint xpc
-box 177.225um 190.86um 182.955um 192.31um
+box 251.745um 156.96um 257.475um 158.57um
 paint xres
-box 177.225um 192.31um 182.955um 194.47um
+box 251.745um 158.57um 257.475um 160.73um
 paint xpc
-box 177.305um 188.79um 182.875um 190.775um
+box 251.825um 154.89um 257.395um 156.875um
 paint viali
-box 177.305um 192.395um 182.875um 194.38um
+box 251.825um 158.655um 257.395um 160.64um
 paint viali
-box 183.435um 188.7um 189.165um 190.86um
+box -2.865um 161.25um 2.865um 163.41um
 paint xpc
-box 183.435um 190.86um 189.165um 192.31um
+box -2.865um 163.41um 2.865um 165.02um
 paint xres
-box 183.435um 192.31um 189.165um 194.47um
+box -2.865um 165.02um 2.865um 167.18um
 paint xpc
-box 183.515um 188.79um 189.085um 190.775um
+box -2.785um 161.34um 2.785um 163.325um
 paint viali
-box 183.515um 192.395um 189.085um 194.38um
+box -2.785um 165.105um 2.785um 167.09um
 paint viali
-box 189.645um 188.7um 195.375um 190.86um
+box 3.345um 161.25um 9.075um 163.41um
 paint xpc
-box 189.645um 190.86um 195.375um 192.31um
+box 3.345um 163.41um 9.075um 165.02um
 paint xres
-box 189.645um 192.31um 195.375um 194.47um
+box 3.345um 165.02um 9.075um 167.18um
 paint xpc
-box 189.725um 188.79um 195.295um 190.775um
+box 3.425um 161.34um 8.995um 163.325um
 paint viali
-box 189.725um 192.395um 195.295um 194.38um
+box 3.425um 165.105um 8.995um 167.09um
 paint viali
-box 195.855um 188.7um 201.585um 190.86um
+box 9.555um 161.25um 15.285um 163.41um
 paint xpc
-box 195.855um 190.86um 201.585um 192.31um
+box 9.555um 163.41um 15.285um 165.02um
 paint xres
-box 195.855um 192.31um 201.585um 194.47um
+box 9.555um 165.02um 15.285um 167.18um
 paint xpc
-box 195.935um 188.79um 201.505um 190.775um
+box 9.635um 161.34um 15.205um 163.325um
 paint viali
-box 195.935um 192.395um 201.505um 194.38um
+box 9.635um 165.105um 15.205um 167.09um
 paint viali
-box 202.065um 188.7um 207.795um 190.86um
+box 15.765um 161.25um 21.495um 163.41um
 paint xpc
-box 202.065um 190.86um 207.795um 192.31um
+box 15.765um 163.41um 21.495um 165.02um
 paint xres
-box 202.065um 192.31um 207.795um 194.47um
+box 15.765um 165.02um 21.495um 167.18um
 paint xpc
-box 202.145um 188.79um 207.715um 190.775um
+box 15.845um 161.34um 21.415um 163.325um
 paint viali
-box 202.145um 192.395um 207.715um 194.38um
+box 15.845um 165.105um 21.415um 167.09um
 paint viali
-box -2.865um 194.99um 2.865um 197.15um
+box 21.975um 161.25um 27.705um 163.41um
 paint xpc
-box -2.865um 197.15um 2.865um 198.6um
+box 21.975um 163.41um 27.705um 165.02um
 paint xres
-box -2.865um 198.6um 2.865um 200.76um
+box 21.975um 165.02um 27.705um 167.18um
 paint xpc
-box -2.785um 195.08um 2.785um 197.065um
+box 22.055um 161.34um 27.625um 163.325um
 paint viali
-box -2.785um 198.685um 2.785um 200.67um
+box 22.055um 165.105um 27.625um 167.09um
 paint viali
-box 3.345um 194.99um 9.075um 197.15um
+box 28.185um 161.25um 33.915um 163.41um
 paint xpc
-box 3.345um 197.15um 9.075um 198.6um
+box 28.185um 163.41um 33.915um 165.02um
 paint xres
-box 3.345um 198.6um 9.075um 200.76um
+box 28.185um 165.02um 33.915um 167.18um
 paint xpc
-box 3.425um 195.08um 8.995um 197.065um
+box 28.265um 161.34um 33.835um 163.325um
 paint viali
-box 3.425um 198.685um 8.995um 200.67um
+box 28.265um 165.105um 33.835um 167.09um
 paint viali
-box 9.555um 194.99um 15.285um 197.15um
+box 34.395um 161.25um 40.125um 163.41um
 paint xpc
-box 9.555um 197.15um 15.285um 198.6um
+box 34.395um 163.41um 40.125um 165.02um
 paint xres
-box 9.555um 198.6um 15.285um 200.76um
+box 34.395um 165.02um 40.125um 167.18um
 paint xpc
-box 9.635um 195.08um 15.205um 197.065um
+box 34.475um 161.34um 40.045um 163.325um
 paint viali
-box 9.635um 198.685um 15.205um 200.67um
+box 34.475um 165.105um 40.045um 167.09um
 paint viali
-box 15.765um 194.99um 21.495um 197.15um
+box 40.605um 161.25um 46.335um 163.41um
 paint xpc
-box 15.765um 197.15um 21.495um 198.6um
+box 40.605um 163.41um 46.335um 165.02um
 paint xres
-box 15.765um 198.6um 21.495um 200.76um
+box 40.605um 165.02um 46.335um 167.18um
 paint xpc
-box 15.845um 195.08um 21.415um 197.065um
+box 40.685um 161.34um 46.255um 163.325um
 paint viali
-box 15.845um 198.685um 21.415um 200.67um
+box 40.685um 165.105um 46.255um 167.09um
 paint viali
-box 21.975um 194.99um 27.705um 197.15um
+box 46.815um 161.25um 52.545um 163.41um
 paint xpc
-box 21.975um 197.15um 27.705um 198.6um
+box 46.815um 163.41um 52.545um 165.02um
 paint xres
-box 21.975um 198.6um 27.705um 200.76um
+box 46.815um 165.02um 52.545um 167.18um
 paint xpc
-box 22.055um 195.08um 27.625um 197.065um
+box 46.895um 161.34um 52.465um 163.325um
 paint viali
-box 22.055um 198.685um 27.625um 200.67um
+box 46.895um 165.105um 52.465um 167.09um
 paint viali
-box 28.185um 194.99um 33.915um 197.15um
+box 53.025um 161.25um 58.755um 163.41um
 paint xpc
-box 28.185um 197.15um 33.915um 198.6um
+box 53.025um 163.41um 58.755um 165.02um
 paint xres
-box 28.185um 198.6um 33.915um 200.76um
+box 53.025um 165.02um 58.755um 167.18um
 paint xpc
-box 28.265um 195.08um 33.835um 197.065um
+box 53.105um 161.34um 58.675um 163.325um
 paint viali
-box 28.265um 198.685um 33.835um 200.67um
+box 53.105um 165.105um 58.675um 167.09um
 paint viali
-box 34.395um 194.99um 40.125um 197.15um
+box 59.235um 161.25um 64.965um 163.41um
 paint xpc
-box 34.395um 197.15um 40.125um 198.6um
+box 59.235um 163.41um 64.965um 165.02um
 paint xres
-box 34.395um 198.6um 40.125um 200.76um
+box 59.235um 165.02um 64.965um 167.18um
 paint xpc
-box 34.475um 195.08um 40.045um 197.065um
+box 59.315um 161.34um 64.885um 163.325um
 paint viali
-box 34.475um 198.685um 40.045um 200.67um
+box 59.315um 165.105um 64.885um 167.09um
 paint viali
-box 40.605um 194.99um 46.335um 197.15um
+box 65.445um 161.25um 71.175um 163.41um
 paint xpc
-box 40.605um 197.15um 46.335um 198.6um
+box 65.445um 163.41um 71.175um 165.02um
 paint xres
-box 40.605um 198.6um 46.335um 200.76um
+box 65.445um 165.02um 71.175um 167.18um
 paint xpc
-box 40.685um 195.08um 46.255um 197.065um
+box 65.525um 161.34um 71.095um 163.325um
 paint viali
-box 40.685um 198.685um 46.255um 200.67um
+box 65.525um 165.105um 71.095um 167.09um
 paint viali
-box 46.815um 194.99um 52.545um 197.15um
+box 71.655um 161.25um 77.385um 163.41um
 paint xpc
-box 46.815um 197.15um 52.545um 198.6um
+box 71.655um 163.41um 77.385um 165.02um
 paint xres
-box 46.815um 198.6um 52.545um 200.76um
+box 71.655um 165.02um 77.385um 167.18um
 paint xpc
-box 46.895um 195.08um 52.465um 197.065um
+box 71.735um 161.34um 77.305um 163.325um
 paint viali
-box 46.895um 198.685um 52.465um 200.67um
+box 71.735um 165.105um 77.305um 167.09um
 paint viali
-box 53.025um 194.99um 58.755um 197.15um
+box 77.865um 161.25um 83.595um 163.41um
 paint xpc
-box 53.025um 197.15um 58.755um 198.6um
+box 77.865um 163.41um 83.595um 165.02um
 paint xres
-box 53.025um 198.6um 58.755um 200.76um
+box 77.865um 165.02um 83.595um 167.18um
 paint xpc
-box 53.105um 195.08um 58.675um 197.065um
+box 77.945um 161.34um 83.515um 163.325um
 paint viali
-box 53.105um 198.685um 58.675um 200.67um
+box 77.945um 165.105um 83.515um 167.09um
 paint viali
-box 59.235um 194.99um 64.965um 197.15um
+box 84.075um 161.25um 89.805um 163.41um
 paint xpc
-box 59.235um 197.15um 64.965um 198.6um
+box 84.075um 163.41um 89.805um 165.02um
 paint xres
-box 59.235um 198.6um 64.965um 200.76um
+box 84.075um 165.02um 89.805um 167.18um
 paint xpc
-box 59.315um 195.08um 64.885um 197.065um
+box 84.155um 161.34um 89.725um 163.325um
 paint viali
-box 59.315um 198.685um 64.885um 200.67um
+box 84.155um 165.105um 89.725um 167.09um
 paint viali
-box 65.445um 194.99um 71.175um 197.15um
+box 90.285um 161.25um 96.015um 163.41um
 paint xpc
-box 65.445um 197.15um 71.175um 198.6um
+box 90.285um 163.41um 96.015um 165.02um
 paint xres
-box 65.445um 198.6um 71.175um 200.76um
+box 90.285um 165.02um 96.015um 167.18um
 paint xpc
-box 65.525um 195.08um 71.095um 197.065um
+box 90.365um 161.34um 95.935um 163.325um
 paint viali
-box 65.525um 198.685um 71.095um 200.67um
+box 90.365um 165.105um 95.935um 167.09um
 paint viali
-box 71.655um 194.99um 77.385um 197.15um
+box 96.495um 161.25um 102.225um 163.41um
 paint xpc
-box 71.655um 197.15um 77.385um 198.6um
+box 96.495um 163.41um 102.225um 165.02um
 paint xres
-box 71.655um 198.6um 77.385um 200.76um
+box 96.495um 165.02um 102.225um 167.18um
 paint xpc
-box 71.735um 195.08um 77.305um 197.065um
+box 96.575um 161.34um 102.145um 163.325um
 paint viali
-box 71.735um 198.685um 77.305um 200.67um
+box 96.575um 165.105um 102.145um 167.09um
 paint viali
-box 77.865um 194.99um 83.595um 197.15um
+box 102.705um 161.25um 108.435um 163.41um
 paint xpc
-box 77.865um 197.15um 83.595um 198.6um
+box 102.705um 163.41um 108.435um 165.02um
 paint xres
-box 77.865um 198.6um 83.595um 200.76um
+box 102.705um 165.02um 108.435um 167.18um
 paint xpc
-box 77.945um 195.08um 83.515um 197.065um
+box 102.785um 161.34um 108.355um 163.325um
 paint viali
-box 77.945um 198.685um 83.515um 200.67um
+box 102.785um 165.105um 108.355um 167.09um
 paint viali
-box 84.075um 194.99um 89.805um 197.15um
+box 108.915um 161.25um 114.645um 163.41um
 paint xpc
-box 84.075um 197.15um 89.805um 198.6um
+box 108.915um 163.41um 114.645um 165.02um
 paint xres
-box 84.075um 198.6um 89.805um 200.76um
+box 108.915um 165.02um 114.645um 167.18um
 paint xpc
-box 84.155um 195.08um 89.725um 197.065um
+box 108.995um 161.34um 114.565um 163.325um
 paint viali
-box 84.155um 198.685um 89.725um 200.67um
+box 108.995um 165.105um 114.565um 167.09um
 paint viali
-box 90.285um 194.99um 96.015um 197.15um
+box 115.125um 161.25um 120.855um 163.41um
 paint xpc
-box 90.285um 197.15um 96.015um 198.6um
+box 115.125um 163.41um 120.855um 165.02um
 paint xres
-box 90.285um 198.6um 96.015um 200.76um
+box 115.125um 165.02um 120.855um 167.18um
 paint xpc
-box 90.365um 195.08um 95.935um 197.065um
+box 115.205um 161.34um 120.775um 163.325um
 paint viali
-box 90.365um 198.685um 95.935um 200.67um
+box 115.205um 165.105um 120.775um 167.09um
 paint viali
-box 96.495um 194.99um 102.225um 197.15um
+box 121.335um 161.25um 127.065um 163.41um
 paint xpc
-box 96.495um 197.15um 102.225um 198.6um
+box 121.335um 163.41um 127.065um 165.02um
 paint xres
-box 96.495um 198.6um 102.225um 200.76um
+box 121.335um 165.02um 127.065um 167.18um
 paint xpc
-box 96.575um 195.08um 102.145um 197.065um
+box 121.415um 161.34um 126.985um 163.325um
 paint viali
-box 96.575um 198.685um 102.145um 200.67um
+box 121.415um 165.105um 126.985um 167.09um
 paint viali
-box 102.705um 194.99um 108.435um 197.15um
+box 127.545um 161.25um 133.275um 163.41um
 paint xpc
-box 102.705um 197.15um 108.435um 198.6um
+box 127.545um 163.41um 133.275um 165.02um
 paint xres
-box 102.705um 198.6um 108.435um 200.76um
+box 127.545um 165.02um 133.275um 167.18um
 paint xpc
-box 102.785um 195.08um 108.355um 197.065um
+box 127.625um 161.34um 133.195um 163.325um
 paint viali
-box 102.785um 198.685um 108.355um 200.67um
+box 127.625um 165.105um 133.195um 167.09um
 paint viali
-box 108.915um 194.99um 114.645um 197.15um
+box 133.755um 161.25um 139.485um 163.41um
 paint xpc
-box 108.915um 197.15um 114.645um 198.6um
+box 133.755um 163.41um 139.485um 165.02um
 paint xres
-box 108.915um 198.6um 114.645um 200.76um
+box 133.755um 165.02um 139.485um 167.18um
 paint xpc
-box 108.995um 195.08um 114.565um 197.065um
+box 133.835um 161.34um 139.405um 163.325um
 paint viali
-box 108.995um 198.685um 114.565um 200.67um
+box 133.835um 165.105um 139.405um 167.09um
 paint viali
-box 115.125um 194.99um 120.855um 197.15um
+box 139.965um 161.25um 145.695um 163.41um
 paint xpc
-box 115.125um 197.15um 120.855um 198.6um
+box 139.965um 163.41um 145.695um 165.02um
 paint xres
-box 115.125um 198.6um 120.855um 200.76um
+box 139.965um 165.02um 145.695um 167.18um
 paint xpc
-box 115.205um 195.08um 120.775um 197.065um
+box 140.045um 161.34um 145.615um 163.325um
 paint viali
-box 115.205um 198.685um 120.775um 200.67um
+box 140.045um 165.105um 145.615um 167.09um
 paint viali
-box 121.335um 194.99um 127.065um 197.15um
+box 146.175um 161.25um 151.905um 163.41um
 paint xpc
-box 121.335um 197.15um 127.065um 198.6um
+box 146.175um 163.41um 151.905um 165.02um
 paint xres
-box 121.335um 198.6um 127.065um 200.76um
+box 146.175um 165.02um 151.905um 167.18um
 paint xpc
-box 121.415um 195.08um 126.985um 197.065um
+box 146.255um 161.34um 151.825um 163.325um
 paint viali
-box 121.415um 198.685um 126.985um 200.67um
+box 146.255um 165.105um 151.825um 167.09um
 paint viali
-box 127.545um 194.99um 133.275um 197.15um
+box 152.385um 161.25um 158.115um 163.41um
 paint xpc
-box 127.545um 197.15um 133.275um 198.6um
+box 152.385um 163.41um 158.115um 165.02um
 paint xres
-box 127.545um 198.6um 133.275um 200.76um
+box 152.385um 165.02um 158.115um 167.18um
 paint xpc
-box 127.625um 195.08um 133.195um 197.065um
+box 152.465um 161.34um 158.035um 163.325um
 paint viali
-box 127.625um 198.685um 133.195um 200.67um
+box 152.465um 165.105um 158.035um 167.09um
 paint viali
-box 133.755um 194.99um 139.485um 197.15um
+box 158.595um 161.25um 164.325um 163.41um
 paint xpc
-box 133.755um 197.15um 139.485um 198.6um
+box 158.595um 163.41um 164.325um 165.02um
 paint xres
-box 133.755um 198.6um 139.485um 200.76um
+box 158.595um 165.02um 164.325um 167.18um
 paint xpc
-box 133.835um 195.08um 139.405um 197.065um
+box 158.675um 161.34um 164.245um 163.325um
 paint viali
-box 133.835um 198.685um 139.405um 200.67um
+box 158.675um 165.105um 164.245um 167.09um
 paint viali
-box 139.965um 194.99um 145.695um 197.15um
+box 164.805um 161.25um 170.535um 163.41um
 paint xpc
-box 139.965um 197.15um 145.695um 198.6um
+box 164.805um 163.41um 170.535um 165.02um
 paint xres
-box 139.965um 198.6um 145.695um 200.76um
+box 164.805um 165.02um 170.535um 167.18um
 paint xpc
-box 140.045um 195.08um 145.615um 197.065um
+box 164.885um 161.34um 170.455um 163.325um
 paint viali
-box 140.045um 198.685um 145.615um 200.67um
+box 164.885um 165.105um 170.455um 167.09um
 paint viali
-box 146.175um 194.99um 151.905um 197.15um
+box 171.015um 161.25um 176.745um 163.41um
 paint xpc
-box 146.175um 197.15um 151.905um 198.6um
+box 171.015um 163.41um 176.745um 165.02um
 paint xres
-box 146.175um 198.6um 151.905um 200.76um
+box 171.015um 165.02um 176.745um 167.18um
 paint xpc
-box 146.255um 195.08um 151.825um 197.065um
+box 171.095um 161.34um 176.665um 163.325um
 paint viali
-box 146.255um 198.685um 151.825um 200.67um
+box 171.095um 165.105um 176.665um 167.09um
 paint viali
-box 152.385um 194.99um 158.115um 197.15um
+box 177.225um 161.25um 182.955um 163.41um
 paint xpc
-box 152.385um 197.15um 158.115um 198.6um
+box 177.225um 163.41um 182.955um 165.02um
 paint xres
-box 152.385um 198.6um 158.115um 200.76um
+box 177.225um 165.02um 182.955um 167.18um
 paint xpc
-box 152.465um 195.08um 158.035um 197.065um
+box 177.305um 161.34um 182.875um 163.325um
 paint viali
-box 152.465um 198.685um 158.035um 200.67um
+box 177.305um 165.105um 182.875um 167.09um
 paint viali
-box 158.595um 194.99um 164.325um 197.15um
+box 183.435um 161.25um 189.165um 163.41um
 paint xpc
-box 158.595um 197.15um 164.325um 198.6um
+box 183.435um 163.41um 189.165um 165.02um
 paint xres
-box 158.595um 198.6um 164.325um 200.76um
+box 183.435um 165.02um 189.165um 167.18um
 paint xpc
-box 158.675um 195.08um 164.245um 197.065um
+box 183.515um 161.34um 189.085um 163.325um
 paint viali
-box 158.675um 198.685um 164.245um 200.67um
+box 183.515um 165.105um 189.085um 167.09um
 paint viali
-box 164.805um 194.99um 170.535um 197.15um
+box 189.645um 161.25um 195.375um 163.41um
 paint xpc
-box 164.805um 197.15um 170.535um 198.6um
+box 189.645um 163.41um 195.375um 165.02um
 paint xres
-box 164.805um 198.6um 170.535um 200.76um
+box 189.645um 165.02um 195.375um 167.18um
 paint xpc
-box 164.885um 195.08um 170.455um 197.065um
+box 189.725um 161.34um 195.295um 163.325um
 paint viali
-box 164.885um 198.685um 170.455um 200.67um
+box 189.725um 165.105um 195.295um 167.09um
 paint viali
-box 171.015um 194.99um 176.745um 197.15um
+box 195.855um 161.25um 201.585um 163.41um
 paint xpc
-box 171.015um 197.15um 176.745um 198.6um
+box 195.855um 163.41um 201.585um 165.02um
 paint xres
-box 171.015um 198.6um 176.745um 200.76um
+box 195.855um 165.02um 201.585um 167.18um
 paint xpc
-box 171.095um 195.08um 176.665um 197.065um
+box 195.935um 161.34um 201.505um 163.325um
 paint viali
-box 171.095um 198.685um 176.665um 200.67um
+box 195.935um 165.105um 201.505um 167.09um
 paint viali
-box 177.225um 194.99um 182.955um 197.15um
+box 202.065um 161.25um 207.795um 163.41um
 paint xpc
-box 177.225um 197.15um 182.955um 198.6um
+box 202.065um 163.41um 207.795um 165.02um
 paint xres
-box 177.225um 198.6um 182.955um 200.76um
+box 202.065um 165.02um 207.795um 167.18um
 paint xpc
-box 177.305um 195.08um 182.875um 197.065um
+box 202.145um 161.34um 207.715um 163.325um
 paint viali
-box 177.305um 198.685um 182.875um 200.67um
+box 202.145um 165.105um 207.715um 167.09um
 paint viali
-box 183.435um 194.99um 189.165um 197.15um
+box 208.275um 161.25um 214.005um 163.41um
 paint xpc
-box 183.435um 197.15um 189.165um 198.6um
+box 208.275um 163.41um 214.005um 165.02um
 paint xres
-box 183.435um 198.6um 189.165um 200.76um
+box 208.275um 165.02um 214.005um 167.18um
 paint xpc
-box 183.515um 195.08um 189.085um 197.065um
+box 208.355um 161.34um 213.925um 163.325um
 paint viali
-box 183.515um 198.685um 189.085um 200.67um
+box 208.355um 165.105um 213.925um 167.09um
 paint viali
-box 189.645um 194.99um 195.375um 197.15um
+box 214.485um 161.25um 220.215um 163.41um
 paint xpc
-box 189.645um 197.15um 195.375um 198.6um
+box 214.485um 163.41um 220.215um 165.02um
 paint xres
-box 189.645um 198.6um 195.375um 200.76um
+box 214.485um 165.02um 220.215um 167.18um
 paint xpc
-box 189.725um 195.08um 195.295um 197.065um
+box 214.565um 161.34um 220.135um 163.325um
 paint viali
-box 189.725um 198.685um 195.295um 200.67um
+box 214.565um 165.105um 220.135um 167.09um
 paint viali
-box 195.855um 194.99um 201.585um 197.15um
+box 220.695um 161.25um 226.425um 163.41um
 paint xpc
-box 195.855um 197.15um 201.585um 198.6um
+box 220.695um 163.41um 226.425um 165.02um
 paint xres
-box 195.855um 198.6um 201.585um 200.76um
+box 220.695um 165.02um 226.425um 167.18um
 paint xpc
-box 195.935um 195.08um 201.505um 197.065um
+box 220.775um 161.34um 226.345um 163.325um
 paint viali
-box 195.935um 198.685um 201.505um 200.67um
+box 220.775um 165.105um 226.345um 167.09um
 paint viali
-box 202.065um 194.99um 207.795um 197.15um
+box 226.905um 161.25um 232.635um 163.41um
 paint xpc
-box 202.065um 197.15um 207.795um 198.6um
+box 226.905um 163.41um 232.635um 165.02um
 paint xres
-box 202.065um 198.6um 207.795um 200.76um
+box 226.905um 165.02um 232.635um 167.18um
 paint xpc
-box 202.145um 195.08um 207.715um 197.065um
+box 226.985um 161.34um 232.555um 163.325um
 paint viali
-box 202.145um 198.685um 207.715um 200.67um
+box 226.985um 165.105um 232.555um 167.09um
 paint viali
-box -2.865um 201.28um 2.865um 203.44um
+box 233.115um 161.25um 238.845um 163.41um
 paint xpc
-box -2.865um 203.44um 2.865um 204.89um
+box 233.115um 163.41um 238.845um 165.02um
 paint xres
-box -2.865um 204.89um 2.865um 207.05um
+box 233.115um 165.02um 238.845um 167.18um
 paint xpc
-box -2.785um 201.37um 2.785um 203.355um
+box 233.195um 161.34um 238.765um 163.325um
 paint viali
-box -2.785um 204.975um 2.785um 206.96um
+box 233.195um 165.105um 238.765um 167.09um
 paint viali
-box 3.345um 201.28um 9.075um 203.44um
+box 239.325um 161.25um 245.055um 163.41um
 paint xpc
-box 3.345um 203.44um 9.075um 204.89um
+box 239.325um 163.41um 245.055um 165.02um
 paint xres
-box 3.345um 204.89um 9.075um 207.05um
+box 239.325um 165.02um 245.055um 167.18um
 paint xpc
-box 3.425um 201.37um 8.995um 203.355um
+box 239.405um 161.34um 244.975um 163.325um
 paint viali
-box 3.425um 204.975um 8.995um 206.96um
+box 239.405um 165.105um 244.975um 167.09um
 paint viali
-box 9.555um 201.28um 15.285um 203.44um
+box 245.535um 161.25um 251.265um 163.41um
 paint xpc
-box 9.555um 203.44um 15.285um 204.89um
+box 245.535um 163.41um 251.265um 165.02um
 paint xres
-box 9.555um 204.89um 15.285um 207.05um
+box 245.535um 165.02um 251.265um 167.18um
 paint xpc
-box 9.635um 201.37um 15.205um 203.355um
+box 245.615um 161.34um 251.185um 163.325um
 paint viali
-box 9.635um 204.975um 15.205um 206.96um
+box 245.615um 165.105um 251.185um 167.09um
 paint viali
-box 15.765um 201.28um 21.495um 203.44um
+box 251.745um 161.25um 257.475um 163.41um
 paint xpc
-box 15.765um 203.44um 21.495um 204.89um
+box 251.745um 163.41um 257.475um 165.02um
 paint xres
-box 15.765um 204.89um 21.495um 207.05um
+box 251.745um 165.02um 257.475um 167.18um
 paint xpc
-box 15.845um 201.37um 21.415um 203.355um
+box 251.825um 161.34um 257.395um 163.325um
 paint viali
-box 15.845um 204.975um 21.415um 206.96um
+box 251.825um 165.105um 257.395um 167.09um
 paint viali
-box 21.975um 201.28um 27.705um 203.44um
+box -2.865um 167.7um 2.865um 169.86um
 paint xpc
-box 21.975um 203.44um 27.705um 204.89um
+box -2.865um 169.86um 2.865um 171.47um
 paint xres
-box 21.975um 204.89um 27.705um 207.05um
+box -2.865um 171.47um 2.865um 173.63um
 paint xpc
-box 22.055um 201.37um 27.625um 203.355um
+box -2.785um 167.79um 2.785um 169.775um
 paint viali
-box 22.055um 204.975um 27.625um 206.96um
+box -2.785um 171.555um 2.785um 173.54um
 paint viali
-box 28.185um 201.28um 33.915um 203.44um
+box 3.345um 167.7um 9.075um 169.86um
 paint xpc
-box 28.185um 203.44um 33.915um 204.89um
+box 3.345um 169.86um 9.075um 171.47um
 paint xres
-box 28.185um 204.89um 33.915um 207.05um
+box 3.345um 171.47um 9.075um 173.63um
 paint xpc
-box 28.265um 201.37um 33.835um 203.355um
+box 3.425um 167.79um 8.995um 169.775um
 paint viali
-box 28.265um 204.975um 33.835um 206.96um
+box 3.425um 171.555um 8.995um 173.54um
 paint viali
-box 34.395um 201.28um 40.125um 203.44um
+box 9.555um 167.7um 15.285um 169.86um
 paint xpc
-box 34.395um 203.44um 40.125um 204.89um
+box 9.555um 169.86um 15.285um 171.47um
 paint xres
-box 34.395um 204.89um 40.125um 207.05um
+box 9.555um 171.47um 15.285um 173.63um
 paint xpc
-box 34.475um 201.37um 40.045um 203.355um
+box 9.635um 167.79um 15.205um 169.775um
 paint viali
-box 34.475um 204.975um 40.045um 206.96um
+box 9.635um 171.555um 15.205um 173.54um
 paint viali
-box 40.605um 201.28um 46.335um 203.44um
+box 15.765um 167.7um 21.495um 169.86um
 paint xpc
-box 40.605um 203.44um 46.335um 204.89um
+box 15.765um 169.86um 21.495um 171.47um
 paint xres
-box 40.605um 204.89um 46.335um 207.05um
+box 15.765um 171.47um 21.495um 173.63um
 paint xpc
-box 40.685um 201.37um 46.255um 203.355um
+box 15.845um 167.79um 21.415um 169.775um
 paint viali
-box 40.685um 204.975um 46.255um 206.96um
+box 15.845um 171.555um 21.415um 173.54um
 paint viali
-box 46.815um 201.28um 52.545um 203.44um
+box 21.975um 167.7um 27.705um 169.86um
 paint xpc
-box 46.815um 203.44um 52.545um 204.89um
+box 21.975um 169.86um 27.705um 171.47um
 paint xres
-box 46.815um 204.89um 52.545um 207.05um
+box 21.975um 171.47um 27.705um 173.63um
 paint xpc
-box 46.895um 201.37um 52.465um 203.355um
+box 22.055um 167.79um 27.625um 169.775um
 paint viali
-box 46.895um 204.975um 52.465um 206.96um
+box 22.055um 171.555um 27.625um 173.54um
 paint viali
-box 53.025um 201.28um 58.755um 203.44um
+box 28.185um 167.7um 33.915um 169.86um
 paint xpc
-box 53.025um 203.44um 58.755um 204.89um
+box 28.185um 169.86um 33.915um 171.47um
 paint xres
-box 53.025um 204.89um 58.755um 207.05um
+box 28.185um 171.47um 33.915um 173.63um
 paint xpc
-box 53.105um 201.37um 58.675um 203.355um
+box 28.265um 167.79um 33.835um 169.775um
 paint viali
-box 53.105um 204.975um 58.675um 206.96um
+box 28.265um 171.555um 33.835um 173.54um
 paint viali
-box 59.235um 201.28um 64.965um 203.44um
+box 34.395um 167.7um 40.125um 169.86um
 paint xpc
-box 59.235um 203.44um 64.965um 204.89um
+box 34.395um 169.86um 40.125um 171.47um
 paint xres
-box 59.235um 204.89um 64.965um 207.05um
+box 34.395um 171.47um 40.125um 173.63um
 paint xpc
-box 59.315um 201.37um 64.885um 203.355um
+box 34.475um 167.79um 40.045um 169.775um
 paint viali
-box 59.315um 204.975um 64.885um 206.96um
+box 34.475um 171.555um 40.045um 173.54um
 paint viali
-box 65.445um 201.28um 71.175um 203.44um
+box 40.605um 167.7um 46.335um 169.86um
 paint xpc
-box 65.445um 203.44um 71.175um 204.89um
+box 40.605um 169.86um 46.335um 171.47um
 paint xres
-box 65.445um 204.89um 71.175um 207.05um
+box 40.605um 171.47um 46.335um 173.63um
 paint xpc
-box 65.525um 201.37um 71.095um 203.355um
+box 40.685um 167.79um 46.255um 169.775um
 paint viali
-box 65.525um 204.975um 71.095um 206.96um
+box 40.685um 171.555um 46.255um 173.54um
 paint viali
-box 71.655um 201.28um 77.385um 203.44um
+box 46.815um 167.7um 52.545um 169.86um
 paint xpc
-box 71.655um 203.44um 77.385um 204.89um
+box 46.815um 169.86um 52.545um 171.47um
 paint xres
-box 71.655um 204.89um 77.385um 207.05um
+box 46.815um 171.47um 52.545um 173.63um
 paint xpc
-box 71.735um 201.37um 77.305um 203.355um
+box 46.895um 167.79um 52.465um 169.775um
 paint viali
-box 71.735um 204.975um 77.305um 206.96um
+box 46.895um 171.555um 52.465um 173.54um
 paint viali
-box 77.865um 201.28um 83.595um 203.44um
+box 53.025um 167.7um 58.755um 169.86um
 paint xpc
-box 77.865um 203.44um 83.595um 204.89um
+box 53.025um 169.86um 58.755um 171.47um
 paint xres
-box 77.865um 204.89um 83.595um 207.05um
+box 53.025um 171.47um 58.755um 173.63um
 paint xpc
-box 77.945um 201.37um 83.515um 203.355um
+box 53.105um 167.79um 58.675um 169.775um
 paint viali
-box 77.945um 204.975um 83.515um 206.96um
+box 53.105um 171.555um 58.675um 173.54um
 paint viali
-box 84.075um 201.28um 89.805um 203.44um
+box 59.235um 167.7um 64.965um 169.86um
 paint xpc
-box 84.075um 203.44um 89.805um 204.89um
+box 59.235um 169.86um 64.965um 171.47um
 paint xres
-box 84.075um 204.89um 89.805um 207.05um
+box 59.235um 171.47um 64.965um 173.63um
 paint xpc
-box 84.155um 201.37um 89.725um 203.355um
+box 59.315um 167.79um 64.885um 169.775um
 paint viali
-box 84.155um 204.975um 89.725um 206.96um
+box 59.315um 171.555um 64.885um 173.54um
 paint viali
-box 90.285um 201.28um 96.015um 203.44um
+box 65.445um 167.7um 71.175um 169.86um
 paint xpc
-box 90.285um 203.44um 96.015um 204.89um
+box 65.445um 169.86um 71.175um 171.47um
 paint xres
-box 90.285um 204.89um 96.015um 207.05um
+box 65.445um 171.47um 71.175um 173.63um
 paint xpc
-box 90.365um 201.37um 95.935um 203.355um
+box 65.525um 167.79um 71.095um 169.775um
 paint viali
-box 90.365um 204.975um 95.935um 206.96um
+box 65.525um 171.555um 71.095um 173.54um
 paint viali
-box 96.495um 201.28um 102.225um 203.44um
+box 71.655um 167.7um 77.385um 169.86um
 paint xpc
-box 96.495um 203.44um 102.225um 204.89um
+box 71.655um 169.86um 77.385um 171.47um
 paint xres
-box 96.495um 204.89um 102.225um 207.05um
+box 71.655um 171.47um 77.385um 173.63um
 paint xpc
-box 96.575um 201.37um 102.145um 203.355um
+box 71.735um 167.79um 77.305um 169.775um
 paint viali
-box 96.575um 204.975um 102.145um 206.96um
+box 71.735um 171.555um 77.305um 173.54um
 paint viali
-box 102.705um 201.28um 108.435um 203.44um
+box 77.865um 167.7um 83.595um 169.86um
 paint xpc
-box 102.705um 203.44um 108.435um 204.89um
+box 77.865um 169.86um 83.595um 171.47um
 paint xres
-box 102.705um 204.89um 108.435um 207.05um
+box 77.865um 171.47um 83.595um 173.63um
 paint xpc
-box 102.785um 201.37um 108.355um 203.355um
+box 77.945um 167.79um 83.515um 169.775um
 paint viali
-box 102.785um 204.975um 108.355um 206.96um
+box 77.945um 171.555um 83.515um 173.54um
 paint viali
-box 108.915um 201.28um 114.645um 203.44um
+box 84.075um 167.7um 89.805um 169.86um
 paint xpc
-box 108.915um 203.44um 114.645um 204.89um
+box 84.075um 169.86um 89.805um 171.47um
 paint xres
-box 108.915um 204.89um 114.645um 207.05um
+box 84.075um 171.47um 89.805um 173.63um
 paint xpc
-box 108.995um 201.37um 114.565um 203.355um
+box 84.155um 167.79um 89.725um 169.775um
 paint viali
-box 108.995um 204.975um 114.565um 206.96um
+box 84.155um 171.555um 89.725um 173.54um
 paint viali
-box 115.125um 201.28um 120.855um 203.44um
+box 90.285um 167.7um 96.015um 169.86um
 paint xpc
-box 115.125um 203.44um 120.855um 204.89um
+box 90.285um 169.86um 96.015um 171.47um
 paint xres
-box 115.125um 204.89um 120.855um 207.05um
+box 90.285um 171.47um 96.015um 173.63um
 paint xpc
-box 115.205um 201.37um 120.775um 203.355um
+box 90.365um 167.79um 95.935um 169.775um
 paint viali
-box 115.205um 204.975um 120.775um 206.96um
+box 90.365um 171.555um 95.935um 173.54um
 paint viali
-box 121.335um 201.28um 127.065um 203.44um
+box 96.495um 167.7um 102.225um 169.86um
 paint xpc
-box 121.335um 203.44um 127.065um 204.89um
+box 96.495um 169.86um 102.225um 171.47um
 paint xres
-box 121.335um 204.89um 127.065um 207.05um
+box 96.495um 171.47um 102.225um 173.63um
 paint xpc
-box 121.415um 201.37um 126.985um 203.355um
+box 96.575um 167.79um 102.145um 169.775um
 paint viali
-box 121.415um 204.975um 126.985um 206.96um
+box 96.575um 171.555um 102.145um 173.54um
 paint viali
-box 127.545um 201.28um 133.275um 203.44um
+box 102.705um 167.7um 108.435um 169.86um
 paint xpc
-box 127.545um 203.44um 133.275um 204.89um
+box 102.705um 169.86um 108.435um 171.47um
 paint xres
-box 127.545um 204.89um 133.275um 207.05um
+box 102.705um 171.47um 108.435um 173.63um
 paint xpc
-box 127.625um 201.37um 133.195um 203.355um
+box 102.785um 167.79um 108.355um 169.775um
 paint viali
-box 127.625um 204.975um 133.195um 206.96um
+box 102.785um 171.555um 108.355um 173.54um
 paint viali
-box 133.755um 201.28um 139.485um 203.44um
+box 108.915um 167.7um 114.645um 169.86um
 paint xpc
-box 133.755um 203.44um 139.485um 204.89um
+box 108.915um 169.86um 114.645um 171.47um
 paint xres
-box 133.755um 204.89um 139.485um 207.05um
+box 108.915um 171.47um 114.645um 173.63um
 paint xpc
-box 133.835um 201.37um 139.405um 203.355um
+box 108.995um 167.79um 114.565um 169.775um
 paint viali
-box 133.835um 204.975um 139.405um 206.96um
+box 108.995um 171.555um 114.565um 173.54um
 paint viali
-box 139.965um 201.28um 145.695um 203.44um
+box 115.125um 167.7um 120.855um 169.86um
 paint xpc
-box 139.965um 203.44um 145.695um 204.89um
+box 115.125um 169.86um 120.855um 171.47um
 paint xres
-box 139.965um 204.89um 145.695um 207.05um
+box 115.125um 171.47um 120.855um 173.63um
 paint xpc
-box 140.045um 201.37um 145.615um 203.355um
+box 115.205um 167.79um 120.775um 169.775um
 paint viali
-box 140.045um 204.975um 145.615um 206.96um
+box 115.205um 171.555um 120.775um 173.54um
 paint viali
-box 146.175um 201.28um 151.905um 203.44um
+box 121.335um 167.7um 127.065um 169.86um
 paint xpc
-box 146.175um 203.44um 151.905um 204.89um
+box 121.335um 169.86um 127.065um 171.47um
 paint xres
-box 146.175um 204.89um 151.905um 207.05um
+box 121.335um 171.47um 127.065um 173.63um
 paint xpc
-box 146.255um 201.37um 151.825um 203.355um
+box 121.415um 167.79um 126.985um 169.775um
 paint viali
-box 146.255um 204.975um 151.825um 206.96um
+box 121.415um 171.555um 126.985um 173.54um
 paint viali
-box 152.385um 201.28um 158.115um 203.44um
+box 127.545um 167.7um 133.275um 169.86um
 paint xpc
-box 152.385um 203.44um 158.115um 204.89um
+box 127.545um 169.86um 133.275um 171.47um
 paint xres
-box 152.385um 204.89um 158.115um 207.05um
+box 127.545um 171.47um 133.275um 173.63um
 paint xpc
-box 152.465um 201.37um 158.035um 203.355um
+box 127.625um 167.79um 133.195um 169.775um
 paint viali
-box 152.465um 204.975um 158.035um 206.96um
+box 127.625um 171.555um 133.195um 173.54um
 paint viali
-box 158.595um 201.28um 164.325um 203.44um
+box 133.755um 167.7um 139.485um 169.86um
 paint xpc
-box 158.595um 203.44um 164.325um 204.89um
+box 133.755um 169.86um 139.485um 171.47um
 paint xres
-box 158.595um 204.89um 164.325um 207.05um
+box 133.755um 171.47um 139.485um 173.63um
 paint xpc
-box 158.675um 201.37um 164.245um 203.355um
+box 133.835um 167.79um 139.405um 169.775um
 paint viali
-box 158.675um 204.975um 164.245um 206.96um
+box 133.835um 171.555um 139.405um 173.54um
 paint viali
-box 164.805um 201.28um 170.535um 203.44um
+box 139.965um 167.7um 145.695um 169.86um
 paint xpc
-box 164.805um 203.44um 170.535um 204.89um
+box 139.965um 169.86um 145.695um 171.47um
 paint xres
-box 164.805um 204.89um 170.535um 207.05um
+box 139.965um 171.47um 145.695um 173.63um
 paint xpc
-box 164.885um 201.37um 170.455um 203.355um
+box 140.045um 167.79um 145.615um 169.775um
 paint viali
-box 164.885um 204.975um 170.455um 206.96um
+box 140.045um 171.555um 145.615um 173.54um
 paint viali
-box 171.015um 201.28um 176.745um 203.44um
+box 146.175um 167.7um 151.905um 169.86um
 paint xpc
-box 171.015um 203.44um 176.745um 204.89um
+box 146.175um 169.86um 151.905um 171.47um
 paint xres
-box 171.015um 204.89um 176.745um 207.05um
+box 146.175um 171.47um 151.905um 173.63um
 paint xpc
-box 171.095um 201.37um 176.665um 203.355um
+box 146.255um 167.79um 151.825um 169.775um
 paint viali
-box 171.095um 204.975um 176.665um 206.96um
+box 146.255um 171.555um 151.825um 173.54um
 paint viali
-box 177.225um 201.28um 182.955um 203.44um
+box 152.385um 167.7um 158.115um 169.86um
 paint xpc
-box 177.225um 203.44um 182.955um 204.89um
+box 152.385um 169.86um 158.115um 171.47um
 paint xres
-box 177.225um 204.89um 182.955um 207.05um
+box 152.385um 171.47um 158.115um 173.63um
 paint xpc
-box 177.305um 201.37um 182.875um 203.355um
+box 152.465um 167.79um 158.035um 169.775um
 paint viali
-box 177.305um 204.975um 182.875um 206.96um
+box 152.465um 171.555um 158.035um 173.54um
 paint viali
-box 183.435um 201.28um 189.165um 203.44um
+box 158.595um 167.7um 164.325um 169.86um
 paint xpc
-box 183.435um 203.44um 189.165um 204.89um
+box 158.595um 169.86um 164.325um 171.47um
 paint xres
-box 183.435um 204.89um 189.165um 207.05um
+box 158.595um 171.47um 164.325um 173.63um
 paint xpc
-box 183.515um 201.37um 189.085um 203.355um
+box 158.675um 167.79um 164.245um 169.775um
 paint viali
-box 183.515um 204.975um 189.085um 206.96um
+box 158.675um 171.555um 164.245um 173.54um
 paint viali
-box 189.645um 201.28um 195.375um 203.44um
+box 164.805um 167.7um 170.535um 169.86um
 paint xpc
-box 189.645um 203.44um 195.375um 204.89um
+box 164.805um 169.86um 170.535um 171.47um
 paint xres
-box 189.645um 204.89um 195.375um 207.05um
+box 164.805um 171.47um 170.535um 173.63um
 paint xpc
-box 189.725um 201.37um 195.295um 203.355um
+box 164.885um 167.79um 170.455um 169.775um
 paint viali
-box 189.725um 204.975um 195.295um 206.96um
+box 164.885um 171.555um 170.455um 173.54um
 paint viali
-box 195.855um 201.28um 201.585um 203.44um
+box 171.015um 167.7um 176.745um 169.86um
 paint xpc
-box 195.855um 203.44um 201.585um 204.89um
+box 171.015um 169.86um 176.745um 171.47um
 paint xres
-box 195.855um 204.89um 201.585um 207.05um
+box 171.015um 171.47um 176.745um 173.63um
 paint xpc
-box 195.935um 201.37um 201.505um 203.355um
+box 171.095um 167.79um 176.665um 169.775um
 paint viali
-box 195.935um 204.975um 201.505um 206.96um
+box 171.095um 171.555um 176.665um 173.54um
 paint viali
-box 202.065um 201.28um 207.795um 203.44um
+box 177.225um 167.7um 182.955um 169.86um
 paint xpc
-box 202.065um 203.44um 207.795um 204.89um
+box 177.225um 169.86um 182.955um 171.47um
 paint xres
-box 202.065um 204.89um 207.795um 207.05um
+box 177.225um 171.47um 182.955um 173.63um
 paint xpc
-box 202.145um 201.37um 207.715um 203.355um
+box 177.305um 167.79um 182.875um 169.775um
 paint viali
-box 202.145um 204.975um 207.715um 206.96um
+box 177.305um 171.555um 182.875um 173.54um
 paint viali
-box -2.865um 207.57um 2.865um 209.73um
+box 183.435um 167.7um 189.165um 169.86um
 paint xpc
-box -2.865um 209.73um 2.865um 211.18um
+box 183.435um 169.86um 189.165um 171.47um
 paint xres
-box -2.865um 211.18um 2.865um 213.34um
+box 183.435um 171.47um 189.165um 173.63um
 paint xpc
-box -2.785um 207.66um 2.785um 209.645um
+box 183.515um 167.79um 189.085um 169.775um
 paint viali
-box -2.785um 211.265um 2.785um 213.25um
+box 183.515um 171.555um 189.085um 173.54um
 paint viali
-box 3.345um 207.57um 9.075um 209.73um
+box 189.645um 167.7um 195.375um 169.86um
 paint xpc
-box 3.345um 209.73um 9.075um 211.18um
+box 189.645um 169.86um 195.375um 171.47um
 paint xres
-box 3.345um 211.18um 9.075um 213.34um
+box 189.645um 171.47um 195.375um 173.63um
 paint xpc
-box 3.425um 207.66um 8.995um 209.645um
+box 189.725um 167.79um 195.295um 169.775um
 paint viali
-box 3.425um 211.265um 8.995um 213.25um
+box 189.725um 171.555um 195.295um 173.54um
 paint viali
-box 9.555um 207.57um 15.285um 209.73um
+box 195.855um 167.7um 201.585um 169.86um
 paint xpc
-box 9.555um 209.73um 15.285um 211.18um
+box 195.855um 169.86um 201.585um 171.47um
 paint xres
-box 9.555um 211.18um 15.285um 213.34um
+box 195.855um 171.47um 201.585um 173.63um
 paint xpc
-box 9.635um 207.66um 15.205um 209.645um
+box 195.935um 167.79um 201.505um 169.775um
 paint viali
-box 9.635um 211.265um 15.205um 213.25um
+box 195.935um 171.555um 201.505um 173.54um
 paint viali
-box 15.765um 207.57um 21.495um 209.73um
+box 202.065um 167.7um 207.795um 169.86um
 paint xpc
-box 15.765um 209.73um 21.495um 211.18um
+box 202.065um 169.86um 207.795um 171.47um
 paint xres
-box 15.765um 211.18um 21.495um 213.34um
+box 202.065um 171.47um 207.795um 173.63um
 paint xpc
-box 15.845um 207.66um 21.415um 209.645um
+box 202.145um 167.79um 207.715um 169.775um
 paint viali
-box 15.845um 211.265um 21.415um 213.25um
+box 202.145um 171.555um 207.715um 173.54um
 paint viali
-box 21.975um 207.57um 27.705um 209.73um
+box 208.275um 167.7um 214.005um 169.86um
 paint xpc
-box 21.975um 209.73um 27.705um 211.18um
+box 208.275um 169.86um 214.005um 171.47um
 paint xres
-box 21.975um 211.18um 27.705um 213.34um
+box 208.275um 171.47um 214.005um 173.63um
 paint xpc
-box 22.055um 207.66um 27.625um 209.645um
+box 208.355um 167.79um 213.925um 169.775um
 paint viali
-box 22.055um 211.265um 27.625um 213.25um
+box 208.355um 171.555um 213.925um 173.54um
 paint viali
-box 28.185um 207.57um 33.915um 209.73um
+box 214.485um 167.7um 220.215um 169.86um
 paint xpc
-box 28.185um 209.73um 33.915um 211.18um
+box 214.485um 169.86um 220.215um 171.47um
 paint xres
-box 28.185um 211.18um 33.915um 213.34um
+box 214.485um 171.47um 220.215um 173.63um
 paint xpc
-box 28.265um 207.66um 33.835um 209.645um
+box 214.565um 167.79um 220.135um 169.775um
 paint viali
-box 28.265um 211.265um 33.835um 213.25um
+box 214.565um 171.555um 220.135um 173.54um
 paint viali
-box 34.395um 207.57um 40.125um 209.73um
+box 220.695um 167.7um 226.425um 169.86um
 paint xpc
-box 34.395um 209.73um 40.125um 211.18um
+box 220.695um 169.86um 226.425um 171.47um
 paint xres
-box 34.395um 211.18um 40.125um 213.34um
+box 220.695um 171.47um 226.425um 173.63um
 paint xpc
-box 34.475um 207.66um 40.045um 209.645um
+box 220.775um 167.79um 226.345um 169.775um
 paint viali
-box 34.475um 211.265um 40.045um 213.25um
+box 220.775um 171.555um 226.345um 173.54um
 paint viali
-box 40.605um 207.57um 46.335um 209.73um
+box 226.905um 167.7um 232.635um 169.86um
 paint xpc
-box 40.605um 209.73um 46.335um 211.18um
+box 226.905um 169.86um 232.635um 171.47um
 paint xres
-box 40.605um 211.18um 46.335um 213.34um
+box 226.905um 171.47um 232.635um 173.63um
 paint xpc
-box 40.685um 207.66um 46.255um 209.645um
+box 226.985um 167.79um 232.555um 169.775um
 paint viali
-box 40.685um 211.265um 46.255um 213.25um
+box 226.985um 171.555um 232.555um 173.54um
 paint viali
-box 46.815um 207.57um 52.545um 209.73um
+box 233.115um 167.7um 238.845um 169.86um
 paint xpc
-box 46.815um 209.73um 52.545um 211.18um
+box 233.115um 169.86um 238.845um 171.47um
 paint xres
-box 46.815um 211.18um 52.545um 213.34um
+box 233.115um 171.47um 238.845um 173.63um
 paint xpc
-box 46.895um 207.66um 52.465um 209.645um
+box 233.195um 167.79um 238.765um 169.775um
 paint viali
-box 46.895um 211.265um 52.465um 213.25um
+box 233.195um 171.555um 238.765um 173.54um
 paint viali
-box 53.025um 207.57um 58.755um 209.73um
+box 239.325um 167.7um 245.055um 169.86um
 paint xpc
-box 53.025um 209.73um 58.755um 211.18um
+box 239.325um 169.86um 245.055um 171.47um
 paint xres
-box 53.025um 211.18um 58.755um 213.34um
+box 239.325um 171.47um 245.055um 173.63um
 paint xpc
-box 53.105um 207.66um 58.675um 209.645um
+box 239.405um 167.79um 244.975um 169.775um
 paint viali
-box 53.105um 211.265um 58.675um 213.25um
+box 239.405um 171.555um 244.975um 173.54um
 paint viali
-box 59.235um 207.57um 64.965um 209.73um
+box 245.535um 167.7um 251.265um 169.86um
 paint xpc
-box 59.235um 209.73um 64.965um 211.18um
+box 245.535um 169.86um 251.265um 171.47um
 paint xres
-box 59.235um 211.18um 64.965um 213.34um
+box 245.535um 171.47um 251.265um 173.63um
 paint xpc
-box 59.315um 207.66um 64.885um 209.645um
+box 245.615um 167.79um 251.185um 169.775um
 paint viali
-box 59.315um 211.265um 64.885um 213.25um
+box 245.615um 171.555um 251.185um 173.54um
 paint viali
-box 65.445um 207.57um 71.175um 209.73um
+box 251.745um 167.7um 257.475um 169.86um
 paint xpc
-box 65.445um 209.73um 71.175um 211.18um
+box 251.745um 169.86um 257.475um 171.47um
 paint xres
-box 65.445um 211.18um 71.175um 213.34um
+box 251.745um 171.47um 257.475um 173.63um
 paint xpc
-box 65.525um 207.66um 71.095um 209.645um
+box 251.825um 167.79um 257.395um 169.775um
 paint viali
-box 65.525um 211.265um 71.095um 213.25um
+box 251.825um 171.555um 257.395um 173.54um
 paint viali
-box 71.655um 207.57um 77.385um 209.73um
+box -2.865um 174.15um 2.865um 176.31um
 paint xpc
-box 71.655um 209.73um 77.385um 211.18um
+box -2.865um 176.31um 2.865um 177.92um
 paint xres
-box 71.655um 211.18um 77.385um 213.34um
+box -2.865um 177.92um 2.865um 180.08um
 paint xpc
-box 71.735um 207.66um 77.305um 209.645um
+box -2.785um 174.24um 2.785um 176.225um
 paint viali
-box 71.735um 211.265um 77.305um 213.25um
+box -2.785um 178.005um 2.785um 179.99um
 paint viali
-box 77.865um 207.57um 83.595um 209.73um
+box 3.345um 174.15um 9.075um 176.31um
 paint xpc
-box 77.865um 209.73um 83.595um 211.18um
+box 3.345um 176.31um 9.075um 177.92um
 paint xres
-box 77.865um 211.18um 83.595um 213.34um
+box 3.345um 177.92um 9.075um 180.08um
 paint xpc
-box 77.945um 207.66um 83.515um 209.645um
+box 3.425um 174.24um 8.995um 176.225um
 paint viali
-box 77.945um 211.265um 83.515um 213.25um
+box 3.425um 178.005um 8.995um 179.99um
 paint viali
-box 84.075um 207.57um 89.805um 209.73um
+box 9.555um 174.15um 15.285um 176.31um
 paint xpc
-box 84.075um 209.73um 89.805um 211.18um
+box 9.555um 176.31um 15.285um 177.92um
 paint xres
-box 84.075um 211.18um 89.805um 213.34um
+box 9.555um 177.92um 15.285um 180.08um
 paint xpc
-box 84.155um 207.66um 89.725um 209.645um
+box 9.635um 174.24um 15.205um 176.225um
 paint viali
-box 84.155um 211.265um 89.725um 213.25um
+box 9.635um 178.005um 15.205um 179.99um
 paint viali
-box 90.285um 207.57um 96.015um 209.73um
+box 15.765um 174.15um 21.495um 176.31um
 paint xpc
-box 90.285um 209.73um 96.015um 211.18um
+box 15.765um 176.31um 21.495um 177.92um
 paint xres
-box 90.285um 211.18um 96.015um 213.34um
+box 15.765um 177.92um 21.495um 180.08um
 paint xpc
-box 90.365um 207.66um 95.935um 209.645um
+box 15.845um 174.24um 21.415um 176.225um
 paint viali
-box 90.365um 211.265um 95.935um 213.25um
+box 15.845um 178.005um 21.415um 179.99um
 paint viali
-box 96.495um 207.57um 102.225um 209.73um
+box 21.975um 174.15um 27.705um 176.31um
 paint xpc
-box 96.495um 209.73um 102.225um 211.18um
+box 21.975um 176.31um 27.705um 177.92um
 paint xres
-box 96.495um 211.18um 102.225um 213.34um
+box 21.975um 177.92um 27.705um 180.08um
 paint xpc
-box 96.575um 207.66um 102.145um 209.645um
+box 22.055um 174.24um 27.625um 176.225um
 paint viali
-box 96.575um 211.265um 102.145um 213.25um
+box 22.055um 178.005um 27.625um 179.99um
 paint viali
-box 102.705um 207.57um 108.435um 209.73um
+box 28.185um 174.15um 33.915um 176.31um
 paint xpc
-box 102.705um 209.73um 108.435um 211.18um
+box 28.185um 176.31um 33.915um 177.92um
 paint xres
-box 102.705um 211.18um 108.435um 213.34um
+box 28.185um 177.92um 33.915um 180.08um
 paint xpc
-box 102.785um 207.66um 108.355um 209.645um
+box 28.265um 174.24um 33.835um 176.225um
 paint viali
-box 102.785um 211.265um 108.355um 213.25um
+box 28.265um 178.005um 33.835um 179.99um
 paint viali
-box 108.915um 207.57um 114.645um 209.73um
+box 34.395um 174.15um 40.125um 176.31um
 paint xpc
-box 108.915um 209.73um 114.645um 211.18um
+box 34.395um 176.31um 40.125um 177.92um
 paint xres
-box 108.915um 211.18um 114.645um 213.34um
+box 34.395um 177.92um 40.125um 180.08um
 paint xpc
-box 108.995um 207.66um 114.565um 209.645um
+box 34.475um 174.24um 40.045um 176.225um
 paint viali
-box 108.995um 211.265um 114.565um 213.25um
+box 34.475um 178.005um 40.045um 179.99um
 paint viali
-box 115.125um 207.57um 120.855um 209.73um
+box 40.605um 174.15um 46.335um 176.31um
 paint xpc
-box 115.125um 209.73um 120.855um 211.18um
+box 40.605um 176.31um 46.335um 177.92um
 paint xres
-box 115.125um 211.18um 120.855um 213.34um
+box 40.605um 177.92um 46.335um 180.08um
 paint xpc
-box 115.205um 207.66um 120.775um 209.645um
+box 40.685um 174.24um 46.255um 176.225um
 paint viali
-box 115.205um 211.265um 120.775um 213.25um
+box 40.685um 178.005um 46.255um 179.99um
 paint viali
-box 121.335um 207.57um 127.065um 209.73um
+box 46.815um 174.15um 52.545um 176.31um
 paint xpc
-box 121.335um 209.73um 127.065um 211.18um
+box 46.815um 176.31um 52.545um 177.92um
 paint xres
-box 121.335um 211.18um 127.065um 213.34um
+box 46.815um 177.92um 52.545um 180.08um
 paint xpc
-box 121.415um 207.66um 126.985um 209.645um
+box 46.895um 174.24um 52.465um 176.225um
 paint viali
-box 121.415um 211.265um 126.985um 213.25um
+box 46.895um 178.005um 52.465um 179.99um
 paint viali
-box 127.545um 207.57um 133.275um 209.73um
+box 53.025um 174.15um 58.755um 176.31um
 paint xpc
-box 127.545um 209.73um 133.275um 211.18um
+box 53.025um 176.31um 58.755um 177.92um
 paint xres
-box 127.545um 211.18um 133.275um 213.34um
+box 53.025um 177.92um 58.755um 180.08um
 paint xpc
-box 127.625um 207.66um 133.195um 209.645um
+box 53.105um 174.24um 58.675um 176.225um
 paint viali
-box 127.625um 211.265um 133.195um 213.25um
+box 53.105um 178.005um 58.675um 179.99um
 paint viali
-box 133.755um 207.57um 139.485um 209.73um
+box 59.235um 174.15um 64.965um 176.31um
 paint xpc
-box 133.755um 209.73um 139.485um 211.18um
+box 59.235um 176.31um 64.965um 177.92um
 paint xres
-box 133.755um 211.18um 139.485um 213.34um
+box 59.235um 177.92um 64.965um 180.08um
 paint xpc
-box 133.835um 207.66um 139.405um 209.645um
+box 59.315um 174.24um 64.885um 176.225um
 paint viali
-box 133.835um 211.265um 139.405um 213.25um
+box 59.315um 178.005um 64.885um 179.99um
 paint viali
-box 139.965um 207.57um 145.695um 209.73um
+box 65.445um 174.15um 71.175um 176.31um
 paint xpc
-box 139.965um 209.73um 145.695um 211.18um
+box 65.445um 176.31um 71.175um 177.92um
 paint xres
-box 139.965um 211.18um 145.695um 213.34um
+box 65.445um 177.92um 71.175um 180.08um
 paint xpc
-box 140.045um 207.66um 145.615um 209.645um
+box 65.525um 174.24um 71.095um 176.225um
 paint viali
-box 140.045um 211.265um 145.615um 213.25um
+box 65.525um 178.005um 71.095um 179.99um
 paint viali
-box 146.175um 207.57um 151.905um 209.73um
+box 71.655um 174.15um 77.385um 176.31um
 paint xpc
-box 146.175um 209.73um 151.905um 211.18um
+box 71.655um 176.31um 77.385um 177.92um
 paint xres
-box 146.175um 211.18um 151.905um 213.34um
+box 71.655um 177.92um 77.385um 180.08um
 paint xpc
-box 146.255um 207.66um 151.825um 209.645um
+box 71.735um 174.24um 77.305um 176.225um
 paint viali
-box 146.255um 211.265um 151.825um 213.25um
+box 71.735um 178.005um 77.305um 179.99um
 paint viali
-box 152.385um 207.57um 158.115um 209.73um
+box 77.865um 174.15um 83.595um 176.31um
 paint xpc
-box 152.385um 209.73um 158.115um 211.18um
+box 77.865um 176.31um 83.595um 177.92um
 paint xres
-box 152.385um 211.18um 158.115um 213.34um
+box 77.865um 177.92um 83.595um 180.08um
 paint xpc
-box 152.465um 207.66um 158.035um 209.645um
+box 77.945um 174.24um 83.515um 176.225um
 paint viali
-box 152.465um 211.265um 158.035um 213.25um
+box 77.945um 178.005um 83.515um 179.99um
 paint viali
-box 158.595um 207.57um 164.325um 209.73um
+box 84.075um 174.15um 89.805um 176.31um
 paint xpc
-box 158.595um 209.73um 164.325um 211.18um
+box 84.075um 176.31um 89.805um 177.92um
 paint xres
-box 158.595um 211.18um 164.325um 213.34um
+box 84.075um 177.92um 89.805um 180.08um
 paint xpc
-box 158.675um 207.66um 164.245um 209.645um
+box 84.155um 174.24um 89.725um 176.225um
 paint viali
-box 158.675um 211.265um 164.245um 213.25um
+box 84.155um 178.005um 89.725um 179.99um
 paint viali
-box 164.805um 207.57um 170.535um 209.73um
+box 90.285um 174.15um 96.015um 176.31um
 paint xpc
-box 164.805um 209.73um 170.535um 211.18um
+box 90.285um 176.31um 96.015um 177.92um
 paint xres
-box 164.805um 211.18um 170.535um 213.34um
+box 90.285um 177.92um 96.015um 180.08um
 paint xpc
-box 164.885um 207.66um 170.455um 209.645um
+box 90.365um 174.24um 95.935um 176.225um
 paint viali
-box 164.885um 211.265um 170.455um 213.25um
+box 90.365um 178.005um 95.935um 179.99um
 paint viali
-box 171.015um 207.57um 176.745um 209.73um
+box 96.495um 174.15um 102.225um 176.31um
 paint xpc
-box 171.015um 209.73um 176.745um 211.18um
+box 96.495um 176.31um 102.225um 177.92um
 paint xres
-box 171.015um 211.18um 176.745um 213.34um
+box 96.495um 177.92um 102.225um 180.08um
 paint xpc
-box 171.095um 207.66um 176.665um 209.645um
+box 96.575um 174.24um 102.145um 176.225um
 paint viali
-box 171.095um 211.265um 176.665um 213.25um
+box 96.575um 178.005um 102.145um 179.99um
 paint viali
-box 177.225um 207.57um 182.955um 209.73um
+box 102.705um 174.15um 108.435um 176.31um
 paint xpc
-box 177.225um 209.73um 182.955um 211.18um
+box 102.705um 176.31um 108.435um 177.92um
 paint xres
-box 177.225um 211.18um 182.955um 213.34um
+box 102.705um 177.92um 108.435um 180.08um
 paint xpc
-box 177.305um 207.66um 182.875um 209.645um
+box 102.785um 174.24um 108.355um 176.225um
 paint viali
-box 177.305um 211.265um 182.875um 213.25um
+box 102.785um 178.005um 108.355um 179.99um
 paint viali
-box 183.435um 207.57um 189.165um 209.73um
+box 108.915um 174.15um 114.645um 176.31um
 paint xpc
-box 183.435um 209.73um 189.165um 211.18um
+box 108.915um 176.31um 114.645um 177.92um
 paint xres
-box 183.435um 211.18um 189.165um 213.34um
+box 108.915um 177.92um 114.645um 180.08um
 paint xpc
-box 183.515um 207.66um 189.085um 209.645um
+box 108.995um 174.24um 114.565um 176.225um
 paint viali
-box 183.515um 211.265um 189.085um 213.25um
+box 108.995um 178.005um 114.565um 179.99um
 paint viali
-box 189.645um 207.57um 195.375um 209.73um
+box 115.125um 174.15um 120.855um 176.31um
 paint xpc
-box 189.645um 209.73um 195.375um 211.18um
+box 115.125um 176.31um 120.855um 177.92um
 paint xres
-box 189.645um 211.18um 195.375um 213.34um
+box 115.125um 177.92um 120.855um 180.08um
 paint xpc
-box 189.725um 207.66um 195.295um 209.645um
+box 115.205um 174.24um 120.775um 176.225um
 paint viali
-box 189.725um 211.265um 195.295um 213.25um
+box 115.205um 178.005um 120.775um 179.99um
 paint viali
-box 195.855um 207.57um 201.585um 209.73um
+box 121.335um 174.15um 127.065um 176.31um
 paint xpc
-box 195.855um 209.73um 201.585um 211.18um
+box 121.335um 176.31um 127.065um 177.92um
 paint xres
-box 195.855um 211.18um 201.585um 213.34um
+box 121.335um 177.92um 127.065um 180.08um
 paint xpc
-box 195.935um 207.66um 201.505um 209.645um
+box 121.415um 174.24um 126.985um 176.225um
 paint viali
-box 195.935um 211.265um 201.505um 213.25um
+box 121.415um 178.005um 126.985um 179.99um
 paint viali
-box 202.065um 207.57um 207.795um 209.73um
+box 127.545um 174.15um 133.275um 176.31um
 paint xpc
-box 202.065um 209.73um 207.795um 211.18um
+box 127.545um 176.31um 133.275um 177.92um
 paint xres
-box 202.065um 211.18um 207.795um 213.34um
+box 127.545um 177.92um 133.275um 180.08um
 paint xpc
-box 202.145um 207.66um 207.715um 209.645um
+box 127.625um 174.24um 133.195um 176.225um
 paint viali
-box 202.145um 211.265um 207.715um 213.25um
+box 127.625um 178.005um 133.195um 179.99um
 paint viali
-box -2.865um 213.86um 2.865um 216.02um
+box 133.755um 174.15um 139.485um 176.31um
 paint xpc
-box -2.865um 216.02um 2.865um 217.47um
+box 133.755um 176.31um 139.485um 177.92um
 paint xres
-box -2.865um 217.47um 2.865um 219.63um
+box 133.755um 177.92um 139.485um 180.08um
 paint xpc
-box -2.785um 213.95um 2.785um 215.935um
+box 133.835um 174.24um 139.405um 176.225um
 paint viali
-box -2.785um 217.555um 2.785um 219.54um
+box 133.835um 178.005um 139.405um 179.99um
 paint viali
-box 3.345um 213.86um 9.075um 216.02um
+box 139.965um 174.15um 145.695um 176.31um
 paint xpc
-box 3.345um 216.02um 9.075um 217.47um
+box 139.965um 176.31um 145.695um 177.92um
 paint xres
-box 3.345um 217.47um 9.075um 219.63um
+box 139.965um 177.92um 145.695um 180.08um
 paint xpc
-box 3.425um 213.95um 8.995um 215.935um
+box 140.045um 174.24um 145.615um 176.225um
 paint viali
-box 3.425um 217.555um 8.995um 219.54um
+box 140.045um 178.005um 145.615um 179.99um
 paint viali
-box 9.555um 213.86um 15.285um 216.02um
+box 146.175um 174.15um 151.905um 176.31um
 paint xpc
-box 9.555um 216.02um 15.285um 217.47um
+box 146.175um 176.31um 151.905um 177.92um
 paint xres
-box 9.555um 217.47um 15.285um 219.63um
+box 146.175um 177.92um 151.905um 180.08um
 paint xpc
-box 9.635um 213.95um 15.205um 215.935um
+box 146.255um 174.24um 151.825um 176.225um
 paint viali
-box 9.635um 217.555um 15.205um 219.54um
+box 146.255um 178.005um 151.825um 179.99um
 paint viali
-box 15.765um 213.86um 21.495um 216.02um
+box 152.385um 174.15um 158.115um 176.31um
 paint xpc
-box 15.765um 216.02um 21.495um 217.47um
+box 152.385um 176.31um 158.115um 177.92um
 paint xres
-box 15.765um 217.47um 21.495um 219.63um
+box 152.385um 177.92um 158.115um 180.08um
 paint xpc
-box 15.845um 213.95um 21.415um 215.935um
+box 152.465um 174.24um 158.035um 176.225um
 paint viali
-box 15.845um 217.555um 21.415um 219.54um
+box 152.465um 178.005um 158.035um 179.99um
 paint viali
-box 21.975um 213.86um 27.705um 216.02um
+box 158.595um 174.15um 164.325um 176.31um
 paint xpc
-box 21.975um 216.02um 27.705um 217.47um
+box 158.595um 176.31um 164.325um 177.92um
 paint xres
-box 21.975um 217.47um 27.705um 219.63um
+box 158.595um 177.92um 164.325um 180.08um
 paint xpc
-box 22.055um 213.95um 27.625um 215.935um
+box 158.675um 174.24um 164.245um 176.225um
 paint viali
-box 22.055um 217.555um 27.625um 219.54um
+box 158.675um 178.005um 164.245um 179.99um
 paint viali
-box 28.185um 213.86um 33.915um 216.02um
+box 164.805um 174.15um 170.535um 176.31um
 paint xpc
-box 28.185um 216.02um 33.915um 217.47um
+box 164.805um 176.31um 170.535um 177.92um
 paint xres
-box 28.185um 217.47um 33.915um 219.63um
+box 164.805um 177.92um 170.535um 180.08um
 paint xpc
-box 28.265um 213.95um 33.835um 215.935um
+box 164.885um 174.24um 170.455um 176.225um
 paint viali
-box 28.265um 217.555um 33.835um 219.54um
+box 164.885um 178.005um 170.455um 179.99um
 paint viali
-box 34.395um 213.86um 40.125um 216.02um
+box 171.015um 174.15um 176.745um 176.31um
 paint xpc
-box 34.395um 216.02um 40.125um 217.47um
+box 171.015um 176.31um 176.745um 177.92um
 paint xres
-box 34.395um 217.47um 40.125um 219.63um
+box 171.015um 177.92um 176.745um 180.08um
 paint xpc
-box 34.475um 213.95um 40.045um 215.935um
+box 171.095um 174.24um 176.665um 176.225um
 paint viali
-box 34.475um 217.555um 40.045um 219.54um
+box 171.095um 178.005um 176.665um 179.99um
 paint viali
-box 40.605um 213.86um 46.335um 216.02um
+box 177.225um 174.15um 182.955um 176.31um
 paint xpc
-box 40.605um 216.02um 46.335um 217.47um
+box 177.225um 176.31um 182.955um 177.92um
 paint xres
-box 40.605um 217.47um 46.335um 219.63um
+box 177.225um 177.92um 182.955um 180.08um
 paint xpc
-box 40.685um 213.95um 46.255um 215.935um
+box 177.305um 174.24um 182.875um 176.225um
 paint viali
-box 40.685um 217.555um 46.255um 219.54um
+box 177.305um 178.005um 182.875um 179.99um
 paint viali
-box 46.815um 213.86um 52.545um 216.02um
+box 183.435um 174.15um 189.165um 176.31um
 paint xpc
-box 46.815um 216.02um 52.545um 217.47um
+box 183.435um 176.31um 189.165um 177.92um
 paint xres
-box 46.815um 217.47um 52.545um 219.63um
+box 183.435um 177.92um 189.165um 180.08um
 paint xpc
-box 46.895um 213.95um 52.465um 215.935um
+box 183.515um 174.24um 189.085um 176.225um
 paint viali
-box 46.895um 217.555um 52.465um 219.54um
+box 183.515um 178.005um 189.085um 179.99um
 paint viali
-box 53.025um 213.86um 58.755um 216.02um
+box 189.645um 174.15um 195.375um 176.31um
 paint xpc
-box 53.025um 216.02um 58.755um 217.47um
+box 189.645um 176.31um 195.375um 177.92um
 paint xres
-box 53.025um 217.47um 58.755um 219.63um
+box 189.645um 177.92um 195.375um 180.08um
 paint xpc
-box 53.105um 213.95um 58.675um 215.935um
+box 189.725um 174.24um 195.295um 176.225um
 paint viali
-box 53.105um 217.555um 58.675um 219.54um
+box 189.725um 178.005um 195.295um 179.99um
 paint viali
-box 59.235um 213.86um 64.965um 216.02um
+box 195.855um 174.15um 201.585um 176.31um
 paint xpc
-box 59.235um 216.02um 64.965um 217.47um
+box 195.855um 176.31um 201.585um 177.92um
 paint xres
-box 59.235um 217.47um 64.965um 219.63um
+box 195.855um 177.92um 201.585um 180.08um
 paint xpc
-box 59.315um 213.95um 64.885um 215.935um
+box 195.935um 174.24um 201.505um 176.225um
 paint viali
-box 59.315um 217.555um 64.885um 219.54um
+box 195.935um 178.005um 201.505um 179.99um
 paint viali
-box 65.445um 213.86um 71.175um 216.02um
+box 202.065um 174.15um 207.795um 176.31um
 paint xpc
-box 65.445um 216.02um 71.175um 217.47um
+box 202.065um 176.31um 207.795um 177.92um
 paint xres
-box 65.445um 217.47um 71.175um 219.63um
+box 202.065um 177.92um 207.795um 180.08um
 paint xpc
-box 65.525um 213.95um 71.095um 215.935um
+box 202.145um 174.24um 207.715um 176.225um
 paint viali
-box 65.525um 217.555um 71.095um 219.54um
+box 202.145um 178.005um 207.715um 179.99um
 paint viali
-box 71.655um 213.86um 77.385um 216.02um
+box 208.275um 174.15um 214.005um 176.31um
 paint xpc
-box 71.655um 216.02um 77.385um 217.47um
+box 208.275um 176.31um 214.005um 177.92um
 paint xres
-box 71.655um 217.47um 77.385um 219.63um
+box 208.275um 177.92um 214.005um 180.08um
 paint xpc
-box 71.735um 213.95um 77.305um 215.935um
+box 208.355um 174.24um 213.925um 176.225um
 paint viali
-box 71.735um 217.555um 77.305um 219.54um
+box 208.355um 178.005um 213.925um 179.99um
 paint viali
-box 77.865um 213.86um 83.595um 216.02um
+box 214.485um 174.15um 220.215um 176.31um
 paint xpc
-box 77.865um 216.02um 83.595um 217.47um
+box 214.485um 176.31um 220.215um 177.92um
 paint xres
-box 77.865um 217.47um 83.595um 219.63um
+box 214.485um 177.92um 220.215um 180.08um
 paint xpc
-box 77.945um 213.95um 83.515um 215.935um
+box 214.565um 174.24um 220.135um 176.225um
 paint viali
-box 77.945um 217.555um 83.515um 219.54um
+box 214.565um 178.005um 220.135um 179.99um
 paint viali
-box 84.075um 213.86um 89.805um 216.02um
+box 220.695um 174.15um 226.425um 176.31um
 paint xpc
-box 84.075um 216.02um 89.805um 217.47um
+box 220.695um 176.31um 226.425um 177.92um
 paint xres
-box 84.075um 217.47um 89.805um 219.63um
+box 220.695um 177.92um 226.425um 180.08um
 paint xpc
-box 84.155um 213.95um 89.725um 215.935um
+box 220.775um 174.24um 226.345um 176.225um
 paint viali
-box 84.155um 217.555um 89.725um 219.54um
+box 220.775um 178.005um 226.345um 179.99um
 paint viali
-box 90.285um 213.86um 96.015um 216.02um
+box 226.905um 174.15um 232.635um 176.31um
 paint xpc
-box 90.285um 216.02um 96.015um 217.47um
+box 226.905um 176.31um 232.635um 177.92um
 paint xres
-box 90.285um 217.47um 96.015um 219.63um
+box 226.905um 177.92um 232.635um 180.08um
 paint xpc
-box 90.365um 213.95um 95.935um 215.935um
+box 226.985um 174.24um 232.555um 176.225um
 paint viali
-box 90.365um 217.555um 95.935um 219.54um
+box 226.985um 178.005um 232.555um 179.99um
 paint viali
-box 96.495um 213.86um 102.225um 216.02um
+box 233.115um 174.15um 238.845um 176.31um
 paint xpc
-box 96.495um 216.02um 102.225um 217.47um
+box 233.115um 176.31um 238.845um 177.92um
 paint xres
-box 96.495um 217.47um 102.225um 219.63um
+box 233.115um 177.92um 238.845um 180.08um
 paint xpc
-box 96.575um 213.95um 102.145um 215.935um
+box 233.195um 174.24um 238.765um 176.225um
 paint viali
-box 96.575um 217.555um 102.145um 219.54um
+box 233.195um 178.005um 238.765um 179.99um
 paint viali
-box 102.705um 213.86um 108.435um 216.02um
+box 239.325um 174.15um 245.055um 176.31um
 paint xpc
-box 102.705um 216.02um 108.435um 217.47um
+box 239.325um 176.31um 245.055um 177.92um
 paint xres
-box 102.705um 217.47um 108.435um 219.63um
+box 239.325um 177.92um 245.055um 180.08um
 paint xpc
-box 102.785um 213.95um 108.355um 215.935um
+box 239.405um 174.24um 244.975um 176.225um
 paint viali
-box 102.785um 217.555um 108.355um 219.54um
+box 239.405um 178.005um 244.975um 179.99um
 paint viali
-box 108.915um 213.86um 114.645um 216.02um
+box 245.535um 174.15um 251.265um 176.31um
 paint xpc
-box 108.915um 216.02um 114.645um 217.47um
+box 245.535um 176.31um 251.265um 177.92um
 paint xres
-box 108.915um 217.47um 114.645um 219.63um
+box 245.535um 177.92um 251.265um 180.08um
 paint xpc
-box 108.995um 213.95um 114.565um 215.935um
+box 245.615um 174.24um 251.185um 176.225um
 paint viali
-box 108.995um 217.555um 114.565um 219.54um
+box 245.615um 178.005um 251.185um 179.99um
 paint viali
-box 115.125um 213.86um 120.855um 216.02um
+box 251.745um 174.15um 257.475um 176.31um
 paint xpc
-box 115.125um 216.02um 120.855um 217.47um
+box 251.745um 176.31um 257.475um 177.92um
 paint xres
-box 115.125um 217.47um 120.855um 219.63um
+box 251.745um 177.92um 257.475um 180.08um
 paint xpc
-box 115.205um 213.95um 120.775um 215.935um
+box 251.825um 174.24um 257.395um 176.225um
 paint viali
-box 115.205um 217.555um 120.775um 219.54um
+box 251.825um 178.005um 257.395um 179.99um
 paint viali
-box 121.335um 213.86um 127.065um 216.02um
+box -2.865um 180.6um 2.865um 182.76um
 paint xpc
-box 121.335um 216.02um 127.065um 217.47um
+box -2.865um 182.76um 2.865um 184.37um
 paint xres
-box 121.335um 217.47um 127.065um 219.63um
+box -2.865um 184.37um 2.865um 186.53um
 paint xpc
-box 121.415um 213.95um 126.985um 215.935um
+box -2.785um 180.69um 2.785um 182.675um
 paint viali
-box 121.415um 217.555um 126.985um 219.54um
+box -2.785um 184.455um 2.785um 186.44um
 paint viali
-box 127.545um 213.86um 133.275um 216.02um
+box 3.345um 180.6um 9.075um 182.76um
 paint xpc
-box 127.545um 216.02um 133.275um 217.47um
+box 3.345um 182.76um 9.075um 184.37um
 paint xres
-box 127.545um 217.47um 133.275um 219.63um
+box 3.345um 184.37um 9.075um 186.53um
 paint xpc
-box 127.625um 213.95um 133.195um 215.935um
+box 3.425um 180.69um 8.995um 182.675um
 paint viali
-box 127.625um 217.555um 133.195um 219.54um
+box 3.425um 184.455um 8.995um 186.44um
 paint viali
-box 133.755um 213.86um 139.485um 216.02um
+box 9.555um 180.6um 15.285um 182.76um
 paint xpc
-box 133.755um 216.02um 139.485um 217.47um
+box 9.555um 182.76um 15.285um 184.37um
 paint xres
-box 133.755um 217.47um 139.485um 219.63um
+box 9.555um 184.37um 15.285um 186.53um
 paint xpc
-box 133.835um 213.95um 139.405um 215.935um
+box 9.635um 180.69um 15.205um 182.675um
 paint viali
-box 133.835um 217.555um 139.405um 219.54um
+box 9.635um 184.455um 15.205um 186.44um
 paint viali
-box 139.965um 213.86um 145.695um 216.02um
+box 15.765um 180.6um 21.495um 182.76um
 paint xpc
-box 139.965um 216.02um 145.695um 217.47um
+box 15.765um 182.76um 21.495um 184.37um
 paint xres
-box 139.965um 217.47um 145.695um 219.63um
+box 15.765um 184.37um 21.495um 186.53um
 paint xpc
-box 140.045um 213.95um 145.615um 215.935um
+box 15.845um 180.69um 21.415um 182.675um
 paint viali
-box 140.045um 217.555um 145.615um 219.54um
+box 15.845um 184.455um 21.415um 186.44um
 paint viali
-box 146.175um 213.86um 151.905um 216.02um
+box 21.975um 180.6um 27.705um 182.76um
 paint xpc
-box 146.175um 216.02um 151.905um 217.47um
+box 21.975um 182.76um 27.705um 184.37um
 paint xres
-box 146.175um 217.47um 151.905um 219.63um
+box 21.975um 184.37um 27.705um 186.53um
 paint xpc
-box 146.255um 213.95um 151.825um 215.935um
+box 22.055um 180.69um 27.625um 182.675um
 paint viali
-box 146.255um 217.555um 151.825um 219.54um
+box 22.055um 184.455um 27.625um 186.44um
 paint viali
-box 152.385um 213.86um 158.115um 216.02um
+box 28.185um 180.6um 33.915um 182.76um
 paint xpc
-box 152.385um 216.02um 158.115um 217.47um
+box 28.185um 182.76um 33.915um 184.37um
 paint xres
-box 152.385um 217.47um 158.115um 219.63um
+box 28.185um 184.37um 33.915um 186.53um
 paint xpc
-box 152.465um 213.95um 158.035um 215.935um
+box 28.265um 180.69um 33.835um 182.675um
 paint viali
-box 152.465um 217.555um 158.035um 219.54um
+box 28.265um 184.455um 33.835um 186.44um
 paint viali
-box 158.595um 213.86um 164.325um 216.02um
+box 34.395um 180.6um 40.125um 182.76um
 paint xpc
-box 158.595um 216.02um 164.325um 217.47um
+box 34.395um 182.76um 40.125um 184.37um
 paint xres
-box 158.595um 217.47um 164.325um 219.63um
+box 34.395um 184.37um 40.125um 186.53um
 paint xpc
-box 158.675um 213.95um 164.245um 215.935um
+box 34.475um 180.69um 40.045um 182.675um
 paint viali
-box 158.675um 217.555um 164.245um 219.54um
+box 34.475um 184.455um 40.045um 186.44um
 paint viali
-box 164.805um 213.86um 170.535um 216.02um
+box 40.605um 180.6um 46.335um 182.76um
 paint xpc
-box 164.805um 216.02um 170.535um 217.47um
+box 40.605um 182.76um 46.335um 184.37um
 paint xres
-box 164.805um 217.47um 170.535um 219.63um
+box 40.605um 184.37um 46.335um 186.53um
 paint xpc
-box 164.885um 213.95um 170.455um 215.935um
+box 40.685um 180.69um 46.255um 182.675um
 paint viali
-box 164.885um 217.555um 170.455um 219.54um
+box 40.685um 184.455um 46.255um 186.44um
 paint viali
-box 171.015um 213.86um 176.745um 216.02um
+box 46.815um 180.6um 52.545um 182.76um
 paint xpc
-box 171.015um 216.02um 176.745um 217.47um
+box 46.815um 182.76um 52.545um 184.37um
 paint xres
-box 171.015um 217.47um 176.745um 219.63um
+box 46.815um 184.37um 52.545um 186.53um
 paint xpc
-box 171.095um 213.95um 176.665um 215.935um
+box 46.895um 180.69um 52.465um 182.675um
 paint viali
-box 171.095um 217.555um 176.665um 219.54um
+box 46.895um 184.455um 52.465um 186.44um
 paint viali
-box 177.225um 213.86um 182.955um 216.02um
+box 53.025um 180.6um 58.755um 182.76um
 paint xpc
-box 177.225um 216.02um 182.955um 217.47um
+box 53.025um 182.76um 58.755um 184.37um
 paint xres
-box 177.225um 217.47um 182.955um 219.63um
+box 53.025um 184.37um 58.755um 186.53um
 paint xpc
-box 177.305um 213.95um 182.875um 215.935um
+box 53.105um 180.69um 58.675um 182.675um
 paint viali
-box 177.305um 217.555um 182.875um 219.54um
+box 53.105um 184.455um 58.675um 186.44um
 paint viali
-box 183.435um 213.86um 189.165um 216.02um
+box 59.235um 180.6um 64.965um 182.76um
 paint xpc
-box 183.435um 216.02um 189.165um 217.47um
+box 59.235um 182.76um 64.965um 184.37um
 paint xres
-box 183.435um 217.47um 189.165um 219.63um
+box 59.235um 184.37um 64.965um 186.53um
 paint xpc
-box 183.515um 213.95um 189.085um 215.935um
+box 59.315um 180.69um 64.885um 182.675um
 paint viali
-box 183.515um 217.555um 189.085um 219.54um
+box 59.315um 184.455um 64.885um 186.44um
 paint viali
-box 189.645um 213.86um 195.375um 216.02um
+box 65.445um 180.6um 71.175um 182.76um
 paint xpc
-box 189.645um 216.02um 195.375um 217.47um
+box 65.445um 182.76um 71.175um 184.37um
 paint xres
-box 189.645um 217.47um 195.375um 219.63um
+box 65.445um 184.37um 71.175um 186.53um
 paint xpc
-box 189.725um 213.95um 195.295um 215.935um
+box 65.525um 180.69um 71.095um 182.675um
 paint viali
-box 189.725um 217.555um 195.295um 219.54um
+box 65.525um 184.455um 71.095um 186.44um
 paint viali
-box 195.855um 213.86um 201.585um 216.02um
+box 71.655um 180.6um 77.385um 182.76um
 paint xpc
-box 195.855um 216.02um 201.585um 217.47um
+box 71.655um 182.76um 77.385um 184.37um
 paint xres
-box 195.855um 217.47um 201.585um 219.63um
+box 71.655um 184.37um 77.385um 186.53um
 paint xpc
-box 195.935um 213.95um 201.505um 215.935um
+box 71.735um 180.69um 77.305um 182.675um
 paint viali
-box 195.935um 217.555um 201.505um 219.54um
+box 71.735um 184.455um 77.305um 186.44um
 paint viali
-box 202.065um 213.86um 207.795um 216.02um
+box 77.865um 180.6um 83.595um 182.76um
 paint xpc
-box 202.065um 216.02um 207.795um 217.47um
+box 77.865um 182.76um 83.595um 184.37um
 paint xres
-box 202.065um 217.47um 207.795um 219.63um
+box 77.865um 184.37um 83.595um 186.53um
 paint xpc
-box 202.145um 213.95um 207.715um 215.935um
+box 77.945um 180.69um 83.515um 182.675um
 paint viali
-box 202.145um 217.555um 207.715um 219.54um
+box 77.945um 184.455um 83.515um 186.44um
 paint viali
-box -3.515um -0.65um 208.445um -0.48um
+box 84.075um 180.6um 89.805um 182.76um
+paint xpc
+box 84.075um 182.76um 89.805um 184.37um
+paint xres
+box 84.075um 184.37um 89.805um 186.53um
+paint xpc
+box 84.155um 180.69um 89.725um 182.675um
+paint viali
+box 84.155um 184.455um 89.725um 186.44um
+paint viali
+box 90.285um 180.6um 96.015um 182.76um
+paint xpc
+box 90.285um 182.76um 96.015um 184.37um
+paint xres
+box 90.285um 184.37um 96.015um 186.53um
+paint xpc
+box 90.365um 180.69um 95.935um 182.675um
+paint viali
+box 90.365um 184.455um 95.935um 186.44um
+paint viali
+box 96.495um 180.6um 102.225um 182.76um
+paint xpc
+box 96.495um 182.76um 102.225um 184.37um
+paint xres
+box 96.495um 184.37um 102.225um 186.53um
+paint xpc
+box 96.575um 180.69um 102.145um 182.675um
+paint viali
+box 96.575um 184.455um 102.145um 186.44um
+paint viali
+box 102.705um 180.6um 108.435um 182.76um
+paint xpc
+box 102.705um 182.76um 108.435um 184.37um
+paint xres
+box 102.705um 184.37um 108.435um 186.53um
+paint xpc
+box 102.785um 180.69um 108.355um 182.675um
+paint viali
+box 102.785um 184.455um 108.355um 186.44um
+paint viali
+box 108.915um 180.6um 114.645um 182.76um
+paint xpc
+box 108.915um 182.76um 114.645um 184.37um
+paint xres
+box 108.915um 184.37um 114.645um 186.53um
+paint xpc
+box 108.995um 180.69um 114.565um 182.675um
+paint viali
+box 108.995um 184.455um 114.565um 186.44um
+paint viali
+box 115.125um 180.6um 120.855um 182.76um
+paint xpc
+box 115.125um 182.76um 120.855um 184.37um
+paint xres
+box 115.125um 184.37um 120.855um 186.53um
+paint xpc
+box 115.205um 180.69um 120.775um 182.675um
+paint viali
+box 115.205um 184.455um 120.775um 186.44um
+paint viali
+box 121.335um 180.6um 127.065um 182.76um
+paint xpc
+box 121.335um 182.76um 127.065um 184.37um
+paint xres
+box 121.335um 184.37um 127.065um 186.53um
+paint xpc
+box 121.415um 180.69um 126.985um 182.675um
+paint viali
+box 121.415um 184.455um 126.985um 186.44um
+paint viali
+box 127.545um 180.6um 133.275um 182.76um
+paint xpc
+box 127.545um 182.76um 133.275um 184.37um
+paint xres
+box 127.545um 184.37um 133.275um 186.53um
+paint xpc
+box 127.625um 180.69um 133.195um 182.675um
+paint viali
+box 127.625um 184.455um 133.195um 186.44um
+paint viali
+box 133.755um 180.6um 139.485um 182.76um
+paint xpc
+box 133.755um 182.76um 139.485um 184.37um
+paint xres
+box 133.755um 184.37um 139.485um 186.53um
+paint xpc
+box 133.835um 180.69um 139.405um 182.675um
+paint viali
+box 133.835um 184.455um 139.405um 186.44um
+paint viali
+box 139.965um 180.6um 145.695um 182.76um
+paint xpc
+box 139.965um 182.76um 145.695um 184.37um
+paint xres
+box 139.965um 184.37um 145.695um 186.53um
+paint xpc
+box 140.045um 180.69um 145.615um 182.675um
+paint viali
+box 140.045um 184.455um 145.615um 186.44um
+paint viali
+box 146.175um 180.6um 151.905um 182.76um
+paint xpc
+box 146.175um 182.76um 151.905um 184.37um
+paint xres
+box 146.175um 184.37um 151.905um 186.53um
+paint xpc
+box 146.255um 180.69um 151.825um 182.675um
+paint viali
+box 146.255um 184.455um 151.825um 186.44um
+paint viali
+box 152.385um 180.6um 158.115um 182.76um
+paint xpc
+box 152.385um 182.76um 158.115um 184.37um
+paint xres
+box 152.385um 184.37um 158.115um 186.53um
+paint xpc
+box 152.465um 180.69um 158.035um 182.675um
+paint viali
+box 152.465um 184.455um 158.035um 186.44um
+paint viali
+box 158.595um 180.6um 164.325um 182.76um
+paint xpc
+box 158.595um 182.76um 164.325um 184.37um
+paint xres
+box 158.595um 184.37um 164.325um 186.53um
+paint xpc
+box 158.675um 180.69um 164.245um 182.675um
+paint viali
+box 158.675um 184.455um 164.245um 186.44um
+paint viali
+box 164.805um 180.6um 170.535um 182.76um
+paint xpc
+box 164.805um 182.76um 170.535um 184.37um
+paint xres
+box 164.805um 184.37um 170.535um 186.53um
+paint xpc
+box 164.885um 180.69um 170.455um 182.675um
+paint viali
+box 164.885um 184.455um 170.455um 186.44um
+paint viali
+box 171.015um 180.6um 176.745um 182.76um
+paint xpc
+box 171.015um 182.76um 176.745um 184.37um
+paint xres
+box 171.015um 184.37um 176.745um 186.53um
+paint xpc
+box 171.095um 180.69um 176.665um 182.675um
+paint viali
+box 171.095um 184.455um 176.665um 186.44um
+paint viali
+box 177.225um 180.6um 182.955um 182.76um
+paint xpc
+box 177.225um 182.76um 182.955um 184.37um
+paint xres
+box 177.225um 184.37um 182.955um 186.53um
+paint xpc
+box 177.305um 180.69um 182.875um 182.675um
+paint viali
+box 177.305um 184.455um 182.875um 186.44um
+paint viali
+box 183.435um 180.6um 189.165um 182.76um
+paint xpc
+box 183.435um 182.76um 189.165um 184.37um
+paint xres
+box 183.435um 184.37um 189.165um 186.53um
+paint xpc
+box 183.515um 180.69um 189.085um 182.675um
+paint viali
+box 183.515um 184.455um 189.085um 186.44um
+paint viali
+box 189.645um 180.6um 195.375um 182.76um
+paint xpc
+box 189.645um 182.76um 195.375um 184.37um
+paint xres
+box 189.645um 184.37um 195.375um 186.53um
+paint xpc
+box 189.725um 180.69um 195.295um 182.675um
+paint viali
+box 189.725um 184.455um 195.295um 186.44um
+paint viali
+box 195.855um 180.6um 201.585um 182.76um
+paint xpc
+box 195.855um 182.76um 201.585um 184.37um
+paint xres
+box 195.855um 184.37um 201.585um 186.53um
+paint xpc
+box 195.935um 180.69um 201.505um 182.675um
+paint viali
+box 195.935um 184.455um 201.505um 186.44um
+paint viali
+box 202.065um 180.6um 207.795um 182.76um
+paint xpc
+box 202.065um 182.76um 207.795um 184.37um
+paint xres
+box 202.065um 184.37um 207.795um 186.53um
+paint xpc
+box 202.145um 180.69um 207.715um 182.675um
+paint viali
+box 202.145um 184.455um 207.715um 186.44um
+paint viali
+box 208.275um 180.6um 214.005um 182.76um
+paint xpc
+box 208.275um 182.76um 214.005um 184.37um
+paint xres
+box 208.275um 184.37um 214.005um 186.53um
+paint xpc
+box 208.355um 180.69um 213.925um 182.675um
+paint viali
+box 208.355um 184.455um 213.925um 186.44um
+paint viali
+box 214.485um 180.6um 220.215um 182.76um
+paint xpc
+box 214.485um 182.76um 220.215um 184.37um
+paint xres
+box 214.485um 184.37um 220.215um 186.53um
+paint xpc
+box 214.565um 180.69um 220.135um 182.675um
+paint viali
+box 214.565um 184.455um 220.135um 186.44um
+paint viali
+box 220.695um 180.6um 226.425um 182.76um
+paint xpc
+box 220.695um 182.76um 226.425um 184.37um
+paint xres
+box 220.695um 184.37um 226.425um 186.53um
+paint xpc
+box 220.775um 180.69um 226.345um 182.675um
+paint viali
+box 220.775um 184.455um 226.345um 186.44um
+paint viali
+box 226.905um 180.6um 232.635um 182.76um
+paint xpc
+box 226.905um 182.76um 232.635um 184.37um
+paint xres
+box 226.905um 184.37um 232.635um 186.53um
+paint xpc
+box 226.985um 180.69um 232.555um 182.675um
+paint viali
+box 226.985um 184.455um 232.555um 186.44um
+paint viali
+box 233.115um 180.6um 238.845um 182.76um
+paint xpc
+box 233.115um 182.76um 238.845um 184.37um
+paint xres
+box 233.115um 184.37um 238.845um 186.53um
+paint xpc
+box 233.195um 180.69um 238.765um 182.675um
+paint viali
+box 233.195um 184.455um 238.765um 186.44um
+paint viali
+box 239.325um 180.6um 245.055um 182.76um
+paint xpc
+box 239.325um 182.76um 245.055um 184.37um
+paint xres
+box 239.325um 184.37um 245.055um 186.53um
+paint xpc
+box 239.405um 180.69um 244.975um 182.675um
+paint viali
+box 239.405um 184.455um 244.975um 186.44um
+paint viali
+box 245.535um 180.6um 251.265um 182.76um
+paint xpc
+box 245.535um 182.76um 251.265um 184.37um
+paint xres
+box 245.535um 184.37um 251.265um 186.53um
+paint xpc
+box 245.615um 180.69um 251.185um 182.675um
+paint viali
+box 245.615um 184.455um 251.185um 186.44um
+paint viali
+box 251.745um 180.6um 257.475um 182.76um
+paint xpc
+box 251.745um 182.76um 257.475um 184.37um
+paint xres
+box 251.745um 184.37um 257.475um 186.53um
+paint xpc
+box 251.825um 180.69um 257.395um 182.675um
+paint viali
+box 251.825um 184.455um 257.395um 186.44um
+paint viali
+box -2.865um 187.05um 2.865um 189.21um
+paint xpc
+box -2.865um 189.21um 2.865um 190.82um
+paint xres
+box -2.865um 190.82um 2.865um 192.98um
+paint xpc
+box -2.785um 187.14um 2.785um 189.125um
+paint viali
+box -2.785um 190.905um 2.785um 192.89um
+paint viali
+box 3.345um 187.05um 9.075um 189.21um
+paint xpc
+box 3.345um 189.21um 9.075um 190.82um
+paint xres
+box 3.345um 190.82um 9.075um 192.98um
+paint xpc
+box 3.425um 187.14um 8.995um 189.125um
+paint viali
+box 3.425um 190.905um 8.995um 192.89um
+paint viali
+box 9.555um 187.05um 15.285um 189.21um
+paint xpc
+box 9.555um 189.21um 15.285um 190.82um
+paint xres
+box 9.555um 190.82um 15.285um 192.98um
+paint xpc
+box 9.635um 187.14um 15.205um 189.125um
+paint viali
+box 9.635um 190.905um 15.205um 192.89um
+paint viali
+box 15.765um 187.05um 21.495um 189.21um
+paint xpc
+box 15.765um 189.21um 21.495um 190.82um
+paint xres
+box 15.765um 190.82um 21.495um 192.98um
+paint xpc
+box 15.845um 187.14um 21.415um 189.125um
+paint viali
+box 15.845um 190.905um 21.415um 192.89um
+paint viali
+box 21.975um 187.05um 27.705um 189.21um
+paint xpc
+box 21.975um 189.21um 27.705um 190.82um
+paint xres
+box 21.975um 190.82um 27.705um 192.98um
+paint xpc
+box 22.055um 187.14um 27.625um 189.125um
+paint viali
+box 22.055um 190.905um 27.625um 192.89um
+paint viali
+box 28.185um 187.05um 33.915um 189.21um
+paint xpc
+box 28.185um 189.21um 33.915um 190.82um
+paint xres
+box 28.185um 190.82um 33.915um 192.98um
+paint xpc
+box 28.265um 187.14um 33.835um 189.125um
+paint viali
+box 28.265um 190.905um 33.835um 192.89um
+paint viali
+box 34.395um 187.05um 40.125um 189.21um
+paint xpc
+box 34.395um 189.21um 40.125um 190.82um
+paint xres
+box 34.395um 190.82um 40.125um 192.98um
+paint xpc
+box 34.475um 187.14um 40.045um 189.125um
+paint viali
+box 34.475um 190.905um 40.045um 192.89um
+paint viali
+box 40.605um 187.05um 46.335um 189.21um
+paint xpc
+box 40.605um 189.21um 46.335um 190.82um
+paint xres
+box 40.605um 190.82um 46.335um 192.98um
+paint xpc
+box 40.685um 187.14um 46.255um 189.125um
+paint viali
+box 40.685um 190.905um 46.255um 192.89um
+paint viali
+box 46.815um 187.05um 52.545um 189.21um
+paint xpc
+box 46.815um 189.21um 52.545um 190.82um
+paint xres
+box 46.815um 190.82um 52.545um 192.98um
+paint xpc
+box 46.895um 187.14um 52.465um 189.125um
+paint viali
+box 46.895um 190.905um 52.465um 192.89um
+paint viali
+box 53.025um 187.05um 58.755um 189.21um
+paint xpc
+box 53.025um 189.21um 58.755um 190.82um
+paint xres
+box 53.025um 190.82um 58.755um 192.98um
+paint xpc
+box 53.105um 187.14um 58.675um 189.125um
+paint viali
+box 53.105um 190.905um 58.675um 192.89um
+paint viali
+box 59.235um 187.05um 64.965um 189.21um
+paint xpc
+box 59.235um 189.21um 64.965um 190.82um
+paint xres
+box 59.235um 190.82um 64.965um 192.98um
+paint xpc
+box 59.315um 187.14um 64.885um 189.125um
+paint viali
+box 59.315um 190.905um 64.885um 192.89um
+paint viali
+box 65.445um 187.05um 71.175um 189.21um
+paint xpc
+box 65.445um 189.21um 71.175um 190.82um
+paint xres
+box 65.445um 190.82um 71.175um 192.98um
+paint xpc
+box 65.525um 187.14um 71.095um 189.125um
+paint viali
+box 65.525um 190.905um 71.095um 192.89um
+paint viali
+box 71.655um 187.05um 77.385um 189.21um
+paint xpc
+box 71.655um 189.21um 77.385um 190.82um
+paint xres
+box 71.655um 190.82um 77.385um 192.98um
+paint xpc
+box 71.735um 187.14um 77.305um 189.125um
+paint viali
+box 71.735um 190.905um 77.305um 192.89um
+paint viali
+box 77.865um 187.05um 83.595um 189.21um
+paint xpc
+box 77.865um 189.21um 83.595um 190.82um
+paint xres
+box 77.865um 190.82um 83.595um 192.98um
+paint xpc
+box 77.945um 187.14um 83.515um 189.125um
+paint viali
+box 77.945um 190.905um 83.515um 192.89um
+paint viali
+box 84.075um 187.05um 89.805um 189.21um
+paint xpc
+box 84.075um 189.21um 89.805um 190.82um
+paint xres
+box 84.075um 190.82um 89.805um 192.98um
+paint xpc
+box 84.155um 187.14um 89.725um 189.125um
+paint viali
+box 84.155um 190.905um 89.725um 192.89um
+paint viali
+box 90.285um 187.05um 96.015um 189.21um
+paint xpc
+box 90.285um 189.21um 96.015um 190.82um
+paint xres
+box 90.285um 190.82um 96.015um 192.98um
+paint xpc
+box 90.365um 187.14um 95.935um 189.125um
+paint viali
+box 90.365um 190.905um 95.935um 192.89um
+paint viali
+box 96.495um 187.05um 102.225um 189.21um
+paint xpc
+box 96.495um 189.21um 102.225um 190.82um
+paint xres
+box 96.495um 190.82um 102.225um 192.98um
+paint xpc
+box 96.575um 187.14um 102.145um 189.125um
+paint viali
+box 96.575um 190.905um 102.145um 192.89um
+paint viali
+box 102.705um 187.05um 108.435um 189.21um
+paint xpc
+box 102.705um 189.21um 108.435um 190.82um
+paint xres
+box 102.705um 190.82um 108.435um 192.98um
+paint xpc
+box 102.785um 187.14um 108.355um 189.125um
+paint viali
+box 102.785um 190.905um 108.355um 192.89um
+paint viali
+box 108.915um 187.05um 114.645um 189.21um
+paint xpc
+box 108.915um 189.21um 114.645um 190.82um
+paint xres
+box 108.915um 190.82um 114.645um 192.98um
+paint xpc
+box 108.995um 187.14um 114.565um 189.125um
+paint viali
+box 108.995um 190.905um 114.565um 192.89um
+paint viali
+box 115.125um 187.05um 120.855um 189.21um
+paint xpc
+box 115.125um 189.21um 120.855um 190.82um
+paint xres
+box 115.125um 190.82um 120.855um 192.98um
+paint xpc
+box 115.205um 187.14um 120.775um 189.125um
+paint viali
+box 115.205um 190.905um 120.775um 192.89um
+paint viali
+box 121.335um 187.05um 127.065um 189.21um
+paint xpc
+box 121.335um 189.21um 127.065um 190.82um
+paint xres
+box 121.335um 190.82um 127.065um 192.98um
+paint xpc
+box 121.415um 187.14um 126.985um 189.125um
+paint viali
+box 121.415um 190.905um 126.985um 192.89um
+paint viali
+box 127.545um 187.05um 133.275um 189.21um
+paint xpc
+box 127.545um 189.21um 133.275um 190.82um
+paint xres
+box 127.545um 190.82um 133.275um 192.98um
+paint xpc
+box 127.625um 187.14um 133.195um 189.125um
+paint viali
+box 127.625um 190.905um 133.195um 192.89um
+paint viali
+box 133.755um 187.05um 139.485um 189.21um
+paint xpc
+box 133.755um 189.21um 139.485um 190.82um
+paint xres
+box 133.755um 190.82um 139.485um 192.98um
+paint xpc
+box 133.835um 187.14um 139.405um 189.125um
+paint viali
+box 133.835um 190.905um 139.405um 192.89um
+paint viali
+box 139.965um 187.05um 145.695um 189.21um
+paint xpc
+box 139.965um 189.21um 145.695um 190.82um
+paint xres
+box 139.965um 190.82um 145.695um 192.98um
+paint xpc
+box 140.045um 187.14um 145.615um 189.125um
+paint viali
+box 140.045um 190.905um 145.615um 192.89um
+paint viali
+box 146.175um 187.05um 151.905um 189.21um
+paint xpc
+box 146.175um 189.21um 151.905um 190.82um
+paint xres
+box 146.175um 190.82um 151.905um 192.98um
+paint xpc
+box 146.255um 187.14um 151.825um 189.125um
+paint viali
+box 146.255um 190.905um 151.825um 192.89um
+paint viali
+box 152.385um 187.05um 158.115um 189.21um
+paint xpc
+box 152.385um 189.21um 158.115um 190.82um
+paint xres
+box 152.385um 190.82um 158.115um 192.98um
+paint xpc
+box 152.465um 187.14um 158.035um 189.125um
+paint viali
+box 152.465um 190.905um 158.035um 192.89um
+paint viali
+box 158.595um 187.05um 164.325um 189.21um
+paint xpc
+box 158.595um 189.21um 164.325um 190.82um
+paint xres
+box 158.595um 190.82um 164.325um 192.98um
+paint xpc
+box 158.675um 187.14um 164.245um 189.125um
+paint viali
+box 158.675um 190.905um 164.245um 192.89um
+paint viali
+box 164.805um 187.05um 170.535um 189.21um
+paint xpc
+box 164.805um 189.21um 170.535um 190.82um
+paint xres
+box 164.805um 190.82um 170.535um 192.98um
+paint xpc
+box 164.885um 187.14um 170.455um 189.125um
+paint viali
+box 164.885um 190.905um 170.455um 192.89um
+paint viali
+box 171.015um 187.05um 176.745um 189.21um
+paint xpc
+box 171.015um 189.21um 176.745um 190.82um
+paint xres
+box 171.015um 190.82um 176.745um 192.98um
+paint xpc
+box 171.095um 187.14um 176.665um 189.125um
+paint viali
+box 171.095um 190.905um 176.665um 192.89um
+paint viali
+box 177.225um 187.05um 182.955um 189.21um
+paint xpc
+box 177.225um 189.21um 182.955um 190.82um
+paint xres
+box 177.225um 190.82um 182.955um 192.98um
+paint xpc
+box 177.305um 187.14um 182.875um 189.125um
+paint viali
+box 177.305um 190.905um 182.875um 192.89um
+paint viali
+box 183.435um 187.05um 189.165um 189.21um
+paint xpc
+box 183.435um 189.21um 189.165um 190.82um
+paint xres
+box 183.435um 190.82um 189.165um 192.98um
+paint xpc
+box 183.515um 187.14um 189.085um 189.125um
+paint viali
+box 183.515um 190.905um 189.085um 192.89um
+paint viali
+box 189.645um 187.05um 195.375um 189.21um
+paint xpc
+box 189.645um 189.21um 195.375um 190.82um
+paint xres
+box 189.645um 190.82um 195.375um 192.98um
+paint xpc
+box 189.725um 187.14um 195.295um 189.125um
+paint viali
+box 189.725um 190.905um 195.295um 192.89um
+paint viali
+box 195.855um 187.05um 201.585um 189.21um
+paint xpc
+box 195.855um 189.21um 201.585um 190.82um
+paint xres
+box 195.855um 190.82um 201.585um 192.98um
+paint xpc
+box 195.935um 187.14um 201.505um 189.125um
+paint viali
+box 195.935um 190.905um 201.505um 192.89um
+paint viali
+box 202.065um 187.05um 207.795um 189.21um
+paint xpc
+box 202.065um 189.21um 207.795um 190.82um
+paint xres
+box 202.065um 190.82um 207.795um 192.98um
+paint xpc
+box 202.145um 187.14um 207.715um 189.125um
+paint viali
+box 202.145um 190.905um 207.715um 192.89um
+paint viali
+box 208.275um 187.05um 214.005um 189.21um
+paint xpc
+box 208.275um 189.21um 214.005um 190.82um
+paint xres
+box 208.275um 190.82um 214.005um 192.98um
+paint xpc
+box 208.355um 187.14um 213.925um 189.125um
+paint viali
+box 208.355um 190.905um 213.925um 192.89um
+paint viali
+box 214.485um 187.05um 220.215um 189.21um
+paint xpc
+box 214.485um 189.21um 220.215um 190.82um
+paint xres
+box 214.485um 190.82um 220.215um 192.98um
+paint xpc
+box 214.565um 187.14um 220.135um 189.125um
+paint viali
+box 214.565um 190.905um 220.135um 192.89um
+paint viali
+box 220.695um 187.05um 226.425um 189.21um
+paint xpc
+box 220.695um 189.21um 226.425um 190.82um
+paint xres
+box 220.695um 190.82um 226.425um 192.98um
+paint xpc
+box 220.775um 187.14um 226.345um 189.125um
+paint viali
+box 220.775um 190.905um 226.345um 192.89um
+paint viali
+box 226.905um 187.05um 232.635um 189.21um
+paint xpc
+box 226.905um 189.21um 232.635um 190.82um
+paint xres
+box 226.905um 190.82um 232.635um 192.98um
+paint xpc
+box 226.985um 187.14um 232.555um 189.125um
+paint viali
+box 226.985um 190.905um 232.555um 192.89um
+paint viali
+box 233.115um 187.05um 238.845um 189.21um
+paint xpc
+box 233.115um 189.21um 238.845um 190.82um
+paint xres
+box 233.115um 190.82um 238.845um 192.98um
+paint xpc
+box 233.195um 187.14um 238.765um 189.125um
+paint viali
+box 233.195um 190.905um 238.765um 192.89um
+paint viali
+box 239.325um 187.05um 245.055um 189.21um
+paint xpc
+box 239.325um 189.21um 245.055um 190.82um
+paint xres
+box 239.325um 190.82um 245.055um 192.98um
+paint xpc
+box 239.405um 187.14um 244.975um 189.125um
+paint viali
+box 239.405um 190.905um 244.975um 192.89um
+paint viali
+box 245.535um 187.05um 251.265um 189.21um
+paint xpc
+box 245.535um 189.21um 251.265um 190.82um
+paint xres
+box 245.535um 190.82um 251.265um 192.98um
+paint xpc
+box 245.615um 187.14um 251.185um 189.125um
+paint viali
+box 245.615um 190.905um 251.185um 192.89um
+paint viali
+box 251.745um 187.05um 257.475um 189.21um
+paint xpc
+box 251.745um 189.21um 257.475um 190.82um
+paint xres
+box 251.745um 190.82um 257.475um 192.98um
+paint xpc
+box 251.825um 187.14um 257.395um 189.125um
+paint viali
+box 251.825um 190.905um 257.395um 192.89um
+paint viali
+box -2.865um 193.5um 2.865um 195.66um
+paint xpc
+box -2.865um 195.66um 2.865um 197.27um
+paint xres
+box -2.865um 197.27um 2.865um 199.43um
+paint xpc
+box -2.785um 193.59um 2.785um 195.575um
+paint viali
+box -2.785um 197.355um 2.785um 199.34um
+paint viali
+box 3.345um 193.5um 9.075um 195.66um
+paint xpc
+box 3.345um 195.66um 9.075um 197.27um
+paint xres
+box 3.345um 197.27um 9.075um 199.43um
+paint xpc
+box 3.425um 193.59um 8.995um 195.575um
+paint viali
+box 3.425um 197.355um 8.995um 199.34um
+paint viali
+box 9.555um 193.5um 15.285um 195.66um
+paint xpc
+box 9.555um 195.66um 15.285um 197.27um
+paint xres
+box 9.555um 197.27um 15.285um 199.43um
+paint xpc
+box 9.635um 193.59um 15.205um 195.575um
+paint viali
+box 9.635um 197.355um 15.205um 199.34um
+paint viali
+box 15.765um 193.5um 21.495um 195.66um
+paint xpc
+box 15.765um 195.66um 21.495um 197.27um
+paint xres
+box 15.765um 197.27um 21.495um 199.43um
+paint xpc
+box 15.845um 193.59um 21.415um 195.575um
+paint viali
+box 15.845um 197.355um 21.415um 199.34um
+paint viali
+box 21.975um 193.5um 27.705um 195.66um
+paint xpc
+box 21.975um 195.66um 27.705um 197.27um
+paint xres
+box 21.975um 197.27um 27.705um 199.43um
+paint xpc
+box 22.055um 193.59um 27.625um 195.575um
+paint viali
+box 22.055um 197.355um 27.625um 199.34um
+paint viali
+box 28.185um 193.5um 33.915um 195.66um
+paint xpc
+box 28.185um 195.66um 33.915um 197.27um
+paint xres
+box 28.185um 197.27um 33.915um 199.43um
+paint xpc
+box 28.265um 193.59um 33.835um 195.575um
+paint viali
+box 28.265um 197.355um 33.835um 199.34um
+paint viali
+box 34.395um 193.5um 40.125um 195.66um
+paint xpc
+box 34.395um 195.66um 40.125um 197.27um
+paint xres
+box 34.395um 197.27um 40.125um 199.43um
+paint xpc
+box 34.475um 193.59um 40.045um 195.575um
+paint viali
+box 34.475um 197.355um 40.045um 199.34um
+paint viali
+box 40.605um 193.5um 46.335um 195.66um
+paint xpc
+box 40.605um 195.66um 46.335um 197.27um
+paint xres
+box 40.605um 197.27um 46.335um 199.43um
+paint xpc
+box 40.685um 193.59um 46.255um 195.575um
+paint viali
+box 40.685um 197.355um 46.255um 199.34um
+paint viali
+box 46.815um 193.5um 52.545um 195.66um
+paint xpc
+box 46.815um 195.66um 52.545um 197.27um
+paint xres
+box 46.815um 197.27um 52.545um 199.43um
+paint xpc
+box 46.895um 193.59um 52.465um 195.575um
+paint viali
+box 46.895um 197.355um 52.465um 199.34um
+paint viali
+box 53.025um 193.5um 58.755um 195.66um
+paint xpc
+box 53.025um 195.66um 58.755um 197.27um
+paint xres
+box 53.025um 197.27um 58.755um 199.43um
+paint xpc
+box 53.105um 193.59um 58.675um 195.575um
+paint viali
+box 53.105um 197.355um 58.675um 199.34um
+paint viali
+box 59.235um 193.5um 64.965um 195.66um
+paint xpc
+box 59.235um 195.66um 64.965um 197.27um
+paint xres
+box 59.235um 197.27um 64.965um 199.43um
+paint xpc
+box 59.315um 193.59um 64.885um 195.575um
+paint viali
+box 59.315um 197.355um 64.885um 199.34um
+paint viali
+box 65.445um 193.5um 71.175um 195.66um
+paint xpc
+box 65.445um 195.66um 71.175um 197.27um
+paint xres
+box 65.445um 197.27um 71.175um 199.43um
+paint xpc
+box 65.525um 193.59um 71.095um 195.575um
+paint viali
+box 65.525um 197.355um 71.095um 199.34um
+paint viali
+box 71.655um 193.5um 77.385um 195.66um
+paint xpc
+box 71.655um 195.66um 77.385um 197.27um
+paint xres
+box 71.655um 197.27um 77.385um 199.43um
+paint xpc
+box 71.735um 193.59um 77.305um 195.575um
+paint viali
+box 71.735um 197.355um 77.305um 199.34um
+paint viali
+box 77.865um 193.5um 83.595um 195.66um
+paint xpc
+box 77.865um 195.66um 83.595um 197.27um
+paint xres
+box 77.865um 197.27um 83.595um 199.43um
+paint xpc
+box 77.945um 193.59um 83.515um 195.575um
+paint viali
+box 77.945um 197.355um 83.515um 199.34um
+paint viali
+box 84.075um 193.5um 89.805um 195.66um
+paint xpc
+box 84.075um 195.66um 89.805um 197.27um
+paint xres
+box 84.075um 197.27um 89.805um 199.43um
+paint xpc
+box 84.155um 193.59um 89.725um 195.575um
+paint viali
+box 84.155um 197.355um 89.725um 199.34um
+paint viali
+box 90.285um 193.5um 96.015um 195.66um
+paint xpc
+box 90.285um 195.66um 96.015um 197.27um
+paint xres
+box 90.285um 197.27um 96.015um 199.43um
+paint xpc
+box 90.365um 193.59um 95.935um 195.575um
+paint viali
+box 90.365um 197.355um 95.935um 199.34um
+paint viali
+box 96.495um 193.5um 102.225um 195.66um
+paint xpc
+box 96.495um 195.66um 102.225um 197.27um
+paint xres
+box 96.495um 197.27um 102.225um 199.43um
+paint xpc
+box 96.575um 193.59um 102.145um 195.575um
+paint viali
+box 96.575um 197.355um 102.145um 199.34um
+paint viali
+box 102.705um 193.5um 108.435um 195.66um
+paint xpc
+box 102.705um 195.66um 108.435um 197.27um
+paint xres
+box 102.705um 197.27um 108.435um 199.43um
+paint xpc
+box 102.785um 193.59um 108.355um 195.575um
+paint viali
+box 102.785um 197.355um 108.355um 199.34um
+paint viali
+box 108.915um 193.5um 114.645um 195.66um
+paint xpc
+box 108.915um 195.66um 114.645um 197.27um
+paint xres
+box 108.915um 197.27um 114.645um 199.43um
+paint xpc
+box 108.995um 193.59um 114.565um 195.575um
+paint viali
+box 108.995um 197.355um 114.565um 199.34um
+paint viali
+box 115.125um 193.5um 120.855um 195.66um
+paint xpc
+box 115.125um 195.66um 120.855um 197.27um
+paint xres
+box 115.125um 197.27um 120.855um 199.43um
+paint xpc
+box 115.205um 193.59um 120.775um 195.575um
+paint viali
+box 115.205um 197.355um 120.775um 199.34um
+paint viali
+box 121.335um 193.5um 127.065um 195.66um
+paint xpc
+box 121.335um 195.66um 127.065um 197.27um
+paint xres
+box 121.335um 197.27um 127.065um 199.43um
+paint xpc
+box 121.415um 193.59um 126.985um 195.575um
+paint viali
+box 121.415um 197.355um 126.985um 199.34um
+paint viali
+box 127.545um 193.5um 133.275um 195.66um
+paint xpc
+box 127.545um 195.66um 133.275um 197.27um
+paint xres
+box 127.545um 197.27um 133.275um 199.43um
+paint xpc
+box 127.625um 193.59um 133.195um 195.575um
+paint viali
+box 127.625um 197.355um 133.195um 199.34um
+paint viali
+box 133.755um 193.5um 139.485um 195.66um
+paint xpc
+box 133.755um 195.66um 139.485um 197.27um
+paint xres
+box 133.755um 197.27um 139.485um 199.43um
+paint xpc
+box 133.835um 193.59um 139.405um 195.575um
+paint viali
+box 133.835um 197.355um 139.405um 199.34um
+paint viali
+box 139.965um 193.5um 145.695um 195.66um
+paint xpc
+box 139.965um 195.66um 145.695um 197.27um
+paint xres
+box 139.965um 197.27um 145.695um 199.43um
+paint xpc
+box 140.045um 193.59um 145.615um 195.575um
+paint viali
+box 140.045um 197.355um 145.615um 199.34um
+paint viali
+box 146.175um 193.5um 151.905um 195.66um
+paint xpc
+box 146.175um 195.66um 151.905um 197.27um
+paint xres
+box 146.175um 197.27um 151.905um 199.43um
+paint xpc
+box 146.255um 193.59um 151.825um 195.575um
+paint viali
+box 146.255um 197.355um 151.825um 199.34um
+paint viali
+box 152.385um 193.5um 158.115um 195.66um
+paint xpc
+box 152.385um 195.66um 158.115um 197.27um
+paint xres
+box 152.385um 197.27um 158.115um 199.43um
+paint xpc
+box 152.465um 193.59um 158.035um 195.575um
+paint viali
+box 152.465um 197.355um 158.035um 199.34um
+paint viali
+box 158.595um 193.5um 164.325um 195.66um
+paint xpc
+box 158.595um 195.66um 164.325um 197.27um
+paint xres
+box 158.595um 197.27um 164.325um 199.43um
+paint xpc
+box 158.675um 193.59um 164.245um 195.575um
+paint viali
+box 158.675um 197.355um 164.245um 199.34um
+paint viali
+box 164.805um 193.5um 170.535um 195.66um
+paint xpc
+box 164.805um 195.66um 170.535um 197.27um
+paint xres
+box 164.805um 197.27um 170.535um 199.43um
+paint xpc
+box 164.885um 193.59um 170.455um 195.575um
+paint viali
+box 164.885um 197.355um 170.455um 199.34um
+paint viali
+box 171.015um 193.5um 176.745um 195.66um
+paint xpc
+box 171.015um 195.66um 176.745um 197.27um
+paint xres
+box 171.015um 197.27um 176.745um 199.43um
+paint xpc
+box 171.095um 193.59um 176.665um 195.575um
+paint viali
+box 171.095um 197.355um 176.665um 199.34um
+paint viali
+box 177.225um 193.5um 182.955um 195.66um
+paint xpc
+box 177.225um 195.66um 182.955um 197.27um
+paint xres
+box 177.225um 197.27um 182.955um 199.43um
+paint xpc
+box 177.305um 193.59um 182.875um 195.575um
+paint viali
+box 177.305um 197.355um 182.875um 199.34um
+paint viali
+box 183.435um 193.5um 189.165um 195.66um
+paint xpc
+box 183.435um 195.66um 189.165um 197.27um
+paint xres
+box 183.435um 197.27um 189.165um 199.43um
+paint xpc
+box 183.515um 193.59um 189.085um 195.575um
+paint viali
+box 183.515um 197.355um 189.085um 199.34um
+paint viali
+box 189.645um 193.5um 195.375um 195.66um
+paint xpc
+box 189.645um 195.66um 195.375um 197.27um
+paint xres
+box 189.645um 197.27um 195.375um 199.43um
+paint xpc
+box 189.725um 193.59um 195.295um 195.575um
+paint viali
+box 189.725um 197.355um 195.295um 199.34um
+paint viali
+box 195.855um 193.5um 201.585um 195.66um
+paint xpc
+box 195.855um 195.66um 201.585um 197.27um
+paint xres
+box 195.855um 197.27um 201.585um 199.43um
+paint xpc
+box 195.935um 193.59um 201.505um 195.575um
+paint viali
+box 195.935um 197.355um 201.505um 199.34um
+paint viali
+box 202.065um 193.5um 207.795um 195.66um
+paint xpc
+box 202.065um 195.66um 207.795um 197.27um
+paint xres
+box 202.065um 197.27um 207.795um 199.43um
+paint xpc
+box 202.145um 193.59um 207.715um 195.575um
+paint viali
+box 202.145um 197.355um 207.715um 199.34um
+paint viali
+box 208.275um 193.5um 214.005um 195.66um
+paint xpc
+box 208.275um 195.66um 214.005um 197.27um
+paint xres
+box 208.275um 197.27um 214.005um 199.43um
+paint xpc
+box 208.355um 193.59um 213.925um 195.575um
+paint viali
+box 208.355um 197.355um 213.925um 199.34um
+paint viali
+box 214.485um 193.5um 220.215um 195.66um
+paint xpc
+box 214.485um 195.66um 220.215um 197.27um
+paint xres
+box 214.485um 197.27um 220.215um 199.43um
+paint xpc
+box 214.565um 193.59um 220.135um 195.575um
+paint viali
+box 214.565um 197.355um 220.135um 199.34um
+paint viali
+box 220.695um 193.5um 226.425um 195.66um
+paint xpc
+box 220.695um 195.66um 226.425um 197.27um
+paint xres
+box 220.695um 197.27um 226.425um 199.43um
+paint xpc
+box 220.775um 193.59um 226.345um 195.575um
+paint viali
+box 220.775um 197.355um 226.345um 199.34um
+paint viali
+box 226.905um 193.5um 232.635um 195.66um
+paint xpc
+box 226.905um 195.66um 232.635um 197.27um
+paint xres
+box 226.905um 197.27um 232.635um 199.43um
+paint xpc
+box 226.985um 193.59um 232.555um 195.575um
+paint viali
+box 226.985um 197.355um 232.555um 199.34um
+paint viali
+box 233.115um 193.5um 238.845um 195.66um
+paint xpc
+box 233.115um 195.66um 238.845um 197.27um
+paint xres
+box 233.115um 197.27um 238.845um 199.43um
+paint xpc
+box 233.195um 193.59um 238.765um 195.575um
+paint viali
+box 233.195um 197.355um 238.765um 199.34um
+paint viali
+box 239.325um 193.5um 245.055um 195.66um
+paint xpc
+box 239.325um 195.66um 245.055um 197.27um
+paint xres
+box 239.325um 197.27um 245.055um 199.43um
+paint xpc
+box 239.405um 193.59um 244.975um 195.575um
+paint viali
+box 239.405um 197.355um 244.975um 199.34um
+paint viali
+box 245.535um 193.5um 251.265um 195.66um
+paint xpc
+box 245.535um 195.66um 251.265um 197.27um
+paint xres
+box 245.535um 197.27um 251.265um 199.43um
+paint xpc
+box 245.615um 193.59um 251.185um 195.575um
+paint viali
+box 245.615um 197.355um 251.185um 199.34um
+paint viali
+box 251.745um 193.5um 257.475um 195.66um
+paint xpc
+box 251.745um 195.66um 257.475um 197.27um
+paint xres
+box 251.745um 197.27um 257.475um 199.43um
+paint xpc
+box 251.825um 193.59um 257.395um 195.575um
+paint viali
+box 251.825um 197.355um 257.395um 199.34um
+paint viali
+box -2.865um 199.95um 2.865um 202.11um
+paint xpc
+box -2.865um 202.11um 2.865um 203.72um
+paint xres
+box -2.865um 203.72um 2.865um 205.88um
+paint xpc
+box -2.785um 200.04um 2.785um 202.025um
+paint viali
+box -2.785um 203.805um 2.785um 205.79um
+paint viali
+box 3.345um 199.95um 9.075um 202.11um
+paint xpc
+box 3.345um 202.11um 9.075um 203.72um
+paint xres
+box 3.345um 203.72um 9.075um 205.88um
+paint xpc
+box 3.425um 200.04um 8.995um 202.025um
+paint viali
+box 3.425um 203.805um 8.995um 205.79um
+paint viali
+box 9.555um 199.95um 15.285um 202.11um
+paint xpc
+box 9.555um 202.11um 15.285um 203.72um
+paint xres
+box 9.555um 203.72um 15.285um 205.88um
+paint xpc
+box 9.635um 200.04um 15.205um 202.025um
+paint viali
+box 9.635um 203.805um 15.205um 205.79um
+paint viali
+box 15.765um 199.95um 21.495um 202.11um
+paint xpc
+box 15.765um 202.11um 21.495um 203.72um
+paint xres
+box 15.765um 203.72um 21.495um 205.88um
+paint xpc
+box 15.845um 200.04um 21.415um 202.025um
+paint viali
+box 15.845um 203.805um 21.415um 205.79um
+paint viali
+box 21.975um 199.95um 27.705um 202.11um
+paint xpc
+box 21.975um 202.11um 27.705um 203.72um
+paint xres
+box 21.975um 203.72um 27.705um 205.88um
+paint xpc
+box 22.055um 200.04um 27.625um 202.025um
+paint viali
+box 22.055um 203.805um 27.625um 205.79um
+paint viali
+box 28.185um 199.95um 33.915um 202.11um
+paint xpc
+box 28.185um 202.11um 33.915um 203.72um
+paint xres
+box 28.185um 203.72um 33.915um 205.88um
+paint xpc
+box 28.265um 200.04um 33.835um 202.025um
+paint viali
+box 28.265um 203.805um 33.835um 205.79um
+paint viali
+box 34.395um 199.95um 40.125um 202.11um
+paint xpc
+box 34.395um 202.11um 40.125um 203.72um
+paint xres
+box 34.395um 203.72um 40.125um 205.88um
+paint xpc
+box 34.475um 200.04um 40.045um 202.025um
+paint viali
+box 34.475um 203.805um 40.045um 205.79um
+paint viali
+box 40.605um 199.95um 46.335um 202.11um
+paint xpc
+box 40.605um 202.11um 46.335um 203.72um
+paint xres
+box 40.605um 203.72um 46.335um 205.88um
+paint xpc
+box 40.685um 200.04um 46.255um 202.025um
+paint viali
+box 40.685um 203.805um 46.255um 205.79um
+paint viali
+box 46.815um 199.95um 52.545um 202.11um
+paint xpc
+box 46.815um 202.11um 52.545um 203.72um
+paint xres
+box 46.815um 203.72um 52.545um 205.88um
+paint xpc
+box 46.895um 200.04um 52.465um 202.025um
+paint viali
+box 46.895um 203.805um 52.465um 205.79um
+paint viali
+box 53.025um 199.95um 58.755um 202.11um
+paint xpc
+box 53.025um 202.11um 58.755um 203.72um
+paint xres
+box 53.025um 203.72um 58.755um 205.88um
+paint xpc
+box 53.105um 200.04um 58.675um 202.025um
+paint viali
+box 53.105um 203.805um 58.675um 205.79um
+paint viali
+box 59.235um 199.95um 64.965um 202.11um
+paint xpc
+box 59.235um 202.11um 64.965um 203.72um
+paint xres
+box 59.235um 203.72um 64.965um 205.88um
+paint xpc
+box 59.315um 200.04um 64.885um 202.025um
+paint viali
+box 59.315um 203.805um 64.885um 205.79um
+paint viali
+box 65.445um 199.95um 71.175um 202.11um
+paint xpc
+box 65.445um 202.11um 71.175um 203.72um
+paint xres
+box 65.445um 203.72um 71.175um 205.88um
+paint xpc
+box 65.525um 200.04um 71.095um 202.025um
+paint viali
+box 65.525um 203.805um 71.095um 205.79um
+paint viali
+box 71.655um 199.95um 77.385um 202.11um
+paint xpc
+box 71.655um 202.11um 77.385um 203.72um
+paint xres
+box 71.655um 203.72um 77.385um 205.88um
+paint xpc
+box 71.735um 200.04um 77.305um 202.025um
+paint viali
+box 71.735um 203.805um 77.305um 205.79um
+paint viali
+box 77.865um 199.95um 83.595um 202.11um
+paint xpc
+box 77.865um 202.11um 83.595um 203.72um
+paint xres
+box 77.865um 203.72um 83.595um 205.88um
+paint xpc
+box 77.945um 200.04um 83.515um 202.025um
+paint viali
+box 77.945um 203.805um 83.515um 205.79um
+paint viali
+box 84.075um 199.95um 89.805um 202.11um
+paint xpc
+box 84.075um 202.11um 89.805um 203.72um
+paint xres
+box 84.075um 203.72um 89.805um 205.88um
+paint xpc
+box 84.155um 200.04um 89.725um 202.025um
+paint viali
+box 84.155um 203.805um 89.725um 205.79um
+paint viali
+box 90.285um 199.95um 96.015um 202.11um
+paint xpc
+box 90.285um 202.11um 96.015um 203.72um
+paint xres
+box 90.285um 203.72um 96.015um 205.88um
+paint xpc
+box 90.365um 200.04um 95.935um 202.025um
+paint viali
+box 90.365um 203.805um 95.935um 205.79um
+paint viali
+box 96.495um 199.95um 102.225um 202.11um
+paint xpc
+box 96.495um 202.11um 102.225um 203.72um
+paint xres
+box 96.495um 203.72um 102.225um 205.88um
+paint xpc
+box 96.575um 200.04um 102.145um 202.025um
+paint viali
+box 96.575um 203.805um 102.145um 205.79um
+paint viali
+box 102.705um 199.95um 108.435um 202.11um
+paint xpc
+box 102.705um 202.11um 108.435um 203.72um
+paint xres
+box 102.705um 203.72um 108.435um 205.88um
+paint xpc
+box 102.785um 200.04um 108.355um 202.025um
+paint viali
+box 102.785um 203.805um 108.355um 205.79um
+paint viali
+box 108.915um 199.95um 114.645um 202.11um
+paint xpc
+box 108.915um 202.11um 114.645um 203.72um
+paint xres
+box 108.915um 203.72um 114.645um 205.88um
+paint xpc
+box 108.995um 200.04um 114.565um 202.025um
+paint viali
+box 108.995um 203.805um 114.565um 205.79um
+paint viali
+box 115.125um 199.95um 120.855um 202.11um
+paint xpc
+box 115.125um 202.11um 120.855um 203.72um
+paint xres
+box 115.125um 203.72um 120.855um 205.88um
+paint xpc
+box 115.205um 200.04um 120.775um 202.025um
+paint viali
+box 115.205um 203.805um 120.775um 205.79um
+paint viali
+box 121.335um 199.95um 127.065um 202.11um
+paint xpc
+box 121.335um 202.11um 127.065um 203.72um
+paint xres
+box 121.335um 203.72um 127.065um 205.88um
+paint xpc
+box 121.415um 200.04um 126.985um 202.025um
+paint viali
+box 121.415um 203.805um 126.985um 205.79um
+paint viali
+box 127.545um 199.95um 133.275um 202.11um
+paint xpc
+box 127.545um 202.11um 133.275um 203.72um
+paint xres
+box 127.545um 203.72um 133.275um 205.88um
+paint xpc
+box 127.625um 200.04um 133.195um 202.025um
+paint viali
+box 127.625um 203.805um 133.195um 205.79um
+paint viali
+box 133.755um 199.95um 139.485um 202.11um
+paint xpc
+box 133.755um 202.11um 139.485um 203.72um
+paint xres
+box 133.755um 203.72um 139.485um 205.88um
+paint xpc
+box 133.835um 200.04um 139.405um 202.025um
+paint viali
+box 133.835um 203.805um 139.405um 205.79um
+paint viali
+box 139.965um 199.95um 145.695um 202.11um
+paint xpc
+box 139.965um 202.11um 145.695um 203.72um
+paint xres
+box 139.965um 203.72um 145.695um 205.88um
+paint xpc
+box 140.045um 200.04um 145.615um 202.025um
+paint viali
+box 140.045um 203.805um 145.615um 205.79um
+paint viali
+box 146.175um 199.95um 151.905um 202.11um
+paint xpc
+box 146.175um 202.11um 151.905um 203.72um
+paint xres
+box 146.175um 203.72um 151.905um 205.88um
+paint xpc
+box 146.255um 200.04um 151.825um 202.025um
+paint viali
+box 146.255um 203.805um 151.825um 205.79um
+paint viali
+box 152.385um 199.95um 158.115um 202.11um
+paint xpc
+box 152.385um 202.11um 158.115um 203.72um
+paint xres
+box 152.385um 203.72um 158.115um 205.88um
+paint xpc
+box 152.465um 200.04um 158.035um 202.025um
+paint viali
+box 152.465um 203.805um 158.035um 205.79um
+paint viali
+box 158.595um 199.95um 164.325um 202.11um
+paint xpc
+box 158.595um 202.11um 164.325um 203.72um
+paint xres
+box 158.595um 203.72um 164.325um 205.88um
+paint xpc
+box 158.675um 200.04um 164.245um 202.025um
+paint viali
+box 158.675um 203.805um 164.245um 205.79um
+paint viali
+box 164.805um 199.95um 170.535um 202.11um
+paint xpc
+box 164.805um 202.11um 170.535um 203.72um
+paint xres
+box 164.805um 203.72um 170.535um 205.88um
+paint xpc
+box 164.885um 200.04um 170.455um 202.025um
+paint viali
+box 164.885um 203.805um 170.455um 205.79um
+paint viali
+box 171.015um 199.95um 176.745um 202.11um
+paint xpc
+box 171.015um 202.11um 176.745um 203.72um
+paint xres
+box 171.015um 203.72um 176.745um 205.88um
+paint xpc
+box 171.095um 200.04um 176.665um 202.025um
+paint viali
+box 171.095um 203.805um 176.665um 205.79um
+paint viali
+box 177.225um 199.95um 182.955um 202.11um
+paint xpc
+box 177.225um 202.11um 182.955um 203.72um
+paint xres
+box 177.225um 203.72um 182.955um 205.88um
+paint xpc
+box 177.305um 200.04um 182.875um 202.025um
+paint viali
+box 177.305um 203.805um 182.875um 205.79um
+paint viali
+box 183.435um 199.95um 189.165um 202.11um
+paint xpc
+box 183.435um 202.11um 189.165um 203.72um
+paint xres
+box 183.435um 203.72um 189.165um 205.88um
+paint xpc
+box 183.515um 200.04um 189.085um 202.025um
+paint viali
+box 183.515um 203.805um 189.085um 205.79um
+paint viali
+box 189.645um 199.95um 195.375um 202.11um
+paint xpc
+box 189.645um 202.11um 195.375um 203.72um
+paint xres
+box 189.645um 203.72um 195.375um 205.88um
+paint xpc
+box 189.725um 200.04um 195.295um 202.025um
+paint viali
+box 189.725um 203.805um 195.295um 205.79um
+paint viali
+box 195.855um 199.95um 201.585um 202.11um
+paint xpc
+box 195.855um 202.11um 201.585um 203.72um
+paint xres
+box 195.855um 203.72um 201.585um 205.88um
+paint xpc
+box 195.935um 200.04um 201.505um 202.025um
+paint viali
+box 195.935um 203.805um 201.505um 205.79um
+paint viali
+box 202.065um 199.95um 207.795um 202.11um
+paint xpc
+box 202.065um 202.11um 207.795um 203.72um
+paint xres
+box 202.065um 203.72um 207.795um 205.88um
+paint xpc
+box 202.145um 200.04um 207.715um 202.025um
+paint viali
+box 202.145um 203.805um 207.715um 205.79um
+paint viali
+box 208.275um 199.95um 214.005um 202.11um
+paint xpc
+box 208.275um 202.11um 214.005um 203.72um
+paint xres
+box 208.275um 203.72um 214.005um 205.88um
+paint xpc
+box 208.355um 200.04um 213.925um 202.025um
+paint viali
+box 208.355um 203.805um 213.925um 205.79um
+paint viali
+box 214.485um 199.95um 220.215um 202.11um
+paint xpc
+box 214.485um 202.11um 220.215um 203.72um
+paint xres
+box 214.485um 203.72um 220.215um 205.88um
+paint xpc
+box 214.565um 200.04um 220.135um 202.025um
+paint viali
+box 214.565um 203.805um 220.135um 205.79um
+paint viali
+box 220.695um 199.95um 226.425um 202.11um
+paint xpc
+box 220.695um 202.11um 226.425um 203.72um
+paint xres
+box 220.695um 203.72um 226.425um 205.88um
+paint xpc
+box 220.775um 200.04um 226.345um 202.025um
+paint viali
+box 220.775um 203.805um 226.345um 205.79um
+paint viali
+box 226.905um 199.95um 232.635um 202.11um
+paint xpc
+box 226.905um 202.11um 232.635um 203.72um
+paint xres
+box 226.905um 203.72um 232.635um 205.88um
+paint xpc
+box 226.985um 200.04um 232.555um 202.025um
+paint viali
+box 226.985um 203.805um 232.555um 205.79um
+paint viali
+box 233.115um 199.95um 238.845um 202.11um
+paint xpc
+box 233.115um 202.11um 238.845um 203.72um
+paint xres
+box 233.115um 203.72um 238.845um 205.88um
+paint xpc
+box 233.195um 200.04um 238.765um 202.025um
+paint viali
+box 233.195um 203.805um 238.765um 205.79um
+paint viali
+box 239.325um 199.95um 245.055um 202.11um
+paint xpc
+box 239.325um 202.11um 245.055um 203.72um
+paint xres
+box 239.325um 203.72um 245.055um 205.88um
+paint xpc
+box 239.405um 200.04um 244.975um 202.025um
+paint viali
+box 239.405um 203.805um 244.975um 205.79um
+paint viali
+box 245.535um 199.95um 251.265um 202.11um
+paint xpc
+box 245.535um 202.11um 251.265um 203.72um
+paint xres
+box 245.535um 203.72um 251.265um 205.88um
+paint xpc
+box 245.615um 200.04um 251.185um 202.025um
+paint viali
+box 245.615um 203.805um 251.185um 205.79um
+paint viali
+box 251.745um 199.95um 257.475um 202.11um
+paint xpc
+box 251.745um 202.11um 257.475um 203.72um
+paint xres
+box 251.745um 203.72um 257.475um 205.88um
+paint xpc
+box 251.825um 200.04um 257.395um 202.025um
+paint viali
+box 251.825um 203.805um 257.395um 205.79um
+paint viali
+box -2.865um 206.4um 2.865um 208.56um
+paint xpc
+box -2.865um 208.56um 2.865um 210.17um
+paint xres
+box -2.865um 210.17um 2.865um 212.33um
+paint xpc
+box -2.785um 206.49um 2.785um 208.475um
+paint viali
+box -2.785um 210.255um 2.785um 212.24um
+paint viali
+box 3.345um 206.4um 9.075um 208.56um
+paint xpc
+box 3.345um 208.56um 9.075um 210.17um
+paint xres
+box 3.345um 210.17um 9.075um 212.33um
+paint xpc
+box 3.425um 206.49um 8.995um 208.475um
+paint viali
+box 3.425um 210.255um 8.995um 212.24um
+paint viali
+box 9.555um 206.4um 15.285um 208.56um
+paint xpc
+box 9.555um 208.56um 15.285um 210.17um
+paint xres
+box 9.555um 210.17um 15.285um 212.33um
+paint xpc
+box 9.635um 206.49um 15.205um 208.475um
+paint viali
+box 9.635um 210.255um 15.205um 212.24um
+paint viali
+box 15.765um 206.4um 21.495um 208.56um
+paint xpc
+box 15.765um 208.56um 21.495um 210.17um
+paint xres
+box 15.765um 210.17um 21.495um 212.33um
+paint xpc
+box 15.845um 206.49um 21.415um 208.475um
+paint viali
+box 15.845um 210.255um 21.415um 212.24um
+paint viali
+box 21.975um 206.4um 27.705um 208.56um
+paint xpc
+box 21.975um 208.56um 27.705um 210.17um
+paint xres
+box 21.975um 210.17um 27.705um 212.33um
+paint xpc
+box 22.055um 206.49um 27.625um 208.475um
+paint viali
+box 22.055um 210.255um 27.625um 212.24um
+paint viali
+box 28.185um 206.4um 33.915um 208.56um
+paint xpc
+box 28.185um 208.56um 33.915um 210.17um
+paint xres
+box 28.185um 210.17um 33.915um 212.33um
+paint xpc
+box 28.265um 206.49um 33.835um 208.475um
+paint viali
+box 28.265um 210.255um 33.835um 212.24um
+paint viali
+box 34.395um 206.4um 40.125um 208.56um
+paint xpc
+box 34.395um 208.56um 40.125um 210.17um
+paint xres
+box 34.395um 210.17um 40.125um 212.33um
+paint xpc
+box 34.475um 206.49um 40.045um 208.475um
+paint viali
+box 34.475um 210.255um 40.045um 212.24um
+paint viali
+box 40.605um 206.4um 46.335um 208.56um
+paint xpc
+box 40.605um 208.56um 46.335um 210.17um
+paint xres
+box 40.605um 210.17um 46.335um 212.33um
+paint xpc
+box 40.685um 206.49um 46.255um 208.475um
+paint viali
+box 40.685um 210.255um 46.255um 212.24um
+paint viali
+box 46.815um 206.4um 52.545um 208.56um
+paint xpc
+box 46.815um 208.56um 52.545um 210.17um
+paint xres
+box 46.815um 210.17um 52.545um 212.33um
+paint xpc
+box 46.895um 206.49um 52.465um 208.475um
+paint viali
+box 46.895um 210.255um 52.465um 212.24um
+paint viali
+box 53.025um 206.4um 58.755um 208.56um
+paint xpc
+box 53.025um 208.56um 58.755um 210.17um
+paint xres
+box 53.025um 210.17um 58.755um 212.33um
+paint xpc
+box 53.105um 206.49um 58.675um 208.475um
+paint viali
+box 53.105um 210.255um 58.675um 212.24um
+paint viali
+box 59.235um 206.4um 64.965um 208.56um
+paint xpc
+box 59.235um 208.56um 64.965um 210.17um
+paint xres
+box 59.235um 210.17um 64.965um 212.33um
+paint xpc
+box 59.315um 206.49um 64.885um 208.475um
+paint viali
+box 59.315um 210.255um 64.885um 212.24um
+paint viali
+box 65.445um 206.4um 71.175um 208.56um
+paint xpc
+box 65.445um 208.56um 71.175um 210.17um
+paint xres
+box 65.445um 210.17um 71.175um 212.33um
+paint xpc
+box 65.525um 206.49um 71.095um 208.475um
+paint viali
+box 65.525um 210.255um 71.095um 212.24um
+paint viali
+box 71.655um 206.4um 77.385um 208.56um
+paint xpc
+box 71.655um 208.56um 77.385um 210.17um
+paint xres
+box 71.655um 210.17um 77.385um 212.33um
+paint xpc
+box 71.735um 206.49um 77.305um 208.475um
+paint viali
+box 71.735um 210.255um 77.305um 212.24um
+paint viali
+box 77.865um 206.4um 83.595um 208.56um
+paint xpc
+box 77.865um 208.56um 83.595um 210.17um
+paint xres
+box 77.865um 210.17um 83.595um 212.33um
+paint xpc
+box 77.945um 206.49um 83.515um 208.475um
+paint viali
+box 77.945um 210.255um 83.515um 212.24um
+paint viali
+box 84.075um 206.4um 89.805um 208.56um
+paint xpc
+box 84.075um 208.56um 89.805um 210.17um
+paint xres
+box 84.075um 210.17um 89.805um 212.33um
+paint xpc
+box 84.155um 206.49um 89.725um 208.475um
+paint viali
+box 84.155um 210.255um 89.725um 212.24um
+paint viali
+box 90.285um 206.4um 96.015um 208.56um
+paint xpc
+box 90.285um 208.56um 96.015um 210.17um
+paint xres
+box 90.285um 210.17um 96.015um 212.33um
+paint xpc
+box 90.365um 206.49um 95.935um 208.475um
+paint viali
+box 90.365um 210.255um 95.935um 212.24um
+paint viali
+box 96.495um 206.4um 102.225um 208.56um
+paint xpc
+box 96.495um 208.56um 102.225um 210.17um
+paint xres
+box 96.495um 210.17um 102.225um 212.33um
+paint xpc
+box 96.575um 206.49um 102.145um 208.475um
+paint viali
+box 96.575um 210.255um 102.145um 212.24um
+paint viali
+box 102.705um 206.4um 108.435um 208.56um
+paint xpc
+box 102.705um 208.56um 108.435um 210.17um
+paint xres
+box 102.705um 210.17um 108.435um 212.33um
+paint xpc
+box 102.785um 206.49um 108.355um 208.475um
+paint viali
+box 102.785um 210.255um 108.355um 212.24um
+paint viali
+box 108.915um 206.4um 114.645um 208.56um
+paint xpc
+box 108.915um 208.56um 114.645um 210.17um
+paint xres
+box 108.915um 210.17um 114.645um 212.33um
+paint xpc
+box 108.995um 206.49um 114.565um 208.475um
+paint viali
+box 108.995um 210.255um 114.565um 212.24um
+paint viali
+box 115.125um 206.4um 120.855um 208.56um
+paint xpc
+box 115.125um 208.56um 120.855um 210.17um
+paint xres
+box 115.125um 210.17um 120.855um 212.33um
+paint xpc
+box 115.205um 206.49um 120.775um 208.475um
+paint viali
+box 115.205um 210.255um 120.775um 212.24um
+paint viali
+box 121.335um 206.4um 127.065um 208.56um
+paint xpc
+box 121.335um 208.56um 127.065um 210.17um
+paint xres
+box 121.335um 210.17um 127.065um 212.33um
+paint xpc
+box 121.415um 206.49um 126.985um 208.475um
+paint viali
+box 121.415um 210.255um 126.985um 212.24um
+paint viali
+box 127.545um 206.4um 133.275um 208.56um
+paint xpc
+box 127.545um 208.56um 133.275um 210.17um
+paint xres
+box 127.545um 210.17um 133.275um 212.33um
+paint xpc
+box 127.625um 206.49um 133.195um 208.475um
+paint viali
+box 127.625um 210.255um 133.195um 212.24um
+paint viali
+box 133.755um 206.4um 139.485um 208.56um
+paint xpc
+box 133.755um 208.56um 139.485um 210.17um
+paint xres
+box 133.755um 210.17um 139.485um 212.33um
+paint xpc
+box 133.835um 206.49um 139.405um 208.475um
+paint viali
+box 133.835um 210.255um 139.405um 212.24um
+paint viali
+box 139.965um 206.4um 145.695um 208.56um
+paint xpc
+box 139.965um 208.56um 145.695um 210.17um
+paint xres
+box 139.965um 210.17um 145.695um 212.33um
+paint xpc
+box 140.045um 206.49um 145.615um 208.475um
+paint viali
+box 140.045um 210.255um 145.615um 212.24um
+paint viali
+box 146.175um 206.4um 151.905um 208.56um
+paint xpc
+box 146.175um 208.56um 151.905um 210.17um
+paint xres
+box 146.175um 210.17um 151.905um 212.33um
+paint xpc
+box 146.255um 206.49um 151.825um 208.475um
+paint viali
+box 146.255um 210.255um 151.825um 212.24um
+paint viali
+box 152.385um 206.4um 158.115um 208.56um
+paint xpc
+box 152.385um 208.56um 158.115um 210.17um
+paint xres
+box 152.385um 210.17um 158.115um 212.33um
+paint xpc
+box 152.465um 206.49um 158.035um 208.475um
+paint viali
+box 152.465um 210.255um 158.035um 212.24um
+paint viali
+box 158.595um 206.4um 164.325um 208.56um
+paint xpc
+box 158.595um 208.56um 164.325um 210.17um
+paint xres
+box 158.595um 210.17um 164.325um 212.33um
+paint xpc
+box 158.675um 206.49um 164.245um 208.475um
+paint viali
+box 158.675um 210.255um 164.245um 212.24um
+paint viali
+box 164.805um 206.4um 170.535um 208.56um
+paint xpc
+box 164.805um 208.56um 170.535um 210.17um
+paint xres
+box 164.805um 210.17um 170.535um 212.33um
+paint xpc
+box 164.885um 206.49um 170.455um 208.475um
+paint viali
+box 164.885um 210.255um 170.455um 212.24um
+paint viali
+box 171.015um 206.4um 176.745um 208.56um
+paint xpc
+box 171.015um 208.56um 176.745um 210.17um
+paint xres
+box 171.015um 210.17um 176.745um 212.33um
+paint xpc
+box 171.095um 206.49um 176.665um 208.475um
+paint viali
+box 171.095um 210.255um 176.665um 212.24um
+paint viali
+box 177.225um 206.4um 182.955um 208.56um
+paint xpc
+box 177.225um 208.56um 182.955um 210.17um
+paint xres
+box 177.225um 210.17um 182.955um 212.33um
+paint xpc
+box 177.305um 206.49um 182.875um 208.475um
+paint viali
+box 177.305um 210.255um 182.875um 212.24um
+paint viali
+box 183.435um 206.4um 189.165um 208.56um
+paint xpc
+box 183.435um 208.56um 189.165um 210.17um
+paint xres
+box 183.435um 210.17um 189.165um 212.33um
+paint xpc
+box 183.515um 206.49um 189.085um 208.475um
+paint viali
+box 183.515um 210.255um 189.085um 212.24um
+paint viali
+box 189.645um 206.4um 195.375um 208.56um
+paint xpc
+box 189.645um 208.56um 195.375um 210.17um
+paint xres
+box 189.645um 210.17um 195.375um 212.33um
+paint xpc
+box 189.725um 206.49um 195.295um 208.475um
+paint viali
+box 189.725um 210.255um 195.295um 212.24um
+paint viali
+box 195.855um 206.4um 201.585um 208.56um
+paint xpc
+box 195.855um 208.56um 201.585um 210.17um
+paint xres
+box 195.855um 210.17um 201.585um 212.33um
+paint xpc
+box 195.935um 206.49um 201.505um 208.475um
+paint viali
+box 195.935um 210.255um 201.505um 212.24um
+paint viali
+box 202.065um 206.4um 207.795um 208.56um
+paint xpc
+box 202.065um 208.56um 207.795um 210.17um
+paint xres
+box 202.065um 210.17um 207.795um 212.33um
+paint xpc
+box 202.145um 206.49um 207.715um 208.475um
+paint viali
+box 202.145um 210.255um 207.715um 212.24um
+paint viali
+box 208.275um 206.4um 214.005um 208.56um
+paint xpc
+box 208.275um 208.56um 214.005um 210.17um
+paint xres
+box 208.275um 210.17um 214.005um 212.33um
+paint xpc
+box 208.355um 206.49um 213.925um 208.475um
+paint viali
+box 208.355um 210.255um 213.925um 212.24um
+paint viali
+box 214.485um 206.4um 220.215um 208.56um
+paint xpc
+box 214.485um 208.56um 220.215um 210.17um
+paint xres
+box 214.485um 210.17um 220.215um 212.33um
+paint xpc
+box 214.565um 206.49um 220.135um 208.475um
+paint viali
+box 214.565um 210.255um 220.135um 212.24um
+paint viali
+box 220.695um 206.4um 226.425um 208.56um
+paint xpc
+box 220.695um 208.56um 226.425um 210.17um
+paint xres
+box 220.695um 210.17um 226.425um 212.33um
+paint xpc
+box 220.775um 206.49um 226.345um 208.475um
+paint viali
+box 220.775um 210.255um 226.345um 212.24um
+paint viali
+box 226.905um 206.4um 232.635um 208.56um
+paint xpc
+box 226.905um 208.56um 232.635um 210.17um
+paint xres
+box 226.905um 210.17um 232.635um 212.33um
+paint xpc
+box 226.985um 206.49um 232.555um 208.475um
+paint viali
+box 226.985um 210.255um 232.555um 212.24um
+paint viali
+box 233.115um 206.4um 238.845um 208.56um
+paint xpc
+box 233.115um 208.56um 238.845um 210.17um
+paint xres
+box 233.115um 210.17um 238.845um 212.33um
+paint xpc
+box 233.195um 206.49um 238.765um 208.475um
+paint viali
+box 233.195um 210.255um 238.765um 212.24um
+paint viali
+box 239.325um 206.4um 245.055um 208.56um
+paint xpc
+box 239.325um 208.56um 245.055um 210.17um
+paint xres
+box 239.325um 210.17um 245.055um 212.33um
+paint xpc
+box 239.405um 206.49um 244.975um 208.475um
+paint viali
+box 239.405um 210.255um 244.975um 212.24um
+paint viali
+box 245.535um 206.4um 251.265um 208.56um
+paint xpc
+box 245.535um 208.56um 251.265um 210.17um
+paint xres
+box 245.535um 210.17um 251.265um 212.33um
+paint xpc
+box 245.615um 206.49um 251.185um 208.475um
+paint viali
+box 245.615um 210.255um 251.185um 212.24um
+paint viali
+box 251.745um 206.4um 257.475um 208.56um
+paint xpc
+box 251.745um 208.56um 257.475um 210.17um
+paint xres
+box 251.745um 210.17um 257.475um 212.33um
+paint xpc
+box 251.825um 206.49um 257.395um 208.475um
+paint viali
+box 251.825um 210.255um 257.395um 212.24um
+paint viali
+box -2.865um 212.85um 2.865um 215.01um
+paint xpc
+box -2.865um 215.01um 2.865um 216.62um
+paint xres
+box -2.865um 216.62um 2.865um 218.78um
+paint xpc
+box -2.785um 212.94um 2.785um 214.925um
+paint viali
+box -2.785um 216.705um 2.785um 218.69um
+paint viali
+box 3.345um 212.85um 9.075um 215.01um
+paint xpc
+box 3.345um 215.01um 9.075um 216.62um
+paint xres
+box 3.345um 216.62um 9.075um 218.78um
+paint xpc
+box 3.425um 212.94um 8.995um 214.925um
+paint viali
+box 3.425um 216.705um 8.995um 218.69um
+paint viali
+box 9.555um 212.85um 15.285um 215.01um
+paint xpc
+box 9.555um 215.01um 15.285um 216.62um
+paint xres
+box 9.555um 216.62um 15.285um 218.78um
+paint xpc
+box 9.635um 212.94um 15.205um 214.925um
+paint viali
+box 9.635um 216.705um 15.205um 218.69um
+paint viali
+box 15.765um 212.85um 21.495um 215.01um
+paint xpc
+box 15.765um 215.01um 21.495um 216.62um
+paint xres
+box 15.765um 216.62um 21.495um 218.78um
+paint xpc
+box 15.845um 212.94um 21.415um 214.925um
+paint viali
+box 15.845um 216.705um 21.415um 218.69um
+paint viali
+box 21.975um 212.85um 27.705um 215.01um
+paint xpc
+box 21.975um 215.01um 27.705um 216.62um
+paint xres
+box 21.975um 216.62um 27.705um 218.78um
+paint xpc
+box 22.055um 212.94um 27.625um 214.925um
+paint viali
+box 22.055um 216.705um 27.625um 218.69um
+paint viali
+box 28.185um 212.85um 33.915um 215.01um
+paint xpc
+box 28.185um 215.01um 33.915um 216.62um
+paint xres
+box 28.185um 216.62um 33.915um 218.78um
+paint xpc
+box 28.265um 212.94um 33.835um 214.925um
+paint viali
+box 28.265um 216.705um 33.835um 218.69um
+paint viali
+box 34.395um 212.85um 40.125um 215.01um
+paint xpc
+box 34.395um 215.01um 40.125um 216.62um
+paint xres
+box 34.395um 216.62um 40.125um 218.78um
+paint xpc
+box 34.475um 212.94um 40.045um 214.925um
+paint viali
+box 34.475um 216.705um 40.045um 218.69um
+paint viali
+box 40.605um 212.85um 46.335um 215.01um
+paint xpc
+box 40.605um 215.01um 46.335um 216.62um
+paint xres
+box 40.605um 216.62um 46.335um 218.78um
+paint xpc
+box 40.685um 212.94um 46.255um 214.925um
+paint viali
+box 40.685um 216.705um 46.255um 218.69um
+paint viali
+box 46.815um 212.85um 52.545um 215.01um
+paint xpc
+box 46.815um 215.01um 52.545um 216.62um
+paint xres
+box 46.815um 216.62um 52.545um 218.78um
+paint xpc
+box 46.895um 212.94um 52.465um 214.925um
+paint viali
+box 46.895um 216.705um 52.465um 218.69um
+paint viali
+box 53.025um 212.85um 58.755um 215.01um
+paint xpc
+box 53.025um 215.01um 58.755um 216.62um
+paint xres
+box 53.025um 216.62um 58.755um 218.78um
+paint xpc
+box 53.105um 212.94um 58.675um 214.925um
+paint viali
+box 53.105um 216.705um 58.675um 218.69um
+paint viali
+box 59.235um 212.85um 64.965um 215.01um
+paint xpc
+box 59.235um 215.01um 64.965um 216.62um
+paint xres
+box 59.235um 216.62um 64.965um 218.78um
+paint xpc
+box 59.315um 212.94um 64.885um 214.925um
+paint viali
+box 59.315um 216.705um 64.885um 218.69um
+paint viali
+box 65.445um 212.85um 71.175um 215.01um
+paint xpc
+box 65.445um 215.01um 71.175um 216.62um
+paint xres
+box 65.445um 216.62um 71.175um 218.78um
+paint xpc
+box 65.525um 212.94um 71.095um 214.925um
+paint viali
+box 65.525um 216.705um 71.095um 218.69um
+paint viali
+box 71.655um 212.85um 77.385um 215.01um
+paint xpc
+box 71.655um 215.01um 77.385um 216.62um
+paint xres
+box 71.655um 216.62um 77.385um 218.78um
+paint xpc
+box 71.735um 212.94um 77.305um 214.925um
+paint viali
+box 71.735um 216.705um 77.305um 218.69um
+paint viali
+box 77.865um 212.85um 83.595um 215.01um
+paint xpc
+box 77.865um 215.01um 83.595um 216.62um
+paint xres
+box 77.865um 216.62um 83.595um 218.78um
+paint xpc
+box 77.945um 212.94um 83.515um 214.925um
+paint viali
+box 77.945um 216.705um 83.515um 218.69um
+paint viali
+box 84.075um 212.85um 89.805um 215.01um
+paint xpc
+box 84.075um 215.01um 89.805um 216.62um
+paint xres
+box 84.075um 216.62um 89.805um 218.78um
+paint xpc
+box 84.155um 212.94um 89.725um 214.925um
+paint viali
+box 84.155um 216.705um 89.725um 218.69um
+paint viali
+box 90.285um 212.85um 96.015um 215.01um
+paint xpc
+box 90.285um 215.01um 96.015um 216.62um
+paint xres
+box 90.285um 216.62um 96.015um 218.78um
+paint xpc
+box 90.365um 212.94um 95.935um 214.925um
+paint viali
+box 90.365um 216.705um 95.935um 218.69um
+paint viali
+box 96.495um 212.85um 102.225um 215.01um
+paint xpc
+box 96.495um 215.01um 102.225um 216.62um
+paint xres
+box 96.495um 216.62um 102.225um 218.78um
+paint xpc
+box 96.575um 212.94um 102.145um 214.925um
+paint viali
+box 96.575um 216.705um 102.145um 218.69um
+paint viali
+box 102.705um 212.85um 108.435um 215.01um
+paint xpc
+box 102.705um 215.01um 108.435um 216.62um
+paint xres
+box 102.705um 216.62um 108.435um 218.78um
+paint xpc
+box 102.785um 212.94um 108.355um 214.925um
+paint viali
+box 102.785um 216.705um 108.355um 218.69um
+paint viali
+box 108.915um 212.85um 114.645um 215.01um
+paint xpc
+box 108.915um 215.01um 114.645um 216.62um
+paint xres
+box 108.915um 216.62um 114.645um 218.78um
+paint xpc
+box 108.995um 212.94um 114.565um 214.925um
+paint viali
+box 108.995um 216.705um 114.565um 218.69um
+paint viali
+box 115.125um 212.85um 120.855um 215.01um
+paint xpc
+box 115.125um 215.01um 120.855um 216.62um
+paint xres
+box 115.125um 216.62um 120.855um 218.78um
+paint xpc
+box 115.205um 212.94um 120.775um 214.925um
+paint viali
+box 115.205um 216.705um 120.775um 218.69um
+paint viali
+box 121.335um 212.85um 127.065um 215.01um
+paint xpc
+box 121.335um 215.01um 127.065um 216.62um
+paint xres
+box 121.335um 216.62um 127.065um 218.78um
+paint xpc
+box 121.415um 212.94um 126.985um 214.925um
+paint viali
+box 121.415um 216.705um 126.985um 218.69um
+paint viali
+box 127.545um 212.85um 133.275um 215.01um
+paint xpc
+box 127.545um 215.01um 133.275um 216.62um
+paint xres
+box 127.545um 216.62um 133.275um 218.78um
+paint xpc
+box 127.625um 212.94um 133.195um 214.925um
+paint viali
+box 127.625um 216.705um 133.195um 218.69um
+paint viali
+box 133.755um 212.85um 139.485um 215.01um
+paint xpc
+box 133.755um 215.01um 139.485um 216.62um
+paint xres
+box 133.755um 216.62um 139.485um 218.78um
+paint xpc
+box 133.835um 212.94um 139.405um 214.925um
+paint viali
+box 133.835um 216.705um 139.405um 218.69um
+paint viali
+box 139.965um 212.85um 145.695um 215.01um
+paint xpc
+box 139.965um 215.01um 145.695um 216.62um
+paint xres
+box 139.965um 216.62um 145.695um 218.78um
+paint xpc
+box 140.045um 212.94um 145.615um 214.925um
+paint viali
+box 140.045um 216.705um 145.615um 218.69um
+paint viali
+box 146.175um 212.85um 151.905um 215.01um
+paint xpc
+box 146.175um 215.01um 151.905um 216.62um
+paint xres
+box 146.175um 216.62um 151.905um 218.78um
+paint xpc
+box 146.255um 212.94um 151.825um 214.925um
+paint viali
+box 146.255um 216.705um 151.825um 218.69um
+paint viali
+box 152.385um 212.85um 158.115um 215.01um
+paint xpc
+box 152.385um 215.01um 158.115um 216.62um
+paint xres
+box 152.385um 216.62um 158.115um 218.78um
+paint xpc
+box 152.465um 212.94um 158.035um 214.925um
+paint viali
+box 152.465um 216.705um 158.035um 218.69um
+paint viali
+box 158.595um 212.85um 164.325um 215.01um
+paint xpc
+box 158.595um 215.01um 164.325um 216.62um
+paint xres
+box 158.595um 216.62um 164.325um 218.78um
+paint xpc
+box 158.675um 212.94um 164.245um 214.925um
+paint viali
+box 158.675um 216.705um 164.245um 218.69um
+paint viali
+box 164.805um 212.85um 170.535um 215.01um
+paint xpc
+box 164.805um 215.01um 170.535um 216.62um
+paint xres
+box 164.805um 216.62um 170.535um 218.78um
+paint xpc
+box 164.885um 212.94um 170.455um 214.925um
+paint viali
+box 164.885um 216.705um 170.455um 218.69um
+paint viali
+box 171.015um 212.85um 176.745um 215.01um
+paint xpc
+box 171.015um 215.01um 176.745um 216.62um
+paint xres
+box 171.015um 216.62um 176.745um 218.78um
+paint xpc
+box 171.095um 212.94um 176.665um 214.925um
+paint viali
+box 171.095um 216.705um 176.665um 218.69um
+paint viali
+box 177.225um 212.85um 182.955um 215.01um
+paint xpc
+box 177.225um 215.01um 182.955um 216.62um
+paint xres
+box 177.225um 216.62um 182.955um 218.78um
+paint xpc
+box 177.305um 212.94um 182.875um 214.925um
+paint viali
+box 177.305um 216.705um 182.875um 218.69um
+paint viali
+box 183.435um 212.85um 189.165um 215.01um
+paint xpc
+box 183.435um 215.01um 189.165um 216.62um
+paint xres
+box 183.435um 216.62um 189.165um 218.78um
+paint xpc
+box 183.515um 212.94um 189.085um 214.925um
+paint viali
+box 183.515um 216.705um 189.085um 218.69um
+paint viali
+box 189.645um 212.85um 195.375um 215.01um
+paint xpc
+box 189.645um 215.01um 195.375um 216.62um
+paint xres
+box 189.645um 216.62um 195.375um 218.78um
+paint xpc
+box 189.725um 212.94um 195.295um 214.925um
+paint viali
+box 189.725um 216.705um 195.295um 218.69um
+paint viali
+box 195.855um 212.85um 201.585um 215.01um
+paint xpc
+box 195.855um 215.01um 201.585um 216.62um
+paint xres
+box 195.855um 216.62um 201.585um 218.78um
+paint xpc
+box 195.935um 212.94um 201.505um 214.925um
+paint viali
+box 195.935um 216.705um 201.505um 218.69um
+paint viali
+box 202.065um 212.85um 207.795um 215.01um
+paint xpc
+box 202.065um 215.01um 207.795um 216.62um
+paint xres
+box 202.065um 216.62um 207.795um 218.78um
+paint xpc
+box 202.145um 212.94um 207.715um 214.925um
+paint viali
+box 202.145um 216.705um 207.715um 218.69um
+paint viali
+box 208.275um 212.85um 214.005um 215.01um
+paint xpc
+box 208.275um 215.01um 214.005um 216.62um
+paint xres
+box 208.275um 216.62um 214.005um 218.78um
+paint xpc
+box 208.355um 212.94um 213.925um 214.925um
+paint viali
+box 208.355um 216.705um 213.925um 218.69um
+paint viali
+box 214.485um 212.85um 220.215um 215.01um
+paint xpc
+box 214.485um 215.01um 220.215um 216.62um
+paint xres
+box 214.485um 216.62um 220.215um 218.78um
+paint xpc
+box 214.565um 212.94um 220.135um 214.925um
+paint viali
+box 214.565um 216.705um 220.135um 218.69um
+paint viali
+box 220.695um 212.85um 226.425um 215.01um
+paint xpc
+box 220.695um 215.01um 226.425um 216.62um
+paint xres
+box 220.695um 216.62um 226.425um 218.78um
+paint xpc
+box 220.775um 212.94um 226.345um 214.925um
+paint viali
+box 220.775um 216.705um 226.345um 218.69um
+paint viali
+box 226.905um 212.85um 232.635um 215.01um
+paint xpc
+box 226.905um 215.01um 232.635um 216.62um
+paint xres
+box 226.905um 216.62um 232.635um 218.78um
+paint xpc
+box 226.985um 212.94um 232.555um 214.925um
+paint viali
+box 226.985um 216.705um 232.555um 218.69um
+paint viali
+box 233.115um 212.85um 238.845um 215.01um
+paint xpc
+box 233.115um 215.01um 238.845um 216.62um
+paint xres
+box 233.115um 216.62um 238.845um 218.78um
+paint xpc
+box 233.195um 212.94um 238.765um 214.925um
+paint viali
+box 233.195um 216.705um 238.765um 218.69um
+paint viali
+box 239.325um 212.85um 245.055um 215.01um
+paint xpc
+box 239.325um 215.01um 245.055um 216.62um
+paint xres
+box 239.325um 216.62um 245.055um 218.78um
+paint xpc
+box 239.405um 212.94um 244.975um 214.925um
+paint viali
+box 239.405um 216.705um 244.975um 218.69um
+paint viali
+box 245.535um 212.85um 251.265um 215.01um
+paint xpc
+box 245.535um 215.01um 251.265um 216.62um
+paint xres
+box 245.535um 216.62um 251.265um 218.78um
+paint xpc
+box 245.615um 212.94um 251.185um 214.925um
+paint viali
+box 245.615um 216.705um 251.185um 218.69um
+paint viali
+box 251.745um 212.85um 257.475um 215.01um
+paint xpc
+box 251.745um 215.01um 257.475um 216.62um
+paint xres
+box 251.745um 216.62um 257.475um 218.78um
+paint xpc
+box 251.825um 212.94um 257.395um 214.925um
+paint viali
+box 251.825um 216.705um 257.395um 218.69um
+paint viali
+box -2.865um 219.3um 2.865um 221.46um
+paint xpc
+box -2.865um 221.46um 2.865um 223.07um
+paint xres
+box -2.865um 223.07um 2.865um 225.23um
+paint xpc
+box -2.785um 219.39um 2.785um 221.375um
+paint viali
+box -2.785um 223.155um 2.785um 225.14um
+paint viali
+box 3.345um 219.3um 9.075um 221.46um
+paint xpc
+box 3.345um 221.46um 9.075um 223.07um
+paint xres
+box 3.345um 223.07um 9.075um 225.23um
+paint xpc
+box 3.425um 219.39um 8.995um 221.375um
+paint viali
+box 3.425um 223.155um 8.995um 225.14um
+paint viali
+box 9.555um 219.3um 15.285um 221.46um
+paint xpc
+box 9.555um 221.46um 15.285um 223.07um
+paint xres
+box 9.555um 223.07um 15.285um 225.23um
+paint xpc
+box 9.635um 219.39um 15.205um 221.375um
+paint viali
+box 9.635um 223.155um 15.205um 225.14um
+paint viali
+box 15.765um 219.3um 21.495um 221.46um
+paint xpc
+box 15.765um 221.46um 21.495um 223.07um
+paint xres
+box 15.765um 223.07um 21.495um 225.23um
+paint xpc
+box 15.845um 219.39um 21.415um 221.375um
+paint viali
+box 15.845um 223.155um 21.415um 225.14um
+paint viali
+box 21.975um 219.3um 27.705um 221.46um
+paint xpc
+box 21.975um 221.46um 27.705um 223.07um
+paint xres
+box 21.975um 223.07um 27.705um 225.23um
+paint xpc
+box 22.055um 219.39um 27.625um 221.375um
+paint viali
+box 22.055um 223.155um 27.625um 225.14um
+paint viali
+box 28.185um 219.3um 33.915um 221.46um
+paint xpc
+box 28.185um 221.46um 33.915um 223.07um
+paint xres
+box 28.185um 223.07um 33.915um 225.23um
+paint xpc
+box 28.265um 219.39um 33.835um 221.375um
+paint viali
+box 28.265um 223.155um 33.835um 225.14um
+paint viali
+box 34.395um 219.3um 40.125um 221.46um
+paint xpc
+box 34.395um 221.46um 40.125um 223.07um
+paint xres
+box 34.395um 223.07um 40.125um 225.23um
+paint xpc
+box 34.475um 219.39um 40.045um 221.375um
+paint viali
+box 34.475um 223.155um 40.045um 225.14um
+paint viali
+box 40.605um 219.3um 46.335um 221.46um
+paint xpc
+box 40.605um 221.46um 46.335um 223.07um
+paint xres
+box 40.605um 223.07um 46.335um 225.23um
+paint xpc
+box 40.685um 219.39um 46.255um 221.375um
+paint viali
+box 40.685um 223.155um 46.255um 225.14um
+paint viali
+box 46.815um 219.3um 52.545um 221.46um
+paint xpc
+box 46.815um 221.46um 52.545um 223.07um
+paint xres
+box 46.815um 223.07um 52.545um 225.23um
+paint xpc
+box 46.895um 219.39um 52.465um 221.375um
+paint viali
+box 46.895um 223.155um 52.465um 225.14um
+paint viali
+box 53.025um 219.3um 58.755um 221.46um
+paint xpc
+box 53.025um 221.46um 58.755um 223.07um
+paint xres
+box 53.025um 223.07um 58.755um 225.23um
+paint xpc
+box 53.105um 219.39um 58.675um 221.375um
+paint viali
+box 53.105um 223.155um 58.675um 225.14um
+paint viali
+box 59.235um 219.3um 64.965um 221.46um
+paint xpc
+box 59.235um 221.46um 64.965um 223.07um
+paint xres
+box 59.235um 223.07um 64.965um 225.23um
+paint xpc
+box 59.315um 219.39um 64.885um 221.375um
+paint viali
+box 59.315um 223.155um 64.885um 225.14um
+paint viali
+box 65.445um 219.3um 71.175um 221.46um
+paint xpc
+box 65.445um 221.46um 71.175um 223.07um
+paint xres
+box 65.445um 223.07um 71.175um 225.23um
+paint xpc
+box 65.525um 219.39um 71.095um 221.375um
+paint viali
+box 65.525um 223.155um 71.095um 225.14um
+paint viali
+box 71.655um 219.3um 77.385um 221.46um
+paint xpc
+box 71.655um 221.46um 77.385um 223.07um
+paint xres
+box 71.655um 223.07um 77.385um 225.23um
+paint xpc
+box 71.735um 219.39um 77.305um 221.375um
+paint viali
+box 71.735um 223.155um 77.305um 225.14um
+paint viali
+box 77.865um 219.3um 83.595um 221.46um
+paint xpc
+box 77.865um 221.46um 83.595um 223.07um
+paint xres
+box 77.865um 223.07um 83.595um 225.23um
+paint xpc
+box 77.945um 219.39um 83.515um 221.375um
+paint viali
+box 77.945um 223.155um 83.515um 225.14um
+paint viali
+box 84.075um 219.3um 89.805um 221.46um
+paint xpc
+box 84.075um 221.46um 89.805um 223.07um
+paint xres
+box 84.075um 223.07um 89.805um 225.23um
+paint xpc
+box 84.155um 219.39um 89.725um 221.375um
+paint viali
+box 84.155um 223.155um 89.725um 225.14um
+paint viali
+box 90.285um 219.3um 96.015um 221.46um
+paint xpc
+box 90.285um 221.46um 96.015um 223.07um
+paint xres
+box 90.285um 223.07um 96.015um 225.23um
+paint xpc
+box 90.365um 219.39um 95.935um 221.375um
+paint viali
+box 90.365um 223.155um 95.935um 225.14um
+paint viali
+box 96.495um 219.3um 102.225um 221.46um
+paint xpc
+box 96.495um 221.46um 102.225um 223.07um
+paint xres
+box 96.495um 223.07um 102.225um 225.23um
+paint xpc
+box 96.575um 219.39um 102.145um 221.375um
+paint viali
+box 96.575um 223.155um 102.145um 225.14um
+paint viali
+box 102.705um 219.3um 108.435um 221.46um
+paint xpc
+box 102.705um 221.46um 108.435um 223.07um
+paint xres
+box 102.705um 223.07um 108.435um 225.23um
+paint xpc
+box 102.785um 219.39um 108.355um 221.375um
+paint viali
+box 102.785um 223.155um 108.355um 225.14um
+paint viali
+box 108.915um 219.3um 114.645um 221.46um
+paint xpc
+box 108.915um 221.46um 114.645um 223.07um
+paint xres
+box 108.915um 223.07um 114.645um 225.23um
+paint xpc
+box 108.995um 219.39um 114.565um 221.375um
+paint viali
+box 108.995um 223.155um 114.565um 225.14um
+paint viali
+box 115.125um 219.3um 120.855um 221.46um
+paint xpc
+box 115.125um 221.46um 120.855um 223.07um
+paint xres
+box 115.125um 223.07um 120.855um 225.23um
+paint xpc
+box 115.205um 219.39um 120.775um 221.375um
+paint viali
+box 115.205um 223.155um 120.775um 225.14um
+paint viali
+box 121.335um 219.3um 127.065um 221.46um
+paint xpc
+box 121.335um 221.46um 127.065um 223.07um
+paint xres
+box 121.335um 223.07um 127.065um 225.23um
+paint xpc
+box 121.415um 219.39um 126.985um 221.375um
+paint viali
+box 121.415um 223.155um 126.985um 225.14um
+paint viali
+box 127.545um 219.3um 133.275um 221.46um
+paint xpc
+box 127.545um 221.46um 133.275um 223.07um
+paint xres
+box 127.545um 223.07um 133.275um 225.23um
+paint xpc
+box 127.625um 219.39um 133.195um 221.375um
+paint viali
+box 127.625um 223.155um 133.195um 225.14um
+paint viali
+box 133.755um 219.3um 139.485um 221.46um
+paint xpc
+box 133.755um 221.46um 139.485um 223.07um
+paint xres
+box 133.755um 223.07um 139.485um 225.23um
+paint xpc
+box 133.835um 219.39um 139.405um 221.375um
+paint viali
+box 133.835um 223.155um 139.405um 225.14um
+paint viali
+box 139.965um 219.3um 145.695um 221.46um
+paint xpc
+box 139.965um 221.46um 145.695um 223.07um
+paint xres
+box 139.965um 223.07um 145.695um 225.23um
+paint xpc
+box 140.045um 219.39um 145.615um 221.375um
+paint viali
+box 140.045um 223.155um 145.615um 225.14um
+paint viali
+box 146.175um 219.3um 151.905um 221.46um
+paint xpc
+box 146.175um 221.46um 151.905um 223.07um
+paint xres
+box 146.175um 223.07um 151.905um 225.23um
+paint xpc
+box 146.255um 219.39um 151.825um 221.375um
+paint viali
+box 146.255um 223.155um 151.825um 225.14um
+paint viali
+box 152.385um 219.3um 158.115um 221.46um
+paint xpc
+box 152.385um 221.46um 158.115um 223.07um
+paint xres
+box 152.385um 223.07um 158.115um 225.23um
+paint xpc
+box 152.465um 219.39um 158.035um 221.375um
+paint viali
+box 152.465um 223.155um 158.035um 225.14um
+paint viali
+box 158.595um 219.3um 164.325um 221.46um
+paint xpc
+box 158.595um 221.46um 164.325um 223.07um
+paint xres
+box 158.595um 223.07um 164.325um 225.23um
+paint xpc
+box 158.675um 219.39um 164.245um 221.375um
+paint viali
+box 158.675um 223.155um 164.245um 225.14um
+paint viali
+box 164.805um 219.3um 170.535um 221.46um
+paint xpc
+box 164.805um 221.46um 170.535um 223.07um
+paint xres
+box 164.805um 223.07um 170.535um 225.23um
+paint xpc
+box 164.885um 219.39um 170.455um 221.375um
+paint viali
+box 164.885um 223.155um 170.455um 225.14um
+paint viali
+box 171.015um 219.3um 176.745um 221.46um
+paint xpc
+box 171.015um 221.46um 176.745um 223.07um
+paint xres
+box 171.015um 223.07um 176.745um 225.23um
+paint xpc
+box 171.095um 219.39um 176.665um 221.375um
+paint viali
+box 171.095um 223.155um 176.665um 225.14um
+paint viali
+box 177.225um 219.3um 182.955um 221.46um
+paint xpc
+box 177.225um 221.46um 182.955um 223.07um
+paint xres
+box 177.225um 223.07um 182.955um 225.23um
+paint xpc
+box 177.305um 219.39um 182.875um 221.375um
+paint viali
+box 177.305um 223.155um 182.875um 225.14um
+paint viali
+box 183.435um 219.3um 189.165um 221.46um
+paint xpc
+box 183.435um 221.46um 189.165um 223.07um
+paint xres
+box 183.435um 223.07um 189.165um 225.23um
+paint xpc
+box 183.515um 219.39um 189.085um 221.375um
+paint viali
+box 183.515um 223.155um 189.085um 225.14um
+paint viali
+box 189.645um 219.3um 195.375um 221.46um
+paint xpc
+box 189.645um 221.46um 195.375um 223.07um
+paint xres
+box 189.645um 223.07um 195.375um 225.23um
+paint xpc
+box 189.725um 219.39um 195.295um 221.375um
+paint viali
+box 189.725um 223.155um 195.295um 225.14um
+paint viali
+box 195.855um 219.3um 201.585um 221.46um
+paint xpc
+box 195.855um 221.46um 201.585um 223.07um
+paint xres
+box 195.855um 223.07um 201.585um 225.23um
+paint xpc
+box 195.935um 219.39um 201.505um 221.375um
+paint viali
+box 195.935um 223.155um 201.505um 225.14um
+paint viali
+box 202.065um 219.3um 207.795um 221.46um
+paint xpc
+box 202.065um 221.46um 207.795um 223.07um
+paint xres
+box 202.065um 223.07um 207.795um 225.23um
+paint xpc
+box 202.145um 219.39um 207.715um 221.375um
+paint viali
+box 202.145um 223.155um 207.715um 225.14um
+paint viali
+box 208.275um 219.3um 214.005um 221.46um
+paint xpc
+box 208.275um 221.46um 214.005um 223.07um
+paint xres
+box 208.275um 223.07um 214.005um 225.23um
+paint xpc
+box 208.355um 219.39um 213.925um 221.375um
+paint viali
+box 208.355um 223.155um 213.925um 225.14um
+paint viali
+box 214.485um 219.3um 220.215um 221.46um
+paint xpc
+box 214.485um 221.46um 220.215um 223.07um
+paint xres
+box 214.485um 223.07um 220.215um 225.23um
+paint xpc
+box 214.565um 219.39um 220.135um 221.375um
+paint viali
+box 214.565um 223.155um 220.135um 225.14um
+paint viali
+box 220.695um 219.3um 226.425um 221.46um
+paint xpc
+box 220.695um 221.46um 226.425um 223.07um
+paint xres
+box 220.695um 223.07um 226.425um 225.23um
+paint xpc
+box 220.775um 219.39um 226.345um 221.375um
+paint viali
+box 220.775um 223.155um 226.345um 225.14um
+paint viali
+box 226.905um 219.3um 232.635um 221.46um
+paint xpc
+box 226.905um 221.46um 232.635um 223.07um
+paint xres
+box 226.905um 223.07um 232.635um 225.23um
+paint xpc
+box 226.985um 219.39um 232.555um 221.375um
+paint viali
+box 226.985um 223.155um 232.555um 225.14um
+paint viali
+box 233.115um 219.3um 238.845um 221.46um
+paint xpc
+box 233.115um 221.46um 238.845um 223.07um
+paint xres
+box 233.115um 223.07um 238.845um 225.23um
+paint xpc
+box 233.195um 219.39um 238.765um 221.375um
+paint viali
+box 233.195um 223.155um 238.765um 225.14um
+paint viali
+box 239.325um 219.3um 245.055um 221.46um
+paint xpc
+box 239.325um 221.46um 245.055um 223.07um
+paint xres
+box 239.325um 223.07um 245.055um 225.23um
+paint xpc
+box 239.405um 219.39um 244.975um 221.375um
+paint viali
+box 239.405um 223.155um 244.975um 225.14um
+paint viali
+box 245.535um 219.3um 251.265um 221.46um
+paint xpc
+box 245.535um 221.46um 251.265um 223.07um
+paint xres
+box 245.535um 223.07um 251.265um 225.23um
+paint xpc
+box 245.615um 219.39um 251.185um 221.375um
+paint viali
+box 245.615um 223.155um 251.185um 225.14um
+paint viali
+box 251.745um 219.3um 257.475um 221.46um
+paint xpc
+box 251.745um 221.46um 257.475um 223.07um
+paint xres
+box 251.745um 223.07um 257.475um 225.23um
+paint xpc
+box 251.825um 219.39um 257.395um 221.375um
+paint viali
+box 251.825um 223.155um 257.395um 225.14um
+paint viali
+box -3.515um -0.65um 258.125um -0.48um
 paint psubdiff
-box -3.515um 220.11um 208.445um 220.28um
+box -3.515um 225.71um 258.125um 225.88um
 paint psubdiff
-box -3.515um -0.65um -3.345um 220.28um
+box -3.515um -0.65um -3.345um 225.88um
 paint psubdiff
-box 208.275um -0.65um 208.445um 220.28um
+box 257.955um -0.65um 258.125um 225.88um
 paint psubdiff
-box -3.215um -0.65um 208.145um -0.48um
+box -3.215um -0.65um 257.825um -0.48um
 paint psubdiffcont
-box -3.215um 220.11um 208.145um 220.28um
+box -3.215um 225.71um 257.825um 225.88um
 paint psubdiffcont
-box -3.515um -0.35um -3.345um 219.98um
+box -3.515um -0.35um -3.345um 225.58um
 paint psubdiffcont
-box 208.275um -0.35um 208.445um 219.98um
+box 257.955um -0.35um 258.125um 225.58um
 paint psubdiffcont
-box -3.515um -0.65um 208.445um -0.48um
+box -3.515um -0.65um 258.125um -0.48um
 paint viali
-box -3.515um 220.11um 208.445um 220.28um
+box -3.515um 225.71um 258.125um 225.88um
 paint viali
-box -3.515um -0.65um -3.345um 220.28um
+box -3.515um -0.65um -3.345um 225.88um
 paint viali
-box 208.275um -0.65um 208.445um 220.28um
+box 257.955um -0.65um 258.125um 225.88um
 paint viali
-box -3.73um -0.865um 208.66um -0.265um
+box -3.73um -0.865um 258.34um -0.265um
 paint locali
-box -3.73um 219.895um 208.66um 220.495um
+box -3.73um 225.495um 258.34um 226.095um
 paint locali
-box -3.73um -0.865um -3.13um 220.495um
+box -3.73um -0.865um -3.13um 226.095um
 paint locali
-box 208.06um -0.865um 208.66um 220.495um
+box 257.74um -0.865um 258.34um 226.095um
 paint locali
-box -3.73um -0.865um 208.66um -0.265um
+box -3.73um -0.865um 258.34um -0.265um
 paint metal1
-box -3.73um 219.895um 208.66um 220.495um
+box -3.73um 225.495um 258.34um 226.095um
 paint metal1
-box -3.73um -0.865um -3.13um 220.495um
+box -3.73um -0.865um -3.13um 226.095um
 paint metal1
-box 208.06um -0.865um 208.66um 220.495um
+box 257.74um -0.865um 258.34um 226.095um
 paint metal1
-box -3.43um 0.06um 208.36um 2.105um
+box -3.43um 0.06um 258.04um 2.105um
 paint metal1
-box -3.43um 3.665um 208.36um 5.71um
+box -3.43um 3.825um 258.04um 5.87um
 paint metal1
-box -3.43um 213.92um 208.36um 215.965um
+box -3.43um 219.36um 258.04um 221.405um
 paint metal1
-box -3.43um 217.525um 208.36um 219.57um
+box -3.43um 223.125um 258.04um 225.17um
 paint metal1
-box -3.43um 6.35um 2.845um 8.395um
+box -3.43um 6.51um 2.845um 8.555um
 paint metal1
-box 202.085um 6.35um 208.36um 8.395um
+box 251.765um 6.51um 258.04um 8.555um
 paint metal1
-box -3.43um 9.955um 2.845um 12.0um
+box -3.43um 10.275um 2.845um 12.32um
 paint metal1
-box 202.085um 9.955um 208.36um 12.0um
+box 251.765um 10.275um 258.04um 12.32um
 paint metal1
-box -3.43um 12.64um 2.845um 14.685um
+box -3.43um 12.96um 2.845um 15.005um
 paint metal1
-box 202.085um 12.64um 208.36um 14.685um
+box 251.765um 12.96um 258.04um 15.005um
 paint metal1
-box -3.43um 16.245um 2.845um 18.29um
+box -3.43um 16.725um 2.845um 18.77um
 paint metal1
-box 202.085um 16.245um 208.36um 18.29um
+box 251.765um 16.725um 258.04um 18.77um
 paint metal1
-box -3.43um 18.93um 2.845um 20.975um
+box -3.43um 19.41um 2.845um 21.455um
 paint metal1
-box 202.085um 18.93um 208.36um 20.975um
+box 251.765um 19.41um 258.04um 21.455um
 paint metal1
-box -3.43um 22.535um 2.845um 24.58um
+box -3.43um 23.175um 2.845um 25.22um
 paint metal1
-box 202.085um 22.535um 208.36um 24.58um
+box 251.765um 23.175um 258.04um 25.22um
 paint metal1
-box -3.43um 25.22um 2.845um 27.265um
+box -3.43um 25.86um 2.845um 27.905um
 paint metal1
-box 202.085um 25.22um 208.36um 27.265um
+box 251.765um 25.86um 258.04um 27.905um
 paint metal1
-box -3.43um 28.825um 2.845um 30.87um
+box -3.43um 29.625um 2.845um 31.67um
 paint metal1
-box 202.085um 28.825um 208.36um 30.87um
+box 251.765um 29.625um 258.04um 31.67um
 paint metal1
-box -3.43um 31.51um 2.845um 33.555um
+box -3.43um 32.31um 2.845um 34.355um
 paint metal1
-box 202.085um 31.51um 208.36um 33.555um
+box 251.765um 32.31um 258.04um 34.355um
 paint metal1
-box -3.43um 35.115um 2.845um 37.16um
+box -3.43um 36.075um 2.845um 38.12um
 paint metal1
-box 202.085um 35.115um 208.36um 37.16um
+box 251.765um 36.075um 258.04um 38.12um
 paint metal1
-box -3.43um 37.8um 2.845um 39.845um
+box -3.43um 38.76um 2.845um 40.805um
 paint metal1
-box 202.085um 37.8um 208.36um 39.845um
+box 251.765um 38.76um 258.04um 40.805um
 paint metal1
-box -3.43um 41.405um 2.845um 43.45um
+box -3.43um 42.525um 2.845um 44.57um
 paint metal1
-box 202.085um 41.405um 208.36um 43.45um
+box 251.765um 42.525um 258.04um 44.57um
 paint metal1
-box -3.43um 44.09um 2.845um 46.135um
+box -3.43um 45.21um 2.845um 47.255um
 paint metal1
-box 202.085um 44.09um 208.36um 46.135um
+box 251.765um 45.21um 258.04um 47.255um
 paint metal1
-box -3.43um 47.695um 2.845um 49.74um
+box -3.43um 48.975um 2.845um 51.02um
 paint metal1
-box 202.085um 47.695um 208.36um 49.74um
+box 251.765um 48.975um 258.04um 51.02um
 paint metal1
-box -3.43um 50.38um 2.845um 52.425um
+box -3.43um 51.66um 2.845um 53.705um
 paint metal1
-box 202.085um 50.38um 208.36um 52.425um
+box 251.765um 51.66um 258.04um 53.705um
 paint metal1
-box -3.43um 53.985um 2.845um 56.03um
+box -3.43um 55.425um 2.845um 57.47um
 paint metal1
-box 202.085um 53.985um 208.36um 56.03um
+box 251.765um 55.425um 258.04um 57.47um
 paint metal1
-box -3.43um 56.67um 2.845um 58.715um
+box -3.43um 58.11um 2.845um 60.155um
 paint metal1
-box 202.085um 56.67um 208.36um 58.715um
+box 251.765um 58.11um 258.04um 60.155um
 paint metal1
-box -3.43um 60.275um 2.845um 62.32um
+box -3.43um 61.875um 2.845um 63.92um
 paint metal1
-box 202.085um 60.275um 208.36um 62.32um
+box 251.765um 61.875um 258.04um 63.92um
 paint metal1
-box -3.43um 62.96um 2.845um 65.005um
+box -3.43um 64.56um 2.845um 66.605um
 paint metal1
-box 202.085um 62.96um 208.36um 65.005um
+box 251.765um 64.56um 258.04um 66.605um
 paint metal1
-box -3.43um 66.565um 2.845um 68.61um
+box -3.43um 68.325um 2.845um 70.37um
 paint metal1
-box 202.085um 66.565um 208.36um 68.61um
+box 251.765um 68.325um 258.04um 70.37um
 paint metal1
-box -3.43um 69.25um 2.845um 71.295um
+box -3.43um 71.01um 2.845um 73.055um
 paint metal1
-box 202.085um 69.25um 208.36um 71.295um
+box 251.765um 71.01um 258.04um 73.055um
 paint metal1
-box -3.43um 72.855um 2.845um 74.9um
+box -3.43um 74.775um 2.845um 76.82um
 paint metal1
-box 202.085um 72.855um 208.36um 74.9um
+box 251.765um 74.775um 258.04um 76.82um
 paint metal1
-box -3.43um 75.54um 2.845um 77.585um
+box -3.43um 77.46um 2.845um 79.505um
 paint metal1
-box 202.085um 75.54um 208.36um 77.585um
+box 251.765um 77.46um 258.04um 79.505um
 paint metal1
-box -3.43um 79.145um 2.845um 81.19um
+box -3.43um 81.225um 2.845um 83.27um
 paint metal1
-box 202.085um 79.145um 208.36um 81.19um
+box 251.765um 81.225um 258.04um 83.27um
 paint metal1
-box -3.43um 81.83um 2.845um 83.875um
+box -3.43um 83.91um 2.845um 85.955um
 paint metal1
-box 202.085um 81.83um 208.36um 83.875um
+box 251.765um 83.91um 258.04um 85.955um
 paint metal1
-box -3.43um 85.435um 2.845um 87.48um
+box -3.43um 87.675um 2.845um 89.72um
 paint metal1
-box 202.085um 85.435um 208.36um 87.48um
+box 251.765um 87.675um 258.04um 89.72um
 paint metal1
-box -3.43um 88.12um 2.845um 90.165um
+box -3.43um 90.36um 2.845um 92.405um
 paint metal1
-box 202.085um 88.12um 208.36um 90.165um
+box 251.765um 90.36um 258.04um 92.405um
 paint metal1
-box -3.43um 91.725um 2.845um 93.77um
+box -3.43um 94.125um 2.845um 96.17um
 paint metal1
-box 202.085um 91.725um 208.36um 93.77um
+box 251.765um 94.125um 258.04um 96.17um
 paint metal1
-box -3.43um 94.41um 2.845um 96.455um
+box -3.43um 96.81um 2.845um 98.855um
 paint metal1
-box 202.085um 94.41um 208.36um 96.455um
+box 251.765um 96.81um 258.04um 98.855um
 paint metal1
-box -3.43um 98.015um 2.845um 100.06um
+box -3.43um 100.575um 2.845um 102.62um
 paint metal1
-box 202.085um 98.015um 208.36um 100.06um
+box 251.765um 100.575um 258.04um 102.62um
 paint metal1
-box -3.43um 100.7um 2.845um 102.745um
+box -3.43um 103.26um 2.845um 105.305um
 paint metal1
-box 202.085um 100.7um 208.36um 102.745um
+box 251.765um 103.26um 258.04um 105.305um
 paint metal1
-box -3.43um 104.305um 2.845um 106.35um
+box -3.43um 107.025um 2.845um 109.07um
 paint metal1
-box 202.085um 104.305um 208.36um 106.35um
+box 251.765um 107.025um 258.04um 109.07um
 paint metal1
-box -3.43um 106.99um 2.845um 109.035um
+box -3.43um 109.71um 2.845um 111.755um
 paint metal1
-box 202.085um 106.99um 208.36um 109.035um
+box 251.765um 109.71um 258.04um 111.755um
 paint metal1
-box -3.43um 110.595um 2.845um 112.64um
+box -3.43um 113.475um 2.845um 115.52um
 paint metal1
-box 202.085um 110.595um 208.36um 112.64um
+box 251.765um 113.475um 258.04um 115.52um
 paint metal1
-box -3.43um 113.28um 2.845um 115.325um
+box -3.43um 116.16um 2.845um 118.205um
 paint metal1
-box 202.085um 113.28um 208.36um 115.325um
+box 251.765um 116.16um 258.04um 118.205um
 paint metal1
-box -3.43um 116.885um 2.845um 118.93um
+box -3.43um 119.925um 2.845um 121.97um
 paint metal1
-box 202.085um 116.885um 208.36um 118.93um
+box 251.765um 119.925um 258.04um 121.97um
 paint metal1
-box -3.43um 119.57um 2.845um 121.615um
+box -3.43um 122.61um 2.845um 124.655um
 paint metal1
-box 202.085um 119.57um 208.36um 121.615um
+box 251.765um 122.61um 258.04um 124.655um
 paint metal1
-box -3.43um 123.175um 2.845um 125.22um
+box -3.43um 126.375um 2.845um 128.42um
 paint metal1
-box 202.085um 123.175um 208.36um 125.22um
+box 251.765um 126.375um 258.04um 128.42um
 paint metal1
-box -3.43um 125.86um 2.845um 127.905um
+box -3.43um 129.06um 2.845um 131.105um
 paint metal1
-box 202.085um 125.86um 208.36um 127.905um
+box 251.765um 129.06um 258.04um 131.105um
 paint metal1
-box -3.43um 129.465um 2.845um 131.51um
+box -3.43um 132.825um 2.845um 134.87um
 paint metal1
-box 202.085um 129.465um 208.36um 131.51um
+box 251.765um 132.825um 258.04um 134.87um
 paint metal1
-box -3.43um 132.15um 2.845um 134.195um
+box -3.43um 135.51um 2.845um 137.555um
 paint metal1
-box 202.085um 132.15um 208.36um 134.195um
+box 251.765um 135.51um 258.04um 137.555um
 paint metal1
-box -3.43um 135.755um 2.845um 137.8um
+box -3.43um 139.275um 2.845um 141.32um
 paint metal1
-box 202.085um 135.755um 208.36um 137.8um
+box 251.765um 139.275um 258.04um 141.32um
 paint metal1
-box -3.43um 138.44um 2.845um 140.485um
+box -3.43um 141.96um 2.845um 144.005um
 paint metal1
-box 202.085um 138.44um 208.36um 140.485um
+box 251.765um 141.96um 258.04um 144.005um
 paint metal1
-box -3.43um 142.045um 2.845um 144.09um
+box -3.43um 145.725um 2.845um 147.77um
 paint metal1
-box 202.085um 142.045um 208.36um 144.09um
+box 251.765um 145.725um 258.04um 147.77um
 paint metal1
-box -3.43um 144.73um 2.845um 146.775um
+box -3.43um 148.41um 2.845um 150.455um
 paint metal1
-box 202.085um 144.73um 208.36um 146.775um
+box 251.765um 148.41um 258.04um 150.455um
 paint metal1
-box -3.43um 148.335um 2.845um 150.38um
+box -3.43um 152.175um 2.845um 154.22um
 paint metal1
-box 202.085um 148.335um 208.36um 150.38um
+box 251.765um 152.175um 258.04um 154.22um
 paint metal1
-box -3.43um 151.02um 2.845um 153.065um
+box -3.43um 154.86um 2.845um 156.905um
 paint metal1
-box 202.085um 151.02um 208.36um 153.065um
+box 251.765um 154.86um 258.04um 156.905um
 paint metal1
-box -3.43um 154.625um 2.845um 156.67um
+box -3.43um 158.625um 2.845um 160.67um
 paint metal1
-box 202.085um 154.625um 208.36um 156.67um
+box 251.765um 158.625um 258.04um 160.67um
 paint metal1
-box -3.43um 157.31um 2.845um 159.355um
+box -3.43um 161.31um 2.845um 163.355um
 paint metal1
-box 202.085um 157.31um 208.36um 159.355um
+box 251.765um 161.31um 258.04um 163.355um
 paint metal1
-box -3.43um 160.915um 2.845um 162.96um
+box -3.43um 165.075um 2.845um 167.12um
 paint metal1
-box 202.085um 160.915um 208.36um 162.96um
+box 251.765um 165.075um 258.04um 167.12um
 paint metal1
-box -3.43um 163.6um 2.845um 165.645um
+box -3.43um 167.76um 2.845um 169.805um
 paint metal1
-box 202.085um 163.6um 208.36um 165.645um
+box 251.765um 167.76um 258.04um 169.805um
 paint metal1
-box -3.43um 167.205um 2.845um 169.25um
+box -3.43um 171.525um 2.845um 173.57um
 paint metal1
-box 202.085um 167.205um 208.36um 169.25um
+box 251.765um 171.525um 258.04um 173.57um
 paint metal1
-box -3.43um 169.89um 2.845um 171.935um
+box -3.43um 174.21um 2.845um 176.255um
 paint metal1
-box 202.085um 169.89um 208.36um 171.935um
+box 251.765um 174.21um 258.04um 176.255um
 paint metal1
-box -3.43um 173.495um 2.845um 175.54um
+box -3.43um 177.975um 2.845um 180.02um
 paint metal1
-box 202.085um 173.495um 208.36um 175.54um
+box 251.765um 177.975um 258.04um 180.02um
 paint metal1
-box -3.43um 176.18um 2.845um 178.225um
+box -3.43um 180.66um 2.845um 182.705um
 paint metal1
-box 202.085um 176.18um 208.36um 178.225um
+box 251.765um 180.66um 258.04um 182.705um
 paint metal1
-box -3.43um 179.785um 2.845um 181.83um
+box -3.43um 184.425um 2.845um 186.47um
 paint metal1
-box 202.085um 179.785um 208.36um 181.83um
+box 251.765um 184.425um 258.04um 186.47um
 paint metal1
-box -3.43um 182.47um 2.845um 184.515um
+box -3.43um 187.11um 2.845um 189.155um
 paint metal1
-box 202.085um 182.47um 208.36um 184.515um
+box 251.765um 187.11um 258.04um 189.155um
 paint metal1
-box -3.43um 186.075um 2.845um 188.12um
+box -3.43um 190.875um 2.845um 192.92um
 paint metal1
-box 202.085um 186.075um 208.36um 188.12um
+box 251.765um 190.875um 258.04um 192.92um
 paint metal1
-box -3.43um 188.76um 2.845um 190.805um
+box -3.43um 193.56um 2.845um 195.605um
 paint metal1
-box 202.085um 188.76um 208.36um 190.805um
+box 251.765um 193.56um 258.04um 195.605um
 paint metal1
-box -3.43um 192.365um 2.845um 194.41um
+box -3.43um 197.325um 2.845um 199.37um
 paint metal1
-box 202.085um 192.365um 208.36um 194.41um
+box 251.765um 197.325um 258.04um 199.37um
 paint metal1
-box -3.43um 195.05um 2.845um 197.095um
+box -3.43um 200.01um 2.845um 202.055um
 paint metal1
-box 202.085um 195.05um 208.36um 197.095um
+box 251.765um 200.01um 258.04um 202.055um
 paint metal1
-box -3.43um 198.655um 2.845um 200.7um
+box -3.43um 203.775um 2.845um 205.82um
 paint metal1
-box 202.085um 198.655um 208.36um 200.7um
+box 251.765um 203.775um 258.04um 205.82um
 paint metal1
-box -3.43um 201.34um 2.845um 203.385um
+box -3.43um 206.46um 2.845um 208.505um
 paint metal1
-box 202.085um 201.34um 208.36um 203.385um
+box 251.765um 206.46um 258.04um 208.505um
 paint metal1
-box -3.43um 204.945um 2.845um 206.99um
+box -3.43um 210.225um 2.845um 212.27um
 paint metal1
-box 202.085um 204.945um 208.36um 206.99um
+box 251.765um 210.225um 258.04um 212.27um
 paint metal1
-box -3.43um 207.63um 2.845um 209.675um
+box -3.43um 212.91um 2.845um 214.955um
 paint metal1
-box 202.085um 207.63um 208.36um 209.675um
+box 251.765um 212.91um 258.04um 214.955um
 paint metal1
-box -3.43um 211.235um 2.845um 213.28um
+box -3.43um 216.675um 2.845um 218.72um
 paint metal1
-box 202.085um 211.235um 208.36um 213.28um
+box 251.765um 216.675um 258.04um 218.72um
 paint metal1
-box 152.405um 207.63um 207.775um 209.675um
+box 189.665um 212.91um 257.455um 214.955um
 paint metal1
-box 152.405um 211.235um 207.775um 213.28um
+box 189.665um 216.675um 257.455um 218.72um
 paint metal1
-box 3.365um 6.35um 102.205um 8.395um
+box 3.365um 6.51um 127.045um 8.555um
 paint metal1
-box 3.365um 9.955um 102.205um 12.0um
+box 3.365um 10.275um 127.045um 12.32um
 paint metal1
-box 3.365um 3.665um 102.205um 8.395um
+box 3.365um 3.825um 127.045um 8.555um
 paint metal1
-box 102.725um 9.955um 151.885um 12.0um
+box 127.565um 10.275um 189.145um 12.32um
 paint metal1
-box 102.725um 6.35um 151.885um 8.395um
+box 127.565um 6.51um 189.145um 8.555um
 paint metal1
-box 3.365um 9.955um 151.885um 12.0um
+box 3.365um 10.275um 189.145um 12.32um
 paint metal1
-box 152.405um 6.35um 201.565um 8.395um
+box 189.665um 6.51um 251.245um 8.555um
 paint metal1
-box 152.405um 9.955um 201.565um 12.0um
+box 189.665um 10.275um 251.245um 12.32um
 paint metal1
-box 102.725um 6.35um 201.565um 8.395um
+box 127.565um 6.51um 251.245um 8.555um
 paint metal1
-box 152.405um 12.64um 201.565um 14.685um
+box 189.665um 12.96um 251.245um 15.005um
 paint metal1
-box 152.405um 16.245um 201.565um 18.29um
+box 189.665um 16.725um 251.245um 18.77um
 paint metal1
-box 152.405um 9.955um 201.565um 14.685um
+box 189.665um 10.275um 251.245um 15.005um
 paint metal1
-box 102.725um 16.245um 151.885um 18.29um
+box 127.565um 16.725um 189.145um 18.77um
 paint metal1
-box 102.725um 12.64um 151.885um 14.685um
+box 127.565um 12.96um 189.145um 15.005um
 paint metal1
-box 102.725um 16.245um 201.565um 18.29um
+box 127.565um 16.725um 251.245um 18.77um
 paint metal1
-box 53.045um 12.64um 102.205um 14.685um
+box 65.465um 12.96um 127.045um 15.005um
 paint metal1
-box 53.045um 16.245um 102.205um 18.29um
+box 65.465um 16.725um 127.045um 18.77um
 paint metal1
-box 53.045um 12.64um 151.885um 14.685um
+box 65.465um 12.96um 189.145um 15.005um
 paint metal1
-box 3.365um 16.245um 52.525um 18.29um
+box 3.365um 16.725um 64.945um 18.77um
 paint metal1
-box 3.365um 12.64um 52.525um 14.685um
+box 3.365um 12.96um 64.945um 15.005um
 paint metal1
-box 3.365um 16.245um 102.205um 18.29um
+box 3.365um 16.725um 127.045um 18.77um
 paint metal1
-box 3.365um 18.93um 52.525um 20.975um
+box 3.365um 19.41um 64.945um 21.455um
 paint metal1
-box 3.365um 22.535um 52.525um 24.58um
+box 3.365um 23.175um 64.945um 25.22um
 paint metal1
-box 49.38um 13.36um 49.98um 20.255um
+box 61.8um 13.68um 62.4um 20.73um
 paint metal2
-box 49.48um 13.465um 49.88um 13.86um
+box 61.9um 13.78um 62.3um 14.18um
 paint via1
-box 49.48um 19.755um 49.88um 20.155um
+box 61.9um 20.23um 62.3um 20.63um
 paint via1
-box 53.045um 22.535um 102.205um 24.58um
+box 65.465um 23.175um 127.045um 25.22um
 paint metal1
-box 53.045um 18.93um 102.205um 20.975um
+box 65.465um 19.41um 127.045um 21.455um
 paint metal1
-box 3.365um 22.535um 102.205um 24.58um
+box 3.365um 23.175um 127.045um 25.22um
 paint metal1
-box 102.725um 18.93um 151.885um 20.975um
+box 127.565um 19.41um 189.145um 21.455um
 paint metal1
-box 102.725um 22.535um 151.885um 24.58um
+box 127.565um 23.175um 189.145um 25.22um
 paint metal1
-box 53.045um 18.93um 151.885um 20.975um
+box 65.465um 19.41um 189.145um 21.455um
 paint metal1
-box 152.405um 22.535um 201.565um 24.58um
+box 189.665um 23.175um 251.245um 25.22um
 paint metal1
-box 152.405um 18.93um 201.565um 20.975um
+box 189.665um 19.41um 251.245um 21.455um
 paint metal1
-box 102.725um 22.535um 201.565um 24.58um
+box 127.565um 23.175um 251.245um 25.22um
 paint metal1
-box 152.405um 25.22um 201.565um 27.265um
+box 189.665um 25.86um 251.245um 27.905um
 paint metal1
-box 152.405um 28.825um 201.565um 30.87um
+box 189.665um 29.625um 251.245um 31.67um
 paint metal1
-box 198.42um 19.655um 199.02um 26.545um
+box 248.1um 20.13um 248.7um 27.18um
 paint metal2
-box 198.52um 19.755um 198.92um 20.155um
+box 248.2um 20.23um 248.6um 20.63um
 paint via1
-box 198.52um 26.045um 198.92um 26.44um
+box 248.2um 26.68um 248.6um 27.08um
 paint via1
-box 102.725um 28.825um 151.885um 30.87um
+box 127.565um 29.625um 189.145um 31.67um
 paint metal1
-box 102.725um 25.22um 151.885um 27.265um
+box 127.565um 25.86um 189.145um 27.905um
 paint metal1
-box 102.725um 28.825um 201.565um 30.87um
+box 127.565um 29.625um 251.245um 31.67um
 paint metal1
-box 53.045um 25.22um 102.205um 27.265um
+box 65.465um 25.86um 127.045um 27.905um
 paint metal1
-box 53.045um 28.825um 102.205um 30.87um
+box 65.465um 29.625um 127.045um 31.67um
 paint metal1
-box 53.045um 25.22um 151.885um 27.265um
+box 65.465um 25.86um 189.145um 27.905um
 paint metal1
-box 3.365um 28.825um 52.525um 30.87um
+box 3.365um 29.625um 64.945um 31.67um
 paint metal1
-box 3.365um 25.22um 52.525um 27.265um
+box 3.365um 25.86um 64.945um 27.905um
 paint metal1
-box 3.365um 28.825um 102.205um 30.87um
+box 3.365um 29.625um 127.045um 31.67um
 paint metal1
-box 3.365um 31.51um 52.525um 33.555um
+box 3.365um 32.31um 64.945um 34.355um
 paint metal1
-box 3.365um 35.115um 52.525um 37.16um
+box 3.365um 36.075um 64.945um 38.12um
 paint metal1
-box 49.38um 25.94um 49.98um 32.83um
+box 61.8um 26.58um 62.4um 33.63um
 paint metal2
-box 49.48um 26.045um 49.88um 26.44um
+box 61.9um 26.68um 62.3um 27.08um
 paint via1
-box 49.48um 32.33um 49.88um 32.73um
+box 61.9um 33.13um 62.3um 33.53um
 paint via1
-box 53.045um 35.115um 102.205um 37.16um
+box 65.465um 36.075um 127.045um 38.12um
 paint metal1
-box 53.045um 31.51um 102.205um 33.555um
+box 65.465um 32.31um 127.045um 34.355um
 paint metal1
-box 3.365um 35.115um 102.205um 37.16um
+box 3.365um 36.075um 127.045um 38.12um
 paint metal1
-box 102.725um 31.51um 151.885um 33.555um
+box 127.565um 32.31um 189.145um 34.355um
 paint metal1
-box 102.725um 35.115um 151.885um 37.16um
+box 127.565um 36.075um 189.145um 38.12um
 paint metal1
-box 53.045um 31.51um 151.885um 33.555um
+box 65.465um 32.31um 189.145um 34.355um
 paint metal1
-box 152.405um 35.115um 201.565um 37.16um
+box 189.665um 36.075um 251.245um 38.12um
 paint metal1
-box 152.405um 31.51um 201.565um 33.555um
+box 189.665um 32.31um 251.245um 34.355um
 paint metal1
-box 102.725um 35.115um 201.565um 37.16um
+box 127.565um 36.075um 251.245um 38.12um
 paint metal1
-box 152.405um 37.8um 201.565um 39.845um
+box 189.665um 38.76um 251.245um 40.805um
 paint metal1
-box 152.405um 41.405um 201.565um 43.45um
+box 189.665um 42.525um 251.245um 44.57um
 paint metal1
-box 198.42um 32.23um 199.02um 39.12um
+box 248.1um 33.03um 248.7um 40.08um
 paint metal2
-box 198.52um 32.33um 198.92um 32.73um
+box 248.2um 33.13um 248.6um 33.53um
 paint via1
-box 198.52um 38.62um 198.92um 39.025um
+box 248.2um 39.58um 248.6um 39.98um
 paint via1
-box 102.725um 41.405um 151.885um 43.45um
+box 127.565um 42.525um 189.145um 44.57um
 paint metal1
-box 102.725um 37.8um 151.885um 39.845um
+box 127.565um 38.76um 189.145um 40.805um
 paint metal1
-box 102.725um 41.405um 201.565um 43.45um
+box 127.565um 42.525um 251.245um 44.57um
 paint metal1
-box 53.045um 37.8um 102.205um 39.845um
+box 65.465um 38.76um 127.045um 40.805um
 paint metal1
-box 53.045um 41.405um 102.205um 43.45um
+box 65.465um 42.525um 127.045um 44.57um
 paint metal1
-box 53.045um 37.8um 151.885um 39.845um
+box 65.465um 38.76um 189.145um 40.805um
 paint metal1
-box 3.365um 41.405um 52.525um 43.45um
+box 3.365um 42.525um 64.945um 44.57um
 paint metal1
-box 3.365um 37.8um 52.525um 39.845um
+box 3.365um 38.76um 64.945um 40.805um
 paint metal1
-box 3.365um 41.405um 102.205um 43.45um
+box 3.365um 42.525um 127.045um 44.57um
 paint metal1
-box 3.365um 44.09um 52.525um 46.135um
+box 3.365um 45.21um 64.945um 47.255um
 paint metal1
-box 3.365um 47.695um 52.525um 49.74um
+box 3.365um 48.975um 64.945um 51.02um
 paint metal1
-box 49.38um 38.525um 49.98um 45.415um
+box 61.8um 39.48um 62.4um 46.53um
 paint metal2
-box 49.48um 38.62um 49.88um 39.025um
+box 61.9um 39.58um 62.3um 39.98um
 paint via1
-box 49.48um 44.915um 49.88um 45.315um
+box 61.9um 46.03um 62.3um 46.43um
 paint via1
-box 53.045um 47.695um 102.205um 49.74um
+box 65.465um 48.975um 127.045um 51.02um
 paint metal1
-box 53.045um 44.09um 102.205um 46.135um
+box 65.465um 45.21um 127.045um 47.255um
 paint metal1
-box 3.365um 47.695um 102.205um 49.74um
+box 3.365um 48.975um 127.045um 51.02um
 paint metal1
-box 102.725um 44.09um 151.885um 46.135um
+box 127.565um 45.21um 189.145um 47.255um
 paint metal1
-box 102.725um 47.695um 151.885um 49.74um
+box 127.565um 48.975um 189.145um 51.02um
 paint metal1
-box 53.045um 44.09um 151.885um 46.135um
+box 65.465um 45.21um 189.145um 47.255um
 paint metal1
-box 152.405um 47.695um 201.565um 49.74um
+box 189.665um 48.975um 251.245um 51.02um
 paint metal1
-box 152.405um 44.09um 201.565um 46.135um
+box 189.665um 45.21um 251.245um 47.255um
 paint metal1
-box 102.725um 47.695um 201.565um 49.74um
+box 127.565um 48.975um 251.245um 51.02um
 paint metal1
-box 152.405um 50.38um 201.565um 52.425um
+box 189.665um 51.66um 251.245um 53.705um
 paint metal1
-box 152.405um 53.985um 201.565um 56.03um
+box 189.665um 55.425um 251.245um 57.47um
 paint metal1
-box 198.42um 44.815um 199.02um 51.7um
+box 248.1um 45.93um 248.7um 52.98um
 paint metal2
-box 198.52um 44.915um 198.92um 45.315um
+box 248.2um 46.03um 248.6um 46.43um
 paint via1
-box 198.52um 51.2um 198.92um 51.605um
+box 248.2um 52.48um 248.6um 52.88um
 paint via1
-box 102.725um 53.985um 151.885um 56.03um
+box 127.565um 55.425um 189.145um 57.47um
 paint metal1
-box 102.725um 50.38um 151.885um 52.425um
+box 127.565um 51.66um 189.145um 53.705um
 paint metal1
-box 102.725um 53.985um 201.565um 56.03um
+box 127.565um 55.425um 251.245um 57.47um
 paint metal1
-box 53.045um 50.38um 102.205um 52.425um
+box 65.465um 51.66um 127.045um 53.705um
 paint metal1
-box 53.045um 53.985um 102.205um 56.03um
+box 65.465um 55.425um 127.045um 57.47um
 paint metal1
-box 53.045um 50.38um 151.885um 52.425um
+box 65.465um 51.66um 189.145um 53.705um
 paint metal1
-box 3.365um 53.985um 52.525um 56.03um
+box 3.365um 55.425um 64.945um 57.47um
 paint metal1
-box 3.365um 50.38um 52.525um 52.425um
+box 3.365um 51.66um 64.945um 53.705um
 paint metal1
-box 3.365um 53.985um 102.205um 56.03um
+box 3.365um 55.425um 127.045um 57.47um
 paint metal1
-box 3.365um 56.67um 52.525um 58.715um
+box 3.365um 58.11um 64.945um 60.155um
 paint metal1
-box 3.365um 60.275um 52.525um 62.32um
+box 3.365um 61.875um 64.945um 63.92um
 paint metal1
-box 49.38um 51.105um 49.98um 57.995um
+box 61.8um 52.38um 62.4um 59.43um
 paint metal2
-box 49.48um 51.2um 49.88um 51.605um
+box 61.9um 52.48um 62.3um 52.88um
 paint via1
-box 49.48um 57.495um 49.88um 57.895um
+box 61.9um 58.93um 62.3um 59.33um
 paint via1
-box 53.045um 60.275um 102.205um 62.32um
+box 65.465um 61.875um 127.045um 63.92um
 paint metal1
-box 53.045um 56.67um 102.205um 58.715um
+box 65.465um 58.11um 127.045um 60.155um
 paint metal1
-box 3.365um 60.275um 102.205um 62.32um
+box 3.365um 61.875um 127.045um 63.92um
 paint metal1
-box 102.725um 56.67um 151.885um 58.715um
+box 127.565um 58.11um 189.145um 60.155um
 paint metal1
-box 102.725um 60.275um 151.885um 62.32um
+box 127.565um 61.875um 189.145um 63.92um
 paint metal1
-box 53.045um 56.67um 151.885um 58.715um
+box 65.465um 58.11um 189.145um 60.155um
 paint metal1
-box 152.405um 60.275um 201.565um 62.32um
+box 189.665um 61.875um 251.245um 63.92um
 paint metal1
-box 152.405um 56.67um 201.565um 58.715um
+box 189.665um 58.11um 251.245um 60.155um
 paint metal1
-box 102.725um 60.275um 201.565um 62.32um
+box 127.565um 61.875um 251.245um 63.92um
 paint metal1
-box 152.405um 62.96um 201.565um 65.005um
+box 189.665um 64.56um 251.245um 66.605um
 paint metal1
-box 152.405um 66.565um 201.565um 68.61um
+box 189.665um 68.325um 251.245um 70.37um
 paint metal1
-box 198.42um 57.395um 199.02um 64.28um
+box 248.1um 58.83um 248.7um 65.88um
 paint metal2
-box 198.52um 57.495um 198.92um 57.895um
+box 248.2um 58.93um 248.6um 59.33um
 paint via1
-box 198.52um 63.78um 198.92um 64.18um
+box 248.2um 65.38um 248.6um 65.78um
 paint via1
-box 102.725um 66.565um 151.885um 68.61um
+box 127.565um 68.325um 189.145um 70.37um
 paint metal1
-box 102.725um 62.96um 151.885um 65.005um
+box 127.565um 64.56um 189.145um 66.605um
 paint metal1
-box 102.725um 66.565um 201.565um 68.61um
+box 127.565um 68.325um 251.245um 70.37um
 paint metal1
-box 53.045um 62.96um 102.205um 65.005um
+box 65.465um 64.56um 127.045um 66.605um
 paint metal1
-box 53.045um 66.565um 102.205um 68.61um
+box 65.465um 68.325um 127.045um 70.37um
 paint metal1
-box 53.045um 62.96um 151.885um 65.005um
+box 65.465um 64.56um 189.145um 66.605um
 paint metal1
-box 3.365um 66.565um 52.525um 68.61um
+box 3.365um 68.325um 64.945um 70.37um
 paint metal1
-box 3.365um 62.96um 52.525um 65.005um
+box 3.365um 64.56um 64.945um 66.605um
 paint metal1
-box 3.365um 66.565um 102.205um 68.61um
+box 3.365um 68.325um 127.045um 70.37um
 paint metal1
-box 3.365um 69.25um 52.525um 71.295um
+box 3.365um 71.01um 64.945um 73.055um
 paint metal1
-box 3.365um 72.855um 52.525um 74.9um
+box 3.365um 74.775um 64.945um 76.82um
 paint metal1
-box 49.38um 63.68um 49.98um 70.57um
+box 61.8um 65.28um 62.4um 72.33um
 paint metal2
-box 49.48um 63.78um 49.88um 64.18um
+box 61.9um 65.38um 62.3um 65.78um
 paint via1
-box 49.48um 70.07um 49.88um 70.475um
+box 61.9um 71.83um 62.3um 72.23um
 paint via1
-box 53.045um 72.855um 102.205um 74.9um
+box 65.465um 74.775um 127.045um 76.82um
 paint metal1
-box 53.045um 69.25um 102.205um 71.295um
+box 65.465um 71.01um 127.045um 73.055um
 paint metal1
-box 3.365um 72.855um 102.205um 74.9um
+box 3.365um 74.775um 127.045um 76.82um
 paint metal1
-box 102.725um 69.25um 151.885um 71.295um
+box 127.565um 71.01um 189.145um 73.055um
 paint metal1
-box 102.725um 72.855um 151.885um 74.9um
+box 127.565um 74.775um 189.145um 76.82um
 paint metal1
-box 53.045um 69.25um 151.885um 71.295um
+box 65.465um 71.01um 189.145um 73.055um
 paint metal1
-box 152.405um 72.855um 201.565um 74.9um
+box 189.665um 74.775um 251.245um 76.82um
 paint metal1
-box 152.405um 69.25um 201.565um 71.295um
+box 189.665um 71.01um 251.245um 73.055um
 paint metal1
-box 102.725um 72.855um 201.565um 74.9um
+box 127.565um 74.775um 251.245um 76.82um
 paint metal1
-box 152.405um 75.54um 201.565um 77.585um
+box 189.665um 77.46um 251.245um 79.505um
 paint metal1
-box 152.405um 79.145um 201.565um 81.19um
+box 189.665um 81.225um 251.245um 83.27um
 paint metal1
-box 198.42um 69.975um 199.02um 76.865um
+box 248.1um 71.73um 248.7um 78.78um
 paint metal2
-box 198.52um 70.07um 198.92um 70.475um
+box 248.2um 71.83um 248.6um 72.23um
 paint via1
-box 198.52um 76.365um 198.92um 76.765um
+box 248.2um 78.28um 248.6um 78.68um
 paint via1
-box 102.725um 79.145um 151.885um 81.19um
+box 127.565um 81.225um 189.145um 83.27um
 paint metal1
-box 102.725um 75.54um 151.885um 77.585um
+box 127.565um 77.46um 189.145um 79.505um
 paint metal1
-box 102.725um 79.145um 201.565um 81.19um
+box 127.565um 81.225um 251.245um 83.27um
 paint metal1
-box 53.045um 75.54um 102.205um 77.585um
+box 65.465um 77.46um 127.045um 79.505um
 paint metal1
-box 53.045um 79.145um 102.205um 81.19um
+box 65.465um 81.225um 127.045um 83.27um
 paint metal1
-box 53.045um 75.54um 151.885um 77.585um
+box 65.465um 77.46um 189.145um 79.505um
 paint metal1
-box 3.365um 79.145um 52.525um 81.19um
+box 3.365um 81.225um 64.945um 83.27um
 paint metal1
-box 3.365um 75.54um 52.525um 77.585um
+box 3.365um 77.46um 64.945um 79.505um
 paint metal1
-box 3.365um 79.145um 102.205um 81.19um
+box 3.365um 81.225um 127.045um 83.27um
 paint metal1
-box 3.365um 81.83um 52.525um 83.875um
+box 3.365um 83.91um 64.945um 85.955um
 paint metal1
-box 3.365um 85.435um 52.525um 87.48um
+box 3.365um 87.675um 64.945um 89.72um
 paint metal1
-box 49.38um 76.265um 49.98um 83.15um
+box 61.8um 78.18um 62.4um 85.23um
 paint metal2
-box 49.48um 76.365um 49.88um 76.765um
+box 61.9um 78.28um 62.3um 78.68um
 paint via1
-box 49.48um 82.65um 49.88um 83.05um
+box 61.9um 84.73um 62.3um 85.13um
 paint via1
-box 53.045um 85.435um 102.205um 87.48um
+box 65.465um 87.675um 127.045um 89.72um
 paint metal1
-box 53.045um 81.83um 102.205um 83.875um
+box 65.465um 83.91um 127.045um 85.955um
 paint metal1
-box 3.365um 85.435um 102.205um 87.48um
+box 3.365um 87.675um 127.045um 89.72um
 paint metal1
-box 102.725um 81.83um 151.885um 83.875um
+box 127.565um 83.91um 189.145um 85.955um
 paint metal1
-box 102.725um 85.435um 151.885um 87.48um
+box 127.565um 87.675um 189.145um 89.72um
 paint metal1
-box 53.045um 81.83um 151.885um 83.875um
+box 65.465um 83.91um 189.145um 85.955um
 paint metal1
-box 152.405um 85.435um 201.565um 87.48um
+box 189.665um 87.675um 251.245um 89.72um
 paint metal1
-box 152.405um 81.83um 201.565um 83.875um
+box 189.665um 83.91um 251.245um 85.955um
 paint metal1
-box 102.725um 85.435um 201.565um 87.48um
+box 127.565um 87.675um 251.245um 89.72um
 paint metal1
-box 152.405um 88.12um 201.565um 90.165um
+box 189.665um 90.36um 251.245um 92.405um
 paint metal1
-box 152.405um 91.725um 201.565um 93.77um
+box 189.665um 94.125um 251.245um 96.17um
 paint metal1
-box 198.42um 82.55um 199.02um 89.44um
+box 248.1um 84.63um 248.7um 91.68um
 paint metal2
-box 198.52um 82.65um 198.92um 83.05um
+box 248.2um 84.73um 248.6um 85.13um
 paint via1
-box 198.52um 88.94um 198.92um 89.345um
+box 248.2um 91.18um 248.6um 91.58um
 paint via1
-box 102.725um 91.725um 151.885um 93.77um
+box 127.565um 94.125um 189.145um 96.17um
 paint metal1
-box 102.725um 88.12um 151.885um 90.165um
+box 127.565um 90.36um 189.145um 92.405um
 paint metal1
-box 102.725um 91.725um 201.565um 93.77um
+box 127.565um 94.125um 251.245um 96.17um
 paint metal1
-box 53.045um 88.12um 102.205um 90.165um
+box 65.465um 90.36um 127.045um 92.405um
 paint metal1
-box 53.045um 91.725um 102.205um 93.77um
+box 65.465um 94.125um 127.045um 96.17um
 paint metal1
-box 53.045um 88.12um 151.885um 90.165um
+box 65.465um 90.36um 189.145um 92.405um
 paint metal1
-box 3.365um 91.725um 52.525um 93.77um
+box 3.365um 94.125um 64.945um 96.17um
 paint metal1
-box 3.365um 88.12um 52.525um 90.165um
+box 3.365um 90.36um 64.945um 92.405um
 paint metal1
-box 3.365um 91.725um 102.205um 93.77um
+box 3.365um 94.125um 127.045um 96.17um
 paint metal1
-box 3.365um 94.41um 52.525um 96.455um
+box 3.365um 96.81um 64.945um 98.855um
 paint metal1
-box 3.365um 98.015um 52.525um 100.06um
+box 3.365um 100.575um 64.945um 102.62um
 paint metal1
-box 49.38um 88.845um 49.98um 95.73um
+box 61.8um 91.08um 62.4um 98.13um
 paint metal2
-box 49.48um 88.94um 49.88um 89.345um
+box 61.9um 91.18um 62.3um 91.58um
 paint via1
-box 49.48um 95.23um 49.88um 95.63um
+box 61.9um 97.63um 62.3um 98.03um
 paint via1
-box 53.045um 98.015um 102.205um 100.06um
+box 65.465um 100.575um 127.045um 102.62um
 paint metal1
-box 53.045um 94.41um 102.205um 96.455um
+box 65.465um 96.81um 127.045um 98.855um
 paint metal1
-box 3.365um 98.015um 102.205um 100.06um
+box 3.365um 100.575um 127.045um 102.62um
 paint metal1
-box 102.725um 94.41um 151.885um 96.455um
+box 127.565um 96.81um 189.145um 98.855um
 paint metal1
-box 102.725um 98.015um 151.885um 100.06um
+box 127.565um 100.575um 189.145um 102.62um
 paint metal1
-box 53.045um 94.41um 151.885um 96.455um
+box 65.465um 96.81um 189.145um 98.855um
 paint metal1
-box 152.405um 98.015um 201.565um 100.06um
+box 189.665um 100.575um 251.245um 102.62um
 paint metal1
-box 152.405um 94.41um 201.565um 96.455um
+box 189.665um 96.81um 251.245um 98.855um
 paint metal1
-box 102.725um 98.015um 201.565um 100.06um
+box 127.565um 100.575um 251.245um 102.62um
 paint metal1
-box 152.405um 100.7um 201.565um 102.745um
+box 189.665um 103.26um 251.245um 105.305um
 paint metal1
-box 152.405um 104.305um 201.565um 106.35um
+box 189.665um 107.025um 251.245um 109.07um
 paint metal1
-box 198.42um 95.13um 199.02um 102.02um
+box 248.1um 97.53um 248.7um 104.58um
 paint metal2
-box 198.52um 95.23um 198.92um 95.63um
+box 248.2um 97.63um 248.6um 98.03um
 paint via1
-box 198.52um 101.52um 198.92um 101.925um
+box 248.2um 104.08um 248.6um 104.48um
 paint via1
-box 102.725um 104.305um 151.885um 106.35um
+box 127.565um 107.025um 189.145um 109.07um
 paint metal1
-box 102.725um 100.7um 151.885um 102.745um
+box 127.565um 103.26um 189.145um 105.305um
 paint metal1
-box 102.725um 104.305um 201.565um 106.35um
+box 127.565um 107.025um 251.245um 109.07um
 paint metal1
-box 53.045um 100.7um 102.205um 102.745um
+box 65.465um 103.26um 127.045um 105.305um
 paint metal1
-box 53.045um 104.305um 102.205um 106.35um
+box 65.465um 107.025um 127.045um 109.07um
 paint metal1
-box 53.045um 100.7um 151.885um 102.745um
+box 65.465um 103.26um 189.145um 105.305um
 paint metal1
-box 3.365um 104.305um 52.525um 106.35um
+box 3.365um 107.025um 64.945um 109.07um
 paint metal1
-box 3.365um 100.7um 52.525um 102.745um
+box 3.365um 103.26um 64.945um 105.305um
 paint metal1
-box 3.365um 104.305um 102.205um 106.35um
+box 3.365um 107.025um 127.045um 109.07um
 paint metal1
-box 3.365um 106.99um 52.525um 109.035um
+box 3.365um 109.71um 64.945um 111.755um
 paint metal1
-box 3.365um 110.595um 52.525um 112.64um
+box 3.365um 113.475um 64.945um 115.52um
 paint metal1
-box 49.38um 101.425um 49.98um 108.315um
+box 61.8um 103.98um 62.4um 111.03um
 paint metal2
-box 49.48um 101.52um 49.88um 101.925um
+box 61.9um 104.08um 62.3um 104.48um
 paint via1
-box 49.48um 107.815um 49.88um 108.215um
+box 61.9um 110.53um 62.3um 110.93um
 paint via1
-box 53.045um 110.595um 102.205um 112.64um
+box 65.465um 113.475um 127.045um 115.52um
 paint metal1
-box 53.045um 106.99um 102.205um 109.035um
+box 65.465um 109.71um 127.045um 111.755um
 paint metal1
-box 3.365um 110.595um 102.205um 112.64um
+box 3.365um 113.475um 127.045um 115.52um
 paint metal1
-box 102.725um 106.99um 151.885um 109.035um
+box 127.565um 109.71um 189.145um 111.755um
 paint metal1
-box 102.725um 110.595um 151.885um 112.64um
+box 127.565um 113.475um 189.145um 115.52um
 paint metal1
-box 53.045um 106.99um 151.885um 109.035um
+box 65.465um 109.71um 189.145um 111.755um
 paint metal1
-box 152.405um 110.595um 201.565um 112.64um
+box 189.665um 113.475um 251.245um 115.52um
 paint metal1
-box 152.405um 106.99um 201.565um 109.035um
+box 189.665um 109.71um 251.245um 111.755um
 paint metal1
-box 102.725um 110.595um 201.565um 112.64um
+box 127.565um 113.475um 251.245um 115.52um
 paint metal1
-box 152.405um 113.28um 201.565um 115.325um
+box 189.665um 116.16um 251.245um 118.205um
 paint metal1
-box 152.405um 116.885um 201.565um 118.93um
+box 189.665um 119.925um 251.245um 121.97um
 paint metal1
-box 198.42um 107.715um 199.02um 114.6um
+box 248.1um 110.43um 248.7um 117.48um
 paint metal2
-box 198.52um 107.815um 198.92um 108.215um
+box 248.2um 110.53um 248.6um 110.93um
 paint via1
-box 198.52um 114.1um 198.92um 114.505um
+box 248.2um 116.98um 248.6um 117.38um
 paint via1
-box 102.725um 116.885um 151.885um 118.93um
+box 127.565um 119.925um 189.145um 121.97um
 paint metal1
-box 102.725um 113.28um 151.885um 115.325um
+box 127.565um 116.16um 189.145um 118.205um
 paint metal1
-box 102.725um 116.885um 201.565um 118.93um
+box 127.565um 119.925um 251.245um 121.97um
 paint metal1
-box 53.045um 113.28um 102.205um 115.325um
+box 65.465um 116.16um 127.045um 118.205um
 paint metal1
-box 53.045um 116.885um 102.205um 118.93um
+box 65.465um 119.925um 127.045um 121.97um
 paint metal1
-box 53.045um 113.28um 151.885um 115.325um
+box 65.465um 116.16um 189.145um 118.205um
 paint metal1
-box 3.365um 116.885um 52.525um 118.93um
+box 3.365um 119.925um 64.945um 121.97um
 paint metal1
-box 3.365um 113.28um 52.525um 115.325um
+box 3.365um 116.16um 64.945um 118.205um
 paint metal1
-box 3.365um 116.885um 102.205um 118.93um
+box 3.365um 119.925um 127.045um 121.97um
 paint metal1
-box 3.365um 119.57um 52.525um 121.615um
+box 3.365um 122.61um 64.945um 124.655um
 paint metal1
-box 3.365um 123.175um 52.525um 125.22um
+box 3.365um 126.375um 64.945um 128.42um
 paint metal1
-box 49.38um 114.005um 49.98um 120.895um
+box 61.8um 116.88um 62.4um 123.93um
 paint metal2
-box 49.48um 114.1um 49.88um 114.505um
+box 61.9um 116.98um 62.3um 117.38um
 paint via1
-box 49.48um 120.395um 49.88um 120.795um
+box 61.9um 123.43um 62.3um 123.83um
 paint via1
-box 53.045um 123.175um 102.205um 125.22um
+box 65.465um 126.375um 127.045um 128.42um
 paint metal1
-box 53.045um 119.57um 102.205um 121.615um
+box 65.465um 122.61um 127.045um 124.655um
 paint metal1
-box 3.365um 123.175um 102.205um 125.22um
+box 3.365um 126.375um 127.045um 128.42um
 paint metal1
-box 102.725um 119.57um 151.885um 121.615um
+box 127.565um 122.61um 189.145um 124.655um
 paint metal1
-box 102.725um 123.175um 151.885um 125.22um
+box 127.565um 126.375um 189.145um 128.42um
 paint metal1
-box 53.045um 119.57um 151.885um 121.615um
+box 65.465um 122.61um 189.145um 124.655um
 paint metal1
-box 152.405um 123.175um 201.565um 125.22um
+box 189.665um 126.375um 251.245um 128.42um
 paint metal1
-box 152.405um 119.57um 201.565um 121.615um
+box 189.665um 122.61um 251.245um 124.655um
 paint metal1
-box 102.725um 123.175um 201.565um 125.22um
+box 127.565um 126.375um 251.245um 128.42um
 paint metal1
-box 152.405um 125.86um 201.565um 127.905um
+box 189.665um 129.06um 251.245um 131.105um
 paint metal1
-box 152.405um 129.465um 201.565um 131.51um
+box 189.665um 132.825um 251.245um 134.87um
 paint metal1
-box 198.42um 120.295um 199.02um 127.18um
+box 248.1um 123.33um 248.7um 130.38um
 paint metal2
-box 198.52um 120.395um 198.92um 120.795um
+box 248.2um 123.43um 248.6um 123.83um
 paint via1
-box 198.52um 126.68um 198.92um 127.08um
+box 248.2um 129.88um 248.6um 130.28um
 paint via1
-box 102.725um 129.465um 151.885um 131.51um
+box 127.565um 132.825um 189.145um 134.87um
 paint metal1
-box 102.725um 125.86um 151.885um 127.905um
+box 127.565um 129.06um 189.145um 131.105um
 paint metal1
-box 102.725um 129.465um 201.565um 131.51um
+box 127.565um 132.825um 251.245um 134.87um
 paint metal1
-box 53.045um 125.86um 102.205um 127.905um
+box 65.465um 129.06um 127.045um 131.105um
 paint metal1
-box 53.045um 129.465um 102.205um 131.51um
+box 65.465um 132.825um 127.045um 134.87um
 paint metal1
-box 53.045um 125.86um 151.885um 127.905um
+box 65.465um 129.06um 189.145um 131.105um
 paint metal1
-box 3.365um 129.465um 52.525um 131.51um
+box 3.365um 132.825um 64.945um 134.87um
 paint metal1
-box 3.365um 125.86um 52.525um 127.905um
+box 3.365um 129.06um 64.945um 131.105um
 paint metal1
-box 3.365um 129.465um 102.205um 131.51um
+box 3.365um 132.825um 127.045um 134.87um
 paint metal1
-box 3.365um 132.15um 52.525um 134.195um
+box 3.365um 135.51um 64.945um 137.555um
 paint metal1
-box 3.365um 135.755um 52.525um 137.8um
+box 3.365um 139.275um 64.945um 141.32um
 paint metal1
-box 49.38um 126.58um 49.98um 133.475um
+box 61.8um 129.78um 62.4um 136.83um
 paint metal2
-box 49.48um 126.68um 49.88um 127.08um
+box 61.9um 129.88um 62.3um 130.28um
 paint via1
-box 49.48um 132.975um 49.88um 133.37um
+box 61.9um 136.33um 62.3um 136.73um
 paint via1
-box 53.045um 135.755um 102.205um 137.8um
+box 65.465um 139.275um 127.045um 141.32um
 paint metal1
-box 53.045um 132.15um 102.205um 134.195um
+box 65.465um 135.51um 127.045um 137.555um
 paint metal1
-box 3.365um 135.755um 102.205um 137.8um
+box 3.365um 139.275um 127.045um 141.32um
 paint metal1
-box 102.725um 132.15um 151.885um 134.195um
+box 127.565um 135.51um 189.145um 137.555um
 paint metal1
-box 102.725um 135.755um 151.885um 137.8um
+box 127.565um 139.275um 189.145um 141.32um
 paint metal1
-box 53.045um 132.15um 151.885um 134.195um
+box 65.465um 135.51um 189.145um 137.555um
 paint metal1
-box 152.405um 135.755um 201.565um 137.8um
+box 189.665um 139.275um 251.245um 141.32um
 paint metal1
-box 152.405um 132.15um 201.565um 134.195um
+box 189.665um 135.51um 251.245um 137.555um
 paint metal1
-box 102.725um 135.755um 201.565um 137.8um
+box 127.565um 139.275um 251.245um 141.32um
 paint metal1
-box 152.405um 138.44um 201.565um 140.485um
+box 189.665um 141.96um 251.245um 144.005um
 paint metal1
-box 152.405um 142.045um 201.565um 144.09um
+box 189.665um 145.725um 251.245um 147.77um
 paint metal1
-box 198.42um 132.87um 199.02um 139.765um
+box 248.1um 136.23um 248.7um 143.28um
 paint metal2
-box 198.52um 132.975um 198.92um 133.37um
+box 248.2um 136.33um 248.6um 136.73um
 paint via1
-box 198.52um 139.265um 198.92um 139.665um
+box 248.2um 142.78um 248.6um 143.18um
 paint via1
-box 102.725um 142.045um 151.885um 144.09um
+box 127.565um 145.725um 189.145um 147.77um
 paint metal1
-box 102.725um 138.44um 151.885um 140.485um
+box 127.565um 141.96um 189.145um 144.005um
 paint metal1
-box 102.725um 142.045um 201.565um 144.09um
+box 127.565um 145.725um 251.245um 147.77um
 paint metal1
-box 53.045um 138.44um 102.205um 140.485um
+box 65.465um 141.96um 127.045um 144.005um
 paint metal1
-box 53.045um 142.045um 102.205um 144.09um
+box 65.465um 145.725um 127.045um 147.77um
 paint metal1
-box 53.045um 138.44um 151.885um 140.485um
+box 65.465um 141.96um 189.145um 144.005um
 paint metal1
-box 3.365um 142.045um 52.525um 144.09um
+box 3.365um 145.725um 64.945um 147.77um
 paint metal1
-box 3.365um 138.44um 52.525um 140.485um
+box 3.365um 141.96um 64.945um 144.005um
 paint metal1
-box 3.365um 142.045um 102.205um 144.09um
+box 3.365um 145.725um 127.045um 147.77um
 paint metal1
-box 3.365um 144.73um 52.525um 146.775um
+box 3.365um 148.41um 64.945um 150.455um
 paint metal1
-box 3.365um 148.335um 52.525um 150.38um
+box 3.365um 152.175um 64.945um 154.22um
 paint metal1
-box 49.38um 139.165um 49.98um 146.05um
+box 61.8um 142.68um 62.4um 149.735um
 paint metal2
-box 49.48um 139.265um 49.88um 139.665um
+box 61.9um 142.78um 62.3um 143.18um
 paint via1
-box 49.48um 145.55um 49.88um 145.95um
+box 61.9um 149.235um 62.3um 149.63um
 paint via1
-box 53.045um 148.335um 102.205um 150.38um
+box 65.465um 152.175um 127.045um 154.22um
 paint metal1
-box 53.045um 144.73um 102.205um 146.775um
+box 65.465um 148.41um 127.045um 150.455um
 paint metal1
-box 3.365um 148.335um 102.205um 150.38um
+box 3.365um 152.175um 127.045um 154.22um
 paint metal1
-box 102.725um 144.73um 151.885um 146.775um
+box 127.565um 148.41um 189.145um 150.455um
 paint metal1
-box 102.725um 148.335um 151.885um 150.38um
+box 127.565um 152.175um 189.145um 154.22um
 paint metal1
-box 53.045um 144.73um 151.885um 146.775um
+box 65.465um 148.41um 189.145um 150.455um
 paint metal1
-box 152.405um 148.335um 201.565um 150.38um
+box 189.665um 152.175um 251.245um 154.22um
 paint metal1
-box 152.405um 144.73um 201.565um 146.775um
+box 189.665um 148.41um 251.245um 150.455um
 paint metal1
-box 102.725um 148.335um 201.565um 150.38um
+box 127.565um 152.175um 251.245um 154.22um
 paint metal1
-box 152.405um 151.02um 201.565um 153.065um
+box 189.665um 154.86um 251.245um 156.905um
 paint metal1
-box 152.405um 154.625um 201.565um 156.67um
+box 189.665um 158.625um 251.245um 160.67um
 paint metal1
-box 198.42um 145.45um 199.02um 152.345um
+box 248.1um 149.13um 248.7um 156.18um
 paint metal2
-box 198.52um 145.55um 198.92um 145.95um
+box 248.2um 149.235um 248.6um 149.63um
 paint via1
-box 198.52um 151.845um 198.92um 152.24um
+box 248.2um 155.68um 248.6um 156.08um
 paint via1
-box 102.725um 154.625um 151.885um 156.67um
+box 127.565um 158.625um 189.145um 160.67um
 paint metal1
-box 102.725um 151.02um 151.885um 153.065um
+box 127.565um 154.86um 189.145um 156.905um
 paint metal1
-box 102.725um 154.625um 201.565um 156.67um
+box 127.565um 158.625um 251.245um 160.67um
 paint metal1
-box 53.045um 151.02um 102.205um 153.065um
+box 65.465um 154.86um 127.045um 156.905um
 paint metal1
-box 53.045um 154.625um 102.205um 156.67um
+box 65.465um 158.625um 127.045um 160.67um
 paint metal1
-box 53.045um 151.02um 151.885um 153.065um
+box 65.465um 154.86um 189.145um 156.905um
 paint metal1
-box 3.365um 154.625um 52.525um 156.67um
+box 3.365um 158.625um 64.945um 160.67um
 paint metal1
-box 3.365um 151.02um 52.525um 153.065um
+box 3.365um 154.86um 64.945um 156.905um
 paint metal1
-box 3.365um 154.625um 102.205um 156.67um
+box 3.365um 158.625um 127.045um 160.67um
 paint metal1
-box 3.365um 157.31um 52.525um 159.355um
+box 3.365um 161.31um 64.945um 163.355um
 paint metal1
-box 3.365um 160.915um 52.525um 162.96um
+box 3.365um 165.075um 64.945um 167.12um
 paint metal1
-box 49.38um 151.74um 49.98um 158.635um
+box 61.8um 155.58um 62.4um 162.63um
 paint metal2
-box 49.48um 151.845um 49.88um 152.24um
+box 61.9um 155.68um 62.3um 156.08um
 paint via1
-box 49.48um 158.135um 49.88um 158.535um
+box 61.9um 162.13um 62.3um 162.53um
 paint via1
-box 53.045um 160.915um 102.205um 162.96um
+box 65.465um 165.075um 127.045um 167.12um
 paint metal1
-box 53.045um 157.31um 102.205um 159.355um
+box 65.465um 161.31um 127.045um 163.355um
 paint metal1
-box 3.365um 160.915um 102.205um 162.96um
+box 3.365um 165.075um 127.045um 167.12um
 paint metal1
-box 102.725um 157.31um 151.885um 159.355um
+box 127.565um 161.31um 189.145um 163.355um
 paint metal1
-box 102.725um 160.915um 151.885um 162.96um
+box 127.565um 165.075um 189.145um 167.12um
 paint metal1
-box 53.045um 157.31um 151.885um 159.355um
+box 65.465um 161.31um 189.145um 163.355um
 paint metal1
-box 152.405um 160.915um 201.565um 162.96um
+box 189.665um 165.075um 251.245um 167.12um
 paint metal1
-box 152.405um 157.31um 201.565um 159.355um
+box 189.665um 161.31um 251.245um 163.355um
 paint metal1
-box 102.725um 160.915um 201.565um 162.96um
+box 127.565um 165.075um 251.245um 167.12um
 paint metal1
-box 152.405um 163.6um 201.565um 165.645um
+box 189.665um 167.76um 251.245um 169.805um
 paint metal1
-box 152.405um 167.205um 201.565um 169.25um
+box 189.665um 171.525um 251.245um 173.57um
 paint metal1
-box 198.42um 158.035um 199.02um 164.92um
+box 248.1um 162.03um 248.7um 169.08um
 paint metal2
-box 198.52um 158.135um 198.92um 158.535um
+box 248.2um 162.13um 248.6um 162.53um
 paint via1
-box 198.52um 164.42um 198.92um 164.82um
+box 248.2um 168.58um 248.6um 168.98um
 paint via1
-box 102.725um 167.205um 151.885um 169.25um
+box 127.565um 171.525um 189.145um 173.57um
 paint metal1
-box 102.725um 163.6um 151.885um 165.645um
+box 127.565um 167.76um 189.145um 169.805um
 paint metal1
-box 102.725um 167.205um 201.565um 169.25um
+box 127.565um 171.525um 251.245um 173.57um
 paint metal1
-box 53.045um 163.6um 102.205um 165.645um
+box 65.465um 167.76um 127.045um 169.805um
 paint metal1
-box 53.045um 167.205um 102.205um 169.25um
+box 65.465um 171.525um 127.045um 173.57um
 paint metal1
-box 53.045um 163.6um 151.885um 165.645um
+box 65.465um 167.76um 189.145um 169.805um
 paint metal1
-box 3.365um 167.205um 52.525um 169.25um
+box 3.365um 171.525um 64.945um 173.57um
 paint metal1
-box 3.365um 163.6um 52.525um 165.645um
+box 3.365um 167.76um 64.945um 169.805um
 paint metal1
-box 3.365um 167.205um 102.205um 169.25um
+box 3.365um 171.525um 127.045um 173.57um
 paint metal1
-box 3.365um 169.89um 52.525um 171.935um
+box 3.365um 174.21um 64.945um 176.255um
 paint metal1
-box 3.365um 173.495um 52.525um 175.54um
+box 3.365um 177.975um 64.945um 180.02um
 paint metal1
-box 49.38um 164.32um 49.98um 171.215um
+box 61.8um 168.48um 62.4um 175.53um
 paint metal2
-box 49.48um 164.42um 49.88um 164.82um
+box 61.9um 168.58um 62.3um 168.98um
 paint via1
-box 49.48um 170.715um 49.88um 171.11um
+box 61.9um 175.03um 62.3um 175.43um
 paint via1
-box 53.045um 173.495um 102.205um 175.54um
+box 65.465um 177.975um 127.045um 180.02um
 paint metal1
-box 53.045um 169.89um 102.205um 171.935um
+box 65.465um 174.21um 127.045um 176.255um
 paint metal1
-box 3.365um 173.495um 102.205um 175.54um
+box 3.365um 177.975um 127.045um 180.02um
 paint metal1
-box 102.725um 169.89um 151.885um 171.935um
+box 127.565um 174.21um 189.145um 176.255um
 paint metal1
-box 102.725um 173.495um 151.885um 175.54um
+box 127.565um 177.975um 189.145um 180.02um
 paint metal1
-box 53.045um 169.89um 151.885um 171.935um
+box 65.465um 174.21um 189.145um 176.255um
 paint metal1
-box 152.405um 173.495um 201.565um 175.54um
+box 189.665um 177.975um 251.245um 180.02um
 paint metal1
-box 152.405um 169.89um 201.565um 171.935um
+box 189.665um 174.21um 251.245um 176.255um
 paint metal1
-box 102.725um 173.495um 201.565um 175.54um
+box 127.565um 177.975um 251.245um 180.02um
 paint metal1
-box 152.405um 176.18um 201.565um 178.225um
+box 189.665um 180.66um 251.245um 182.705um
 paint metal1
-box 152.405um 179.785um 201.565um 181.83um
+box 189.665um 184.425um 251.245um 186.47um
 paint metal1
-box 198.42um 170.61um 199.02um 177.505um
+box 248.1um 174.93um 248.7um 181.98um
 paint metal2
-box 198.52um 170.715um 198.92um 171.11um
+box 248.2um 175.03um 248.6um 175.43um
 paint via1
-box 198.52um 177.005um 198.92um 177.405um
+box 248.2um 181.48um 248.6um 181.88um
 paint via1
-box 102.725um 179.785um 151.885um 181.83um
+box 127.565um 184.425um 189.145um 186.47um
 paint metal1
-box 102.725um 176.18um 151.885um 178.225um
+box 127.565um 180.66um 189.145um 182.705um
 paint metal1
-box 102.725um 179.785um 201.565um 181.83um
+box 127.565um 184.425um 251.245um 186.47um
 paint metal1
-box 53.045um 176.18um 102.205um 178.225um
+box 65.465um 180.66um 127.045um 182.705um
 paint metal1
-box 53.045um 179.785um 102.205um 181.83um
+box 65.465um 184.425um 127.045um 186.47um
 paint metal1
-box 53.045um 176.18um 151.885um 178.225um
+box 65.465um 180.66um 189.145um 182.705um
 paint metal1
-box 3.365um 179.785um 52.525um 181.83um
+box 3.365um 184.425um 64.945um 186.47um
 paint metal1
-box 3.365um 176.18um 52.525um 178.225um
+box 3.365um 180.66um 64.945um 182.705um
 paint metal1
-box 3.365um 179.785um 102.205um 181.83um
+box 3.365um 184.425um 127.045um 186.47um
 paint metal1
-box 3.365um 182.47um 52.525um 184.515um
+box 3.365um 187.11um 64.945um 189.155um
 paint metal1
-box 3.365um 186.075um 52.525um 188.12um
+box 3.365um 190.875um 64.945um 192.92um
 paint metal1
-box 49.38um 176.905um 49.98um 183.79um
+box 61.8um 181.38um 62.4um 188.43um
 paint metal2
-box 49.48um 177.005um 49.88um 177.405um
+box 61.9um 181.48um 62.3um 181.88um
 paint via1
-box 49.48um 183.29um 49.88um 183.69um
+box 61.9um 187.93um 62.3um 188.33um
 paint via1
-box 53.045um 186.075um 102.205um 188.12um
+box 65.465um 190.875um 127.045um 192.92um
 paint metal1
-box 53.045um 182.47um 102.205um 184.515um
+box 65.465um 187.11um 127.045um 189.155um
 paint metal1
-box 3.365um 186.075um 102.205um 188.12um
+box 3.365um 190.875um 127.045um 192.92um
 paint metal1
-box 102.725um 182.47um 151.885um 184.515um
+box 127.565um 187.11um 189.145um 189.155um
 paint metal1
-box 102.725um 186.075um 151.885um 188.12um
+box 127.565um 190.875um 189.145um 192.92um
 paint metal1
-box 53.045um 182.47um 151.885um 184.515um
+box 65.465um 187.11um 189.145um 189.155um
 paint metal1
-box 152.405um 186.075um 201.565um 188.12um
+box 189.665um 190.875um 251.245um 192.92um
 paint metal1
-box 152.405um 182.47um 201.565um 184.515um
+box 189.665um 187.11um 251.245um 189.155um
 paint metal1
-box 102.725um 186.075um 201.565um 188.12um
+box 127.565um 190.875um 251.245um 192.92um
 paint metal1
-box 152.405um 188.76um 201.565um 190.805um
+box 189.665um 193.56um 251.245um 195.605um
 paint metal1
-box 152.405um 192.365um 201.565um 194.41um
+box 189.665um 197.325um 251.245um 199.37um
 paint metal1
-box 198.42um 183.19um 199.02um 190.085um
+box 248.1um 187.83um 248.7um 194.88um
 paint metal2
-box 198.52um 183.29um 198.92um 183.69um
+box 248.2um 187.93um 248.6um 188.33um
 paint via1
-box 198.52um 189.585um 198.92um 189.98um
+box 248.2um 194.38um 248.6um 194.78um
 paint via1
-box 102.725um 192.365um 151.885um 194.41um
+box 127.565um 197.325um 189.145um 199.37um
 paint metal1
-box 102.725um 188.76um 151.885um 190.805um
+box 127.565um 193.56um 189.145um 195.605um
 paint metal1
-box 102.725um 192.365um 201.565um 194.41um
+box 127.565um 197.325um 251.245um 199.37um
 paint metal1
-box 53.045um 188.76um 102.205um 190.805um
+box 65.465um 193.56um 127.045um 195.605um
 paint metal1
-box 53.045um 192.365um 102.205um 194.41um
+box 65.465um 197.325um 127.045um 199.37um
 paint metal1
-box 53.045um 188.76um 151.885um 190.805um
+box 65.465um 193.56um 189.145um 195.605um
 paint metal1
-box 3.365um 192.365um 52.525um 194.41um
+box 3.365um 197.325um 64.945um 199.37um
 paint metal1
-box 3.365um 188.76um 52.525um 190.805um
+box 3.365um 193.56um 64.945um 195.605um
 paint metal1
-box 3.365um 192.365um 102.205um 194.41um
+box 3.365um 197.325um 127.045um 199.37um
 paint metal1
-box 3.365um 195.05um 52.525um 197.095um
+box 3.365um 200.01um 64.945um 202.055um
 paint metal1
-box 3.365um 198.655um 52.525um 200.7um
+box 3.365um 203.775um 64.945um 205.82um
 paint metal1
-box 49.38um 189.48um 49.98um 196.375um
+box 61.8um 194.28um 62.4um 201.33um
 paint metal2
-box 49.48um 189.585um 49.88um 189.98um
+box 61.9um 194.38um 62.3um 194.78um
 paint via1
-box 49.48um 195.875um 49.88um 196.275um
+box 61.9um 200.83um 62.3um 201.23um
 paint via1
-box 53.045um 198.655um 102.205um 200.7um
+box 65.465um 203.775um 127.045um 205.82um
 paint metal1
-box 53.045um 195.05um 102.205um 197.095um
+box 65.465um 200.01um 127.045um 202.055um
 paint metal1
-box 3.365um 198.655um 102.205um 200.7um
+box 3.365um 203.775um 127.045um 205.82um
 paint metal1
-box 102.725um 195.05um 151.885um 197.095um
+box 127.565um 200.01um 189.145um 202.055um
 paint metal1
-box 102.725um 198.655um 151.885um 200.7um
+box 127.565um 203.775um 189.145um 205.82um
 paint metal1
-box 53.045um 195.05um 151.885um 197.095um
+box 65.465um 200.01um 189.145um 202.055um
 paint metal1
-box 152.405um 198.655um 201.565um 200.7um
+box 189.665um 203.775um 251.245um 205.82um
 paint metal1
-box 152.405um 195.05um 201.565um 197.095um
+box 189.665um 200.01um 251.245um 202.055um
 paint metal1
-box 102.725um 198.655um 201.565um 200.7um
+box 127.565um 203.775um 251.245um 205.82um
 paint metal1
-box 152.405um 201.34um 201.565um 203.385um
+box 189.665um 206.46um 251.245um 208.505um
 paint metal1
-box 152.405um 204.945um 201.565um 206.99um
+box 189.665um 210.225um 251.245um 212.27um
 paint metal1
-box 198.42um 195.775um 199.02um 202.665um
+box 248.1um 200.73um 248.7um 207.78um
 paint metal2
-box 198.52um 195.875um 198.92um 196.275um
+box 248.2um 200.83um 248.6um 201.23um
 paint via1
-box 198.52um 202.165um 198.92um 202.56um
+box 248.2um 207.28um 248.6um 207.68um
 paint via1
-box 102.725um 204.945um 151.885um 206.99um
+box 127.565um 210.225um 189.145um 212.27um
 paint metal1
-box 102.725um 201.34um 151.885um 203.385um
+box 127.565um 206.46um 189.145um 208.505um
 paint metal1
-box 102.725um 204.945um 201.565um 206.99um
+box 127.565um 210.225um 251.245um 212.27um
 paint metal1
-box 53.045um 201.34um 102.205um 203.385um
+box 65.465um 206.46um 127.045um 208.505um
 paint metal1
-box 53.045um 204.945um 102.205um 206.99um
+box 65.465um 210.225um 127.045um 212.27um
 paint metal1
-box 53.045um 201.34um 151.885um 203.385um
+box 65.465um 206.46um 189.145um 208.505um
 paint metal1
-box 3.365um 204.945um 52.525um 206.99um
+box 3.365um 210.225um 64.945um 212.27um
 paint metal1
-box 3.365um 201.34um 52.525um 203.385um
+box 3.365um 206.46um 64.945um 208.505um
 paint metal1
-box 3.365um 204.945um 102.205um 206.99um
+box 3.365um 210.225um 127.045um 212.27um
 paint metal1
-box 3.365um 207.63um 52.525um 209.675um
+box 3.365um 212.91um 64.945um 214.955um
 paint metal1
-box 3.365um 211.235um 52.525um 213.28um
+box 3.365um 216.675um 64.945um 218.72um
 paint metal1
-box 49.38um 202.06um 49.98um 208.955um
+box 61.8um 207.18um 62.4um 214.23um
 paint metal2
-box 49.48um 202.165um 49.88um 202.56um
+box 61.9um 207.28um 62.3um 207.68um
 paint via1
-box 49.48um 208.455um 49.88um 208.85um
+box 61.9um 213.73um 62.3um 214.13um
 paint via1
-box 53.045um 211.235um 151.885um 213.28um
+box 65.465um 216.675um 189.145um 218.72um
 paint metal1
-box 53.045um 207.63um 151.885um 209.675um
+box 65.465um 212.91um 189.145um 214.955um
 paint metal1
-box 3.365um 211.235um 151.885um 213.28um
+box 3.365um 216.675um 189.145um 218.72um
 paint metal1
-box 102.315um 208.505um 102.615um 208.805um
+box 127.155um 213.78um 127.455um 214.08um
 label VREF c metal1
 port make 1
-box 102.465um -0.865um 102.765um -0.565um
+box 127.305um -0.865um 127.605um -0.565um
 label VSS c metal1
 port make 2
-box 52.635um 10.825um 52.935um 11.13um
+box 65.055um 11.145um 65.355um 11.45um
 label T0 c metal1
 port make 3
-box 127.155um 7.22um 127.455um 7.525um
+box 158.205um 7.38um 158.505um 7.68um
 label T1 c metal1
 port make 4
-box 176.835um 10.825um 177.135um 11.13um
+box 220.305um 11.145um 220.605um 11.45um
 label T2 c metal1
 port make 5
-box 176.835um 17.12um 177.135um 17.42um
+box 220.305um 17.6um 220.605um 17.895um
 label T3 c metal1
 port make 6
-box 127.155um 13.51um 127.455um 13.815um
+box 158.205um 13.83um 158.505um 14.13um
 label T4 c metal1
 port make 7
-box 77.475um 17.12um 77.775um 17.42um
+box 96.105um 17.6um 96.405um 17.895um
 label T5 c metal1
 port make 8
-box 27.795um 13.51um 28.095um 13.815um
+box 34.005um 13.83um 34.305um 14.13um
 label T6 c metal1
 port make 9
-box 27.795um 23.41um 28.095um 23.71um
+box 34.005um 24.05um 34.305um 24.345um
 label T7 c metal1
 port make 10
-box 77.475um 19.805um 77.775um 20.105um
+box 96.105um 20.28um 96.405um 20.58um
 label T8 c metal1
 port make 11
-box 127.155um 23.41um 127.455um 23.71um
+box 158.205um 24.05um 158.505um 24.345um
 label T9 c metal1
 port make 12
-box 176.835um 19.805um 177.135um 20.105um
+box 220.305um 20.28um 220.605um 20.58um
 label T10 c metal1
 port make 13
-box 176.835um 29.7um 177.135um 30.0um
+box 220.305um 30.5um 220.605um 30.795um
 label T11 c metal1
 port make 14
-box 127.155um 26.095um 127.455um 26.39um
+box 158.205um 26.73um 158.505um 27.03um
 label T12 c metal1
 port make 15
-box 77.475um 29.7um 77.775um 30.0um
+box 96.105um 30.5um 96.405um 30.795um
 label T13 c metal1
 port make 16
-box 27.795um 26.095um 28.095um 26.39um
+box 34.005um 26.73um 34.305um 27.03um
 label T14 c metal1
 port make 17
-box 27.795um 35.99um 28.095um 36.29um
+box 34.005um 36.945um 34.305um 37.245um
 label T15 c metal1
 port make 18
-box 77.475um 32.38um 77.775um 32.68um
+box 96.105um 33.18um 96.405um 33.48um
 label T16 c metal1
 port make 19
-box 127.155um 35.99um 127.455um 36.29um
+box 158.205um 36.945um 158.505um 37.245um
 label T17 c metal1
 port make 20
-box 176.835um 32.38um 177.135um 32.68um
+box 220.305um 33.18um 220.605um 33.48um
 label T18 c metal1
 port make 21
-box 176.835um 42.28um 177.135um 42.58um
+box 220.305um 43.4um 220.605um 43.7um
 label T19 c metal1
 port make 22
-box 127.155um 38.675um 127.455um 38.975um
+box 158.205um 39.63um 158.505um 39.93um
 label T20 c metal1
 port make 23
-box 77.475um 42.28um 77.775um 42.58um
+box 96.105um 43.4um 96.405um 43.7um
 label T21 c metal1
 port make 24
-box 27.795um 38.675um 28.095um 38.975um
+box 34.005um 39.63um 34.305um 39.93um
 label T22 c metal1
 port make 25
-box 27.795um 48.57um 28.095um 48.87um
+box 34.005um 49.845um 34.305um 50.145um
 label T23 c metal1
 port make 26
-box 77.475um 44.965um 77.775um 45.265um
+box 96.105um 46.08um 96.405um 46.38um
 label T24 c metal1
 port make 27
-box 127.155um 48.57um 127.455um 48.87um
+box 158.205um 49.845um 158.505um 50.145um
 label T25 c metal1
 port make 28
-box 176.835um 44.965um 177.135um 45.265um
+box 220.305um 46.08um 220.605um 46.38um
 label T26 c metal1
 port make 29
-box 176.835um 54.86um 177.135um 55.16um
+box 220.305um 56.295um 220.605um 56.595um
 label T27 c metal1
 port make 30
-box 127.155um 51.25um 127.455um 51.55um
+box 158.205um 52.53um 158.505um 52.83um
 label T28 c metal1
 port make 31
-box 77.475um 54.86um 77.775um 55.16um
+box 96.105um 56.295um 96.405um 56.595um
 label T29 c metal1
 port make 32
-box 27.795um 51.25um 28.095um 51.55um
+box 34.005um 52.53um 34.305um 52.83um
 label T30 c metal1
 port make 33
-box 27.795um 61.15um 28.095um 61.45um
+box 34.005um 62.745um 34.305um 63.045um
 label T31 c metal1
 port make 34
-box 77.475um 57.545um 77.775um 57.845um
+box 96.105um 58.98um 96.405um 59.28um
 label T32 c metal1
 port make 35
-box 127.155um 61.15um 127.455um 61.45um
+box 158.205um 62.745um 158.505um 63.045um
 label T33 c metal1
 port make 36
-box 176.835um 57.545um 177.135um 57.845um
+box 220.305um 58.98um 220.605um 59.28um
 label T34 c metal1
 port make 37
-box 176.835um 67.44um 177.135um 67.74um
+box 220.305um 69.195um 220.605um 69.5um
 label T35 c metal1
 port make 38
-box 127.155um 63.83um 127.455um 64.135um
+box 158.205um 65.43um 158.505um 65.73um
 label T36 c metal1
 port make 39
-box 77.475um 67.44um 77.775um 67.74um
+box 96.105um 69.195um 96.405um 69.5um
 label T37 c metal1
 port make 40
-box 27.795um 63.83um 28.095um 64.135um
+box 34.005um 65.43um 34.305um 65.73um
 label T38 c metal1
 port make 41
-box 27.795um 73.73um 28.095um 74.03um
+box 34.005um 75.645um 34.305um 75.945um
 label T39 c metal1
 port make 42
-box 77.475um 70.12um 77.775um 70.425um
+box 96.105um 71.88um 96.405um 72.18um
 label T40 c metal1
 port make 43
-box 127.155um 73.73um 127.455um 74.03um
+box 158.205um 75.645um 158.505um 75.945um
 label T41 c metal1
 port make 44
-box 176.835um 70.12um 177.135um 70.425um
+box 220.305um 71.88um 220.605um 72.18um
 label T42 c metal1
 port make 45
-box 176.835um 80.02um 177.135um 80.32um
+box 220.305um 82.095um 220.605um 82.4um
 label T43 c metal1
 port make 46
-box 127.155um 76.415um 127.455um 76.715um
+box 158.205um 78.33um 158.505um 78.63um
 label T44 c metal1
 port make 47
-box 77.475um 80.02um 77.775um 80.32um
+box 96.105um 82.095um 96.405um 82.4um
 label T45 c metal1
 port make 48
-box 27.795um 76.415um 28.095um 76.715um
+box 34.005um 78.33um 34.305um 78.63um
 label T46 c metal1
 port make 49
-box 27.795um 86.31um 28.095um 86.61um
+box 34.005um 88.545um 34.305um 88.85um
 label T47 c metal1
 port make 50
-box 77.475um 82.7um 77.775um 83.005um
+box 96.105um 84.78um 96.405um 85.08um
 label T48 c metal1
 port make 51
-box 127.155um 86.31um 127.455um 86.61um
+box 158.205um 88.545um 158.505um 88.85um
 label T49 c metal1
 port make 52
-box 176.835um 82.7um 177.135um 83.005um
+box 220.305um 84.78um 220.605um 85.08um
 label T50 c metal1
 port make 53
-box 176.835um 92.6um 177.135um 92.9um
+box 220.305um 94.995um 220.605um 95.295um
 label T51 c metal1
 port make 54
-box 127.155um 88.99um 127.455um 89.295um
+box 158.205um 91.23um 158.505um 91.53um
 label T52 c metal1
 port make 55
-box 77.475um 92.6um 77.775um 92.9um
+box 96.105um 94.995um 96.405um 95.295um
 label T53 c metal1
 port make 56
-box 27.795um 88.99um 28.095um 89.295um
+box 34.005um 91.23um 34.305um 91.53um
 label T54 c metal1
 port make 57
-box 27.795um 98.89um 28.095um 99.19um
+box 34.005um 101.445um 34.305um 101.745um
 label T55 c metal1
 port make 58
-box 77.475um 95.28um 77.775um 95.58um
+box 96.105um 97.68um 96.405um 97.98um
 label T56 c metal1
 port make 59
-box 127.155um 98.89um 127.455um 99.19um
+box 158.205um 101.445um 158.505um 101.745um
 label T57 c metal1
 port make 60
-box 176.835um 95.28um 177.135um 95.58um
+box 220.305um 97.68um 220.605um 97.98um
 label T58 c metal1
 port make 61
-box 176.835um 105.18um 177.135um 105.48um
+box 220.305um 107.895um 220.605um 108.195um
 label T59 c metal1
 port make 62
-box 127.155um 101.57um 127.455um 101.875um
+box 158.205um 104.13um 158.505um 104.43um
 label T60 c metal1
 port make 63
-box 77.475um 105.18um 77.775um 105.48um
+box 96.105um 107.895um 96.405um 108.195um
 label T61 c metal1
 port make 64
-box 27.795um 101.57um 28.095um 101.875um
+box 34.005um 104.13um 34.305um 104.43um
 label T62 c metal1
 port make 65
-box 27.795um 111.47um 28.095um 111.77um
+box 34.005um 114.345um 34.305um 114.65um
 label T63 c metal1
 port make 66
-box 77.475um 107.865um 77.775um 108.165um
+box 96.105um 110.58um 96.405um 110.88um
 label T64 c metal1
 port make 67
-box 127.155um 111.47um 127.455um 111.77um
+box 158.205um 114.345um 158.505um 114.65um
 label T65 c metal1
 port make 68
-box 176.835um 107.865um 177.135um 108.165um
+box 220.305um 110.58um 220.605um 110.88um
 label T66 c metal1
 port make 69
-box 176.835um 117.76um 177.135um 118.06um
+box 220.305um 120.795um 220.605um 121.1um
 label T67 c metal1
 port make 70
-box 127.155um 114.15um 127.455um 114.455um
+box 158.205um 117.03um 158.505um 117.33um
 label T68 c metal1
 port make 71
-box 77.475um 117.76um 77.775um 118.06um
+box 96.105um 120.795um 96.405um 121.1um
 label T69 c metal1
 port make 72
-box 27.795um 114.15um 28.095um 114.455um
+box 34.005um 117.03um 34.305um 117.33um
 label T70 c metal1
 port make 73
-box 27.795um 124.05um 28.095um 124.35um
+box 34.005um 127.245um 34.305um 127.545um
 label T71 c metal1
 port make 74
-box 77.475um 120.44um 77.775um 120.745um
+box 96.105um 123.48um 96.405um 123.78um
 label T72 c metal1
 port make 75
-box 127.155um 124.05um 127.455um 124.35um
+box 158.205um 127.245um 158.505um 127.545um
 label T73 c metal1
 port make 76
-box 176.835um 120.44um 177.135um 120.745um
+box 220.305um 123.48um 220.605um 123.78um
 label T74 c metal1
 port make 77
-box 176.835um 130.34um 177.135um 130.64um
+box 220.305um 133.7um 220.605um 134.0um
 label T75 c metal1
 port make 78
-box 127.155um 126.73um 127.455um 127.035um
+box 158.205um 129.93um 158.505um 130.23um
 label T76 c metal1
 port make 79
-box 77.475um 130.34um 77.775um 130.64um
+box 96.105um 133.7um 96.405um 134.0um
 label T77 c metal1
 port make 80
-box 27.795um 126.73um 28.095um 127.035um
+box 34.005um 129.93um 34.305um 130.23um
 label T78 c metal1
 port make 81
-box 27.795um 136.63um 28.095um 136.93um
+box 34.005um 140.15um 34.305um 140.45um
 label T79 c metal1
 port make 82
-box 77.475um 133.02um 77.775um 133.325um
+box 96.105um 136.38um 96.405um 136.68um
 label T80 c metal1
 port make 83
-box 127.155um 136.63um 127.455um 136.93um
+box 158.205um 140.15um 158.505um 140.45um
 label T81 c metal1
 port make 84
-box 176.835um 133.02um 177.135um 133.325um
+box 220.305um 136.38um 220.605um 136.68um
 label T82 c metal1
 port make 85
-box 176.835um 142.915um 177.135um 143.22um
+box 220.305um 146.6um 220.605um 146.9um
 label T83 c metal1
 port make 86
-box 127.155um 139.315um 127.455um 139.615um
+box 158.205um 142.83um 158.505um 143.13um
 label T84 c metal1
 port make 87
-box 77.475um 142.915um 77.775um 143.22um
+box 96.105um 146.6um 96.405um 146.9um
 label T85 c metal1
 port make 88
-box 27.795um 139.315um 28.095um 139.615um
+box 34.005um 142.83um 34.305um 143.13um
 label T86 c metal1
 port make 89
-box 27.795um 149.21um 28.095um 149.51um
+box 34.005um 153.045um 34.305um 153.35um
 label T87 c metal1
 port make 90
-box 77.475um 145.6um 77.775um 145.9um
+box 96.105um 149.28um 96.405um 149.58um
 label T88 c metal1
 port make 91
-box 127.155um 149.21um 127.455um 149.51um
+box 158.205um 153.045um 158.505um 153.35um
 label T89 c metal1
 port make 92
-box 176.835um 145.6um 177.135um 145.9um
+box 220.305um 149.28um 220.605um 149.58um
 label T90 c metal1
 port make 93
-box 176.835um 155.5um 177.135um 155.8um
+box 220.305um 159.495um 220.605um 159.795um
 label T91 c metal1
 port make 94
-box 127.155um 151.895um 127.455um 152.195um
+box 158.205um 155.73um 158.505um 156.03um
 label T92 c metal1
 port make 95
-box 77.475um 155.5um 77.775um 155.8um
+box 96.105um 159.495um 96.405um 159.795um
 label T93 c metal1
 port make 96
-box 27.795um 151.895um 28.095um 152.195um
+box 34.005um 155.73um 34.305um 156.03um
 label T94 c metal1
 port make 97
-box 27.795um 161.79um 28.095um 162.09um
+box 34.005um 165.945um 34.305um 166.245um
 label T95 c metal1
 port make 98
-box 77.475um 158.185um 77.775um 158.485um
+box 96.105um 162.18um 96.405um 162.48um
 label T96 c metal1
 port make 99
-box 127.155um 161.79um 127.455um 162.09um
+box 158.205um 165.945um 158.505um 166.245um
 label T97 c metal1
 port make 100
-box 176.835um 158.185um 177.135um 158.485um
+box 220.305um 162.18um 220.605um 162.48um
 label T98 c metal1
 port make 101
-box 176.835um 168.08um 177.135um 168.38um
+box 220.305um 172.4um 220.605um 172.7um
 label T99 c metal1
 port make 102
-box 127.155um 164.47um 127.455um 164.77um
+box 158.205um 168.63um 158.505um 168.93um
 label T100 c metal1
 port make 103
-box 77.475um 168.08um 77.775um 168.38um
+box 96.105um 172.4um 96.405um 172.7um
 label T101 c metal1
 port make 104
-box 27.795um 164.47um 28.095um 164.77um
+box 34.005um 168.63um 34.305um 168.93um
 label T102 c metal1
 port make 105
-box 27.795um 174.365um 28.095um 174.67um
+box 34.005um 178.85um 34.305um 179.15um
 label T103 c metal1
 port make 106
-box 77.475um 170.76um 77.775um 171.065um
+box 96.105um 175.08um 96.405um 175.38um
 label T104 c metal1
 port make 107
-box 127.155um 174.365um 127.455um 174.67um
+box 158.205um 178.85um 158.505um 179.15um
 label T105 c metal1
 port make 108
-box 176.835um 170.76um 177.135um 171.065um
+box 220.305um 175.08um 220.605um 175.38um
 label T106 c metal1
 port make 109
-box 176.835um 180.66um 177.135um 180.96um
+box 220.305um 185.295um 220.605um 185.6um
 label T107 c metal1
 port make 110
-box 127.155um 177.055um 127.455um 177.355um
+box 158.205um 181.53um 158.505um 181.83um
 label T108 c metal1
 port make 111
-box 77.475um 180.66um 77.775um 180.96um
+box 96.105um 185.295um 96.405um 185.6um
 label T109 c metal1
 port make 112
-box 27.795um 177.055um 28.095um 177.355um
+box 34.005um 181.53um 34.305um 181.83um
 label T110 c metal1
 port make 113
-box 27.795um 186.95um 28.095um 187.25um
+box 34.005um 191.745um 34.305um 192.045um
 label T111 c metal1
 port make 114
-box 77.475um 183.34um 77.775um 183.64um
+box 96.105um 187.98um 96.405um 188.28um
 label T112 c metal1
 port make 115
-box 127.155um 186.95um 127.455um 187.25um
+box 158.205um 191.745um 158.505um 192.045um
 label T113 c metal1
 port make 116
-box 176.835um 183.34um 177.135um 183.64um
+box 220.305um 187.98um 220.605um 188.28um
 label T114 c metal1
 port make 117
-box 176.835um 193.235um 177.135um 193.54um
+box 220.305um 198.195um 220.605um 198.495um
 label T115 c metal1
 port make 118
-box 127.155um 189.63um 127.455um 189.935um
+box 158.205um 194.43um 158.505um 194.73um
 label T116 c metal1
 port make 119
-box 77.475um 193.235um 77.775um 193.54um
+box 96.105um 198.195um 96.405um 198.495um
 label T117 c metal1
 port make 120
-box 27.795um 189.63um 28.095um 189.935um
+box 34.005um 194.43um 34.305um 194.73um
 label T118 c metal1
 port make 121
-box 27.795um 199.53um 28.095um 199.83um
+box 34.005um 204.65um 34.305um 204.95um
 label T119 c metal1
 port make 122
-box 77.475um 195.925um 77.775um 196.225um
+box 96.105um 200.88um 96.405um 201.18um
 label T120 c metal1
 port make 123
-box 127.155um 199.53um 127.455um 199.83um
+box 158.205um 204.65um 158.505um 204.95um
 label T121 c metal1
 port make 124
-box 176.835um 195.925um 177.135um 196.225um
+box 220.305um 200.88um 220.605um 201.18um
 label T122 c metal1
 port make 125
-box 176.835um 205.82um 177.135um 206.12um
+box 220.305um 211.1um 220.605um 211.4um
 label T123 c metal1
 port make 126
-box 127.155um 202.21um 127.455um 202.51um
+box 158.205um 207.33um 158.505um 207.63um
 label T124 c metal1
 port make 127
-box 77.475um 205.82um 77.775um 206.12um
+box 96.105um 211.1um 96.405um 211.4um
 label T125 c metal1
 port make 128
-box 27.795um 202.21um 28.095um 202.51um
+box 34.005um 207.33um 34.305um 207.63um
 label T126 c metal1
 port make 129
-box 27.795um 212.11um 28.095um 212.41um
+box 34.005um 217.545um 34.305um 217.85um
 label T127 c metal1
 port make 130
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jester_column import spec
+from jester_column import behaviour, spec
 from jester_column.behaviour import (BehaviourError, Converter, Stimulus, calibrate, convert, dac_levels,
                                      linearity, top_plate_move, trim_search)
 from jester_column.benches import linearity as bench
@@ -315,3 +315,22 @@ def test_unknown_order_fails():
 def test_garbled_levels_fail(levels, message):
     with pytest.raises(BehaviourError, match=message):
         linearity(levels)
+
+
+# DERIVED WEIGHTS CACHE
+
+def test_cached_weights_equal_the_derivation(tmp_path):
+    from fractions import Fraction
+
+    from jester_column import derive
+    first = behaviour.derived(10, 7, 8, 1, cache=tmp_path)
+    again = behaviour.derived(10, 7, 8, 1, cache=tmp_path)
+    assert first == again
+    assert first[0] == derive.v5_tap(10, 7, 8, 1) == 4
+    assert first[1] == [Fraction(int(w.p), int(w.q)) for w in derive.code_weights(10, 7, 8, 1)]
+    assert first[1][0] == Fraction(1, 2) and first[1][-1] == Fraction(1, 1024)
+
+
+def test_garbled_cache_is_derived_again(tmp_path):
+    (tmp_path / "10_7_8_1.json").write_text('{"v5_tap": 3, "weights": ["1/x"]}')
+    assert behaviour.derived(10, 7, 8, 1, cache=tmp_path)[0] == 4

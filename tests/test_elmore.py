@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import numpy as np
 import pytest
@@ -155,3 +156,35 @@ def test_string_capacitance_raises_every_path():
         assert parts(LADDER, TREE, LOAD, 8, line=2e-12)["total"] > parts(LADDER, TREE, LOAD, 8)["total"]
     assert (settling.cal_parts(LADDER, TREE, LOAD, 8, line=2e-12)["total"]
             > settling.cal_parts(LADDER, TREE, LOAD, 8)["total"])
+
+
+# SLOWEST MODE
+
+def test_slowest_mode_of_one_rc():
+    # Two 1 kohm elements (500 ohm to the tap), no string capacitance, one column: a 1 kohm gate to
+    # 1 pF, and 1 fF on the tap. The slow pole sits near (500 + 1000) ohm x 1 pF = 1.5 ns.
+    tau = settling.slowest_mode([1e3, 1e3], 0.0, 0, [1e-15], [(1e3, 1e-12)], columns=1)
+    assert ns(tau) == pytest.approx(1.5, rel=2e-3)
+
+
+def test_columns_share_the_tap():
+    # Eight columns of 1 kohm and 1 pF on a 500 ohm tap: 500 x 8 pF + 1 kohm x 1 pF = 5 ns
+    tau = settling.slowest_mode([1e3, 1e3], 0.0, 0, [1e-15], [(1e3, 1e-12)], columns=8)
+    assert ns(tau) == pytest.approx(5.0, rel=2e-3)
+
+
+def test_bare_string_is_a_line():
+    # A uniform line of total R and C held at both ends decays with R C / pi^2, not the Elmore R C / 8.
+    taps = 256
+    elements = [100.0 / 2] + [100.0] * (taps - 1) + [100.0 / 2]
+    tau = settling.slowest_mode(elements, 10e-12, taps // 2, [1e-21] * taps, [(1.0, 1e-21)], columns=1)
+    assert ns(tau) == pytest.approx(100.0 * taps * 10e-12 / math.pi ** 2 * 1e9, rel=1e-3)
+
+
+def test_slowest_mode_refuses_bad_input():
+    with pytest.raises(settling.SettlingError, match="positive"):
+        settling.slowest_mode([1e3, 0.0], 0.0, 0, [1e-15], [(1e3, 1e-12)], columns=1)
+    with pytest.raises(settling.SettlingError, match="needed"):
+        settling.slowest_mode([1e3, 1e3], 0.0, 1, [1e-15], [(1e3, 1e-12)], columns=1)
+    with pytest.raises(settling.SettlingError, match="capacitance"):
+        settling.slowest_mode([1e3, 1e3], 0.0, 0, [0.0], [(1e3, 1e-12)], columns=1)

@@ -24,8 +24,8 @@ def ideal_values(plan, tau_ns=10.0):
     values = {f"tap{tap}_v": (tap + 0.5) * VREF / 128 for tap in plan.reference_taps()}
     for column in settling.MEASURED_COLUMNS:
         values[f"start_c{column}_v"] = 0.0
-        values[f"cross10_c{column}_t"] = 300e-9
-        values[f"cross1_c{column}_t"] = 300e-9 + tau_ns * 1e-9 * math.log(10)
+        values[f"tail1_c{column}_t"] = 300e-9
+        values[f"tail01_c{column}_t"] = 300e-9 + tau_ns * 1e-9 * math.log(10)
         for name, _, _, _, vm, vl in plan.measured():
             values[f"vm_c{column}_{name}"] = values[f"tap{vm}_v"]
             values[f"vl_c{column}_{name}"] = values[f"tap{vl}_v"]
@@ -158,15 +158,22 @@ def test_time_constant_by_hand(plan):
     assert result["tau_over_predicted"] == pytest.approx(1.2, rel=1e-9)
 
 
-def test_later_one_percent_crossing_lengthens_the_time_constant(plan):
+def test_later_tenth_percent_crossing_lengthens_the_time_constant(plan):
     values = ideal_values(plan)
-    values["cross1_c0_t"] += 2.302585e-9  # 1 ns more of time constant
+    values["tail01_c0_t"] += 2.302585e-9  # 1 ns more of time constant
     assert figures(values, plan, VREF, WEIGHT, 10e-9)["tau_ns"] == pytest.approx(11.0, rel=1e-5)
+
+
+def test_tail_by_hand(plan):
+    # 1 % at 280 ns and 0.1 % at 326.05 ns: 46.05 ns over ln 10 is 20.0 ns
+    values = ideal_values(plan)
+    values["tail1_c0_t"], values["tail01_c0_t"] = 280e-9, 326.0517e-9
+    assert figures(values, plan, VREF, WEIGHT, 10e-9)["tau_ns"] == pytest.approx(20.0, rel=1e-5)
 
 
 def test_crossings_out_of_order_fail(plan):
     values = ideal_values(plan)
-    values["cross1_c0_t"] = values["cross10_c0_t"] - 1e-9
+    values["tail01_c0_t"] = values["tail1_c0_t"] - 1e-9
     with pytest.raises(SettlingError, match="does not follow"):
         figures(values, plan, VREF, WEIGHT, 10e-9)
 

@@ -1,4 +1,5 @@
 import copy
+import itertools
 import json
 from pathlib import Path
 
@@ -11,6 +12,12 @@ SIZES = {"tree_nfet_width_um": 0.99, "tree_pfet_width_um": 1.93, "series_nfet_wi
          "series_pfet_width_um": 2.34, "gate_length_um": 0.5, "calibration_taps": 4, "calibration_tap": 32,
          "vm_levels": 7, "vl_levels": 3}
 GATES = 254 + 1 + 14 + 2
+
+# HVI AS MAGIC WRITES IT (sky130A.tech cifoutput)
+HVI_ENCLOSURE = 0.185  # past mv diffusion and taps
+HVI_CLOSED = 0.69      # facing gaps up to this are filled (grow and shrink by 0.345)
+HVI_WIDTH = 0.84       # a lone piece narrower than this is widened to it
+HVI_SPACE = 0.7        # hvi.2a
 
 
 def sizing(**changes):
@@ -122,3 +129,76 @@ def test_in_order_slots():
     assert drawing.slot_of(3, 0) == 0 and drawing.slot_of(7, 0) == 15
     slots = sorted(drawing.slot_of(level, index) for level in range(3, 8) for index in range(2 ** (7 - level)))
     assert slots == list(range(31))
+
+
+def thick_oxide(canvas):
+    """hvi regions: mv diffusions and taps with Magic's enclosure, n-wells whole."""
+    regions = []
+    for layer, _, x0, y0, x1, y1 in canvas.boxes:
+        if layer in ("mvndiff", "mvpdiff", "mvpsd", "mvnsd"):
+            regions.append((x0 - HVI_ENCLOSURE, y0 - HVI_ENCLOSURE, x1 + HVI_ENCLOSURE, y1 + HVI_ENCLOSURE))
+        elif layer == "nwell":
+            regions.append((x0, y0, x1, y1))
+    return regions
+
+
+def separation(first, second):
+    dx = max(first[0] - second[2], second[0] - first[2], 0)
+    dy = max(first[1] - second[3], second[1] - first[3], 0)
+    return round(dx, 4), round(dy, 4)
+
+
+def inside(box, other):
+    return (round(box[0] - other[0], 4) >= 0 and round(box[1] - other[1], 4) >= 0
+            and round(other[2] - box[2], 4) >= 0 and round(other[3] - box[3], 4) >= 0)
+
+
+def widening(regions, index):
+    """Strips Magic adds along both sides of a region narrower than HVI_WIDTH, left out wherever
+    another region joins it on either side."""
+    box = regions[index]
+    strips = []
+    for axis in (0, 1):
+        size = box[axis + 2] - box[axis]
+        if size >= HVI_WIDTH - 1e-9:
+            continue
+        along = 1 - axis
+        free = [(box[along], box[along + 2])]
+        for other_index, other in enumerate(regions):
+            if other_index == index or separation(box, other) != (0, 0):
+                continue
+            low, high = other[along], other[along + 2]
+            free = [(start, end) for first, last in free
+                    for start, end in ((first, min(last, low)), (max(first, high), last)) if end - start > 1e-9]
+        extra = (HVI_WIDTH - size) / 2
+        for start, end in free:
+            for low, high in ((box[axis] - extra, box[axis]), (box[axis + 2], box[axis + 2] + extra)):
+                strips.append((low, start, high, end) if axis == 0 else (start, low, end, high))
+    return strips
+
+
+@pytest.mark.parametrize("tree_n, tree_p, series_n, series_p", [
+    (0.74, 1.75, 0.42, 3.11),
+    (0.68, 1.93, 0.82, 1.32),
+    (0.99, 1.93, 0.42, 2.34),
+    (0.82, 1.32, 0.42, 3.11),
+    (0.68, 3.11, 0.42, 3.11),
+    (0.42, 0.99, 1.45, 4.14),
+    (0.42, 0.42, 0.42, 0.42),
+    (6.0, 6.0, 6.0, 6.0),
+])
+def test_thick_oxide_merges_or_keeps_its_spacing(tree_n, tree_p, series_n, series_p):
+    canvas = drawing.draw(sizing(tree_nfet_width_um=tree_n, tree_pfet_width_um=tree_p,
+                                 series_nfet_width_um=series_n, series_pfet_width_um=series_p))
+    regions = thick_oxide(canvas)
+    pieces = [(index, box) for index, region in enumerate(regions) for box in (region, *widening(regions, index))]
+    edges = [(index, box) for index, box in pieces
+             if not any(other != index and inside(box, region) for other, region in enumerate(regions))]
+
+    # Magic bridges corner to corner gaps, so only facing edges count
+    close = []
+    for (first_index, first), (second_index, second) in itertools.combinations(edges, 2):
+        dx, dy = separation(first, second)
+        if first_index != second_index and 0 in (dx, dy) and HVI_CLOSED < max(dx, dy) < HVI_SPACE:
+            close.append((max(dx, dy), first, second))
+    assert not close

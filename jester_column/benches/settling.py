@@ -24,6 +24,7 @@ RELTOL = 1e-4   # the taps are read to a tenth of a LSB, under the default's 1.2
 INPUTS = (0, None)  # the input of each conversion, None for Vref: the largest first step down and up
 MEASURED_COLUMNS = (0,)  # the drawn column; the others are its mirror
 TRIM_CODE = 3  # both trim bits on V_L, the heaviest V_L load
+TAIL = (("tail1", 0.01), ("tail01", 0.001))  # error shares of the step whose crossings time its tail
 
 
 class SettlingError(Exception):
@@ -181,7 +182,12 @@ def deck(plan):
         lines.append(f"Vd{bit} d{bit} 0 {_pwl(states, '{vdd}')}")
         lines.append(f"Vd{bit}b d{bit}b 0 {_pwl([(t, not s) for t, s in states], '{vdd}')}")
 
-    lines += ["", f".option reltol={RELTOL:g}", ".control", "set wr_singlescale", "op"]
+    lines += [
+        "",
+        "* The inner nodes of the trim chains have no DC path, so rshunt gives them one far above 1/(wC).",
+        f".option reltol={RELTOL:g} rshunt=1e15",
+        ".control", "set wr_singlescale", "op",
+    ]
     for tap in plan.reference_taps():
         lines += [f"let tap{tap}_v = v(t{tap})", f"print tap{tap}_v"]
     lines += [f"tran {_time(TSTEP)} {_time(plan.end())} 0 {_time(TMAX)}"]
@@ -191,13 +197,13 @@ def deck(plan):
         for name, time, *_ in plan.measured():
             lines.append(f"meas tran vm_c{column}_{name} find v(c1_{column}) at={_time(time)}")
             lines.append(f"meas tran vl_c{column}_{name} find v(c2_{column}) at={_time(time)}")
-        # The first step's 10 % and 1 % error crossings give its time constant. Its value at the
-        # decision stands for the tap, since the op's vectors are not in the transient's plot.
+        # The tail of the first step's error, between 1 % and 0.1 % of the step, gives its slowest
+        # time constant. Its value at the decision stands for the tap, since the op's vectors are not
+        # in the transient's plot.
         settled = f"vm_c{column}_{plan.measured()[0][0]}"
-        for share in (10, 1):
-            lines.append(f"let level = start_c{column}_v + {1 - share / 100} * ({settled} - start_c{column}_v)")
-            lines.append(f"meas tran cross{share}_c{column}_t when v(c1_{column})=$&level "
-                         f"td={_time(start + TGAP)} cross=1")
+        for name, share in TAIL:
+            lines.append(f"let level = {settled} - {share} * ({settled} - start_c{column}_v)")
+            lines.append(f"meas tran {name}_c{column}_t when v(c1_{column})=$&level td={_time(start + TGAP)} cross=1")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -225,7 +231,7 @@ def read_log(text, plan):
     names = {f"tap{tap}_v" for tap in plan.reference_taps()}
     for column in MEASURED_COLUMNS:
         names.add(f"start_c{column}_v")
-        names |= {f"cross{share}_c{column}_t" for share in (10, 1)}
+        names |= {f"{name}_c{column}_t" for name, _ in TAIL}
         for name, *_ in plan.measured():
             names |= {f"vm_c{column}_{name}", f"vl_c{column}_{name}"}
     known = re.compile(r"^\s*(" + "|".join(sorted(map(re.escape, names), key=len, reverse=True)) + r")\b",
@@ -270,11 +276,12 @@ def figures(values, plan, vref, weight, predicted_tau):
                 worst, where = error, f"column {column}, {name}"
 
     taus = []
+    (early, early_share), (late, late_share) = TAIL
     for column in MEASURED_COLUMNS:
-        span = values[f"cross1_c{column}_t"] - values[f"cross10_c{column}_t"]
+        span = values[f"{late}_c{column}_t"] - values[f"{early}_c{column}_t"]
         if not span > 0:
-            raise SettlingError(f"column {column}: the 1 % crossing does not follow the 10 % one")
-        taus.append(span / math.log(10))
+            raise SettlingError(f"column {column}: the {late_share:.1%} crossing does not follow the {early_share:.0%} one")
+        taus.append(span / math.log(early_share / late_share))
     tau = max(taus)
     return {
         "tap_error_lsb": worst,

@@ -17,7 +17,11 @@ ROW_MIN = 1.5         # row pitch floor, for the three met1 tracks and the tap s
 NWELL_GAP = 0.67      # n diffusion to p diffusion across a well edge; rule minimum (diff/tap.9 0.34 + diff/tap.17 0.33)
 WELL_ENCLOSURE = 0.33  # well past p diffusion or an n tap; rule minimum (diff/tap.17, diff/tap.19)
 STRAP_GAP = 0.8       # n to p diffusion of a column pair, with the straps' poly contacts between; free (2 x 0.235 poly contact to p diffusion + 0.33)
-TAP = 0.41            # width of a tap strip; free (licon 0.17 + 2 x 0.12 tap enclosure)
+TAP = 0.41            # width of an n tap strip, in a well; free (licon 0.17 + 2 x 0.12 tap enclosure)
+# The p tap strips outside the wells are drawn wide enough that Magic never widens their hvi. Magic
+# widens an hvi piece narrower than 0.84 only where no device joins it, and the 0.03 step left at a
+# join can face another device's hvi 0.69 to 0.7 away, a space it neither closes nor bridges (hvi.2a).
+PTAP = 0.48           # width of a p tap strip; free (its hvi, 0.48 + 2 x 0.185, stays over Magic's 0.84)
 TAP_SPACE_N = 0.37    # n diffusion to a p tap; rule minimum (diff/tap.15b)
 TAP_SPACE_P = 0.27    # p diffusion to an n tap; rule minimum (diff/tap.3)
 TAP_PITCH = 1.0       # licon along a tap strip; free
@@ -180,7 +184,7 @@ class Strip:
     def columns(self):
         x = MARGIN
         self.tap_s1 = x
-        x += TAP + TAP_SPACE_N
+        x += PTAP + TAP_SPACE_N
         self.a_n = x
         x += self.pair + NWELL_GAP
         self.a_p = x
@@ -192,7 +196,7 @@ class Strip:
         self.b_n = x
         x += self.pair + TAP_SPACE_N
         self.tap_s2 = x
-        x += TAP + TAP_SPACE_N
+        x += PTAP + TAP_SPACE_N
         self.c_n = x
         x += self.pair + STRAP_GAP
         self.c_p = x
@@ -403,7 +407,7 @@ def draw(sizing):
             strip.line(nets[1], yc, columns[1][1], strip.c_p + SOURCE - CONTACT_GATE - CONTACT / 2)
         else:
             # The right child of a level-3 node crosses the strap column between two slots.
-            jog = strip.tap_s2 + TAP / 2
+            jog = strip.tap_s2 + PTAP / 2
             strip.line(nets[1], yc, columns[1][1], jog + M1_LINE / 2)
             canvas.rect("metal1", jog - M1_LINE / 2, yc - pitch - M1_LINE / 2, jog + M1_LINE / 2, yc + M1_LINE / 2,
                         net=nets[1])
@@ -521,9 +525,9 @@ def draw(sizing):
     for x, low, high, kind, net in ((strip.tap_s1, 0, top, "p", "VSS"), (strip.tap_d1, 0, top, "n", "VDD"),
                                     (strip.tap_s2, lowest + WELL_ENCLOSURE, crown, "p", "VSS"),
                                     (strip.tap_d2, lowest + WELL_ENCLOSURE, crown, "n", "VDD")):
-        diffusion, contact = ("mvpsd", "mvpsc") if kind == "p" else ("mvnsd", "mvnsc")
-        canvas.rect(diffusion, x, low, x + TAP, high, net=net)
-        centre = x + TAP / 2
+        diffusion, contact, width = ("mvpsd", "mvpsc", PTAP) if kind == "p" else ("mvnsd", "mvnsc", TAP)
+        canvas.rect(diffusion, x, low, x + width, high, net=net)
+        centre = x + width / 2
         for y in _steps(low + 0.3, high - 0.3, TAP_PITCH):
             canvas.rect(contact, centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2, net=net)
         rail = floor + RAIL / 2 if net == "VSS" else roof - RAIL / 2

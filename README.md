@@ -23,8 +23,13 @@ a last line of SIGNOFF PASS is signed off. What is not met or not built yet is l
 | cell | state |
 |---|---|
 | `cap_pair` | C1 and C2 with a 2-bit C2 trim bank of series chains, common-centroid in a ring of dummy units, shielded above and below on its own SHIELD port. Clean in drc, lvs and pex; the `weights` bench runs on the extracted pair at six corners |
+| `ladder` | the bank's 128-unit res_xhigh_po string with half units at the ends and a ring of dummy legs (`doc/ladder.md`) |
+| `tap_mux` | a column's V_M tree of 254 transmission gates, the series gate Sm, and the V_L tree with the calibration tap (`doc/tap_mux.md`) |
 
-Every other cell of the slice is still on the pending list.
+The `settling` bench times the taps of the extracted ladder under a bank's load (`doc/settling.md`),
+and the `linearity` bench runs the C2 calibration and every code on the extracted pair and ladder
+of each corner and mismatch sample (`doc/linearity.md`). Every other cell of the slice is still on
+the pending list.
 
 ## Make targets
 
@@ -45,8 +50,8 @@ After a change to the tool, run `make update-views` and commit the views it upda
 | folder | holds |
 |---|---|
 | `spec/` | the design inputs; the limits are in `signoff/column_sar.limits.toml`, a locked copy |
-| `jester_column/` | the tool: `spec.py`, `derive.py`, `devices.py`, the routing estimate `parasitics.py`, the tap loads `predict.py`, the list of cells `cells.py`, one module a cell in each of `sizing/`, `schematic/` and `layout/`, bench post-processors in `benches/`, the layout check in `checks/` |
-| `design/` | `sizing.json`, every size with the constraint that bound it, and `predictions.json`, the tap loads and the extraction-only term (both generated) |
+| `jester_column/` | the tool: `spec.py`, `derive.py`, `devices.py` (MIM and xhigh_po data from the kit), `mos.py` (switch data from ngspice, cached in `build/cache`), the routing estimate `parasitics.py`, the Elmore model `settling.py`, the predictions `predict.py`, the behavioural converter `behaviour.py`, the list of cells `cells.py`, one module a cell in each of `sizing/`, `schematic/` and `layout/`, bench post-processors and commands in `benches/`, the layout check in `checks/` |
+| `design/` | `sizing.json`, every size with the constraint that bound it, and `predictions.json`, the tap loads, the extraction-only term and the tap settling per corner (both generated) |
 | `cells/`, `layout/` | schematic netlists and Magic Tcl (generated) |
 | `benches/` | ngspice decks of the sign-off benches; their post-processors are in `jester_column/benches/` |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` planted faults |

@@ -2,15 +2,20 @@
 
 The ladder is a string of 128 units of sky130_fd_pr__res_xhigh_po between VSS and VREF, shared by
 the eight slices of a bank. The units at both ends are half units, so tap k sits at
-(k + 1/2) Vref / 128 and each V_M step is one unit, 8 LSB at Vref = 2.5 V. A unit is four legs of
-5.73 x 3.5 um in parallel, and a half unit is two units' legs in parallel (eight legs), so its
+(k + 1/2) Vref / 128 and each V_M step is one unit, 8 LSB at Vref = 2.5 V. A unit is ten legs of
+5.73 x 1.77 um in parallel, and a half unit is two units' legs in parallel (twenty legs), so its
 resistance is exactly half a unit's, heads included. Every leg is its own instance of the kit's
 fixed-width subcircuit sky130_fd_pr__res_xhigh_po_5p73, with r0 on the lower node, r1 on the upper
 one and the body terminal on VSS.
 
 Unit mismatch is DNL at the carries, and its running sum along the string is INL. The inl row takes
 the worst |INL| of 128 taps and 40 samples, which is the maximum of a Brownian bridge rather than
-the mid-scale sigma, so the unit sigma is held at 0.5 % or less.
+the mid-scale sigma, so the unit sigma is held low (0.43 %, see the Monte Carlo below).
+
+The string is also a distributed RC line. Each leg's poly body and contact heads lie on field oxide,
+4.7 pF for the whole string at nom, and a tap's Elmore sum takes half of it wherever the tap sits.
+That capacitance, more than the eight columns' C1 loads, sets the ladder's resistance and so its
+current.
 
 ## Device data
 
@@ -38,7 +43,7 @@ the current and the settling.
 ## Sizing
 
 `jester-column build` sizes the ladder after the cap_pair and writes it to `design/sizing.json`.
-For each of the kit's five drawn widths and 1 to 16 legs a unit, the tool finds the shortest leg
+For each of the kit's five drawn widths and 1 to 12 legs a unit, the tool finds the shortest leg
 (on a 0.01 um grid, at least 1 um) that holds the unit sigma and the current, checks the settling,
 and keeps the smallest drawn unit area, counted at the array pitch.
 
@@ -46,32 +51,35 @@ and keeps the smallest drawn unit area, counted at the array pitch.
 |---|---|---|
 | units | 128 (127 units and two half units) | 2^ladder_bits |
 | leg width | 5.73 um (sky130_fd_pr__res_xhigh_po_5p73) | smallest unit area |
-| leg length | 3.5 um | unit sigma |
-| legs per unit | 4, a half unit 8 | smallest unit area |
-| unit area | 203.2 um2 at the array pitch | |
+| leg length | 1.77 um | ladder current at ff_hot |
+| legs per unit | 10, a half unit 20 | smallest unit area |
+| unit area | 400.5 um2 at the array pitch | |
 
 | constraint | figure | limit | margin |
 |---|---|---|---|
-| unit sigma, body and head mismatch | 0.4994 % | 0.5 % | 0.0006 points |
-| ladder current at ff_hot | 83.1 uA | 150 uA | 66.9 uA |
-| mid-tap Thevenin resistance at ss_cold x 8 V_M tap loads at the high cap corner | 12.59 ns | 13.12 ns | 0.53 ns |
+| unit sigma, body and head mismatch | 0.430 % | 0.43 % | under 0.001 points |
+| ladder current at ff_hot | 399.4 uA | 400 uA | 0.6 uA |
+| mid-tap Thevenin resistance at ss_cold x (8 V_M tap loads at the high cap corner + half the string's capacitance) | 10.39 ns | 11.15 ns | 0.76 ns |
 
-The settling limit is LADDER_SHARE (0.5) of 200 ns / ln(512 / 0.25). The V_M tap load at the high
-cap corner is 115.3 fF a column, from the drawn cap_pair.
+The settling limit is LADDER_SHARE (0.5) of the sizing's time-constant budget, 0.85 x 200 ns /
+ln(512 / 0.25). The V_M tap load at the high cap corner is 115.3 fF a column, from the drawn
+cap_pair. The string's capacitance is the kit's poly-to-substrate model (0.106 fF/um2 times
+sw_fox_poly_cap on (w - 0.056) x (l + 2.08) um a leg) and the drawn heads' poly past what the model
+counts (2.08 um more of each leg's length).
 
-| corner | unit (ohm) | largest tap Thevenin (kohm) | current (uA) |
-|---|---|---|---|
-| tt_cold | 368.0 | 11.78 | 53.1 |
-| tt_hot | 273.4 | 8.75 | 71.4 |
-| ss_cold | 426.3 | 13.64 | 45.8 |
-| ss_hot | 310.9 | 9.95 | 62.8 |
-| ff_cold | 310.6 | 9.94 | 62.9 |
-| ff_hot | 235.0 | 7.52 | 83.1 |
+| corner | unit (ohm) | largest tap Thevenin (kohm) | current (uA) | string (pF) | ladder term (ns) |
+|---|---|---|---|---|---|
+| tt_cold | 75.8 | 2.43 | 257.7 | 4.67 | 7.90 |
+| tt_hot | 56.9 | 1.82 | 343.6 | 4.67 | 5.93 |
+| ss_cold | 87.7 | 2.81 | 222.7 | 5.56 | 10.39 |
+| ss_hot | 64.6 | 2.07 | 302.2 | 5.56 | 7.66 |
+| ff_cold | 64.1 | 2.05 | 304.9 | 3.78 | 5.77 |
+| ff_hot | 48.9 | 1.57 | 399.4 | 3.78 | 4.40 |
 
-The plan's first cut (six legs of 5.73 x 2.7 um) has half the Thevenin resistance (7.05 kohm at
-ss_cold) but 35 % more unit area, and at ff_hot it would draw 160 uA, past the current limit. The
-chosen ladder sits 4 % inside its share of the settling budget, so the tap trees are left with the
-other half and little more.
+The plan's first cut (six legs of 5.73 x 2.7 um, about 120 uA) left the string's capacitance out.
+Counted, it doubles the ladder's part of the tap time constant, so the string needs about three
+times the plan's current. We keep the current as the price: the body area is set by matching, and
+the heads' area grows with the total width, so no leg shape lowers the capacitance much.
 
 ## Monte Carlo
 
@@ -81,24 +89,24 @@ taken against the line through tap 0 and tap 127, in LSB of Vref / 1024.
 
 | figure | value |
 |---|---|
-| bow alone, mid scale | +0.161 LSB (taps above the line) |
-| median worst |INL| of 40 samples | 0.763 LSB |
-| largest worst of a set | 1.314 LSB |
-| seed sets over the 1 LSB inl limit | 5 of 200 (2.5 %) |
-| the same without the bow: median, sets over | 0.673 LSB, 1 of 200 |
+| bow alone, mid scale | +0.154 LSB (taps above the line) |
+| median worst |INL| of 40 samples | 0.675 LSB |
+| largest worst of a set | 0.970 LSB |
+| seed sets over the 1 LSB inl limit | 0 of 200 |
 
-Without the bow the median agrees with the Brownian bridge's worst-of-40 (0.694 LSB, from the
-Kolmogorov distribution) within 3 %. The bow moves the worst of 40 up by about 0.09 LSB and puts
-2.5 % of seed sets past the limit, against about 0.4 % for the bridge alone. The plan's 0.3 % holds
-only without the bow.
+At a unit sigma of 0.5 %, the first cut of finding 4, the same run put 11 of 200 seed sets past the
+limit (median 0.759 LSB). The bow adds about 0.09 LSB to the worst of 40 and the heads' own mismatch
+grows as the legs get short, so the plan's 0.3 % of failing sets holds only without either. We hold
+the unit sigma at 0.43 %.
 
-An ngspice operating point of the netlist at nom and 25 C (kit model, no mismatch) puts tap 40 at
-791.36 mV against 791.02 mV ideal, and its bow at +0.1611 LSB at tap 63, equal to the model's within
-0.1 % (`tests/test_ladder.py::test_ngspice_taps_and_bow`).
+An ngspice operating point of the committed netlist at nom and 25 C (kit model, no mismatch) puts
+tap 40 at 791.35 mV against 791.02 mV ideal, and tap 63 0.377 mV (0.155 LSB) above the line through
+the end taps, against the model's 0.154 LSB (`tests/test_ladder.py::test_ngspice_taps_and_bow` holds
+the two within 30 %).
 
 ## Layout
 
-The array is 16 legs wide and 33 rows tall, with four unit widths in a row. The string runs as a
+The array is 40 legs wide and 33 rows tall, with four unit widths in a row. The string runs as a
 serpentine from the bottom left: half unit H0, then units 1 to 127, then half unit H1 in the top
 row, with one unit's width of dummies after it. A row's legs alternate their current direction,
 and neighbours in a row share the met1 strap of the tap between them. A row that ends on its upper

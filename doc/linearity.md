@@ -58,9 +58,8 @@ and one line for each sign with the chosen code and the codes of both searches. 
 whole top plate of the extracted pair. The comparator's input will add to it and shrink the move of
 one trim step by the same ratio.
 
-j is read from `tap_mux.sizes.calibration_taps` in `design/sizing.json`. Until the tap multiplexers
-are sized the command takes it as `--stimulus-j`, and refuses a value that differs from the sizing
-once there is one.
+j is read from `tap_mux.sizes.calibration_taps` in `design/sizing.json` (4). The command also takes
+it as `--stimulus-j`, and refuses a value that differs from the sizing.
 
 ## Bench
 
@@ -82,46 +81,40 @@ then exits 1 with one line on stderr. Otherwise it prints `dnl_max_lsb` and `inl
 
 SIGNOFF_NETLIST holds only the cells that the bench names. With `cell = "cap_pair"` the file had the
 extracted cap_pair alone, and with `cell = ["cap_pair", "ladder"]` it had both (the ladder as its
-schematic while it has no layout). The bench entry must therefore list both cells:
+schematic while it has no layout). The bench entry in `signoff/column_sar.toml` therefore lists both
+cells. The command checks the ports of both subcircuits against the sizing's trim bits and the 128
+taps before it simulates, and names the missing cell otherwise.
 
-    [[bench]]
-    name = "linearity"
-    cell = ["cap_pair", "ladder"]
-    command = "python3 -m jester_column.benches.linearity --stimulus-j 4"
-
-The `--stimulus-j 4` goes once the tap multiplexers are sized. The command checks the ports of both
-subcircuits against the sizing's trim bits and the 128 taps before it simulates, and names the
-missing cell otherwise.
-
-A mismatch run costs 2.6 to 2.8 s of CPU, 1.6 s of it in ngspice (`/usr/bin/time` around the
-command, five repeats on the extracted cap_pair and ladder at tt_cold with seed 7). Most of the rest
-is Python's start and the derivation of the bit weights.
+A mismatch run costs 3.1 to 3.5 s of CPU (user and system), about 2 s of it in ngspice, whose
+netlist now holds the 1,470 legs of the ladder (`/usr/bin/time` around the command, five repeats in
+a copy of the sign-off's run folder tt_cold_sample_7). The bit weights come from
+`jester_column/derive.py` once and are kept in `build/cache/derive`, since loading sympy in every
+run took another 0.7 s.
 
 ## Results
 
-`signoff run build/linearity/linearity.toml --only spec -j 1`, on a copy of the configuration with
-the ladder's [[cell]] and the bench entry above, extracted both cells from `build/gds` and ran 40
-samples at each corner:
+`signoff run signoff/column_sar.toml` ran 40 samples at each corner on the extracted cap_pair and
+ladder (unit sigma 0.43 %, ten legs of 5.73 x 1.77 um a unit):
 
-| corner | worst DNL (LSB) | worst INL (LSB) | balance code | chosen code | one step at j = 4 (LSB) |
-|---|---|---|---|---|---|
-| tt, -40 and 85 C | 0.221 | 0.704 | 1.45 to 1.58 | 1 | 0.61 to 0.62 |
-| ss, -40 and 85 C | 0.201 | 0.690 | 1.31 to 1.42 | 1 | 0.68 to 0.69 |
-| ff, -40 and 85 C | 0.240 | 0.719 | 1.63 to 1.77 | 1 (39), 2 (1) | 0.54 to 0.55 |
+| corner | worst DNL (LSB) | worst INL (LSB) | chosen code, both offset signs of 40 samples |
+|---|---|---|---|
+| tt_cold | 0.198 | 0.633 | 1 in all 80 |
+| tt_hot | 0.198 | 0.636 | 1 in all 80 |
+| ss_cold | 0.179 | 0.619 | 1 in all 80 |
+| ss_hot | 0.179 | 0.621 | 1 in all 80 |
+| ff_cold | 0.217 | 0.647 | 1 in 76, 2 in 4 |
+| ff_hot | 0.217 | 0.650 | 1 in 76, 2 in 4 |
 
-Both rows are met on every sample: dnl at 0.240 LSB (ff_hot, sample 2) against 0.5, inl at
-0.719 LSB (ff_hot, sample 39) against 1. The MIM model has no temperature term and ngspice holds
-the xhigh_po body fixed over temperature, so each hot corner repeats its cold one within
-0.002 LSB. No search clipped. The balance code is where C1 / 8 falls between the trim codes, and the
-step is the top-plate move of one trim step with j = 4, both from the weights that each run
-printed. Without mismatch, at tt_cold, the figures are 0.083 and 0.207 LSB (`signoff sim
-build/linearity/linearity.toml linearity --corner tt_cold --samples 0`).
+Both rows are met on every sample: dnl at 0.217 LSB (ff_hot, sample 38) against 0.5, inl at
+0.650 LSB (ff_hot, sample 32) against 1. No search clipped. The MIM model has no temperature term
+and ngspice holds the xhigh_po body fixed over temperature, so each hot corner repeats its cold one
+within 0.003 LSB. An earlier run on a ladder of four legs of 5.73 x 3.5 um a unit (unit sigma 0.5 %)
+gave 0.240 and 0.719 LSB.
 
 Before the ladder was drawn we ran the same command on stand-in ladders of 5.73 x 2.7 um legs. With
 one leg a unit (a unit sigma near 1.2 %) the worst INL was 1.556 LSB, with 84 of 240 samples over
 1 LSB, and at each ff corner two samples had one search clipped at the top code, one step past the
-code that the search finds without offset. Their mean still came out on that code. With six legs
-a unit the worst figures were 0.232 and 0.784 LSB.
+code that the search finds without offset. Their mean still came out on that code.
 
 ## Open points
 
@@ -129,7 +122,7 @@ a unit the worst figures were 0.232 and 0.784 LSB.
   balance sits near code 1.5 and every sample took code 1, about 1.2 % low, which leaves the carries
   near -0.08 LSB before any mismatch. Half a step of C2 switched in during the search would centre
   it, as the comparator trim's half step does.
-- One trim step moves the top plate by only 0.54 LSB at ff with j = 4. About 45 fF more on the top
+- One trim step moves the top plate by only 0.53 LSB at ff with j = 4. About 45 fF more on the top
   plate (the comparator's input, the slice's wiring) brings that to the 0.5 LSB limit, after which
   an offset at the limit can move a search by two codes.
 - The stimulus position m is an assumption of this model.

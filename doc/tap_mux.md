@@ -21,7 +21,8 @@ with its selected path: seven tree gates, Sm and C1's load (`column_loads(...)["
 tree node carries the gate above it, the selected gate below and the open one beside it, and the
 tree's output one open gate and Sm. `jester_column/settling.py` gives the Elmore time constant of
 that tree in three parts: the ladder (its resistance times everything the eight columns hang on
-the tap), the tree gates, and Sm. V_L is the same with three levels, CALB and the open CAL gate on
+the tap, and half the string's own capacitance, which a distributed line puts on any of its taps),
+the tree gates, and Sm. V_L is the same with three levels, CALB and the open CAL gate on
 C2, and its own load; the calibration tap has CAL alone.
 
 Every node also carries its wiring. The figures come from the extracted strip and are inputs
@@ -51,43 +52,40 @@ Checks of the model (`tests/test_mos.py`, `tests/test_elmore.py`, `tests/test_ta
 
 The tree gates (both trees and CAL/CALB) share one size and Sm has its own, at L = 0.5 um, each
 width from a geometric series of ratio 1.1 between 0.42 and 6 um. The tool takes the least total
-gate area whose Elmore time constant stays within `settling.tau_max` (26.2 ns, 1/4 LSB of a 512 LSB
-step in 200 ns) for every tap from 0 to 127, every specification corner and the V_L and calibration
-taps too. The row pitch of the drawn strip follows the tree gate's width, so the wiring does too.
-
-With the ladder as it is now sized (13641 ohm mid-tap at ss_cold) no gate in the grid settles: the
-ladder term alone would be about 18 ns, because the tree's own capacitance and wiring (about 100 fF
-a column) add to C1's load on the tap, and the ladder's share of the budget was taken with C1's
-load alone. The sizing fails and says the taps settle only with the ladder at 0.78 of its
-resistance (10.6 kohm at ss_cold). The figures below are with the ladder's resistances at 0.75 of
-its sizing, written to `build/tap_mux/sizing.json`; the committed `cells/tap_mux.spice` and
-`layout/tap_mux.tcl` come from that file.
+gate area whose Elmore time constant stays within `settling.tau_max` for every tap from 0 to 127,
+every specification corner and the V_L and calibration taps too. That limit is 0.85 of the
+26.2 ns that settles a 512 LSB step to 1/4 LSB in 200 ns, since the Elmore model read 3 % low
+against a transient and the extraction adds to it. The row pitch of the drawn strip follows the
+tree gate's width, so the wiring does too. The ladder is sized first and comes in through its
+`thevenin_mid_ohm` and `line_capacitance_fF` per corner.
 
 | size | value | bound by |
 |---|---|---|
-| tree gates | nfet 0.99 um, pfet 1.93 um, L 0.5 um | least area within the time constant, with Sm |
-| Sm | nfet 0.42 um, pfet 2.34 um, L 0.5 um | the same |
+| tree gates | nfet 0.68 um, pfet 1.93 um, L 0.5 um | least area within the time constant, with Sm |
+| Sm | nfet 0.82 um, pfet 1.32 um, L 0.5 um | the same |
 | j | 4 taps, V_L tap 32 for the calibration | least j whose trim step moves TOP by 0.5 LSB |
 
 | constraint (worst corner and tap) | figure | limit |
 |---|---|---|
-| V_M time constant (ss_cold, tap 98) | 26.21 ns | at most 26.23 ns |
-| V_L time constant, taps 0 to 7 (ss_cold) | 3.05 ns | at most 26.23 ns |
-| calibration tap time constant (ss_cold) | 5.58 ns | at most 26.23 ns |
+| V_M time constant (ss_cold, tap 80) | 22.24 ns | at most 22.30 ns |
+| V_L time constant, taps 0 to 7 (ss_cold) | 3.44 ns | at most 22.30 ns |
+| calibration tap time constant (ss_cold) | 7.65 ns | at most 22.30 ns |
 | TOP move of one trim step over j taps (low cap corner) | 0.530 LSB | at least 0.5 LSB |
 | calibration tap | 32 | at most 127 |
 
 | corner | ladder mid (ohm) | tree gate (ohm) | worst V_M tap | ladder (ns) | tree (ns) | Sm (ns) | V_M total (ns) |
 |---|---|---|---|---|---|---|---|
-| tt_cold | 8832 | 1765 to 7136 | 72 | 15.85 | 4.70 | 0.90 | 21.45 |
-| tt_hot | 6560 | 2685 to 7729 | 72 | 11.59 | 6.32 | 1.04 | 18.95 |
-| ss_cold | 10231 | 1884 to 8974 | 98 | 13.94 | 11.35 | 0.92 | 26.21 |
-| ss_hot | 7462 | 2901 to 9169 | 64 | 14.39 | 7.52 | 1.58 | 23.49 |
-| ff_cold | 7455 | 1659 to 5846 | 68 | 12.62 | 3.53 | 0.67 | 16.82 |
-| ff_hot | 5639 | 2493 to 6601 | 72 | 9.54 | 5.07 | 0.77 | 15.38 |
+| tt_cold | 2425 | 2610 to 7226 | 74 | 9.66 | 6.75 | 0.52 | 16.93 |
+| tt_hot | 1819 | 3939 to 7882 | 68 | 7.33 | 8.42 | 0.67 | 16.42 |
+| ss_cold | 2807 | 2808 to 9142 | 80 | 12.05 | 9.41 | 0.78 | 22.24 |
+| ss_hot | 2068 | 4301 to 9407 | 68 | 9.51 | 10.99 | 0.87 | 21.37 |
+| ff_cold | 2050 | 2439 to 5905 | 70 | 7.14 | 5.05 | 0.38 | 12.56 |
+| ff_hot | 1565 | 3626 to 6701 | 67 | 5.52 | 6.67 | 0.52 | 12.71 |
 
-The gate is weakest between 1.4 and 2.0 V, where the nfet has little overdrive left and the pfet
-not yet much, so the worst tap lies there and not at the rails.
+The gate is weakest between 1.3 and 1.6 V, where the nfet has little overdrive left and the pfet
+not yet much, so the worst tap lies there and not at the rails. The ladder's part is mostly the
+string's own capacitance (4.7 pF at nom), so the smallest gates win: a larger gate puts more on
+every tap than it saves in the path.
 
 ## Calibration stimulus j
 
@@ -133,13 +131,15 @@ and the taps run across on met4, two to a row. The V_L tree with CAL and CALB si
 and takes taps 0 to 7 and 32 down the channel. Sm sits in the free slot at the top, next to the tree
 output. Tap strips on each side of the devices hold every diffusion within 15 um of a tap.
 
-With the sizes above the row pitch is 2.24 um and the strip is 23.59 x 186.21 um (4392.7 um2). It
-is clean in drc (KLayout and Magic's full rules), lvs and pex (`signoff run
-build/tap_mux/tap_mux.toml --only drc,lvs,pex`, 2026-12-25). The generator was also checked with
-tree and series widths from 0.42 to 6 um at both ends of the grid; every one passed the same three
-checks.
+With the sizes above the row pitch is 2.24 um and the strip is 23.73 x 186.21 um. The p-tap strips
+outside the wells are 0.48 um wide, so the thick-oxide marker Magic writes around them is wider
+than its 0.84 um minimum and Magic never widens it into a step that faces a neighbour's marker
+closer than the 0.7 um of hvi.2a (`tests/test_tap_mux_layout.py` checks the spacing over a range
+of widths). The cell is clean in drc, lvs and pex in the sign-off of the whole configuration
+(`signoff run signoff/column_sar.toml`).
 
-Wiring of the extracted strip (`signoff extract build/tap_mux/tap_mux.toml tap_mux`, all
+Wiring of the extracted strip with the earlier 0.99/1.93 um tree gates, at the same 2.24 um row pitch
+(`signoff extract build/tap_mux/tap_mux.toml tap_mux`, all
 capacitance on each net, largest of a class), against the model's allowance at this pitch:
 
 | net | extracted (fF) | model (fF) |
