@@ -182,6 +182,17 @@ def _lookup(name, includes, section, library):
 
 
 # MIM MODEL FORM
+def _parameters(names, includes, section, root, switches, sources):
+    """Each named parameter at the section's corner; the files they came from join sources."""
+    values = {}
+    for name in names:
+        path, number, value = _lookup(name, includes, section, root / LIBRARY)
+        values[name] = _corner_value(value, switches, f"{path}:{number}: parameter {name}")
+        if path not in sources:
+            sources.append(path)
+    return values
+
+
 def _mim_form(includes, section):
     """Scale of the edge growth and sigma of the mismatch draw in the MIM subcircuit.
 
@@ -286,13 +297,8 @@ def mim(kit="sky130A", corner="nom", pdk_root=None):
     mismatch_scale = mismatch_switches["mc_mm_switch"] * mismatch_switches["mismatch_factor"]
     form_path, scale, draw_sigma = _mim_form(includes, section)
 
-    values = {}
     sources = [root / LIBRARY, form_path]
-    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw", "sw_mm_cmim"):
-        path, number, value = _lookup(name, includes, section, root / LIBRARY)
-        values[name] = _corner_value(value, switches, f"{path}:{number}: parameter {name}")
-        if path not in sources:
-            sources.append(path)
+    values = _parameters(("sw_cap_mim_ca", "sw_cap_mim_dw", "sw_mm_cmim"), includes, section, root, switches, sources)
 
     return Mim(
         corner=corner,
@@ -599,14 +605,10 @@ def xhigh_poly(kit="sky130A", corner="nom", pdk_root=None):
     cap_path, density = _substrate_cap_form(files, section)
     widths = _xhigh_widths(files, section)
 
-    values = {}
     sources = [root / LIBRARY, form_path, cap_path]
-    for name in (XHIGH_SHEET, "sw_poly_head_res", "sw_polycd", "sw_mm_sky130_fd_pr__res_xhigh_po",
-                 "sw_mm_sky130_fd_pr__res_generic_po_head", POLY_CAP_SCALE):
-        path, number, value = _lookup(name, includes, section, root / LIBRARY)
-        values[name] = _corner_value(value, switches, f"{path}:{number}: parameter {name}")
-        if path not in sources:
-            sources.append(path)
+    values = _parameters((XHIGH_SHEET, "sw_poly_head_res", "sw_polycd", "sw_mm_sky130_fd_pr__res_xhigh_po",
+                          "sw_mm_sky130_fd_pr__res_generic_po_head", POLY_CAP_SCALE),
+                         includes, section, root, switches, sources)
     for path in files:
         if XHIGH_CELL + "_" in path.read_text().lower() and path not in sources:
             sources.append(path)

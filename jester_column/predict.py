@@ -175,6 +175,7 @@ def tap_loads(values, ports):
     c1 = TAPS["vm"]
     result = {f"{tap}_tap_load_fF": charge(values, port, floating) for tap, port in TAPS.items()}
     result["c1_to_top_fF"] = values.get(tuple(sorted((c1, TOP))), 0.0)
+    result["top_total_fF"] = sum(value for pair, value in values.items() if TOP in pair)
     result["c1_bottom_plate_fF"] = sum(value for pair, value in values.items() if c1 in pair and TOP not in pair)
     # C1's couplings to anything but TOP removed, which is the load as C1 in series with the top plate
     alone = {pair: value for pair, value in values.items() if c1 not in pair or TOP in pair}
@@ -227,11 +228,13 @@ def _listed(couplings):
 
 # TAP SETTLING
 def settling(spec, sizing, kit="sky130A"):
-    """Elmore time constant of the first V_M step, to the mid tap, per specification corner, with its parts.
+    """Time constants of the first V_M step, to the mid tap, per specification corner: the Elmore sum
+    with its parts, and the network's slowest mode.
 
     It is the step the settling bench times: C1 from the input at 0 V to the tap the first decision
     tries, through Sm and the tree, with the bank's columns on that tap.
     """
+    # Imported here, because settling.py and the tap_mux sizing take the tap loads from this module.
     from . import settling as settling_model
     from .sizing import tap_mux as tap_sizing
 
@@ -264,10 +267,9 @@ def settling(spec, sizing, kit="sky130A"):
         elements = [unit / 2] + [unit] * (counts.taps - 1) + [unit / 2]
         gates = tree.off * (1 + model.tap_open) + model.tap_wiring
         gates[tap] = tree.on[tap] + model.tap_open[tap] * tree.off[tap] + model.tap_wiring
-        inner = 2 * tree.on[tap] + tree.off[tap] + model.wiring * pitch
-        output = tree.on[tap] + tree.off[tap] + series.on[tap] + model.output_wiring * pitch
-        path = ([(tree.resistance[tap], inner)] * (counts.vm_levels - 1) + [(tree.resistance[tap], output)]
-                + [(series.resistance[tap], series.on[tap] + model.vm_load)])
+        at_tap = [settling_model.Gate(gate.resistance[tap], gate.on[tap], gate.off[tap]) for gate in (tree, series)]
+        path = settling_model.vm_path(*at_tap, model.vm_load, counts.vm_levels, model.wiring * pitch,
+                                      model.output_wiring * pitch)
         try:
             slowest = settling_model.slowest_mode(elements, model.line, tap, gates, path, columns)
         except settling_model.SettlingError as error:

@@ -55,16 +55,10 @@ def column_loads(sized, kit="sky130A"):
             mims = {corner: devices.mim(kit=kit, corner=corner) for corner in predict.CORNERS}
             tech = parasitics.coefficients(kit=kit)
             body = predict.predict(document, canvas.boxes, list(canvas.ports), mims, tech)
-            units = predict.mim_units(predict._tagged(canvas.boxes))
-            routing = parasitics.silicon(canvas.boxes, tech)
-            totals = {}
-            for corner in predict.CORNERS:
-                values = predict.network(units, routing, mims[corner])
-                totals[corner] = sum(value for pair, value in values.items() if predict.TOP in pair)
         except (ValueError, KeyError, TypeError, parasitics.ParasiticsError, predict.PredictionError) as error:
             raise SettlingError(f"the cap_pair's tap loads cannot be predicted: {error}") from None
         _LOADS[key] = {corner: {"vm": loads["vm_tap_load_fF"], "vl": loads["vl_tap_load_fF"],
-                                "top": round(float(totals[corner]), predict.DIGITS)}
+                                "top": loads["top_total_fF"]}
                        for corner, loads in body["corners"].items()}
     return json.loads(json.dumps(_LOADS[key]))
 
@@ -113,6 +107,11 @@ def _tree_path(tree, levels, last, wiring, output_wiring):
     return nodes + [(tree.resistance, tree.on + tree.off + last + output_wiring)]
 
 
+def vm_path(tree, series, load, levels, wiring, output_wiring):
+    """The V_M path from the tap outward: the tree gates, then Sm onto C1's load."""
+    return _tree_path(tree, levels, series.on, wiring, output_wiring) + [(series.resistance, series.on + load)]
+
+
 def vm_parts(ladder_ohm, tree, series, load, columns, levels=7, tap_open=0, wiring=0.0, tap_wiring=0.0,
              output_wiring=None, line=0.0):
     """V_M: the tap, `levels` tree gates, the series gate Sm and C1's load. tap_open counts open
@@ -120,7 +119,7 @@ def vm_parts(ladder_ohm, tree, series, load, columns, levels=7, tap_open=0, wiri
     the tree output's (wiring unless given) and tap_wiring the tap line's in one column. Each part
     and the total, in s."""
     output_wiring = wiring if output_wiring is None else output_wiring
-    path = _tree_path(tree, levels, series.on, wiring, output_wiring) + [(series.resistance, series.on + load)]
+    path = vm_path(tree, series, load, levels, wiring, output_wiring)
     ladder, terms = chain(ladder_ohm, tree.on + tap_open * tree.off + tap_wiring, path, columns, line)
     parts = {"ladder": ladder, "tree": sum(terms[:levels]), "series": terms[levels]}
     parts["total"] = parts["ladder"] + parts["tree"] + parts["series"]

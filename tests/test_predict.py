@@ -61,6 +61,7 @@ def test_parts_of_the_vm_load():
     assert loads["c1_to_top_fF"] == pytest.approx(40.0, abs=1e-9)
     assert loads["c1_bottom_plate_fF"] == pytest.approx(5.0, abs=1e-9)
     assert loads["c1_in_series_with_top_plate_fF"] == pytest.approx(40 * 21 / 61, abs=1e-9)
+    assert loads["top_total_fF"] == pytest.approx(40 + 10 + 10 + 2, abs=1e-9)
 
 
 # WEIGHT ON A HELD NET

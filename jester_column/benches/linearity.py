@@ -11,7 +11,7 @@ import numpy as np
 
 from .. import spec
 from ..behaviour import ORDERS, Converter, Stimulus, convert
-from .weights import NUMBER
+from .prints import NUMBER, read_prints
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "design" / "sizing.json"
@@ -22,7 +22,7 @@ SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 FREQUENCY = 1e6  # Hz of the AC runs that read the weights
 
 KNOWN = re.compile(r"^\s*(c1_ff|c_total|c2_code|tap\d)", re.IGNORECASE)
-LINE = re.compile(rf"^\s*(c1_ff|c_total_ff|c2_code(\d+)_ff|tap(\d+)_v)\s*=\s*({NUMBER})\s*$", re.ASCII)
+LINE = re.compile(rf"^\s*(c1_ff|c_total_ff|c2_code(\d+)_ff|tap(\d+)_v)\s*=\s*(?P<value>{NUMBER})\s*$", re.ASCII)
 FAILED = re.compile(r"^\s*(error|fatal)\b|aborted|not available|no such vector|unable to open|could not find|"
                     r"too (few|many) parameters|timestep too small|singular matrix", re.IGNORECASE)
 
@@ -146,13 +146,8 @@ def read_log(text, codes, taps):
     Each name is printed exactly once as 'name = number'. A garbled, repeated, missing or
     unexpected print is refused.
     """
-    values, seen = {}, {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not KNOWN.match(line):
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise LinearityError(f"line {number} is not 'name = number': {line.strip()!r}")
+    values = {}
+    for number, match in read_prints(text, KNOWN, LINE, LinearityError):
         name, code, tap = match.group(1), match.group(2), match.group(3)
         for index, count, kind in ((code, codes, "trim code"), (tap, taps, "tap")):
             if index is None:
@@ -161,13 +156,7 @@ def read_log(text, codes, taps):
                 raise LinearityError(f"line {number}: {name} has a malformed {kind} {index!r}")
             if int(index) >= count:
                 raise LinearityError(f"line {number}: {name} names {kind} {index}, outside 0 to {count - 1}")
-        if name in seen:
-            raise LinearityError(f"line {number}: {name} is printed again, first on line {seen[name]}")
-        seen[name] = number
-        value = float(match.group(4))
-        if not math.isfinite(value):
-            raise LinearityError(f"line {number}: value is not finite in {line.strip()!r}")
-        values[name] = value
+        values[name] = float(match.group("value"))
 
     names = ["c1_ff", *(f"c2_code{code}_ff" for code in range(codes)), "c_total_ff",
              *(f"tap{k}_v" for k in range(taps))]

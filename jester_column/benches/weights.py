@@ -4,9 +4,10 @@ import re
 import sys
 from pathlib import Path
 
-NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+from .prints import NUMBER, read_prints
+
 KNOWN = re.compile(r"^\s*(c1_ff|c2_code)", re.IGNORECASE)
-LINE = re.compile(rf"^\s*(c1_ff|c2_code(\d+)_ff)\s*=\s*({NUMBER})\s*$", re.ASCII)
+LINE = re.compile(rf"^\s*(c1_ff|c2_code(\d+)_ff)\s*=\s*(?P<value>{NUMBER})\s*$", re.ASCII)
 
 
 class WeightsError(Exception):
@@ -22,28 +23,15 @@ def read_log(text, codes=None):
     is the highest code printed plus one, which must be a power of two of at
     least 2 with no code missing below it.
     """
-    values, seen = {}, {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not KNOWN.match(line):
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise WeightsError(f"line {number} is not 'name = number': {line.strip()!r}")
-
+    values = {}
+    for number, match in read_prints(text, KNOWN, LINE, WeightsError):
         name, index = match.group(1), match.group(2)
         if index is not None:
             if index != str(int(index)):
                 raise WeightsError(f"line {number}: {name} has a malformed trim code {index!r}")
             if codes is not None and int(index) >= codes:
                 raise WeightsError(f"line {number}: {name} names trim code {index}, outside 0 to {codes - 1}")
-        if name in seen:
-            raise WeightsError(f"line {number}: {name} is printed again, first on line {seen[name]}")
-        seen[name] = number
-
-        value = float(match.group(3))
-        if not math.isfinite(value):
-            raise WeightsError(f"line {number}: value is not finite in {line.strip()!r}")
-        values[name] = value
+        values[name] = float(match.group("value"))
 
     # codes printed
     if "c1_ff" not in values:

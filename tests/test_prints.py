@@ -1,0 +1,35 @@
+import re
+
+import pytest
+
+from jester_column.benches.prints import NUMBER, read_prints
+
+KNOWN = re.compile(r"^\s*(gain|code)", re.IGNORECASE)
+FORM = re.compile(rf"^\s*(gain_db|code(\d+))\s*=\s*(?P<value>{NUMBER})\s*$", re.ASCII)
+
+
+class LogError(Exception):
+    pass
+
+
+def test_known_lines_in_order_and_others_passed_over():
+    text = "ngspice says hello\ngain_db = 40.5\nnoise = x\ncode3 = -1e-3\n"
+    found = read_prints(text, KNOWN, FORM, LogError)
+    assert [(number, match.group(1), float(match.group("value"))) for number, match in found] == [
+        (2, "gain_db", 40.5), (4, "code3", -1e-3)]
+
+
+@pytest.mark.parametrize("text, says", [
+    ("gain_db = 4O\n", "line 1 is not 'name = number'"),
+    ("gain_db = 40\ngain_db = 41\n", "line 2: gain_db is printed again, first on line 1"),
+    ("code1 = 1\nCODE1 = 1\n", "line 2 is not 'name = number'"),
+    ("gain_db = nan\n", "line 1 is not 'name = number'"),
+    ("gain_db = 1e999\n", "line 1: value is not finite"),
+])
+def test_bad_prints_fail(text, says):
+    with pytest.raises(LogError, match=re.escape(says)):
+        read_prints(text, KNOWN, FORM, LogError)
+
+
+def test_empty_log_finds_nothing():
+    assert read_prints("", KNOWN, FORM, LogError) == []
