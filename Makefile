@@ -38,6 +38,7 @@ update-views: views
 	cp build/views/design/*.json design/
 	cp build/views/cells/*.spice cells/
 	cp build/views/layout/*.tcl layout/
+	cp build/views/benches/*.sp benches/
 
 check-layout: install
 	test -s build/gds/cap_pair.gds || $(MAKE) views

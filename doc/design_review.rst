@@ -37,7 +37,9 @@ Review of the plan
        sits on the offset_in_range limit.
      - Half-step element during the search, s = 0.6 LSB, pair sized for 3 sigma at 0.55 of the
        half range.
-     - Not built yet: offset rows, halved_input_pair and doubled_trim_step.
+     - Rows offset_residual and offset_in_range on the ``offset`` bench, the extracted comparator
+       driven through the extracted pair, 40 samples at six corners; faults halved_input_pair and
+       doubled_trim_step; the search model's residual bounds in ``tests/test_trim.py``.
    * - 4
      - The ladder's unit sigma came from the mid-scale INL, but the inl row takes the worst tap of
        40 samples.
@@ -65,7 +67,8 @@ Review of the plan
    * - 8
      - The comparator's 3.3 V output drove 1.8 V logic.
      - Output inverter on vddl.
-     - Not built yet: comparator LVS and the power bench.
+     - The inverters are drawn in ``comparator`` on their own VDDL well and matched by its LVS.
+       Not built yet: the power bench.
 
 Second review of the plan (issue 6)
 -----------------------------------
@@ -88,7 +91,8 @@ Second review of the plan (issue 6)
      - A trim that unbalances a current or a load widens as the input pair is halved, so
        halved_input_pair can pass offset_in_range. The figures are in ``doc/comparator.md``.
      - The offset trim is a voltage derived from Vref in series with the comparator's Vcm input.
-     - Not built yet: the comparator, its offset bench and the fault.
+     - The trim moves REF by MIM units swung between ladder lines, a capacitor ratio of Vref
+       (``doc/comparator.md``); the fault halved_input_pair halves the pair and keeps the range.
 
 Review of the drawn capacitor pair
 ----------------------------------
@@ -165,7 +169,9 @@ Review of the revised plan
        gave an offset of about 30 LSB common to every column. The figures are in
        ``doc/comparator.md``.
      - REF carries a replica of TOP's capacitance with its shield, dummies and reset switch.
-     - Not built yet: the comparator and its offset rows.
+     - ``comparator`` holds a ``cap_pair`` instance on REF with C2 shorted out, and the sizing
+       predicts C_TOP and C_REF with the comparator's own drawn wiring (findings 22 and 23).
+       Rows offset_in_range and predicted_offset_spread on the extracted comparator and pair.
 
 Findings while building the ladder and tap trees (issue 3)
 ----------------------------------------------------------
@@ -204,5 +210,46 @@ Findings while building the ladder and tap trees (issue 3)
      - j = 4 moves the top plate by 0.53 LSB a trim step at the low cap corner, counted with the
        pair's own C_total. The comparator's input and the slice's wiring will add to C_total and
        can take the move under 0.5 LSB.
-     - The tap_mux sizing takes C_total from the drawn pair only.
-     - Open until the comparator is drawn; the sizing must then add its input capacitance.
+     - The comparator is sized before the tap trees, and j counts its input between decisions
+       (26 to 29 fF): j = 4 moves the top plate by 0.503 LSB a step at the low cap corner.
+     - ``design/sizing.json`` (tap_mux.calibration). The tap loads of the settling model still
+       leave the comparator's input out; the slice's wiring is not drawn yet. Open.
+
+Findings while building the comparator (issue 10)
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 20
+     - The closed-form referral of the latch's mismatch, gm/ID x Vth of the pair, read 2.5 to 5
+       times the latch's share in a schematic Monte Carlo with the pair's own mismatch taken out.
+       With a strong tail the model asked for a pair wider than the column.
+     - The sizing measures each latch device's referral in ngspice, as the trip point's shift for
+       a known threshold shift against the pair's own, at two pair widths a corner.
+     - Row predicted_offset_spread; ``tests/test_comparator.py`` (the gain table by hand).
+   * - 21
+     - With VCM at 1.25 V and a weak tail (0.84 / 8 um), the extracted comparator at ss_hot had not
+       decided 48 ns after the clock: the pair's overdrive was under 0.1 V. The offset searches read
+       the late decisions as low and found offsets of 16 LSB.
+     - VCM 1.5 V and a tail of 0.84 / 2 um.
+     - Row decision_slack and the offset rows at ss_hot.
+   * - 22
+     - The pair's kick-back before a decision is about 20 fC, so every fF between C_REF and C_TOP
+       moves the offset by about 0.027 LSB. A first REF with 18 trim units and its own routing
+       came out 22 to 31 fF heavier than TOP in extraction, a systematic +0.9 LSB.
+     - The top two trim bits swing on VC, eight times as far, with an eighth of the units, and the
+       sizing chooses that count with the rest of the trim. REF's own wiring is drawn lighter and
+       its estimate from the drawing enters C_REF.
+     - The offset bench's mean at six corners (``doc/comparator.md``); the wiring test in
+       ``tests/test_comparator.py``.
+   * - 23
+     - At ngspice's default reltol the tolerance is about 0.5 LSB at VCM, and the 16 votes of a
+       trim bit came out two codes off in a probe.
+     - The offset bench runs at reltol 1e-4, and its trip searches resolve 0.03 LSB.
+     - ``tests/test_offset_bench.py`` reads the deck's options.

@@ -22,7 +22,7 @@ class Cell:
         return self.stage("layout")
 
 
-CELLS = (Cell("cap_pair"), Cell("ladder"), Cell("tap_mux"))
+CELLS = (Cell("cap_pair"), Cell("ladder"), Cell("comparator"), Cell("tap_mux"))
 
 
 def names():

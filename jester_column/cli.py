@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import derive, predict, sizing, spec
+from .benches import comparator as decision, offset
 from .cells import CELLS
 from .devices import DeviceError
 from .sizing.cap_pair import SizingError
@@ -25,13 +26,16 @@ def write_derivation(specification, path):
 
 # BUILD
 
-def write_views(specification, result, out):
-    derivation = write_derivation(specification, out / "doc/derivation.md")
+def write_views(specification, result, out, derivation):
     sizing_path = sizing.write(result, out / "design/sizing.json")
     written = [derivation, sizing_path]
     for cell in CELLS:
         written.append(cell.schematic.write(sizing_path, out / f"cells/{cell.name}.spice"))
         written.append(cell.layout.write(sizing_path, out / f"layout/{cell.name}.tcl"))
+    # The comparator's benches drive VCM, VB and VC at the sized levels, so their decks are views of the sizing.
+    if "comparator" in result:
+        written.append(offset.write_deck(out / offset.DECK, sizing_path, specification))
+        written.append(decision.write_deck(out / decision.DECK, sizing_path))
     return written
 
 
@@ -40,13 +44,15 @@ def build(arguments):
     # disk or a file in place of a folder gives an OSError. Each ends the build in one line.
     try:
         specification = spec.load(arguments.limits, arguments.inputs)
-        result = sizing.size(specification, kit=arguments.kit)
         out = Path(arguments.out)
-        written = write_views(specification, result, out)
+        # The derivation comes first: it refuses inputs that give no V5, which every later stage reads.
+        derivation = write_derivation(specification, out / "doc/derivation.md")
+        result = sizing.size(specification, kit=arguments.kit)
+        written = write_views(specification, result, out, derivation)
         written.append(predict.write(out / "design/sizing.json", out / "design/predictions.json", kit=arguments.kit,
                                      spec=specification))
-    except (spec.SpecError, DeviceError, SizingError, predict.PredictionError, ValueError, KeyError,
-            OSError) as error:
+    except (spec.SpecError, DeviceError, SizingError, predict.PredictionError, offset.OffsetError,
+            decision.ComparatorError, ValueError, KeyError, OSError) as error:
         message = f"no key {error}" if isinstance(error, KeyError) else str(error)
         print(f"jester-column: {message}".replace("\n", " "), file=sys.stderr)
         return 1

@@ -297,6 +297,27 @@ def settling(spec, sizing, kit="sky130A"):
 
 
 # VIEW
+COMPARATOR = {
+    "offset_sigma_lsb": "sigma_lsb", "offset_mean_lsb": "mean_lsb", "sigma_pair_lsb": "sigma_pair_lsb",
+    "sigma_latch_nfet_lsb": "sigma_latch_nfet_lsb", "sigma_latch_pfet_lsb": "sigma_latch_pfet_lsb",
+    "kickback_difference_mV": "kickback_difference_mV", "injection_difference_mV": "injection_difference_mV",
+    "half_range_lsb": "half_range_lsb", "step_lsb": "step_lsb", "attenuation": "attenuation",
+    "c_top_fF": "c_top_fF", "c_ref_fF": "c_ref_fF",
+}
+
+
+def comparator(sizing):
+    """The untrimmed offset's mean and sigma at the input, the TOP and REF difference of kick-back and
+    reset injection, and the trim's reach, per specification corner, as the sizing's model gives them."""
+    try:
+        corners = sizing["comparator"]["corners"]
+        found = {name: {key: corner[source] for key, source in COMPARATOR.items()} for name, corner in corners.items()}
+    except (KeyError, TypeError) as error:
+        raise PredictionError(f"the comparator's sizing lacks {error}") from None
+    return {"conditions": "input-referred at C1's bottom plate, in LSB of vref / 1024; TOP and REF reset to VCM "
+                          "and floating", "corners": found}
+
+
 def _tagged(boxes):
     tagged = []
     for box in boxes:
@@ -322,6 +343,8 @@ def write(sizing_path="design/sizing.json", out="design/predictions.json", kit="
     document = {"cap_pair": body}
     if spec is not None:
         document["settling"] = settling(spec, sizing, kit)
+    if "comparator" in sizing:
+        document["comparator"] = comparator(sizing)
     text = '{"generated_by": ' + json.dumps(GENERATED) + ",\n" + json.dumps(document, indent=2)[2:]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text + "\n")

@@ -120,6 +120,27 @@ class TapMux:
 
 
 @dataclasses.dataclass(frozen=True)
+class Comparator:
+    vcm: float = _positive()
+    trim_bits: int = _count(below=9)
+    trim_step: float = _positive()
+    range_use: float = _fraction()
+    votes: int = _count()
+    trim_side_min: float = _within(above=0, below="trim_side_max")
+    trim_side_max: float = _positive()
+    input_length: float = _positive()
+    input_width_max: float = _positive()
+    least_length: float = _positive()
+    least_width: float = _within(above=0, below="input_width_max")
+    tail_width: float = _positive()
+    tail_length: float = _positive()
+    latch_nfet_width: float = _positive()
+    latch_nfet_length: float = _positive()
+    latch_pfet_width: float = _positive()
+    latch_pfet_length: float = _positive()
+
+
+@dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
     process: str
@@ -175,6 +196,7 @@ class Spec:
     cap_pair: CapPair
     ladder: Ladder
     tap_mux: TapMux
+    comparator: Comparator
 
     def row(self, name):
         for row in self.rows:
@@ -197,7 +219,8 @@ class Spec:
         raise SpecError(f"{self.limits_path}: corner {name!r} is not in the specification")
 
 
-INPUT_TABLES = {"converter": Converter, "column": Column, "cap_pair": CapPair, "ladder": Ladder, "tap_mux": TapMux}
+INPUT_TABLES = {"converter": Converter, "column": Column, "cap_pair": CapPair, "ladder": Ladder, "tap_mux": TapMux,
+                "comparator": Comparator}
 LIMIT_KEYS = {"kind", "kit", "corner", "spec", "fault"}
 
 

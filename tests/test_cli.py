@@ -30,6 +30,8 @@ def views(cell_names):
     paths = ["doc/derivation.md", "design/sizing.json"]
     for name in cell_names:
         paths += [f"cells/{name}.spice", f"layout/{name}.tcl"]
+    if "comparator" in cell_names:
+        paths += ["benches/offset.sp", "benches/comparator.sp"]
     return paths + ["design/predictions.json"]
 
 

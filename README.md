@@ -25,11 +25,14 @@ a last line of SIGNOFF PASS is signed off. What is not met or not built yet is l
 | `cap_pair` | C1 and C2 with a 2-bit C2 trim bank of series chains, common-centroid in a ring of dummy units, shielded above and below on its own SHIELD port. Clean in drc, lvs and pex; the `weights` bench runs on the extracted pair at six corners |
 | `ladder` | the bank's 128-unit res_xhigh_po string with half units at the ends and a ring of dummy legs (`doc/ladder.md`) |
 | `tap_mux` | a column's V_M tree of 254 transmission gates, the series gate Sm, and the V_L tree with the calibration tap (`doc/tap_mux.md`) |
+| `comparator` | a StrongARM latch with inverters on VDDL, the reset pair of TOP and REF, a 5-bit trim and half step on REF swung between ladder lines, and a replica of `cap_pair` on REF (`doc/comparator.md`) |
 
 The `settling` bench times the taps of the extracted ladder under a bank's load (`doc/settling.md`),
 and the `linearity` bench runs the C2 calibration and every code on the extracted pair and ladder
-of each corner and mismatch sample (`doc/linearity.md`). Every other cell of the slice is still on
-the pending list.
+of each corner and mismatch sample (`doc/linearity.md`). The `offset` bench finds the extracted
+comparator's offset through the extracted pair, runs its trim search and measures the residual, and
+the `comparator` bench times a decision at 1/4 LSB against the logic's sampling edge. Every other
+cell of the slice is still on the pending list.
 
 ## Make targets
 
@@ -37,7 +40,7 @@ the pending list.
 |---|---|
 | `install` | makes the venv `build/venv` and installs the project in it (the system Python is externally managed) |
 | `views` | sizes the specification and writes every generated view to `build/views/`, then runs Magic for `build/gds/` and `build/mag/` |
-| `update-views` | copies `build/views/` over the committed `doc/derivation.md`, `design/`, `cells/` and `layout/` |
+| `update-views` | copies `build/views/` over the committed `doc/derivation.md`, `design/`, `cells/`, `layout/` and the comparator's decks in `benches/` |
 | `check-layout` | the dummy-ring check and the check that no part of TOP is open from below, on the GDS of `cap_pair` |
 | `test` | pytest, then `signoff run signoff/column_sar.toml` |
 | `signoff` | the sign-off alone |
@@ -50,9 +53,9 @@ After a change to the tool, run `make update-views` and commit the views it upda
 | folder | holds |
 |---|---|
 | `spec/` | the design inputs; the limits are in `signoff/column_sar.limits.toml`, a locked copy |
-| `jester_column/` | the tool: `spec.py`, `derive.py`, `devices.py` (MIM and xhigh_po data from the kit), `mos.py` (switch data from ngspice, cached in `build/cache`), the routing estimate `parasitics.py`, the Elmore model `settling.py`, the predictions `predict.py`, the behavioural converter `behaviour.py`, the list of cells `cells.py`, one module a cell in each of `sizing/`, `schematic/` and `layout/`, bench post-processors and commands in `benches/`, the layout check in `checks/` |
-| `design/` | `sizing.json`, every size with the constraint that bound it, and `predictions.json`, the tap loads, the extraction-only term and the tap settling per corner (both generated) |
+| `jester_column/` | the tool: `spec.py`, `derive.py`, `devices.py` (MIM and xhigh_po data from the kit), `mos.py` (switch data from ngspice, cached in `build/cache`), `gmid.py` (gm/ID tables per corner from ngspice and the kit's mismatch coefficients), the trim-search model `trim.py`, the routing estimate `parasitics.py`, the Elmore model `settling.py`, the predictions `predict.py`, the behavioural converter `behaviour.py`, the list of cells `cells.py`, one module a cell in each of `sizing/`, `schematic/` and `layout/`, bench post-processors and commands in `benches/`, the layout check in `checks/` |
+| `design/` | `sizing.json`, every size with the constraint that bound it, and `predictions.json`, the tap loads, the extraction-only term, the tap settling and the comparator's offset and trim per corner (both generated) |
 | `cells/`, `layout/` | schematic netlists and Magic Tcl (generated) |
-| `benches/` | ngspice decks of the sign-off benches; their post-processors are in `jester_column/benches/` |
+| `benches/` | ngspice decks of the sign-off benches; their post-processors are in `jester_column/benches/`. The comparator's two decks are views of the sizing, and the sign-off runs the copies the build writes |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` planted faults |
-| `doc/` | `derivation.md` (generated), `design_review.rst`, and a note a cell (`cap_pair.md`, and `comparator.md` and `sar_logic.md` ahead of their cells) |
+| `doc/` | `derivation.md` (generated), `design_review.rst`, and a note a cell (`cap_pair.md`, `comparator.md`, and `sar_logic.md` ahead of its cell) |
