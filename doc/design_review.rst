@@ -211,7 +211,7 @@ Findings while building the ladder and tap trees (issue 3)
        pair's own C_total. The comparator's input and the slice's wiring will add to C_total and
        can take the move under 0.5 LSB.
      - The comparator is sized before the tap trees, and j counts its input between decisions
-       (26 to 29 fF): j = 4 moves the top plate by 0.503 LSB a step at the low cap corner.
+       (20 to 22 fF): j = 4 moves the top plate by 0.509 LSB a step at the low cap corner.
      - ``design/sizing.json`` (tap_mux.calibration). The tap loads of the settling model still
        leave the comparator's input out; the slice's wiring is not drawn yet. Open.
 

@@ -1,18 +1,12 @@
-import hashlib
-import json
 import math
 import numbers
-import os
 import re
-import shutil
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import devices
+from . import batch, devices
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -295,39 +289,12 @@ def parse(log, data, request):
 # RUN
 def _run(text, timeout=TIMEOUT, data="gmid.txt"):
     """The log and the data file of one batch run."""
-    if shutil.which("ngspice") is None:
-        raise GmidError("ngspice is not on PATH")
-    with tempfile.TemporaryDirectory(prefix="gmid-") as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
-        (folder / "gmid.sp").write_text(text)
-        environment = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
-        try:
-            run = subprocess.run(["ngspice", "-b", "gmid.sp"], cwd=folder, env=environment, capture_output=True,
-                                 text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise GmidError(f"ngspice did not finish within {timeout} s") from None
-        log = run.stdout + run.stderr
-        if run.returncode != 0:
-            tail = " | ".join(log.strip().splitlines()[-3:])
-            raise GmidError(f"ngspice exited with {run.returncode}: {tail}")
-        errors = re.findall(r"^\s*error\b.*$", log, re.IGNORECASE | re.MULTILINE)
-        if errors:
-            raise GmidError(f"ngspice reported {errors[0].strip()!r}")
-        path = folder / data
-        if not path.is_file():
-            raise GmidError(f"ngspice wrote no {data}")
-        return log, path.read_text()
+    return batch.run(text, data, GmidError, timeout, "gmid")
 
 
 def _key(files, text):
     """Hash of the deck and of every model file it reads, by size and time of change."""
-    digest = hashlib.sha256(text.encode())
-    for path in files:
-        state = Path(path).stat()
-        digest.update(f"{path} {state.st_size} {state.st_mtime_ns}".encode())
-    digest.update(str(VERSION).encode())
-    return digest.hexdigest()[:24]
+    return batch.key(files, text, VERSION)
 
 
 def simulate(request, kit="sky130A", pdk_root=None, cache=CACHE, run=_run):
@@ -341,17 +308,10 @@ def simulate(request, kit="sky130A", pdk_root=None, cache=CACHE, run=_run):
     files = [library, *devices._nested(includes, Path(library.anchor))]
     text = deck(request, library)
     path = Path(cache) / f"{request.process}_{request.temp:g}_{_key(files, text)}.json"
-    if path.is_file():
-        try:
-            return json.loads(path.read_text())
-        except (OSError, json.JSONDecodeError):
-            pass
-    table = parse(*run(text), request)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    # Two builds may simulate the same corner at once, so each writes its own file and renames it.
-    temporary = path.with_suffix(f".{os.getpid()}.part")
-    temporary.write_text(json.dumps(table))
-    temporary.replace(path)
+    table = batch.load(path)
+    if table is None:
+        table = parse(*run(text), request)
+        batch.store(path, table)
     return table
 
 

@@ -224,7 +224,7 @@ def test_report_keeps_the_worse_of_each_sign():
                -1: dataclasses.replace(base, dnl_max_lsb=0.1, inl_max_lsb=0.4)}
     lines = report(results, 0.5)
     assert lines[-2:] == ["dnl_max_lsb = 0.3", "inl_max_lsb = 0.4"]
-    assert lines[0].startswith("note: the comparator is not drawn yet")
+    assert lines[0].startswith("note: the comparator's residual offset is taken as the specification's worst")
     assert all(line.startswith("note: ") for line in lines[:-2])
 
 
@@ -293,7 +293,7 @@ def test_command_prints_the_figures_of_a_log(folder):
     assert run.returncode == 0, run.stderr
     figures = [line for line in run.stdout.splitlines() if not line.startswith("note: ")]
     assert [line.split(" = ")[0] for line in figures] == ["dnl_max_lsb", "inl_max_lsb"]
-    assert "the comparator is not drawn yet" in run.stdout
+    assert "the comparator's residual offset is taken as the specification's worst" in run.stdout
     assert (folder / "linearity.sp").read_text().startswith("* linearity: ")
     assert (folder / ".spiceinit").read_text().splitlines() == ["set ngbehavior=hsa", "set ng_nomodcheck",
                                                                 "set num_threads=1"]

@@ -202,8 +202,8 @@ def evaluate(weights, converter, offset_lsb, vref, j):
 
 
 def report(results, offset_lsb):
-    lines = [f"note: the comparator is not drawn yet, so its residual offset is taken as the specification's "
-             f"worst, {offset_lsb:g} LSB (offset_residual), in either sign, and each figure keeps the worse"]
+    lines = [f"note: the comparator's residual offset is taken as the specification's worst, {offset_lsb:g} LSB "
+             f"(offset_residual), in either sign, and each figure keeps the worse"]
     for sign, result in results.items():
         clipped = [f"{order} search clipped {side}" for order, side in zip(ORDERS, result.clipped) if side]
         lines.append(f"note: at {sign * offset_lsb:+g} LSB the C2 trim code is {result.code}, "

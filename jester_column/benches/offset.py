@@ -91,12 +91,9 @@ def _pulse(low, high, start, width=1.0):
     return f"pulse({_number(low)} {_number(high)} {_number(start)} {_number(EDGE)} {_number(EDGE)} {width:g} 2)"
 
 
-def deck(plan):
-    names = [f"x{bit}" for bit in range(plan.bits)]
-    cycles = plan.votes
-    lines = [
-        f"* offset: {GENERATED}",
-        "* The comparator through the pair: untrimmed offset, trim range, trim search and residual",
+def column(plan):
+    """Supplies, the ladder's levels, and the column: the pair on TOP and the comparator with REF inside."""
+    return [
         "Vdd vdd 0 dc {vdd}",
         "Vddl vddl 0 dc {vddl}",
         f"Vcm vcm 0 dc {_number(plan.vcm)}",
@@ -108,6 +105,16 @@ def deck(plan):
         "* C1 carries the input step, C2 and the trim chains sit at V5 with every bottom plate held.",
         "Xpair top c1 va va va 0 cap_pair",
         f"Xcomp {' '.join('0' if port == 'VSS' else port.lower() for port in plan.ports)} comparator",
+    ]
+
+
+def deck(plan):
+    names = [f"x{bit}" for bit in range(plan.bits)]
+    cycles = plan.votes
+    lines = [
+        f"* offset: {GENERATED}",
+        "* The comparator through the pair: untrimmed offset, trim range, trim search and residual",
+        *column(plan),
         f"Vin c1 0 {_pulse(plan.vin, plan.vin, TMOVE)}",
         "",
         "* CONTROLS",

@@ -697,7 +697,6 @@ def draw_trim(canvas, trim, width, x_feed):
     paint.rect("metal1", 0, trim.y_vss - RAIL / 2, width, trim.y_vss + RAIL / 2, "VSS")
     for net, y in trim.y_lines.items():
         paint.rect("metal1", 0, y - LINE / 2, width, y + LINE / 2, net)
-    first = trim.elements[0].centre - trim.strip / 2
     last = trim.elements[-1].centre + trim.strip / 2
     paint.rect("mvpsd", TAP_X, trim.y_vss, TAP_X + PTAP, last, "VSS")
     for y in _steps(trim.y_vss + PTAP, last - PTAP, TAP_PITCH):
@@ -728,7 +727,6 @@ def draw_trim(canvas, trim, width, x_feed):
             paint.mcon(x_pc, y, net)
             paint.via1(x_pc, y, net)
             paint.rect("metal2", 0, y - STUB / 2, x_pc, y + STUB / 2, net)
-        reach = SOURCE - CONTACT_END - CONTACT / 2
         for y, net, target in ((c - trim.strip / 2 + CONTACT_END + CONTACT / 2, element.line,
                                 trim.x_lines[element.line]), (c, node, trim.x_bv),
                                (c + trim.strip / 2 - CONTACT_END - CONTACT / 2, "VA", trim.x_lines["VA"])):

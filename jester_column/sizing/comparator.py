@@ -1,12 +1,10 @@
 import dataclasses
-import json
 import math
-import os
 from pathlib import Path
 
-from .. import devices, gmid, parasitics, settling
-from ..layout import comparator as drawing
+from .. import batch, devices, gmid, parasitics, settling
 from ..behaviour import Converter
+from ..layout import comparator as drawing
 from ..schematic import comparator as schematic
 from ..schematic.comparator import COARSE
 from .cap_pair import Constraint, Size, SizingError
@@ -236,24 +234,18 @@ def input_line(spec, corner, kit="sky130A", cache=CACHE, run=gmid._run):
         raise SizingError(str(error)) from None
     text = input_deck(spec, corner, library)
     files = [library, *devices._nested(includes, Path(library.anchor))]
-    path = Path(cache) / f"{corner.name}_{gmid._key(files, text + str(VERSION))}.json"
-    if path.is_file():
+    path = Path(cache) / f"{corner.name}_{batch.key(files, text, VERSION)}.json"
+    line = batch.load(path)
+    if line is None:
         try:
-            return tuple(json.loads(path.read_text()))
-        except (OSError, json.JSONDecodeError, TypeError):
-            pass
-    try:
-        _, data = run(text, data=DATA)
-    except gmid.GmidError as error:
-        raise SizingError(f"comparator input run: {error}") from None
-    low, high = (value * 1e15 for value in parse_input(data))
-    slope = (high - low) / (PROBE_WIDTHS[1] - PROBE_WIDTHS[0])
-    line = (low - slope * PROBE_WIDTHS[0], slope)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".{os.getpid()}.part")
-    temporary.write_text(json.dumps(line))
-    temporary.replace(path)
-    return line
+            _, data = run(text, data=DATA)
+        except gmid.GmidError as error:
+            raise SizingError(f"comparator input run: {error}") from None
+        low, high = (value * 1e15 for value in parse_input(data))
+        slope = (high - low) / (PROBE_WIDTHS[1] - PROBE_WIDTHS[0])
+        line = [low - slope * PROBE_WIDTHS[0], slope]
+        batch.store(path, line)
+    return tuple(line)
 
 
 # LATCH GAIN
@@ -333,23 +325,15 @@ def latch_gain(spec, corner, cols, kit="sky130A", cache=CACHE, run=gmid._run):
     found = []
     for width in GAIN_WIDTHS:
         text = gain_deck(spec, corner, library, width, cols)
-        path = Path(cache) / f"{corner.name}_gain_{gmid._key(files, text + str(VERSION))}.json"
-        shifts = None
-        if path.is_file():
-            try:
-                shifts = json.loads(path.read_text())
-            except (OSError, json.JSONDecodeError):
-                shifts = None
+        path = Path(cache) / f"{corner.name}_gain_{batch.key(files, text, VERSION)}.json"
+        shifts = batch.load(path)
         if shifts is None:
             try:
                 _, data = run(text, data=GAIN_DATA)
             except gmid.GmidError as error:
                 raise SizingError(f"comparator gain run: {error}") from None
             shifts = parse_gain(data)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            temporary = path.with_suffix(f".{os.getpid()}.part")
-            temporary.write_text(json.dumps(shifts))
-            temporary.replace(path)
+            batch.store(path, shifts)
         found.append({name: shifts[name] / shifts["pair"] for name in ("latch_nfet", "latch_pfet")})
     return found
 

@@ -51,12 +51,13 @@ offset.
 
 ## Offset assumption
 
-The comparator is not drawn yet. Until it is, the bench takes its residual offset at the
-specification's worst, the max of offset_residual (0.5 LSB, referred to the top plate), runs the
-loop once with each sign and keeps the worse of each figure. It prints a `note:` line saying so,
-and one line for each sign with the chosen code and the codes of both searches. C_total is the
-whole top plate of the extracted pair. The comparator's input will add to it and shrink the move of
-one trim step by the same ratio.
+The bench takes the comparator's residual offset at the specification's worst, the max of
+offset_residual (0.5 LSB), runs the loop once with each sign and keeps the worse of each figure.
+The `offset` bench measures the drawn comparator's residual at up to 0.34 LSB (`doc/comparator.md`),
+so the assumption is the safe side. The bench prints a `note:` line saying so, and one line for each
+sign with the chosen code and the codes of both searches. C_total is the whole top plate of the
+extracted pair. The comparator's input, 20 to 22 fF between decisions, adds to it and shrinks the
+move of one trim step by the same ratio; the tap_mux sizing counts it for j.
 
 j is read from `tap_mux.sizes.calibration_taps` in `design/sizing.json` (4). The command also takes
 it as `--stimulus-j`, and refuses a value that differs from the sizing.
