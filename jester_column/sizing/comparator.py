@@ -37,10 +37,6 @@ class Column:
     ref_wiring: float = 0.0  # and on REF, beyond what the replica has as the pair has it
 
 
-def _snap_down(value):
-    return math.floor(value / GRID + 1e-9) * GRID
-
-
 def columns(sized, kit):
     """The pair's C1, TOP's whole load and C2's weight at each cap corner."""
     try:
@@ -259,7 +255,7 @@ def gain_deck(spec, corner, library, width, cols):
     lines = [f"* comparator latch gain, {corner.process} at {corner.temp:g} C, pair {width:g} um",
              f".lib {library} {corner.process}", f".temp {corner.temp:g}",
              f"Vdd vdd 0 dc {converter.vdd:g}", f"Vddl vddl 0 dc {converter.vddl:g}",
-             f"Vcm vcm 0 dc {comparator.vcm:g}", f"Vin in 0 dc {comparator.vcm:g}",
+             f"Vcm vcm 0 dc {comparator.vcm:g}", f"Vin in 0 pwl(0 {comparator.vcm:g} 1 {comparator.vcm:g})",
              f"Vrst rst 0 pwl(0 {converter.vdd:g} 100n {converter.vdd:g} 101n 0)",
              f"Vclk clk 0 pulse(0 {converter.vdd:g} {decide:g} 1n 1n {period - decide - 1e-9:g} {period:g})",
              f"Ctop top in {column.c1:g}f", f"Cstray top 0 {column.top - column.c1:g}f", f"Cref ref 0 {column.top:g}f"]
@@ -292,7 +288,7 @@ def gain_deck(spec, corner, library, width, cols):
         if name != "none":
             lines.append(f"alter v{shifted[GAIN_DEVICES[name]]} dc = 0")
     lines += [f"wrdata {GAIN_DATA} {' '.join(f'trip_{name}' for name in names)}", ".endc", ".end"]
-    return "\n".join(lines).replace("Vin in 0 dc", "Vin in 0 pwl(0 0 1 0) dc") + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def parse_gain(data):

@@ -136,14 +136,14 @@ votes of a bit came out wrong by two codes in a probe.
 
 ## Results
 
-The sign-off of commit 3eead95 (`signoff run signoff/column_sar.toml`, 40 samples at six corners,
-extracted cells) gives the figures below. Means and sigmas are of the untrimmed offset at the
+The sign-off in the clean-clone CI run of commit 3eead95 (`bash .ci/run`, 40 samples at six
+corners, extracted cells) gives the figures below. Means and sigmas are of the untrimmed offset at the
 input, in LSB; the predictions are from `design/predictions.json`.
 
 | corner | mean, measured (predicted) | sigma, measured (predicted) | sigma over predicted | half range, measured (predicted) | mean + 3 sigma over half range | largest residual | decision time + / - | slack |
 |---|---|---|---|---|---|---|---|---|
 | tt_cold | 0.44 (0.14) | 1.38 (1.33) | 1.034 | 8.75 (8.48) | 0.522 | 0.289 | 7.8 / 7.9 ns | 40.6 ns |
-| tt_hot | 0.46 (0.17) | 1.46 (1.35) | 1.080 | 8.76 (8.48) | 0.553 | 0.289 | 11.2 / 11.3 ns | 37.2 ns |
+| tt_hot | 0.46 (0.17) | 1.46 (1.35) | 1.080 | 8.76 (8.48) | 0.553 | 0.320 | 11.2 / 11.3 ns | 37.2 ns |
 | ss_cold | 0.46 (0.18) | 1.35 (1.31) | 1.024 | 9.46 (9.26) | 0.476 | 0.320 | 9.0 / 9.2 ns | 39.3 ns |
 | ss_hot | 0.48 (0.23) | 1.42 (1.33) | 1.066 | 9.48 (9.26) | 0.500 | 0.320 | 12.6 / 12.8 ns | 35.7 ns |
 | ff_cold | 0.43 (0.09) | 1.41 (1.35) | 1.047 | 8.06 (7.71) | 0.579 | 0.305 | 6.9 / 7.0 ns | 41.5 ns |
@@ -162,7 +162,9 @@ input, in LSB; the predictions are from `design/predictions.json`.
   6 of 12 corner statistics past the limit), and doubled_trim_step puts residuals up to 0.758 LSB
   (40 of 240 past 0.5).
 
-A run costs 2.4 to 3.6 s of CPU for `offset` (one sample, extracted cells, measured with
-/usr/bin/time on copies of the sign-off's run folders) and 2.2 to 2.6 s for `comparator` (one
-corner). The sign-off runs `offset` 240 times and once more for each of the two faults, about 40
-CPU minutes, and `comparator` six times.
+A run costs 2.7 to 3.7 s of CPU for `offset` (one sample, extracted cells) and 2.1 to 3.5 s for
+`comparator` (one corner), measured with /usr/bin/time on copies of the CI run's folders, three and
+two repeats at tt_cold, ss_hot and ff_hot. The sign-off runs `offset` 240 times and 240 more for
+each of the two faults, about 40 CPU minutes, and `comparator` six times. A build with an empty
+cache takes 150 s more CPU than before the comparator (the gm/ID sweeps, the input and gain runs
+of six corners; 199 s against 47 s in all, the second run reads the cache).
