@@ -136,8 +136,8 @@ votes of a bit came out wrong by two codes in a probe.
 
 ## Results
 
-The sign-off in the clean-clone CI run of commit 3eead95 (`bash .ci/run`, 40 samples at six
-corners, extracted cells) gives the figures below. Means and sigmas are of the untrimmed offset at the
+The sign-off in the clean-clone CI runs of commits 3eead95 and 3b4bb34 (`bash .ci/run`, 40 samples
+at six corners, extracted cells) gives the figures below, the same in both. Means and sigmas are of the untrimmed offset at the
 input, in LSB; the predictions are from `design/predictions.json`.
 
 | corner | mean, measured (predicted) | sigma, measured (predicted) | sigma over predicted | half range, measured (predicted) | mean + 3 sigma over half range | largest residual | decision time + / - | slack |
@@ -152,12 +152,16 @@ input, in LSB; the predictions are from `design/predictions.json`.
 - offset_residual: at most 0.336 LSB against 0.5. offset_in_range: at most 0.617 against 0.667,
   at ff_hot. predicted_offset_spread: 1.024 to 1.097 against 0.75 to 1.25. decision_slack: at least
   35.7 ns against 0. The slack allows 1 ns for the SAR register's setup.
-- The seeds 1 to 40 draw the pair's threshold difference about 1.2 times its sigma (2.92 mV over
-  290 seeds, 3.50 mV over these 40), which the sigma ratio carries.
-- The measured mean sits about 0.3 LSB above the prediction at every corner. The extracted plates
-  differ by 3.6 fF against 1.8 fF predicted, worth about 0.1 LSB, and on the schematic the offset
-  is zero where the plates balance, so the rest, about 0.6 mV at the comparator, comes from the
-  drawn cell. Its source is not found yet.
+- The seeds 1 to 40 draw the extracted pair's threshold difference (four fingers a side) with a
+  sigma of 2.45 mV, against 2.48 mV over 296 seeds and 2.53 mV by Pelgrom, and a mean of +0.62 mV
+  (op runs printing each finger's delvto). That mean is about 0.33 LSB at the input, and the same
+  seeds serve every corner, so the means of the 40 samples sit about 0.3 LSB above the predicted
+  mean at every corner. Without mismatch the extracted comparator's offset is 0.14, 0.17 and 0.11
+  LSB at tt_cold, ss_hot and ff_hot, against 0.14, 0.23 and 0.11 predicted (the CI run's decks and
+  cells with MC_MM_SWITCH=0, the untrimmed search alone). The charge the sizing takes is about 1.5
+  times high and the plate difference it sees about half the extracted one, and the two cancel to
+  within 0.06 LSB at these corners. With the seeds' mean, offset_in_range reads 0.617 at ff_hot
+  where the sizing aimed at 0.55.
 - Both planted faults fail their rows: halved_input_pair puts offset_in_range at 0.763 (ff_hot,
   6 of 12 corner statistics past the limit), and doubled_trim_step puts residuals up to 0.758 LSB
   (40 of 240 past 0.5).
