@@ -59,6 +59,15 @@ def load(path):
         return None
 
 
+def cached(path, compute):
+    """The cached result at path, or compute's, which is then stored there."""
+    value = load(path)
+    if value is None:
+        value = compute()
+        store(path, value)
+    return value
+
+
 def store(path, value):
     """Writes a result to the cache. Two builds may simulate the same corner at once, so each writes
     its own file and renames it."""

@@ -346,6 +346,15 @@ def _nested(includes, root):
     return found
 
 
+def model_files(root, process):
+    """The library and every model file a deck that calls its process section reads, for a cache key.
+    The corner files include FET models from outside the combined library, so includes are followed
+    from the file system's root."""
+    library = root / LIBRARY
+    _, includes = _section(root, process)
+    return library, [library, *_nested(includes, Path(library.anchor))]
+
+
 def _subcircuit(includes, cell, section):
     """The statements of the one definition of a subcircuit among the files."""
     bodies = []

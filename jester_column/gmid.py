@@ -300,19 +300,10 @@ def _key(files, text):
 def simulate(request, kit="sky130A", pdk_root=None, cache=CACHE, run=_run):
     """Tables of one corner, from the cache when the deck and the kit's files are unchanged."""
     request.check()
-    root = devices.kit_root(kit, pdk_root)
-    library = root / devices.LIBRARY
-    _, includes = devices._section(root, request.process)
-    # The corner files also include FET models from libs.ref, outside the combined library, so
-    # includes are followed from the file system's root.
-    files = [library, *devices._nested(includes, Path(library.anchor))]
+    library, files = devices.model_files(devices.kit_root(kit, pdk_root), request.process)
     text = deck(request, library)
     path = Path(cache) / f"{request.process}_{request.temp:g}_{_key(files, text)}.json"
-    table = batch.load(path)
-    if table is None:
-        table = parse(*run(text), request)
-        batch.store(path, table)
-    return table
+    return batch.cached(path, lambda: parse(*run(text), request))
 
 
 # TABLES

@@ -198,27 +198,22 @@ def _run(text, timeout=TIMEOUT, data="conductance.txt"):
     return batch.run(text, data, MosError, timeout, "mos")
 
 
-def _key(request, library, includes, text):
+def _key(files, text):
     """Hash of the deck and of every model file it reads, by size and time of change."""
-    return batch.key([library, *includes], text, VERSION)
+    return batch.key(files, text, VERSION)
 
 
 def simulate(request, kit="sky130A", pdk_root=None, cache=CACHE, run=_run):
     """Switch data of one corner, from the cache when the deck and the kit's files are unchanged."""
     request.check()
     root = devices.kit_root(kit, pdk_root)
-    library = root / devices.LIBRARY
     try:
-        _, includes = devices._section(root, request.process)
+        library, files = devices.model_files(root, request.process)
     except devices.DeviceError as error:
         raise MosError(str(error)) from None
     text = deck(request, library)
-    path = Path(cache) / f"{request.process}_{request.temp:g}_{_key(request, library, includes, text)}.json"
-    table = batch.load(path)
-    if table is None:
-        table = parse(*run(text), request)
-        batch.store(path, table)
-    return table
+    path = Path(cache) / f"{request.process}_{request.temp:g}_{_key(files, text)}.json"
+    return batch.cached(path, lambda: parse(*run(text), request))
 
 
 # SWITCH DATA

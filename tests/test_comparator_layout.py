@@ -251,7 +251,7 @@ def test_straps_end_at_their_rows_last_unit(canvas):
         assert abs(strap[4] - end) < 0.003
 
 
-def test_vss_under_ref_only_in_the_feeds_lane(canvas):
+def assert_vss_under_ref_only_in_the_lane(canvas):
     low, high = lane(canvas)
     ref = [box for box in canvas.boxes if box[0] == "metal4" and box[1] == "REF"]
     vss = [box for box in canvas.boxes if box[0] == "metal2" and box[1] == "VSS"]
@@ -259,6 +259,11 @@ def test_vss_under_ref_only_in_the_feeds_lane(canvas):
     assert under
     assert all(max(first[2], second[2]) >= low - 1e-6 and min(first[4], second[4]) <= high + 1e-6
                for first, second in under)
+    return low, high, ref, vss
+
+
+def test_vss_under_ref_only_in_the_feeds_lane(canvas):
+    low, high, ref, vss = assert_vss_under_ref_only_in_the_lane(canvas)
     # and the feed is shielded from the via stack at its foot to the lowest row of units
     feed = max((box for box in ref if abs(box[2] + box[4] - low - high) < 0.003), key=lambda box: box[5] - box[3])
     shield = max(vss, key=lambda box: box[5] - box[3])
@@ -530,14 +535,7 @@ def test_ringless_shield_tie_keeps_its_spacing(base, narrow):
 
 
 def test_ringless_tie_keeps_vss_from_under_ref(base, narrow):
-    canvas = drawing.draw(comparator_sizing(base))
-    low, high = lane(canvas)
-    ref = [box for box in canvas.boxes if box[0] == "metal4" and box[1] == "REF"]
-    vss = [box for box in canvas.boxes if box[0] == "metal2" and box[1] == "VSS"]
-    under = [(first, second) for first in ref for second in vss if overlapping(first, second)]
-    assert under
-    assert all(max(first[2], second[2]) >= low - 1e-6 and min(first[4], second[4]) <= high + 1e-6
-               for first, second in under)
+    assert_vss_under_ref_only_in_the_lane(drawing.draw(comparator_sizing(base)))
 
 
 def test_ringless_tie_refused_just_past_the_feed(base, narrow, monkeypatch):

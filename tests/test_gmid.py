@@ -68,8 +68,8 @@ def test_weak_inversion_slope_factor_is_at_least_one(tables, specification, name
     assert 0 < point.gm_over_id < 1 / thermal(specification.corner(name))
 
 
-NFET_SLOPE = pytest.mark.xfail(strict=True, reason="the kit's nhv model gives a weak-inversion slope factor of 2.0 "
-                                                   "to 2.2 at L = 1 um, at every corner")
+NFET_SLOPE = pytest.mark.xfail(strict=True, reason="the kit's nhv model gives a weak-inversion slope factor of 2.01 "
+                                                   "to 2.19 at L = 1 um, 0.3 V below threshold, at all six corners")
 
 
 @pytest.mark.parametrize("kind", [pytest.param("n", marks=NFET_SLOPE), "p"])

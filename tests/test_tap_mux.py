@@ -253,3 +253,30 @@ def test_string_capacitance_missing_fails(specification, pair):
     del sized["ladder"]["corners"]["ss_hot"]["line_capacitance_fF"]
     with pytest.raises(SizingError, match="lacks 'line_capacitance_fF'"):
         tap_mux.size(specification, sized=sized)
+
+
+# C_TOP WITH THE COMPARATOR
+
+def with_comparator(pair, specification, tops):
+    sized = with_ladder(pair, specification)
+    sized["comparator"] = {"corners": {corner.name: {"c_top_fF": tops[corner.name]} for corner in specification.corners}}
+    return sized
+
+
+def test_calibration_counts_the_comparators_top_plate(pair, specification):
+    # The hot and cold corners of a cap corner differ; the larger C_TOP moves a step the least.
+    base = {corner.name: 600.0 for corner in specification.corners}
+    for order in ((610.0, 640.0), (640.0, 610.0)):
+        tops = dict(base, tt_cold=order[0], tt_hot=order[1])
+        j, figures = tap_mux.calibration_taps(specification, with_comparator(pair, specification, tops))
+        assert figures["nom"]["top_fF"] == pytest.approx(640.0, abs=1e-9)
+        j_pair, pair_only = tap_mux.calibration_taps(specification, with_ladder(pair, specification))
+        per_tap = pair_only["nom"]["move_lsb"] / j_pair * pair_only["nom"]["top_fF"] / 640.0
+        assert figures["nom"]["move_lsb"] == pytest.approx(per_tap * j, abs=1e-9)
+
+
+def test_calibration_refuses_a_comparator_without_its_top_plate(pair, specification):
+    sized = with_ladder(pair, specification)
+    sized["comparator"] = {"corners": {"tt_cold": {"input_fF": 20.0}}}
+    with pytest.raises(SizingError, match="c_top_fF|tt_"):
+        tap_mux.calibration_taps(specification, sized)

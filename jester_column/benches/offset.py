@@ -91,6 +91,34 @@ def _pulse(low, high, start, width=1.0):
     return f"pulse({_number(low)} {_number(high)} {_number(start)} {_number(EDGE)} {_number(EDGE)} {width:g} 2)"
 
 
+def step(value):
+    """The input step on C1, value in volts above mid scale as a control-language expression."""
+    return [f"let vstep = level + {value}",
+            f"alter @vin[pulse] = [ $&level $&vstep {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]"]
+
+
+def search(plan, result, window, steps):
+    """Binary search of the input step for the point where D turns high, in LSB, each trial one
+    cycle from reset to the sampling edge."""
+    read = _number(plan.read(0))
+    return [
+        f"let low = -{window}",
+        f"let high = {window}",
+        f"repeat {steps}",
+        "  let middle = (low + high) / 2",
+        *["  " + line for line in step("middle * lsb")],
+        f"  tran {_number(TMAX)} {read} 0 {_number(TMAX)}",
+        f"  meas tran decision find v(d) at={read}",
+        "  if decision > half",
+        "    let high = middle",
+        "  else",
+        "    let low = middle",
+        "  end",
+        "end",
+        f"let {result} = (low + high) / 2",
+    ]
+
+
 def column(plan):
     """Supplies, the ladder's levels, and the column: the pair on TOP and the comparator with REF inside."""
     return [
@@ -145,10 +173,6 @@ def deck(plan):
             *[f"b{bit}" for bit in range(plan.bits)]]
     lines += [f"let {name} = 0" for name in kept]
 
-    def step(value):
-        return [f"let vstep = level + {value}",
-                f"alter @vin[pulse] = [ $&level $&vstep {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]"]
-
     def trim(code_bits, moving, half):
         """Trim sources: each bit's node starts on its reset side and, when moving, flips at TMOVE."""
         found = []
@@ -165,28 +189,9 @@ def deck(plan):
                   f"alter @vhb[pulse] = [ $&supply $&after {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]"]
         return found
 
-    def search(result, window, steps):
-        """Binary search of the input step for the point where D turns high, in LSB."""
-        return [
-            f"let low = -{window}",
-            f"let high = {window}",
-            f"repeat {steps}",
-            "  let middle = (low + high) / 2",
-            *["  " + line for line in step("middle * lsb")],
-            f"  tran {_number(TMAX)} {_number(plan.read(0))} 0 {_number(TMAX)}",
-            f"  meas tran decision find v(d) at={_number(plan.read(0))}",
-            "  if decision > half",
-            "    let high = middle",
-            "  else",
-            "    let low = middle",
-            "  end",
-            "end",
-            f"let {result} = (low + high) / 2",
-        ]
-
     untrimmed = [0] * plan.bits
     lines += ["", "* UNTRIMMED OFFSET", *trim(untrimmed, False, False),
-              *search("offset_lsb", WINDOW, STEPS_UNTRIMMED), "print offset_lsb"]
+              *search(plan, "offset_lsb", WINDOW, STEPS_UNTRIMMED), "print offset_lsb"]
 
     # Code 0 moves every element from VA to VB: REF rises by the half range. The same run gives the
     # attenuation from C1 to TOP, with the comparator clock held low.
@@ -240,7 +245,7 @@ def deck(plan):
     lines.append("let trim_code = " + " + ".join(f"{2 ** bit} * b{bit}" for bit in range(plan.bits)))
     lines += ["print trim_code", "print full_votes"]
     lines += ["", "* RESIDUAL", *trim([f"b{index}" for index in range(plan.bits)], True, False),
-              *search("residual_signed_lsb", RESIDUAL_WINDOW, STEPS_RESIDUAL), "print residual_signed_lsb",
+              *search(plan, "residual_signed_lsb", RESIDUAL_WINDOW, STEPS_RESIDUAL), "print residual_signed_lsb",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -220,28 +220,32 @@ def parse_input(data):
     return values
 
 
-def input_line(spec, corner, kit="sky130A", cache=CACHE, run=gmid._run):
-    """The input's capacitance between decisions as fF at zero width and fF per um of the pair."""
-    root = devices.kit_root(kit)
-    library = root / devices.LIBRARY
+def _model_files(corner, kit):
     try:
-        _, includes = devices._section(root, corner.process)
+        return devices.model_files(devices.kit_root(kit), corner.process)
     except devices.DeviceError as error:
         raise SizingError(str(error)) from None
+
+
+def _data(run, text, data, what):
+    """The data table of one run of the comparator's own decks."""
+    try:
+        return run(text, data=data)[1]
+    except gmid.GmidError as error:
+        raise SizingError(f"comparator {what} run: {error}") from None
+
+
+def input_line(spec, corner, kit="sky130A", cache=CACHE, run=gmid._run):
+    """The input's capacitance between decisions as fF at zero width and fF per um of the pair."""
+    library, files = _model_files(corner, kit)
     text = input_deck(spec, corner, library)
-    files = [library, *devices._nested(includes, Path(library.anchor))]
-    path = Path(cache) / f"{corner.name}_{batch.key(files, text, VERSION)}.json"
-    line = batch.load(path)
-    if line is None:
-        try:
-            _, data = run(text, data=DATA)
-        except gmid.GmidError as error:
-            raise SizingError(f"comparator input run: {error}") from None
-        low, high = (value * 1e15 for value in parse_input(data))
+
+    def compute():
+        low, high = (value * 1e15 for value in parse_input(_data(run, text, DATA, "input")))
         slope = (high - low) / (PROBE_WIDTHS[1] - PROBE_WIDTHS[0])
-        line = [low - slope * PROBE_WIDTHS[0], slope]
-        batch.store(path, line)
-    return tuple(line)
+        return [low - slope * PROBE_WIDTHS[0], slope]
+
+    return tuple(batch.cached(Path(cache) / f"{corner.name}_{batch.key(files, text, VERSION)}.json", compute))
 
 
 # LATCH GAIN
@@ -311,25 +315,12 @@ def parse_gain(data):
 
 def latch_gain(spec, corner, cols, kit="sky130A", cache=CACHE, run=gmid._run):
     """Per pair width of GAIN_WIDTHS, each latch device's referral: its trip-point shift over the pair's."""
-    root = devices.kit_root(kit)
-    library = root / devices.LIBRARY
-    try:
-        _, includes = devices._section(root, corner.process)
-    except devices.DeviceError as error:
-        raise SizingError(str(error)) from None
-    files = [library, *devices._nested(includes, Path(library.anchor))]
+    library, files = _model_files(corner, kit)
     found = []
     for width in GAIN_WIDTHS:
         text = gain_deck(spec, corner, library, width, cols)
         path = Path(cache) / f"{corner.name}_gain_{batch.key(files, text, VERSION)}.json"
-        shifts = batch.load(path)
-        if shifts is None:
-            try:
-                _, data = run(text, data=GAIN_DATA)
-            except gmid.GmidError as error:
-                raise SizingError(f"comparator gain run: {error}") from None
-            shifts = parse_gain(data)
-            batch.store(path, shifts)
+        shifts = batch.cached(path, lambda: parse_gain(_data(run, text, GAIN_DATA, "gain")))
         found.append({name: shifts[name] / shifts["pair"] for name in ("latch_nfet", "latch_pfet")})
     return found
 

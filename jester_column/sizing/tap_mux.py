@@ -55,16 +55,16 @@ def tap_voltages(vref, taps):
 
 
 # CALIBRATION STIMULUS
-def comparator_input(spec, sized):
-    """The comparator's input capacitance in fF on TOP between decisions, the largest of the
-    specification corners at each cap corner; none before the comparator is sized."""
+def comparator_top(spec, sized):
+    """C_TOP in fF as the comparator's sizing has it, the pair with the comparator's input and wiring,
+    the largest of the specification corners at each cap corner; none before the comparator is sized."""
     if "comparator" not in sized:
         return {}
     try:
         corners = sized["comparator"]["corners"]
         found = {}
         for corner in spec.corners:
-            found[corner.cap] = max(found.get(corner.cap, 0.0), float(corners[corner.name]["input_fF"]))
+            found[corner.cap] = max(found.get(corner.cap, 0.0), float(corners[corner.name]["c_top_fF"]))
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"the comparator's sizing lacks {error} for the calibration stimulus") from None
     return found
@@ -72,20 +72,20 @@ def comparator_input(spec, sized):
 
 def calibration_taps(spec, sized, kit="sky130A"):
     """Smallest j whose one C2 trim step moves the top plate, over j taps of V_M and 8 j of V_L, by at
-    least the worst residual comparator offset, at every cap corner. C_total is the pair's and the
-    comparator's input. Returns j and, per cap corner, the need in taps and the move of one step in LSB."""
+    least the worst residual comparator offset, at every cap corner. C_total is the comparator's C_TOP
+    once it is sized, the pair's before. Returns j and, per cap corner, the need in taps and the move of one step in LSB."""
     residual = spec.limit("offset_residual", "max")
     converter, pair = spec.converter, spec.cap_pair
     ratio = pair.c1_units / pair.c2_units
     lever = ratio * 2 ** (converter.bits - converter.ladder_bits)
-    inputs = comparator_input(spec, sized)
+    tops = comparator_top(spec, sized)
     try:
         corners = sized["cap_pair"]["corners"]
         loads = settling.column_loads(sized, kit)
         needs = {}
         for name, corner in corners.items():
             step = corner["step_min_pct"] / 100 * corner["c1_unit_weight_fF"]
-            total = loads[name]["top"] + inputs.get(name, 0.0)
+            total = tops.get(name, loads[name]["top"])
             if not (step > 0 and total > 0):
                 raise SizingError(f"cap corner {name}: trim step {step} fF and top plate {total} fF must be positive")
             needs[name] = (residual * total / (lever * step), step, total)
