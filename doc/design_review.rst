@@ -22,16 +22,18 @@ Review of the plan
      - Trim step of 2 to 3 % of C0 from own small MIM units, C0 near 50 fF, each size with its
        binding constraint in ``design/sizing.json``.
      - Sizing tests of ``cap_pair``; rows tap_settling and predicted_settling on the extracted
-       ladder, trees and pair at six corners (``settling`` bench). Not built yet: sample_settling,
-       pitch.
+       ladder, trees and pair at six corners (``settling`` bench); row sample_settling on the
+       ``sampling`` bench at six corners, with the sampling budget in ``design/sizing.json``. Not
+       built yet: pitch.
    * - 2
      - The V_M tree stays connected to C1's bottom plate while it samples, and pulls the column
        line about 250 LSB off.
      - Series gate Sm, open while sampling, break-before-make with Ssw.
      - Sm is drawn in ``tap_mux`` and matched by LVS;
-       ``tests/test_tap_mux_netlist.py::test_open_series_gate_isolates_c1``; the ``settling`` bench
-       opens Sm before the sampling switch closes. Not built yet: the sample_settling row with the
-       tree parked at the far tap.
+       ``tests/test_tap_mux_netlist.py::test_open_series_gate_isolates_c1``. Row sample_settling on
+       the ``sampling`` bench: the extracted ``tap_mux`` parked at the top tap through the
+       conversion, Sm opened 10 ns before the extracted ``sample_switch`` closes Ssw, a full-scale
+       step of the pixel neighbour, six corners (``doc/sampling.md``).
    * - 3
      - A sign-only trim search leaves a residual of a whole step, and a range sized for 4.5 sigma
        sits on the offset_in_range limit.
@@ -132,9 +134,11 @@ Review of the drawn capacitor pair
      - The V_M tap load left out C1's bottom-plate parasitics, about a fifth of it, and the trim
        bits had no selectors drawn.
      - Tap loads per cap corner from the drawn pair, bottom plate included, in
-       ``design/predictions.json``. Selectors and reset switch with the sampling switch.
+       ``design/predictions.json``. A selector a trim bit in ``sample_switch``; TOP's reset in
+       the comparator, matched with REF's.
      - ``tests/test_predict.py`` against an AC run of the extracted pair; the predicted_settling
-       row. Not built yet: the selectors.
+       row. The selectors are drawn in ``sample_switch`` and matched by LVS, and the ``sampling``
+       bench sets a mid trim code through them.
    * - 13
      - Tests compared farads with an absolute tolerance of 1e-12 and could not fail, inputs had no
        ranges, generators ignored inputs they could not draw, and the weights log took the last of

@@ -12,6 +12,7 @@ SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
 def run(text, data, error, timeout, name):
     """The log and the data file of one batch run of ngspice in a fresh folder, one thread, HOME there.
+    data names one file, whose text comes back, or a tuple of files, which come back as a dict by name.
     A missing ngspice, a time-out, a non-zero exit, an error line or a missing data file raises error."""
     if shutil.which("ngspice") is None:
         raise error("ngspice is not on PATH")
@@ -32,10 +33,13 @@ def run(text, data, error, timeout, name):
         errors = re.findall(r"^\s*error\b.*$", log, re.IGNORECASE | re.MULTILINE)
         if errors:
             raise error(f"ngspice reported {errors[0].strip()!r}")
-        path = folder / data
-        if not path.is_file():
-            raise error(f"ngspice wrote no {data}")
-        return log, path.read_text()
+        texts = {}
+        for file in (data,) if isinstance(data, str) else data:
+            path = folder / file
+            if not path.is_file():
+                raise error(f"ngspice wrote no {file}")
+            texts[file] = path.read_text()
+        return log, texts[data] if isinstance(data, str) else texts
 
 
 def key(files, text, version):

@@ -22,7 +22,8 @@ class Cell:
         return self.stage("layout")
 
 
-CELLS = (Cell("cap_pair"), Cell("ladder"), Cell("comparator"), Cell("tap_mux"))
+CELLS = (Cell("cap_pair"), Cell("ladder"), Cell("comparator"), Cell("tap_mux"), Cell("pixel_bias"),
+         Cell("sample_switch"))
 
 
 def names():

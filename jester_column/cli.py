@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import derive, predict, sizing, spec
-from .benches import comparator as decision, offset
+from .benches import comparator as decision, offset, sampling
 from .cells import CELLS
 from .devices import DeviceError
 from .sizing.cap_pair import SizingError
@@ -32,10 +32,13 @@ def write_views(specification, result, out, derivation):
     for cell in CELLS:
         written.append(cell.schematic.write(sizing_path, out / f"cells/{cell.name}.spice"))
         written.append(cell.layout.write(sizing_path, out / f"layout/{cell.name}.tcl"))
-    # The comparator's benches drive VCM, VB and VC at the sized levels, so their decks are views of the sizing.
+    # The comparator's benches drive VCM, VB and VC at the sized levels, and the sampling bench the sized
+    # timing and pixel charge, so their decks are views of the sizing.
     if "comparator" in result:
         written.append(offset.write_deck(out / offset.DECK, sizing_path, specification))
         written.append(decision.write_deck(out / decision.DECK, sizing_path))
+    if "sample_switch" in result:
+        written.append(sampling.write_deck(out / sampling.DECK, sizing_path, specification))
     return written
 
 
@@ -52,7 +55,7 @@ def build(arguments):
         written.append(predict.write(out / "design/sizing.json", out / "design/predictions.json", kit=arguments.kit,
                                      spec=specification))
     except (spec.SpecError, DeviceError, SizingError, predict.PredictionError, offset.OffsetError,
-            decision.ComparatorError, ValueError, KeyError, OSError) as error:
+            decision.ComparatorError, sampling.SamplingBenchError, ValueError, KeyError, OSError) as error:
         message = f"no key {error}" if isinstance(error, KeyError) else str(error)
         print(f"jester-column: {message}".replace("\n", " "), file=sys.stderr)
         return 1

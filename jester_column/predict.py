@@ -318,6 +318,25 @@ def comparator(sizing):
                           "and floating", "corners": found}
 
 
+SAMPLING = (
+    "share_step_mV", "slew_ns", "follower_tau_ns", "switch_tau_ns", "tau_ns", "settle_ns", "sampling_ns",
+    "sampling_window_ns", "held_error_lsb", "row_step_mV", "row_ns", "ktc_input_uV",
+)
+
+
+def sampling(sizing):
+    """Per specification corner, the sampling phase as the sizing's budget gives it: C1's charge on the
+    line, the sink's slew, the time constant of the follower and Ssw, and the error left when RST opens."""
+    try:
+        corners = sizing["sample_switch"]["corners"]
+        found = {name: {key: corner[key] for key in SAMPLING} for name, corner in corners.items()}
+    except (KeyError, TypeError) as error:
+        raise PredictionError(f"the sample_switch's sizing lacks {error}") from None
+    return {"conditions": "C1 back from the ladder's top tap onto the line at the bright pixel's level, TOP held at "
+                          "VCM; the error is at the input when RST opens, against the settled line",
+            "corners": found}
+
+
 def _tagged(boxes):
     tagged = []
     for box in boxes:
@@ -345,6 +364,8 @@ def write(sizing_path="design/sizing.json", out="design/predictions.json", kit="
         document["settling"] = settling(spec, sizing, kit)
     if "comparator" in sizing:
         document["comparator"] = comparator(sizing)
+    if "sample_switch" in sizing:
+        document["sampling"] = sampling(sizing)
     text = '{"generated_by": ' + json.dumps(GENERATED) + ",\n" + json.dumps(document, indent=2)[2:]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text + "\n")

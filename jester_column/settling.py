@@ -58,7 +58,8 @@ def column_loads(sized, kit="sky130A"):
         except (ValueError, KeyError, TypeError, parasitics.ParasiticsError, predict.PredictionError) as error:
             raise SettlingError(f"the cap_pair's tap loads cannot be predicted: {error}") from None
         _LOADS[key] = {corner: {"vm": loads["vm_tap_load_fF"], "vl": loads["vl_tap_load_fF"],
-                                "top": loads["top_total_fF"], "c1": loads["c1_to_top_fF"]}
+                                "top": loads["top_total_fF"], "c1": loads["c1_to_top_fF"],
+                                "c1_bottom": loads["c1_bottom_plate_fF"]}
                        for corner, loads in body["corners"].items()}
     return json.loads(json.dumps(_LOADS[key]))
 

@@ -141,6 +141,41 @@ class Comparator:
 
 
 @dataclasses.dataclass(frozen=True)
+class Pixel:
+    reset_width: float = _positive()
+    reset_length: float = _positive()
+    follower_width: float = _positive()
+    follower_length: float = _positive()
+    select_width: float = _positive()
+    select_length: float = _positive()
+    photodiode_area: float = _positive()
+    photodiode_perimeter: float = _positive()
+    reset_drain: float = _positive()
+    reset_overdrive_min: float = _positive()
+    photocurrent: float = _positive()
+
+
+@dataclasses.dataclass(frozen=True)
+class PixelBias:
+    sink_length: float = _positive()
+    sink_width_min: float = _within(above=0, below="sink_width_max")
+    sink_width_max: float = _positive()
+    sink_width_ratio: float = _within(above=1)
+    headroom: float = _positive()
+    droop: float = _fraction()
+
+
+@dataclasses.dataclass(frozen=True)
+class SampleSwitch:
+    nonoverlap: float = _positive()
+    switch_share: float = _fraction()
+    switch_length: float = _positive()
+    switch_width_min: float = _within(above=0, below="switch_width_max")
+    switch_width_max: float = _positive()
+    switch_width_ratio: float = _within(above=1)
+
+
+@dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
     process: str
@@ -197,6 +232,9 @@ class Spec:
     ladder: Ladder
     tap_mux: TapMux
     comparator: Comparator
+    pixel: Pixel
+    pixel_bias: PixelBias
+    sample_switch: SampleSwitch
 
     def row(self, name):
         for row in self.rows:
@@ -220,7 +258,7 @@ class Spec:
 
 
 INPUT_TABLES = {"converter": Converter, "column": Column, "cap_pair": CapPair, "ladder": Ladder, "tap_mux": TapMux,
-                "comparator": Comparator}
+                "comparator": Comparator, "pixel": Pixel, "pixel_bias": PixelBias, "sample_switch": SampleSwitch}
 LIMIT_KEYS = {"kind", "kit", "corner", "spec", "fault"}
 
 

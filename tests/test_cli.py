@@ -32,6 +32,8 @@ def views(cell_names):
         paths += [f"cells/{name}.spice", f"layout/{name}.tcl"]
     if "comparator" in cell_names:
         paths += ["benches/offset.sp", "benches/comparator.sp"]
+    if "sample_switch" in cell_names:
+        paths += ["benches/sampling.sp"]
     return paths + ["design/predictions.json"]
 
 

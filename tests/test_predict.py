@@ -215,7 +215,7 @@ def test_written_view_starts_with_its_header(tmp_path):
     text = Path(out).read_text()
     assert text.splitlines()[0] == '{"generated_by": ' + json.dumps(predict.GENERATED) + ","
     document = json.loads(text)
-    assert list(document) == ["generated_by", "cap_pair", "comparator"]
+    assert list(document) == ["generated_by", "cap_pair", "comparator", "sampling"]
     assert sorted(document["comparator"]["corners"]) == sorted(json.loads(SIZING.read_text())["comparator"]["corners"])
     assert sorted(document["cap_pair"]["corners"]) == sorted(CORNERS)
 

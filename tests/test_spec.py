@@ -244,6 +244,22 @@ def with_input(tmp_path, key, value):
     ("node_wiring", "0", "tap_mux.node_wiring: 0.0 is not above 0"),
     ("output_wiring", "0", "tap_mux.output_wiring: 0.0 is not above 0"),
     ("tap_wiring", "-1e-15", "tap_mux.tap_wiring: -1e-15 is not above 0"),
+    ("follower_width", "0", "pixel.follower_width: 0.0 is not above 0"),
+    ("photodiode_area", "-16", "pixel.photodiode_area: -16.0 is not above 0"),
+    ("reset_drain", "0", "pixel.reset_drain: 0.0 is not above 0"),
+    ("reset_overdrive_min", "0", "pixel.reset_overdrive_min: 0.0 is not above 0"),
+    ("photocurrent", "0", "pixel.photocurrent: 0.0 is not above 0"),
+    ("sink_length", "0", "pixel_bias.sink_length: 0.0 is not above 0"),
+    ("sink_width_min", "16.0", "pixel_bias.sink_width_min: 16.0 is not below sink_width_max = 16.0"),
+    ("sink_width_ratio", "1", "pixel_bias.sink_width_ratio: 1.0 is not above 1"),
+    ("headroom", "0", "pixel_bias.headroom: 0.0 is not above 0"),
+    ("droop", "1", "pixel_bias.droop: 1.0 is not below 1"),
+    ("droop", "0", "pixel_bias.droop: 0.0 is not above 0"),
+    ("nonoverlap", "0", "sample_switch.nonoverlap: 0.0 is not above 0"),
+    ("switch_share", "1", "sample_switch.switch_share: 1.0 is not below 1"),
+    ("switch_length", "0", "sample_switch.switch_length: 0.0 is not above 0"),
+    ("switch_width_max", "0.42", "sample_switch.switch_width_min: 0.42 is not below switch_width_max = 0.42"),
+    ("switch_width_ratio", "1", "sample_switch.switch_width_ratio: 1.0 is not above 1"),
 ])
 def test_input_just_past_its_range(tmp_path, key, value, says):
     path = with_input(tmp_path, key, value)
@@ -282,6 +298,12 @@ def test_input_just_past_its_range(tmp_path, key, value, says):
     ("tap_mux", "node_wiring", "1e-300", 1e-300),
     ("tap_mux", "output_wiring", "1e-300", 1e-300),
     ("tap_mux", "tap_wiring", "1e-300", 1e-300),
+    ("pixel", "reset_drain", "1e-300", 1e-300),
+    ("pixel_bias", "sink_width_min", "15.99", 15.99),
+    ("pixel_bias", "droop", "0.999", 0.999),
+    ("sample_switch", "switch_share", "0.999", 0.999),
+    ("sample_switch", "switch_width_max", "0.43", 0.43),
+    ("sample_switch", "switch_width_ratio", "1.001", 1.001),
 ])
 def test_input_just_inside_its_range(tmp_path, table, key, value, read):
     loaded = spec.load(LIMITS, with_input(tmp_path, key, value))

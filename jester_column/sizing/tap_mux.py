@@ -40,13 +40,17 @@ def circuit(spec):
 
 
 def widths(tap_mux):
-    """Widths the search tries: a geometric series from the least to the greatest, on GRID."""
+    return series(tap_mux.width_min, tap_mux.width_max, tap_mux.width_ratio)
+
+
+def series(least, most, ratio):
+    """Widths a search tries: a geometric series from the least to the greatest, on GRID."""
     found = []
-    width = tap_mux.width_min
-    while width < tap_mux.width_max * (1 + 1e-9):
+    width = least
+    while width < most * (1 + 1e-9):
         found.append(round(round(width / GRID) * GRID, 6))
-        width *= tap_mux.width_ratio
-    found.append(round(round(tap_mux.width_max / GRID) * GRID, 6))
+        width *= ratio
+    found.append(round(round(most / GRID) * GRID, 6))
     return sorted(set(found))
 
 

@@ -26,13 +26,17 @@ a last line of SIGNOFF PASS is signed off. What is not met or not built yet is l
 | `ladder` | the bank's 128-unit res_xhigh_po string with half units at the ends and a ring of dummy legs (`doc/ladder.md`) |
 | `tap_mux` | a column's V_M tree of 254 transmission gates, the series gate Sm, and the V_L tree with the calibration tap (`doc/tap_mux.md`) |
 | `comparator` | a StrongARM latch with inverters on VDDL, the reset pair of TOP and REF, a 5-bit trim and half step on REF swung between ladder lines, and a replica of `cap_pair` on REF (`doc/comparator.md`) |
+| `pixel_bias` | the column's source-follower bias sink on the bank's bias line (`doc/sampling.md`) |
+| `sample_switch` | the sampling switch Ssw and a V_L / V5 selector a C2 trim bit (`doc/sampling.md`) |
 
 The `settling` bench times the taps of the extracted ladder under a bank's load (`doc/settling.md`),
 and the `linearity` bench runs the C2 calibration and every code on the extracted pair and ladder
 of each corner and mismatch sample (`doc/linearity.md`). The `offset` bench finds the extracted
 comparator's offset through the extracted pair, runs its trim search and measures the residual, and
-the `comparator` bench times a decision at 1/4 LSB against the logic's sampling edge. Every other
-cell of the slice is still on the pending list.
+the `comparator` bench times a decision at 1/4 LSB against the logic's sampling edge. The
+`sampling` bench drives the extracted sampling network from a 3T pixel neighbour on 1 pF of line,
+with C1 coming back from the top tap, and measures the error of the held sample. Every other cell
+of the slice is still on the pending list.
 
 ## Make targets
 
@@ -40,7 +44,7 @@ cell of the slice is still on the pending list.
 |---|---|
 | `install` | makes the venv `build/venv` and installs the project in it (the system Python is externally managed) |
 | `views` | sizes the specification and writes every generated view to `build/views/`, then runs Magic for `build/gds/` and `build/mag/` |
-| `update-views` | copies `build/views/` over the committed `doc/derivation.md`, `design/`, `cells/`, `layout/` and the comparator's decks in `benches/` |
+| `update-views` | copies `build/views/` over the committed `doc/derivation.md`, `design/`, `cells/`, `layout/` and the decks in `benches/` that are views of the sizing |
 | `check-layout` | the dummy-ring check and the check that no part of TOP is open from below, on the GDS of `cap_pair` |
 | `test` | pytest, then `signoff run signoff/column_sar.toml` |
 | `signoff` | the sign-off alone |
@@ -53,9 +57,9 @@ After a change to the tool, run `make update-views` and commit the views it upda
 | folder | holds |
 |---|---|
 | `spec/` | the design inputs; the limits are in `signoff/column_sar.limits.toml`, a locked copy |
-| `jester_column/` | the tool: `spec.py`, `derive.py`, `devices.py` (MIM and xhigh_po data from the kit), `mos.py` (switch data from ngspice, cached in `build/cache`), `gmid.py` (gm/ID tables per corner from ngspice and the kit's mismatch coefficients), the trim-search model `trim.py`, the routing estimate `parasitics.py`, the Elmore model `settling.py`, the predictions `predict.py`, the behavioural converter `behaviour.py`, the list of cells `cells.py`, one module a cell in each of `sizing/`, `schematic/` and `layout/`, bench post-processors and commands in `benches/`, the layout check in `checks/` |
-| `design/` | `sizing.json`, every size with the constraint that bound it, and `predictions.json`, the tap loads, the extraction-only term, the tap settling and the comparator's offset and trim per corner (both generated) |
+| `jester_column/` | the tool: `spec.py`, `derive.py`, `devices.py` (MIM and xhigh_po data from the kit), `mos.py` (switch data from ngspice, cached in `build/cache`), `gmid.py` (gm/ID tables per corner from ngspice and the kit's mismatch coefficients), the trim-search model `trim.py`, the routing estimate `parasitics.py`, the Elmore model `settling.py`, the pixel neighbour's and bias sink's runs `sampling.py`, the predictions `predict.py`, the behavioural converter `behaviour.py`, the list of cells `cells.py`, one module a cell in each of `sizing/`, `schematic/` and `layout/`, bench post-processors and commands in `benches/`, the layout check in `checks/` |
+| `design/` | `sizing.json`, every size with the constraint that bound it, and `predictions.json`, the tap loads, the extraction-only term, the tap settling, the comparator's offset and trim and the sampling phase per corner (both generated) |
 | `cells/`, `layout/` | schematic netlists and Magic Tcl (generated) |
-| `benches/` | ngspice decks of the sign-off benches; their post-processors are in `jester_column/benches/`. The comparator's two decks are views of the sizing, and the sign-off runs the copies the build writes |
+| `benches/` | ngspice decks of the sign-off benches; their post-processors are in `jester_column/benches/`. The comparator's two decks and the sampling deck are views of the sizing, and the sign-off runs the copies the build writes |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` planted faults |
-| `doc/` | `derivation.md` (generated), `design_review.rst`, and a note a cell (`cap_pair.md`, `comparator.md`, and `sar_logic.md` ahead of its cell) |
+| `doc/` | `derivation.md` (generated), `design_review.rst`, and a note a cell (`cap_pair.md`, `comparator.md`, `sampling.md`, and `sar_logic.md` ahead of its cell) |
