@@ -6,9 +6,9 @@ SIGNOFF = signoff/column_sar.toml
 export OMP_NUM_THREADS = 1
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all install build views update-views check-layout test signoff clean
+.PHONY: all install build views update-views check-layout logic cosim test signoff clean
 
-all: install views
+all: install views cosim
 
 # The system Python is externally managed (PEP 668), so the project installs into its own venv.
 install: $(VENV)/installed
@@ -39,12 +39,38 @@ update-views: views
 	cp build/views/cells/*.spice cells/
 	cp build/views/layout/*.tcl layout/
 	cp build/views/benches/*.sp benches/
+	cp build/views/rtl/sar_params.vh rtl/
 
 check-layout: install
 	test -s build/gds/cap_pair.gds || $(MAKE) views
 	$(PYTHON) -m jester_column.checks.layout build/gds/cap_pair.gds --cell cap_pair --net TOP
 
-test: install
+# LOGIC
+# The Icarus bench prints a line a test and TESTS DONE last; a FAIL line or no last line fails the target.
+logic: build/tb/sar_logic.log
+
+build/tb/sar_logic.log: rtl/sar_logic.v rtl/sar_params.vh tb/sar_logic_tb.v
+	mkdir -p build/tb
+	iverilog -g2005 -Wall -I rtl -o build/tb/sar_logic_tb rtl/sar_logic.v tb/sar_logic_tb.v
+	vvp -n build/tb/sar_logic_tb > $@.part
+	cat $@.part
+	! grep -q '^FAIL' $@.part
+	grep -q '^TESTS DONE' $@.part
+	mv $@.part $@
+
+# The co-simulation library, compiled once by ngspice's vlnggen. Its environment is emptied so that no
+# CXXFLAGS of the caller reach the compiler, and its log is searched for -march=native.
+cosim: build/cosim/sar_logic.so
+
+build/cosim/sar_logic.so: rtl/sar_logic.v rtl/sar_params.vh
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && env -i PATH="$$PATH" HOME="$(CURDIR)/build/cosim" \
+	  ngspice vlnggen -- -I$(CURDIR)/rtl $(CURDIR)/rtl/sar_logic.v > vlnggen.log 2>&1
+	! grep -q -e '-march=native' build/cosim/vlnggen.log
+	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+test: install logic cosim
 	$(PYTHON) -m pytest -q
 	signoff run $(SIGNOFF)
 

@@ -88,7 +88,10 @@ Second review of the plan (issue 6)
        its output inverter can pass sign-off. The figures are in ``doc/sar_logic.md``.
      - The power bench runs the RTL calibration with a known comparator offset and fails on any
        wrong code.
-     - Not built yet: the logic, its Icarus bench and the power bench.
+     - The Icarus bench holds the sense: test ``sense`` in ``tb/sar_logic_tb.v`` runs the ramp with
+       the model's decision inverted and passes only when its codes come out wrong, and
+       ``mutation_phase_held`` does the same for the trim lines without their phase (``make
+       logic``). Not built yet: the power bench on the transistor-level slice.
    * - 6.2
      - A trim that unbalances a current or a load widens as the input pair is halved, so
        halved_input_pair can pass offset_in_range. The figures are in ``doc/comparator.md``.

@@ -23,7 +23,7 @@ class Cell:
 
 
 CELLS = (Cell("cap_pair"), Cell("ladder"), Cell("comparator"), Cell("tap_mux"), Cell("pixel_bias"),
-         Cell("sample_switch"))
+         Cell("sample_switch"), Cell("level_shifter"))
 
 
 def names():

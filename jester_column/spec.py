@@ -167,12 +167,25 @@ class PixelBias:
 
 @dataclasses.dataclass(frozen=True)
 class SampleSwitch:
-    nonoverlap: float = _positive()
     switch_share: float = _fraction()
     switch_length: float = _positive()
     switch_width_min: float = _within(above=0, below="switch_width_max")
     switch_width_max: float = _positive()
     switch_width_ratio: float = _within(above=1)
+
+
+@dataclasses.dataclass(frozen=True)
+class LevelShifter:
+    shifter_length: float = _positive()
+    shifter_width_min: float = _within(above=0, below="shifter_width_max")
+    shifter_width_max: float = _positive()
+    shifter_width_ratio: float = _within(above=1)
+    cross_width: float = _positive()
+    cross_length: float = _positive()
+    output_ratio: float = _positive()
+    delay_max: float = _positive()
+    line_wiring: float = _within(above=0)
+    shifters: int = _count()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -235,6 +248,7 @@ class Spec:
     pixel: Pixel
     pixel_bias: PixelBias
     sample_switch: SampleSwitch
+    level_shifter: LevelShifter
 
     def row(self, name):
         for row in self.rows:
@@ -258,7 +272,8 @@ class Spec:
 
 
 INPUT_TABLES = {"converter": Converter, "column": Column, "cap_pair": CapPair, "ladder": Ladder, "tap_mux": TapMux,
-                "comparator": Comparator, "pixel": Pixel, "pixel_bias": PixelBias, "sample_switch": SampleSwitch}
+                "comparator": Comparator, "pixel": Pixel, "pixel_bias": PixelBias, "sample_switch": SampleSwitch,
+                "level_shifter": LevelShifter}
 LIMIT_KEYS = {"kind", "kit", "corner", "spec", "fault"}
 
 

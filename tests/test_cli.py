@@ -34,7 +34,9 @@ def views(cell_names):
         paths += ["benches/offset.sp", "benches/comparator.sp"]
     if "sample_switch" in cell_names:
         paths += ["benches/sampling.sp"]
-    return paths + ["design/predictions.json"]
+    if "level_shifter" in cell_names:
+        paths += ["benches/level_shifter.sp"]
+    return paths + ["rtl/sar_params.vh"] + ["design/predictions.json"]
 
 
 def written(folder):

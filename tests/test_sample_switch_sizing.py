@@ -38,7 +38,7 @@ def test_hand_figures_assume_the_spec(specification):
     converter = specification.converter
     assert converter.clock_period * 1e9 == pytest.approx(250.0, abs=1e-9)
     assert (converter.sample_clocks, converter.clocks_per_conversion) == (4, 16)
-    assert specification.sample_switch.nonoverlap * 1e9 == pytest.approx(10.0, abs=1e-9)
+    assert specification.tap_mux.settling_time * 1e9 == pytest.approx(200.0, abs=1e-9)
     assert specification.limit("sample_settling", "max") == 0.25
 
 
@@ -58,8 +58,8 @@ def test_budget_by_hand(specification):
     settle = 31.0 * math.log(730.0 / TARGET_MV)
     assert found["settle_ns"] == pytest.approx(settle, abs=1e-9)
     assert found["sampling_ns"] == pytest.approx(219.0 + settle, abs=1e-9)
-    assert found["sampling_window_ns"] == pytest.approx(4 * 250 - 2 * 10, abs=1e-9)
-    assert found["held_error_lsb"] == pytest.approx(730.0 * math.exp(-(980 - 219) / 31.0) / LSB_MV, rel=1e-6)
+    assert found["sampling_window_ns"] == pytest.approx(3 * 250, abs=1e-9)
+    assert found["held_error_lsb"] == pytest.approx(730.0 * math.exp(-(750 - 219) / 31.0) / LSB_MV, rel=1e-6)
 
     # conversion phase: the line alone, 1 pF / 50 uS, down 0.5 V at 5 uA
     assert found["row_step_mV"] == pytest.approx(500.0, abs=1e-9)

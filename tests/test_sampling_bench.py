@@ -129,22 +129,30 @@ def measured_at(text, name):
     return float(re.search(rf"^meas tran {name} \S+ \S+ at=(\S+)$", text, re.MULTILINE).group(1)) * 1e9
 
 
-def test_sm_opens_a_nonoverlap_before_ssw_closes(plan):
+def test_sm_opens_at_the_falling_edge_before_ssw_closes(plan):
     text = bench.deck(plan)
     [(sm_opens, sm_rising)] = edges(text, "Vsm")
     (ssw_closes, closing), _ = edges(text, "Vssw")
     assert not sm_rising and closing
-    assert ssw_closes - sm_opens == pytest.approx(plan.nonoverlap * 1e9, abs=1e-6)
-    assert plan.nonoverlap * 1e9 == pytest.approx(10.0, abs=1e-9)
+    assert ssw_closes - sm_opens == pytest.approx(50.0, abs=1e-6)
     assert [(time, not rising) for time, rising in edges(text, "Vsswb")] == edges(text, "Vssw")
 
 
-def test_rst_opens_a_nonoverlap_before_ssw_opens(plan):
+def test_rst_opens_at_the_last_rising_edge_and_ssw_at_its_falling_edge(plan):
     text = bench.deck(plan)
+    (ssw_closes, _), (ssw_opens, closing) = edges(text, "Vssw")
     rst_opens, rising = edges(text, "Vrst")[-1]
-    ssw_opens, closing = edges(text, "Vssw")[-1]
     assert not rising and not closing
-    assert ssw_opens - rst_opens == pytest.approx(plan.nonoverlap * 1e9, abs=1e-6)
+    assert rst_opens - ssw_closes == pytest.approx(750.0, abs=1e-6)
+    assert ssw_opens - rst_opens == pytest.approx(200.0, abs=1e-6)
+
+
+def test_plan_refuses_edges_out_of_order(specification, sizing):
+    swapped = json.loads(json.dumps(sizing))
+    events = swapped["sample_switch"]["timing"]["events_ns"]
+    events["rst_opens"], events["ssw_opens"] = events["ssw_opens"], events["rst_opens"]
+    with pytest.raises(bench.SamplingBenchError, match="not in the order"):
+        bench.Plan(specification, swapped)
 
 
 def test_row_select_moves_at_trow(plan):

@@ -255,11 +255,22 @@ def with_input(tmp_path, key, value):
     ("headroom", "0", "pixel_bias.headroom: 0.0 is not above 0"),
     ("droop", "1", "pixel_bias.droop: 1.0 is not below 1"),
     ("droop", "0", "pixel_bias.droop: 0.0 is not above 0"),
-    ("nonoverlap", "0", "sample_switch.nonoverlap: 0.0 is not above 0"),
     ("switch_share", "1", "sample_switch.switch_share: 1.0 is not below 1"),
     ("switch_length", "0", "sample_switch.switch_length: 0.0 is not above 0"),
     ("switch_width_max", "0.42", "sample_switch.switch_width_min: 0.42 is not below switch_width_max = 0.42"),
     ("switch_width_ratio", "1", "sample_switch.switch_width_ratio: 1.0 is not above 1"),
+    ("shifter_length", "0", "level_shifter.shifter_length: 0.0 is not above 0"),
+    ("shifter_width_min", "0", "level_shifter.shifter_width_min: 0.0 is not above 0"),
+    ("shifter_width_min", "6.0", "level_shifter.shifter_width_min: 6.0 is not below shifter_width_max = 6.0"),
+    ("shifter_width_max", "0.42", "level_shifter.shifter_width_min: 0.42 is not below shifter_width_max = 0.42"),
+    ("shifter_width_ratio", "1", "level_shifter.shifter_width_ratio: 1.0 is not above 1"),
+    ("cross_width", "0", "level_shifter.cross_width: 0.0 is not above 0"),
+    ("cross_length", "0", "level_shifter.cross_length: 0.0 is not above 0"),
+    ("output_ratio", "0", "level_shifter.output_ratio: 0.0 is not above 0"),
+    ("delay_max", "0", "level_shifter.delay_max: 0.0 is not above 0"),
+    ("delay_max", "-10e-9", "level_shifter.delay_max: -1e-08 is not above 0"),
+    ("line_wiring", "0", "level_shifter.line_wiring: 0.0 is not above 0"),
+    ("shifters", "0", "level_shifter.shifters: 0 is below 1"),
 ])
 def test_input_just_past_its_range(tmp_path, key, value, says):
     path = with_input(tmp_path, key, value)
@@ -304,6 +315,16 @@ def test_input_just_past_its_range(tmp_path, key, value, says):
     ("sample_switch", "switch_share", "0.999", 0.999),
     ("sample_switch", "switch_width_max", "0.43", 0.43),
     ("sample_switch", "switch_width_ratio", "1.001", 1.001),
+    ("level_shifter", "shifter_length", "1e-300", 1e-300),
+    ("level_shifter", "shifter_width_min", "5.99", 5.99),
+    ("level_shifter", "shifter_width_max", "0.43", 0.43),
+    ("level_shifter", "shifter_width_ratio", "1.001", 1.001),
+    ("level_shifter", "cross_width", "1e-300", 1e-300),
+    ("level_shifter", "cross_length", "1e-300", 1e-300),
+    ("level_shifter", "output_ratio", "1e-300", 1e-300),
+    ("level_shifter", "delay_max", "1e-300", 1e-300),
+    ("level_shifter", "line_wiring", "1e-300", 1e-300),
+    ("level_shifter", "shifters", "1", 1),
 ])
 def test_input_just_inside_its_range(tmp_path, table, key, value, read):
     loaded = spec.load(LIMITS, with_input(tmp_path, key, value))

@@ -36,9 +36,21 @@ def phase(share, capacitance, current, tau, target):
     return slew, max(math.log(share / target), 0.0) * tau if share > 0 else 0.0
 
 
+def events(spec):
+    """The sampling phase's edges in s from Ssw's closing, as the logic makes them: its clock is high for
+    the DAC's settling time and low until the next rising edge. Sm opens at the falling edge before the
+    phase, RST opens at the last sampling clock's rising edge, Ssw opens at its falling edge and Sm
+    closes at the next rising edge."""
+    converter = spec.converter
+    period, high = converter.clock_period, spec.tap_mux.settling_time
+    rst_opens = (converter.sample_clocks - 1) * period
+    return {"sm_opens": -(period - high), "ssw_closes": 0.0, "rst_opens": rst_opens, "ssw_opens": rst_opens + high,
+            "sm_closes": converter.sample_clocks * period}
+
+
 def budget(spec, network, resistance):
     """Every timing figure of one corner for Ssw of the given resistance."""
-    converter, switch = spec.converter, spec.sample_switch
+    converter = spec.converter
     period = converter.clock_period
     target = spec.limit("sample_settling", "max") * converter.lsb
     follower = network.total / network.conductance
@@ -47,7 +59,8 @@ def budget(spec, network, resistance):
     # Sampling phase: C1 comes back from the far tap and shares its charge with the line, which the
     # follower cannot pull down, so the sink slews the whole node before the follower settles it.
     share = (network.far - network.bright) * network.node / network.total
-    window = converter.sample_clocks * period - 2 * switch.nonoverlap
+    edges = events(spec)
+    window = edges["rst_opens"] - edges["ssw_closes"]
     slew, settle = phase(share, network.total, network.current, tau, target)
     held = share * math.exp(-max(window - slew, 0.0) / tau) / converter.lsb
 
@@ -211,10 +224,12 @@ def size(spec, kit="sky130A", sized=None, cache=mos.CACHE):
         "timing": {
             "row_timing": ROW_TIMING,
             "binding": constraints[0].name,
-            "sample_clocks": converter.sample_clocks, "clock_ns": period * 1e9, "nonoverlap_ns": switch.nonoverlap * 1e9,
-            "sequence": "Sm opens and RST closes at the phase's first edge, Ssw closes one non-overlap later; RST "
-                        "opens one non-overlap before the phase ends, Ssw opens at its end and the row select "
-                        "moves then, Sm closes one non-overlap later",
+            "sample_clocks": converter.sample_clocks, "clock_ns": period * 1e9,
+            "events_ns": {name: value * 1e9 for name, value in events(spec).items()},
+            "sequence": "from the logic: Sm opens at the falling clock edge before the phase, Ssw closes and RST "
+                        "closes at its first rising edge, RST opens at the last sampling clock's rising edge, Ssw "
+                        "opens at that clock's falling edge and the row select moves then, Sm closes at the next "
+                        "rising edge",
             "row_in_sampling_ns": corners[alone]["row_in_sampling_ns"],
             "row_in_sampling_full_range_ns": corners[alone]["row_in_sampling_full_range_ns"],
             "row_in_sampling_about": f"not chosen: with the row select moving as Ssw closes, the dark-to-bright "

@@ -18,23 +18,24 @@ the sink slews the line and C1 together at its own current before the follower s
 | phase | what the line does | budget (worst corner) | window |
 |---|---|---|---|
 | conversion, 12 clocks | the dark row's level falls to the bright one, 1 pF alone | 200 ns (ff_hot) | 3000 ns |
-| sampling, 4 clocks | C1 back from the top tap (2.49 V) onto the bright level, slew then settle to 1/4 LSB | 469 ns (ss_hot) | 980 ns |
+| sampling, 4 clocks | C1 back from the top tap (2.49 V) onto the bright level, slew then settle to 1/4 LSB | 469 ns (ss_hot) | 750 ns |
 
 The sampling phase binds. With the row select moving as Ssw closes instead, both steps fall in the
 sampling phase and take 551 ns at ss_hot for the pixel's own swing, but 1072 ns for a step of the
 converter's whole 2.5 V range, which does not fit. The budget takes the follower's conductance, gm
 and body effect from the kit at the bright level of each corner, and the sink's current there.
 
-The sampling phase runs as follows, each edge one non-overlap (10 ns) after the one before it where
-they must not overlap.
+The edges of the sampling phase are those of the logic (`doc/logic.md`). Its 4 MHz clock is high
+for the DAC's 200 ns and low for 50 ns, and the switches move on its edges. Times are from Ssw's
+closing.
 
-| time in the phase | event |
-|---|---|
-| 0 | Sm opens, RST closes |
-| 10 ns | Ssw closes |
-| 990 ns | RST opens, and TOP's charge is held from here |
-| 1000 ns | Ssw opens, the row select moves to the next row |
-| 1010 ns | Sm closes and the conversion starts |
+| time | edge | event |
+|---|---|---|
+| -50 ns | falling | Sm opens |
+| 0 | rising | Ssw closes, RST closes |
+| 750 ns | rising, last sampling clock | RST opens, and TOP's charge is held from here |
+| 950 ns | falling | Ssw opens, the row select moves to the next row |
+| 1000 ns | rising | Sm closes and the conversion starts |
 
 ## sample_switch
 
@@ -123,7 +124,7 @@ line is 1 pF and Ssw's side.
 | ff_cold | 714 | 224 | 15.0 + 0.9 | 112 | 336 | 172 |
 | ff_hot | 677 | 207 | 22.5 + 1.0 | 165 | 372 | 200 |
 
-The error left when RST opens is under 1e-8 LSB at every corner by this model, so what the bench
+The error left when RST opens is under 1e-5 LSB at every corner by this model, so what the bench
 measures comes from effects the model leaves out.
 
 ## Reset injection and kT/C
@@ -150,8 +151,8 @@ offset, and that is in the comparator's offset model.
 with two pixel neighbours on 1 pF of line, at six corners. The dark pixel drives the line until the
 row select moves at 1 us; the conversion's 3 us follow with C1 on the top tap through the tree and
 Sm, then the sampling phase runs as tabled above. The ladder's taps are sources, since the sampling
-path does not pass through the ladder. The control edges are ideal sources with 2 ns edges until
-the level shifters are drawn.
+path does not pass through the ladder. The controls are ideal sources with 2 ns edges at the logic's
+times; the level shifters that will drive them are benched on their own (`doc/level_shifter.md`).
 
 The error is C1's bottom-plate voltage at the instant RST opens, less TOP's own distance from VCM
 divided by C1 / C_TOP, against the line's settled level, in LSB at the input (`sampling.error_lsb`).
@@ -162,12 +163,12 @@ above the settled level), TOP's step at RST opening, the row's step and C1's sha
 
 | corner | error (LSB) | tau, bench (ns) | tau, model (ns) | bright line, bench (V) | C1's share, bench (mV) |
 |---|---|---|---|---|---|
-| tt_cold | 0.0009 | 21.1 | 17.2 | 0.273 | 715 |
-| tt_hot | 0.0064 | 31.0 | 25.3 | 0.375 | 654 |
-| ss_cold | 0.0010 | 23.4 | 18.8 | 0.271 | 767 |
-| ss_hot | 0.0075 | 34.7 | 27.3 | 0.370 | 698 |
-| ff_cold | 0.0009 | 19.4 | 15.8 | 0.254 | 667 |
-| ff_hot | 0.0058 | 28.5 | 23.5 | 0.358 | 614 |
+| tt_cold | 0.0010 | 21.1 | 17.2 | 0.273 | 715 |
+| tt_hot | 0.0063 | 31.0 | 25.3 | 0.375 | 654 |
+| ss_cold | 0.0009 | 23.4 | 18.8 | 0.271 | 766 |
+| ss_hot | 0.0076 | 34.7 | 27.3 | 0.370 | 698 |
+| ff_cold | 0.0008 | 19.6 | 15.8 | 0.254 | 666 |
+| ff_hot | 0.0059 | 28.5 | 23.5 | 0.358 | 613 |
 
 The bench's figures are from `signoff sim signoff/column_sar.toml sampling` on the views of this
 sizing, and the sign-off run named in the closing note repeats them. sample_settling is met with

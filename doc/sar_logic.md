@@ -1,6 +1,7 @@
-# SAR and calibration logic: figures ahead of the code
+# SAR and calibration logic: the comparator sense its benches must hold
 
-The logic is not written yet. This note keeps the case that its benches must catch.
+The logic and its Icarus bench are described in `doc/logic.md`. This note keeps the case that its
+benches must catch.
 
 ## Comparator sense
 
