@@ -91,7 +91,10 @@ Second review of the plan (issue 6)
      - The Icarus bench holds the sense: test ``sense`` in ``tb/sar_logic_tb.v`` runs the ramp with
        the model's decision inverted and passes only when its codes come out wrong, and
        ``mutation_phase_held`` does the same for the trim lines without their phase (``make
-       logic``). Not built yet: the power bench on the transistor-level slice.
+       logic``). The ``cosim`` bench runs the compiled logic's own calibration against a known
+       offset and counts wrong codes (row x_cosim_wrong_codes), and the fault
+       inverted_decision_sense fails it. Not built yet: the power bench on the transistor-level
+       slice.
    * - 6.2
      - A trim that unbalances a current or a load widens as the input pair is halved, so
        halved_input_pair can pass offset_in_range. The figures are in ``doc/comparator.md``.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import derive, predict, sizing, spec
 from . import logic
-from .benches import comparator as decision, level_shifter as shifter, offset, sampling
+from .benches import comparator as decision, cosim, level_shifter as shifter, offset, sampling
 from .cells import CELLS
 from .devices import DeviceError
 from .sizing.cap_pair import SizingError
@@ -42,6 +42,7 @@ def write_views(specification, result, out, derivation):
         written.append(sampling.write_deck(out / sampling.DECK, sizing_path, specification))
     if "level_shifter" in result:
         written.append(shifter.write_deck(out / shifter.DECK, sizing_path, specification))
+        written.append(cosim.write_deck(out / cosim.DECK, sizing_path, specification))
     written.append(logic.write(specification, sizing_path, out / logic.PARAMETERS))
     return written
 
@@ -59,7 +60,7 @@ def build(arguments):
         written.append(predict.write(out / "design/sizing.json", out / "design/predictions.json", kit=arguments.kit,
                                      spec=specification))
     except (spec.SpecError, DeviceError, SizingError, predict.PredictionError, offset.OffsetError,
-            decision.ComparatorError, sampling.SamplingBenchError, shifter.ShifterBenchError, ValueError, KeyError, OSError) as error:
+            decision.ComparatorError, sampling.SamplingBenchError, shifter.ShifterBenchError, cosim.CosimError, ValueError, KeyError, OSError) as error:
         message = f"no key {error}" if isinstance(error, KeyError) else str(error)
         print(f"jester-column: {message}".replace("\n", " "), file=sys.stderr)
         return 1

@@ -35,7 +35,7 @@ def views(cell_names):
     if "sample_switch" in cell_names:
         paths += ["benches/sampling.sp"]
     if "level_shifter" in cell_names:
-        paths += ["benches/level_shifter.sp"]
+        paths += ["benches/level_shifter.sp", "benches/cosim.sp"]
     return paths + ["rtl/sar_params.vh"] + ["design/predictions.json"]
 
 

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -5,19 +6,17 @@ from pathlib import Path
 
 import pytest
 
+from jester_column import spec
+from jester_column.benches import cosim
+
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "cosim" / "sar_logic.so"
 LOG = ROOT / "build" / "cosim" / "vlnggen.log"
 CODE = 613           # put on the trees in the DAC test mode
 PERIOD = 250e-9
 HIGH = 200e-9
-# d_cosim takes the ports as Verilator holds them: those of up to 8 bits first, in the module's order,
-# then those of 9 to 16 bits, each bus MSB first.
-INPUTS = ["clk", "rst_n", "start", "cal", "test_mode", "d", *[f"test_code{bit}" for bit in range(9, -1, -1)]]
-OUTPUTS = ([f"vm{bit}" for bit in range(6, -1, -1)] + [f"vl{bit}" for bit in range(2, -1, -1)]
-           + ["cal_sel", "ssw", "sm", "rst_top", "comp_clk"] + [f"trim{bit}" for bit in range(4, -1, -1)] + ["half"]
-           + ["c2_trim1", "c2_trim0", "done", "cal_done", "trim_clipped", "c2_clipped1", "c2_clipped0"]
-           + [f"code{bit}" for bit in range(9, -1, -1)])
+INPUTS, OUTPUTS = cosim.logic_ports(cosim.Plan(spec.load(ROOT / spec.LIMITS, ROOT / spec.INPUTS),
+                                                json.loads((ROOT / "design" / "sizing.json").read_text())))
 WATCHED = ["ssw", "sm", *[f"vm{bit}" for bit in range(7)], *[f"vl{bit}" for bit in range(3)]]
 
 

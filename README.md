@@ -41,7 +41,8 @@ the `comparator` bench times a decision at 1/4 LSB against the logic's sampling 
 `sampling` bench drives the extracted sampling network from a 3T pixel neighbour on 1 pF of line,
 with C1 coming back from the top tap, and measures the error of the held sample. The
 `level_shifter` bench times the extracted shifter and checks that neither power-up order closes
-Ssw. Every other cell of the slice is still on the pending list.
+Ssw. The `cosim` bench runs the compiled logic through d_cosim against a behavioural analog half,
+calibrates it and checks its codes. Every other cell of the slice is still on the pending list.
 
 ## Make targets
 

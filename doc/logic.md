@@ -214,9 +214,22 @@ clk, rst_n, start, cal, test_mode, d and then test_code[9:0], and code[9:0] come
 ngspice exits with 0 when d_cosim cannot load its library, so a deck's log must be read for that.
 
 `tests/test_cosim.py` runs the compiled logic alone in ngspice: it holds Ssw and Sm open in reset
-and in idle, and puts a test code on the tree lines in the DAC test mode. The bench that converts
-inputs through the extracted level shifters against a behavioural analog half is not built yet.
-A first deck of it, calibration and six conversions in 132 us of simulated time, stopped at 53 us on
-a time step too small, after 136 s of CPU; XSPICE's A devices hold trtol at 1, and every clock edge
-of 23 shifters costs small steps. It needs a shorter calibration or fewer transistor-level shifters
-to come within a corner run's 40 s.
+and in idle, and puts a test code on the tree lines in the DAC test mode.
+
+The `cosim` bench runs the logic against a behavioural stand-in of the analog half, named as such in
+the deck: ideal ladder taps reached through 20 kohm, C1, C2 with its trim units, TOP's reset, a REF
+with the comparator's trim elements, and a comparator that decides while its clock is high. The
+stand-in has a comparator offset of 3.3 LSB and a C2 error of 1.2 %. After its own calibration the
+logic converts six inputs at code centres across the range, and the bench counts the codes that
+differ from the input's (`x_cosim_wrong_codes`, at most 0, and `x_cosim_conversions`, at least 6).
+Ssw and Sm go through the extracted level shifter. The other 21 lines go through stand-ins that
+follow their input linearly, because an extracted shifter on a line that moves every clock costs
+about 16 s of CPU over the 132 us of the run, and a deck with all 23 took 2.4 s a microsecond.
+
+| corner | conversions | wrong codes |
+|---|---|---|
+| every corner | 8 | 0 |
+
+A run costs 27 s of CPU at ff_hot and less at the other corners (`signoff sim signoff/column_sar.toml
+cosim`). The fault `inverted_decision_sense` takes the decision in the sense it has before the vddl
+inverter; the logic's trim then runs to its end and every code is wrong (8 of 8 at tt_cold).
