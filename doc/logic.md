@@ -226,10 +226,8 @@ Ssw and Sm go through the extracted level shifter. The other 21 lines go through
 follow their input linearly, because an extracted shifter on a line that moves every clock costs
 about 16 s of CPU over the 132 us of the run, and a deck with all 23 took 2.4 s a microsecond.
 
-| corner | conversions | wrong codes |
-|---|---|---|
-| every corner | 8 | 0 |
-
-A run costs 27 s of CPU at ff_hot and less at the other corners (`signoff sim signoff/column_sar.toml
-cosim`). The fault `inverted_decision_sense` takes the decision in the sense it has before the vddl
-inverter; the logic's trim then runs to its end and every code is wrong (8 of 8 at tt_cold).
+At each of the six corners the logic finished 8 conversions after its calibration and gave no
+wrong code (`signoff sim signoff/column_sar.toml cosim`). A run costs 26.5 to 26.9 s of CPU, timed
+at tt_cold, ss_hot and ff_hot on that run's folders. The fault `inverted_decision_sense` takes the
+decision in the sense it has before the vddl inverter; the logic's trim then runs to its end and
+every code is wrong (8 of 8 at tt_cold).
