@@ -42,3 +42,16 @@ def test_deck_command_names_what_it_wrote(tmp_path, capsys):
     path = tmp_path / "deck.sp"
     assert views.deck_command("sampling", lambda: path, (sampling.SamplingBenchError,)) == 0
     assert capsys.readouterr().out == f"wrote {path}\n"
+
+
+def test_a_printing_post_prints_its_figures(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    found = {"conversions": 8, "wrong_codes": 0}
+    assert views.bench_main("cosim", [], None, (ValueError,), lambda folder: found, prints=True) == 0
+    assert capsys.readouterr().out == "conversions = 8\nwrong_codes = 0\n"
+
+
+def test_a_silent_post_prints_nothing(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert views.bench_main("sampling", [], None, (ValueError,), lambda folder: {"error_lsb": 0.1}) == 0
+    assert capsys.readouterr().out == ""

@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -92,6 +90,16 @@ def logic_ports(plan):
     return inputs, outputs
 
 
+def input_levels(plan):
+    """(time, level) of the input: code centres, each held through one conversion once calibration is done."""
+    start = RESET + (plan.calibration_clocks + 8) * plan.period
+    points = [(0, plan.lsb * (CODES[0] + 0.5))]
+    for index, code in enumerate(CODES):
+        time = start + index * plan.conversion
+        points += [(time, points[-1][1]), (time + EDGE, plan.lsb * (code + 0.5))]
+    return points
+
+
 def switch(name, first, second, control, plan):
     """A switch of ON_OHM once its control is well past half vdd, off below."""
     return (f"Bs_{name} {first} {second} i = (v({first}) - v({second})) / {ON_OHM:g} / "
@@ -170,9 +178,8 @@ def deck(plan):
         f"Rvm vm_tap vm_level {TREE:g}",
         f"Rvl vl_tap vl_level {TREE:g}",
         f"Vv5 v5 0 dc {plan.tap(plan.v5):.9g}",
-        f"Vva va 0 dc {plan.tap(plan.v5):.9g}",
         f"Vvb vb 0 dc {plan.tap(plan.vb):.9g}",
-        "Vin vin 0 dc 0",
+        f"Vin vin 0 {_pwl(input_levels(plan))}",
         "* A switch is a conductance that turns on smoothly about half vdd; an abrupt one stalls the time step.",
         switch("ssw", "c1", "vin", "ssw_h", plan),
         switch("sm", "c1", "vm_level", "sm_h", plan),
@@ -196,23 +203,16 @@ def deck(plan):
         node = f"element_{name}"
         lines += [f"Ce_{name} {node} ref {weight * unit:.6g}",
                   switch(f"e_{name}b", node, "vb", f"{name}_h", plan),
-                  switch(f"e_{name}a", node, "va", f"{name}_hb", plan)]
+                  switch(f"e_{name}a", node, "v5", f"{name}_hb", plan)]
     offset = OFFSET * plan.lsb * plan.c1_units * C0 / c_top
     lines += [
         f"Bd d_a 0 v = {on['comp_clk']} * ((v(top) - v(ref) + {offset:.9g}) > 0) * {vddl:g}",
         "",
-        f".options reltol=1e-4",
+        ".options reltol=1e-4",
         ".control",
         "set noaskquit",
     ]
-    # inputs at code centres, each held through one conversion's sampling phase once calibration is done
-    start = RESET + (plan.calibration_clocks + 8) * plan.period
-    points = [(0, plan.lsb * (CODES[0] + 0.5))]
-    for index, code in enumerate(CODES):
-        level = plan.lsb * (code + 0.5)
-        time = start + index * plan.conversion
-        points += [(time, points[-1][1]), (time + EDGE, level)]
-    lines += [f"alter @vin[pwl] = [ {' '.join(f'{time:.9g} {level:.9g}' for time, level in points)} ]",
+    lines += [
               f"tran {STEP:.9g} {plan.stop:.9g} 0 {TMAX:.9g}",
               "linearize " + " ".join(f"v({name})" for name in COLUMNS),
               "set wr_singlescale", "set wr_vecnames",
@@ -287,23 +287,7 @@ def write_deck(path=DECK, sizing_path=SIZING, spec=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m jester_column.benches.cosim")
-    parser.add_argument("--deck", action="store_true", help=f"write {DECK}")
-    arguments = parser.parse_args(argv)
-    if arguments.deck:
-        return views.deck_command("cosim", write_deck, (CosimError,))
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("cosim: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        found = post(folder)
-    except (CosimError, specification.SpecError) as error:
-        print(f"cosim: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value}")
-    return 0
+    return views.bench_main("cosim", argv, write_deck, (CosimError, specification.SpecError), post, prints=True)
 
 
 if __name__ == "__main__":

@@ -34,9 +34,10 @@ def read_run_log(folder, read, error, log="run.log"):
     return read(path.read_text(errors="replace"))
 
 
-def bench_main(name, argv, write, errors, post):
-    """The command line of a bench whose deck prints its own figures: --deck writes the deck, and the
-    post under signoff only refuses a run folder whose log lacks a figure or garbles one."""
+def bench_main(name, argv, write, errors, post, prints=False):
+    """A bench's command line: --deck writes the deck, and under signoff the post reads the run folder,
+    refusing one it cannot read. With prints, the post's figures are printed for signoff; without, the
+    deck prints them itself."""
     parser = argparse.ArgumentParser(prog=f"python3 -m jester_column.benches.{name}")
     parser.add_argument("--deck", action="store_true", help="write the deck")
     arguments = parser.parse_args(argv)
@@ -47,8 +48,11 @@ def bench_main(name, argv, write, errors, post):
         print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        post(folder)
+        found = post(folder)
     except errors as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+    if prints:
+        for figure, value in found.items():
+            print(f"{figure} = {value}")
     return 0
