@@ -263,3 +263,20 @@ Findings while building the comparator (issue 10)
        trim bit came out two codes off in a probe.
      - The offset bench runs at reltol 1e-4, and its trip searches resolve 0.03 LSB.
      - ``tests/test_offset_bench.py`` reads the deck's options.
+
+Findings while repairing the comparator's kick-back (issue 19)
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 24
+     - Behind Sm and the trees, TOP took the pair's kick-back several times as far as REF, an
+       untrimmed offset of 23 to 33 LSB.
+     - Pair gates isolated by switches that open before the tail turns on.
+     - Row x_tree_residual, fault no_input_isolation.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import derive, predict, sizing, spec
 from . import logic
-from .benches import comparator as decision, cosim, level_shifter as shifter, offset, sampling
+from .benches import comparator as decision, cosim, level_shifter as shifter, offset, sampling, tree_offset
 from .cells import CELLS
 from .devices import DeviceError
 from .sizing.cap_pair import SizingError
@@ -40,6 +40,7 @@ def write_views(specification, result, out, derivation):
         written.append(decision.write_deck(out / decision.DECK, sizing_path))
     if "sample_switch" in result:
         written.append(sampling.write_deck(out / sampling.DECK, sizing_path, specification))
+        written.append(tree_offset.write_deck(out / tree_offset.DECK, sizing_path, specification))
     if "level_shifter" in result:
         written.append(shifter.write_deck(out / shifter.DECK, sizing_path, specification))
         written.append(cosim.write_deck(out / cosim.DECK, sizing_path, specification))

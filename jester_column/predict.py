@@ -300,15 +300,15 @@ def settling(spec, sizing, kit="sky130A"):
 COMPARATOR = {
     "offset_sigma_lsb": "sigma_lsb", "offset_mean_lsb": "mean_lsb", "sigma_pair_lsb": "sigma_pair_lsb",
     "sigma_latch_nfet_lsb": "sigma_latch_nfet_lsb", "sigma_latch_pfet_lsb": "sigma_latch_pfet_lsb",
-    "kickback_difference_mV": "kickback_difference_mV", "injection_difference_mV": "injection_difference_mV",
+    "injection_difference_mV": "injection_difference_mV",
     "half_range_lsb": "half_range_lsb", "step_lsb": "step_lsb", "attenuation": "attenuation",
     "c_top_fF": "c_top_fF", "c_ref_fF": "c_ref_fF",
 }
 
 
 def comparator(sizing):
-    """The untrimmed offset's mean and sigma at the input, the TOP and REF difference of kick-back and
-    reset injection, and the trim's reach, per specification corner, as the sizing's model gives them."""
+    """The untrimmed offset's mean and sigma at the input, the TOP and REF difference of the reset's
+    injection, and the trim's reach, per specification corner, as the sizing's model gives them."""
     try:
         corners = sizing["comparator"]["corners"]
         found = {name: {key: corner[source] for key, source in COMPARATOR.items()} for name, corner in corners.items()}

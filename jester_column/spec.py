@@ -125,6 +125,7 @@ class Comparator:
     trim_bits: int = _count(below=9)
     trim_step: float = _positive()
     range_use: float = _fraction()
+    ref_match: float = _fraction()
     votes: int = _count()
     trim_side_min: float = _within(above=0, below="trim_side_max")
     trim_side_max: float = _positive()

@@ -6,2559 +6,3179 @@ erase *
 
 # DRAWING
 addpath build/mag
-box 0.6um 52.795um 0.6um 52.795um
+box 0.6um 65.355um 0.6um 65.355um
 getcell cap_pair v
-box 4.35um 16.51um 6.93um 16.93um
+box 4.35um 26.01um 6.93um 26.43um
 paint mvndiff
-box 4.415um 16.635um 4.585um 16.805um
+box 4.415um 26.135um 4.585um 26.305um
 paint mvndc
-box 4.415um 16.555um 4.585um 16.885um
+box 4.415um 26.055um 4.585um 26.385um
 paint locali
-box 4.415um 16.635um 4.585um 16.805um
+box 4.415um 26.135um 4.585um 26.305um
 paint mcon
-box 4.34um 16.56um 4.66um 16.88um
+box 4.34um 26.06um 4.66um 26.38um
 paint metal1
-box 6.695um 16.635um 6.865um 16.805um
+box 6.695um 26.135um 6.865um 26.305um
 paint mvndc
-box 6.695um 15.43um 6.865um 16.885um
+box 6.695um 24.93um 6.865um 26.385um
 paint locali
-box 4.64um 16.145um 6.64um 17.06um
+box 4.64um 25.645um 6.64um 26.56um
 paint poly
-box 4.64um 15.98um 7.25um 16.31um
+box 4.64um 25.48um 7.25um 25.81um
 paint poly
-box 7.085um 15.98um 7.415um 16.31um
+box 7.085um 25.48um 7.415um 25.81um
 paint poly
-box 7.165um 16.06um 7.335um 16.23um
+box 7.165um 25.56um 7.335um 25.73um
 paint pc
-box 7.085um 15.98um 7.415um 16.31um
+box 7.085um 25.48um 7.415um 25.81um
 paint locali
-box 7.165um 16.06um 7.335um 16.23um
+box 7.165um 25.56um 7.335um 25.73um
 paint mcon
-box 7.09um 15.985um 7.41um 16.305um
+box 7.09um 25.485um 7.41um 25.805um
 paint metal1
-box 7.93um 16.51um 17.35um 19.14um
+box 7.93um 26.01um 17.35um 29.685um
 paint mvndiff
-box 7.995um 16.72um 8.165um 16.89um
+box 7.995um 26.23um 8.165um 26.4um
 paint mvndc
-box 7.995um 17.06um 8.165um 17.23um
+box 7.995um 26.57um 8.165um 26.74um
 paint mvndc
-box 7.995um 17.4um 8.165um 17.57um
+box 7.995um 26.91um 8.165um 27.08um
 paint mvndc
-box 7.995um 17.74um 8.165um 17.91um
+box 7.995um 27.25um 8.165um 27.42um
 paint mvndc
-box 7.995um 18.08um 8.165um 18.25um
+box 7.995um 27.59um 8.165um 27.76um
 paint mvndc
-box 7.995um 18.42um 8.165um 18.59um
+box 7.995um 27.93um 8.165um 28.1um
 paint mvndc
-box 7.995um 18.76um 8.165um 18.93um
+box 7.995um 28.27um 8.165um 28.44um
 paint mvndc
-box 7.995um 15.43um 8.165um 19.01um
+box 7.995um 28.61um 8.165um 28.78um
+paint mvndc
+box 7.995um 28.95um 8.165um 29.12um
+paint mvndc
+box 7.995um 29.29um 8.165um 29.46um
+paint mvndc
+box 7.995um 24.93um 8.165um 29.54um
 paint locali
-box 10.275um 16.72um 10.445um 16.89um
+box 10.275um 26.23um 10.445um 26.4um
 paint mvndc
-box 10.275um 17.06um 10.445um 17.23um
+box 10.275um 26.57um 10.445um 26.74um
 paint mvndc
-box 10.275um 17.4um 10.445um 17.57um
+box 10.275um 26.91um 10.445um 27.08um
 paint mvndc
-box 10.275um 17.74um 10.445um 17.91um
+box 10.275um 27.25um 10.445um 27.42um
 paint mvndc
-box 10.275um 18.08um 10.445um 18.25um
+box 10.275um 27.59um 10.445um 27.76um
 paint mvndc
-box 10.275um 18.42um 10.445um 18.59um
+box 10.275um 27.93um 10.445um 28.1um
 paint mvndc
-box 10.275um 18.76um 10.445um 18.93um
+box 10.275um 28.27um 10.445um 28.44um
 paint mvndc
-box 10.275um 16.64um 10.445um 19.665um
+box 10.275um 28.61um 10.445um 28.78um
+paint mvndc
+box 10.275um 28.95um 10.445um 29.12um
+paint mvndc
+box 10.275um 29.29um 10.445um 29.46um
+paint mvndc
+box 10.275um 26.15um 10.445um 30.21um
 paint locali
-box 12.555um 16.72um 12.725um 16.89um
+box 12.555um 26.23um 12.725um 26.4um
 paint mvndc
-box 12.555um 17.06um 12.725um 17.23um
+box 12.555um 26.57um 12.725um 26.74um
 paint mvndc
-box 12.555um 17.4um 12.725um 17.57um
+box 12.555um 26.91um 12.725um 27.08um
 paint mvndc
-box 12.555um 17.74um 12.725um 17.91um
+box 12.555um 27.25um 12.725um 27.42um
 paint mvndc
-box 12.555um 18.08um 12.725um 18.25um
+box 12.555um 27.59um 12.725um 27.76um
 paint mvndc
-box 12.555um 18.42um 12.725um 18.59um
+box 12.555um 27.93um 12.725um 28.1um
 paint mvndc
-box 12.555um 18.76um 12.725um 18.93um
+box 12.555um 28.27um 12.725um 28.44um
 paint mvndc
-box 12.555um 15.43um 12.725um 19.01um
+box 12.555um 28.61um 12.725um 28.78um
+paint mvndc
+box 12.555um 28.95um 12.725um 29.12um
+paint mvndc
+box 12.555um 29.29um 12.725um 29.46um
+paint mvndc
+box 12.555um 24.93um 12.725um 29.54um
 paint locali
-box 14.835um 16.72um 15.005um 16.89um
+box 14.835um 26.23um 15.005um 26.4um
 paint mvndc
-box 14.835um 17.06um 15.005um 17.23um
+box 14.835um 26.57um 15.005um 26.74um
 paint mvndc
-box 14.835um 17.4um 15.005um 17.57um
+box 14.835um 26.91um 15.005um 27.08um
 paint mvndc
-box 14.835um 17.74um 15.005um 17.91um
+box 14.835um 27.25um 15.005um 27.42um
 paint mvndc
-box 14.835um 18.08um 15.005um 18.25um
+box 14.835um 27.59um 15.005um 27.76um
 paint mvndc
-box 14.835um 18.42um 15.005um 18.59um
+box 14.835um 27.93um 15.005um 28.1um
 paint mvndc
-box 14.835um 18.76um 15.005um 18.93um
+box 14.835um 28.27um 15.005um 28.44um
 paint mvndc
-box 14.835um 16.64um 15.005um 19.665um
+box 14.835um 28.61um 15.005um 28.78um
+paint mvndc
+box 14.835um 28.95um 15.005um 29.12um
+paint mvndc
+box 14.835um 29.29um 15.005um 29.46um
+paint mvndc
+box 14.835um 26.15um 15.005um 30.21um
 paint locali
-box 17.115um 16.72um 17.285um 16.89um
+box 17.115um 26.23um 17.285um 26.4um
 paint mvndc
-box 17.115um 17.06um 17.285um 17.23um
+box 17.115um 26.57um 17.285um 26.74um
 paint mvndc
-box 17.115um 17.4um 17.285um 17.57um
+box 17.115um 26.91um 17.285um 27.08um
 paint mvndc
-box 17.115um 17.74um 17.285um 17.91um
+box 17.115um 27.25um 17.285um 27.42um
 paint mvndc
-box 17.115um 18.08um 17.285um 18.25um
+box 17.115um 27.59um 17.285um 27.76um
 paint mvndc
-box 17.115um 18.42um 17.285um 18.59um
+box 17.115um 27.93um 17.285um 28.1um
 paint mvndc
-box 17.115um 18.76um 17.285um 18.93um
+box 17.115um 28.27um 17.285um 28.44um
 paint mvndc
-box 17.115um 15.43um 17.285um 19.01um
+box 17.115um 28.61um 17.285um 28.78um
+paint mvndc
+box 17.115um 28.95um 17.285um 29.12um
+paint mvndc
+box 17.115um 29.29um 17.285um 29.46um
+paint mvndc
+box 17.115um 24.93um 17.285um 29.54um
 paint locali
-box 8.22um 16.145um 10.22um 19.27um
+box 8.22um 25.645um 10.22um 29.815um
 paint poly
-box 10.5um 16.145um 12.5um 19.27um
+box 10.5um 25.645um 12.5um 29.815um
 paint poly
-box 12.78um 16.145um 14.78um 19.27um
+box 12.78um 25.645um 14.78um 29.815um
 paint poly
-box 15.06um 16.145um 17.06um 19.27um
+box 15.06um 25.645um 17.06um 29.815um
 paint poly
-box 8.22um 15.98um 17.67um 16.31um
+box 8.22um 25.48um 17.67um 25.81um
 paint poly
-box 17.505um 15.98um 17.835um 16.31um
+box 17.505um 25.48um 17.835um 25.81um
 paint poly
-box 17.585um 16.06um 17.755um 16.23um
+box 17.585um 25.56um 17.755um 25.73um
 paint pc
-box 17.505um 15.98um 17.835um 16.31um
+box 17.505um 25.48um 17.835um 25.81um
 paint locali
-box 17.585um 16.06um 17.755um 16.23um
+box 17.585um 25.56um 17.755um 25.73um
 paint mcon
-box 17.51um 15.985um 17.83um 16.305um
+box 17.51um 25.485um 17.83um 25.805um
 paint metal1
-box 4.35um 20.12um 7.21um 22.12um
+box 4.35um 30.665um 7.21um 32.665um
 paint mvndiff
-box 4.415um 20.355um 4.585um 20.525um
+box 4.415um 30.9um 4.585um 31.07um
 paint mvndc
-box 4.415um 20.695um 4.585um 20.865um
+box 4.415um 31.24um 4.585um 31.41um
 paint mvndc
-box 4.415um 21.035um 4.585um 21.205um
+box 4.415um 31.58um 4.585um 31.75um
 paint mvndc
-box 4.415um 21.375um 4.585um 21.545um
+box 4.415um 31.92um 4.585um 32.09um
 paint mvndc
-box 4.415um 21.715um 4.585um 21.885um
+box 4.415um 32.26um 4.585um 32.43um
 paint mvndc
-box 4.415um 19.335um 4.585um 21.965um
+box 4.415um 29.88um 4.585um 32.51um
 paint locali
-box 5.695um 20.355um 5.865um 20.525um
+box 5.695um 30.9um 5.865um 31.07um
 paint mvndc
-box 5.695um 20.695um 5.865um 20.865um
+box 5.695um 31.24um 5.865um 31.41um
 paint mvndc
-box 5.695um 21.035um 5.865um 21.205um
+box 5.695um 31.58um 5.865um 31.75um
 paint mvndc
-box 5.695um 21.375um 5.865um 21.545um
+box 5.695um 31.92um 5.865um 32.09um
 paint mvndc
-box 5.695um 21.715um 5.865um 21.885um
+box 5.695um 32.26um 5.865um 32.43um
 paint mvndc
-box 5.695um 20.275um 5.865um 23.2um
+box 5.695um 30.82um 5.865um 33.745um
 paint locali
-box 6.975um 20.355um 7.145um 20.525um
+box 6.975um 30.9um 7.145um 31.07um
 paint mvndc
-box 6.975um 20.695um 7.145um 20.865um
+box 6.975um 31.24um 7.145um 31.41um
 paint mvndc
-box 6.975um 21.035um 7.145um 21.205um
+box 6.975um 31.58um 7.145um 31.75um
 paint mvndc
-box 6.975um 21.375um 7.145um 21.545um
+box 6.975um 31.92um 7.145um 32.09um
 paint mvndc
-box 6.975um 21.715um 7.145um 21.885um
+box 6.975um 32.26um 7.145um 32.43um
 paint mvndc
-box 6.975um 19.335um 7.145um 21.965um
+box 6.975um 29.88um 7.145um 32.51um
 paint locali
-box 4.64um 19.99um 5.64um 22.485um
+box 4.64um 30.535um 5.64um 33.03um
 paint poly
-box 5.92um 19.99um 6.92um 22.485um
+box 5.92um 30.535um 6.92um 33.03um
 paint poly
-box 4.03um 22.32um 6.92um 22.65um
+box 4.03um 32.865um 6.92um 33.195um
 paint poly
-box 3.865um 22.32um 4.195um 22.65um
+box 3.865um 32.865um 4.195um 33.195um
 paint poly
-box 3.945um 22.4um 4.115um 22.57um
+box 3.945um 32.945um 4.115um 33.115um
 paint pc
-box 3.865um 22.32um 4.195um 22.65um
+box 3.865um 32.865um 4.195um 33.195um
 paint locali
-box 3.945um 22.4um 4.115um 22.57um
+box 3.945um 32.945um 4.115um 33.115um
 paint mcon
-box 3.87um 22.325um 4.19um 22.645um
+box 3.87um 32.87um 4.19um 33.19um
 paint metal1
-box 4.35um 23.95um 6.21um 24.37um
+box 4.35um 34.495um 6.21um 34.915um
 paint mvpdiff
-box 4.415um 24.075um 4.585um 24.245um
+box 4.415um 34.62um 4.585um 34.79um
 paint mvpdc
-box 4.415um 19.335um 4.585um 24.325um
+box 4.415um 29.88um 4.585um 34.87um
 paint locali
-box 5.195um 24.075um 5.365um 24.245um
+box 5.195um 34.62um 5.365um 34.79um
 paint mvpdc
-box 5.195um 23.995um 5.365um 26.03um
+box 5.195um 34.54um 5.365um 36.575um
 paint locali
-box 5.975um 24.075um 6.145um 24.245um
+box 5.975um 34.62um 6.145um 34.79um
 paint mvpdc
-box 5.975um 22.87um 6.145um 24.325um
+box 5.975um 33.415um 6.145um 34.87um
 paint locali
-box 4.64um 23.585um 5.14um 24.5um
+box 4.64um 34.13um 5.14um 35.045um
 paint poly
-box 5.42um 23.585um 5.92um 24.5um
+box 5.42um 34.13um 5.92um 35.045um
 paint poly
-box 4.03um 23.42um 5.92um 23.75um
+box 4.03um 33.965um 5.92um 34.295um
 paint poly
-box 3.865um 23.42um 4.195um 23.75um
+box 3.865um 33.965um 4.195um 34.295um
 paint poly
-box 3.945um 23.5um 4.115um 23.67um
+box 3.945um 34.045um 4.115um 34.215um
 paint pc
-box 3.865um 23.42um 4.195um 23.75um
+box 3.865um 33.965um 4.195um 34.295um
 paint locali
-box 3.945um 23.5um 4.115um 23.67um
+box 3.945um 34.045um 4.115um 34.215um
 paint mcon
-box 3.87um 23.425um 4.19um 23.745um
+box 3.87um 33.97um 4.19um 34.29um
 paint metal1
-box 7.21um 23.95um 10.07um 24.95um
+box 7.21um 34.495um 10.07um 35.495um
 paint mvpdiff
-box 7.275um 24.195um 7.445um 24.365um
+box 7.275um 34.74um 7.445um 34.91um
 paint mvpdc
-box 7.275um 24.535um 7.445um 24.705um
+box 7.275um 35.08um 7.445um 35.25um
 paint mvpdc
-box 7.275um 24.115um 7.445um 26.03um
+box 7.275um 34.66um 7.445um 36.575um
 paint locali
-box 8.555um 24.195um 8.725um 24.365um
+box 8.555um 34.74um 8.725um 34.91um
 paint mvpdc
-box 8.555um 24.535um 8.725um 24.705um
+box 8.555um 35.08um 8.725um 35.25um
 paint mvpdc
-box 8.555um 22.87um 8.725um 24.785um
+box 8.555um 33.415um 8.725um 35.33um
 paint locali
-box 9.835um 24.195um 10.005um 24.365um
+box 9.835um 34.74um 10.005um 34.91um
 paint mvpdc
-box 9.835um 24.535um 10.005um 24.705um
+box 9.835um 35.08um 10.005um 35.25um
 paint mvpdc
-box 9.835um 24.115um 10.005um 26.03um
+box 9.835um 34.66um 10.005um 36.575um
 paint locali
-box 7.5um 23.82um 8.5um 25.315um
+box 7.5um 34.365um 8.5um 35.86um
 paint poly
-box 8.78um 23.82um 9.78um 25.315um
+box 8.78um 34.365um 9.78um 35.86um
 paint poly
-box 6.89um 25.15um 9.78um 25.48um
+box 6.89um 35.695um 9.78um 36.025um
 paint poly
-box 6.725um 25.15um 7.055um 25.48um
+box 6.725um 35.695um 7.055um 36.025um
 paint poly
-box 6.805um 25.23um 6.975um 25.4um
+box 6.805um 35.775um 6.975um 35.945um
 paint pc
-box 6.725um 25.15um 7.055um 25.48um
+box 6.725um 35.695um 7.055um 36.025um
 paint locali
-box 6.805um 25.23um 6.975um 25.4um
+box 6.805um 35.775um 6.975um 35.945um
 paint mcon
-box 6.73um 25.155um 7.05um 25.475um
+box 6.73um 35.7um 7.05um 36.02um
 paint metal1
-box 7.09um 15.985um 7.41um 16.305um
+box 7.09um 25.485um 7.41um 25.805um
 paint metal1
-box 7.12um 16.015um 7.38um 16.275um
+box 7.12um 25.515um 7.38um 25.775um
 paint via1
-box 7.065um 15.96um 7.435um 16.33um
+box 7.065um 25.46um 7.435um 25.83um
 paint metal2
-box 0.365um 15.96um 7.435um 16.33um
+box 3.845um 25.46um 7.435um 25.83um
 paint metal2
-box 0.365um 15.96um 0.735um 16.33um
+box 3.845um 25.46um 4.215um 25.83um
 paint metal2
-box 0.41um 16.005um 0.69um 16.285um
+box 3.89um 25.505um 4.17um 25.785um
 paint via2
-box 0.365um 15.825um 0.735um 16.465um
+box 3.845um 25.325um 4.215um 25.965um
 paint metal3
-box 3.87um 23.425um 4.19um 23.745um
+box 3.87um 33.97um 4.19um 34.29um
 paint metal1
-box 3.9um 23.455um 4.16um 23.715um
+box 3.9um 34.0um 4.16um 34.26um
 paint via1
-box 3.845um 23.4um 4.215um 23.77um
+box 3.845um 33.945um 4.215um 34.315um
 paint metal2
-box 0.365um 23.4um 4.215um 23.77um
+box 3.845um 33.945um 4.215um 34.315um
 paint metal2
-box 0.365um 23.4um 0.735um 23.77um
+box 3.845um 33.945um 4.215um 34.315um
 paint metal2
-box 0.41um 23.445um 0.69um 23.725um
+box 3.89um 33.99um 4.17um 34.27um
 paint via2
-box 0.365um 23.265um 0.735um 23.905um
+box 3.845um 33.81um 4.215um 34.45um
 paint metal3
-box 3.87um 22.325um 4.19um 22.645um
+box 3.87um 32.87um 4.19um 33.19um
 paint metal1
-box 3.9um 22.355um 4.16um 22.615um
+box 3.9um 32.9um 4.16um 33.16um
 paint via1
-box 3.845um 22.3um 4.215um 22.67um
+box 3.845um 32.845um 4.215um 33.215um
 paint metal2
-box 1.765um 22.3um 4.215um 22.67um
+box 1.765um 32.845um 4.215um 33.215um
 paint metal2
-box 1.765um 22.3um 2.135um 22.67um
+box 1.765um 32.845um 2.135um 33.215um
 paint metal2
-box 1.81um 22.345um 2.09um 22.625um
+box 1.81um 32.89um 2.09um 33.17um
 paint via2
-box 1.765um 22.165um 2.135um 22.805um
+box 1.765um 32.71um 2.135um 33.35um
 paint metal3
-box 6.73um 25.155um 7.05um 25.475um
+box 6.73um 35.7um 7.05um 36.02um
 paint metal1
-box 6.76um 25.185um 7.02um 25.445um
+box 6.76um 35.73um 7.02um 35.99um
 paint via1
-box 6.705um 25.13um 7.075um 25.5um
+box 6.705um 35.675um 7.075um 36.045um
 paint metal2
-box 1.765um 25.13um 7.075um 25.5um
+box 1.765um 35.675um 7.075um 36.045um
 paint metal2
-box 1.765um 25.13um 2.135um 25.5um
+box 1.765um 35.675um 2.135um 36.045um
 paint metal2
-box 1.81um 25.175um 2.09um 25.455um
+box 1.81um 35.72um 2.09um 36.0um
 paint via2
-box 1.765um 24.995um 2.135um 25.635um
+box 1.765um 35.54um 2.135um 36.18um
 paint metal3
-box 6.635um 15.45um 17.345um 15.74um
+box 6.635um 24.95um 17.345um 25.24um
 paint metal1
-box 6.695um 15.43um 17.285um 15.76um
+box 6.695um 24.93um 17.285um 25.26um
 paint locali
-box 6.695um 15.51um 6.865um 15.68um
+box 6.695um 25.01um 6.865um 25.18um
 paint mcon
-box 7.995um 15.51um 8.165um 15.68um
+box 7.995um 25.01um 8.165um 25.18um
 paint mcon
-box 12.555um 15.51um 12.725um 15.68um
+box 12.555um 25.01um 12.725um 25.18um
 paint mcon
-box 17.115um 15.51um 17.285um 15.68um
+box 17.115um 25.01um 17.285um 25.18um
 paint mcon
-box 4.355um 19.355um 15.065um 19.645um
+box 4.355um 29.9um 15.065um 30.19um
 paint metal1
-box 4.415um 19.335um 15.005um 19.665um
+box 4.415um 29.88um 15.005um 30.21um
 paint locali
-box 4.415um 19.415um 4.585um 19.585um
+box 4.415um 29.96um 4.585um 30.13um
 paint mcon
-box 6.975um 19.415um 7.145um 19.585um
+box 6.975um 29.96um 7.145um 30.13um
 paint mcon
-box 10.275um 19.415um 10.445um 19.585um
+box 10.275um 29.96um 10.445um 30.13um
 paint mcon
-box 14.835um 19.415um 15.005um 19.585um
+box 14.835um 29.96um 15.005um 30.13um
 paint mcon
-box 1.805um 22.89um 8.785um 23.18um
+box 1.805um 33.435um 8.785um 33.725um
 paint metal1
-box 5.695um 22.87um 8.725um 23.2um
+box 5.695um 33.415um 8.725um 33.745um
 paint locali
-box 5.695um 22.95um 5.865um 23.12um
+box 5.695um 33.495um 5.865um 33.665um
 paint mcon
-box 8.555um 22.95um 8.725um 23.12um
+box 8.555um 33.495um 8.725um 33.665um
 paint mcon
-box 2.49um 22.875um 2.81um 23.195um
+box 2.49um 33.42um 2.81um 33.74um
 paint metal1
-box 2.52um 22.905um 2.78um 23.165um
+box 2.52um 33.45um 2.78um 33.71um
 paint via1
-box 2.465um 22.85um 2.835um 23.22um
+box 2.465um 33.395um 2.835um 33.765um
 paint metal2
-box 2.465um 22.85um 2.835um 23.22um
+box 2.465um 33.395um 2.835um 33.765um
 paint metal2
-box 2.51um 22.895um 2.79um 23.175um
+box 2.51um 33.44um 2.79um 33.72um
 paint via2
-box 2.465um 22.715um 2.835um 23.355um
+box 2.465um 33.26um 2.835um 33.9um
 paint metal3
-box 3.35um 16.57um 4.5um 16.87um
+box 3.35um 26.07um 4.5um 26.37um
 paint locali
-box 3.265um 16.635um 3.435um 16.805um
+box 3.265um 26.135um 3.435um 26.305um
 paint mcon
-box 3.19um 16.56um 3.51um 16.88um
+box 3.19um 26.06um 3.51um 26.38um
 paint metal1
-box 3.19um 16.56um 3.51um 16.88um
+box 3.19um 26.06um 3.51um 26.38um
 paint metal1
-box 3.22um 16.59um 3.48um 16.85um
+box 3.22um 26.09um 3.48um 26.35um
 paint via1
-box 3.165um 16.535um 3.535um 16.905um
+box 3.165um 26.035um 3.535um 26.405um
 paint metal2
-box 3.165um 16.535um 3.535um 16.905um
+box 3.165um 26.035um 3.535um 26.405um
 paint metal2
-box 3.21um 16.58um 3.49um 16.86um
+box 3.21um 26.08um 3.49um 26.36um
 paint via2
-box 3.165um 16.4um 3.535um 17.04um
+box 3.165um 25.9um 3.535um 26.54um
 paint metal3
-box 7.21um 27.68um 8.29um 28.1um
+box 7.21um 38.225um 8.29um 38.645um
 paint mvndiff
-box 7.21um 28.86um 8.29um 29.28um
+box 7.21um 39.405um 8.29um 39.825um
 paint mvpdiff
-box 7.5um 27.55um 8.0um 29.41um
+box 7.5um 38.095um 8.0um 39.955um
 paint poly
-box 7.5um 28.315um 8.61um 28.645um
+box 7.5um 38.86um 8.61um 39.19um
 paint poly
-box 8.445um 28.315um 8.775um 28.645um
+box 8.445um 38.86um 8.775um 39.19um
 paint poly
-box 8.525um 28.395um 8.695um 28.565um
+box 8.525um 38.94um 8.695um 39.11um
 paint pc
-box 8.445um 28.315um 8.775um 28.645um
+box 8.445um 38.86um 8.775um 39.19um
 paint locali
-box 8.525um 28.395um 8.695um 28.565um
+box 8.525um 38.94um 8.695um 39.11um
 paint mcon
-box 8.45um 28.32um 8.77um 28.64um
+box 8.45um 38.865um 8.77um 39.185um
 paint metal1
-box 8.45um 28.32um 8.77um 28.64um
+box 8.45um 38.865um 8.77um 39.185um
 paint metal1
-box 8.48um 28.35um 8.74um 28.61um
+box 8.48um 38.895um 8.74um 39.155um
 paint via1
-box 8.425um 28.295um 8.795um 28.665um
+box 8.425um 38.84um 8.795um 39.21um
 paint metal2
-box 8.45um 22.875um 8.77um 23.195um
+box 8.45um 33.42um 8.77um 33.74um
 paint metal1
-box 8.48um 22.905um 8.74um 23.165um
+box 8.48um 33.45um 8.74um 33.71um
 paint via1
-box 8.425um 22.85um 8.795um 23.22um
+box 8.425um 33.395um 8.795um 33.765um
 paint metal2
-box 8.425um 23.035um 8.795um 28.48um
+box 8.425um 33.58um 8.795um 39.025um
 paint metal2
-box 7.275um 27.805um 7.445um 27.975um
+box 7.275um 38.35um 7.445um 38.52um
 paint mvndc
-box 7.275um 26.905um 7.445um 28.055um
+box 7.275um 37.45um 7.445um 38.6um
 paint locali
-box 8.055um 27.805um 8.225um 27.975um
+box 8.055um 38.35um 8.225um 38.52um
 paint mvndc
-box 8.055um 27.725um 8.225um 29.235um
+box 8.055um 38.27um 8.225um 39.78um
 paint locali
-box 8.055um 28.985um 8.225um 29.155um
+box 8.055um 39.53um 8.225um 39.7um
 paint mcon
-box 7.98um 28.91um 8.3um 29.23um
+box 7.98um 39.455um 8.3um 39.775um
 paint metal1
-box 7.275um 28.985um 7.445um 29.155um
+box 7.275um 39.53um 7.445um 39.7um
 paint mvpdc
-box 7.275um 28.905um 7.445um 29.92um
+box 7.275um 39.45um 7.445um 40.465um
 paint locali
-box 8.055um 28.985um 8.225um 29.155um
+box 8.055um 39.53um 8.225um 39.7um
 paint mvpdc
-box 8.055um 28.905um 8.225um 29.235um
+box 8.055um 39.45um 8.225um 39.78um
 paint locali
-box 8.055um 28.985um 8.225um 29.155um
+box 8.055um 39.53um 8.225um 39.7um
 paint mcon
-box 7.98um 28.91um 8.3um 29.23um
+box 7.98um 39.455um 8.3um 39.775um
 paint metal1
-box 7.98um 28.91um 8.3um 29.23um
+box 7.98um 39.455um 8.3um 39.775um
 paint metal1
-box 8.01um 28.94um 8.27um 29.2um
+box 8.01um 39.485um 8.27um 39.745um
 paint via1
-box 7.955um 28.885um 8.325um 29.255um
+box 7.955um 39.43um 8.325um 39.8um
 paint metal2
-box 0.0um 28.885um 8.14um 29.255um
+box 0.0um 39.43um 8.14um 39.8um
 paint metal2
-box 4.02um 23.62um 10.4um 26.4um
+box 4.02um 34.165um 10.4um 36.945um
 paint nwell
-box 6.88um 28.53um 8.62um 30.29um
+box 6.88um 39.075um 8.62um 42.85um
 paint nwell
-box 4.35um 25.66um 10.07um 26.07um
+box 4.35um 36.205um 10.07um 36.615um
 paint mvnsd
-box 4.675um 25.78um 4.845um 25.95um
+box 4.675um 36.325um 4.845um 36.495um
 paint mvnsc
-box 4.675um 25.78um 4.845um 25.95um
+box 4.675um 36.325um 4.845um 36.495um
 paint mcon
-box 4.6um 25.705um 4.92um 26.025um
+box 4.6um 36.25um 4.92um 36.57um
 paint metal1
-box 5.675um 25.78um 5.845um 25.95um
+box 5.675um 36.325um 5.845um 36.495um
 paint mvnsc
-box 5.675um 25.78um 5.845um 25.95um
+box 5.675um 36.325um 5.845um 36.495um
 paint mcon
-box 5.6um 25.705um 5.92um 26.025um
+box 5.6um 36.25um 5.92um 36.57um
 paint metal1
-box 6.675um 25.78um 6.845um 25.95um
+box 6.675um 36.325um 6.845um 36.495um
 paint mvnsc
-box 6.675um 25.78um 6.845um 25.95um
+box 6.675um 36.325um 6.845um 36.495um
 paint mcon
-box 6.6um 25.705um 6.92um 26.025um
+box 6.6um 36.25um 6.92um 36.57um
 paint metal1
-box 7.675um 25.78um 7.845um 25.95um
+box 7.675um 36.325um 7.845um 36.495um
 paint mvnsc
-box 7.675um 25.78um 7.845um 25.95um
+box 7.675um 36.325um 7.845um 36.495um
 paint mcon
-box 7.6um 25.705um 7.92um 26.025um
+box 7.6um 36.25um 7.92um 36.57um
 paint metal1
-box 8.675um 25.78um 8.845um 25.95um
+box 8.675um 36.325um 8.845um 36.495um
 paint mvnsc
-box 8.675um 25.78um 8.845um 25.95um
+box 8.675um 36.325um 8.845um 36.495um
 paint mcon
-box 8.6um 25.705um 8.92um 26.025um
+box 8.6um 36.25um 8.92um 36.57um
 paint metal1
-box 4.41um 25.78um 10.01um 25.95um
+box 4.41um 36.325um 10.01um 36.495um
 paint locali
-box 7.21um 29.55um 8.29um 29.96um
+box 7.21um 40.095um 8.29um 40.505um
 paint mvnsd
-box 7.535um 29.67um 7.705um 29.84um
+box 7.535um 40.215um 7.705um 40.385um
 paint mvnsc
-box 7.535um 29.67um 7.705um 29.84um
+box 7.535um 40.215um 7.705um 40.385um
 paint mcon
-box 7.46um 29.595um 7.78um 29.915um
+box 7.46um 40.14um 7.78um 40.46um
 paint metal1
-box 7.27um 29.67um 8.23um 29.84um
+box 7.27um 40.215um 8.23um 40.385um
 paint locali
-box 3.11um 26.83um 22.57um 27.31um
+box 3.11um 37.375um 22.57um 37.855um
 paint mvpsd
-box 3.505um 26.985um 3.675um 27.155um
+box 3.505um 37.53um 3.675um 37.7um
 paint mvpsc
-box 3.505um 26.985um 3.675um 27.155um
+box 3.505um 37.53um 3.675um 37.7um
 paint mcon
-box 3.43um 26.91um 3.75um 27.23um
+box 3.43um 37.455um 3.75um 37.775um
 paint metal1
-box 4.505um 26.985um 4.675um 27.155um
+box 4.505um 37.53um 4.675um 37.7um
 paint mvpsc
-box 4.505um 26.985um 4.675um 27.155um
+box 4.505um 37.53um 4.675um 37.7um
 paint mcon
-box 4.43um 26.91um 4.75um 27.23um
+box 4.43um 37.455um 4.75um 37.775um
 paint metal1
-box 5.505um 26.985um 5.675um 27.155um
+box 5.505um 37.53um 5.675um 37.7um
 paint mvpsc
-box 5.505um 26.985um 5.675um 27.155um
+box 5.505um 37.53um 5.675um 37.7um
 paint mcon
-box 5.43um 26.91um 5.75um 27.23um
+box 5.43um 37.455um 5.75um 37.775um
 paint metal1
-box 6.505um 26.985um 6.675um 27.155um
+box 6.505um 37.53um 6.675um 37.7um
 paint mvpsc
-box 6.505um 26.985um 6.675um 27.155um
+box 6.505um 37.53um 6.675um 37.7um
 paint mcon
-box 6.43um 26.91um 6.75um 27.23um
+box 6.43um 37.455um 6.75um 37.775um
 paint metal1
-box 7.505um 26.985um 7.675um 27.155um
+box 7.505um 37.53um 7.675um 37.7um
 paint mvpsc
-box 7.505um 26.985um 7.675um 27.155um
+box 7.505um 37.53um 7.675um 37.7um
 paint mcon
-box 7.43um 26.91um 7.75um 27.23um
+box 7.43um 37.455um 7.75um 37.775um
 paint metal1
-box 8.505um 26.985um 8.675um 27.155um
+box 8.505um 37.53um 8.675um 37.7um
 paint mvpsc
-box 8.505um 26.985um 8.675um 27.155um
+box 8.505um 37.53um 8.675um 37.7um
 paint mcon
-box 8.43um 26.91um 8.75um 27.23um
+box 8.43um 37.455um 8.75um 37.775um
 paint metal1
-box 9.505um 26.985um 9.675um 27.155um
+box 9.505um 37.53um 9.675um 37.7um
 paint mvpsc
-box 9.505um 26.985um 9.675um 27.155um
+box 9.505um 37.53um 9.675um 37.7um
 paint mcon
-box 9.43um 26.91um 9.75um 27.23um
+box 9.43um 37.455um 9.75um 37.775um
 paint metal1
-box 10.505um 26.985um 10.675um 27.155um
+box 10.505um 37.53um 10.675um 37.7um
 paint mvpsc
-box 10.505um 26.985um 10.675um 27.155um
+box 10.505um 37.53um 10.675um 37.7um
 paint mcon
-box 10.43um 26.91um 10.75um 27.23um
+box 10.43um 37.455um 10.75um 37.775um
 paint metal1
-box 11.505um 26.985um 11.675um 27.155um
+box 11.505um 37.53um 11.675um 37.7um
 paint mvpsc
-box 11.505um 26.985um 11.675um 27.155um
+box 11.505um 37.53um 11.675um 37.7um
 paint mcon
-box 11.43um 26.91um 11.75um 27.23um
+box 11.43um 37.455um 11.75um 37.775um
 paint metal1
-box 12.505um 26.985um 12.675um 27.155um
+box 12.505um 37.53um 12.675um 37.7um
 paint mvpsc
-box 12.505um 26.985um 12.675um 27.155um
+box 12.505um 37.53um 12.675um 37.7um
 paint mcon
-box 12.43um 26.91um 12.75um 27.23um
+box 12.43um 37.455um 12.75um 37.775um
 paint metal1
-box 13.505um 26.985um 13.675um 27.155um
+box 13.505um 37.53um 13.675um 37.7um
 paint mvpsc
-box 13.505um 26.985um 13.675um 27.155um
+box 13.505um 37.53um 13.675um 37.7um
 paint mcon
-box 13.43um 26.91um 13.75um 27.23um
+box 13.43um 37.455um 13.75um 37.775um
 paint metal1
-box 14.505um 26.985um 14.675um 27.155um
+box 14.505um 37.53um 14.675um 37.7um
 paint mvpsc
-box 14.505um 26.985um 14.675um 27.155um
+box 14.505um 37.53um 14.675um 37.7um
 paint mcon
-box 14.43um 26.91um 14.75um 27.23um
+box 14.43um 37.455um 14.75um 37.775um
 paint metal1
-box 15.505um 26.985um 15.675um 27.155um
+box 15.505um 37.53um 15.675um 37.7um
 paint mvpsc
-box 15.505um 26.985um 15.675um 27.155um
+box 15.505um 37.53um 15.675um 37.7um
 paint mcon
-box 15.43um 26.91um 15.75um 27.23um
+box 15.43um 37.455um 15.75um 37.775um
 paint metal1
-box 16.505um 26.985um 16.675um 27.155um
+box 16.505um 37.53um 16.675um 37.7um
 paint mvpsc
-box 16.505um 26.985um 16.675um 27.155um
+box 16.505um 37.53um 16.675um 37.7um
 paint mcon
-box 16.43um 26.91um 16.75um 27.23um
+box 16.43um 37.455um 16.75um 37.775um
 paint metal1
-box 17.505um 26.985um 17.675um 27.155um
+box 17.505um 37.53um 17.675um 37.7um
 paint mvpsc
-box 17.505um 26.985um 17.675um 27.155um
+box 17.505um 37.53um 17.675um 37.7um
 paint mcon
-box 17.43um 26.91um 17.75um 27.23um
+box 17.43um 37.455um 17.75um 37.775um
 paint metal1
-box 18.505um 26.985um 18.675um 27.155um
+box 18.505um 37.53um 18.675um 37.7um
 paint mvpsc
-box 18.505um 26.985um 18.675um 27.155um
+box 18.505um 37.53um 18.675um 37.7um
 paint mcon
-box 18.43um 26.91um 18.75um 27.23um
+box 18.43um 37.455um 18.75um 37.775um
 paint metal1
-box 19.505um 26.985um 19.675um 27.155um
+box 19.505um 37.53um 19.675um 37.7um
 paint mvpsc
-box 19.505um 26.985um 19.675um 27.155um
+box 19.505um 37.53um 19.675um 37.7um
 paint mcon
-box 19.43um 26.91um 19.75um 27.23um
+box 19.43um 37.455um 19.75um 37.775um
 paint metal1
-box 20.505um 26.985um 20.675um 27.155um
+box 20.505um 37.53um 20.675um 37.7um
 paint mvpsc
-box 20.505um 26.985um 20.675um 27.155um
+box 20.505um 37.53um 20.675um 37.7um
 paint mcon
-box 20.43um 26.91um 20.75um 27.23um
+box 20.43um 37.455um 20.75um 37.775um
 paint metal1
-box 21.505um 26.985um 21.675um 27.155um
+box 21.505um 37.53um 21.675um 37.7um
 paint mvpsc
-box 21.505um 26.985um 21.675um 27.155um
+box 21.505um 37.53um 21.675um 37.7um
 paint mcon
-box 21.43um 26.91um 21.75um 27.23um
+box 21.43um 37.455um 21.75um 37.775um
 paint metal1
-box 3.17um 26.985um 22.51um 27.155um
+box 3.17um 37.53um 22.51um 37.7um
 paint locali
-box 0.0um 25.615um 22.97um 26.115um
+box 0.0um 36.16um 22.97um 36.66um
 paint metal1
-box 0.0um 26.82um 22.97um 27.32um
+box 0.0um 37.365um 22.97um 37.865um
 paint metal1
-box 0.0um 29.505um 22.97um 30.005um
+box 0.0um 40.05um 22.97um 40.55um
 paint metal1
-box 17.51um 15.985um 22.97um 16.305um
-paint metal1
-box 4.35um 13.36um 6.93um 13.78um
+box 9.36um 38.225um 18.78um 41.9um
 paint mvndiff
-box 4.415um 13.485um 4.585um 13.655um
+box 9.425um 38.445um 9.595um 38.615um
 paint mvndc
-box 4.415um 13.405um 4.585um 13.735um
-paint locali
-box 4.415um 13.485um 4.585um 13.655um
-paint mcon
-box 4.34um 13.41um 4.66um 13.73um
-paint metal1
-box 6.695um 13.485um 6.865um 13.655um
+box 9.425um 38.785um 9.595um 38.955um
 paint mvndc
-box 6.695um 13.405um 6.865um 14.86um
+box 9.425um 39.125um 9.595um 39.295um
+paint mvndc
+box 9.425um 39.465um 9.595um 39.635um
+paint mvndc
+box 9.425um 39.805um 9.595um 39.975um
+paint mvndc
+box 9.425um 40.145um 9.595um 40.315um
+paint mvndc
+box 9.425um 40.485um 9.595um 40.655um
+paint mvndc
+box 9.425um 40.825um 9.595um 40.995um
+paint mvndc
+box 9.425um 41.165um 9.595um 41.335um
+paint mvndc
+box 9.425um 41.505um 9.595um 41.675um
+paint mvndc
+box 9.425um 37.45um 9.595um 41.755um
 paint locali
-box 4.64um 13.23um 6.64um 14.145um
+box 11.705um 38.445um 11.875um 38.615um
+paint mvndc
+box 11.705um 38.785um 11.875um 38.955um
+paint mvndc
+box 11.705um 39.125um 11.875um 39.295um
+paint mvndc
+box 11.705um 39.465um 11.875um 39.635um
+paint mvndc
+box 11.705um 39.805um 11.875um 39.975um
+paint mvndc
+box 11.705um 40.145um 11.875um 40.315um
+paint mvndc
+box 11.705um 40.485um 11.875um 40.655um
+paint mvndc
+box 11.705um 40.825um 11.875um 40.995um
+paint mvndc
+box 11.705um 41.165um 11.875um 41.335um
+paint mvndc
+box 11.705um 41.505um 11.875um 41.675um
+paint mvndc
+box 11.705um 37.45um 11.875um 41.755um
+paint locali
+box 13.985um 38.445um 14.155um 38.615um
+paint mvndc
+box 13.985um 38.785um 14.155um 38.955um
+paint mvndc
+box 13.985um 39.125um 14.155um 39.295um
+paint mvndc
+box 13.985um 39.465um 14.155um 39.635um
+paint mvndc
+box 13.985um 39.805um 14.155um 39.975um
+paint mvndc
+box 13.985um 40.145um 14.155um 40.315um
+paint mvndc
+box 13.985um 40.485um 14.155um 40.655um
+paint mvndc
+box 13.985um 40.825um 14.155um 40.995um
+paint mvndc
+box 13.985um 41.165um 14.155um 41.335um
+paint mvndc
+box 13.985um 41.505um 14.155um 41.675um
+paint mvndc
+box 13.985um 37.45um 14.155um 41.755um
+paint locali
+box 16.265um 38.445um 16.435um 38.615um
+paint mvndc
+box 16.265um 38.785um 16.435um 38.955um
+paint mvndc
+box 16.265um 39.125um 16.435um 39.295um
+paint mvndc
+box 16.265um 39.465um 16.435um 39.635um
+paint mvndc
+box 16.265um 39.805um 16.435um 39.975um
+paint mvndc
+box 16.265um 40.145um 16.435um 40.315um
+paint mvndc
+box 16.265um 40.485um 16.435um 40.655um
+paint mvndc
+box 16.265um 40.825um 16.435um 40.995um
+paint mvndc
+box 16.265um 41.165um 16.435um 41.335um
+paint mvndc
+box 16.265um 41.505um 16.435um 41.675um
+paint mvndc
+box 16.265um 37.45um 16.435um 41.755um
+paint locali
+box 18.545um 38.445um 18.715um 38.615um
+paint mvndc
+box 18.545um 38.785um 18.715um 38.955um
+paint mvndc
+box 18.545um 39.125um 18.715um 39.295um
+paint mvndc
+box 18.545um 39.465um 18.715um 39.635um
+paint mvndc
+box 18.545um 39.805um 18.715um 39.975um
+paint mvndc
+box 18.545um 40.145um 18.715um 40.315um
+paint mvndc
+box 18.545um 40.485um 18.715um 40.655um
+paint mvndc
+box 18.545um 40.825um 18.715um 40.995um
+paint mvndc
+box 18.545um 41.165um 18.715um 41.335um
+paint mvndc
+box 18.545um 41.505um 18.715um 41.675um
+paint mvndc
+box 18.545um 37.45um 18.715um 41.755um
+paint locali
+box 9.65um 38.095um 11.65um 42.265um
 paint poly
-box 4.64um 13.98um 7.25um 14.31um
+box 11.93um 38.095um 13.93um 42.265um
 paint poly
-box 7.085um 13.98um 7.415um 14.31um
+box 14.21um 38.095um 16.21um 42.265um
 paint poly
-box 7.165um 14.06um 7.335um 14.23um
+box 16.49um 38.095um 18.49um 42.265um
+paint poly
+box 9.65um 42.1um 18.49um 42.43um
+paint poly
+box 17.505um 42.1um 17.835um 42.43um
+paint poly
+box 17.585um 42.18um 17.755um 42.35um
 paint pc
-box 7.085um 13.98um 7.415um 14.31um
+box 17.505um 42.1um 17.835um 42.43um
 paint locali
-box 7.165um 14.06um 7.335um 14.23um
+box 17.585um 42.18um 17.755um 42.35um
 paint mcon
-box 7.09um 13.985um 7.41um 14.305um
+box 17.51um 42.105um 17.83um 42.425um
 paint metal1
-box 7.93um 11.15um 17.35um 13.78um
+box 17.51um 22.825um 17.83um 23.145um
+paint metal1
+box 17.54um 22.855um 17.8um 23.115um
+paint via1
+box 17.485um 22.8um 17.855um 23.17um
+paint metal2
+box 17.51um 25.485um 17.83um 25.805um
+paint metal1
+box 17.54um 25.515um 17.8um 25.775um
+paint via1
+box 17.485um 25.46um 17.855um 25.83um
+paint metal2
+box 17.51um 42.105um 17.83um 42.425um
+paint metal1
+box 17.54um 42.135um 17.8um 42.395um
+paint via1
+box 17.485um 42.08um 17.855um 42.45um
+paint metal2
+box 17.57um 22.985um 17.77um 42.265um
+paint metal2
+box 18.725um 25.485um 22.97um 25.805um
+paint metal1
+box 4.35um 16.42um 6.93um 16.84um
 paint mvndiff
-box 7.995um 13.4um 8.165um 13.57um
+box 4.415um 16.545um 4.585um 16.715um
 paint mvndc
-box 7.995um 13.06um 8.165um 13.23um
-paint mvndc
-box 7.995um 12.72um 8.165um 12.89um
-paint mvndc
-box 7.995um 12.38um 8.165um 12.55um
-paint mvndc
-box 7.995um 12.04um 8.165um 12.21um
-paint mvndc
-box 7.995um 11.7um 8.165um 11.87um
-paint mvndc
-box 7.995um 11.36um 8.165um 11.53um
-paint mvndc
-box 7.995um 11.28um 8.165um 14.86um
+box 4.415um 16.465um 4.585um 16.795um
 paint locali
-box 10.275um 13.4um 10.445um 13.57um
+box 4.415um 16.545um 4.585um 16.715um
+paint mcon
+box 4.34um 16.47um 4.66um 16.79um
+paint metal1
+box 6.695um 16.545um 6.865um 16.715um
 paint mvndc
-box 10.275um 13.06um 10.445um 13.23um
+box 6.695um 16.465um 6.865um 17.92um
+paint locali
+box 4.64um 16.29um 6.64um 17.205um
+paint poly
+box 4.64um 17.04um 7.25um 17.37um
+paint poly
+box 7.085um 17.04um 7.415um 17.37um
+paint poly
+box 7.165um 17.12um 7.335um 17.29um
+paint pc
+box 7.085um 17.04um 7.415um 17.37um
+paint locali
+box 7.165um 17.12um 7.335um 17.29um
+paint mcon
+box 7.09um 17.045um 7.41um 17.365um
+paint metal1
+box 7.93um 13.165um 17.35um 16.84um
+paint mvndiff
+box 7.995um 16.45um 8.165um 16.62um
 paint mvndc
+box 7.995um 16.11um 8.165um 16.28um
+paint mvndc
+box 7.995um 15.77um 8.165um 15.94um
+paint mvndc
+box 7.995um 15.43um 8.165um 15.6um
+paint mvndc
+box 7.995um 15.09um 8.165um 15.26um
+paint mvndc
+box 7.995um 14.75um 8.165um 14.92um
+paint mvndc
+box 7.995um 14.41um 8.165um 14.58um
+paint mvndc
+box 7.995um 14.07um 8.165um 14.24um
+paint mvndc
+box 7.995um 13.73um 8.165um 13.9um
+paint mvndc
+box 7.995um 13.39um 8.165um 13.56um
+paint mvndc
+box 7.995um 13.31um 8.165um 17.92um
+paint locali
+box 10.275um 16.45um 10.445um 16.62um
+paint mvndc
+box 10.275um 16.11um 10.445um 16.28um
+paint mvndc
+box 10.275um 15.77um 10.445um 15.94um
+paint mvndc
+box 10.275um 15.43um 10.445um 15.6um
+paint mvndc
+box 10.275um 15.09um 10.445um 15.26um
+paint mvndc
+box 10.275um 14.75um 10.445um 14.92um
+paint mvndc
+box 10.275um 14.41um 10.445um 14.58um
+paint mvndc
+box 10.275um 14.07um 10.445um 14.24um
+paint mvndc
+box 10.275um 13.73um 10.445um 13.9um
+paint mvndc
+box 10.275um 13.39um 10.445um 13.56um
+paint mvndc
+box 10.275um 12.64um 10.445um 16.7um
+paint locali
+box 12.555um 16.45um 12.725um 16.62um
+paint mvndc
+box 12.555um 16.11um 12.725um 16.28um
+paint mvndc
+box 12.555um 15.77um 12.725um 15.94um
+paint mvndc
+box 12.555um 15.43um 12.725um 15.6um
+paint mvndc
+box 12.555um 15.09um 12.725um 15.26um
+paint mvndc
+box 12.555um 14.75um 12.725um 14.92um
+paint mvndc
+box 12.555um 14.41um 12.725um 14.58um
+paint mvndc
+box 12.555um 14.07um 12.725um 14.24um
+paint mvndc
+box 12.555um 13.73um 12.725um 13.9um
+paint mvndc
+box 12.555um 13.39um 12.725um 13.56um
+paint mvndc
+box 12.555um 13.31um 12.725um 17.92um
+paint locali
+box 14.835um 16.45um 15.005um 16.62um
+paint mvndc
+box 14.835um 16.11um 15.005um 16.28um
+paint mvndc
+box 14.835um 15.77um 15.005um 15.94um
+paint mvndc
+box 14.835um 15.43um 15.005um 15.6um
+paint mvndc
+box 14.835um 15.09um 15.005um 15.26um
+paint mvndc
+box 14.835um 14.75um 15.005um 14.92um
+paint mvndc
+box 14.835um 14.41um 15.005um 14.58um
+paint mvndc
+box 14.835um 14.07um 15.005um 14.24um
+paint mvndc
+box 14.835um 13.73um 15.005um 13.9um
+paint mvndc
+box 14.835um 13.39um 15.005um 13.56um
+paint mvndc
+box 14.835um 12.64um 15.005um 16.7um
+paint locali
+box 17.115um 16.45um 17.285um 16.62um
+paint mvndc
+box 17.115um 16.11um 17.285um 16.28um
+paint mvndc
+box 17.115um 15.77um 17.285um 15.94um
+paint mvndc
+box 17.115um 15.43um 17.285um 15.6um
+paint mvndc
+box 17.115um 15.09um 17.285um 15.26um
+paint mvndc
+box 17.115um 14.75um 17.285um 14.92um
+paint mvndc
+box 17.115um 14.41um 17.285um 14.58um
+paint mvndc
+box 17.115um 14.07um 17.285um 14.24um
+paint mvndc
+box 17.115um 13.73um 17.285um 13.9um
+paint mvndc
+box 17.115um 13.39um 17.285um 13.56um
+paint mvndc
+box 17.115um 13.31um 17.285um 17.92um
+paint locali
+box 8.22um 13.035um 10.22um 17.205um
+paint poly
+box 10.5um 13.035um 12.5um 17.205um
+paint poly
+box 12.78um 13.035um 14.78um 17.205um
+paint poly
+box 15.06um 13.035um 17.06um 17.205um
+paint poly
+box 8.22um 17.04um 17.67um 17.37um
+paint poly
+box 17.505um 17.04um 17.835um 17.37um
+paint poly
+box 17.585um 17.12um 17.755um 17.29um
+paint pc
+box 17.505um 17.04um 17.835um 17.37um
+paint locali
+box 17.585um 17.12um 17.755um 17.29um
+paint mcon
+box 17.51um 17.045um 17.83um 17.365um
+paint metal1
+box 4.35um 10.185um 7.21um 12.185um
+paint mvndiff
+box 4.415um 11.78um 4.585um 11.95um
+paint mvndc
+box 4.415um 11.44um 4.585um 11.61um
+paint mvndc
+box 4.415um 11.1um 4.585um 11.27um
+paint mvndc
+box 4.415um 10.76um 4.585um 10.93um
+paint mvndc
+box 4.415um 10.42um 4.585um 10.59um
+paint mvndc
+box 4.415um 10.34um 4.585um 12.97um
+paint locali
+box 5.695um 11.78um 5.865um 11.95um
+paint mvndc
+box 5.695um 11.44um 5.865um 11.61um
+paint mvndc
+box 5.695um 11.1um 5.865um 11.27um
+paint mvndc
+box 5.695um 10.76um 5.865um 10.93um
+paint mvndc
+box 5.695um 10.42um 5.865um 10.59um
+paint mvndc
+box 5.695um 9.105um 5.865um 12.03um
+paint locali
+box 6.975um 11.78um 7.145um 11.95um
+paint mvndc
+box 6.975um 11.44um 7.145um 11.61um
+paint mvndc
+box 6.975um 11.1um 7.145um 11.27um
+paint mvndc
+box 6.975um 10.76um 7.145um 10.93um
+paint mvndc
+box 6.975um 10.42um 7.145um 10.59um
+paint mvndc
+box 6.975um 10.34um 7.145um 12.97um
+paint locali
+box 4.64um 9.82um 5.64um 12.315um
+paint poly
+box 5.92um 9.82um 6.92um 12.315um
+paint poly
+box 4.03um 9.655um 6.92um 9.985um
+paint poly
+box 3.865um 9.655um 4.195um 9.985um
+paint poly
+box 3.945um 9.735um 4.115um 9.905um
+paint pc
+box 3.865um 9.655um 4.195um 9.985um
+paint locali
+box 3.945um 9.735um 4.115um 9.905um
+paint mcon
+box 3.87um 9.66um 4.19um 9.98um
+paint metal1
+box 4.35um 7.935um 6.21um 8.355um
+paint mvpdiff
+box 4.415um 8.06um 4.585um 8.23um
+paint mvpdc
+box 4.415um 7.98um 4.585um 12.97um
+paint locali
+box 5.195um 8.06um 5.365um 8.23um
+paint mvpdc
+box 5.195um 6.275um 5.365um 8.31um
+paint locali
+box 5.975um 8.06um 6.145um 8.23um
+paint mvpdc
+box 5.975um 7.98um 6.145um 9.435um
+paint locali
+box 4.64um 7.805um 5.14um 8.72um
+paint poly
+box 5.42um 7.805um 5.92um 8.72um
+paint poly
+box 4.03um 8.555um 5.92um 8.885um
+paint poly
+box 3.865um 8.555um 4.195um 8.885um
+paint poly
+box 3.945um 8.635um 4.115um 8.805um
+paint pc
+box 3.865um 8.555um 4.195um 8.885um
+paint locali
+box 3.945um 8.635um 4.115um 8.805um
+paint mcon
+box 3.87um 8.56um 4.19um 8.88um
+paint metal1
+box 7.21um 7.355um 10.07um 8.355um
+paint mvpdiff
+box 7.275um 7.94um 7.445um 8.11um
+paint mvpdc
+box 7.275um 7.6um 7.445um 7.77um
+paint mvpdc
+box 7.275um 6.275um 7.445um 8.19um
+paint locali
+box 8.555um 7.94um 8.725um 8.11um
+paint mvpdc
+box 8.555um 7.6um 8.725um 7.77um
+paint mvpdc
+box 8.555um 7.52um 8.725um 9.435um
+paint locali
+box 9.835um 7.94um 10.005um 8.11um
+paint mvpdc
+box 9.835um 7.6um 10.005um 7.77um
+paint mvpdc
+box 9.835um 6.275um 10.005um 8.19um
+paint locali
+box 7.5um 6.99um 8.5um 8.485um
+paint poly
+box 8.78um 6.99um 9.78um 8.485um
+paint poly
+box 6.89um 6.825um 9.78um 7.155um
+paint poly
+box 6.725um 6.825um 7.055um 7.155um
+paint poly
+box 6.805um 6.905um 6.975um 7.075um
+paint pc
+box 6.725um 6.825um 7.055um 7.155um
+paint locali
+box 6.805um 6.905um 6.975um 7.075um
+paint mcon
+box 6.73um 6.83um 7.05um 7.15um
+paint metal1
+box 7.09um 17.045um 7.41um 17.365um
+paint metal1
+box 7.12um 17.075um 7.38um 17.335um
+paint via1
+box 7.065um 17.02um 7.435um 17.39um
+paint metal2
+box 3.845um 17.02um 7.435um 17.39um
+paint metal2
+box 3.845um 17.02um 4.215um 17.39um
+paint metal2
+box 3.89um 17.065um 4.17um 17.345um
+paint via2
+box 3.845um 16.885um 4.215um 17.525um
+paint metal3
+box 3.87um 8.56um 4.19um 8.88um
+paint metal1
+box 3.9um 8.59um 4.16um 8.85um
+paint via1
+box 3.845um 8.535um 4.215um 8.905um
+paint metal2
+box 3.845um 8.535um 4.215um 8.905um
+paint metal2
+box 3.845um 8.535um 4.215um 8.905um
+paint metal2
+box 3.89um 8.58um 4.17um 8.86um
+paint via2
+box 3.845um 8.4um 4.215um 9.04um
+paint metal3
+box 3.87um 9.66um 4.19um 9.98um
+paint metal1
+box 3.9um 9.69um 4.16um 9.95um
+paint via1
+box 3.845um 9.635um 4.215um 10.005um
+paint metal2
+box 1.765um 9.635um 4.215um 10.005um
+paint metal2
+box 2.465um 9.635um 2.835um 10.005um
+paint metal2
+box 2.51um 9.68um 2.79um 9.96um
+paint via2
+box 2.465um 9.5um 2.835um 10.14um
+paint metal3
+box 6.73um 6.83um 7.05um 7.15um
+paint metal1
+box 6.76um 6.86um 7.02um 7.12um
+paint via1
+box 6.705um 6.805um 7.075um 7.175um
+paint metal2
+box 1.765um 6.805um 7.075um 7.175um
+paint metal2
+box 2.465um 6.805um 2.835um 7.175um
+paint metal2
+box 2.51um 6.85um 2.79um 7.13um
+paint via2
+box 2.465um 6.67um 2.835um 7.31um
+paint metal3
+box 6.635um 17.61um 17.345um 17.9um
+paint metal1
+box 6.695um 17.59um 17.285um 17.92um
+paint locali
+box 6.695um 17.67um 6.865um 17.84um
+paint mcon
+box 7.995um 17.67um 8.165um 17.84um
+paint mcon
+box 12.555um 17.67um 12.725um 17.84um
+paint mcon
+box 17.115um 17.67um 17.285um 17.84um
+paint mcon
+box 4.355um 12.66um 15.065um 12.95um
+paint metal1
+box 4.415um 12.64um 15.005um 12.97um
+paint locali
+box 4.415um 12.72um 4.585um 12.89um
+paint mcon
+box 6.975um 12.72um 7.145um 12.89um
+paint mcon
 box 10.275um 12.72um 10.445um 12.89um
-paint mvndc
-box 10.275um 12.38um 10.445um 12.55um
-paint mvndc
-box 10.275um 12.04um 10.445um 12.21um
-paint mvndc
-box 10.275um 11.7um 10.445um 11.87um
-paint mvndc
-box 10.275um 11.36um 10.445um 11.53um
-paint mvndc
-box 10.275um 10.625um 10.445um 13.65um
-paint locali
-box 12.555um 13.4um 12.725um 13.57um
-paint mvndc
-box 12.555um 13.06um 12.725um 13.23um
-paint mvndc
-box 12.555um 12.72um 12.725um 12.89um
-paint mvndc
-box 12.555um 12.38um 12.725um 12.55um
-paint mvndc
-box 12.555um 12.04um 12.725um 12.21um
-paint mvndc
-box 12.555um 11.7um 12.725um 11.87um
-paint mvndc
-box 12.555um 11.36um 12.725um 11.53um
-paint mvndc
-box 12.555um 11.28um 12.725um 14.86um
-paint locali
-box 14.835um 13.4um 15.005um 13.57um
-paint mvndc
-box 14.835um 13.06um 15.005um 13.23um
-paint mvndc
+paint mcon
 box 14.835um 12.72um 15.005um 12.89um
-paint mvndc
-box 14.835um 12.38um 15.005um 12.55um
-paint mvndc
-box 14.835um 12.04um 15.005um 12.21um
-paint mvndc
-box 14.835um 11.7um 15.005um 11.87um
-paint mvndc
-box 14.835um 11.36um 15.005um 11.53um
-paint mvndc
-box 14.835um 10.625um 15.005um 13.65um
-paint locali
-box 17.115um 13.4um 17.285um 13.57um
-paint mvndc
-box 17.115um 13.06um 17.285um 13.23um
-paint mvndc
-box 17.115um 12.72um 17.285um 12.89um
-paint mvndc
-box 17.115um 12.38um 17.285um 12.55um
-paint mvndc
-box 17.115um 12.04um 17.285um 12.21um
-paint mvndc
-box 17.115um 11.7um 17.285um 11.87um
-paint mvndc
-box 17.115um 11.36um 17.285um 11.53um
-paint mvndc
-box 17.115um 11.28um 17.285um 14.86um
-paint locali
-box 8.22um 11.02um 10.22um 14.145um
-paint poly
-box 10.5um 11.02um 12.5um 14.145um
-paint poly
-box 12.78um 11.02um 14.78um 14.145um
-paint poly
-box 15.06um 11.02um 17.06um 14.145um
-paint poly
-box 8.22um 13.98um 17.67um 14.31um
-paint poly
-box 17.505um 13.98um 17.835um 14.31um
-paint poly
-box 17.585um 14.06um 17.755um 14.23um
-paint pc
-box 17.505um 13.98um 17.835um 14.31um
-paint locali
-box 17.585um 14.06um 17.755um 14.23um
 paint mcon
-box 17.51um 13.985um 17.83um 14.305um
+box 1.805um 9.125um 8.785um 9.415um
 paint metal1
-box 4.35um 8.17um 7.21um 10.17um
+box 5.695um 9.105um 8.725um 9.435um
+paint locali
+box 5.695um 9.185um 5.865um 9.355um
+paint mcon
+box 8.555um 9.185um 8.725um 9.355um
+paint mcon
+box 1.79um 9.11um 2.11um 9.43um
+paint metal1
+box 1.82um 9.14um 2.08um 9.4um
+paint via1
+box 1.765um 9.085um 2.135um 9.455um
+paint metal2
+box 1.765um 9.085um 2.135um 9.455um
+paint metal2
+box 1.81um 9.13um 2.09um 9.41um
+paint via2
+box 1.765um 8.95um 2.135um 9.59um
+paint metal3
+box 3.35um 16.48um 4.5um 16.78um
+paint locali
+box 3.265um 16.545um 3.435um 16.715um
+paint mcon
+box 3.19um 16.47um 3.51um 16.79um
+paint metal1
+box 3.19um 16.47um 3.51um 16.79um
+paint metal1
+box 3.22um 16.5um 3.48um 16.76um
+paint via1
+box 3.165um 16.445um 3.535um 16.815um
+paint metal2
+box 3.165um 16.445um 3.535um 16.815um
+paint metal2
+box 3.21um 16.49um 3.49um 16.77um
+paint via2
+box 3.165um 16.31um 3.535um 16.95um
+paint metal3
+box 7.21um 4.205um 8.29um 4.625um
 paint mvndiff
-box 4.415um 9.765um 4.585um 9.935um
-paint mvndc
-box 4.415um 9.425um 4.585um 9.595um
-paint mvndc
-box 4.415um 9.085um 4.585um 9.255um
-paint mvndc
-box 4.415um 8.745um 4.585um 8.915um
-paint mvndc
-box 4.415um 8.405um 4.585um 8.575um
-paint mvndc
-box 4.415um 8.325um 4.585um 10.955um
-paint locali
-box 5.695um 9.765um 5.865um 9.935um
-paint mvndc
-box 5.695um 9.425um 5.865um 9.595um
-paint mvndc
-box 5.695um 9.085um 5.865um 9.255um
-paint mvndc
-box 5.695um 8.745um 5.865um 8.915um
-paint mvndc
-box 5.695um 8.405um 5.865um 8.575um
-paint mvndc
-box 5.695um 7.09um 5.865um 10.015um
-paint locali
-box 6.975um 9.765um 7.145um 9.935um
-paint mvndc
-box 6.975um 9.425um 7.145um 9.595um
-paint mvndc
-box 6.975um 9.085um 7.145um 9.255um
-paint mvndc
-box 6.975um 8.745um 7.145um 8.915um
-paint mvndc
-box 6.975um 8.405um 7.145um 8.575um
-paint mvndc
-box 6.975um 8.325um 7.145um 10.955um
-paint locali
-box 4.64um 7.805um 5.64um 10.3um
-paint poly
-box 5.92um 7.805um 6.92um 10.3um
-paint poly
-box 4.03um 7.64um 6.92um 7.97um
-paint poly
-box 3.865um 7.64um 4.195um 7.97um
-paint poly
-box 3.945um 7.72um 4.115um 7.89um
-paint pc
-box 3.865um 7.64um 4.195um 7.97um
-paint locali
-box 3.945um 7.72um 4.115um 7.89um
-paint mcon
-box 3.87um 7.645um 4.19um 7.965um
-paint metal1
-box 4.35um 5.92um 6.21um 6.34um
+box 7.21um 3.025um 8.29um 3.445um
 paint mvpdiff
-box 4.415um 6.045um 4.585um 6.215um
-paint mvpdc
-box 4.415um 5.965um 4.585um 10.955um
-paint locali
-box 5.195um 6.045um 5.365um 6.215um
-paint mvpdc
-box 5.195um 4.26um 5.365um 6.295um
-paint locali
-box 5.975um 6.045um 6.145um 6.215um
-paint mvpdc
-box 5.975um 5.965um 6.145um 7.42um
-paint locali
-box 4.64um 5.79um 5.14um 6.705um
+box 7.5um 2.895um 8.0um 4.755um
 paint poly
-box 5.42um 5.79um 5.92um 6.705um
+box 7.5um 3.66um 8.61um 3.99um
 paint poly
-box 4.03um 6.54um 5.92um 6.87um
+box 8.445um 3.66um 8.775um 3.99um
 paint poly
-box 3.865um 6.54um 4.195um 6.87um
-paint poly
-box 3.945um 6.62um 4.115um 6.79um
+box 8.525um 3.74um 8.695um 3.91um
 paint pc
-box 3.865um 6.54um 4.195um 6.87um
+box 8.445um 3.66um 8.775um 3.99um
 paint locali
-box 3.945um 6.62um 4.115um 6.79um
+box 8.525um 3.74um 8.695um 3.91um
 paint mcon
-box 3.87um 6.545um 4.19um 6.865um
+box 8.45um 3.665um 8.77um 3.985um
 paint metal1
-box 7.21um 5.34um 10.07um 6.34um
-paint mvpdiff
-box 7.275um 5.925um 7.445um 6.095um
-paint mvpdc
-box 7.275um 5.585um 7.445um 5.755um
-paint mvpdc
-box 7.275um 4.26um 7.445um 6.175um
-paint locali
-box 8.555um 5.925um 8.725um 6.095um
-paint mvpdc
-box 8.555um 5.585um 8.725um 5.755um
-paint mvpdc
-box 8.555um 5.505um 8.725um 7.42um
-paint locali
-box 9.835um 5.925um 10.005um 6.095um
-paint mvpdc
-box 9.835um 5.585um 10.005um 5.755um
-paint mvpdc
-box 9.835um 4.26um 10.005um 6.175um
-paint locali
-box 7.5um 4.975um 8.5um 6.47um
-paint poly
-box 8.78um 4.975um 9.78um 6.47um
-paint poly
-box 6.89um 4.81um 9.78um 5.14um
-paint poly
-box 6.725um 4.81um 7.055um 5.14um
-paint poly
-box 6.805um 4.89um 6.975um 5.06um
-paint pc
-box 6.725um 4.81um 7.055um 5.14um
-paint locali
-box 6.805um 4.89um 6.975um 5.06um
-paint mcon
-box 6.73um 4.815um 7.05um 5.135um
+box 8.45um 3.665um 8.77um 3.985um
 paint metal1
-box 7.09um 13.985um 7.41um 14.305um
-paint metal1
-box 7.12um 14.015um 7.38um 14.275um
+box 8.48um 3.695um 8.74um 3.955um
 paint via1
-box 7.065um 13.96um 7.435um 14.33um
+box 8.425um 3.64um 8.795um 4.01um
 paint metal2
-box 0.365um 13.96um 7.435um 14.33um
-paint metal2
-box 0.365um 13.96um 0.735um 14.33um
-paint metal2
-box 0.41um 14.005um 0.69um 14.285um
-paint via2
-box 0.365um 13.825um 0.735um 14.465um
-paint metal3
-box 3.87um 6.545um 4.19um 6.865um
+box 8.45um 9.11um 8.77um 9.43um
 paint metal1
-box 3.9um 6.575um 4.16um 6.835um
+box 8.48um 9.14um 8.74um 9.4um
 paint via1
-box 3.845um 6.52um 4.215um 6.89um
+box 8.425um 9.085um 8.795um 9.455um
 paint metal2
-box 0.365um 6.52um 4.215um 6.89um
+box 8.425um 3.825um 8.795um 9.27um
 paint metal2
-box 0.365um 6.52um 0.735um 6.89um
-paint metal2
-box 0.41um 6.565um 0.69um 6.845um
-paint via2
-box 0.365um 6.385um 0.735um 7.025um
-paint metal3
-box 3.87um 7.645um 4.19um 7.965um
-paint metal1
-box 3.9um 7.675um 4.16um 7.935um
-paint via1
-box 3.845um 7.62um 4.215um 7.99um
-paint metal2
-box 1.765um 7.62um 4.215um 7.99um
-paint metal2
-box 2.465um 7.62um 2.835um 7.99um
-paint metal2
-box 2.51um 7.665um 2.79um 7.945um
-paint via2
-box 2.465um 7.485um 2.835um 8.125um
-paint metal3
-box 6.73um 4.815um 7.05um 5.135um
-paint metal1
-box 6.76um 4.845um 7.02um 5.105um
-paint via1
-box 6.705um 4.79um 7.075um 5.16um
-paint metal2
-box 1.765um 4.79um 7.075um 5.16um
-paint metal2
-box 2.465um 4.79um 2.835um 5.16um
-paint metal2
-box 2.51um 4.835um 2.79um 5.115um
-paint via2
-box 2.465um 4.655um 2.835um 5.295um
-paint metal3
-box 6.635um 14.55um 17.345um 14.84um
-paint metal1
-box 6.695um 14.53um 17.285um 14.86um
-paint locali
-box 6.695um 14.61um 6.865um 14.78um
-paint mcon
-box 7.995um 14.61um 8.165um 14.78um
-paint mcon
-box 12.555um 14.61um 12.725um 14.78um
-paint mcon
-box 17.115um 14.61um 17.285um 14.78um
-paint mcon
-box 4.355um 10.645um 15.065um 10.935um
-paint metal1
-box 4.415um 10.625um 15.005um 10.955um
-paint locali
-box 4.415um 10.705um 4.585um 10.875um
-paint mcon
-box 6.975um 10.705um 7.145um 10.875um
-paint mcon
-box 10.275um 10.705um 10.445um 10.875um
-paint mcon
-box 14.835um 10.705um 15.005um 10.875um
-paint mcon
-box 1.805um 7.11um 8.785um 7.4um
-paint metal1
-box 5.695um 7.09um 8.725um 7.42um
-paint locali
-box 5.695um 7.17um 5.865um 7.34um
-paint mcon
-box 8.555um 7.17um 8.725um 7.34um
-paint mcon
-box 1.79um 7.095um 2.11um 7.415um
-paint metal1
-box 1.82um 7.125um 2.08um 7.385um
-paint via1
-box 1.765um 7.07um 2.135um 7.44um
-paint metal2
-box 1.765um 7.07um 2.135um 7.44um
-paint metal2
-box 1.81um 7.115um 2.09um 7.395um
-paint via2
-box 1.765um 6.935um 2.135um 7.575um
-paint metal3
-box 3.35um 13.42um 4.5um 13.72um
-paint locali
-box 3.265um 13.485um 3.435um 13.655um
-paint mcon
-box 3.19um 13.41um 3.51um 13.73um
-paint metal1
-box 3.19um 13.41um 3.51um 13.73um
-paint metal1
-box 3.22um 13.44um 3.48um 13.7um
-paint via1
-box 3.165um 13.385um 3.535um 13.755um
-paint metal2
-box 3.165um 13.385um 3.535um 13.755um
-paint metal2
-box 3.21um 13.43um 3.49um 13.71um
-paint via2
-box 3.165um 13.25um 3.535um 13.89um
-paint metal3
-box 7.21um 2.19um 8.29um 2.61um
-paint mvndiff
-box 7.21um 1.01um 8.29um 1.43um
-paint mvpdiff
-box 7.5um 0.88um 8.0um 2.74um
-paint poly
-box 7.5um 1.645um 8.61um 1.975um
-paint poly
-box 8.445um 1.645um 8.775um 1.975um
-paint poly
-box 8.525um 1.725um 8.695um 1.895um
-paint pc
-box 8.445um 1.645um 8.775um 1.975um
-paint locali
-box 8.525um 1.725um 8.695um 1.895um
-paint mcon
-box 8.45um 1.65um 8.77um 1.97um
-paint metal1
-box 8.45um 1.65um 8.77um 1.97um
-paint metal1
-box 8.48um 1.68um 8.74um 1.94um
-paint via1
-box 8.425um 1.625um 8.795um 1.995um
-paint metal2
-box 8.45um 7.095um 8.77um 7.415um
-paint metal1
-box 8.48um 7.125um 8.74um 7.385um
-paint via1
-box 8.425um 7.07um 8.795um 7.44um
-paint metal2
-box 8.425um 1.81um 8.795um 7.255um
-paint metal2
-box 7.275um 2.315um 7.445um 2.485um
+box 7.275um 4.33um 7.445um 4.5um
 paint mvndc
-box 7.275um 2.235um 7.445um 3.385um
+box 7.275um 4.25um 7.445um 5.4um
 paint locali
-box 8.055um 2.315um 8.225um 2.485um
+box 8.055um 4.33um 8.225um 4.5um
 paint mvndc
-box 8.055um 1.055um 8.225um 2.565um
+box 8.055um 3.07um 8.225um 4.58um
 paint locali
-box 8.055um 1.135um 8.225um 1.305um
+box 8.055um 3.15um 8.225um 3.32um
 paint mcon
-box 7.98um 1.06um 8.3um 1.38um
+box 7.98um 3.075um 8.3um 3.395um
 paint metal1
-box 7.275um 1.135um 7.445um 1.305um
+box 7.275um 3.15um 7.445um 3.32um
 paint mvpdc
-box 7.275um 0.37um 7.445um 1.385um
+box 7.275um 2.385um 7.445um 3.4um
 paint locali
-box 8.055um 1.135um 8.225um 1.305um
+box 8.055um 3.15um 8.225um 3.32um
 paint mvpdc
-box 8.055um 1.055um 8.225um 1.385um
+box 8.055um 3.07um 8.225um 3.4um
 paint locali
-box 8.055um 1.135um 8.225um 1.305um
+box 8.055um 3.15um 8.225um 3.32um
 paint mcon
-box 7.98um 1.06um 8.3um 1.38um
+box 7.98um 3.075um 8.3um 3.395um
 paint metal1
-box 7.98um 1.06um 8.3um 1.38um
+box 7.98um 3.075um 8.3um 3.395um
 paint metal1
-box 8.01um 1.09um 8.27um 1.35um
+box 8.01um 3.105um 8.27um 3.365um
 paint via1
-box 7.955um 1.035um 8.325um 1.405um
+box 7.955um 3.05um 8.325um 3.42um
 paint metal2
-box 0.0um 1.035um 8.14um 1.405um
+box 0.0um 3.05um 8.14um 3.42um
 paint metal2
-box 4.02um 3.89um 10.4um 6.67um
+box 4.02um 5.905um 10.4um 8.685um
 paint nwell
-box 6.88um 0.0um 8.62um 1.76um
+box 6.88um 0.0um 8.62um 3.775um
 paint nwell
-box 4.35um 4.22um 10.07um 4.63um
+box 4.35um 6.235um 10.07um 6.645um
 paint mvnsd
-box 4.675um 4.34um 4.845um 4.51um
+box 4.675um 6.355um 4.845um 6.525um
 paint mvnsc
-box 4.675um 4.34um 4.845um 4.51um
+box 4.675um 6.355um 4.845um 6.525um
 paint mcon
-box 4.6um 4.265um 4.92um 4.585um
+box 4.6um 6.28um 4.92um 6.6um
 paint metal1
-box 5.675um 4.34um 5.845um 4.51um
+box 5.675um 6.355um 5.845um 6.525um
 paint mvnsc
-box 5.675um 4.34um 5.845um 4.51um
+box 5.675um 6.355um 5.845um 6.525um
 paint mcon
-box 5.6um 4.265um 5.92um 4.585um
+box 5.6um 6.28um 5.92um 6.6um
 paint metal1
-box 6.675um 4.34um 6.845um 4.51um
+box 6.675um 6.355um 6.845um 6.525um
 paint mvnsc
-box 6.675um 4.34um 6.845um 4.51um
+box 6.675um 6.355um 6.845um 6.525um
 paint mcon
-box 6.6um 4.265um 6.92um 4.585um
+box 6.6um 6.28um 6.92um 6.6um
 paint metal1
-box 7.675um 4.34um 7.845um 4.51um
+box 7.675um 6.355um 7.845um 6.525um
 paint mvnsc
-box 7.675um 4.34um 7.845um 4.51um
+box 7.675um 6.355um 7.845um 6.525um
 paint mcon
-box 7.6um 4.265um 7.92um 4.585um
+box 7.6um 6.28um 7.92um 6.6um
 paint metal1
-box 8.675um 4.34um 8.845um 4.51um
+box 8.675um 6.355um 8.845um 6.525um
 paint mvnsc
-box 8.675um 4.34um 8.845um 4.51um
+box 8.675um 6.355um 8.845um 6.525um
 paint mcon
-box 8.6um 4.265um 8.92um 4.585um
+box 8.6um 6.28um 8.92um 6.6um
 paint metal1
-box 4.41um 4.34um 10.01um 4.51um
+box 4.41um 6.355um 10.01um 6.525um
 paint locali
-box 7.21um 0.33um 8.29um 0.74um
+box 7.21um 2.345um 8.29um 2.755um
 paint mvnsd
-box 7.535um 0.45um 7.705um 0.62um
+box 7.535um 2.465um 7.705um 2.635um
 paint mvnsc
-box 7.535um 0.45um 7.705um 0.62um
+box 7.535um 2.465um 7.705um 2.635um
 paint mcon
-box 7.46um 0.375um 7.78um 0.695um
+box 7.46um 2.39um 7.78um 2.71um
 paint metal1
-box 7.27um 0.45um 8.23um 0.62um
+box 7.27um 2.465um 8.23um 2.635um
 paint locali
-box 3.11um 2.98um 22.57um 3.46um
+box 3.11um 4.995um 22.57um 5.475um
 paint mvpsd
-box 3.505um 3.135um 3.675um 3.305um
+box 3.505um 5.15um 3.675um 5.32um
 paint mvpsc
-box 3.505um 3.135um 3.675um 3.305um
+box 3.505um 5.15um 3.675um 5.32um
 paint mcon
-box 3.43um 3.06um 3.75um 3.38um
+box 3.43um 5.075um 3.75um 5.395um
 paint metal1
-box 4.505um 3.135um 4.675um 3.305um
+box 4.505um 5.15um 4.675um 5.32um
 paint mvpsc
-box 4.505um 3.135um 4.675um 3.305um
+box 4.505um 5.15um 4.675um 5.32um
 paint mcon
-box 4.43um 3.06um 4.75um 3.38um
+box 4.43um 5.075um 4.75um 5.395um
 paint metal1
-box 5.505um 3.135um 5.675um 3.305um
+box 5.505um 5.15um 5.675um 5.32um
 paint mvpsc
-box 5.505um 3.135um 5.675um 3.305um
+box 5.505um 5.15um 5.675um 5.32um
 paint mcon
-box 5.43um 3.06um 5.75um 3.38um
+box 5.43um 5.075um 5.75um 5.395um
 paint metal1
-box 6.505um 3.135um 6.675um 3.305um
+box 6.505um 5.15um 6.675um 5.32um
 paint mvpsc
-box 6.505um 3.135um 6.675um 3.305um
+box 6.505um 5.15um 6.675um 5.32um
 paint mcon
-box 6.43um 3.06um 6.75um 3.38um
+box 6.43um 5.075um 6.75um 5.395um
 paint metal1
-box 7.505um 3.135um 7.675um 3.305um
+box 7.505um 5.15um 7.675um 5.32um
 paint mvpsc
-box 7.505um 3.135um 7.675um 3.305um
+box 7.505um 5.15um 7.675um 5.32um
 paint mcon
-box 7.43um 3.06um 7.75um 3.38um
+box 7.43um 5.075um 7.75um 5.395um
 paint metal1
-box 8.505um 3.135um 8.675um 3.305um
+box 8.505um 5.15um 8.675um 5.32um
 paint mvpsc
-box 8.505um 3.135um 8.675um 3.305um
+box 8.505um 5.15um 8.675um 5.32um
 paint mcon
-box 8.43um 3.06um 8.75um 3.38um
+box 8.43um 5.075um 8.75um 5.395um
 paint metal1
-box 9.505um 3.135um 9.675um 3.305um
+box 9.505um 5.15um 9.675um 5.32um
 paint mvpsc
-box 9.505um 3.135um 9.675um 3.305um
+box 9.505um 5.15um 9.675um 5.32um
 paint mcon
-box 9.43um 3.06um 9.75um 3.38um
+box 9.43um 5.075um 9.75um 5.395um
 paint metal1
-box 10.505um 3.135um 10.675um 3.305um
+box 10.505um 5.15um 10.675um 5.32um
 paint mvpsc
-box 10.505um 3.135um 10.675um 3.305um
+box 10.505um 5.15um 10.675um 5.32um
 paint mcon
-box 10.43um 3.06um 10.75um 3.38um
+box 10.43um 5.075um 10.75um 5.395um
 paint metal1
-box 11.505um 3.135um 11.675um 3.305um
+box 11.505um 5.15um 11.675um 5.32um
 paint mvpsc
-box 11.505um 3.135um 11.675um 3.305um
+box 11.505um 5.15um 11.675um 5.32um
 paint mcon
-box 11.43um 3.06um 11.75um 3.38um
+box 11.43um 5.075um 11.75um 5.395um
 paint metal1
-box 12.505um 3.135um 12.675um 3.305um
+box 12.505um 5.15um 12.675um 5.32um
 paint mvpsc
-box 12.505um 3.135um 12.675um 3.305um
+box 12.505um 5.15um 12.675um 5.32um
 paint mcon
-box 12.43um 3.06um 12.75um 3.38um
+box 12.43um 5.075um 12.75um 5.395um
 paint metal1
-box 13.505um 3.135um 13.675um 3.305um
+box 13.505um 5.15um 13.675um 5.32um
 paint mvpsc
-box 13.505um 3.135um 13.675um 3.305um
+box 13.505um 5.15um 13.675um 5.32um
 paint mcon
-box 13.43um 3.06um 13.75um 3.38um
+box 13.43um 5.075um 13.75um 5.395um
 paint metal1
-box 14.505um 3.135um 14.675um 3.305um
+box 14.505um 5.15um 14.675um 5.32um
 paint mvpsc
-box 14.505um 3.135um 14.675um 3.305um
+box 14.505um 5.15um 14.675um 5.32um
 paint mcon
-box 14.43um 3.06um 14.75um 3.38um
+box 14.43um 5.075um 14.75um 5.395um
 paint metal1
-box 15.505um 3.135um 15.675um 3.305um
+box 15.505um 5.15um 15.675um 5.32um
 paint mvpsc
-box 15.505um 3.135um 15.675um 3.305um
+box 15.505um 5.15um 15.675um 5.32um
 paint mcon
-box 15.43um 3.06um 15.75um 3.38um
+box 15.43um 5.075um 15.75um 5.395um
 paint metal1
-box 16.505um 3.135um 16.675um 3.305um
+box 16.505um 5.15um 16.675um 5.32um
 paint mvpsc
-box 16.505um 3.135um 16.675um 3.305um
+box 16.505um 5.15um 16.675um 5.32um
 paint mcon
-box 16.43um 3.06um 16.75um 3.38um
+box 16.43um 5.075um 16.75um 5.395um
 paint metal1
-box 17.505um 3.135um 17.675um 3.305um
+box 17.505um 5.15um 17.675um 5.32um
 paint mvpsc
-box 17.505um 3.135um 17.675um 3.305um
+box 17.505um 5.15um 17.675um 5.32um
 paint mcon
-box 17.43um 3.06um 17.75um 3.38um
+box 17.43um 5.075um 17.75um 5.395um
 paint metal1
-box 18.505um 3.135um 18.675um 3.305um
+box 18.505um 5.15um 18.675um 5.32um
 paint mvpsc
-box 18.505um 3.135um 18.675um 3.305um
+box 18.505um 5.15um 18.675um 5.32um
 paint mcon
-box 18.43um 3.06um 18.75um 3.38um
+box 18.43um 5.075um 18.75um 5.395um
 paint metal1
-box 19.505um 3.135um 19.675um 3.305um
+box 19.505um 5.15um 19.675um 5.32um
 paint mvpsc
-box 19.505um 3.135um 19.675um 3.305um
+box 19.505um 5.15um 19.675um 5.32um
 paint mcon
-box 19.43um 3.06um 19.75um 3.38um
+box 19.43um 5.075um 19.75um 5.395um
 paint metal1
-box 20.505um 3.135um 20.675um 3.305um
+box 20.505um 5.15um 20.675um 5.32um
 paint mvpsc
-box 20.505um 3.135um 20.675um 3.305um
+box 20.505um 5.15um 20.675um 5.32um
 paint mcon
-box 20.43um 3.06um 20.75um 3.38um
+box 20.43um 5.075um 20.75um 5.395um
 paint metal1
-box 21.505um 3.135um 21.675um 3.305um
+box 21.505um 5.15um 21.675um 5.32um
 paint mvpsc
-box 21.505um 3.135um 21.675um 3.305um
+box 21.505um 5.15um 21.675um 5.32um
 paint mcon
-box 21.43um 3.06um 21.75um 3.38um
+box 21.43um 5.075um 21.75um 5.395um
 paint metal1
-box 3.17um 3.135um 22.51um 3.305um
+box 3.17um 5.15um 22.51um 5.32um
 paint locali
-box 0.0um 4.175um 22.97um 4.675um
+box 0.0um 6.19um 22.97um 6.69um
 paint metal1
-box 0.0um 2.97um 22.97um 3.47um
+box 0.0um 4.985um 22.97um 5.485um
 paint metal1
-box 0.0um 0.285um 22.97um 0.785um
+box 0.0um 2.3um 22.97um 2.8um
 paint metal1
-box 17.51um 13.985um 22.97um 14.305um
-paint metal1
-box 18.675um 14.215um 19.095um 16.075um
+box 9.36um 0.95um 18.78um 4.625um
 paint mvndiff
-box 18.045um 15.285um 19.225um 15.785um
+box 9.425um 4.235um 9.595um 4.405um
+paint mvndc
+box 9.425um 3.895um 9.595um 4.065um
+paint mvndc
+box 9.425um 3.555um 9.595um 3.725um
+paint mvndc
+box 9.425um 3.215um 9.595um 3.385um
+paint mvndc
+box 9.425um 2.875um 9.595um 3.045um
+paint mvndc
+box 9.425um 2.535um 9.595um 2.705um
+paint mvndc
+box 9.425um 2.195um 9.595um 2.365um
+paint mvndc
+box 9.425um 1.855um 9.595um 2.025um
+paint mvndc
+box 9.425um 1.515um 9.595um 1.685um
+paint mvndc
+box 9.425um 1.175um 9.595um 1.345um
+paint mvndc
+box 9.425um 1.095um 9.595um 5.4um
+paint locali
+box 11.705um 4.235um 11.875um 4.405um
+paint mvndc
+box 11.705um 3.895um 11.875um 4.065um
+paint mvndc
+box 11.705um 3.555um 11.875um 3.725um
+paint mvndc
+box 11.705um 3.215um 11.875um 3.385um
+paint mvndc
+box 11.705um 2.875um 11.875um 3.045um
+paint mvndc
+box 11.705um 2.535um 11.875um 2.705um
+paint mvndc
+box 11.705um 2.195um 11.875um 2.365um
+paint mvndc
+box 11.705um 1.855um 11.875um 2.025um
+paint mvndc
+box 11.705um 1.515um 11.875um 1.685um
+paint mvndc
+box 11.705um 1.175um 11.875um 1.345um
+paint mvndc
+box 11.705um 1.095um 11.875um 5.4um
+paint locali
+box 13.985um 4.235um 14.155um 4.405um
+paint mvndc
+box 13.985um 3.895um 14.155um 4.065um
+paint mvndc
+box 13.985um 3.555um 14.155um 3.725um
+paint mvndc
+box 13.985um 3.215um 14.155um 3.385um
+paint mvndc
+box 13.985um 2.875um 14.155um 3.045um
+paint mvndc
+box 13.985um 2.535um 14.155um 2.705um
+paint mvndc
+box 13.985um 2.195um 14.155um 2.365um
+paint mvndc
+box 13.985um 1.855um 14.155um 2.025um
+paint mvndc
+box 13.985um 1.515um 14.155um 1.685um
+paint mvndc
+box 13.985um 1.175um 14.155um 1.345um
+paint mvndc
+box 13.985um 1.095um 14.155um 5.4um
+paint locali
+box 16.265um 4.235um 16.435um 4.405um
+paint mvndc
+box 16.265um 3.895um 16.435um 4.065um
+paint mvndc
+box 16.265um 3.555um 16.435um 3.725um
+paint mvndc
+box 16.265um 3.215um 16.435um 3.385um
+paint mvndc
+box 16.265um 2.875um 16.435um 3.045um
+paint mvndc
+box 16.265um 2.535um 16.435um 2.705um
+paint mvndc
+box 16.265um 2.195um 16.435um 2.365um
+paint mvndc
+box 16.265um 1.855um 16.435um 2.025um
+paint mvndc
+box 16.265um 1.515um 16.435um 1.685um
+paint mvndc
+box 16.265um 1.175um 16.435um 1.345um
+paint mvndc
+box 16.265um 1.095um 16.435um 5.4um
+paint locali
+box 18.545um 4.235um 18.715um 4.405um
+paint mvndc
+box 18.545um 3.895um 18.715um 4.065um
+paint mvndc
+box 18.545um 3.555um 18.715um 3.725um
+paint mvndc
+box 18.545um 3.215um 18.715um 3.385um
+paint mvndc
+box 18.545um 2.875um 18.715um 3.045um
+paint mvndc
+box 18.545um 2.535um 18.715um 2.705um
+paint mvndc
+box 18.545um 2.195um 18.715um 2.365um
+paint mvndc
+box 18.545um 1.855um 18.715um 2.025um
+paint mvndc
+box 18.545um 1.515um 18.715um 1.685um
+paint mvndc
+box 18.545um 1.175um 18.715um 1.345um
+paint mvndc
+box 18.545um 1.095um 18.715um 5.4um
+paint locali
+box 9.65um 0.585um 11.65um 4.755um
 paint poly
-box 18.045um 14.505um 19.225um 15.005um
+box 11.93um 0.585um 13.93um 4.755um
 paint poly
-box 18.045um 14.505um 18.375um 15.785um
+box 14.21um 0.585um 16.21um 4.755um
 paint poly
-box 18.045um 14.98um 18.375um 15.31um
+box 16.49um 0.585um 18.49um 4.755um
 paint poly
-box 18.125um 15.06um 18.295um 15.23um
+box 9.65um 0.42um 18.49um 0.75um
+paint poly
+box 17.505um 0.42um 17.835um 0.75um
+paint poly
+box 17.585um 0.5um 17.755um 0.67um
 paint pc
-box 18.045um 14.98um 18.375um 15.31um
+box 17.505um 0.42um 17.835um 0.75um
 paint locali
-box 18.125um 15.06um 18.295um 15.23um
+box 17.585um 0.5um 17.755um 0.67um
 paint mcon
-box 18.05um 14.985um 18.37um 15.305um
+box 17.51um 0.425um 17.83um 0.745um
 paint metal1
-box 18.05um 14.985um 18.37um 15.305um
+box 17.51um 19.705um 17.83um 20.025um
 paint metal1
-box 18.08um 15.015um 18.34um 15.275um
+box 17.54um 19.735um 17.8um 19.995um
 paint via1
-box 18.025um 14.96um 18.395um 15.33um
+box 17.485um 19.68um 17.855um 20.05um
 paint metal2
-box 0.0um 14.96um 18.21um 15.33um
+box 17.51um 17.045um 17.83um 17.365um
+paint metal1
+box 17.54um 17.075um 17.8um 17.335um
+paint via1
+box 17.485um 17.02um 17.855um 17.39um
 paint metal2
-box 18.8um 15.06um 18.97um 15.23um
-paint mvndc
-box 18.72um 15.06um 19.05um 15.23um
+box 17.51um 0.425um 17.83um 0.745um
+paint metal1
+box 17.54um 0.455um 17.8um 0.715um
+paint via1
+box 17.485um 0.4um 17.855um 0.77um
+paint metal2
+box 17.57um 0.585um 17.77um 19.865um
+paint metal2
+box 18.725um 17.045um 22.97um 17.365um
+paint metal1
+box 18.675um 20.495um 19.095um 22.355um
+paint mvndiff
+box 18.675um 22.205um 19.095um 23.135um
+paint mvndiff
+box 18.675um 19.715um 19.095um 20.645um
+paint mvndiff
+box 18.045um 21.565um 19.225um 22.065um
+paint poly
+box 18.045um 20.785um 19.225um 21.285um
+paint poly
+box 18.045um 20.785um 18.375um 22.065um
+paint poly
+box 18.045um 21.26um 18.375um 21.59um
+paint poly
+box 18.125um 21.34um 18.295um 21.51um
+paint pc
+box 18.045um 21.26um 18.375um 21.59um
 paint locali
-box 18.8um 15.84um 18.97um 16.01um
-paint mvndc
-box 18.72um 15.84um 19.05um 16.01um
-paint locali
-box 18.8um 14.28um 18.97um 14.45um
-paint mvndc
-box 18.72um 14.28um 19.05um 14.45um
-paint locali
-box 18.8um 15.84um 18.97um 16.23um
-paint locali
-box 18.8um 16.06um 18.97um 16.23um
+box 18.125um 21.34um 18.295um 21.51um
 paint mcon
-box 18.725um 15.985um 19.045um 16.305um
+box 18.05um 21.265um 18.37um 21.585um
 paint metal1
-box 18.8um 14.06um 18.97um 14.45um
+box 18.05um 21.265um 18.37um 21.585um
+paint metal1
+box 18.08um 21.295um 18.34um 21.555um
+paint via1
+box 18.025um 21.24um 18.395um 21.61um
+paint metal2
+box 0.0um 21.24um 18.21um 21.61um
+paint metal2
+box 18.8um 21.34um 18.97um 21.51um
+paint mvndc
+box 18.72um 21.34um 19.05um 21.51um
 paint locali
-box 18.8um 14.06um 18.97um 14.23um
+box 18.8um 22.12um 18.97um 22.29um
+paint mvndc
+box 18.72um 22.12um 19.05um 22.29um
+paint locali
+box 18.8um 20.56um 18.97um 20.73um
+paint mvndc
+box 18.72um 20.56um 19.05um 20.73um
+paint locali
+box 18.8um 22.9um 18.97um 23.07um
+paint mvndc
+box 18.72um 22.9um 19.05um 23.07um
+paint locali
+box 18.8um 19.78um 18.97um 19.95um
+paint mvndc
+box 18.72um 19.78um 19.05um 19.95um
+paint locali
+box 18.8um 22.12um 18.97um 22.295um
+paint locali
+box 18.8um 22.125um 18.97um 22.295um
 paint mcon
-box 18.725um 13.985um 19.045um 14.305um
+box 18.74um 22.065um 19.03um 25.645um
 paint metal1
-box 18.885um 15.06um 19.69um 15.23um
+box 17.585um 22.9um 18.885um 23.07um
 paint locali
-box 19.44um 15.06um 19.61um 15.23um
+box 17.585um 22.9um 17.755um 23.07um
 paint mcon
-box 19.365um 14.985um 19.685um 15.305um
+box 17.51um 22.825um 17.83um 23.145um
 paint metal1
-box 19.525um 14.985um 22.97um 15.305um
-paint metal1
-box 7.995um 14.695um 8.165um 15.595um
+box 18.8um 20.555um 18.97um 20.73um
 paint locali
-box 3.11um 3.22um 3.59um 27.07um
+box 18.8um 20.555um 18.97um 20.725um
+paint mcon
+box 18.74um 17.205um 19.03um 20.785um
+paint metal1
+box 17.585um 19.78um 18.885um 19.95um
+paint locali
+box 17.585um 19.78um 17.755um 19.95um
+paint mcon
+box 17.51um 19.705um 17.83um 20.025um
+paint metal1
+box 18.545um 22.345um 19.765um 22.845um
+paint poly
+box 19.435um 22.515um 19.765um 22.845um
+paint poly
+box 19.515um 22.595um 19.685um 22.765um
+paint pc
+box 19.435um 22.515um 19.765um 22.845um
+paint locali
+box 19.515um 22.595um 19.685um 22.765um
+paint mcon
+box 19.44um 22.52um 19.76um 22.84um
+paint metal1
+box 19.44um 22.52um 19.76um 22.84um
+paint metal1
+box 19.47um 22.55um 19.73um 22.81um
+paint via1
+box 19.415um 22.495um 19.785um 22.865um
+paint metal2
+box 18.545um 20.005um 19.765um 20.505um
+paint poly
+box 19.435um 20.005um 19.765um 20.335um
+paint poly
+box 19.515um 20.085um 19.685um 20.255um
+paint pc
+box 19.435um 20.005um 19.765um 20.335um
+paint locali
+box 19.515um 20.085um 19.685um 20.255um
+paint mcon
+box 19.44um 20.01um 19.76um 20.33um
+paint metal1
+box 19.44um 20.01um 19.76um 20.33um
+paint metal1
+box 19.47um 20.04um 19.73um 20.3um
+paint via1
+box 19.415um 19.985um 19.785um 20.355um
+paint metal2
+box 19.435um 20.005um 19.765um 22.845um
+paint poly
+box 19.415um 20.17um 19.785um 22.68um
+paint metal2
+box 19.415um 21.24um 19.785um 21.61um
+paint metal2
+box 19.46um 21.285um 19.74um 21.565um
+paint via2
+box 19.415um 21.105um 19.785um 21.745um
+paint metal3
+box 6.38um 21.275um 19.6um 21.575um
+paint metal3
+box 18.885um 21.34um 20.23um 21.51um
+paint locali
+box 19.98um 21.34um 20.15um 21.51um
+paint mcon
+box 19.905um 21.265um 20.225um 21.585um
+paint metal1
+box 20.065um 21.265um 22.97um 21.585um
+paint metal1
+box 7.995um 17.755um 8.165um 25.095um
+paint locali
+box 3.11um 5.235um 3.59um 37.615um
 paint mvpsd
-box 3.265um 3.615um 3.435um 3.785um
+box 3.265um 5.63um 3.435um 5.8um
 paint mvpsc
-box 3.265um 4.615um 3.435um 4.785um
+box 3.265um 6.63um 3.435um 6.8um
 paint mvpsc
-box 3.265um 5.615um 3.435um 5.785um
+box 3.265um 7.63um 3.435um 7.8um
 paint mvpsc
-box 3.265um 6.615um 3.435um 6.785um
+box 3.265um 8.63um 3.435um 8.8um
 paint mvpsc
-box 3.265um 7.615um 3.435um 7.785um
+box 3.265um 9.63um 3.435um 9.8um
 paint mvpsc
-box 3.265um 8.615um 3.435um 8.785um
+box 3.265um 10.63um 3.435um 10.8um
 paint mvpsc
-box 3.265um 9.615um 3.435um 9.785um
+box 3.265um 11.63um 3.435um 11.8um
 paint mvpsc
-box 3.265um 10.615um 3.435um 10.785um
+box 3.265um 12.63um 3.435um 12.8um
 paint mvpsc
-box 3.265um 11.615um 3.435um 11.785um
+box 3.265um 13.63um 3.435um 13.8um
 paint mvpsc
-box 3.265um 12.615um 3.435um 12.785um
+box 3.265um 14.63um 3.435um 14.8um
 paint mvpsc
-box 3.265um 13.615um 3.435um 13.785um
+box 3.265um 15.63um 3.435um 15.8um
 paint mvpsc
-box 3.265um 14.615um 3.435um 14.785um
+box 3.265um 16.63um 3.435um 16.8um
 paint mvpsc
-box 3.265um 15.615um 3.435um 15.785um
+box 3.265um 17.63um 3.435um 17.8um
 paint mvpsc
-box 3.265um 16.615um 3.435um 16.785um
+box 3.265um 18.63um 3.435um 18.8um
 paint mvpsc
-box 3.265um 17.615um 3.435um 17.785um
+box 3.265um 19.63um 3.435um 19.8um
 paint mvpsc
-box 3.265um 18.615um 3.435um 18.785um
+box 3.265um 20.63um 3.435um 20.8um
 paint mvpsc
-box 3.265um 19.615um 3.435um 19.785um
+box 3.265um 21.63um 3.435um 21.8um
 paint mvpsc
-box 3.265um 20.615um 3.435um 20.785um
+box 3.265um 22.63um 3.435um 22.8um
 paint mvpsc
-box 3.265um 21.615um 3.435um 21.785um
+box 3.265um 23.63um 3.435um 23.8um
 paint mvpsc
-box 3.265um 22.615um 3.435um 22.785um
+box 3.265um 24.63um 3.435um 24.8um
 paint mvpsc
-box 3.265um 23.615um 3.435um 23.785um
+box 3.265um 25.63um 3.435um 25.8um
 paint mvpsc
-box 3.265um 24.615um 3.435um 24.785um
+box 3.265um 26.63um 3.435um 26.8um
 paint mvpsc
-box 3.265um 25.615um 3.435um 25.785um
+box 3.265um 27.63um 3.435um 27.8um
 paint mvpsc
-box 3.265um 3.22um 3.435um 27.07um
+box 3.265um 28.63um 3.435um 28.8um
+paint mvpsc
+box 3.265um 29.63um 3.435um 29.8um
+paint mvpsc
+box 3.265um 30.63um 3.435um 30.8um
+paint mvpsc
+box 3.265um 31.63um 3.435um 31.8um
+paint mvpsc
+box 3.265um 32.63um 3.435um 32.8um
+paint mvpsc
+box 3.265um 33.63um 3.435um 33.8um
+paint mvpsc
+box 3.265um 34.63um 3.435um 34.8um
+paint mvpsc
+box 3.265um 35.63um 3.435um 35.8um
+paint mvpsc
+box 3.265um 36.63um 3.435um 36.8um
+paint mvpsc
+box 3.265um 5.235um 3.435um 37.615um
 paint locali
-box 22.09um 3.22um 22.57um 27.07um
+box 22.09um 5.235um 22.57um 37.615um
 paint mvpsd
-box 0.4um 6.705um 0.7um 23.585um
+box 0.4um 21.275um 0.7um 22.835um
 paint metal3
-box 0.0um 14.995um 0.55um 15.295um
+box 0.0um 21.275um 0.55um 21.575um
 paint metal3
-box 1.8um 7.255um 2.1um 25.315um
+box 3.88um 8.72um 4.18um 34.13um
 paint metal3
-box 2.5um 4.975um 2.8um 23.035um
+box 1.8um 9.27um 2.1um 35.86um
 paint metal3
-box 1.1um 3.22um 1.4um 27.07um
+box 2.5um 6.99um 2.8um 33.58um
 paint metal3
-box 3.2um 3.22um 3.5um 27.07um
+box 1.1um 5.235um 1.4um 37.615um
 paint metal3
-box 0.4um 4.425um 0.7um 25.865um
+box 3.2um 5.235um 3.5um 37.615um
+paint metal3
+box 0.4um 6.44um 0.7um 36.41um
 paint metal4
-box 0.39um 25.705um 0.71um 26.025um
+box 0.39um 36.25um 0.71um 36.57um
 paint metal1
-box 0.42um 25.735um 0.68um 25.995um
+box 0.42um 36.28um 0.68um 36.54um
 paint via1
-box 0.365um 25.68um 0.735um 26.05um
+box 0.365um 36.225um 0.735um 36.595um
 paint metal2
-box 0.365um 25.68um 0.735um 26.05um
+box 0.365um 36.225um 0.735um 36.595um
 paint metal2
-box 0.41um 25.725um 0.69um 26.005um
+box 0.41um 36.27um 0.69um 36.55um
 paint via2
-box 0.365um 25.545um 0.735um 26.185um
+box 0.365um 36.09um 0.735um 36.73um
 paint metal3
-box 0.36um 25.545um 0.74um 26.185um
+box 0.36um 36.09um 0.74um 36.73um
 paint metal3
-box 0.39um 25.705um 0.71um 26.025um
+box 0.39um 36.25um 0.71um 36.57um
 paint via3
-box 0.36um 25.545um 0.74um 26.185um
+box 0.36um 36.09um 0.74um 36.73um
 paint metal4
-box 0.39um 4.265um 0.71um 4.585um
+box 0.39um 6.28um 0.71um 6.6um
 paint metal1
-box 0.42um 4.295um 0.68um 4.555um
+box 0.42um 6.31um 0.68um 6.57um
 paint via1
-box 0.365um 4.24um 0.735um 4.61um
+box 0.365um 6.255um 0.735um 6.625um
 paint metal2
-box 0.365um 4.24um 0.735um 4.61um
+box 0.365um 6.255um 0.735um 6.625um
 paint metal2
-box 0.41um 4.285um 0.69um 4.565um
+box 0.41um 6.3um 0.69um 6.58um
 paint via2
-box 0.365um 4.105um 0.735um 4.745um
+box 0.365um 6.12um 0.735um 6.76um
 paint metal3
-box 0.36um 4.105um 0.74um 4.745um
+box 0.36um 6.12um 0.74um 6.76um
 paint metal3
-box 0.39um 4.265um 0.71um 4.585um
+box 0.39um 6.28um 0.71um 6.6um
 paint via3
-box 0.36um 4.105um 0.74um 4.745um
+box 0.36um 6.12um 0.74um 6.76um
 paint metal4
-box 1.1um 0.535um 1.4um 29.755um
+box 1.1um 2.55um 1.4um 40.3um
 paint metal4
-box 1.09um 29.595um 1.41um 29.915um
+box 1.09um 40.14um 1.41um 40.46um
 paint metal1
-box 1.12um 29.625um 1.38um 29.885um
+box 1.12um 40.17um 1.38um 40.43um
 paint via1
-box 1.065um 29.57um 1.435um 29.94um
+box 1.065um 40.115um 1.435um 40.485um
 paint metal2
-box 1.065um 29.57um 1.435um 29.94um
+box 1.065um 40.115um 1.435um 40.485um
 paint metal2
-box 1.11um 29.615um 1.39um 29.895um
+box 1.11um 40.16um 1.39um 40.44um
 paint via2
-box 1.065um 29.435um 1.435um 30.075um
+box 1.065um 39.98um 1.435um 40.62um
 paint metal3
-box 1.06um 29.435um 1.44um 30.075um
+box 1.06um 39.98um 1.44um 40.62um
 paint metal3
-box 1.09um 29.595um 1.41um 29.915um
+box 1.09um 40.14um 1.41um 40.46um
 paint via3
-box 1.06um 29.435um 1.44um 30.075um
+box 1.06um 39.98um 1.44um 40.62um
 paint metal4
-box 1.09um 0.375um 1.41um 0.695um
+box 1.09um 2.39um 1.41um 2.71um
 paint metal1
-box 1.12um 0.405um 1.38um 0.665um
+box 1.12um 2.42um 1.38um 2.68um
 paint via1
-box 1.065um 0.35um 1.435um 0.72um
+box 1.065um 2.365um 1.435um 2.735um
 paint metal2
-box 1.065um 0.35um 1.435um 0.72um
+box 1.065um 2.365um 1.435um 2.735um
 paint metal2
-box 1.11um 0.395um 1.39um 0.675um
+box 1.11um 2.41um 1.39um 2.69um
 paint via2
-box 1.065um 0.215um 1.435um 0.855um
+box 1.065um 2.23um 1.435um 2.87um
 paint metal3
-box 1.06um 0.215um 1.44um 0.855um
+box 1.06um 2.23um 1.44um 2.87um
 paint metal3
-box 1.09um 0.375um 1.41um 0.695um
+box 1.09um 2.39um 1.41um 2.71um
 paint via3
-box 1.06um 0.215um 1.44um 0.855um
+box 1.06um 2.23um 1.44um 2.87um
 paint metal4
-box 3.2um 0.535um 3.5um 29.755um
+box 3.2um 2.55um 3.5um 40.3um
 paint metal4
-box 3.19um 29.595um 3.51um 29.915um
+box 3.19um 40.14um 3.51um 40.46um
 paint metal1
-box 3.22um 29.625um 3.48um 29.885um
+box 3.22um 40.17um 3.48um 40.43um
 paint via1
-box 3.165um 29.57um 3.535um 29.94um
+box 3.165um 40.115um 3.535um 40.485um
 paint metal2
-box 3.165um 29.57um 3.535um 29.94um
+box 3.165um 40.115um 3.535um 40.485um
 paint metal2
-box 3.21um 29.615um 3.49um 29.895um
+box 3.21um 40.16um 3.49um 40.44um
 paint via2
-box 3.165um 29.435um 3.535um 30.075um
+box 3.165um 39.98um 3.535um 40.62um
 paint metal3
-box 3.16um 29.435um 3.54um 30.075um
+box 3.16um 39.98um 3.54um 40.62um
 paint metal3
-box 3.19um 29.595um 3.51um 29.915um
+box 3.19um 40.14um 3.51um 40.46um
 paint via3
-box 3.16um 29.435um 3.54um 30.075um
+box 3.16um 39.98um 3.54um 40.62um
 paint metal4
-box 3.19um 0.375um 3.51um 0.695um
+box 3.19um 2.39um 3.51um 2.71um
 paint metal1
-box 3.22um 0.405um 3.48um 0.665um
+box 3.22um 2.42um 3.48um 2.68um
 paint via1
-box 3.165um 0.35um 3.535um 0.72um
+box 3.165um 2.365um 3.535um 2.735um
 paint metal2
-box 3.165um 0.35um 3.535um 0.72um
+box 3.165um 2.365um 3.535um 2.735um
 paint metal2
-box 3.21um 0.395um 3.49um 0.675um
+box 3.21um 2.41um 3.49um 2.69um
 paint via2
-box 3.165um 0.215um 3.535um 0.855um
+box 3.165um 2.23um 3.535um 2.87um
 paint metal3
-box 3.16um 0.215um 3.54um 0.855um
+box 3.16um 2.23um 3.54um 2.87um
 paint metal3
-box 3.19um 0.375um 3.51um 0.695um
+box 3.19um 2.39um 3.51um 2.71um
 paint via3
-box 3.16um 0.215um 3.54um 0.855um
+box 3.16um 2.23um 3.54um 2.87um
 paint metal4
-box 3.19um 26.91um 3.51um 27.23um
+box 3.19um 37.455um 3.51um 37.775um
 paint metal1
-box 3.22um 26.94um 3.48um 27.2um
+box 3.22um 37.485um 3.48um 37.745um
 paint via1
-box 3.165um 26.885um 3.535um 27.255um
+box 3.165um 37.43um 3.535um 37.8um
 paint metal2
-box 3.165um 26.885um 3.535um 27.255um
+box 3.165um 37.43um 3.535um 37.8um
 paint metal2
-box 3.21um 26.93um 3.49um 27.21um
+box 3.21um 37.475um 3.49um 37.755um
 paint via2
-box 3.165um 26.75um 3.535um 27.39um
+box 3.165um 37.295um 3.535um 37.935um
 paint metal3
-box 1.09um 26.91um 1.41um 27.23um
+box 1.09um 37.455um 1.41um 37.775um
 paint metal1
-box 1.12um 26.94um 1.38um 27.2um
+box 1.12um 37.485um 1.38um 37.745um
 paint via1
-box 1.065um 26.885um 1.435um 27.255um
+box 1.065um 37.43um 1.435um 37.8um
 paint metal2
-box 1.065um 26.885um 1.435um 27.255um
+box 1.065um 37.43um 1.435um 37.8um
 paint metal2
-box 1.11um 26.93um 1.39um 27.21um
+box 1.11um 37.475um 1.39um 37.755um
 paint via2
-box 1.065um 26.75um 1.435um 27.39um
+box 1.065um 37.295um 1.435um 37.935um
 paint metal3
-box 3.19um 3.06um 3.51um 3.38um
+box 3.19um 5.075um 3.51um 5.395um
 paint metal1
-box 3.22um 3.09um 3.48um 3.35um
+box 3.22um 5.105um 3.48um 5.365um
 paint via1
-box 3.165um 3.035um 3.535um 3.405um
+box 3.165um 5.05um 3.535um 5.42um
 paint metal2
-box 3.165um 3.035um 3.535um 3.405um
+box 3.165um 5.05um 3.535um 5.42um
 paint metal2
-box 3.21um 3.08um 3.49um 3.36um
+box 3.21um 5.095um 3.49um 5.375um
 paint via2
-box 3.165um 2.9um 3.535um 3.54um
+box 3.165um 4.915um 3.535um 5.555um
 paint metal3
-box 1.09um 3.06um 1.41um 3.38um
+box 1.09um 5.075um 1.41um 5.395um
 paint metal1
-box 1.12um 3.09um 1.38um 3.35um
+box 1.12um 5.105um 1.38um 5.365um
 paint via1
-box 1.065um 3.035um 1.435um 3.405um
+box 1.065um 5.05um 1.435um 5.42um
 paint metal2
-box 1.065um 3.035um 1.435um 3.405um
+box 1.065um 5.05um 1.435um 5.42um
 paint metal2
-box 1.11um 3.08um 1.39um 3.36um
+box 1.11um 5.095um 1.39um 5.375um
 paint via2
-box 1.065um 2.9um 1.435um 3.54um
+box 1.065um 4.915um 1.435um 5.555um
 paint metal3
-box 0.4um 30.72um 22.57um 31.2um
+box 4.35um 22.035um 6.21um 22.455um
+paint mvndiff
+box 4.35um 23.215um 6.21um 23.635um
+paint mvpdiff
+box 4.64um 21.905um 5.14um 23.765um
+paint poly
+box 5.42um 21.905um 5.92um 23.765um
+paint poly
+box 4.03um 22.67um 4.64um 23.0um
+paint poly
+box 5.92um 22.67um 6.53um 23.0um
+paint poly
+box 3.865um 22.67um 4.195um 23.0um
+paint poly
+box 3.945um 22.75um 4.115um 22.92um
+paint pc
+box 3.865um 22.67um 4.195um 23.0um
+paint locali
+box 3.945um 22.75um 4.115um 22.92um
+paint mcon
+box 3.87um 22.675um 4.19um 22.995um
+paint metal1
+box 3.87um 22.675um 4.19um 22.995um
+paint metal1
+box 3.9um 22.705um 4.16um 22.965um
+paint via1
+box 3.845um 22.65um 4.215um 23.02um
+paint metal2
+box 6.365um 22.67um 6.695um 23.0um
+paint poly
+box 6.445um 22.75um 6.615um 22.92um
+paint pc
+box 6.365um 22.67um 6.695um 23.0um
+paint locali
+box 6.445um 22.75um 6.615um 22.92um
+paint mcon
+box 6.37um 22.675um 6.69um 22.995um
+paint metal1
+box 6.37um 22.675um 6.69um 22.995um
+paint metal1
+box 6.4um 22.705um 6.66um 22.965um
+paint via1
+box 6.345um 22.65um 6.715um 23.02um
+paint metal2
+box 4.415um 22.16um 4.585um 22.33um
+paint mvndc
+box 4.415um 22.08um 4.585um 23.59um
+paint locali
+box 4.415um 23.34um 4.585um 23.51um
+paint mvpdc
+box 4.415um 23.26um 4.585um 23.59um
+paint locali
+box 4.415um 23.34um 4.585um 23.51um
+paint mcon
+box 4.34um 23.265um 4.66um 23.585um
+paint metal1
+box 5.195um 22.16um 5.365um 22.33um
+paint mvndc
+box 5.195um 21.26um 5.365um 22.41um
+paint locali
+box 5.195um 23.34um 5.365um 23.51um
+paint mvpdc
+box 5.195um 23.26um 5.365um 24.275um
+paint locali
+box 5.975um 23.34um 6.145um 23.51um
+paint mvpdc
+box 5.975um 22.08um 6.145um 23.59um
+paint locali
+box 5.975um 22.16um 6.145um 22.33um
+paint mvndc
+box 5.975um 22.08um 6.145um 22.41um
+paint locali
+box 5.975um 22.16um 6.145um 22.33um
+paint mcon
+box 5.9um 22.085um 6.22um 22.405um
+paint metal1
+box 4.355um 23.28um 6.675um 23.57um
+paint metal1
+box 6.385um 22.835um 6.675um 23.425um
+paint metal1
+box 6.345um 22.65um 6.715um 23.02um
+paint metal2
+box 6.39um 22.695um 6.67um 22.975um
+paint via2
+box 6.345um 22.515um 6.715um 23.155um
+paint metal3
+box 6.38um 21.275um 6.68um 22.835um
+paint metal3
+box 0.365um 22.65um 4.215um 23.02um
+paint metal2
+box 0.365um 22.65um 0.735um 23.02um
+paint metal2
+box 0.41um 22.695um 0.69um 22.975um
+paint via2
+box 0.365um 22.515um 0.735um 23.155um
+paint metal3
+box 5.9um 22.085um 6.22um 22.405um
+paint metal1
+box 5.93um 22.115um 6.19um 22.375um
+paint via1
+box 5.875um 22.06um 6.245um 22.43um
+paint metal2
+box 3.845um 22.06um 6.245um 22.43um
+paint metal2
+box 3.845um 22.06um 4.215um 22.43um
+paint metal2
+box 3.89um 22.105um 4.17um 22.385um
+paint via2
+box 3.845um 21.925um 4.215um 22.565um
+paint metal3
+box 4.02um 22.885um 6.54um 24.645um
+paint nwell
+box 4.35um 23.905um 6.21um 24.315um
+paint mvnsd
+box 4.675um 24.025um 4.845um 24.195um
+paint mvnsc
+box 4.675um 24.025um 4.845um 24.195um
+paint mcon
+box 4.6um 23.95um 4.92um 24.27um
+paint metal1
+box 5.675um 24.025um 5.845um 24.195um
+paint mvnsc
+box 5.675um 24.025um 5.845um 24.195um
+paint mcon
+box 5.6um 23.95um 5.92um 24.27um
+paint metal1
+box 4.41um 24.025um 6.15um 24.195um
+paint locali
+box 3.35um 21.185um 6.21um 21.665um
 paint mvpsd
-box 0.795um 30.875um 0.965um 31.045um
+box 3.745um 21.34um 3.915um 21.51um
 paint mvpsc
-box 0.795um 30.875um 0.965um 31.045um
+box 3.745um 21.34um 3.915um 21.51um
 paint mcon
-box 0.72um 30.8um 1.04um 31.12um
+box 3.67um 21.265um 3.99um 21.585um
 paint metal1
-box 1.795um 30.875um 1.965um 31.045um
+box 4.745um 21.34um 4.915um 21.51um
 paint mvpsc
-box 1.795um 30.875um 1.965um 31.045um
+box 4.745um 21.34um 4.915um 21.51um
 paint mcon
-box 1.72um 30.8um 2.04um 31.12um
+box 4.67um 21.265um 4.99um 21.585um
 paint metal1
-box 2.795um 30.875um 2.965um 31.045um
-paint mvpsc
-box 2.795um 30.875um 2.965um 31.045um
-paint mcon
-box 2.72um 30.8um 3.04um 31.12um
-paint metal1
-box 3.795um 30.875um 3.965um 31.045um
-paint mvpsc
-box 3.795um 30.875um 3.965um 31.045um
-paint mcon
-box 3.72um 30.8um 4.04um 31.12um
-paint metal1
-box 4.795um 30.875um 4.965um 31.045um
-paint mvpsc
-box 4.795um 30.875um 4.965um 31.045um
-paint mcon
-box 4.72um 30.8um 5.04um 31.12um
-paint metal1
-box 5.795um 30.875um 5.965um 31.045um
-paint mvpsc
-box 5.795um 30.875um 5.965um 31.045um
-paint mcon
-box 5.72um 30.8um 6.04um 31.12um
-paint metal1
-box 6.795um 30.875um 6.965um 31.045um
-paint mvpsc
-box 6.795um 30.875um 6.965um 31.045um
-paint mcon
-box 6.72um 30.8um 7.04um 31.12um
-paint metal1
-box 7.795um 30.875um 7.965um 31.045um
-paint mvpsc
-box 7.795um 30.875um 7.965um 31.045um
-paint mcon
-box 7.72um 30.8um 8.04um 31.12um
-paint metal1
-box 8.795um 30.875um 8.965um 31.045um
-paint mvpsc
-box 8.795um 30.875um 8.965um 31.045um
-paint mcon
-box 8.72um 30.8um 9.04um 31.12um
-paint metal1
-box 9.795um 30.875um 9.965um 31.045um
-paint mvpsc
-box 9.795um 30.875um 9.965um 31.045um
-paint mcon
-box 9.72um 30.8um 10.04um 31.12um
-paint metal1
-box 10.795um 30.875um 10.965um 31.045um
-paint mvpsc
-box 10.795um 30.875um 10.965um 31.045um
-paint mcon
-box 10.72um 30.8um 11.04um 31.12um
-paint metal1
-box 11.795um 30.875um 11.965um 31.045um
-paint mvpsc
-box 11.795um 30.875um 11.965um 31.045um
-paint mcon
-box 11.72um 30.8um 12.04um 31.12um
-paint metal1
-box 12.795um 30.875um 12.965um 31.045um
-paint mvpsc
-box 12.795um 30.875um 12.965um 31.045um
-paint mcon
-box 12.72um 30.8um 13.04um 31.12um
-paint metal1
-box 13.795um 30.875um 13.965um 31.045um
-paint mvpsc
-box 13.795um 30.875um 13.965um 31.045um
-paint mcon
-box 13.72um 30.8um 14.04um 31.12um
-paint metal1
-box 14.795um 30.875um 14.965um 31.045um
-paint mvpsc
-box 14.795um 30.875um 14.965um 31.045um
-paint mcon
-box 14.72um 30.8um 15.04um 31.12um
-paint metal1
-box 15.795um 30.875um 15.965um 31.045um
-paint mvpsc
-box 15.795um 30.875um 15.965um 31.045um
-paint mcon
-box 15.72um 30.8um 16.04um 31.12um
-paint metal1
-box 16.795um 30.875um 16.965um 31.045um
-paint mvpsc
-box 16.795um 30.875um 16.965um 31.045um
-paint mcon
-box 16.72um 30.8um 17.04um 31.12um
-paint metal1
-box 17.795um 30.875um 17.965um 31.045um
-paint mvpsc
-box 17.795um 30.875um 17.965um 31.045um
-paint mcon
-box 17.72um 30.8um 18.04um 31.12um
-paint metal1
-box 18.795um 30.875um 18.965um 31.045um
-paint mvpsc
-box 18.795um 30.875um 18.965um 31.045um
-paint mcon
-box 18.72um 30.8um 19.04um 31.12um
-paint metal1
-box 19.795um 30.875um 19.965um 31.045um
-paint mvpsc
-box 19.795um 30.875um 19.965um 31.045um
-paint mcon
-box 19.72um 30.8um 20.04um 31.12um
-paint metal1
-box 20.795um 30.875um 20.965um 31.045um
-paint mvpsc
-box 20.795um 30.875um 20.965um 31.045um
-paint mcon
-box 20.72um 30.8um 21.04um 31.12um
-paint metal1
-box 21.795um 30.875um 21.965um 31.045um
-paint mvpsc
-box 21.795um 30.875um 21.965um 31.045um
-paint mcon
-box 21.72um 30.8um 22.04um 31.12um
-paint metal1
-box 0.46um 30.875um 22.51um 31.045um
+box 3.41um 21.34um 6.15um 21.51um
 paint locali
-box 0.0um 30.71um 22.97um 31.21um
+box 0.55um 23.86um 6.21um 24.36um
 paint metal1
-box 0.0um 31.61um 22.97um 32.11um
+box 0.39um 23.95um 0.71um 24.27um
 paint metal1
-box 0.0um 32.51um 22.97um 33.01um
-paint metal1
-box 0.0um 33.41um 22.97um 33.91um
-paint metal1
-box 0.4um 30.96um 0.88um 51.02um
+box 0.42um 23.98um 0.68um 24.24um
+paint via1
+box 0.365um 23.925um 0.735um 24.295um
+paint metal2
+box 0.365um 23.925um 0.735um 24.295um
+paint metal2
+box 0.41um 23.97um 0.69um 24.25um
+paint via2
+box 0.365um 23.79um 0.735um 24.43um
+paint metal3
+box 0.36um 23.79um 0.74um 24.43um
+paint metal3
+box 0.39um 23.95um 0.71um 24.27um
+paint via3
+box 0.36um 23.79um 0.74um 24.43um
+paint metal4
+box 0.4um 43.28um 22.57um 43.76um
 paint mvpsd
-box 0.555um 31.355um 0.725um 31.525um
+box 0.795um 43.435um 0.965um 43.605um
 paint mvpsc
-box 0.555um 32.355um 0.725um 32.525um
+box 0.795um 43.435um 0.965um 43.605um
+paint mcon
+box 0.72um 43.36um 1.04um 43.68um
+paint metal1
+box 1.795um 43.435um 1.965um 43.605um
 paint mvpsc
-box 0.555um 33.355um 0.725um 33.525um
+box 1.795um 43.435um 1.965um 43.605um
+paint mcon
+box 1.72um 43.36um 2.04um 43.68um
+paint metal1
+box 2.795um 43.435um 2.965um 43.605um
 paint mvpsc
-box 0.555um 34.355um 0.725um 34.525um
+box 2.795um 43.435um 2.965um 43.605um
+paint mcon
+box 2.72um 43.36um 3.04um 43.68um
+paint metal1
+box 3.795um 43.435um 3.965um 43.605um
 paint mvpsc
-box 0.555um 35.355um 0.725um 35.525um
+box 3.795um 43.435um 3.965um 43.605um
+paint mcon
+box 3.72um 43.36um 4.04um 43.68um
+paint metal1
+box 4.795um 43.435um 4.965um 43.605um
 paint mvpsc
-box 0.555um 36.355um 0.725um 36.525um
+box 4.795um 43.435um 4.965um 43.605um
+paint mcon
+box 4.72um 43.36um 5.04um 43.68um
+paint metal1
+box 5.795um 43.435um 5.965um 43.605um
 paint mvpsc
-box 0.555um 37.355um 0.725um 37.525um
+box 5.795um 43.435um 5.965um 43.605um
+paint mcon
+box 5.72um 43.36um 6.04um 43.68um
+paint metal1
+box 6.795um 43.435um 6.965um 43.605um
 paint mvpsc
-box 0.555um 38.355um 0.725um 38.525um
+box 6.795um 43.435um 6.965um 43.605um
+paint mcon
+box 6.72um 43.36um 7.04um 43.68um
+paint metal1
+box 7.795um 43.435um 7.965um 43.605um
 paint mvpsc
-box 0.555um 39.355um 0.725um 39.525um
+box 7.795um 43.435um 7.965um 43.605um
+paint mcon
+box 7.72um 43.36um 8.04um 43.68um
+paint metal1
+box 8.795um 43.435um 8.965um 43.605um
 paint mvpsc
-box 0.555um 40.355um 0.725um 40.525um
+box 8.795um 43.435um 8.965um 43.605um
+paint mcon
+box 8.72um 43.36um 9.04um 43.68um
+paint metal1
+box 9.795um 43.435um 9.965um 43.605um
 paint mvpsc
-box 0.555um 41.355um 0.725um 41.525um
+box 9.795um 43.435um 9.965um 43.605um
+paint mcon
+box 9.72um 43.36um 10.04um 43.68um
+paint metal1
+box 10.795um 43.435um 10.965um 43.605um
 paint mvpsc
-box 0.555um 42.355um 0.725um 42.525um
+box 10.795um 43.435um 10.965um 43.605um
+paint mcon
+box 10.72um 43.36um 11.04um 43.68um
+paint metal1
+box 11.795um 43.435um 11.965um 43.605um
 paint mvpsc
-box 0.555um 43.355um 0.725um 43.525um
+box 11.795um 43.435um 11.965um 43.605um
+paint mcon
+box 11.72um 43.36um 12.04um 43.68um
+paint metal1
+box 12.795um 43.435um 12.965um 43.605um
 paint mvpsc
-box 0.555um 44.355um 0.725um 44.525um
+box 12.795um 43.435um 12.965um 43.605um
+paint mcon
+box 12.72um 43.36um 13.04um 43.68um
+paint metal1
+box 13.795um 43.435um 13.965um 43.605um
 paint mvpsc
-box 0.555um 45.355um 0.725um 45.525um
+box 13.795um 43.435um 13.965um 43.605um
+paint mcon
+box 13.72um 43.36um 14.04um 43.68um
+paint metal1
+box 14.795um 43.435um 14.965um 43.605um
 paint mvpsc
-box 0.555um 46.355um 0.725um 46.525um
+box 14.795um 43.435um 14.965um 43.605um
+paint mcon
+box 14.72um 43.36um 15.04um 43.68um
+paint metal1
+box 15.795um 43.435um 15.965um 43.605um
 paint mvpsc
-box 0.555um 47.355um 0.725um 47.525um
+box 15.795um 43.435um 15.965um 43.605um
+paint mcon
+box 15.72um 43.36um 16.04um 43.68um
+paint metal1
+box 16.795um 43.435um 16.965um 43.605um
 paint mvpsc
-box 0.555um 48.355um 0.725um 48.525um
+box 16.795um 43.435um 16.965um 43.605um
+paint mcon
+box 16.72um 43.36um 17.04um 43.68um
+paint metal1
+box 17.795um 43.435um 17.965um 43.605um
 paint mvpsc
-box 0.555um 49.355um 0.725um 49.525um
+box 17.795um 43.435um 17.965um 43.605um
+paint mcon
+box 17.72um 43.36um 18.04um 43.68um
+paint metal1
+box 18.795um 43.435um 18.965um 43.605um
 paint mvpsc
-box 0.555um 50.355um 0.725um 50.525um
+box 18.795um 43.435um 18.965um 43.605um
+paint mcon
+box 18.72um 43.36um 19.04um 43.68um
+paint metal1
+box 19.795um 43.435um 19.965um 43.605um
 paint mvpsc
-box 0.555um 30.96um 0.725um 50.96um
+box 19.795um 43.435um 19.965um 43.605um
+paint mcon
+box 19.72um 43.36um 20.04um 43.68um
+paint metal1
+box 20.795um 43.435um 20.965um 43.605um
+paint mvpsc
+box 20.795um 43.435um 20.965um 43.605um
+paint mcon
+box 20.72um 43.36um 21.04um 43.68um
+paint metal1
+box 21.795um 43.435um 21.965um 43.605um
+paint mvpsc
+box 21.795um 43.435um 21.965um 43.605um
+paint mcon
+box 21.72um 43.36um 22.04um 43.68um
+paint metal1
+box 0.46um 43.435um 22.51um 43.605um
 paint locali
-box 2.86um 31.7um 3.18um 32.02um
+box 0.0um 43.27um 22.97um 43.77um
 paint metal1
-box 2.89um 31.73um 3.15um 31.99um
-paint via1
-box 2.835um 31.675um 3.205um 32.045um
-paint metal2
-box 2.835um 31.86um 3.205um 49.305um
-paint metal2
-box 3.51um 32.6um 3.83um 32.92um
+box 0.0um 44.17um 22.97um 44.67um
 paint metal1
-box 3.54um 32.63um 3.8um 32.89um
-paint via1
-box 3.485um 32.575um 3.855um 32.945um
-paint metal2
-box 3.485um 32.76um 3.855um 46.375um
-paint metal2
-box 4.16um 33.5um 4.48um 33.82um
+box 0.0um 45.07um 22.97um 45.57um
 paint metal1
-box 4.19um 33.53um 4.45um 33.79um
+box 0.0um 45.97um 22.97um 46.47um
+paint metal1
+box 0.4um 43.52um 0.88um 63.58um
+paint mvpsd
+box 0.555um 43.915um 0.725um 44.085um
+paint mvpsc
+box 0.555um 44.915um 0.725um 45.085um
+paint mvpsc
+box 0.555um 45.915um 0.725um 46.085um
+paint mvpsc
+box 0.555um 46.915um 0.725um 47.085um
+paint mvpsc
+box 0.555um 47.915um 0.725um 48.085um
+paint mvpsc
+box 0.555um 48.915um 0.725um 49.085um
+paint mvpsc
+box 0.555um 49.915um 0.725um 50.085um
+paint mvpsc
+box 0.555um 50.915um 0.725um 51.085um
+paint mvpsc
+box 0.555um 51.915um 0.725um 52.085um
+paint mvpsc
+box 0.555um 52.915um 0.725um 53.085um
+paint mvpsc
+box 0.555um 53.915um 0.725um 54.085um
+paint mvpsc
+box 0.555um 54.915um 0.725um 55.085um
+paint mvpsc
+box 0.555um 55.915um 0.725um 56.085um
+paint mvpsc
+box 0.555um 56.915um 0.725um 57.085um
+paint mvpsc
+box 0.555um 57.915um 0.725um 58.085um
+paint mvpsc
+box 0.555um 58.915um 0.725um 59.085um
+paint mvpsc
+box 0.555um 59.915um 0.725um 60.085um
+paint mvpsc
+box 0.555um 60.915um 0.725um 61.085um
+paint mvpsc
+box 0.555um 61.915um 0.725um 62.085um
+paint mvpsc
+box 0.555um 62.915um 0.725um 63.085um
+paint mvpsc
+box 0.555um 43.52um 0.725um 63.52um
+paint locali
+box 2.86um 44.26um 3.18um 44.58um
+paint metal1
+box 2.89um 44.29um 3.15um 44.55um
 paint via1
-box 4.135um 33.475um 4.505um 33.845um
+box 2.835um 44.235um 3.205um 44.605um
 paint metal2
-box 4.135um 33.66um 4.505um 52.155um
+box 2.835um 44.42um 3.205um 61.865um
 paint metal2
-box 1.6um 34.51um 2.02um 36.37um
+box 3.51um 45.16um 3.83um 45.48um
+paint metal1
+box 3.54um 45.19um 3.8um 45.45um
+paint via1
+box 3.485um 45.135um 3.855um 45.505um
+paint metal2
+box 3.485um 45.32um 3.855um 58.935um
+paint metal2
+box 4.16um 46.06um 4.48um 46.38um
+paint metal1
+box 4.19um 46.09um 4.45um 46.35um
+paint via1
+box 4.135um 46.035um 4.505um 46.405um
+paint metal2
+box 4.135um 46.22um 4.505um 64.715um
+paint metal2
+box 1.6um 47.07um 2.02um 48.93um
 paint mvndiff
-box 1.115um 34.8um 2.15um 35.3um
+box 1.115um 47.36um 2.15um 47.86um
 paint poly
-box 1.115um 34.885um 1.445um 35.215um
+box 1.115um 47.445um 1.445um 47.775um
 paint poly
-box 1.195um 34.965um 1.365um 35.135um
+box 1.195um 47.525um 1.365um 47.695um
 paint pc
-box 1.115um 34.885um 1.445um 35.215um
+box 1.115um 47.445um 1.445um 47.775um
 paint locali
-box 1.195um 34.965um 1.365um 35.135um
+box 1.195um 47.525um 1.365um 47.695um
 paint mcon
-box 1.12um 34.89um 1.44um 35.21um
+box 1.12um 47.45um 1.44um 47.77um
 paint metal1
-box 1.12um 34.89um 1.44um 35.21um
+box 1.12um 47.45um 1.44um 47.77um
 paint metal1
-box 1.15um 34.92um 1.41um 35.18um
+box 1.15um 47.48um 1.41um 47.74um
 paint via1
-box 1.095um 34.865um 1.465um 35.235um
+box 1.095um 47.425um 1.465um 47.795um
 paint metal2
-box 0.0um 34.89um 1.28um 35.21um
+box 0.0um 47.45um 1.28um 47.77um
 paint metal2
-box 1.115um 35.58um 2.15um 36.08um
+box 1.115um 48.14um 2.15um 48.64um
 paint poly
-box 1.115um 35.665um 1.445um 35.995um
+box 1.115um 48.225um 1.445um 48.555um
 paint poly
-box 1.195um 35.745um 1.365um 35.915um
+box 1.195um 48.305um 1.365um 48.475um
 paint pc
-box 1.115um 35.665um 1.445um 35.995um
+box 1.115um 48.225um 1.445um 48.555um
 paint locali
-box 1.195um 35.745um 1.365um 35.915um
+box 1.195um 48.305um 1.365um 48.475um
 paint mcon
-box 1.12um 35.67um 1.44um 35.99um
+box 1.12um 48.23um 1.44um 48.55um
 paint metal1
-box 1.12um 35.67um 1.44um 35.99um
+box 1.12um 48.23um 1.44um 48.55um
 paint metal1
-box 1.15um 35.7um 1.41um 35.96um
+box 1.15um 48.26um 1.41um 48.52um
 paint via1
-box 1.095um 35.645um 1.465um 36.015um
+box 1.095um 48.205um 1.465um 48.575um
 paint metal2
-box 0.0um 35.67um 1.28um 35.99um
+box 0.0um 48.23um 1.28um 48.55um
 paint metal2
-box 1.725um 34.57um 1.895um 34.74um
+box 1.725um 47.13um 1.895um 47.3um
 paint mvndc
-box 1.645um 34.57um 2.535um 34.74um
+box 1.645um 47.13um 2.535um 47.3um
 paint locali
-box 2.285um 34.57um 2.455um 34.74um
+box 2.285um 47.13um 2.455um 47.3um
 paint mcon
-box 2.21um 34.495um 2.53um 34.815um
+box 2.21um 47.055um 2.53um 47.375um
 paint metal1
-box 2.225um 34.51um 3.165um 34.8um
+box 2.225um 47.07um 3.165um 47.36um
 paint metal1
-box 2.86um 34.495um 3.18um 34.815um
+box 2.86um 47.055um 3.18um 47.375um
 paint metal1
-box 2.89um 34.525um 3.15um 34.785um
+box 2.89um 47.085um 3.15um 47.345um
 paint via1
-box 2.835um 34.47um 3.205um 34.84um
+box 2.835um 47.03um 3.205um 47.4um
 paint metal2
-box 1.725um 35.355um 1.895um 35.525um
+box 1.725um 47.915um 1.895um 48.085um
 paint mvndc
-box 1.645um 35.355um 2.535um 35.525um
+box 1.645um 47.915um 2.535um 48.085um
 paint locali
-box 2.285um 35.355um 2.455um 35.525um
+box 2.285um 47.915um 2.455um 48.085um
 paint mcon
-box 2.21um 35.28um 2.53um 35.6um
+box 2.21um 47.84um 2.53um 48.16um
 paint metal1
-box 2.225um 35.295um 5.115um 35.585um
+box 2.225um 47.855um 5.115um 48.145um
 paint metal1
-box 4.81um 35.28um 5.13um 35.6um
+box 4.81um 47.84um 5.13um 48.16um
 paint metal1
-box 4.84um 35.31um 5.1um 35.57um
+box 4.84um 47.87um 5.1um 48.13um
 paint via1
-box 4.785um 35.255um 5.155um 35.625um
+box 4.785um 47.815um 5.155um 48.185um
 paint metal2
-box 1.725um 36.14um 1.895um 36.31um
+box 1.725um 48.7um 1.895um 48.87um
 paint mvndc
-box 1.645um 36.14um 2.535um 36.31um
+box 1.645um 48.7um 2.535um 48.87um
 paint locali
-box 2.285um 36.14um 2.455um 36.31um
+box 2.285um 48.7um 2.455um 48.87um
 paint mcon
-box 2.21um 36.065um 2.53um 36.385um
+box 2.21um 48.625um 2.53um 48.945um
 paint metal1
-box 2.225um 36.08um 4.465um 36.37um
+box 2.225um 48.64um 4.465um 48.93um
 paint metal1
-box 4.16um 36.065um 4.48um 36.385um
+box 4.16um 48.625um 4.48um 48.945um
 paint metal1
-box 4.19um 36.095um 4.45um 36.355um
+box 4.19um 48.655um 4.45um 48.915um
 paint via1
-box 4.135um 36.04um 4.505um 36.41um
+box 4.135um 48.6um 4.505um 48.97um
 paint metal2
-box 4.785um 35.255um 5.155um 35.625um
+box 4.785um 47.815um 5.155um 48.185um
 paint metal2
-box 4.83um 35.3um 5.11um 35.58um
+box 4.83um 47.86um 5.11um 48.14um
 paint via2
-box 4.785um 35.255um 5.155um 35.625um
+box 4.785um 47.815um 5.155um 48.185um
 paint metal3
-box 10.88um 34.635um 19.18um 36.245um
+box 10.88um 47.195um 19.18um 48.805um
 paint metal3
-box 4.785um 35.255um 11.02um 35.625um
+box 4.785um 47.815um 11.02um 48.185um
 paint metal3
-box 11.02um 34.775um 12.35um 36.105um
+box 11.02um 47.335um 12.35um 48.665um
 paint mimcap
-box 11.435um 35.19um 11.935um 35.69um
+box 11.435um 47.75um 11.935um 48.25um
 paint mimcc
-box 13.25um 34.775um 14.58um 36.105um
+box 13.25um 47.335um 14.58um 48.665um
 paint mimcap
-box 13.665um 35.19um 14.165um 35.69um
+box 13.665um 47.75um 14.165um 48.25um
 paint mimcc
-box 15.48um 34.775um 16.81um 36.105um
+box 15.48um 47.335um 16.81um 48.665um
 paint mimcap
-box 15.895um 35.19um 16.395um 35.69um
+box 15.895um 47.75um 16.395um 48.25um
 paint mimcc
-box 17.71um 34.775um 19.04um 36.105um
+box 17.71um 47.335um 19.04um 48.665um
 paint mimcap
-box 18.125um 35.19um 18.625um 35.69um
+box 18.125um 47.75um 18.625um 48.25um
 paint mimcc
-box 1.6um 37.44um 2.02um 39.3um
+box 1.6um 50.0um 2.02um 51.86um
 paint mvndiff
-box 1.115um 37.73um 2.15um 38.23um
+box 1.115um 50.29um 2.15um 50.79um
 paint poly
-box 1.115um 37.815um 1.445um 38.145um
+box 1.115um 50.375um 1.445um 50.705um
 paint poly
-box 1.195um 37.895um 1.365um 38.065um
+box 1.195um 50.455um 1.365um 50.625um
 paint pc
-box 1.115um 37.815um 1.445um 38.145um
+box 1.115um 50.375um 1.445um 50.705um
 paint locali
-box 1.195um 37.895um 1.365um 38.065um
+box 1.195um 50.455um 1.365um 50.625um
 paint mcon
-box 1.12um 37.82um 1.44um 38.14um
+box 1.12um 50.38um 1.44um 50.7um
 paint metal1
-box 1.12um 37.82um 1.44um 38.14um
+box 1.12um 50.38um 1.44um 50.7um
 paint metal1
-box 1.15um 37.85um 1.41um 38.11um
+box 1.15um 50.41um 1.41um 50.67um
 paint via1
-box 1.095um 37.795um 1.465um 38.165um
+box 1.095um 50.355um 1.465um 50.725um
 paint metal2
-box 0.0um 37.82um 1.28um 38.14um
+box 0.0um 50.38um 1.28um 50.7um
 paint metal2
-box 1.115um 38.51um 2.15um 39.01um
+box 1.115um 51.07um 2.15um 51.57um
 paint poly
-box 1.115um 38.595um 1.445um 38.925um
+box 1.115um 51.155um 1.445um 51.485um
 paint poly
-box 1.195um 38.675um 1.365um 38.845um
+box 1.195um 51.235um 1.365um 51.405um
 paint pc
-box 1.115um 38.595um 1.445um 38.925um
+box 1.115um 51.155um 1.445um 51.485um
 paint locali
-box 1.195um 38.675um 1.365um 38.845um
+box 1.195um 51.235um 1.365um 51.405um
 paint mcon
-box 1.12um 38.6um 1.44um 38.92um
+box 1.12um 51.16um 1.44um 51.48um
 paint metal1
-box 1.12um 38.6um 1.44um 38.92um
+box 1.12um 51.16um 1.44um 51.48um
 paint metal1
-box 1.15um 38.63um 1.41um 38.89um
+box 1.15um 51.19um 1.41um 51.45um
 paint via1
-box 1.095um 38.575um 1.465um 38.945um
+box 1.095um 51.135um 1.465um 51.505um
 paint metal2
-box 0.0um 38.6um 1.28um 38.92um
+box 0.0um 51.16um 1.28um 51.48um
 paint metal2
-box 1.725um 37.5um 1.895um 37.67um
+box 1.725um 50.06um 1.895um 50.23um
 paint mvndc
-box 1.645um 37.5um 2.535um 37.67um
+box 1.645um 50.06um 2.535um 50.23um
 paint locali
-box 2.285um 37.5um 2.455um 37.67um
+box 2.285um 50.06um 2.455um 50.23um
 paint mcon
-box 2.21um 37.425um 2.53um 37.745um
+box 2.21um 49.985um 2.53um 50.305um
 paint metal1
-box 2.225um 37.44um 3.165um 37.73um
+box 2.225um 50.0um 3.165um 50.29um
 paint metal1
-box 2.86um 37.425um 3.18um 37.745um
+box 2.86um 49.985um 3.18um 50.305um
 paint metal1
-box 2.89um 37.455um 3.15um 37.715um
+box 2.89um 50.015um 3.15um 50.275um
 paint via1
-box 2.835um 37.4um 3.205um 37.77um
+box 2.835um 49.96um 3.205um 50.33um
 paint metal2
-box 1.725um 38.285um 1.895um 38.455um
+box 1.725um 50.845um 1.895um 51.015um
 paint mvndc
-box 1.645um 38.285um 2.535um 38.455um
+box 1.645um 50.845um 2.535um 51.015um
 paint locali
-box 2.285um 38.285um 2.455um 38.455um
+box 2.285um 50.845um 2.455um 51.015um
 paint mcon
-box 2.21um 38.21um 2.53um 38.53um
+box 2.21um 50.77um 2.53um 51.09um
 paint metal1
-box 2.225um 38.225um 5.115um 38.515um
+box 2.225um 50.785um 5.115um 51.075um
 paint metal1
-box 4.81um 38.21um 5.13um 38.53um
+box 4.81um 50.77um 5.13um 51.09um
 paint metal1
-box 4.84um 38.24um 5.1um 38.5um
+box 4.84um 50.8um 5.1um 51.06um
 paint via1
-box 4.785um 38.185um 5.155um 38.555um
+box 4.785um 50.745um 5.155um 51.115um
 paint metal2
-box 1.725um 39.07um 1.895um 39.24um
+box 1.725um 51.63um 1.895um 51.8um
 paint mvndc
-box 1.645um 39.07um 2.535um 39.24um
+box 1.645um 51.63um 2.535um 51.8um
 paint locali
-box 2.285um 39.07um 2.455um 39.24um
+box 2.285um 51.63um 2.455um 51.8um
 paint mcon
-box 2.21um 38.995um 2.53um 39.315um
+box 2.21um 51.555um 2.53um 51.875um
 paint metal1
-box 2.225um 39.01um 4.465um 39.3um
+box 2.225um 51.57um 4.465um 51.86um
 paint metal1
-box 4.16um 38.995um 4.48um 39.315um
+box 4.16um 51.555um 4.48um 51.875um
 paint metal1
-box 4.19um 39.025um 4.45um 39.285um
+box 4.19um 51.585um 4.45um 51.845um
 paint via1
-box 4.135um 38.97um 4.505um 39.34um
+box 4.135um 51.53um 4.505um 51.9um
 paint metal2
-box 4.785um 38.185um 5.155um 38.555um
+box 4.785um 50.745um 5.155um 51.115um
 paint metal2
-box 4.83um 38.23um 5.11um 38.51um
+box 4.83um 50.79um 5.11um 51.07um
 paint via2
-box 4.785um 38.185um 5.155um 38.555um
+box 4.785um 50.745um 5.155um 51.115um
 paint metal3
-box 10.88um 37.565um 14.72um 39.175um
+box 10.88um 50.125um 14.72um 51.735um
 paint metal3
-box 4.785um 38.185um 11.02um 38.555um
+box 4.785um 50.745um 11.02um 51.115um
 paint metal3
-box 11.02um 37.705um 12.35um 39.035um
+box 11.02um 50.265um 12.35um 51.595um
 paint mimcap
-box 11.435um 38.12um 11.935um 38.62um
+box 11.435um 50.68um 11.935um 51.18um
 paint mimcc
-box 13.25um 37.705um 14.58um 39.035um
+box 13.25um 50.265um 14.58um 51.595um
 paint mimcap
-box 13.665um 38.12um 14.165um 38.62um
+box 13.665um 50.68um 14.165um 51.18um
 paint mimcc
-box 1.6um 40.37um 2.02um 42.23um
+box 1.6um 52.93um 2.02um 54.79um
 paint mvndiff
-box 1.115um 40.66um 2.15um 41.16um
+box 1.115um 53.22um 2.15um 53.72um
 paint poly
-box 1.115um 40.745um 1.445um 41.075um
+box 1.115um 53.305um 1.445um 53.635um
 paint poly
-box 1.195um 40.825um 1.365um 40.995um
+box 1.195um 53.385um 1.365um 53.555um
 paint pc
-box 1.115um 40.745um 1.445um 41.075um
+box 1.115um 53.305um 1.445um 53.635um
 paint locali
-box 1.195um 40.825um 1.365um 40.995um
+box 1.195um 53.385um 1.365um 53.555um
 paint mcon
-box 1.12um 40.75um 1.44um 41.07um
+box 1.12um 53.31um 1.44um 53.63um
 paint metal1
-box 1.12um 40.75um 1.44um 41.07um
+box 1.12um 53.31um 1.44um 53.63um
 paint metal1
-box 1.15um 40.78um 1.41um 41.04um
+box 1.15um 53.34um 1.41um 53.6um
 paint via1
-box 1.095um 40.725um 1.465um 41.095um
+box 1.095um 53.285um 1.465um 53.655um
 paint metal2
-box 0.0um 40.75um 1.28um 41.07um
+box 0.0um 53.31um 1.28um 53.63um
 paint metal2
-box 1.115um 41.44um 2.15um 41.94um
+box 1.115um 54.0um 2.15um 54.5um
 paint poly
-box 1.115um 41.525um 1.445um 41.855um
+box 1.115um 54.085um 1.445um 54.415um
 paint poly
-box 1.195um 41.605um 1.365um 41.775um
+box 1.195um 54.165um 1.365um 54.335um
 paint pc
-box 1.115um 41.525um 1.445um 41.855um
+box 1.115um 54.085um 1.445um 54.415um
 paint locali
-box 1.195um 41.605um 1.365um 41.775um
+box 1.195um 54.165um 1.365um 54.335um
 paint mcon
-box 1.12um 41.53um 1.44um 41.85um
+box 1.12um 54.09um 1.44um 54.41um
 paint metal1
-box 1.12um 41.53um 1.44um 41.85um
+box 1.12um 54.09um 1.44um 54.41um
 paint metal1
-box 1.15um 41.56um 1.41um 41.82um
+box 1.15um 54.12um 1.41um 54.38um
 paint via1
-box 1.095um 41.505um 1.465um 41.875um
+box 1.095um 54.065um 1.465um 54.435um
 paint metal2
-box 0.0um 41.53um 1.28um 41.85um
+box 0.0um 54.09um 1.28um 54.41um
 paint metal2
-box 1.725um 40.43um 1.895um 40.6um
+box 1.725um 52.99um 1.895um 53.16um
 paint mvndc
-box 1.645um 40.43um 2.535um 40.6um
+box 1.645um 52.99um 2.535um 53.16um
 paint locali
-box 2.285um 40.43um 2.455um 40.6um
+box 2.285um 52.99um 2.455um 53.16um
 paint mcon
-box 2.21um 40.355um 2.53um 40.675um
+box 2.21um 52.915um 2.53um 53.235um
 paint metal1
-box 2.225um 40.37um 3.815um 40.66um
+box 2.225um 52.93um 3.815um 53.22um
 paint metal1
-box 3.51um 40.355um 3.83um 40.675um
+box 3.51um 52.915um 3.83um 53.235um
 paint metal1
-box 3.54um 40.385um 3.8um 40.645um
+box 3.54um 52.945um 3.8um 53.205um
 paint via1
-box 3.485um 40.33um 3.855um 40.7um
+box 3.485um 52.89um 3.855um 53.26um
 paint metal2
-box 1.725um 41.215um 1.895um 41.385um
+box 1.725um 53.775um 1.895um 53.945um
 paint mvndc
-box 1.645um 41.215um 2.535um 41.385um
+box 1.645um 53.775um 2.535um 53.945um
 paint locali
-box 2.285um 41.215um 2.455um 41.385um
+box 2.285um 53.775um 2.455um 53.945um
 paint mcon
-box 2.21um 41.14um 2.53um 41.46um
+box 2.21um 53.7um 2.53um 54.02um
 paint metal1
-box 2.225um 41.155um 5.115um 41.445um
+box 2.225um 53.715um 5.115um 54.005um
 paint metal1
-box 4.81um 41.14um 5.13um 41.46um
+box 4.81um 53.7um 5.13um 54.02um
 paint metal1
-box 4.84um 41.17um 5.1um 41.43um
+box 4.84um 53.73um 5.1um 53.99um
 paint via1
-box 4.785um 41.115um 5.155um 41.485um
+box 4.785um 53.675um 5.155um 54.045um
 paint metal2
-box 1.725um 42.0um 1.895um 42.17um
+box 1.725um 54.56um 1.895um 54.73um
 paint mvndc
-box 1.645um 42.0um 2.535um 42.17um
+box 1.645um 54.56um 2.535um 54.73um
 paint locali
-box 2.285um 42.0um 2.455um 42.17um
+box 2.285um 54.56um 2.455um 54.73um
 paint mcon
-box 2.21um 41.925um 2.53um 42.245um
+box 2.21um 54.485um 2.53um 54.805um
 paint metal1
-box 2.225um 41.94um 4.465um 42.23um
+box 2.225um 54.5um 4.465um 54.79um
 paint metal1
-box 4.16um 41.925um 4.48um 42.245um
+box 4.16um 54.485um 4.48um 54.805um
 paint metal1
-box 4.19um 41.955um 4.45um 42.215um
+box 4.19um 54.515um 4.45um 54.775um
 paint via1
-box 4.135um 41.9um 4.505um 42.27um
+box 4.135um 54.46um 4.505um 54.83um
 paint metal2
-box 4.785um 41.115um 5.155um 41.485um
+box 4.785um 53.675um 5.155um 54.045um
 paint metal2
-box 4.83um 41.16um 5.11um 41.44um
+box 4.83um 53.72um 5.11um 54.0um
 paint via2
-box 4.785um 41.115um 5.155um 41.485um
+box 4.785um 53.675um 5.155um 54.045um
 paint metal3
-box 10.88um 40.495um 14.72um 42.105um
+box 10.88um 53.055um 14.72um 54.665um
 paint metal3
-box 4.785um 41.115um 11.02um 41.485um
+box 4.785um 53.675um 11.02um 54.045um
 paint metal3
-box 11.02um 40.635um 12.35um 41.965um
+box 11.02um 53.195um 12.35um 54.525um
 paint mimcap
-box 11.435um 41.05um 11.935um 41.55um
+box 11.435um 53.61um 11.935um 54.11um
 paint mimcc
-box 13.25um 40.635um 14.58um 41.965um
+box 13.25um 53.195um 14.58um 54.525um
 paint mimcap
-box 13.665um 41.05um 14.165um 41.55um
+box 13.665um 53.61um 14.165um 54.11um
 paint mimcc
-box 1.6um 43.3um 2.02um 45.16um
+box 1.6um 55.86um 2.02um 57.72um
 paint mvndiff
-box 1.115um 43.59um 2.15um 44.09um
+box 1.115um 56.15um 2.15um 56.65um
 paint poly
-box 1.115um 43.675um 1.445um 44.005um
+box 1.115um 56.235um 1.445um 56.565um
 paint poly
-box 1.195um 43.755um 1.365um 43.925um
+box 1.195um 56.315um 1.365um 56.485um
 paint pc
-box 1.115um 43.675um 1.445um 44.005um
+box 1.115um 56.235um 1.445um 56.565um
 paint locali
-box 1.195um 43.755um 1.365um 43.925um
+box 1.195um 56.315um 1.365um 56.485um
 paint mcon
-box 1.12um 43.68um 1.44um 44.0um
+box 1.12um 56.24um 1.44um 56.56um
 paint metal1
-box 1.12um 43.68um 1.44um 44.0um
+box 1.12um 56.24um 1.44um 56.56um
 paint metal1
-box 1.15um 43.71um 1.41um 43.97um
+box 1.15um 56.27um 1.41um 56.53um
 paint via1
-box 1.095um 43.655um 1.465um 44.025um
+box 1.095um 56.215um 1.465um 56.585um
 paint metal2
-box 0.0um 43.68um 1.28um 44.0um
+box 0.0um 56.24um 1.28um 56.56um
 paint metal2
-box 1.115um 44.37um 2.15um 44.87um
+box 1.115um 56.93um 2.15um 57.43um
 paint poly
-box 1.115um 44.455um 1.445um 44.785um
+box 1.115um 57.015um 1.445um 57.345um
 paint poly
-box 1.195um 44.535um 1.365um 44.705um
+box 1.195um 57.095um 1.365um 57.265um
 paint pc
-box 1.115um 44.455um 1.445um 44.785um
+box 1.115um 57.015um 1.445um 57.345um
 paint locali
-box 1.195um 44.535um 1.365um 44.705um
+box 1.195um 57.095um 1.365um 57.265um
 paint mcon
-box 1.12um 44.46um 1.44um 44.78um
+box 1.12um 57.02um 1.44um 57.34um
 paint metal1
-box 1.12um 44.46um 1.44um 44.78um
+box 1.12um 57.02um 1.44um 57.34um
 paint metal1
-box 1.15um 44.49um 1.41um 44.75um
+box 1.15um 57.05um 1.41um 57.31um
 paint via1
-box 1.095um 44.435um 1.465um 44.805um
+box 1.095um 56.995um 1.465um 57.365um
 paint metal2
-box 0.0um 44.46um 1.28um 44.78um
+box 0.0um 57.02um 1.28um 57.34um
 paint metal2
-box 1.725um 43.36um 1.895um 43.53um
+box 1.725um 55.92um 1.895um 56.09um
 paint mvndc
-box 1.645um 43.36um 2.535um 43.53um
+box 1.645um 55.92um 2.535um 56.09um
 paint locali
-box 2.285um 43.36um 2.455um 43.53um
+box 2.285um 55.92um 2.455um 56.09um
 paint mcon
-box 2.21um 43.285um 2.53um 43.605um
+box 2.21um 55.845um 2.53um 56.165um
 paint metal1
-box 2.225um 43.3um 3.165um 43.59um
+box 2.225um 55.86um 3.165um 56.15um
 paint metal1
-box 2.86um 43.285um 3.18um 43.605um
+box 2.86um 55.845um 3.18um 56.165um
 paint metal1
-box 2.89um 43.315um 3.15um 43.575um
+box 2.89um 55.875um 3.15um 56.135um
 paint via1
-box 2.835um 43.26um 3.205um 43.63um
+box 2.835um 55.82um 3.205um 56.19um
 paint metal2
-box 1.725um 44.145um 1.895um 44.315um
+box 1.725um 56.705um 1.895um 56.875um
 paint mvndc
-box 1.645um 44.145um 2.535um 44.315um
+box 1.645um 56.705um 2.535um 56.875um
 paint locali
-box 2.285um 44.145um 2.455um 44.315um
+box 2.285um 56.705um 2.455um 56.875um
 paint mcon
-box 2.21um 44.07um 2.53um 44.39um
+box 2.21um 56.63um 2.53um 56.95um
 paint metal1
-box 2.225um 44.085um 5.115um 44.375um
+box 2.225um 56.645um 5.115um 56.935um
 paint metal1
-box 4.81um 44.07um 5.13um 44.39um
+box 4.81um 56.63um 5.13um 56.95um
 paint metal1
-box 4.84um 44.1um 5.1um 44.36um
+box 4.84um 56.66um 5.1um 56.92um
 paint via1
-box 4.785um 44.045um 5.155um 44.415um
+box 4.785um 56.605um 5.155um 56.975um
 paint metal2
-box 1.725um 44.93um 1.895um 45.1um
+box 1.725um 57.49um 1.895um 57.66um
 paint mvndc
-box 1.645um 44.93um 2.535um 45.1um
+box 1.645um 57.49um 2.535um 57.66um
 paint locali
-box 2.285um 44.93um 2.455um 45.1um
+box 2.285um 57.49um 2.455um 57.66um
 paint mcon
-box 2.21um 44.855um 2.53um 45.175um
+box 2.21um 57.415um 2.53um 57.735um
 paint metal1
-box 2.225um 44.87um 4.465um 45.16um
+box 2.225um 57.43um 4.465um 57.72um
 paint metal1
-box 4.16um 44.855um 4.48um 45.175um
+box 4.16um 57.415um 4.48um 57.735um
 paint metal1
-box 4.19um 44.885um 4.45um 45.145um
+box 4.19um 57.445um 4.45um 57.705um
 paint via1
-box 4.135um 44.83um 4.505um 45.2um
+box 4.135um 57.39um 4.505um 57.76um
 paint metal2
-box 4.785um 44.045um 5.155um 44.415um
+box 4.785um 56.605um 5.155um 56.975um
 paint metal2
-box 4.83um 44.09um 5.11um 44.37um
+box 4.83um 56.65um 5.11um 56.93um
 paint via2
-box 4.785um 44.045um 5.155um 44.415um
+box 4.785um 56.605um 5.155um 56.975um
 paint metal3
-box 10.88um 43.425um 12.49um 45.035um
+box 10.88um 55.985um 12.49um 57.595um
 paint metal3
-box 4.785um 44.045um 11.02um 44.415um
+box 4.785um 56.605um 11.02um 56.975um
 paint metal3
-box 11.02um 43.565um 12.35um 44.895um
+box 11.02um 56.125um 12.35um 57.455um
 paint mimcap
-box 11.435um 43.98um 11.935um 44.48um
+box 11.435um 56.54um 11.935um 57.04um
 paint mimcc
-box 1.6um 46.23um 2.02um 48.09um
+box 1.6um 58.79um 2.02um 60.65um
 paint mvndiff
-box 1.115um 46.52um 2.15um 47.02um
+box 1.115um 59.08um 2.15um 59.58um
 paint poly
-box 1.115um 46.605um 1.445um 46.935um
+box 1.115um 59.165um 1.445um 59.495um
 paint poly
-box 1.195um 46.685um 1.365um 46.855um
+box 1.195um 59.245um 1.365um 59.415um
 paint pc
-box 1.115um 46.605um 1.445um 46.935um
+box 1.115um 59.165um 1.445um 59.495um
 paint locali
-box 1.195um 46.685um 1.365um 46.855um
+box 1.195um 59.245um 1.365um 59.415um
 paint mcon
-box 1.12um 46.61um 1.44um 46.93um
+box 1.12um 59.17um 1.44um 59.49um
 paint metal1
-box 1.12um 46.61um 1.44um 46.93um
+box 1.12um 59.17um 1.44um 59.49um
 paint metal1
-box 1.15um 46.64um 1.41um 46.9um
+box 1.15um 59.2um 1.41um 59.46um
 paint via1
-box 1.095um 46.585um 1.465um 46.955um
+box 1.095um 59.145um 1.465um 59.515um
 paint metal2
-box 0.0um 46.61um 1.28um 46.93um
+box 0.0um 59.17um 1.28um 59.49um
 paint metal2
-box 1.115um 47.3um 2.15um 47.8um
+box 1.115um 59.86um 2.15um 60.36um
 paint poly
-box 1.115um 47.385um 1.445um 47.715um
+box 1.115um 59.945um 1.445um 60.275um
 paint poly
-box 1.195um 47.465um 1.365um 47.635um
+box 1.195um 60.025um 1.365um 60.195um
 paint pc
-box 1.115um 47.385um 1.445um 47.715um
+box 1.115um 59.945um 1.445um 60.275um
 paint locali
-box 1.195um 47.465um 1.365um 47.635um
+box 1.195um 60.025um 1.365um 60.195um
 paint mcon
-box 1.12um 47.39um 1.44um 47.71um
+box 1.12um 59.95um 1.44um 60.27um
 paint metal1
-box 1.12um 47.39um 1.44um 47.71um
+box 1.12um 59.95um 1.44um 60.27um
 paint metal1
-box 1.15um 47.42um 1.41um 47.68um
+box 1.15um 59.98um 1.41um 60.24um
 paint via1
-box 1.095um 47.365um 1.465um 47.735um
+box 1.095um 59.925um 1.465um 60.295um
 paint metal2
-box 0.0um 47.39um 1.28um 47.71um
+box 0.0um 59.95um 1.28um 60.27um
 paint metal2
-box 1.725um 46.29um 1.895um 46.46um
+box 1.725um 58.85um 1.895um 59.02um
 paint mvndc
-box 1.645um 46.29um 2.535um 46.46um
+box 1.645um 58.85um 2.535um 59.02um
 paint locali
-box 2.285um 46.29um 2.455um 46.46um
+box 2.285um 58.85um 2.455um 59.02um
 paint mcon
-box 2.21um 46.215um 2.53um 46.535um
+box 2.21um 58.775um 2.53um 59.095um
 paint metal1
-box 2.225um 46.23um 3.815um 46.52um
+box 2.225um 58.79um 3.815um 59.08um
 paint metal1
-box 3.51um 46.215um 3.83um 46.535um
+box 3.51um 58.775um 3.83um 59.095um
 paint metal1
-box 3.54um 46.245um 3.8um 46.505um
+box 3.54um 58.805um 3.8um 59.065um
 paint via1
-box 3.485um 46.19um 3.855um 46.56um
+box 3.485um 58.75um 3.855um 59.12um
 paint metal2
-box 1.725um 47.075um 1.895um 47.245um
+box 1.725um 59.635um 1.895um 59.805um
 paint mvndc
-box 1.645um 47.075um 2.535um 47.245um
+box 1.645um 59.635um 2.535um 59.805um
 paint locali
-box 2.285um 47.075um 2.455um 47.245um
+box 2.285um 59.635um 2.455um 59.805um
 paint mcon
-box 2.21um 47.0um 2.53um 47.32um
+box 2.21um 59.56um 2.53um 59.88um
 paint metal1
-box 2.225um 47.015um 5.115um 47.305um
+box 2.225um 59.575um 5.115um 59.865um
 paint metal1
-box 4.81um 47.0um 5.13um 47.32um
+box 4.81um 59.56um 5.13um 59.88um
 paint metal1
-box 4.84um 47.03um 5.1um 47.29um
+box 4.84um 59.59um 5.1um 59.85um
 paint via1
-box 4.785um 46.975um 5.155um 47.345um
+box 4.785um 59.535um 5.155um 59.905um
 paint metal2
-box 1.725um 47.86um 1.895um 48.03um
+box 1.725um 60.42um 1.895um 60.59um
 paint mvndc
-box 1.645um 47.86um 2.535um 48.03um
+box 1.645um 60.42um 2.535um 60.59um
 paint locali
-box 2.285um 47.86um 2.455um 48.03um
+box 2.285um 60.42um 2.455um 60.59um
 paint mcon
-box 2.21um 47.785um 2.53um 48.105um
+box 2.21um 60.345um 2.53um 60.665um
 paint metal1
-box 2.225um 47.8um 4.465um 48.09um
+box 2.225um 60.36um 4.465um 60.65um
 paint metal1
-box 4.16um 47.785um 4.48um 48.105um
+box 4.16um 60.345um 4.48um 60.665um
 paint metal1
-box 4.19um 47.815um 4.45um 48.075um
+box 4.19um 60.375um 4.45um 60.635um
 paint via1
-box 4.135um 47.76um 4.505um 48.13um
+box 4.135um 60.32um 4.505um 60.69um
 paint metal2
-box 4.785um 46.975um 5.155um 47.345um
+box 4.785um 59.535um 5.155um 59.905um
 paint metal2
-box 4.83um 47.02um 5.11um 47.3um
+box 4.83um 59.58um 5.11um 59.86um
 paint via2
-box 4.785um 46.975um 5.155um 47.345um
+box 4.785um 59.535um 5.155um 59.905um
 paint metal3
-box 10.88um 46.355um 12.49um 47.965um
+box 10.88um 58.915um 12.49um 60.525um
 paint metal3
-box 4.785um 46.975um 11.02um 47.345um
+box 4.785um 59.535um 11.02um 59.905um
 paint metal3
-box 11.02um 46.495um 12.35um 47.825um
+box 11.02um 59.055um 12.35um 60.385um
 paint mimcap
-box 11.435um 46.91um 11.935um 47.41um
+box 11.435um 59.47um 11.935um 59.97um
 paint mimcc
-box 1.6um 49.16um 2.02um 51.02um
+box 1.6um 61.72um 2.02um 63.58um
 paint mvndiff
-box 1.115um 49.45um 2.15um 49.95um
+box 1.115um 62.01um 2.15um 62.51um
 paint poly
-box 1.115um 49.535um 1.445um 49.865um
+box 1.115um 62.095um 1.445um 62.425um
 paint poly
-box 1.195um 49.615um 1.365um 49.785um
+box 1.195um 62.175um 1.365um 62.345um
 paint pc
-box 1.115um 49.535um 1.445um 49.865um
+box 1.115um 62.095um 1.445um 62.425um
 paint locali
-box 1.195um 49.615um 1.365um 49.785um
+box 1.195um 62.175um 1.365um 62.345um
 paint mcon
-box 1.12um 49.54um 1.44um 49.86um
+box 1.12um 62.1um 1.44um 62.42um
 paint metal1
-box 1.12um 49.54um 1.44um 49.86um
+box 1.12um 62.1um 1.44um 62.42um
 paint metal1
-box 1.15um 49.57um 1.41um 49.83um
+box 1.15um 62.13um 1.41um 62.39um
 paint via1
-box 1.095um 49.515um 1.465um 49.885um
+box 1.095um 62.075um 1.465um 62.445um
 paint metal2
-box 0.0um 49.54um 1.28um 49.86um
+box 0.0um 62.1um 1.28um 62.42um
 paint metal2
-box 1.115um 50.23um 2.15um 50.73um
+box 1.115um 62.79um 2.15um 63.29um
 paint poly
-box 1.115um 50.315um 1.445um 50.645um
+box 1.115um 62.875um 1.445um 63.205um
 paint poly
-box 1.195um 50.395um 1.365um 50.565um
+box 1.195um 62.955um 1.365um 63.125um
 paint pc
-box 1.115um 50.315um 1.445um 50.645um
+box 1.115um 62.875um 1.445um 63.205um
 paint locali
-box 1.195um 50.395um 1.365um 50.565um
+box 1.195um 62.955um 1.365um 63.125um
 paint mcon
-box 1.12um 50.32um 1.44um 50.64um
+box 1.12um 62.88um 1.44um 63.2um
 paint metal1
-box 1.12um 50.32um 1.44um 50.64um
+box 1.12um 62.88um 1.44um 63.2um
 paint metal1
-box 1.15um 50.35um 1.41um 50.61um
+box 1.15um 62.91um 1.41um 63.17um
 paint via1
-box 1.095um 50.295um 1.465um 50.665um
+box 1.095um 62.855um 1.465um 63.225um
 paint metal2
-box 0.0um 50.32um 1.28um 50.64um
+box 0.0um 62.88um 1.28um 63.2um
 paint metal2
-box 1.725um 49.22um 1.895um 49.39um
+box 1.725um 61.78um 1.895um 61.95um
 paint mvndc
-box 1.645um 49.22um 2.535um 49.39um
+box 1.645um 61.78um 2.535um 61.95um
 paint locali
-box 2.285um 49.22um 2.455um 49.39um
+box 2.285um 61.78um 2.455um 61.95um
 paint mcon
-box 2.21um 49.145um 2.53um 49.465um
+box 2.21um 61.705um 2.53um 62.025um
 paint metal1
-box 2.225um 49.16um 3.165um 49.45um
+box 2.225um 61.72um 3.165um 62.01um
 paint metal1
-box 2.86um 49.145um 3.18um 49.465um
+box 2.86um 61.705um 3.18um 62.025um
 paint metal1
-box 2.89um 49.175um 3.15um 49.435um
+box 2.89um 61.735um 3.15um 61.995um
 paint via1
-box 2.835um 49.12um 3.205um 49.49um
+box 2.835um 61.68um 3.205um 62.05um
 paint metal2
-box 1.725um 50.005um 1.895um 50.175um
+box 1.725um 62.565um 1.895um 62.735um
 paint mvndc
-box 1.645um 50.005um 2.535um 50.175um
+box 1.645um 62.565um 2.535um 62.735um
 paint locali
-box 2.285um 50.005um 2.455um 50.175um
+box 2.285um 62.565um 2.455um 62.735um
 paint mcon
-box 2.21um 49.93um 2.53um 50.25um
+box 2.21um 62.49um 2.53um 62.81um
 paint metal1
-box 2.225um 49.945um 5.115um 50.235um
+box 2.225um 62.505um 5.115um 62.795um
 paint metal1
-box 4.81um 49.93um 5.13um 50.25um
+box 4.81um 62.49um 5.13um 62.81um
 paint metal1
-box 4.84um 49.96um 5.1um 50.22um
+box 4.84um 62.52um 5.1um 62.78um
 paint via1
-box 4.785um 49.905um 5.155um 50.275um
+box 4.785um 62.465um 5.155um 62.835um
 paint metal2
-box 1.725um 50.79um 1.895um 50.96um
+box 1.725um 63.35um 1.895um 63.52um
 paint mvndc
-box 1.645um 50.79um 2.535um 50.96um
+box 1.645um 63.35um 2.535um 63.52um
 paint locali
-box 2.285um 50.79um 2.455um 50.96um
+box 2.285um 63.35um 2.455um 63.52um
 paint mcon
-box 2.21um 50.715um 2.53um 51.035um
+box 2.21um 63.275um 2.53um 63.595um
 paint metal1
-box 2.225um 50.73um 4.465um 51.02um
+box 2.225um 63.29um 4.465um 63.58um
 paint metal1
-box 4.16um 50.715um 4.48um 51.035um
+box 4.16um 63.275um 4.48um 63.595um
 paint metal1
-box 4.19um 50.745um 4.45um 51.005um
+box 4.19um 63.305um 4.45um 63.565um
 paint via1
-box 4.135um 50.69um 4.505um 51.06um
+box 4.135um 63.25um 4.505um 63.62um
 paint metal2
-box 4.785um 49.905um 5.155um 50.275um
+box 4.785um 62.465um 5.155um 62.835um
 paint metal2
-box 4.83um 49.95um 5.11um 50.23um
+box 4.83um 62.51um 5.11um 62.79um
 paint via2
-box 4.785um 49.905um 5.155um 50.275um
+box 4.785um 62.465um 5.155um 62.835um
 paint metal3
-box 10.88um 49.285um 12.49um 50.895um
+box 10.88um 61.845um 12.49um 63.455um
 paint metal3
-box 4.785um 49.905um 11.02um 50.275um
+box 4.785um 62.465um 11.02um 62.835um
 paint metal3
-box 11.02um 49.425um 12.35um 50.755um
+box 11.02um 61.985um 12.35um 63.315um
 paint mimcap
-box 11.435um 49.84um 11.935um 50.34um
+box 11.435um 62.4um 11.935um 62.9um
 paint mimcc
-box 11.43um 35.185um 22.22um 35.695um
+box 11.43um 47.745um 22.22um 48.255um
 paint metal4
-box 11.43um 38.115um 14.17um 38.625um
+box 11.43um 50.675um 14.17um 51.185um
 paint metal4
-box 11.43um 41.045um 14.17um 41.555um
+box 11.43um 53.605um 14.17um 54.115um
 paint metal4
-box 11.43um 43.975um 11.94um 44.485um
+box 11.43um 56.535um 11.94um 57.045um
 paint metal4
-box 11.43um 46.905um 11.94um 47.415um
+box 11.43um 59.465um 11.94um 59.975um
 paint metal4
-box 11.43um 49.835um 11.94um 50.345um
+box 11.43um 62.395um 11.94um 62.905um
 paint metal4
-box 11.535um 35.44um 11.835um 50.09um
+box 11.535um 48.0um 11.835um 62.65um
 paint metal4
-box 21.91um 15.985um 22.23um 16.305um
+box 21.91um 25.485um 22.23um 25.805um
 paint metal1
-box 21.94um 16.015um 22.2um 16.275um
+box 21.94um 25.515um 22.2um 25.775um
 paint via1
-box 21.885um 15.96um 22.255um 16.33um
+box 21.885um 25.46um 22.255um 25.83um
 paint metal2
-box 21.885um 15.96um 22.255um 16.33um
+box 21.885um 25.46um 22.255um 25.83um
 paint metal2
-box 21.93um 16.005um 22.21um 16.285um
+box 21.93um 25.505um 22.21um 25.785um
 paint via2
-box 21.885um 15.825um 22.255um 16.465um
+box 21.885um 25.325um 22.255um 25.965um
 paint metal3
-box 21.88um 15.825um 22.26um 16.465um
+box 21.88um 25.325um 22.26um 25.965um
 paint metal3
-box 21.91um 15.985um 22.23um 16.305um
+box 21.91um 25.485um 22.23um 25.805um
 paint via3
-box 21.88um 15.825um 22.26um 16.465um
+box 21.88um 25.325um 22.26um 25.965um
 paint metal4
-box 21.92um 16.145um 22.22um 35.695um
+box 21.92um 25.645um 22.22um 48.255um
 paint metal4
-box 11.535um 49.94um 11.835um 62.045um
+box 11.535um 62.5um 11.835um 74.605um
 paint metal4
-box 11.535um 52.325um 14.83um 52.625um
+box 11.535um 64.885um 14.83um 65.185um
 paint metal4
-box 14.53um 52.475um 15.13um 52.895um
+box 14.53um 65.035um 15.13um 65.455um
 paint metal2
-box 14.645um 52.29um 15.015um 52.66um
+box 14.645um 64.85um 15.015um 65.22um
 paint metal2
-box 14.69um 52.335um 14.97um 52.615um
+box 14.69um 64.895um 14.97um 65.175um
 paint via2
-box 14.645um 52.155um 15.015um 52.795um
+box 14.645um 64.715um 15.015um 65.355um
 paint metal3
-box 14.64um 52.155um 15.02um 52.795um
+box 14.64um 64.715um 15.02um 65.355um
 paint metal3
-box 14.67um 52.315um 14.99um 52.635um
+box 14.67um 64.875um 14.99um 65.195um
 paint via3
-box 14.64um 52.155um 15.02um 52.795um
+box 14.64um 64.715um 15.02um 65.355um
 paint metal4
-box 21.92um 16.63um 22.22um 52.475um
+box 21.92um 26.13um 22.22um 65.035um
 paint metal2
-box 21.91um 26.91um 22.23um 27.23um
+box 21.91um 37.455um 22.23um 37.775um
 paint metal1
-box 21.94um 26.94um 22.2um 27.2um
+box 21.94um 37.485um 22.2um 37.745um
 paint via1
-box 21.885um 26.885um 22.255um 27.255um
+box 21.885um 37.43um 22.255um 37.8um
 paint metal2
-box 21.91um 30.8um 22.23um 31.12um
+box 21.91um 43.36um 22.23um 43.68um
 paint metal1
-box 21.94um 30.83um 22.2um 31.09um
+box 21.94um 43.39um 22.2um 43.65um
 paint via1
-box 21.885um 30.775um 22.255um 31.145um
+box 21.885um 43.335um 22.255um 43.705um
 paint metal2
-box 21.785um 52.29um 22.255um 52.66um
+box 21.785um 64.85um 22.255um 65.22um
 paint metal2
-box 21.785um 52.29um 22.155um 52.66um
+box 21.785um 64.85um 22.155um 65.22um
 paint metal2
-box 21.83um 52.335um 22.11um 52.615um
+box 21.83um 64.895um 22.11um 65.175um
 paint via2
-box 21.785um 52.155um 22.155um 52.795um
+box 21.785um 64.715um 22.155um 65.355um
 paint metal3
-box 21.78um 52.155um 22.16um 52.795um
+box 21.78um 64.715um 22.16um 65.355um
 paint metal3
-box 21.81um 52.315um 22.13um 52.635um
+box 21.81um 64.875um 22.13um 65.195um
 paint via3
-box 21.78um 52.155um 22.16um 52.795um
+box 21.78um 64.715um 22.16um 65.355um
 paint metal4
-box 21.37um 51.185um 22.57um 52.385um
+box 21.37um 63.745um 22.57um 64.945um
 paint metal4
-box 21.37um 51.185um 22.57um 52.385um
+box 21.37um 63.745um 22.57um 64.945um
 paint via4
-box 21.17um 50.985um 22.77um 53.595um
+box 21.17um 63.545um 22.77um 66.155um
 paint metal5
-box 8.24um 52.475um 8.84um 52.895um
+box 8.24um 65.035um 8.84um 65.455um
 paint metal2
-box 0.115um 52.29um 8.84um 52.66um
+box 0.115um 64.85um 8.84um 65.22um
 paint metal2
-box 4.135um 50.755um 4.505um 52.475um
+box 4.135um 63.315um 4.505um 65.035um
 paint metal2
-box 0.115um 52.29um 0.485um 152.52um
+box 0.115um 64.85um 0.485um 165.08um
 paint metal2
-box 11.385um 151.485um 11.985um 152.655um
+box 11.385um 164.045um 11.985um 165.215um
 paint metal4
-box 11.495um 152.015um 11.875um 152.655um
+box 11.495um 164.575um 11.875um 165.215um
 paint metal3
-box 11.525um 152.175um 11.845um 152.495um
+box 11.525um 164.735um 11.845um 165.055um
 paint via3
-box 11.495um 152.015um 11.875um 152.655um
+box 11.495um 164.575um 11.875um 165.215um
 paint metal4
-box 11.5um 152.15um 11.87um 152.52um
+box 11.5um 164.71um 11.87um 165.08um
 paint metal2
-box 11.545um 152.195um 11.825um 152.475um
+box 11.545um 164.755um 11.825um 165.035um
 paint via2
-box 11.5um 152.015um 11.87um 152.655um
+box 11.5um 164.575um 11.87um 165.215um
 paint metal3
-box 8.035um 151.485um 8.635um 152.655um
+box 8.035um 164.045um 8.635um 165.215um
 paint metal4
-box 8.145um 152.015um 8.525um 152.655um
+box 8.145um 164.575um 8.525um 165.215um
 paint metal3
-box 8.175um 152.175um 8.495um 152.495um
+box 8.175um 164.735um 8.495um 165.055um
 paint via3
-box 8.145um 152.015um 8.525um 152.655um
+box 8.145um 164.575um 8.525um 165.215um
 paint metal4
-box 8.15um 152.15um 8.52um 152.52um
+box 8.15um 164.71um 8.52um 165.08um
 paint metal2
-box 8.195um 152.195um 8.475um 152.475um
+box 8.195um 164.755um 8.475um 165.035um
 paint via2
-box 8.15um 152.015um 8.52um 152.655um
+box 8.15um 164.575um 8.52um 165.215um
 paint metal3
-box 0.115um 152.15um 11.87um 152.52um
+box 0.115um 164.71um 11.87um 165.08um
 paint metal2
-box 22.67um 16.0um 22.97um 16.29um
+box 22.67um 25.5um 22.97um 25.79um
 label REF c metal1
 port make 2
-box 22.67um 15.0um 22.97um 15.29um
+box 22.67um 21.28um 22.97um 21.57um
 label VCM c metal1
 port make 3
-box 22.67um 14.0um 22.97um 14.29um
+box 22.67um 17.06um 22.97um 17.35um
 label TOP c metal1
 port make 1
-box 0.0um 31.61um 0.3um 32.11um
+box 0.0um 44.17um 0.3um 44.67um
 label VB c metal1
 port make 5
-box 0.0um 32.51um 0.3um 33.01um
+box 0.0um 45.07um 0.3um 45.57um
 label VC c metal1
 port make 6
-box 0.0um 33.41um 0.3um 33.91um
+box 0.0um 45.97um 0.3um 46.47um
 label VA c metal1
 port make 4
-box 0.0um 14.96um 0.3um 15.33um
+box 0.0um 21.24um 0.3um 21.61um
 label RST c metal2
 port make 7
-box 0.0um 14.995um 0.3um 15.295um
+box 0.0um 21.275um 0.3um 21.575um
 label CLK c metal3
 port make 8
-box 0.0um 34.89um 0.3um 35.21um
+box 0.0um 47.45um 0.3um 47.77um
 label X2 c metal2
 port make 13
-box 0.0um 35.67um 0.3um 35.99um
+box 0.0um 48.23um 0.3um 48.55um
 label X2B c metal2
 port make 14
-box 0.0um 37.82um 0.3um 38.14um
+box 0.0um 50.38um 0.3um 50.7um
 label X1 c metal2
 port make 11
-box 0.0um 38.6um 0.3um 38.92um
+box 0.0um 51.16um 0.3um 51.48um
 label X1B c metal2
 port make 12
-box 0.0um 40.75um 0.3um 41.07um
+box 0.0um 53.31um 0.3um 53.63um
 label X4 c metal2
 port make 17
-box 0.0um 41.53um 0.3um 41.85um
+box 0.0um 54.09um 0.3um 54.41um
 label X4B c metal2
 port make 18
-box 0.0um 43.68um 0.3um 44.0um
+box 0.0um 56.24um 0.3um 56.56um
 label X0 c metal2
 port make 9
-box 0.0um 44.46um 0.3um 44.78um
+box 0.0um 57.02um 0.3um 57.34um
 label X0B c metal2
 port make 10
-box 0.0um 46.61um 0.3um 46.93um
+box 0.0um 59.17um 0.3um 59.49um
 label X3 c metal2
 port make 15
-box 0.0um 47.39um 0.3um 47.71um
+box 0.0um 59.95um 0.3um 60.27um
 label X3B c metal2
 port make 16
-box 0.0um 49.54um 0.3um 49.86um
+box 0.0um 62.1um 0.3um 62.42um
 label H c metal2
 port make 19
-box 0.0um 50.32um 0.3um 50.64um
+box 0.0um 62.88um 0.3um 63.2um
 label HB c metal2
 port make 20
-box 0.0um 28.885um 0.3um 29.255um
+box 0.0um 39.43um 0.3um 39.8um
 label DB c metal2
 port make 22
-box 0.0um 1.035um 0.3um 1.405um
+box 0.0um 3.05um 0.3um 3.42um
 label D c metal2
 port make 21
-box 0.0um 4.175um 0.3um 4.675um
+box 0.0um 6.19um 0.3um 6.69um
 label VDD c metal1
 port make 23
-box 0.0um 0.285um 0.3um 0.785um
+box 0.0um 2.3um 0.3um 2.8um
 label VDDL c metal1
 port make 24
-box 0.0um 2.97um 0.3um 3.47um
+box 0.0um 4.985um 0.3um 5.485um
 label VSS c metal1
 port make 25
 

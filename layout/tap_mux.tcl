@@ -18893,7 +18893,7 @@ box 18.23um -36.46um 18.55um -36.14um
 paint metal2
 box 18.26um -36.43um 18.52um -36.17um
 paint via1
-box 18.81um -37.3um 19.01um 36.5um
+box 18.81um -37.3um 19.01um 45.46um
 paint metal2
 box 13.91um -37.27um 18.91um -37.13um
 paint metal1
@@ -18903,17 +18903,17 @@ box 18.75um -37.36um 19.07um -37.04um
 paint metal2
 box 18.78um -37.33um 19.04um -37.07um
 paint via1
-box 18.725um 36.215um 19.095um 36.585um
+box 18.725um 45.175um 19.095um 45.545um
 paint metal2
-box 18.725um 36.215um 19.095um 36.585um
+box 18.725um 45.175um 19.095um 45.545um
 paint metal3
-box 18.77um 36.26um 19.05um 36.54um
+box 18.77um 45.22um 19.05um 45.5um
 paint via2
-box 18.72um 36.08um 19.1um 36.72um
+box 18.72um 45.04um 19.1um 45.68um
 paint metal3
-box 18.72um 36.21um 19.1um 36.59um
+box 18.72um 45.17um 19.1um 45.55um
 paint metal4
-box 18.75um 36.24um 19.07um 36.56um
+box 18.75um 45.2um 19.07um 45.52um
 paint via3
 box 19.33um -36.85um 19.53um -31.72um
 paint metal2
@@ -19451,95 +19451,95 @@ box 19.27um 69.28um 19.59um 69.6um
 paint metal2
 box 19.3um 69.31um 19.56um 69.57um
 paint via1
-box 18.81um 37.53um 19.01um 40.42um
+box 19.85um 37.53um 20.05um 40.42um
 paint metal2
-box 11.52um 40.25um 18.91um 40.39um
+box 11.52um 40.25um 19.95um 40.39um
 paint metal1
-box 18.75um 40.16um 19.07um 40.48um
+box 19.79um 40.16um 20.11um 40.48um
 paint metal1
-box 18.75um 40.16um 19.07um 40.48um
+box 19.79um 40.16um 20.11um 40.48um
 paint metal2
-box 18.78um 40.19um 19.04um 40.45um
+box 19.82um 40.19um 20.08um 40.45um
 paint via1
-box 13.91um 37.56um 18.91um 37.7um
+box 13.91um 37.56um 19.95um 37.7um
 paint metal1
-box 18.75um 37.47um 19.07um 37.79um
+box 19.79um 37.47um 20.11um 37.79um
 paint metal1
-box 18.75um 37.47um 19.07um 37.79um
+box 19.79um 37.47um 20.11um 37.79um
 paint metal2
-box 18.78um 37.5um 19.04um 37.76um
+box 19.82um 37.5um 20.08um 37.76um
 paint via1
-box 19.85um 38.43um 20.05um 42.66um
+box 20.37um 38.43um 20.57um 42.66um
 paint metal2
-box 13.13um 38.46um 19.95um 38.6um
+box 13.13um 38.46um 20.47um 38.6um
 paint metal1
-box 19.79um 38.37um 20.11um 38.69um
+box 20.31um 38.37um 20.63um 38.69um
 paint metal1
-box 19.79um 38.37um 20.11um 38.69um
+box 20.31um 38.37um 20.63um 38.69um
 paint metal2
-box 19.82um 38.4um 20.08um 38.66um
+box 20.34um 38.4um 20.6um 38.66um
 paint via1
-box 12.35um 42.49um 19.95um 42.63um
+box 12.35um 42.49um 20.47um 42.63um
 paint metal1
-box 19.79um 42.4um 20.11um 42.72um
+box 20.31um 42.4um 20.63um 42.72um
 paint metal1
-box 19.79um 42.4um 20.11um 42.72um
+box 20.31um 42.4um 20.63um 42.72um
 paint metal2
-box 19.82um 42.43um 20.08um 42.69um
+box 20.34um 42.43um 20.6um 42.69um
 paint via1
-box 18.81um 42.01um 19.01um 47.59um
+box 19.85um 42.01um 20.05um 47.59um
 paint metal2
-box 13.13um 47.42um 18.91um 47.56um
+box 13.13um 47.42um 19.95um 47.56um
 paint metal1
-box 18.75um 47.33um 19.07um 47.65um
+box 19.79um 47.33um 20.11um 47.65um
 paint metal1
-box 18.75um 47.33um 19.07um 47.65um
+box 19.79um 47.33um 20.11um 47.65um
 paint metal2
-box 18.78um 47.36um 19.04um 47.62um
+box 19.82um 47.36um 20.08um 47.62um
 paint via1
-box 13.91um 42.04um 18.91um 42.18um
+box 13.91um 42.04um 19.95um 42.18um
 paint metal1
-box 18.75um 41.95um 19.07um 42.27um
+box 19.79um 41.95um 20.11um 42.27um
 paint metal1
-box 18.75um 41.95um 19.07um 42.27um
+box 19.79um 41.95um 20.11um 42.27um
 paint metal2
-box 18.78um 41.98um 19.04um 42.24um
+box 19.82um 41.98um 20.08um 42.24um
 paint via1
-box 20.37um 42.91um 20.57um 51.62um
+box 20.89um 42.91um 21.09um 51.62um
 paint metal2
-box 13.13um 42.94um 20.47um 43.08um
+box 13.13um 42.94um 20.99um 43.08um
 paint metal1
-box 20.31um 42.85um 20.63um 43.17um
+box 20.83um 42.85um 21.15um 43.17um
 paint metal1
-box 20.31um 42.85um 20.63um 43.17um
+box 20.83um 42.85um 21.15um 43.17um
 paint metal2
-box 20.34um 42.88um 20.6um 43.14um
+box 20.86um 42.88um 21.12um 43.14um
 paint via1
-box 12.35um 51.45um 20.47um 51.59um
+box 12.35um 51.45um 20.99um 51.59um
 paint metal1
-box 20.31um 51.36um 20.63um 51.68um
+box 20.83um 51.36um 21.15um 51.68um
 paint metal1
-box 20.31um 51.36um 20.63um 51.68um
+box 20.83um 51.36um 21.15um 51.68um
 paint metal2
-box 20.34um 51.39um 20.6um 51.65um
+box 20.86um 51.39um 21.12um 51.65um
 paint via1
-box 19.85um 46.49um 20.05um 49.38um
+box 18.81um 46.49um 19.01um 49.38um
 paint metal2
-box 11.52um 49.21um 19.95um 49.35um
+box 11.52um 49.21um 18.91um 49.35um
 paint metal1
-box 19.79um 49.12um 20.11um 49.44um
+box 18.75um 49.12um 19.07um 49.44um
 paint metal1
-box 19.79um 49.12um 20.11um 49.44um
+box 18.75um 49.12um 19.07um 49.44um
 paint metal2
-box 19.82um 49.15um 20.08um 49.41um
+box 18.78um 49.15um 19.04um 49.41um
 paint via1
-box 13.91um 46.52um 19.95um 46.66um
+box 13.91um 46.52um 18.91um 46.66um
 paint metal1
-box 19.79um 46.43um 20.11um 46.75um
+box 18.75um 46.43um 19.07um 46.75um
 paint metal1
-box 19.79um 46.43um 20.11um 46.75um
+box 18.75um 46.43um 19.07um 46.75um
 paint metal2
-box 19.82um 46.46um 20.08um 46.72um
+box 18.78um 46.46um 19.04um 46.72um
 paint via1
 box 18.81um 50.97um 19.01um 61.03um
 paint metal2

@@ -6,6 +6,6 @@
 `define SAR_TRIM_BITS 5
 `define SAR_VOTES 16
 `define SAR_C2_BITS 2
-`define SAR_CAL_J 4
-`define SAR_CAL_M 62
+`define SAR_CAL_J 5
+`define SAR_CAL_M 61
 `define SAR_V5_TAP 4

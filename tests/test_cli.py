@@ -33,7 +33,7 @@ def views(cell_names):
     if "comparator" in cell_names:
         paths += ["benches/offset.sp", "benches/comparator.sp"]
     if "sample_switch" in cell_names:
-        paths += ["benches/sampling.sp"]
+        paths += ["benches/sampling.sp", "benches/tree_offset.sp"]
     if "level_shifter" in cell_names:
         paths += ["benches/level_shifter.sp", "benches/cosim.sp"]
     return paths + ["rtl/sar_params.vh"] + ["design/predictions.json"]

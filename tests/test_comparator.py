@@ -168,6 +168,27 @@ def test_no_width_meets_a_tight_range(specification, pair):
         comparator.size(with_comparator(specification, range_use=0.1), sized=pair)
 
 
+def apart(result):
+    return max(abs(corner["c_ref_fF"] / corner["c_top_fF"] - 1) for corner in result["corners"].values())
+
+
+def test_ref_within_its_match_of_top(specification, result):
+    assert apart(result) <= specification.comparator.ref_match
+    constraint, = [entry for entry in result["constraints"] if entry["name"].startswith("REF's capacitance")]
+    assert constraint["figure"] == pytest.approx(apart(result), abs=1e-12)
+    assert constraint["limit"] == specification.comparator.ref_match
+
+
+def test_a_match_just_under_the_sized_one_moves_the_choice(specification, pair, result):
+    tighter = round(apart(result) - 1e-4, 6)
+    try:
+        found = comparator.size(with_comparator(specification, ref_match=tighter), sized=pair)
+    except SizingError as error:
+        assert "within" in str(error)
+    else:
+        assert apart(found) <= tighter
+
+
 def test_refuses_a_vcm_at_the_supply(specification, pair):
     with pytest.raises(SizingError, match="vcm"):
         comparator.size(with_comparator(specification, vcm=3.3), sized=pair)
@@ -181,11 +202,13 @@ def test_refuses_without_the_pair(specification):
 # INPUT CAPACITANCE
 
 def test_input_capacitance_against_the_gate(specification, data):
-    # Between decisions the pair's gate sees overlap and a weakly inverted channel through a floating
-    # source: between a tenth of the whole gate and all of it, 2.97 fF/um^2 x 2 um.
+    # Between decisions the input reaches the gate node through the closed isolation switch. The node
+    # carries the gate capacitor, a copy of the input device in strong inversion (its whole gate,
+    # 2.97 fF/um^2 x 2 um), and the pair's own gate through a floating source, between a tenth of the
+    # whole gate and all of it.
     offset, slope = data["tt_cold"].input_line
     whole = 2.97 * 2.0
-    assert 0.1 * whole < slope < whole
+    assert 0.9 * whole + 0.1 * whole < slope < 2 * whole
     assert 0 < offset < 5
 
 
@@ -226,7 +249,7 @@ def test_netlist_devices_and_ports(result):
     header = next(line for line in text.splitlines() if line.startswith(".subckt"))
     assert header.split()[2:] == drawing.ports
     assert "VC" in drawing.ports
-    mims = [line for line in text.splitlines() if line.startswith("XC")]
+    mims = [line for line in text.splitlines() if line.startswith("XC") and schematic.MIM in line]
     assert len(mims) == 11
     assert sum(1 for line in mims if " B4 " in line) == 2
     assert sum(1 for line in mims if " B3 " in line) == 1
@@ -235,6 +258,20 @@ def test_netlist_devices_and_ports(result):
     assert "XSB4 B4 X4 VC VSS" in text
     assert "XSBH BH H VB VSS" in text
     assert " m=" not in text and "mult" not in text
+
+
+def test_pair_gates_isolated_while_the_clock_is_high(result):
+    text = schematic.netlist({"comparator": result})
+    width = result["sizes"]["gate_capacitor_width_um"]["value"]
+    assert width == result["sizes"]["input_width_um"]["value"]
+    for line in ("XIN1 P GT TAIL VSS", "XIN2 Q GR TAIL VSS", "XIT GT CLKB TOP VSS", "XIR GR CLKB REF VSS",
+                 f"XCT VSS GT VSS VSS {schematic.NFET} w={width:g} l=2", f"XCR VSS GR VSS VSS {schematic.NFET} w={width:g} l=2",
+                 "XKN1 CLKB CLK VSS VSS", "XKP1 CLKB CLK VDD VDD", "XKN2 CLKD CLKB VSS VSS", "XKP2 CLKD CLKB VDD VDD",
+                 "XT TAIL CLKD VSS VSS", "XPI1 P CLKD VDD VDD"):
+        assert line in text, line
+    # CLK itself reaches only the first clock inverter
+    assert sorted(line.split()[0] for line in text.splitlines() if " CLK " in line and line.startswith("X")) == \
+        ["XKN1", "XKP1"]
 
 
 def test_plan_refuses_bad_sizes(result):

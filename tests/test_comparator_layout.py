@@ -14,11 +14,14 @@ FIRST_CUT = {"input_width_um": 8.0, "input_length_um": 2.0, "tail_width_um": 2.0
              "latch_nfet_width_um": 2.0, "latch_nfet_length_um": 1.0, "latch_pfet_width_um": 2.0,
              "latch_pfet_length_um": 1.0, "precharge_width_um": 0.42, "inverter_nfet_width_um": 0.42,
              "inverter_pfet_width_um": 0.42, "reset_width_um": 0.42, "trim_switch_width_um": 0.42,
-             "trim_unit_side_um": 1.0, "gate_length_um": 0.5, "trim_bits": 5, "trim_coarse_bits": 2}
+             "trim_unit_side_um": 1.0, "isolation_width_um": 0.42, "clock_nfet_width_um": 0.42,
+             "clock_pfet_width_um": 0.42, "gate_capacitor_width_um": 8.0, "gate_length_um": 0.5, "trim_bits": 5,
+             "trim_coarse_bits": 2}
 LARGEST = {"input_width_um": 16.0, "input_length_um": 3.0, "tail_width_um": 4.0, "tail_length_um": 1.0,
            "latch_nfet_width_um": 4.0, "latch_nfet_length_um": 4.0, "latch_pfet_width_um": 4.0,
-           "latch_pfet_length_um": 4.0, "reset_width_um": 1.0, "trim_unit_side_um": 1.3}
+           "latch_pfet_length_um": 4.0, "reset_width_um": 1.0, "trim_unit_side_um": 1.3, "gate_capacitor_width_um": 16.0}
 CONTROLS = ("RST", "CLK")
+CLOCKS = ("CLK", "CLKB", "CLKD")
 CLEARANCE = 2.0  # um from REF's wiring above met1 to any control, clock, reset or output shape
 
 # CONNECTIVITY OF THE DRAWN SHAPES
@@ -193,7 +196,7 @@ def test_ref_and_top_never_cross_a_control(canvas, plan):
 def test_ref_wiring_keeps_clear_of_controls_and_outputs(base, changes):
     sizing = comparator_sizing(base, **changes)
     canvas = drawing.draw(sizing)
-    nets = set(circuit.plan(sizing).controls) | set(CONTROLS) | {"OUTN", "OUTP", "D", "DB"}
+    nets = set(circuit.plan(sizing).controls) | set(CONTROLS) | set(CLOCKS) | {"OUTN", "OUTP", "D", "DB"}
     layers = ("metal2", "via2", "metal3", "via3", "metal4")
     wiring = [box for box in canvas.boxes if box[1] == "REF" and box[0] in layers]
     others = [box for box in canvas.boxes if box[1] in nets]
@@ -204,18 +207,57 @@ def test_ref_wiring_keeps_clear_of_controls_and_outputs(base, changes):
 def test_halves_are_mirror_images(canvas, plan):
     layout = drawing.latch_layout(plan)
     axis = layout.top
-    # up to the lane of REF's feed, where REF alone climbs to the trim array
+    # up to the lane of REF's feed, where REF alone climbs to the trim array, and apart from the
+    # clock inverters, which sit above the axis alone
     limit = canvas.outline[2] - drawing.MARGIN - drawing.LANE
+    clock = ("", None, layout.x_vss, axis - drawing.PTAP / 2, layout.clock.x_out + drawing.VIA2_PAD / 2,
+             axis + layout.clock.top)
     swap = dict(drawing.MIRROR, **{value: key for key, value in drawing.MIRROR.items()})
     shapes = collections.Counter(
         (box[0], box[1], box[2], round(box[3] - axis, 3), min(box[4], limit), round(box[5] - axis, 3))
         for box in canvas.boxes
-        if box[0] in ("mvndiff", "mvpdiff", "poly", "locali", "metal1", "nwell") and box[5] <= 2 * axis + 1e-9
-        and box[2] > layout.x_vss and box[2] < limit)
+        if box[0] in ("mvndiff", "mvpdiff", "poly", "locali", "metal1", "metal2", "nwell") and box[5] <= 2 * axis + 1e-9
+        and box[2] > layout.x_vss and box[2] < limit and not overlapping(box, clock))
     mirrored = collections.Counter(
         (layer, swap.get(net, net), x0, round(-y1, 3), x1, round(-y0, 3)) for layer, net, x0, y0, x1, y1 in shapes.elements())
     assert shapes == mirrored
     assert sum(1 for shape in shapes if shape[1] == "TOP") >= 3
+    assert sum(1 for shape in shapes if shape[1] == "GT") >= 3
+
+
+# GATE NODES
+@pytest.mark.parametrize("changes", [{}, LARGEST])
+def test_gate_capacitors_copy_the_pair(base, changes):
+    layout = drawing.latch_layout(circuit.plan(comparator_sizing(base, **changes)))
+    pair, cap = layout.pair, layout.cap
+    assert (cap.count, cap.width, cap.length) == (pair.count, pair.width, pair.length)
+    assert set(cap.nets) == {"VSS"} and cap.gate == pair.gate == "GR"
+
+
+def test_gate_capacitor_drawn_at_its_own_width(base):
+    layout = drawing.latch_layout(circuit.plan(comparator_sizing(base, input_width_um=4.0)))
+    assert layout.pair.count * layout.pair.width == pytest.approx(4.0, abs=1e-9)
+    assert layout.cap.count * layout.cap.width == pytest.approx(8.0, abs=1e-9)
+
+
+def test_gate_nodes_see_the_clocks_alike(canvas):
+    clocks = [box for box in canvas.boxes if box[1] in CLOCKS]
+    gr, gt = ([box for box in canvas.boxes if box[1] == net] for net in ("GR", "GT"))
+    assert gr and gt
+    assert [(first, second) for first in gr + gt for second in clocks if overlapping(first, second)] == []
+    for layer in ("poly", "locali", "metal1", "metal2", "metal3"):
+        near = [box for box in clocks if box[0] == layer]
+        if not near:
+            continue
+        apart = [round(min(distance(first, second) for first in nodes for second in near), 3)
+                 for nodes in ([box for box in gr if box[0] == layer], [box for box in gt if box[0] == layer]) if nodes]
+        assert len(set(apart)) <= 1, layer
+
+
+def test_clkb_runs_along_the_axis(canvas, plan):
+    axis = drawing.latch_layout(plan).top
+    (line,) = [box for box in canvas.boxes if box[0] == "metal3" and box[1] == "CLKB" and box[4] - box[2] > 5]
+    assert line[3] + line[5] == pytest.approx(2 * axis, abs=0.006)
 
 
 # REF'S OWN WIRING
@@ -417,7 +459,7 @@ def test_header_and_replica_in_the_tcl(tmp_path, base):
     ({"input_length_um": 0.49}, "input_length = 0.49 um is below"),
     ({"trim_switch_width_um": 0.41}, "switch_width = 0.41 um is below the thick-oxide gate width"),
     ({"tail_width_um": 0.83}, "tail_width = 0.83 um cannot be split into two mirrored fingers"),
-    ({"input_length_um": 6.45}, "does not fit across the 24.0 um column"),
+    ({"input_length_um": 5.95}, "does not fit across the 24.0 um column"),
     ({"reset_width_um": 12.0}, "does not fit across the 24.0 um column"),
 ])
 def test_refuses_what_it_cannot_draw(base, changes, says):
@@ -426,7 +468,7 @@ def test_refuses_what_it_cannot_draw(base, changes, says):
 
 
 @pytest.mark.parametrize("changes", [{"trim_unit_side_um": 1.0}, {"gate_length_um": 0.5}, {"tail_width_um": 0.84},
-                                     {"input_length_um": 6.4}])
+                                     {"input_length_um": 5.9}])
 def test_draws_at_each_limit(base, changes):
     drawing.draw(comparator_sizing(base, **changes))
 
@@ -454,7 +496,7 @@ def test_finger_count(width, length, room, count):
     assert drawing.fingers(width, length, room) == count
 
 
-@pytest.mark.parametrize("latch, replica_wider", [({"input_width_um": 16.0, "input_length_um": 3.0}, False), ({}, True)])
+@pytest.mark.parametrize("latch, replica_wider", [({"input_width_um": 16.0, "input_length_um": 2.8}, False), ({}, True)])
 def test_width_follows_the_wider_of_latch_and_replica(base, latch, replica_wider):
     sizing = comparator_sizing(base, **latch)
     layout = drawing.latch_layout(circuit.plan(sizing))

@@ -11,7 +11,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 def test_the_built_faults_have_their_patches():
     # c1_seven_units waits on the carries bench and stays on the pending list.
     assert {"halved_input_pair", "doubled_trim_step", "no_dummy_ring", "no_shield_strip",
-            "sm_closed_while_sampling", "inverted_decision_sense"} <= {path.stem for path in PATCHES}
+            "sm_closed_while_sampling", "inverted_decision_sense", "no_input_isolation"} <= {path.stem for path in PATCHES}
 
 
 @pytest.mark.parametrize("path", PATCHES, ids=[path.stem for path in PATCHES])

@@ -25,15 +25,18 @@ def test_parameters_match_the_committed_header(specification, sizing):
     assert list(logic.parameters(specification, sizing).items()) == macros
 
 
-@pytest.mark.parametrize("taps", [None, 6])
+@pytest.mark.parametrize("taps", [None, 4, 5, 6])
 def test_calibration_state_straddles_the_middle(specification, sizing, taps):
+    # Taps m and m + j centre on the ladder's middle, Vref / 2 at tap 63.5, within half a tap: exactly
+    # for an odd j, half a tap above for an even one.
     changed = copy(sizing)
     if taps is not None:
         changed["tap_mux"]["sizes"]["calibration_taps"]["value"] = taps
     j = changed["tap_mux"]["sizes"]["calibration_taps"]["value"]
     values = logic.parameters(specification, changed)
     assert values["SAR_CAL_J"] == j
-    assert values["SAR_CAL_M"] == (128 - j) / 2
+    centre = values["SAR_CAL_M"] + j / 2
+    assert centre == (63.5 if j % 2 else 64.0)
 
 
 @pytest.mark.parametrize("entry", ["comparator", "tap_mux"])

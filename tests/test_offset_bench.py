@@ -218,17 +218,15 @@ def test_half_range_against_the_prediction(simulated):
     assert simulated["half_range_lsb"] == pytest.approx(predicted["half_range_lsb"], rel=0.05)
 
 
-def test_kickback_charge_against_the_prediction(simulated, loaded, sizing):
-    # 15 fF more on REF moves the offset by Q x 15 fF / C_REF^2 at the comparator, so the two runs
-    # give the charge the pair gives up before it decides. The sizing's charge, the whole saturated
-    # channel, reads about 1.5 times this (doc/comparator.md); a factor of 2 either way fails.
+def test_kickback_stays_off_ref(simulated, loaded, sizing):
+    # 15 fF more on REF moves the offset by Q x 15 fF / C_REF^2 at the comparator, where Q is the charge
+    # REF gives up before the decision. With the gates isolated that is RST's injection alone; the
+    # pair's kick-back, some 40 fC, would move it ten times as far if it reached REF.
     corner = sizing["comparator"]["corners"]["ff_hot"]
     c_ref = corner["c_ref_fF"] - sizing["comparator"]["wiring"]["ref_fF"]
     shift_mv = (loaded["offset_lsb"] - simulated["offset_lsb"]) * (2500 / 1024) * corner["attenuation"]
-    assert shift_mv > 0
     charge = shift_mv * 1e-3 * c_ref ** 2 / 15.0
-    predicted = corner["kickback_fC"] + corner["injection_fC"]
-    assert 0.5 < charge / predicted < 2.0
+    assert abs(charge) < 0.1 * corner["kickback_fC"]
 
 
 def test_search_centres_the_residual(simulated):

@@ -136,24 +136,41 @@ def column(plan):
     ]
 
 
-def deck(plan):
-    names = [f"x{bit}" for bit in range(plan.bits)]
-    cycles = plan.votes
+def trim(plan, code_bits, moving, half):
+    """Trim sources: each bit's node starts on its reset side and, when moving, flips at TMOVE."""
+    found = []
+    for bit in range(plan.bits):
+        name = f"x{bit}"
+        found += [f"let before = {code_bits[bit]} * supply",
+                  f"let after = ({'1 - ' if moving else ''}{code_bits[bit]}) * supply",
+                  f"alter @v{name}[pulse] = [ $&before $&after {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]",
+                  "let before = supply - before",
+                  "let after = supply - after",
+                  f"alter @v{name}b[pulse] = [ $&before $&after {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]"]
+    found += [f"let after = {'supply' if half else '0'}",
+              f"alter @vh[pulse] = [ 0 $&after {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]",
+              "let after = supply - after",
+              f"alter @vhb[pulse] = [ $&supply $&after {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]"]
+    return found
+
+
+def controls(plan):
+    """RST, the comparator clock and the trim sources, all at rest; the control script moves them."""
     lines = [
-        f"* offset: {GENERATED}",
-        "* The comparator through the pair: untrimmed offset, trim range, trim search and residual",
-        *column(plan),
-        f"Vin c1 0 {_pulse(plan.vin, plan.vin, TMOVE)}",
-        "",
         "* CONTROLS",
         f"Vrst rst 0 pwl(0 {{vdd}} {_number(TRESET)} {{vdd}} {_number(TRESET + EDGE)} 0)",
         f"Vclk clk 0 pulse(0 {{vdd}} {_number(plan.decide)} {_number(EDGE)} {_number(EDGE)} "
         f"{_number(plan.period - plan.decide - EDGE)} {_number(plan.period)})",
     ]
-    for name in names + ["h"]:
+    for name in [f"x{bit}" for bit in range(plan.bits)] + ["h"]:
         lines.append(f"V{name} {name} 0 {_pulse(0, 0, TMOVE)}")
         lines.append(f"V{name}b {name}b 0 {_pulse(plan.vdd, plan.vdd, TMOVE)}")
-    lines += [
+    return lines
+
+
+def preamble(plan, kept=()):
+    """Options, and the control script's constants and kept vectors."""
+    lines = [
         # The pair's trim chains have inner nodes with no path to DC; rshunt gives them one, and 1e15
         # ohm on TOP's 600 fF is a time constant of ten minutes.
         f".options reltol={RELTOL:g} rshunt=1e15",
@@ -168,48 +185,34 @@ def deck(plan):
     ]
     # Every vector the searches keep is made here, before the first analysis, so that it lives in
     # the const plot: a vector first made after a tran lives in that run's plot and is lost at the next.
-    kept = ["before", "after", "vstep", "low", "high", "middle", "offset_lsb", "attenuation", "half_range_lsb",
-            "high_votes", "full_votes", "cycle", "instant", "trim_code", "residual_signed_lsb",
-            *[f"b{bit}" for bit in range(plan.bits)]]
-    lines += [f"let {name} = 0" for name in kept]
+    names = ["before", "after", "vstep", "low", "high", "middle", "offset_lsb", "attenuation", "half_range_lsb",
+             "high_votes", "full_votes", "cycle", "instant", "trim_code", "residual_signed_lsb",
+             *[f"b{bit}" for bit in range(plan.bits)], *kept]
+    return lines + [f"let {name} = 0" for name in names]
 
-    def trim(code_bits, moving, half):
-        """Trim sources: each bit's node starts on its reset side and, when moving, flips at TMOVE."""
-        found = []
-        for bit, name in enumerate(names):
-            found += [f"let before = {code_bits[bit]} * supply",
-                      f"let after = ({'1 - ' if moving else ''}{code_bits[bit]}) * supply",
-                      f"alter @v{name}[pulse] = [ $&before $&after {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]",
-                      "let before = supply - before",
-                      "let after = supply - after",
-                      f"alter @v{name}b[pulse] = [ $&before $&after {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]"]
-        found += [f"let after = {'supply' if half else '0'}",
-                  f"alter @vh[pulse] = [ 0 $&after {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]",
-                  "let after = supply - after",
-                  f"alter @vhb[pulse] = [ $&supply $&after {_number(TMOVE)} {_number(EDGE)} {_number(EDGE)} 1 2 ]"]
-        return found
 
+def trim_range(plan):
+    """Code 0 moves every element from VA to VB: REF rises by the half range. The same run gives the
+    attenuation from C1 to TOP, with the comparator clock held low."""
     untrimmed = [0] * plan.bits
-    lines += ["", "* UNTRIMMED OFFSET", *trim(untrimmed, False, False),
-              *search(plan, "offset_lsb", WINDOW, STEPS_UNTRIMMED), "print offset_lsb"]
+    return ["", "* TRIM RANGE", *trim(plan, untrimmed, True, False), *step(f"{RANGE_PROBE} * lsb"),
+            "alter @vclk[pulse] = [ 0 0 1 1n 1n 1 2 ]",
+            f"tran {_number(TMAX)} {_number(plan.decide)} 0 {_number(TMAX)}",
+            f"meas tran top0 find v(top) at={_number(TMOVE - EDGE)}",
+            f"meas tran top1 find v(top) at={_number(plan.decide - EDGE)}",
+            f"meas tran ref0 find v(ref) at={_number(TMOVE - EDGE)}",
+            f"meas tran ref1 find v(ref) at={_number(plan.decide - EDGE)}",
+            f"let attenuation = (top1 - top0) / ({RANGE_PROBE} * lsb)",
+            "let half_range_lsb = (ref1 - ref0) / attenuation / lsb",
+            "print attenuation", "print half_range_lsb",
+            f"alter @vclk[pulse] = [ 0 $&supply {_number(plan.decide)} {_number(EDGE)} {_number(EDGE)} "
+            f"{_number(plan.period - plan.decide - EDGE)} {_number(plan.period)} ]"]
 
-    # Code 0 moves every element from VA to VB: REF rises by the half range. The same run gives the
-    # attenuation from C1 to TOP, with the comparator clock held low.
-    lines += ["", "* TRIM RANGE", *trim(untrimmed, True, False), *step(f"{RANGE_PROBE} * lsb"),
-              "alter @vclk[pulse] = [ 0 0 1 1n 1n 1 2 ]",
-              f"tran {_number(TMAX)} {_number(plan.decide)} 0 {_number(TMAX)}",
-              f"meas tran top0 find v(top) at={_number(TMOVE - EDGE)}",
-              f"meas tran top1 find v(top) at={_number(plan.decide - EDGE)}",
-              f"meas tran ref0 find v(ref) at={_number(TMOVE - EDGE)}",
-              f"meas tran ref1 find v(ref) at={_number(plan.decide - EDGE)}",
-              f"let attenuation = (top1 - top0) / ({RANGE_PROBE} * lsb)",
-              "let half_range_lsb = (ref1 - ref0) / attenuation / lsb",
-              "print attenuation", "print half_range_lsb",
-              f"alter @vclk[pulse] = [ 0 $&supply {_number(plan.decide)} {_number(EDGE)} {_number(EDGE)} "
-              f"{_number(plan.period - plan.decide - EDGE)} {_number(plan.period)} ]"]
 
-    # Each bit: set it, half step on, the input held, and votes decisions in one run of as many
-    # cycles. REF and TOP are reset once and float through the votes, as in a conversion.
+def trim_search(plan):
+    """Each bit: set it, half step on, the input held, and votes decisions in one run of as many
+    cycles. REF and TOP are reset once and float through the votes, as in a conversion."""
+    cycles = plan.votes
     # A bit's majority is known once more than half its votes agree, so each bit takes that many
     # decisions first and all of them only when those split. Without noise they never split.
     first = cycles // 2 + 1
@@ -227,10 +230,10 @@ def deck(plan):
                 "  let cycle = cycle + 1",
                 "end"]
 
-    lines += ["", "* TRIM SEARCH", *step("0")]
+    lines = ["", "* TRIM SEARCH", *step("0")]
     for bit in reversed(range(plan.bits)):
         lines.append(f"let b{bit} = 1")
-        lines += trim([f"b{index}" for index in range(plan.bits)], True, True)
+        lines += trim(plan, [f"b{index}" for index in range(plan.bits)], True, True)
         lines += votes(first)
         lines += ["if high_votes > 0",
                   f"  if high_votes < {first}",
@@ -243,8 +246,29 @@ def deck(plan):
                   f"  let b{bit} = 0",
                   "end"]
     lines.append("let trim_code = " + " + ".join(f"{2 ** bit} * b{bit}" for bit in range(plan.bits)))
-    lines += ["print trim_code", "print full_votes"]
-    lines += ["", "* RESIDUAL", *trim([f"b{index}" for index in range(plan.bits)], True, False),
+    return lines + ["print trim_code", "print full_votes"]
+
+
+def trimmed(plan):
+    """The trim sources on the found code with the half step off."""
+    return trim(plan, [f"b{index}" for index in range(plan.bits)], True, False)
+
+
+def deck(plan):
+    lines = [
+        f"* offset: {GENERATED}",
+        "* The comparator through the pair: untrimmed offset, trim range, trim search and residual",
+        *column(plan),
+        f"Vin c1 0 {_pulse(plan.vin, plan.vin, TMOVE)}",
+        "",
+        *controls(plan),
+        *preamble(plan),
+    ]
+    lines += ["", "* UNTRIMMED OFFSET", *trim(plan, [0] * plan.bits, False, False),
+              *search(plan, "offset_lsb", WINDOW, STEPS_UNTRIMMED), "print offset_lsb"]
+    lines += trim_range(plan)
+    lines += trim_search(plan)
+    lines += ["", "* RESIDUAL", *trimmed(plan),
               *search(plan, "residual_signed_lsb", RESIDUAL_WINDOW, STEPS_RESIDUAL), "print residual_signed_lsb",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

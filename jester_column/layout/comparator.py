@@ -6,7 +6,7 @@ from pathlib import Path
 from ..schematic import comparator as circuit
 from . import cap_pair
 from .magic import GRID, Canvas
-from .tap_mux import (CONTACT, CONTACT_END, CONTACT_GATE, ENDCAP, LABEL, LI, LI_END, M1_PAD, M3_LINE, M3_PAD, MARGIN,
+from .tap_mux import (CONTACT, CONTACT_END, CONTACT_GATE, ENDCAP, LABEL, LI, LI_END, M1_PAD, M2_LINE, M3_LINE, M3_PAD, MARGIN,
                       MIDDLE, POLY_SPACE, PTAP, RAIL, SOURCE, STRAP, TAP, TAP_PITCH, TAP_SPACE_N, TAP_SPACE_P, VIA1, VIA1_PAD, VIA2,
                       VIA2_PAD, VIA3, VIA3_PAD, WELL_ENCLOSURE, _contacts, _grid, _steps)
 
@@ -38,7 +38,7 @@ LINE_STEP = 0.9        # between the reference lines; free (met1.2 + LINE)
 LINE_X = 0.65          # between the reference lines' met2 up the switch column; free (met2.2 + VIA2_PAD)
 SWITCH_X = 1.6         # cell edge to the trim switches, past the tap column; free (licon.9 from the tap)
 SWITCH_PAD = 0.35      # switch diffusion to the mcon of its contacts' li; free (li.3 + half an li pad)
-TAIL_TRACK = 0.45      # axis to TAIL's met1 track, clear of RST's met2 contact; free
+TAIL_TRACK = 0.45      # the clock inverters' well to TAIL's met1 track; free (met1.2 past their VDD rail)
 GATE_CLEAR = 0.3       # the RST gates to the REF and TOP stubs that pass them; free (met1 and li clear of poly)
 BAR_SPACE = 0.3        # RST's poly bar to the reset pair's diffusion; free (licon.14 0.19 + half a licon)
 FEED_STEP = 0.8        # VCM's contact to REF's feed; free
@@ -64,9 +64,11 @@ MET5 = 1.6             # met5 around a via4; rule minimum (met5.1)
 REPLICA_GAP = 0.6      # replica to the cell's left edge, the VA line between; free
 REPLICA_TOP = 1.5      # above the replica, for the VA line to the trim chains; free
 LEFT = 0.55            # cell edge to the first line down the left side; free
+JOINT_X = 0.3          # CLKB's gate contact to the pair's start; free (li.3 0.17 to TAIL's joint)
+CAP_X = 2 * HVI_OVER + HVI_SPACE   # output inverter to the gate capacitor, hvi to hvi; rule minimum (hvi.2a)
 
 ORIENTATION = "v"      # the replica upside down, its C1 and C2 buses facing the trim array
-MIRROR = {"REF": "TOP", "Q": "P", "OUTP": "OUTN", "OUTN": "OUTP", "DB": "D"}
+MIRROR = {"REF": "TOP", "GR": "GT", "Q": "P", "OUTP": "OUTN", "OUTN": "OUTP", "DB": "D"}
 
 
 class DrawError(ValueError):
@@ -234,15 +236,16 @@ class Row:
 TRACKED = ("TAIL", "Q", "OUTP", "VDD")
 
 
-def paint_row(paint, row, strap_d, contact_x, reaches):
+def paint_row(paint, row, strap_d, contact_x, reaches, pads=True):
     """Diffusion, contacts and gates of one device row. Gates reach a strap centred at strap_d,
-    which runs on to the gate contact at contact_x. reaches gives each contact net's track."""
+    which runs on to the gate contact at contact_x. reaches gives each contact net's track; without
+    pads, every contact column ends on li it reaches, such as a tap strip's."""
     diffusion = {"n": "mvndiff", "p": "mvpdiff"}[row.kind]
     paint.rect(diffusion, row.x0, row.d0, row.x1, row.d1)
     contacts, gates = row.layout()
     for x, net in zip(contacts, row.nets):
         paint.contact_column(row.kind, x, row.d0 + CONTACT_END, row.d1 - CONTACT_END, net, reaches[net],
-                             pad=net not in TRACKED)
+                             pad=pads and net not in TRACKED)
     below = strap_d < row.d0
     for low, high in gates:
         if below:
@@ -266,7 +269,9 @@ def check(plan):
     for name, value in (("input_width", plan.input_width), ("latch_n_width", plan.latch_n_width),
                         ("latch_p_width", plan.latch_p_width), ("precharge_width", plan.precharge_width),
                         ("inverter_n_width", plan.inverter_n_width), ("inverter_p_width", plan.inverter_p_width),
-                        ("reset_width", plan.reset_width), ("switch_width", plan.switch_width)):
+                        ("reset_width", plan.reset_width), ("switch_width", plan.switch_width),
+                        ("isolation_width", plan.isolation_width), ("clock_n_width", plan.clock_n_width),
+                        ("clock_p_width", plan.clock_p_width)):
         if value < FINGER_MIN - 1e-9:
             raise DrawError(f"comparator: {name} = {value} um is below the thick-oxide gate width of {FINGER_MIN} um")
     if plan.tail_width / 2 < FINGER_MIN - 1e-9:
@@ -293,6 +298,8 @@ class Latch:
     latch_p: Row
     inverter_n: Row
     inverter_p: Row
+    clock: "Clock"
+    cap: Row          # the pair's gate capacitor, beyond the output inverter
     d_tail: float
     d_strap: float
     d_q: float
@@ -304,9 +311,11 @@ class Latch:
     d_vss: float
     d_gap: float
     d_vddl: float
+    d_strap_cap: float
     top: float
     x_pair_contact: float
     x_reset: float
+    x_switch_bar: float
     x_vcm: float
     right: float
 
@@ -318,6 +327,44 @@ class Latch:
     def x_inverter_contact(self):
         return self.inverter_n.x1 + REACH
 
+    @property
+    def d_switch(self):
+        """Height of the isolation switch's contact on GR, beyond the reset pair's contact on REF."""
+        return MIDDLE / 2 + self.plan.length + 2 * CONTACT_GATE + CONTACT + self.plan.length + CONTACT_GATE + \
+            CONTACT / 2
+
+    @property
+    def x_plate(self):
+        """REF's and TOP's contacts on the reset column, and their met1 up to the stubs."""
+        return self.x_reset + min(self.plan.reset_width, self.plan.isolation_width) / 2
+
+    @property
+    def x_clkd(self):
+        """CLKD's line, under the gate contacts left of the rows."""
+        return self.x_row - REACH
+
+
+@dataclasses.dataclass
+class Clock:
+    """The two clock inverters, CLK to CLKB to CLKD, on the axis left of the tail; heights from the
+    axis up. The nfets share VSS and the pfets VDD in the middle of a two-finger row each."""
+    n: Row
+    p: Row
+    d_gap: float
+    d_tap: float
+    top: float
+    x_in: float     # CLK's gate contact
+    x_out: float    # CLKB's gate contact
+
+
+def clock_layout(plan, x_row):
+    length = plan.length
+    n = Row("n", x_row, _up(PTAP / 2 + TAP_SPACE_N), plan.clock_n_width, length, 2, ["CLKB", "VSS", "CLKD"], "CLK")
+    p = Row("p", x_row, _up(n.d1 + WELL_GAP), plan.clock_p_width, length, 2, ["CLKB", "VDD", "CLKD"], "CLK")
+    d_tap = _up(p.d1 + TAP_SPACE_P + TAP / 2)
+    return Clock(n, p, _grid(n.d1 + WELL_GAP / 2), d_tap, d_tap + TAP / 2 + WELL_ENCLOSURE, x_row - REACH,
+                 n.x1 + REACH)
+
 
 def latch_layout(plan, room=WIDTH_MAX):
     # CLK, a VSS guard, OUTN, OUTP and the VSS tap column, so OUTN and OUTP see the same neighbours
@@ -328,25 +375,32 @@ def latch_layout(plan, room=WIDTH_MAX):
     length = plan.length
 
     # INPUT BAND
-    d_tail = TAIL_TRACK
+    # The clock inverters sit above the axis, under the REF half's tail; the TOP half keeps the same
+    # heights, so the band is as tall below the axis as above it.
+    clock = clock_layout(plan, x_row)
+    d_tail = _up(clock.top + TAIL_TRACK)
     d_strap = _grid(max(d_tail + TRACK_STEP, MIDDLE / 2 + length + GATE_CLEAR))
     d1 = d_strap + STRAP / 2 + STRAP_GAP
     # The tail is drawn as one finger in each half, so the halves stay mirror images; LVS merges the two.
-    tail = Row("n", x_row, d1, plan.tail_width / 2, plan.tail_length, 1, ["VSS", "TAIL"], "CLK")
-    x_pair = tail.x1 + DEVICE_GAP
+    tail = Row("n", x_row, d1, plan.tail_width / 2, plan.tail_length, 1, ["VSS", "TAIL"], "CLKD")
+    # TAIL's joint runs down the pair's first contact, past CLKB's gate contact.
+    x_pair = max(tail.x1 + DEVICE_GAP, clock.x_out + JOINT_X)
 
-    # Right of the pair: its gate contact, the reset pair, VCM's contact and REF's feed.
+    # Right of the pair: its gate contact, the reset pair and isolation switches, CLKB's bar, VCM's
+    # contact and REF's feed.
     bar = STRAP / 2 + POLY_SPACE + STRAP + BAR_SPACE
-    right_zone = REACH + bar + plan.reset_width + ENDCAP + BAR_SPACE + FEED_STEP + LANE / 2 + MARGIN
+    column = max(plan.reset_width, plan.isolation_width)
+    right_zone = REACH + bar + column + ENDCAP + POLY_SPACE + STRAP + BAR_SPACE + FEED_STEP + LANE / 2 + MARGIN
     count = fingers(plan.input_width, plan.input_length, room - right_zone - x_pair)
     if count is None:
         raise DrawError(f"comparator: an input pair of {plan.input_width} x {plan.input_length} um does not fit "
                         f"across the {room} um column")
     names = ["TAIL" if index % 2 == 0 else "Q" for index in range(count + 1)]
-    pair = Row("n", x_pair, d1, plan.input_width / count, plan.input_length, count, names, "REF")
+    pair = Row("n", x_pair, d1, plan.input_width / count, plan.input_length, count, names, "GR")
     x_pair_contact = pair.x1 + REACH
     x_reset = x_pair_contact + bar
-    x_vcm = x_reset + plan.reset_width + ENDCAP + BAR_SPACE
+    x_switch_bar = x_reset + column + ENDCAP + POLY_SPACE
+    x_vcm = x_switch_bar + STRAP + BAR_SPACE
     right = x_vcm + FEED_STEP + LANE / 2 + MARGIN
 
     # LATCH ROWS
@@ -366,7 +420,7 @@ def latch_layout(plan, room=WIDTH_MAX):
     d3 = d_strap_pre + STRAP / 2 + STRAP_GAP
     # The precharge starts where the latch nfet does, so its Q contact reaches the Q track on the li
     # of the nfet's first source column, straight below it.
-    precharge = Row("p", x_row, d3, plan.precharge_width, length, 2, ["Q", "VDD", "OUTP"], "CLK")
+    precharge = Row("p", x_row, d3, plan.precharge_width, length, 2, ["Q", "VDD", "OUTP"], "CLKD")
     count_p = fingers(plan.latch_p_width, plan.latch_p_length, room) or 1
     latch_p = Row("p", precharge.x1 + DEVICE_GAP, d3, plan.latch_p_width / count_p, plan.latch_p_length, count_p,
                   ["VDD" if index % 2 == 0 else "OUTP" for index in range(count_p + 1)], "OUTN")
@@ -382,10 +436,24 @@ def latch_layout(plan, room=WIDTH_MAX):
                      ["VDDL", "DB"], "OUTP")
     d_gap = inverter_n.d1 + WELL_GAP / 2
     d_vddl = _up(inverter_p.d1 + TAP_SPACE_P + TAP / 2)
-    top = d_vddl + TAP / 2 + WELL_ENCLOSURE
+
+    # GATE CAPACITOR
+    # A copy of the input device on VSS, right of the output inverter, with its sources and drains
+    # on the VSS strip below it and its strap above, clear of the VDDL rail.
+    x_cap = _up(max(inverter_n.x1, inverter_p.x1) + CAP_X)
+    cap_room = room - x_cap - LANE - MARGIN
+    count_cap = fingers(plan.gate_cap_width, plan.input_length, cap_room)
+    if count_cap is None:
+        raise DrawError(f"comparator: a gate capacitor of {plan.gate_cap_width} x {plan.input_length} um does not fit "
+                        f"in the {cap_room:.2f} um beside the output inverter")
+    cap = Row("n", x_cap, d4, plan.gate_cap_width / count_cap, plan.input_length, count_cap, ["VSS"] * (count_cap + 1),
+              "GR")
+    d_strap_cap = _up(max(cap.d1 + STRAP_GAP + STRAP / 2, d_vddl + TAP_CLEAR))
+    top = max(d_vddl + TAP / 2 + WELL_ENCLOSURE, _up(d_strap_cap + VIA2_PAD / 2 + MARGIN))
+    right = max(right, cap.x1 + LANE + MARGIN)
     return Latch(plan, x_clk, x_out, x_vss, x_row, tail, pair, latch_n, precharge, latch_p, inverter_n, inverter_p,
-                 d_tail, d_strap, d_q, d_strap_n, d_out, d_strap_pre, d_strap_p, d_vdd, d_vss, d_gap, d_vddl, top,
-                 x_pair_contact, x_reset, x_vcm, right)
+                 clock, cap, d_tail, d_strap, d_q, d_strap_n, d_out, d_strap_pre, d_strap_p, d_vdd, d_vss, d_gap,
+                 d_vddl, d_strap_cap, top, x_pair_contact, x_reset, x_switch_bar, x_vcm, right)
 
 
 def draw_half(canvas, layout, axis, side, width, x_feed):
@@ -407,10 +475,10 @@ def draw_half(canvas, layout, axis, side, width, x_feed):
     # GATE CONTACTS TO THE LINES DOWN THE LEFT
     # Each half's cross-coupled hops and its output track run out to the farther line, so OUTN and
     # OUTP each pass under the other's line once.
-    for x, d, net in ((tail.x1 + REACH, lay.d_strap, "CLK"), (precharge.x0 - REACH, lay.d_strap_pre, "CLK")):
-        paint.via1(x, d, net)
-        paint.hop(net, d, x, lay.x_clk)
-        paint.via2(lay.x_clk, d, net)
+    for x, d in ((tail.x1 + REACH, lay.d_strap), (precharge.x0 - REACH, lay.d_strap_pre)):
+        paint.via1(x, d, "CLKD")
+        paint.hop("CLKD", d, x, lay.x_clkd)
+        paint.via2(lay.x_clkd, d, "CLKD")
     for x, d in ((latch_n.x0 - REACH, lay.d_strap_n), (latch_p.x0 - REACH, lay.d_strap_p)):
         gate = paint.net("OUTN")
         paint.via1(x, d, "OUTN")
@@ -474,9 +542,21 @@ def draw_half(canvas, layout, axis, side, width, x_feed):
     for d, net in ((lay.d_vdd, "VDD"), (lay.d_vss, "VSS"), (lay.d_vddl, "VDDL")):
         paint.rect("metal1", 0, d - RAIL / 2, width, d + RAIL / 2, net)
 
+    # GATE CAPACITOR
+    cap = lay.cap
+    paint_row(paint, cap, lay.d_strap_cap, lay.x_pair_contact, {"VSS": lay.d_vss}, pads=False)
+
+    # GR SPINE
+    # GR climbs on met2 from its isolation switch past the pair's strap to the capacitor's strap; it
+    # crosses the rails alone, and its mirror image on GT crosses the same ones.
+    x_spine = lay.x_pair_contact
+    d_switch = lay.d_switch
+    for d in (d_switch, lay.d_strap, lay.d_strap_cap):
+        paint.via1(x_spine, d, "GR")
+    paint.rect("metal2", x_spine - M2_LINE / 2, d_switch, x_spine + M2_LINE / 2, lay.d_strap_cap, "GR")
+
     # REF STUB
-    paint.rect("metal1", lay.x_pair_contact - VIA1_PAD / 2, lay.d_strap - VIA1_PAD / 2, width,
-               lay.d_strap + VIA1_PAD / 2, "REF")
+    paint.rect("metal1", lay.x_plate - VIA1_PAD / 2, lay.d_strap - VIA1_PAD / 2, width, lay.d_strap + VIA1_PAD / 2, "REF")
     return paint
 
 
@@ -499,11 +579,17 @@ def draw_axis(canvas, lay, axis, width):
     plan = lay.plan
     length = plan.length
 
-    # RESET PAIR
-    # Drawn along the axis: TOP, RST, VCM, RST, REF from bottom to top, so VCM sits on the axis.
+    # RESET PAIR AND ISOLATION SWITCHES
+    # Drawn along the axis: GT, CLKB, TOP, RST, VCM, RST, REF, CLKB, GR from bottom to top, so VCM
+    # sits on the axis and each switch shares its plate's contact with the reset pair.
     x0, x1 = lay.x_reset, lay.x_reset + plan.reset_width
     end = MIDDLE / 2 + length + SOURCE
     paint.rect("mvndiff", x0, -end, x1, end)
+    d_plate = MIDDLE / 2 + length + CONTACT_GATE + CONTACT / 2
+    d_gate = d_plate + CONTACT / 2 + CONTACT_GATE
+    d_switch = lay.d_switch
+    for sign in (1, -1):
+        paint.rect("mvndiff", x0, sign * d_plate, x0 + plan.isolation_width, sign * (d_gate + length + SOURCE))
     bar = (x0 - BAR_SPACE - STRAP, x0 - BAR_SPACE)
     for sign in (1, -1):
         paint.rect("poly", bar[0], sign * MIDDLE / 2, x1 + ENDCAP, sign * (MIDDLE / 2 + length), "RST")
@@ -515,17 +601,44 @@ def draw_axis(canvas, lay, axis, width):
     paint.rect("metal2", 0, -VIA2_PAD / 2, x_bar, VIA2_PAD / 2, "RST")
     centre = (x0 + x1) / 2
     spots = _spots(centre, plan.reset_width)
-    for d, net in ((0, "VCM"), (MIDDLE / 2 + length + CONTACT_GATE + CONTACT / 2, "REF"),
-                   (-(MIDDLE / 2 + length + CONTACT_GATE + CONTACT / 2), "TOP")):
-        for x in spots:
+    narrow = _spots(x0 + min(plan.reset_width, plan.isolation_width) / 2, min(plan.reset_width, plan.isolation_width))
+    switch_spots = _spots(x0 + plan.isolation_width / 2, plan.isolation_width)
+    for d, net, row in ((0, "VCM", spots), (d_plate, "REF", narrow), (-d_plate, "TOP", narrow),
+                        (d_switch, "GR", switch_spots), (-d_switch, "GT", switch_spots)):
+        for x in row:
             paint.square("mvndc", x, d, CONTACT, net)
-        paint.rect("locali", spots[0] - CONTACT / 2 - LI_END, d - LI / 2, spots[-1] + CONTACT / 2 + LI_END, d + LI / 2,
-                   net)
-    for sign, net in ((1, "REF"), (-1, "TOP")):
-        contact = sign * (MIDDLE / 2 + length + CONTACT_GATE + CONTACT / 2)
-        paint.rect("locali", centre - LI / 2, min(contact, sign * lay.d_strap) - LI / 2, centre + LI / 2,
-                   max(contact, sign * lay.d_strap) + LI / 2, net)
-        paint.mcon(centre, sign * lay.d_strap, net)
+        paint.rect("locali", row[0] - CONTACT / 2 - LI_END, d - LI / 2, row[-1] + CONTACT / 2 + LI_END, d + LI / 2, net)
+
+    # The plates leave up on met1 to their stubs, over the switches, and the gate nodes on li to the
+    # GR and GT spines. Each plate's mcon sits just above its contact, so its met1 stays clear of RST.
+    d_mcon = MIDDLE / 2 + length + M1_PAD / 2
+    x_plate = lay.x_plate
+    for sign, plate, gate in ((1, "REF", "GR"), (-1, "TOP", "GT")):
+        paint.rect("locali", x_plate - LI / 2, sign * (d_plate - LI / 2), x_plate + LI / 2,
+                   sign * (d_mcon + CONTACT / 2), plate)
+        paint.square("mcon", x_plate, sign * d_mcon, CONTACT, plate)
+        paint.rect("metal1", x_plate - M1_PAD / 2, sign * (d_mcon - M1_PAD / 2), x_plate + M1_PAD / 2,
+                   sign * lay.d_strap, plate)
+        paint.rect("locali", lay.x_pair_contact - LI / 2, sign * d_switch - LI / 2, switch_spots[0], sign * d_switch + LI / 2,
+                   gate)
+        paint.mcon(lay.x_pair_contact, sign * d_switch, gate)
+
+    # CLKB
+    # Both switch gates run on to a bar right of the column, contacted at its ends, and CLKB comes in
+    # along the axis on met3, halfway between GT's and GR's straps.
+    x_bar = lay.x_switch_bar + STRAP / 2
+    d_end = d_gate + length - STRAP / 2
+    for sign in (1, -1):
+        paint.rect("poly", x0 - ENDCAP, sign * d_gate, lay.x_switch_bar + STRAP, sign * (d_gate + length), "CLKB")
+        paint.poly_contact(x_bar, sign * d_end, "CLKB")
+        paint.mcon(x_bar, sign * d_end, "CLKB")
+        paint.via1(x_bar, sign * d_end, "CLKB")
+    paint.rect("poly", lay.x_switch_bar, -(d_gate + length), lay.x_switch_bar + STRAP, d_gate + length, "CLKB")
+    paint.rect("metal2", x_bar - VIA2_PAD / 2, -d_end, x_bar + VIA2_PAD / 2, d_end, "CLKB")
+    paint.via2(x_bar, 0, "CLKB")
+    paint.rect("metal3", lay.clock.x_out - M3_LINE / 2, -M3_LINE / 2, x_bar, M3_LINE / 2, "CLKB")
+
+    # VCM
     paint.rect("locali", spots[0], -LI / 2, lay.x_vcm + STRAP / 2, LI / 2, "VCM")
     paint.mcon(lay.x_vcm, 0, "VCM")
     paint.rect("metal1", lay.x_vcm, -VIA1_PAD / 2, width, VIA1_PAD / 2, "VCM")
@@ -546,9 +659,13 @@ def draw_axis(canvas, lay, axis, width):
     paint.rect("mvpsd", width - MARGIN - PTAP, -lay.d_vss, width - MARGIN, lay.d_vss, "VSS")
 
     # LINES DOWN THE LEFT
+    # CLK climbs to its inverter; CLKD, from the second inverter, runs down both halves under the
+    # gate contacts left of the rows.
     d_pre = lay.d_strap_pre
-    paint.rect("metal3", lay.x_clk - M3_LINE / 2, -d_pre, lay.x_clk + M3_LINE / 2, d_pre, "CLK")
+    d_in = lay.clock.d_gap
+    paint.rect("metal3", lay.x_clk - M3_LINE / 2, -M3_LINE / 2, lay.x_clk + M3_LINE / 2, d_in, "CLK")
     paint.rect("metal3", 0, -M3_LINE / 2, lay.x_clk, M3_LINE / 2, "CLK")
+    paint.rect("metal3", lay.x_clkd - M3_LINE / 2, -d_pre, lay.x_clkd + M3_LINE / 2, d_pre, "CLKD")
     for net, low, high in (("OUTN", -lay.d_out, lay.d_strap_p), ("OUTP", -lay.d_strap_p, lay.d_out)):
         x = lay.x_out[net]
         paint.rect("metal3", x - M3_LINE / 2, low, x + M3_LINE / 2, high, net)
@@ -565,6 +682,63 @@ def draw_axis(canvas, lay, axis, width):
         for x in (lay.x_vss, lay.x_guard):
             paint.via1(x, sign * lay.d_vss, "VSS")
             paint.via2(x, sign * lay.d_vss, "VSS")
+    return paint
+
+
+def draw_clock(canvas, lay, axis):
+    """The clock inverters above the axis: CLK in from its line at the left edge, CLKD out to its line
+    under the rows' gate contacts, CLKB out on met3 along the axis to the isolation switches."""
+    paint = Painter(canvas, axis)
+    clock = lay.clock
+    n, p = clock.n, clock.p
+    d_gap = clock.d_gap
+    d_n, d_p = n.d0 + n.width / 2, p.d0 + p.width / 2
+
+    # DEVICES
+    paint.rect("mvndiff", n.x0, n.d0, n.x1, n.d1)
+    paint.rect("mvpdiff", p.x0, p.d0, p.x1, p.d1)
+    spots, gates = n.layout()
+    for (low, high), net in zip(gates, ("CLK", "CLKB")):
+        paint.rect("poly", low, n.d0 - ENDCAP, high, p.d1 + ENDCAP, net)
+    paint.rect("poly", clock.x_in, d_gap - GATE_STUB / 2, gates[0][0], d_gap + GATE_STUB / 2, "CLK")
+    paint.rect("poly", gates[1][1], d_gap - GATE_STUB / 2, clock.x_out, d_gap + GATE_STUB / 2, "CLKB")
+    for x, net in ((clock.x_in, "CLK"), (clock.x_out, "CLKB")):
+        paint.poly_contact(x, d_gap, net)
+        paint.mcon(x, d_gap, net)
+        paint.via1(x, d_gap, net)
+
+    # Drains joined across the gap on li, over the gate stubs
+    low_n, high_n = n.d0 + CONTACT_END, n.d1 - CONTACT_END
+    low_p, high_p = p.d0 + CONTACT_END, p.d1 - CONTACT_END
+    paint.contact_column("n", spots[0], low_n, high_n, "CLKB", d_p, pad=False)
+    paint.contact_column("p", spots[0], low_p, high_p, "CLKB", d_p)
+    paint.contact_column("n", spots[1], low_n, high_n, "VSS", 0, pad=False)
+    paint.contact_column("p", spots[1], low_p, high_p, "VDD", clock.d_tap, pad=False)
+    paint.contact_column("p", spots[2], low_p, high_p, "CLKD", d_n, pad=False)
+    paint.contact_column("n", spots[2], low_n, high_n, "CLKD", d_n)
+
+    # CLKB to the second gate and on along the axis
+    paint.rect("metal1", spots[0] - M1_PAD / 2, d_p - M1_PAD / 2, clock.x_out + M1_PAD / 2, d_p + M1_PAD / 2, "CLKB")
+    paint.rect("metal1", clock.x_out - M1_PAD / 2, d_gap, clock.x_out + M1_PAD / 2, d_p, "CLKB")
+    paint.via2(clock.x_out, d_gap, "CLKB")
+    paint.rect("metal3", clock.x_out - M3_LINE / 2, -M3_LINE / 2, clock.x_out + M3_LINE / 2, d_gap, "CLKB")
+
+    # CLK in, CLKD out
+    paint.hop("CLK", d_gap, lay.x_clk, clock.x_in)
+    paint.via2(lay.x_clk, d_gap, "CLK")
+    paint.via1(spots[2], d_n, "CLKD")
+    paint.hop("CLKD", d_n, spots[2], lay.x_clkd)
+    paint.via2(lay.x_clkd, d_n, "CLKD")
+
+    # WELL, TAPS AND SUPPLIES
+    # The p tap strip on the axis joins the tap column; VDD comes down its met4 line at the left edge.
+    paint.rect("nwell", p.x0 - WELL_ENCLOSURE, p.d0 - WELL_ENCLOSURE, p.x1 + WELL_ENCLOSURE, clock.top)
+    tap_strip(paint, "n", p.x0, p.x1, clock.d_tap, "VDD")
+    tap_strip(paint, "p", lay.x_vss, n.x1, 0, "VSS")
+    paint.rect("metal1", lay.x_clk, clock.d_tap - RAIL / 2, p.x1, clock.d_tap + RAIL / 2, "VDD")
+    paint.via1(lay.x_clk, clock.d_tap, "VDD")
+    paint.via2(lay.x_clk, clock.d_tap, "VDD")
+    paint.via3(lay.x_clk, clock.d_tap, "VDD")
     return paint
 
 
@@ -813,6 +987,7 @@ def draw(sizing):
     draw_half(canvas, lay, axis, 1, width, x_feed)
     draw_half(canvas, lay, axis, -1, width, x_feed)
     draw_axis(canvas, lay, axis, width)
+    draw_clock(canvas, lay, axis)
     tx0, ty0, tx1, ty1 = pair.trunk
     x_trunk = _grid(REPLICA_GAP + (tx0 + tx1) / 2 - u0)
     trim = trim_layout(plan, 2 * lay.top, x_feed, x_trunk)

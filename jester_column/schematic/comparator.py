@@ -18,6 +18,8 @@ SIZES = (
     ("precharge_width_um", "precharge_width"), ("inverter_nfet_width_um", "inverter_n_width"),
     ("inverter_pfet_width_um", "inverter_p_width"), ("reset_width_um", "reset_width"),
     ("trim_switch_width_um", "switch_width"), ("trim_unit_side_um", "unit_side"),
+    ("isolation_width_um", "isolation_width"), ("clock_nfet_width_um", "clock_n_width"),
+    ("clock_pfet_width_um", "clock_p_width"), ("gate_capacitor_width_um", "gate_cap_width"),
     ("gate_length_um", "length"), ("trim_bits", "bits"), ("trim_coarse_bits", "coarse_bits"),
 )
 COUNTS = ("bits", "coarse_bits")  # whole numbers; coarse_bits may be 0
@@ -43,6 +45,10 @@ class Plan:
     reset_width: float
     switch_width: float
     unit_side: float
+    isolation_width: float
+    clock_n_width: float
+    clock_p_width: float
+    gate_cap_width: float
     length: float
     bits: int
     coarse_bits: int
@@ -122,26 +128,43 @@ def node(name):
 
 
 def devices(drawing):
-    """Every transistor: the latch, its precharge, the vddl inverters, the reset pair and the trim switches."""
+    """Every transistor: the latch, its precharge, the vddl inverters, the reset pair, the input
+    isolation with its gate capacitors and clock inverters, and the trim switches.
+
+    The pair's gates GT and GR follow TOP and REF through two switches while CLK is low. CLK's first
+    inverter (CLKB) opens the switches before the second (CLKD) turns the tail on, so the pair's
+    kick-back lands on the two gate nodes, which are equal by construction, and not on TOP and REF,
+    whose source impedances differ: TOP's plates reach their taps through Sm and the trees. Each gate
+    node carries a copy of the input device with its drain and source on VSS, so the kick-back only
+    moves the gates part of the way.
+    """
     n, p = NFET, PFET
     found = [
-        Device("XT", n, "TAIL", "CLK", "VSS", "VSS", drawing.tail_width, drawing.tail_length),
-        Device("XIN1", n, "P", "TOP", "TAIL", "VSS", drawing.input_width, drawing.input_length),
-        Device("XIN2", n, "Q", "REF", "TAIL", "VSS", drawing.input_width, drawing.input_length),
+        Device("XT", n, "TAIL", "CLKD", "VSS", "VSS", drawing.tail_width, drawing.tail_length),
+        Device("XIN1", n, "P", "GT", "TAIL", "VSS", drawing.input_width, drawing.input_length),
+        Device("XIN2", n, "Q", "GR", "TAIL", "VSS", drawing.input_width, drawing.input_length),
         Device("XLN1", n, "OUTN", "OUTP", "P", "VSS", drawing.latch_n_width, drawing.latch_n_length),
         Device("XLN2", n, "OUTP", "OUTN", "Q", "VSS", drawing.latch_n_width, drawing.latch_n_length),
         Device("XLP1", p, "OUTN", "OUTP", "VDD", "VDD", drawing.latch_p_width, drawing.latch_p_length),
         Device("XLP2", p, "OUTP", "OUTN", "VDD", "VDD", drawing.latch_p_width, drawing.latch_p_length),
-        Device("XPO1", p, "OUTN", "CLK", "VDD", "VDD", drawing.precharge_width, drawing.length),
-        Device("XPO2", p, "OUTP", "CLK", "VDD", "VDD", drawing.precharge_width, drawing.length),
-        Device("XPI1", p, "P", "CLK", "VDD", "VDD", drawing.precharge_width, drawing.length),
-        Device("XPI2", p, "Q", "CLK", "VDD", "VDD", drawing.precharge_width, drawing.length),
+        Device("XPO1", p, "OUTN", "CLKD", "VDD", "VDD", drawing.precharge_width, drawing.length),
+        Device("XPO2", p, "OUTP", "CLKD", "VDD", "VDD", drawing.precharge_width, drawing.length),
+        Device("XPI1", p, "P", "CLKD", "VDD", "VDD", drawing.precharge_width, drawing.length),
+        Device("XPI2", p, "Q", "CLKD", "VDD", "VDD", drawing.precharge_width, drawing.length),
         Device("XON1", n, "D", "OUTN", "VSS", "VSS", drawing.inverter_n_width, drawing.length),
         Device("XOP1", p, "D", "OUTN", "VDDL", "VDDL", drawing.inverter_p_width, drawing.length),
         Device("XON2", n, "DB", "OUTP", "VSS", "VSS", drawing.inverter_n_width, drawing.length),
         Device("XOP2", p, "DB", "OUTP", "VDDL", "VDDL", drawing.inverter_p_width, drawing.length),
         Device("XRT", n, "TOP", "RST", "VCM", "VSS", drawing.reset_width, drawing.length),
         Device("XRR", n, "REF", "RST", "VCM", "VSS", drawing.reset_width, drawing.length),
+        Device("XIT", n, "GT", "CLKB", "TOP", "VSS", drawing.isolation_width, drawing.length),
+        Device("XIR", n, "GR", "CLKB", "REF", "VSS", drawing.isolation_width, drawing.length),
+        Device("XCT", n, "VSS", "GT", "VSS", "VSS", drawing.gate_cap_width, drawing.input_length),
+        Device("XCR", n, "VSS", "GR", "VSS", "VSS", drawing.gate_cap_width, drawing.input_length),
+        Device("XKN1", n, "CLKB", "CLK", "VSS", "VSS", drawing.clock_n_width, drawing.length),
+        Device("XKP1", p, "CLKB", "CLK", "VDD", "VDD", drawing.clock_p_width, drawing.length),
+        Device("XKN2", n, "CLKD", "CLKB", "VSS", "VSS", drawing.clock_n_width, drawing.length),
+        Device("XKP2", p, "CLKD", "CLKB", "VDD", "VDD", drawing.clock_p_width, drawing.length),
     ]
     for name, _, line in drawing.elements:
         control = "H" if name == HALF else f"X{name}"

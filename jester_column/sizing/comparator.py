@@ -134,7 +134,7 @@ def offset_model(spec, corner, data, width, attenuation, c_top, c_ref):
     reset = data.nfet.at(comparator.least_length, 0.6, vgs=converter.vdd - comparator.vcm)
     injection = 0.5 * reset.cgg * comparator.least_width * 1e15 * max(converter.vdd - comparator.vcm - reset.vth, 0.0)
     difference = 1 / c_top - 1 / c_ref  # 1/fF
-    mean = (kickback + injection) * difference * 1e3  # mV
+    mean = injection * difference * 1e3  # mV
     return {
         "sigma_lsb": sigma * scale,
         "sigma_pair_lsb": pair * scale,
@@ -143,7 +143,6 @@ def offset_model(spec, corner, data, width, attenuation, c_top, c_ref):
         "mean_lsb": mean * scale,
         "kickback_fC": kickback,
         "injection_fC": injection,
-        "kickback_difference_mV": kickback * difference * 1e3,
         "injection_difference_mV": injection * difference * 1e3,
         "latch_nfet_referral": referral(data, "latch_nfet", width),
         "latch_pfet_referral": referral(data, "latch_pfet", width),
@@ -178,7 +177,8 @@ def plan_for(spec, width, coarse_bits=0):
         latch_p_length=comparator.latch_pfet_length, precharge_width=comparator.least_width,
         inverter_n_width=comparator.least_width, inverter_p_width=comparator.least_width,
         reset_width=comparator.least_width, switch_width=comparator.least_width,
-        unit_side=comparator.trim_side_min, length=comparator.least_length, bits=comparator.trim_bits,
+        unit_side=comparator.trim_side_min, isolation_width=comparator.least_width,
+        clock_n_width=comparator.least_width, clock_p_width=comparator.least_width, gate_cap_width=width, length=comparator.least_length, bits=comparator.trim_bits,
         coarse_bits=coarse_bits)
 
 
@@ -389,7 +389,8 @@ def choose(spec, cols, mims, data, candidates, v5):
 
     Each swing from VA to VB in taps has its own unit side. A small unit is mostly edge and steps
     less at the low cap corner than C1 does, a large one loads REF, so every swing is tried, with
-    every count of bits on VC, and the one that needs the narrowest pair is kept. The input's
+    every count of bits on VC, and of those that keep REF's capacitance within ref_match of TOP's
+    at every corner, the one that needs the narrowest pair is kept. The input's
     capacitance enters both plates, so the trim and the width are sized in turn from a first guess
     at the widest pair.
     """
@@ -411,11 +412,16 @@ def choose(spec, cols, mims, data, candidates, v5):
                 raise SizingError(f"the input width did not settle in {ITERATIONS} rounds at {taps} taps")
             if side is None or chosen is None:
                 continue
+            figures = evaluate(spec, cols, mims, data, width, taps, side, coarse_bits)
+            if any(abs(figure["c_ref_fF"] / figure["c_top_fF"] - 1) > comparator.ref_match
+                   for figure in figures.values()):
+                continue
             if best is None or width < best[0]:
                 best = (width, taps, side, coarse_bits)
     if best is None:
         raise SizingError(f"no trim swing and no input pair up to {comparator.input_width_max} um wide keep mean + "
-                          f"{SIGMAS} sigma within {comparator.range_use} of the trim's half range")
+                          f"{SIGMAS} sigma within {comparator.range_use} of the trim's half range with REF "
+                          f"within {comparator.ref_match} of TOP")
     return best
 
 
@@ -446,6 +452,14 @@ def sizes_of(spec, width, taps, side, coarse_bits, v5):
         "inverter_pfet_width_um": Size(comparator.least_width, "um", least),
         "reset_width_um": Size(comparator.least_width, "um", f"{least}; its injection lands on both plates"),
         "trim_switch_width_um": Size(comparator.least_width, "um", least),
+        "isolation_width_um": Size(comparator.least_width, "um",
+                                   f"{least}; its gate node, the pair's gate and a copy of the input device, "
+                                   f"follows TOP or REF within a nanosecond while CLK is low"),
+        "clock_nfet_width_um": Size(comparator.least_width, "um", f"{least}; CLKB and CLKD load only gates"),
+        "clock_pfet_width_um": Size(comparator.least_width, "um", f"{least}; CLKB and CLKD load only gates"),
+        "gate_capacitor_width_um": Size(width, "um", "as the input device, at its length: in strong inversion its "
+                                                      "whole gate holds the kick-back's fall of the gate node to a "
+                                                      "few hundred mV"),
         "gate_length_um": Size(comparator.least_length, "um", least),
         "trim_unit_side_um": Size(side, "um", trim),
         "trim_taps": Size(taps, "taps", f"VB - VA in ladder taps, VA on V5 (tap {v5}), VC - VA {coarse} times as many; "
@@ -530,6 +544,8 @@ def size(spec, kit="sky130A", sized=None, cache=gmid.CACHE):
     used = {name: figure["range_used"] for name, figure in figures.items()}
     largest_step = max(steps, key=steps.get)
     most_used = max(used, key=used.get)
+    apart = {name: abs(figure["c_ref_fF"] / figure["c_top_fF"] - 1) for name, figure in figures.items()}
+    furthest = max(apart, key=apart.get)
     constraints = [
         Constraint(f"trim step at the input, largest at {largest_step}", steps[largest_step], comparator.trim_step,
                    "max", "LSB"),
@@ -537,6 +553,8 @@ def size(spec, kit="sky130A", sized=None, cache=gmid.CACHE):
                    residual, "max", "LSB"),
         Constraint(f"mean + {SIGMAS} sigma of the untrimmed offset over the half range, at {most_used}",
                    used[most_used], comparator.range_use, "max", ""),
+        Constraint(f"REF's capacitance apart from TOP's, as a share of TOP's, at {furthest}", apart[furthest],
+                   comparator.ref_match, "max", ""),
         Constraint("VC's tap within the ladder", v5 + coarse * taps, 2 ** converter.ladder_bits - 1, "max", "tap"),
     ]
     for constraint in constraints:

@@ -36,8 +36,10 @@ The SAR and calibration logic is `rtl/sar_logic.v` (`doc/logic.md`), with its Ic
 The `settling` bench times the taps of the extracted ladder under a bank's load (`doc/settling.md`),
 and the `linearity` bench runs the C2 calibration and every code on the extracted pair and ladder
 of each corner and mismatch sample (`doc/linearity.md`). The `offset` bench finds the extracted
-comparator's offset through the extracted pair, runs its trim search and measures the residual, and
-the `comparator` bench times a decision at 1/4 LSB against the logic's sampling edge. The
+comparator's offset through the extracted pair, runs its trim search and measures the residual. The
+`tree_offset` bench does the same with the pair's bottom plates behind Sm and the extracted trees, with
+V_M on a low, the middle and a high tap, and the trim search on the calibration's tap. The
+`comparator` bench times a decision at 1/4 LSB against the logic's sampling edge. The
 `sampling` bench drives the extracted sampling network from a 3T pixel neighbour on 1 pF of line,
 with C1 coming back from the top tap, and measures the error of the held sample. The
 `level_shifter` bench times the extracted shifter and checks that neither power-up order closes
@@ -69,6 +71,6 @@ After a change to the tool, run `make update-views` and commit the views it upda
 | `design/` | `sizing.json`, every size with the constraint that bound it, and `predictions.json`, the tap loads, the extraction-only term, the tap settling, the comparator's offset and trim and the sampling phase per corner (both generated) |
 | `cells/`, `layout/` | schematic netlists and Magic Tcl (generated) |
 | `rtl/`, `tb/` | the logic in Verilog, `sar_params.vh` written by the build from the sizing, and its Icarus bench |
-| `benches/` | ngspice decks of the sign-off benches; their post-processors are in `jester_column/benches/`. The comparator's two decks and the sampling deck are views of the sizing, and the sign-off runs the copies the build writes |
+| `benches/` | ngspice decks of the sign-off benches; their post-processors are in `jester_column/benches/`. The decks of the comparator (`offset`, `tree_offset`, `comparator`), of the sampling network, of the level shifter and of the co-simulation are views of the sizing, and the sign-off runs the copies the build writes |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` planted faults |
 | `doc/` | `derivation.md` (generated), `design_review.rst`, and a note a cell (`cap_pair.md`, `comparator.md`, `sampling.md`, `level_shifter.md`), `logic.md` for the logic and `sar_logic.md`, the case its benches must catch |

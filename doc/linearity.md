@@ -33,7 +33,7 @@ The input is held and the stimulus moves both bottom plates between two states:
 
 From A to B the top plate moves by [C1 (V(m) - V(m + j)) + C2 (V(8 j) - V(0))] / C_total, which is
 zero when C2 = C1 / 8 on an even ladder. We place the stimulus mid-ladder, m = (128 - j) / 2
-rounded down (taps 62 and 66 for j = 4), until the logic fixes it.
+rounded down (taps 61 and 66 for j = 5, centred on Vref / 2), as the logic does.
 
 - The search sets the trim bits from the top one down. A bit is kept while the comparator does not
   find C2 too large, so the search stops on the last code below balance and never tries code 0.
@@ -123,7 +123,8 @@ code that the search finds without offset. Their mean still came out on that cod
   balance sits near code 1.5 and every sample took code 1, about 1.2 % low, which leaves the carries
   near -0.08 LSB before any mismatch. Half a step of C2 switched in during the search would centre
   it, as the comparator trim's half step does.
-- One trim step moves the top plate by only 0.53 LSB at ff with j = 4. About 45 fF more on the top
-  plate (the comparator's input, the slice's wiring) brings that to the 0.5 LSB limit, after which
-  an offset at the limit can move a search by two codes.
+- One trim step moves the top plate by only 0.54 LSB at the low cap corner with j = 5, which counts
+  the comparator's input and gate capacitor. About 54 fF more on the top plate (the slice's wiring)
+  brings that to the 0.5 LSB limit, after which an offset at the limit can move a search by two
+  codes.
 - The stimulus position m is an assumption of this model.

@@ -111,7 +111,7 @@ Each round takes 16 decisions, and its result is the majority. The sequence is a
    more round at the final code, half still rising, sets trim_clipped when the code is 31 and more
    than 8 votes are still low, or the code is 0 and 8 or more are high. Then half stays low and the
    lines carry the code with the phase.
-2. C2 trim, as `behaviour.trim_search` and `behaviour.calibrate` run it, with j = 4 and m = 62.
+2. C2 trim, as `behaviour.trim_search` and `behaviour.calibrate` run it, with j = 5 and m = 61.
    Forward samples state 1 and decides in state 2, reverse the other way round. For each C2 bit from
    the top, the trial is kept unless it is too large, which is a majority of d high in forward order
    and a majority of d low in reverse order. A tie keeps the bit in both orders. A last round at code
@@ -121,11 +121,11 @@ Each round takes 16 decisions, and its result is the majority. The sequence is a
 | state | vm | vl | cal_sel | C1 on | C2 on |
 |---|---|---|---|---|---|
 | 1 | 66 | 0 | 0 | tap m + j | V_L tap 0 |
-| 2 | 62 | 0 | 1 | tap m | ladder tap 8 j = 32 |
+| 2 | 61 | 0 | 1 | tap m | ladder tap 8 j = 40 |
 
 We take 16 votes a round in the C2 search too, although one decision a bit is enough without noise.
 The comparator's noise budget is 0.8 mV rms, about 0.3 LSB at the input, and one C2 step moves the
-top plate by only 0.5 LSB at j = 4 at the least cap corner. A single decision near balance would
+top plate by only 0.54 LSB at j = 5 at the least cap corner. A single decision near balance would
 often take the wrong side.
 
 The whole calibration is 384 clocks (96 us). The trim takes 6 rounds and the C2 trim 3 rounds in

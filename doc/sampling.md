@@ -131,19 +131,19 @@ measures comes from effects the model leaves out.
 
 The sampled noise is kT/C of TOP with C_TOP from the comparator's sizing (its input and wiring
 included), referred to the input by C1 / C_TOP. RST opening steps TOP down. Half the reset device's
-channel accounts for only 0.17 to 0.30 mV of that step; the gate's overlap and RST's 0.23 fF of
+channel accounts for only 0.15 to 0.25 mV of that step; the gate's overlap and RST's 0.23 fF of
 wiring to TOP (the same to REF in the extraction) give the rest. The bench measures the whole step
 on the extracted cells. REF takes the same step from its own reset, so only the two's difference is
 offset, and that is in the comparator's offset model.
 
 | corner | kT/C at the input (uV rms) | (LSB rms) | TOP's step at RST opening, bench (mV) | channel part, model (mV) |
 |---|---|---|---|---|
-| tt_cold | 89 | 0.037 | -5.56 | -0.21 |
-| tt_hot | 110 | 0.045 | -5.21 | -0.25 |
-| ss_cold | 83 | 0.034 | -4.91 | -0.17 |
-| ss_hot | 102 | 0.042 | -4.59 | -0.20 |
-| ff_cold | 97 | 0.040 | -6.36 | -0.26 |
-| ff_hot | 119 | 0.049 | -5.98 | -0.30 |
+| tt_cold | 96 | 0.039 | -1.67 | -0.18 |
+| tt_hot | 118 | 0.048 | -1.73 | -0.21 |
+| ss_cold | 88 | 0.036 | -1.48 | -0.15 |
+| ss_hot | 109 | 0.045 | -1.54 | -0.18 |
+| ff_cold | 105 | 0.043 | -1.88 | -0.22 |
+| ff_hot | 129 | 0.053 | -1.96 | -0.25 |
 
 ## Bench
 
@@ -163,15 +163,16 @@ above the settled level), TOP's step at RST opening, the row's step and C1's sha
 
 | corner | error (LSB) | tau, bench (ns) | tau, model (ns) | bright line, bench (V) | C1's share, bench (mV) |
 |---|---|---|---|---|---|
-| tt_cold | 0.0010 | 21.1 | 17.2 | 0.273 | 715 |
-| tt_hot | 0.0063 | 31.0 | 25.3 | 0.375 | 654 |
-| ss_cold | 0.0009 | 23.4 | 18.8 | 0.271 | 766 |
-| ss_hot | 0.0076 | 34.7 | 27.3 | 0.370 | 698 |
-| ff_cold | 0.0008 | 19.6 | 15.8 | 0.254 | 666 |
-| ff_hot | 0.0059 | 28.5 | 23.5 | 0.358 | 613 |
+| tt_cold | 0.0010 | 21.0 | 17.2 | 0.273 | 706 |
+| tt_hot | 0.0069 | 31.2 | 25.3 | 0.375 | 645 |
+| ss_cold | 0.0011 | 23.6 | 18.8 | 0.271 | 758 |
+| ss_hot | 0.0081 | 35.0 | 27.3 | 0.370 | 689 |
+| ff_cold | 0.0004 | 19.6 | 15.8 | 0.254 | 658 |
+| ff_hot | 0.0062 | 28.6 | 23.5 | 0.358 | 604 |
 
-The bench's figures are from `signoff sim signoff/column_sar.toml sampling` on the views of this
-sizing, and the sign-off run named in the closing note repeats them. sample_settling is met with
+The bench's figures are from the sign-off of the tree committed with the comparator's input
+isolation (its gate capacitor adds about 100 fF to TOP), and the clean-clone CI run of that commit
+repeats them. sample_settling is met with
 about 30 times margin. The bench's time constant is 1.2 to 1.3 times the model's, which leaves out
 RST's resistance in series with TOP while C1 settles. A run costs 7.2 to 11.8 s of CPU in ngspice
 (one thread, tt_cold, ss_hot and ff_hot timed), so the six corners add about a minute to the

@@ -63,15 +63,15 @@ tree gate's width, so the wiring does too. The ladder is sized first and comes i
 |---|---|---|
 | tree gates | nfet 0.68 um, pfet 1.93 um, L 0.5 um | least area within the time constant, with Sm |
 | Sm | nfet 0.82 um, pfet 1.32 um, L 0.5 um | the same |
-| j | 4 taps, V_L tap 32 for the calibration | least j whose trim step moves TOP by 0.5 LSB |
+| j | 5 taps, V_L tap 40 for the calibration | least j whose trim step moves TOP by 0.5 LSB |
 
 | constraint (worst corner and tap) | figure | limit |
 |---|---|---|
 | V_M time constant (ss_cold, tap 80) | 22.24 ns | at most 22.30 ns |
 | V_L time constant, taps 0 to 7 (ss_cold) | 3.44 ns | at most 22.30 ns |
-| calibration tap time constant (ss_cold) | 7.65 ns | at most 22.30 ns |
-| TOP move of one trim step over j taps (low cap corner) | 0.530 LSB | at least 0.5 LSB |
-| calibration tap | 32 | at most 127 |
+| calibration tap time constant (ss_cold) | 8.72 ns | at most 22.30 ns |
+| TOP move of one trim step over j taps (low cap corner) | 0.541 LSB | at least 0.5 LSB |
+| calibration tap | 40 | at most 127 |
 
 | corner | ladder mid (ohm) | tree gate (ohm) | worst V_M tap | ladder (ns) | tree (ns) | Sm (ns) | V_M total (ns) |
 |---|---|---|---|---|---|---|---|
@@ -92,16 +92,16 @@ every tap than it saves in the path.
 The C2 calibration moves TOP by j (8 C2 - C1)(Vref/128) / C_total. One trim step dC2 then moves it
 by 64 j dC2 / C_total LSB, and that must reach the specification's worst residual comparator
 offset r (0.5 LSB, `offset_residual`), so j >= r C_total / (64 dC2). dC2 is the smallest trim step
-of the sized pair (`step_min_pct` of C1/8), C_total all that TOP carries (`column_loads(...)
-["top"]`).
+of the sized pair (`step_min_pct` of C1/8), C_total all that TOP carries with the comparator's
+input and gate capacitor (C_TOP of the comparator's sizing).
 
-| cap corner | C_total (fF) | smallest step (fF) | j needed | move with j = 4 (LSB) |
+| cap corner | C_total (fF) | smallest step (fF) | j needed | move with j = 5 (LSB) |
 |---|---|---|---|---|
-| nom | 617.37 | 1.442 | 3.35 | 0.598 |
-| high | 709.56 | 1.840 | 3.01 | 0.664 |
-| low | 533.40 | 1.105 | 3.77 | 0.530 |
+| nom | 736.71 | 1.442 | 3.99 | 0.626 |
+| high | 828.27 | 1.840 | 3.52 | 0.711 |
+| low | 653.42 | 1.105 | 4.62 | 0.541 |
 
-The low cap corner binds, so j = 4 and CAL passes tap 32. The sizing refuses a j whose tap 8 j would
+The low cap corner binds, so j = 5 and CAL passes tap 40. The sizing refuses a j whose tap 8 j would
 lie past tap 127.
 
 ## Ports
