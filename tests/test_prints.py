@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from jester_column.benches.prints import NUMBER, read_prints
+from jester_column.benches.prints import NUMBER, read_figures, read_prints
 
 KNOWN = re.compile(r"^\s*(gain|code)", re.IGNORECASE)
 FORM = re.compile(rf"^\s*(gain_db|code(\d+))\s*=\s*(?P<value>{NUMBER})\s*$", re.ASCII)
@@ -33,3 +33,21 @@ def test_bad_prints_fail(text, says):
 
 def test_empty_log_finds_nothing():
     assert read_prints("", KNOWN, FORM, LogError) == []
+
+
+# NAMED FIGURES
+
+def test_named_figures_by_name_whatever_else_is_printed():
+    found = read_figures("note: hello\ngain_db = 40.5\ncode3 = -1e-3\nnoise = 2\n", ("code3", "gain_db"), LogError)
+    assert found == {"code3": -1e-3, "gain_db": 40.5}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("gain_db = 40.5\n", "the run printed no code3"),
+    ("gain_db = 40.5\nCODE3 = 1\n", "line 2 is not 'name = number'"),
+    ("gain_db = 40.5\ncode3 = 1\ncode3 = 2\n", "line 3: code3 is printed again"),
+    ("gain_db = 4O\ncode3 = 1\n", "line 1 is not 'name = number'"),
+])
+def test_named_figures_refuse_a_missing_or_garbled_one(text, says):
+    with pytest.raises(LogError, match=re.escape(says)):
+        read_figures(text, ("gain_db", "code3"), LogError)

@@ -108,6 +108,7 @@ def test_an_offset_just_inside_the_window_is_read():
     ({"half_range_lsb": -8.5}, "half range"),
     ({"trim_code": 32.0}, "trim code"),
     ({"trim_code": 12.5}, "trim code"),
+    ({"attenuation": 1.2}, "attenuation"),
 ])
 def test_refuses_what_it_cannot_judge(changes, says):
     with pytest.raises(OffsetError, match=says):

@@ -1,4 +1,5 @@
 import math
+import re
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 
@@ -24,4 +25,16 @@ def read_prints(text, known, form, error):
         if not math.isfinite(float(match.group("value"))):
             raise error(f"line {number}: value is not finite in {line.strip()!r}")
         found.append((number, match))
+    return found
+
+
+def read_figures(text, names, error):
+    """Each of names, printed once in the log as 'name = number', by name; a name the log lacks, in
+    either case, or one it prints garbled or twice raises error."""
+    known = re.compile(rf"^\s*({'|'.join(names)})\b", re.IGNORECASE)
+    form = re.compile(rf"^\s*({'|'.join(names)})\s*=\s*(?P<value>{NUMBER})\s*$", re.ASCII)
+    found = {match.group(1).lower(): float(match.group("value")) for _, match in read_prints(text, known, form, error)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"the run printed no {', '.join(missing)}")
     return found

@@ -112,10 +112,9 @@ def deck(plan):
     v5 = f"t{plan.comparator.v5_tap}"
     trim = " ".join(f"tr{bit}" for bit in range(plan.switch.bits))
     selects = " ".join(f"e{bit} e{bit}b" for bit in range(plan.switch.bits))
-    comparator = {"TOP": "top", "REF": "ref", "VCM": "vcm", "VA": v5,
-                  "VB": f"t{plan.comparator.v5_tap + plan.comparator.trim_taps}",
-                  "VC": f"t{plan.comparator.v5_tap + plan.comparator.coarse * plan.comparator.trim_taps}",
-                  "RST": "rst", "CLK": "0", "D": "d", "DB": "db", "VDD": "vdd", "VDDL": "vddl", "VSS": "0"}
+    comparator = {"TOP": "top", "REF": "ref", "VCM": "vcm", "RST": "rst", "CLK": "0", "D": "d", "DB": "db",
+                  "VDD": "vdd", "VDDL": "vddl", "VSS": "0",
+                  **{line: f"t{tap}" for line, tap in plan.comparator.line_taps.items()}}
     comparator_nets = [comparator.get(port, "vdd" if port.endswith("B") else "0") for port in plan.comparator.ports]
     lines += [
         "",

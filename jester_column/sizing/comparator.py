@@ -178,8 +178,8 @@ def plan_for(spec, width, coarse_bits=0):
         inverter_n_width=comparator.least_width, inverter_p_width=comparator.least_width,
         reset_width=comparator.least_width, switch_width=comparator.least_width,
         unit_side=comparator.trim_side_min, isolation_width=comparator.least_width,
-        clock_n_width=comparator.least_width, clock_p_width=comparator.least_width, gate_cap_width=width, length=comparator.least_length, bits=comparator.trim_bits,
-        coarse_bits=coarse_bits)
+        clock_n_width=comparator.least_width, clock_p_width=comparator.least_width, gate_cap_width=width,
+        length=comparator.least_length, bits=comparator.trim_bits, coarse_bits=coarse_bits)
 
 
 def input_deck(spec, corner, library):
@@ -357,6 +357,11 @@ def evaluate(spec, cols, mims, data, width, taps, side, coarse_bits):
     return figures
 
 
+def apart(figures):
+    """Each corner's |C_REF / C_TOP - 1|."""
+    return {name: abs(figure["c_ref_fF"] / figure["c_top_fF"] - 1) for name, figure in figures.items()}
+
+
 COARSE_STRIDE = 50  # candidates between the widths the first pass tries
 
 
@@ -413,8 +418,7 @@ def choose(spec, cols, mims, data, candidates, v5):
             if side is None or chosen is None:
                 continue
             figures = evaluate(spec, cols, mims, data, width, taps, side, coarse_bits)
-            if any(abs(figure["c_ref_fF"] / figure["c_top_fF"] - 1) > comparator.ref_match
-                   for figure in figures.values()):
+            if max(apart(figures).values()) > comparator.ref_match:
                 continue
             if best is None or width < best[0]:
                 best = (width, taps, side, coarse_bits)
@@ -544,8 +548,8 @@ def size(spec, kit="sky130A", sized=None, cache=gmid.CACHE):
     used = {name: figure["range_used"] for name, figure in figures.items()}
     largest_step = max(steps, key=steps.get)
     most_used = max(used, key=used.get)
-    apart = {name: abs(figure["c_ref_fF"] / figure["c_top_fF"] - 1) for name, figure in figures.items()}
-    furthest = max(apart, key=apart.get)
+    shares = apart(figures)
+    furthest = max(shares, key=shares.get)
     constraints = [
         Constraint(f"trim step at the input, largest at {largest_step}", steps[largest_step], comparator.trim_step,
                    "max", "LSB"),
@@ -553,7 +557,7 @@ def size(spec, kit="sky130A", sized=None, cache=gmid.CACHE):
                    residual, "max", "LSB"),
         Constraint(f"mean + {SIGMAS} sigma of the untrimmed offset over the half range, at {most_used}",
                    used[most_used], comparator.range_use, "max", ""),
-        Constraint(f"REF's capacitance apart from TOP's, as a share of TOP's, at {furthest}", apart[furthest],
+        Constraint(f"REF's capacitance apart from TOP's, as a share of TOP's, at {furthest}", shares[furthest],
                    comparator.ref_match, "max", ""),
         Constraint("VC's tap within the ladder", v5 + coarse * taps, 2 ** converter.ladder_bits - 1, "max", "tap"),
     ]
